@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault
+below was shown with a failing case, and the plan was changed for it without easing any limit. A second
+reading of the plan added five more cases (S1 to S5). A test marked *not built* does not exist yet and stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - The logic ran on the reference alone and sampled fb at 100 MHz, which aliases. At N = 8 a trial band
+       at 776 MHz read 1 edge a window instead of 31, and in lock the count never reached 64.
+     - high
+     - fb is a second clock of ``kq_ctrl``. A counter in the fb domain is gated by a synchronised start and
+       stop toggle and read back by handshake. The flow declares both clocks and the crossing.
+     - Logic bench with fb at 0.97, 1.00 and 1.03 of the reference (31, 32, 33), lock with fb 20 ps and 0 ps
+       from the reference, slack of both domains in the flow (*not built*).
+   * - R2
+     - Trimming I-Q, Q-Ib and Ib-Qb left Qb-I with three times the monitor's common error, 86.4 deg against
+       87.5.
+     - high
+     - Each spacing search runs in both chop states and loads the mean code. Qb is trimmed against Ib and
+       against I and set to the mean. Row ``spacing_calibrated`` holds the calibrated spacings in the model.
+     - Monitor bench error in each chop state and chopped, model bench calibrated spacings, ``make bist``
+       (*not built*).
+   * - R3
+     - With switched-capacitor bands Kvco scales with the band frequency, so N x 5 uA left the crossover
+       proportional to N. The bandwidth spread 2.25 to 11.2 MHz against 2.5 to 8.
+     - high
+     - The pump current scales with N and with a 3-bit gain code set from two fb counts at presets 0.2 V
+       apart, so Icp Kvco / N holds within 10 %. The filter is centred at 2.9 MHz crossover.
+     - ``kq_cp`` has the N select and gain code. The loop bench measures Kvco and the pump current at the
+       corner and picks the code as the logic will. Model bench bandwidth and margin at every corner and N,
+       logic bench code choice (*not built*).
+   * - R4
+     - A 6-bit skew trim of 0.35 deg at tt reached only +-7.7 deg at ff, so +10 deg read 7.7 deg. A 6-step
+       search never tested code 0.
+     - high
+     - ``kq_skew`` has 7 bits of about 0.30 deg at tt, ``kq_duty`` 6 bits. End codes are tested before
+       calibration fail is raised.
+     - Trim bench step and range at each corner (``bench/trim.sp``). Monitor bench at -12, -10, +10 and
+       +12 deg, logic bench cases beyond each end (*not built*).
+   * - R5
+     - With no PFD enable the pump drove 20 uA into the hold divider during the band search, moving vctrl by
+       0.2 V, so every band within 25 % read the same count.
+     - high
+     - ``kq_pfd`` has an enable and is held in reset whenever vhold is asserted.
+     - PFD bench shows no up or dn activity with en low (``bench/pfd.sp``). Model run of the band search
+       with the hold divider's real resistance (*not built*).
+   * - R6
+     - A lost reference froze the logic with lock set, and the pump drove vctrl out of its window in 0.3 us.
+     - high
+     - A watchdog clocked by fb clears lock, sets a sticky reference-lost bit and holds the PFD in reset
+       after four fb cycles without a reference edge.
+     - Logic bench stops the reference for 2 us and checks flags and relock (*not built*). See S3 for the
+       ring's part.
+   * - R7
+     - The budget paired the slow corner's ring noise with the typical loop, 9.5 to 10.3 ps against 10.
+     - medium
+     - Every jitter line is taken with each corner's own loop. The ring needs about -93 dBc/Hz at 1 MHz
+       from 800 MHz at the slow corner.
+     - Model bench jitter by source at every corner (*not built*).
+   * - R8
+     - The XOR average is the mean of rising and falling spacings, so a 0.4 % duty difference in a pair moves
+       the reading by 0.72 deg.
+     - medium
+     - Spacing is defined at rising edges and duty is trimmed first through the same monitor.
+     - Monitor bench known-answer case with 0.4 % duty difference (*not built*).
+   * - R9
+     - One monitor reading was budgeted, not a sweep. CI came to 36 to 52 minutes on 8 cores.
+     - high
+     - Legs start from ``.ic`` values, step times are graded, CI reads three skews a corner and ``make bist``
+       keeps the full sweep. The loop is budgeted at 25 minutes a corner and measured.
+     - The CI log prints the time of every bench, and the README records the loop's CPU time per corner.
+   * - S1
+     - No row held the duty that the monitor-driven calibration leaves. A 9 mV comparator offset (0.25 %)
+       and a 12 ps mux rise-fall difference (1 %) put all four phases about 1.3 % from 50 %.
+     - high
+     - The duty search runs in both chop states and loads the mean code. The monitor's duty-reading error is
+       measured at each corner and in mismatch and applied in the model's calibration, and a row holds the
+       calibrated duty to 49 to 51 %.
+     - Model bench calibrated duty (*not built*, pending ``duty_calibrated``).
+   * - S2
+     - A loop pinned at the top of the pump's range at 790 MHz counts 63 or 64 in a 64-cycle window, so lock
+       stays set while the phase slips a cycle every 80 reference cycles.
+     - high
+     - The lock detector keeps a running difference of fb and reference cycles from the moment of lock and
+       declares loss of lock when it moves by more than one.
+     - Logic bench case with a steady 1.25 % frequency error (*not built*, pending ``lock_detector_slip``).
+   * - S3
+     - After a lost reference dn pulled vctrl below the ring's threshold before four fb cycles, the ring
+       stopped, and with it fb and the watchdog.
+     - high
+     - ``kq_ring`` has an always-on tail path beside the triode tail, so it oscillates with vctrl at vss.
+     - Oscillator bench figure ``vss_freq_mhz`` at every corner, held by the project's row
+       ``ring_at_vss``. The logic bench's reference-loss case with that frequency (*not built*).
+   * - S4
+     - A 4.5 ps delay difference between the XOR inputs doubles on Qb-I when the last pair is taken in the
+       opposite order, 87.4 deg against 87.5.
+     - medium
+     - ``kq_monmux`` puts the earlier phase on a and the later on b for all four pairs, Qb on a and I on b
+       for the last. Each pair's error is measured and used in the model.
+     - The mux order is in ``kq_monmux``. Monitor bench error of each pair (*not built*, pending
+       ``monitor_pair_errors``).
+   * - S5
+     - Bandwidth was checked with Kvco from the middle third of the vctrl window only. A top band reaching
+       800 MHz at 1.3 V with 35 % less gain gives 2.1 MHz against 2.5.
+     - medium
+     - Bandwidth and margin are computed with Kvco across the whole window credited to coverage, with the
+       gain code that the start-up measurement would pick.
+     - Model bench over the whole window (*not built*, pending ``bandwidth_window``).
