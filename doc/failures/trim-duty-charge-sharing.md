@@ -4,5 +4,7 @@ Moving the starving devices to the rails and the switches next to the slow node 
 
 We returned the switches to the rails with short starving devices next to the slow node (see the note on gate coupling), which bounds the inner nodes near the rails and keeps the jump small.
 
+With the small starving devices of the rebuild for the slow corner the head start from charge sharing is a few hundred millivolts and the same at every code, so the starving devices sit at the rails again (see "Finishing devices load the opposite ramp").
+
 ## Run
 `bench/trim.sp` at tt, duty sweep.

@@ -4,5 +4,7 @@ With the DAC unit at w=0.42 l=20, the trim bench stopped at its first operating 
 
 The unit sat on the upper length edge of the kit's model bins, which the slow corner pushes out of range. The unit is now l=18, which solves at tt, ss and ff and gives about 0.15 uA a finger.
 
+The rebuilt DAC uses a unit of l=14, which also solves at all three corners.
+
 ## Run
 `bench/trim.sp` at the ss corner.
