@@ -21,7 +21,9 @@ DUTY_CODE = 32
 SKEW_CODE = 64
 PRESET_MIDDLE, PRESET_LOW, PRESET_HIGH = (0, 0), (1, 0), (0, 1)
 REF_LEAD_S = 1e-9
-SETTLE_CYCLES = 120
+PRE_RUN_S = 100e-9
+SETTLED_S = 60e-9
+SETTLE_CYCLES = 100
 STEP_MAX_S = 25e-12
 
 
@@ -188,9 +190,52 @@ def pump_current(env, directory, gain):
     return (sourced + sunk) / 2
 
 
+# START STATE
+
+STATE_PREFIXES = ("xbias.", "xcp.", "xhold.", "xlf.")
+STATE_NETS = ("ib_cp", "ib_d2s", "ib_duty", "ib_vhold")
+
+
+def start_state(env, directory, gain, vctrl0):
+    """Operating point of the bias, pump, hold and filter with vctrl at the preset, as .ic entries for the core.
+
+    The whole core's operating point fails to converge at ss (gmin and source stepping both fail), so the loop
+    starts from these node voltages with uic, and the fast logic and converter nodes settle in the pre-run.
+    """
+    pins = {"bias_en": 1, "hold": 0, "p0": 0, "p1": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    pins |= bits("n", 2, 2) | bits("g", gain, 3)
+    deck = f"""* keaquad bias and pump operating point at the preset
+{header(env)}
+Vdd vdd 0 {{vdd}}
+{code_pins(pins)}
+xbias vdd 0 bias_en ib_cp ib_d2s ib_duty ib_vhold kq_bias
+xcp vdd 0 ib_cp up upb dn dnb n0 n1 g0 g1 g2 vctrl kq_cp
+xhold vdd 0 hold p0 p1 vctrl kq_vhold
+xlf vctrl 0 kq_lf
+Vpreset vctrl 0 {vctrl0:.4f}
+.control
+op
+print all
+.endc
+.end
+"""
+    text = run_ngspice(deck, "start_state", directory)
+    entries = []
+    for line in text.splitlines():
+        found = re.match(r"^([\w.]+) = (\S+)$", line.strip())
+        if not found:
+            continue
+        name, value = found.group(1).lower(), float(found.group(2))
+        if name.startswith(STATE_PREFIXES) or name in STATE_NETS:
+            entries.append(f"v(xcore.{name})={value:.5f}")
+    if not any(name.startswith("v(xcore.xbias.") for name in entries) or len(entries) < 10:
+        raise BenchError(f"start state has too few nodes ({len(entries)})")
+    return "\n".join("+ " + " ".join(entries[k:k + 4]) for k in range(0, len(entries), 4))
+
+
 # CLOSED LOOP
 
-def loop_deck(env, band, gain, vctrl0, ref_delay, enable_at, stop, raw):
+def loop_deck(env, band, gain, vctrl0, start, ref_delay, enable_at, stop, raw):
     """The core with every code preset; the PFD is enabled at enable_at (never when None)."""
     vdd = float(env["SIGNOFF_VDD"])
     pins = {"bias_en": 1, "rstb": 1, "hold": 0, "p0": 0, "p1": 0,
@@ -220,8 +265,9 @@ xref2 bench_vdd 0 refb ref bench_inv wp=4 wn=2
 xcore {ports} kq_core
 .ic v(xcore.ip)={vdd} v(xcore.in)=0 v(xcore.qp)={vdd / 2} v(xcore.qn)={vdd / 2}
 + v(vctrl)={vctrl0:.4f} {loopdesign.filter_ic_nodes(vctrl0)}
+{start}
 .option method=trap
-.tran {STEP_MAX_S:.3e} {stop:.6e} 0 {STEP_MAX_S:.3e}
+.tran {STEP_MAX_S:.3e} {stop:.6e} 0 {STEP_MAX_S:.3e} uic
 .control
 set filetype=binary
 save v(ref) v(fb) v(vctrl) v(phi) v(phq) v(phib) v(phqb) i(vdd)
@@ -232,15 +278,17 @@ write {raw} v(ref) v(fb) v(vctrl) v(phi) v(phq) v(phib) v(phqb) i(vdd)
 """
 
 
-def first_fb_edge(env, directory, band, gain, vctrl0):
-    """Where the divider's first edges fall, so the reference can be placed 1 ns ahead of them."""
+def first_fb_edge(env, directory, band, gain, vctrl0, start):
+    """The divider's edges once the converters, trims and divider have settled from the preset start."""
     raw = directory / "loop_pre.raw"
-    run_ngspice(loop_deck(env, band, gain, vctrl0, 1.0, None, 30e-9, raw), "loop_pre", directory)
+    run_ngspice(loop_deck(env, band, gain, vctrl0, start, 1.0, None, PRE_RUN_S, raw), "loop_pre", directory)
     t, data = waves.read_raw(raw)
     vdd = float(env["SIGNOFF_VDD"])
     edges = waves.rising_edges(t, data["v(fb)"], vdd / 2)
+    edges = edges[edges > SETTLED_S]
     if len(edges) < 2:
-        raise BenchError("the divider gave fewer than two edges in 30 ns")
+        raise BenchError(f"the divider gave fewer than two edges between {SETTLED_S * 1e9:.0f} and "
+                         f"{PRE_RUN_S * 1e9:.0f} ns")
     return edges
 
 
@@ -264,12 +312,13 @@ def main():
     gain = loopdesign.gain_code(currents, kvco, N_DIV)
     vctrl0 = float(np.clip(v_middle + (N_DIV * F_REF - f_middle) / kvco, v_low, v_high))
 
-    edges = first_fb_edge(env, directory, band, gain, vctrl0)
+    start = start_state(env, directory, gain, vctrl0)
+    edges = first_fb_edge(env, directory, band, gain, vctrl0, start)
     ref_delay = edges[1] - REF_LEAD_S
     enable_at = (edges[0] + ref_delay) / 2
     stop = ref_delay + SETTLE_CYCLES / F_REF
     raw = directory / "loop.raw"
-    run_ngspice(loop_deck(env, band, gain, vctrl0, ref_delay, enable_at, stop, raw), "loop", directory)
+    run_ngspice(loop_deck(env, band, gain, vctrl0, start, ref_delay, enable_at, stop, raw), "loop", directory)
 
     t, data = waves.read_raw(raw)
     threshold = vdd / 2
