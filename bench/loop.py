@@ -21,8 +21,8 @@ DUTY_CODE = 32
 SKEW_CODE = 64
 PRESET_MIDDLE, PRESET_LOW, PRESET_HIGH = (0, 0), (1, 0), (0, 1)
 REF_LEAD_S = 1e-9
-PRE_RUN_S = 100e-9
-SETTLED_S = 60e-9
+PRE_RUN_S = 40e-9
+SETTLED_S = 15e-9
 SETTLE_CYCLES = 100
 STEP_MAX_S = 25e-12
 
@@ -192,15 +192,16 @@ def pump_current(env, directory, gain):
 
 # START STATE
 
-STATE_PREFIXES = ("xbias.", "xcp.", "xhold.", "xlf.")
+STATE_PREFIXES = ("xbias.",)
 STATE_NETS = ("ib_cp", "ib_d2s", "ib_duty", "ib_vhold")
 
 
 def start_state(env, directory, gain, vctrl0):
-    """Operating point of the bias, pump, hold and filter with vctrl at the preset, as .ic entries for the core.
+    """Operating point of the bias with the pump, hold and filter around it, as .nodeset entries for the core.
 
-    The whole core's operating point fails to converge at ss (gmin and source stepping both fail), so the loop
-    starts from these node voltages with uic, and the fast logic and converter nodes settle in the pre-run.
+    Without them the whole core's operating point fails gmin and source stepping at ss and falls back to a
+    pseudo-transient that took over 30 minutes. Node sets on the pump's nodes made it slower, so only the
+    bias is set.
     """
     pins = {"bias_en": 1, "hold": 0, "p0": 0, "p1": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     pins |= bits("n", 2, 2) | bits("g", gain, 3)
@@ -228,7 +229,7 @@ print all
         name, value = found.group(1).lower(), float(found.group(2))
         if name.startswith(STATE_PREFIXES) or name in STATE_NETS:
             entries.append(f"v(xcore.{name})={value:.5f}")
-    if not any(name.startswith("v(xcore.xbias.") for name in entries) or len(entries) < 10:
+    if not any(name.startswith("v(xcore.xbias.") for name in entries) or len(entries) < 6:
         raise BenchError(f"start state has too few nodes ({len(entries)})")
     return "\n".join("+ " + " ".join(entries[k:k + 4]) for k in range(0, len(entries), 4))
 
@@ -265,9 +266,10 @@ xref2 bench_vdd 0 refb ref bench_inv wp=4 wn=2
 xcore {ports} kq_core
 .ic v(xcore.ip)={vdd} v(xcore.in)=0 v(xcore.qp)={vdd / 2} v(xcore.qn)={vdd / 2}
 + v(vctrl)={vctrl0:.4f} {loopdesign.filter_ic_nodes(vctrl0)}
+.nodeset
 {start}
 .option method=trap
-.tran {STEP_MAX_S:.3e} {stop:.6e} 0 {STEP_MAX_S:.3e} uic
+.tran {STEP_MAX_S:.3e} {stop:.6e} 0 {STEP_MAX_S:.3e}
 .control
 set filetype=binary
 save v(ref) v(fb) v(vctrl) v(phi) v(phq) v(phib) v(phqb) i(vdd)
@@ -279,7 +281,7 @@ write {raw} v(ref) v(fb) v(vctrl) v(phi) v(phq) v(phib) v(phqb) i(vdd)
 
 
 def first_fb_edge(env, directory, band, gain, vctrl0, start):
-    """The divider's edges once the converters, trims and divider have settled from the preset start."""
+    """The divider's edges after its first few cycles from the preset start."""
     raw = directory / "loop_pre.raw"
     run_ngspice(loop_deck(env, band, gain, vctrl0, start, 1.0, None, PRE_RUN_S, raw), "loop_pre", directory)
     t, data = waves.read_raw(raw)

@@ -31,12 +31,11 @@ that does to the bandwidth before the corners close.
   taps on transistors, as the sequencer will do it
 - the oscillator gain from two runs at the presets 0.2 V below and above the middle
 - the pump current of every gain code from two operating points (up alone, dn alone)
-- the operating point of the bias, pump, hold and filter with vctrl at the preset, which is the start state
-  of every node they hold
-- a 100 ns pre-run of the whole core with the PFD disabled, in which the converters, trims and divider settle
-  and which places the divider's edges
+- the operating point of the bias, pump, hold and filter with vctrl at the preset, whose bias voltages are
+  the node sets of the whole core's operating point
+- a 40 ns pre-run of the whole core with the PFD disabled, which places the divider's edges
 - the whole transistor loop at N = 8 for 100 reference cycles, with vctrl and the filter's main node preset to
-  the Kvco estimate for 800 MHz, the reference placed 1 ns ahead of the second fb edge, and the PFD enabled
+  the Kvco estimate for 800 MHz, the reference placed 1 ns ahead of the second fb edge after 15 ns, and the PFD enabled
   between the first fb edge and the first reference edge
 
 The reference comes from a pulse source with 60 ps edges through two kit inverters. Every code pin is tied to

@@ -8,8 +8,9 @@ The deck started with `uic`, so every node without an `.ic` began at 0 V. The be
 0.9 us to start from 0 V, and until then `ib_d2s` sat near 0.13 V and the converters had no current.
 
 ## Fix
-The bias, pump, hold and filter nodes now start at their own operating point (see `loop-operating-point.md`),
-and the reference is placed only after a 100 ns pre-run in which the converters, trims and divider settle.
+The loop and oscillator decks solve the operating point with the `.ic` values held (no `uic`), so the bias,
+the pump's replica buffer and every converter start settled, and only the ring, vctrl and the filter's main
+node are preset.
 
 ## Run
 `bench/loop.py` at tt, pre-run `loop_pre`.
