@@ -100,15 +100,18 @@ in ``signoff/pending``.
        stopped, and with it fb and the watchdog.
      - high
      - ``kq_ring`` has an always-on tail path beside the triode tail, so it oscillates with vctrl at vss.
-     - Oscillator bench figure ``vss_freq_mhz`` at every corner, held by the project's row
-       ``ring_at_vss``. The logic bench's reference-loss case with that frequency (*not built*).
+     - Oscillator bench figure ``vss_freq_mhz`` at every corner (339, 208 and 534 MHz at tt, ss and ff), held
+       by the project's row ``ring_at_vss``. The logic bench's reference-loss case with that frequency (*not
+       built*, pending ``reference_loss_case``).
    * - S4
      - A 4.5 ps delay difference between the XOR inputs doubles on Qb-I when the last pair is taken in the
        opposite order, 87.4 deg against 87.5.
      - medium
      - ``kq_monmux`` puts the earlier phase on a and the later on b for all four pairs, Qb on a and I on b
        for the last. Each pair's error is measured and used in the model.
-     - The mux order is in ``kq_monmux``. Monitor bench error of each pair (*not built*, pending
+     - ``bench/muxorder.sp`` (``make blocks``) drives the four phases at 80, 85, 95 and 100 deg spacing and
+       reads each select code's lag from a to b, 79.9, 84.9, 95.0 and 100.2 deg at tt, so Qb is on a and I on b
+       for the last pair, at tt, ss and ff. Monitor bench error of each pair (*not built*, pending
        ``monitor_pair_errors``).
    * - S5
      - Bandwidth was checked with Kvco from the middle third of the vctrl window only. A top band reaching
