@@ -56,8 +56,8 @@ corners and the oscillator bench sharing 8 cores, in the same CI run.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (plan: 25 minutes) | 39.8 min | 35.4 min | 45.1 min |
-| osc | 2.6 min | 2.3 min | 8.1 min |
+| loop (plan: 25 minutes) | 40.6 min | 36.6 min | 45.3 min |
+| osc | 2.5 min | 2.1 min | 7.9 min |
 
 Every corner of the loop runs past the plan's 25 minutes and past 30 minutes. The specification's two-run
 form (a behavioural settling run and ten reference cycles on transistors) needs the block models, which are
