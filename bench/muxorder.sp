@@ -46,8 +46,11 @@ Xgate vdd 0 a b x xn kq_xor
 
 .tran 5p 8n
 .control
-set vdd_value = 1.8
-let vhalf = 0.9
+op
+let supply_half = v(vdd) / 2
+set half = $&supply_half
+destroy all
+let vhalf = $half
 foreach code 0 1 2 3 4 5 6 7
   let b0 = $code % 2
   let b1 = floor($code / 2) % 2
