@@ -21,6 +21,11 @@ def bench_times(run_folder):
     return times
 
 
+def core_minutes(times):
+    """Sum of the bench runs' wall times in minutes, each run on one core."""
+    return sum(seconds for _, _, seconds in times) / 60
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: bench_times.py BUILD/signoff/NAME", file=sys.stderr)
@@ -32,6 +37,7 @@ def main(argv):
         return 1
     for bench, run, seconds in times:
         print(f"bench time {bench} {run}: {seconds:.0f} s")
+    print(f"core minutes {Path(argv[1]).name}: {core_minutes(times):.1f}")
     return 0
 
 

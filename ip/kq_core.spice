@@ -14,25 +14,12 @@ xpfd vdd vss pfd_en ref fb up upb dn dnb kq_pfd
 xcp vdd vss ib_cp up upb dn dnb n0 n1 g0 g1 g2 vctrl kq_cp
 xlf vctrl vss kq_lf
 xhold vdd vss hold p0 p1 vctrl kq_vhold
-xring vdd vss vctrl b0 b1 b2 b3 ip in qp qn kq_ring
 
-* CONVERTERS
-xd2s_i vdd vss ib_d2s ip in ci kq_d2s
-xd2s_q vdd vss ib_d2s qp qn cq kq_d2s
-xd2s_ib vdd vss ib_d2s in ip cib kq_d2s
-xd2s_qb vdd vss ib_d2s qn qp cqb kq_d2s
+* OSCILLATOR, CONVERTERS AND TAPS
+xvco vdd vdd vss ib_d2s vctrl b0 b1 b2 b3 ci cq cib cqb clk kq_vco
 
-* FEEDBACK TAP AND DUMMIES
-* Every converter carries the same tap so that all four ring nodes see one load.
-xtap_i vdd vss ci clk kq_tap
-xtap_q vdd vss cq tq kq_tap
-xtap_ib vdd vss cib tib kq_tap
-xtap_qb vdd vss cqb tqb kq_tap
+* DIVIDER
 xdiv vdd vss clk n0 n1 rstb fb kq_div
-Cwclk clk vss 3f $ wire estimate
-Cwtq tq vss 6f $ estimate of the divider's 3 fF clock input and its wire
-Cwtib tib vss 6f $ estimate of the divider's 3 fF clock input and its wire
-Cwtqb tqb vss 6f $ estimate of the divider's 3 fF clock input and its wire
 
 * PHASE I
 xduty_i vdd vss ib_duty ci di0 di1 di2 di3 di4 di5 ui kq_duty

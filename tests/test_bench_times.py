@@ -39,3 +39,9 @@ def test_command_without_log_fails(tmp_path):
     (tmp_path / "spec" / "loop" / "tt" / "run.log").unlink()
     with pytest.raises(ValueError):
         bench_times.bench_times(tmp_path)
+
+
+def test_core_minutes_add_every_run(tmp_path):
+    _run(tmp_path, "loop", "tt", 1000, 1600)
+    _run(tmp_path, "osc", "ss", 1000, 1030)
+    assert bench_times.core_minutes(bench_times.bench_times(tmp_path)) == pytest.approx(10.5)
