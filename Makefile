@@ -40,6 +40,10 @@ plots: $(VENV)/ready
 	$(VENV)/bin/python bench/plot_tuning.py build/signoff/keaquad.sim.osc/spec/osc/tt/osc_table.csv doc/tuning_tt.png "osc bench, tt, schematic"
 	$(VENV)/bin/python bench/plot_lock.py build/signoff/keaquad.sim.loop/spec/loop/tt/lock.csv doc/lock_tt.png "loop bench, tt, schematic"
 
+# MODELS AROUND THE LOGIC
+model: $(VENV)/ready
+	$(SIGNOFF_PATH) $(VENV)/bin/python bench/logic.py --strict
+
 # NOT BUILT YET
-model budget layout bist datasheet:
+budget layout bist datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1

@@ -7,10 +7,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import tuning  # noqa: E402
+import waves  # noqa: E402
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BANDS = range(16)
-INSIDE = 2            # vctrl points between the window ends
+GRID = 9              # evenly spaced vctrl points in the bands near the target range
 SKIP_NS = 4.0         # start-up and bias settling left out of the measure
 CYCLES = 6            # measured cycles
 STEPS = 50            # time steps a cycle
@@ -20,15 +21,18 @@ STARTUP_CYCLES = 16   # a symmetric start grows from numerical noise for several
 STARTUP_STEPS = 20    # enough steps a cycle to see toggling
 TARGET_MHZ = 700.0
 GAIN_MHZ = 800.0
+DENSE_MHZ = (600.0, 800.0)
+PUSH = (0.95, 1.0, 1.05)   # supplies for the pushing, as a share of the corner's vdd
 
 BENCH = """\
 * keaquad oscillator bench
 .include {header}
 .include {netlist}
+{includes}
 .option method=trap
 
 * LOADS
-.subckt load_inv vdd vss in wn=1 wp=2
+.subckt load_inv vdd vss in out wn=1 wp=2
 XMN out in vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l=0.15 ad={{wn*0.29}} as={{wn*0.29}} pd={{2*(wn+0.29)}} ps={{2*(wn+0.29)}}
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l=0.15 ad={{wp*0.29}} as={{wp*0.29}} pd={{2*(wp+0.29)}} ps={{2*(wp+0.29)}}
 .ends load_inv
@@ -51,27 +55,24 @@ XRb2 b2_src b2 0 sky130_fd_pr__res_high_po w=1 l=2.5
 XRb3 b3_src b3 0 sky130_fd_pr__res_high_po w=1 l=2.5
 
 * BIAS, 10 UA INTO THE DIODE
-XRbias vdd_d2s ib 0 sky130_fd_pr__res_high_po w=0.35 l=115
+* The bias supply stays at the corner's vdd in the pushing runs, as kq_bias's current does not follow vdd.
+Vbias vdd_bias 0 {{vdd}}
+XRbias vdd_bias ib 0 sky130_fd_pr__res_high_po w=0.35 l=115
 XMbias ib ib 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* RING AND CONVERTERS
-Xring vdd_ring 0 vctrl b0 b1 b2 b3 ip in qp qn kq_ring
-Xd2s_i vdd_d2s 0 ib ip in oi kq_d2s
-Xd2s_q vdd_d2s 0 ib qp qn oq kq_d2s
-Xd2s_ib vdd_d2s 0 ib in ip oib kq_d2s
-Xd2s_qb vdd_d2s 0 ib qn qp oqb kq_d2s
-Xtap_i vdd_d2s 0 oi ti kq_tap
-Xtap_q vdd_d2s 0 oq tq kq_tap
-Xtap_ib vdd_d2s 0 oib tib kq_tap
-Xtap_qb vdd_d2s 0 oqb tqb kq_tap
-Xdiv_i vdd_load 0 ti load_inv wn=1 wp=2
-Xdiv_q vdd_load 0 tq load_inv wn=1 wp=2
-Xdiv_ib vdd_load 0 tib load_inv wn=1 wp=2
-Xdiv_qb vdd_load 0 tqb load_inv wn=1 wp=2
-Xduty_i vdd_load 0 oi load_inv wn=1.1 wp=2.2
-Xduty_q vdd_load 0 oq load_inv wn=1.1 wp=2.2
-Xduty_ib vdd_load 0 oib load_inv wn=1.1 wp=2.2
-Xduty_qb vdd_load 0 oqb load_inv wn=1.1 wp=2.2
+* OSCILLATOR
+Xvco vdd_ring vdd_d2s 0 ib vctrl b0 b1 b2 b3 ci cq cib cqb clk kq_vco
+
+* DIVIDER CLOCK BUFFER
+Xdiv_in vdd_load 0 clk clkn load_inv wn=0.64 wp=1.28
+Xdiv_ck vdd_load 0 clkn ck load_inv wn=2 wp=4
+Cck ck 0 25f $ the divider's sixteen flop clock gates
+
+* DUTY TRIM INPUT SWITCHES
+Xduty_i vdd_load 0 ci di load_inv wn=1.5 wp=2
+Xduty_q vdd_load 0 cq dq load_inv wn=1.5 wp=2
+Xduty_ib vdd_load 0 cib dib load_inv wn=1.5 wp=2
+Xduty_qb vdd_load 0 cqb dqb load_inv wn=1.5 wp=2
 
 .ic {ic}
 
@@ -86,10 +87,10 @@ quit
 """
 
 STARTS = {
-    "kick": "v(ip)={v} v(in)=0 v(qp)={m} v(qn)={m}",
-    "imbalance": "v(ip)={a} v(in)={b} v(qp)={m} v(qn)={m}",
-    "low": "v(ip)=0 v(in)=0 v(qp)=0 v(qn)=0",
-    "high": "v(ip)={v} v(in)={v} v(qp)={v} v(qn)={v}",
+    "kick": "v(xvco.ip)={v} v(xvco.in)=0 v(xvco.qp)={m} v(xvco.qn)={m}",
+    "imbalance": "v(xvco.ip)={a} v(xvco.in)={b} v(xvco.qp)={m} v(xvco.qn)={m}",
+    "low": "v(xvco.ip)=0 v(xvco.in)=0 v(xvco.qp)=0 v(xvco.qn)=0",
+    "high": "v(xvco.ip)={v} v(xvco.in)={v} v(xvco.qp)={v} v(xvco.qn)={v}",
 }
 
 
@@ -97,64 +98,73 @@ def start_state(name, vdd):
     return STARTS[name].format(a=vdd / 2 + 0.01, b=vdd / 2 - 0.01, m=vdd / 2, v=vdd)
 
 
-def run_lines(index, point, vdd):
-    band, vctrl, stop_ns, step_ps = point
-    lines = [f"alter vb{k} dc={vdd if band >> k & 1 else 0}" for k in range(4)]
+def run_lines(index, point):
+    band, vctrl, stop_ns, step_ps, supply = point
+    lines = [f"alter v{name} dc={supply:.4f}" for name in ("ring", "d2s", "load")]
+    lines += [f"alter vb{k} dc={supply if band >> k & 1 else 0:.4f}" for k in range(4)]
     lines += [f"alter vctl dc={vctrl:.4f}",
               f"tran {step_ps / 2:.3g}p {stop_ns:.4g}n 0 {step_ps:.3g}p",
-              f"wrdata run{index}.txt v(oi) v(oq) i(vring) i(vd2s)",
+              f"wrdata run{index}.txt v(ci) v(cq) i(vring) i(vd2s)",
               "destroy all", ""]
     return "\n".join(lines)
 
 
-def simulate(folder, name, points, start, vdd):
-    """Run one ngspice process over points (band, vctrl, stop_ns, step_ps) and return the waveforms."""
-    runs = "\n".join(run_lines(k, point, vdd) for k, point in enumerate(points))
+def simulate(folder, name, points, start, vdd, includes=("kq_vco",)):
+    """Run one ngspice process over points (band, vctrl, stop_ns, step_ps, supply) and return the waveforms."""
+    runs = "\n".join(run_lines(k, point) for k, point in enumerate(points))
+    extra = "\n".join(f".include {ROOT}/ip/{cell}.spice" for cell in includes)
     deck = BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                        ic=start_state(start, vdd), runs=runs)
+                        includes=extra, ic=start_state(start, vdd), runs=runs)
     work = os.path.join(folder, name)
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, "osc.sp"), "w") as handle:
         handle.write(deck)
     with open(os.path.join(work, "osc.log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", "osc.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    used = os.times()
+    print(f"{name}: {len(points)} runs, ngspice CPU {used.children_user + used.children_system:.1f} s so far",
+          file=sys.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"ngspice failed in {work}, see osc.log")
-    waves = []
+    with open(os.path.join(work, "osc.log")) as log:
+        for line in log:
+            if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line:
+                raise RuntimeError(f"ngspice reported '{line.strip()}' in {work}")
+    result = []
     for k in range(len(points)):
         path = os.path.join(work, f"run{k}.txt")
         if not os.path.exists(path):
             raise RuntimeError(f"run {k} in {work} wrote no waveform")
-        waves.append(np.loadtxt(path, skiprows=1))
-    return waves
+        result.append(np.loadtxt(path, skiprows=1))
+    return result
 
 
-def measure(wave, vdd, skip_ns):
+def measure(wave, supply, skip_ns):
     """Frequency (MHz), I to Q delay (share of a period), I duty (%), ring and converter power (mW)."""
-    time, out_i, out_q = wave[:, 0], wave[:, 1], wave[:, 2]
-    keep = time >= skip_ns * 1e-9
-    edges = tuning.crossings(time[keep], out_i[keep], vdd / 2)
-    freq = tuning.frequency(edges)
-    edges_q = tuning.crossings(time[keep], out_q[keep], vdd / 2)
-    span = (time >= edges[0]) & (time <= edges[-1])
-
-    def power(current):
-        return -vdd * np.trapezoid(current[span], time[span]) / (edges[-1] - edges[0]) * 1e3
-
-    later = [t for t in edges_q if t > edges[0]]
-    if not later:
+    time_s, out_i, out_q = wave[:, 0], wave[:, 1], wave[:, 2]
+    keep = time_s >= skip_ns * 1e-9
+    rises = waves.rising_edges(time_s[keep], out_i[keep], supply / 2)
+    falls = waves.falling_edges(time_s[keep], out_i[keep], supply / 2)
+    if rises.size < CYCLES - 1:
+        raise ValueError(f"{rises.size} rising edges, {CYCLES - 1} needed")
+    freq = waves.frequency(rises)
+    rises_q = waves.rising_edges(time_s[keep], out_q[keep], supply / 2)
+    later = rises_q[rises_q > rises[0]]
+    if later.size == 0:
         raise ValueError("no Q edge after the first I edge")
-    lag = (later[0] - edges[0]) * freq
-    falls = tuning.crossings(time[keep], -out_i[keep], -vdd / 2)
-    duty = tuning.duty(edges, falls)
-    return freq / 1e6, lag, duty, power(wave[:, 3]), power(wave[:, 4])
+    lag = (later[0] - rises[0]) * freq
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    duty = waves.duty(rises, falls)
+    ring = waves.power(time_s, wave[:, 3], supply, rises[0], rises[-1])
+    d2s = waves.power(time_s, wave[:, 4], supply, rises[0], rises[-1])
+    return freq / 1e6, lag, duty, ring, d2s
 
 
-def schedule(band, vctrl, guess):
+def schedule(band, vctrl, guess, supply):
     """Stop time and time step of one run from a frequency guess (MHz) for its point."""
     freq = guess(band, vctrl)
     stop = SKIP_NS + CYCLES * 1e3 / (freq / MARGIN)
-    return (band, vctrl, stop, 1e6 / (STEPS * freq * MARGIN))
+    return (band, vctrl, stop, 1e6 / (STEPS * freq * MARGIN), supply)
 
 
 def estimator(probe, low, high):
@@ -172,30 +182,31 @@ def estimator(probe, low, high):
     return guess
 
 
-def sweep(folder, points, vdd):
+def sweep(folder, name, points, vdd):
     """Measure every point, and run again with a finer guess where the first run fell short."""
     rows = {}
     for attempt in range(2):
-        waves = simulate(folder, f"sweep{attempt}", points, "kick", vdd)
+        result = simulate(folder, f"{name}{attempt}", points, "kick", vdd)
         retry = []
-        for point, wave in zip(points, waves):
-            band, vctrl, stop, step = point
+        for point, wave in zip(points, result):
+            band, vctrl, stop, step, supply = point
             try:
-                row = measure(wave, vdd, SKIP_NS)
+                row = measure(wave, supply, SKIP_NS)
             except ValueError as error:
                 if attempt:
                     raise SystemExit(f"band {band} at vctrl {vctrl:.3f} V: {error}")
-                retry.append((band, vctrl, 2 * stop, step))
+                retry.append((band, vctrl, 2 * stop, step, supply))
                 continue
             period_ps = 1e6 / row[0]
             if period_ps < STEPS * step * 0.9 or stop - SKIP_NS < CYCLES * period_ps / 1e3:
                 if attempt:
                     raise SystemExit(f"band {band} at vctrl {vctrl:.3f} V: guess missed")
-                retry.append(schedule(band, vctrl, lambda b, v: row[0]))
+                retry.append(schedule(band, vctrl, lambda b, v: row[0], supply))
                 continue
-            rows[(band, vctrl)] = row
+            rows[(band, round(vctrl, 6), round(supply, 6))] = row
         if not retry:
             break
+        print(f"{name}: {len(retry)} runs again with a measured guess", file=sys.stderr)
         points = retry
     return rows
 
@@ -211,34 +222,60 @@ def startup(folder, vdd, guess):
     for band in (BANDS[0], BANDS[-1]):
         freq = guess(band, 0.0)
         stop = max(STARTUP_NS, STARTUP_CYCLES * 1e3 * MARGIN / freq)
-        points.append((band, 0.0, stop, 1e6 / (STARTUP_STEPS * freq * MARGIN)))
+        points.append((band, 0.0, stop, 1e6 / (STARTUP_STEPS * freq * MARGIN), vdd))
     for state in ("low", "high", "imbalance"):
-        waves = simulate(folder, f"start_{state}", points, state, vdd)
-        for (band, vctrl, stop, step), wave in zip(points, waves):
+        result = simulate(folder, f"start_{state}", points, state, vdd)
+        for (band, vctrl, stop, step, supply), wave in zip(points, result):
             late = wave[:, 0] >= stop * 0.5e-9
-            edges = tuning.crossings(wave[late, 0], wave[late, 1], vdd / 2)
-            if len(edges) < 3:
-                failures.append(f"{state} start, band {band}, vctrl {vctrl:.2f} V: {len(edges)} edges")
+            edges = waves.rising_edges(wave[late, 0], wave[late, 1], supply / 2)
+            if edges.size < 3:
+                failures.append(f"{state} start, band {band}, vctrl {vctrl:.2f} V: {edges.size} edges")
     return failures
+
+
+def window_points(vdd):
+    """Window ends, the three hold presets, the coarse set of ends and presets, and the dense grid.
+
+    Each preset takes the place of the nearest point of an even grid, so no two samples crowd together.
+    """
+    low, high = 0.6, vdd - 0.4
+    presets = [round(vdd * 4 / 9, 6), round(vdd / 2, 6), round(vdd * 6 / 9, 6)]
+    coarse = sorted({low, round(high, 6)} | set(presets))
+    grid = [round(float(v), 6) for v in np.linspace(low, high, GRID)]
+    for preset in presets:
+        nearest = min(range(1, GRID - 1), key=lambda k: abs(grid[k] - preset))
+        grid[nearest] = preset
+    if sorted(set(grid)) != grid:
+        raise ValueError(f"presets {presets} do not fit a {GRID}-point grid from {low} to {high} V")
+    return low, round(high, 6), presets, coarse, grid
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    low, high = 0.6, vdd - 0.4
-    window = [low + (high - low) * k / (INSIDE + 1) for k in range(INSIDE + 2)]
+    low, high, presets, coarse, grid = window_points(vdd)
 
     # PROBE
-    probe_points = [(BANDS[0], 0.0, 20.0, 20.0), (BANDS[0], high, 20.0, 20.0), (BANDS[-1], high, 40.0, 40.0)]
-    waves = simulate(folder, "probe", probe_points, "kick", vdd)
-    probe = [measure(wave, vdd, SKIP_NS)[0] for wave in waves]
+    probe_points = [(BANDS[0], 0.0, 12.0, 20.0, vdd), (BANDS[0], high, 12.0, 20.0, vdd),
+                    (BANDS[-1], high, 24.0, 40.0, vdd)]
+    probe = [measure(wave, vdd, SKIP_NS)[0] for wave in simulate(folder, "probe", probe_points, "kick", vdd)]
     guess = estimator(probe, low, high)
 
-    # SWEEP
-    points = [schedule(b, v, guess) for b in BANDS for v in window + [0.0]]
-    measured = sweep(folder, points, vdd)
-    rows = [(b, v) + measured[(b, v)] for b, v, _, _ in points]
+    # COARSE SWEEP AND VSS
+    points = [schedule(b, v, guess, vdd) for b in BANDS for v in coarse]
+    points += [schedule(b, 0.0, guess, vdd) for b in (BANDS[0], BANDS[-1])]
+    measured = sweep(folder, "coarse", points, vdd)
 
+    # DENSE SWEEP
+    dense = []
+    for band in BANDS:
+        span = [measured[(band, v, round(vdd, 6))][0] for v in coarse]
+        if min(span) <= DENSE_MHZ[1] and max(span) >= DENSE_MHZ[0]:
+            dense.append(band)
+    points = [schedule(b, v, guess, vdd) for b in dense for v in grid if v not in coarse]
+    measured.update(sweep(folder, "dense", points, vdd))
+
+    rows = sorted((b, v) + row for (b, v, s), row in measured.items())
     with open(os.path.join(folder, "osc_table.csv"), "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(["band", "vctrl_v", "freq_mhz", "iq_lag_period", "duty_pct", "ring_mw", "d2s_tap_mw"])
@@ -246,30 +283,58 @@ def main():
             out.writerow([row[0], f"{row[1]:.4f}", f"{row[2]:.3f}", f"{row[3]:.4f}", f"{row[4]:.2f}",
                           f"{row[5]:.4f}", f"{row[6]:.4f}"])
 
+    # CREDITED WINDOW AND COVERAGE
+    curves = waves.band_curves([(b, v, f) for b, v, f, *_ in rows], low, high)
+    credited = waves.credited_ranges(curves, presets[0], presets[2], presets[1])
+    with open(os.path.join(folder, "osc_credited.csv"), "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["band", "points", "start_v", "stop_v", "low_mhz", "high_mhz", "secant_mhz_per_v",
+                      "start_gain_mhz_per_v", "stop_gain_mhz_per_v"])
+        for band in BANDS:
+            window = credited.get(band)
+            if window is None:
+                out.writerow([band, curves[band][0].size] + [""] * 7)
+                continue
+            out.writerow([band, curves[band][0].size, f"{window['start_v']:.4f}", f"{window['stop_v']:.4f}",
+                          f"{window['low_mhz']:.3f}", f"{window['high_mhz']:.3f}", f"{window['secant']:.1f}",
+                          f"{window['start_gain']:.1f}", f"{window['stop_gain']:.1f}"])
+    ranges = {b: (w["low_mhz"], w["high_mhz"]) for b, w in credited.items()}
+    covered_low, covered_high, pairs = waves.coverage(ranges, TARGET_MHZ)
+
+    # GAIN AND PUSHING AT 800 MHZ
+    spans = {b: credited[b]["span"] for b in dense if b in credited}
+    band, vctrl, gain = waves.gain_at(curves, spans, GAIN_MHZ, presets[1])
+    ends = credited[band]
+    push_points = [schedule(band, vctrl, lambda b, v: GAIN_MHZ * share ** 2, vdd * share) for share in PUSH]
+    pushed = sweep(folder, "pushing", push_points, vdd)
+    supplies = [p[4] for p in push_points]
+    at_gain = [pushed[(band, round(vctrl, 6), round(s, 6))] for s in supplies]
+    push = waves.pushing(supplies, [row[0] for row in at_gain])
+    nominal = at_gain[PUSH.index(1.0)]
+
     # START-UP
     failures = startup(folder, vdd, guess)
     if failures:
         raise SystemExit("no oscillation: " + "; ".join(failures))
 
-    table = [(b, v, f) for b, v, f, *_ in rows]
-    ranges = tuning.band_ranges(table, low, high)
-    covered_low, covered_high, pairs = tuning.coverage(ranges, TARGET_MHZ)
-    band, vctrl, freq, gain = tuning.gain_near(table, GAIN_MHZ, low, high)
-    at_gain = next(r for r in rows if r[0] == band and r[1] == vctrl)
-    vss_freq = min(f for b, v, f in table if v == 0.0)
-
+    vss_freq = min(row[0] for (b, v, s), row in measured.items() if v == 0.0)
     print(f"covered_low_mhz = {covered_low:.2f}")
     print(f"covered_high_mhz = {covered_high:.2f}")
     for pair in pairs:
         print(f"overlap_pct = {pair:.2f}")
-    print(f"kvco_mhz_per_v = {gain:.1f}")
     print(f"vss_freq_mhz = {vss_freq:.2f}")
     print(f"band_800 = {band}")
     print(f"vctrl_800_v = {vctrl:.3f}")
-    print(f"freq_800_mhz = {freq:.2f}")
-    print(f"duty_800_pct = {at_gain[4]:.2f}")
-    print(f"ring_power_mw = {at_gain[5]:.3f}")
-    print(f"d2s_tap_power_mw = {at_gain[6]:.3f}")
+    print(f"freq_800_mhz = {nominal[0]:.2f}")
+    print(f"kvco_mhz_per_v = {gain:.1f}")
+    print(f"kvco_low_end_mhz_per_v = {ends['start_gain']:.1f}")
+    print(f"kvco_high_end_mhz_per_v = {ends['stop_gain']:.1f}")
+    print(f"pushing_mhz_per_v = {push:.1f}")
+    print(f"freq_800_low_supply_mhz = {at_gain[0][0]:.2f}")
+    print(f"freq_800_high_supply_mhz = {at_gain[-1][0]:.2f}")
+    print(f"duty_800_pct = {nominal[2]:.2f}")
+    print(f"ring_power_mw = {nominal[3]:.3f}")
+    print(f"d2s_tap_power_mw = {nominal[4]:.3f}")
 
 
 if __name__ == "__main__":

@@ -312,3 +312,231 @@ def power(t, i_supply, vdd, t0, t1):
     charge = np.sum((current[1:] + current[:-1]) * np.diff(grid)) / 2.0
     # ngspice gives a source's current as negative while it delivers power.
     return float(-vdd * charge / (t1 - t0) * 1e3)
+
+
+# STEP RESPONSE
+
+def _step(times, error, start, final):
+    """_step(times, error, start, final) -> (times, error less final, step less final) from the first sample
+    at or after start."""
+    times, error = _signal(times, error, "error")
+    start = float(start)
+    final = float(final)
+    if not np.isfinite(start) or start > times[-2]:
+        raise ValueError(f"step time {start} leaves fewer than 2 samples")
+    if not np.isfinite(final):
+        raise ValueError("the final value is not finite")
+    first = int(np.searchsorted(times, start))
+    error = error[first:] - final
+    if error[0] == 0:
+        raise ValueError("the error at the step equals the final value")
+    return times[first:], error, error[0]
+
+
+def final_value(error, count):
+    """final_value(error, count) -> mean of the last count samples of a response."""
+    error = np.asarray(error, dtype=float)
+    count = int(count)
+    if error.ndim != 1 or count < 1 or error.size < count + 1:
+        raise ValueError(f"need more than {count} samples for the final value, got {error.size}")
+    if not np.all(np.isfinite(error[-count:])):
+        raise ValueError("the final samples hold NaN or infinity")
+    return float(np.mean(error[-count:]))
+
+
+def settling_time(times, error, start, final=0.0, fraction=0.1):
+    """settling_time(times, error, start, final=0, fraction=0.1) -> time from start until the error stays
+    within fraction of the step of its final value, interpolated between samples."""
+    fraction = _positive(fraction, "fraction")
+    times, error, step = _step(times, error, start, final)
+    limit = fraction * abs(step)
+    outside = np.flatnonzero(np.abs(error) > limit)
+    last = outside[-1]
+    if last == error.size - 1:
+        raise ValueError(f"the error is still beyond {fraction:.0%} of the step at the last sample")
+    high, low = abs(error[last]), abs(error[last + 1])
+    crossing = times[last] + (high - limit) / (high - low) * (times[last + 1] - times[last])
+    return float(crossing - times[0])
+
+
+def overshoot(times, error, start, final=0.0):
+    """overshoot(times, error, start, final=0) -> the output's overshoot after a phase step, as a fraction
+    of the step.
+
+    The output follows the reference, so its overshoot is the largest excursion of the error past its final
+    value, on the side opposite to the step. A response that never crosses the final value gives 0.
+    """
+    times, error, step = _step(times, error, start, final)
+    return float(max(0.0, np.max(-error / step)))
+
+
+def relative_difference(reference, other):
+    """relative_difference(reference, other) -> |other - reference| / |reference|."""
+    reference = float(reference)
+    other = float(other)
+    if not (np.isfinite(reference) and np.isfinite(other)) or reference == 0:
+        raise ValueError(f"cannot compare {other} with {reference}")
+    return abs(other - reference) / abs(reference)
+
+
+# TUNING CURVES
+
+def band_curves(table, low, high):
+    """band_curves(table, low, high) -> {band: (vctrl, frequency)} of the points inside [low, high], by vctrl."""
+    low = float(low)
+    high = float(high)
+    if not (np.isfinite(low) and np.isfinite(high) and low < high):
+        raise ValueError(f"window [{low}, {high}] is empty")
+    points = {}
+    for row in table:
+        if len(row) != 3:
+            raise ValueError(f"row {row!r} is not (band, vctrl, frequency)")
+        try:
+            band, vctrl, freq = int(row[0]), float(row[1]), float(row[2])
+        except (TypeError, ValueError):
+            raise ValueError(f"row {row!r} is not (band, vctrl, frequency)") from None
+        if band != row[0] or not (np.isfinite(vctrl) and np.isfinite(freq)) or freq <= 0:
+            raise ValueError(f"row {row!r} has no valid band, vctrl or frequency")
+        if low - 1e-9 <= vctrl <= high + 1e-9:
+            points.setdefault(band, []).append((vctrl, freq))
+    if not points:
+        raise ValueError("no point inside the window")
+
+    curves = {}
+    for band, pairs in sorted(points.items()):
+        pairs.sort()
+        vctrl = np.array([v for v, _ in pairs])
+        freq = np.array([f for _, f in pairs])
+        if np.any(np.diff(vctrl) < 1e-6):
+            raise ValueError(f"band {band} has two points at one vctrl")
+        if vctrl[0] > low + 1e-6 or vctrl[-1] < high - 1e-6:
+            raise ValueError(f"band {band} is not swept to both window ends")
+        curves[band] = (vctrl, freq)
+    return curves
+
+
+def _point(vctrl, level):
+    """_point(vctrl, level) -> index of the sample at level, which must have been sampled."""
+    index = int(np.argmin(np.abs(vctrl - level)))
+    if abs(vctrl[index] - level) > 1e-6:
+        raise ValueError(f"no sample at {level:.4f} V")
+    return index
+
+
+def secant(vctrl, freq, v_low, v_high):
+    """secant(vctrl, freq, v_low, v_high) -> frequency change per volt between the samples at v_low and v_high."""
+    if not v_low < v_high:
+        raise ValueError("the secant needs v_low below v_high")
+    first, last = _point(vctrl, v_low), _point(vctrl, v_high)
+    return float((freq[last] - freq[first]) / (vctrl[last] - vctrl[first]))
+
+
+def credited_window(vctrl, freq, v_low, v_high, middle, floor=0.7, ceiling=1.4):
+    """credited_window(vctrl, freq, v_low, v_high, middle) -> (first, last) sample index, or None.
+
+    A segment between neighbouring samples is credited when its slope lies within floor to ceiling
+    times the secant between v_low and v_high. The window is the run of credited segments that
+    reaches the middle preset.
+    """
+    gain = secant(vctrl, freq, v_low, v_high)
+    if gain <= 0:
+        raise ValueError(f"secant gain {gain:g} is not positive")
+    slopes = np.diff(freq) / np.diff(vctrl)
+    good = (slopes >= floor * gain) & (slopes <= ceiling * gain)
+    seeds = [k for k in range(slopes.size)
+             if good[k] and vctrl[k] <= middle + 1e-6 and vctrl[k + 1] >= middle - 1e-6]
+    if not seeds:
+        return None
+    first, last = seeds[0], seeds[-1]
+    while first > 0 and good[first - 1]:
+        first -= 1
+    while last + 1 < slopes.size and good[last + 1]:
+        last += 1
+    return first, last + 1
+
+
+def credited_ranges(curves, v_low, v_high, middle):
+    """credited_ranges(curves, v_low, v_high, middle) -> {band: window}, bands with no credit left out.
+
+    Each window holds the sample span, start_v, stop_v, low_mhz, high_mhz, secant, start_gain and
+    stop_gain, with the gains taken from the end segments of the credited run (frequency in the
+    table's unit per volt).
+    """
+    windows = {}
+    for band, (vctrl, freq) in sorted(curves.items()):
+        span = credited_window(vctrl, freq, v_low, v_high, middle)
+        if span is None:
+            continue
+        first, last = span
+        part = freq[first:last + 1]
+        windows[band] = {
+            "span": (first, last),
+            "start_v": float(vctrl[first]),
+            "stop_v": float(vctrl[last]),
+            "low_mhz": float(part.min()),
+            "high_mhz": float(part.max()),
+            "secant": secant(vctrl, freq, v_low, v_high),
+            "start_gain": float((freq[first + 1] - freq[first]) / (vctrl[first + 1] - vctrl[first])),
+            "stop_gain": float((freq[last] - freq[last - 1]) / (vctrl[last] - vctrl[last - 1])),
+        }
+    return windows
+
+
+def overlap(slower, faster):
+    """overlap(slower, faster) -> top of the slower band less bottom of the faster, in percent of the latter."""
+    return 100.0 * (float(slower[1]) - float(faster[0])) / float(faster[0])
+
+
+def coverage(ranges, target):
+    """coverage(ranges, target) -> (covered low, covered high, overlap of each pair, fastest pair first).
+
+    ranges maps a band code to its (low, high). A higher code is the slower band, and the run of
+    overlapping neighbours around the band that holds target ends at a missing code or a gap.
+    """
+    if not ranges:
+        raise ValueError("no band range")
+    home = [b for b in sorted(ranges) if ranges[b][0] <= target <= ranges[b][1]]
+    if not home:
+        raise ValueError(f"no band reaches {target}")
+    first = last = home[0]
+    while first - 1 in ranges and overlap(ranges[first], ranges[first - 1]) > 0:
+        first -= 1
+    while last + 1 in ranges and overlap(ranges[last + 1], ranges[last]) > 0:
+        last += 1
+    pairs = [overlap(ranges[b + 1], ranges[b]) for b in range(first, last)]
+    low = min(ranges[b][0] for b in range(first, last + 1))
+    high = max(ranges[b][1] for b in range(first, last + 1))
+    return low, high, pairs
+
+
+def gain_at(curves, windows, target, middle):
+    """gain_at(curves, windows, target, middle) -> band, vctrl and gain where a credited segment crosses target.
+
+    windows maps a band to its credited (first, last) sample indices. Where several bands reach target,
+    the one that puts it nearest the middle preset is taken, as the band search aims there. The vctrl is
+    interpolated within the segment, and the gain is the segment's slope.
+    """
+    found = []
+    for band, (first, last) in sorted(windows.items()):
+        vctrl, freq = curves[band]
+        for k in range(first, last):
+            if freq[k] <= target <= freq[k + 1] and freq[k + 1] > freq[k]:
+                slope = (freq[k + 1] - freq[k]) / (vctrl[k + 1] - vctrl[k])
+                found.append((band, float(vctrl[k] + (target - freq[k]) / slope), float(slope)))
+                break
+    if not found:
+        raise ValueError(f"no credited window reaches {target}")
+    return min(found, key=lambda item: abs(item[1] - middle))
+
+
+def pushing(supply, freq):
+    """pushing(supply, freq) -> frequency change per volt of supply, by a least-squares line (2 points at least)."""
+    supply = np.asarray(supply, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if supply.ndim != 1 or supply.shape != freq.shape or supply.size < 2:
+        raise ValueError("pushing needs matching supply and frequency lists of two or more points")
+    if not (np.all(np.isfinite(supply)) and np.all(np.isfinite(freq))):
+        raise ValueError("supply or frequency holds NaN or infinity")
+    if np.ptp(supply) <= 0:
+        raise ValueError("the supply points are all equal")
+    return float(np.polyfit(supply, freq, 1)[0])

@@ -1,0 +1,321 @@
+// Closed-loop testbench of kq_ctrl around the core model.
+`timescale 1ns/1fs
+
+module kq_loop_tb;
+
+  localparam real REF_HALF_NS = 5.0;
+  localparam real TIME_LIMIT_NS = 200000.0;
+  localparam real SETTLE_LIMIT_NS = 40000.0;
+
+  // CLOCK AND RESET
+  logic ref_run = 1'b1;
+  logic ref_clk = 1'b0;
+  logic rst_n = 1'b1;
+
+  always begin
+    #(REF_HALF_NS);
+    if (ref_run) ref_clk = ~ref_clk;
+  end
+
+  // DEVICE AND MODEL
+  logic        reg_we = 1'b0;
+  logic [3:0]  reg_addr = 4'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic [15:0] reg_rdata;
+  logic        bias_en, pfd_en, div_rstb, hold, chop, cmp_clk, locked, cal_done, cal_fail;
+  logic [1:0]  preset, nsel;
+  logic [3:0]  band, gain, mon_sel;
+  logic [5:0]  duty_i, duty_q, duty_ib, duty_qb;
+  logic [6:0]  skew_i, skew_q, skew_ib, skew_qb;
+  logic        fb, cmp, phase_i, phase_q, phase_ib, phase_qb;
+  real         vctrl;
+
+  kq_ctrl dut (
+    .ref_clk, .fb_clk(fb), .rst_n, .cmp, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .bias_en, .pfd_en, .div_rstb, .hold, .preset, .nsel, .band, .gain,
+    .duty_i, .duty_q, .duty_ib, .duty_qb, .skew_i, .skew_q, .skew_ib, .skew_qb,
+    .mon_sel, .chop, .cmp_clk, .locked, .cal_done, .cal_fail);
+
+  kq_core_model core (
+    .ref_clk, .bias_en, .pfd_en, .rstb(div_rstb), .n(nsel), .band, .gain, .hold, .p(preset),
+    .duty_i, .duty_q, .duty_ib, .duty_qb, .skew_i, .skew_q, .skew_ib, .skew_qb,
+    .mon_sel, .chop, .cclk(cmp_clk), .phi(phase_i), .phq(phase_q), .phib(phase_ib), .phqb(phase_qb),
+    .fb, .cmp, .vctrl);
+
+  // CHECK BOOKKEEPING
+  int checks = 0;
+  int failures = 0;
+
+  task automatic check(input string name, input bit ok, input string detail);
+    checks++;
+    if (!ok) failures++;
+    $display("CHECK %s %s %s", ok ? "PASS" : "FAIL", name, detail);
+  endtask
+
+  task automatic result(input string name, input real value);
+    $display("RESULT %s %0.6g", name, value);
+  endtask
+
+  // WATCHERS
+  int   pump_while_held = 0;
+  real  last_fb_ns = -1.0;
+  real  shortest_fb_ns = 1e9;
+
+  // Sampled mid-cycle, because hold and pfd_en change on the same clock edge
+  always @(negedge ref_clk)
+    if (rst_n && pfd_en && hold) pump_while_held++;
+
+  real first_lock_ns = -1.0;
+
+  always @(posedge locked)
+    if (first_lock_ns < 0.0) first_lock_ns = $realtime;
+
+  real  fb_period_ns = 0.0;
+
+  always @(posedge fb) begin
+    if (hold && last_fb_ns > 0.0 && $realtime - last_fb_ns < shortest_fb_ns)
+      shortest_fb_ns = $realtime - last_fb_ns;
+    if (last_fb_ns > 0.0) fb_period_ns = $realtime - last_fb_ns;
+    last_fb_ns = $realtime;
+  end
+
+  // REGISTER ACCESS
+  task automatic write_reg(input logic [3:0] addr, input logic [15:0] data);
+    @(negedge ref_clk);
+    reg_addr = addr;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(negedge ref_clk);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [3:0] addr, output logic [15:0] data);
+    @(negedge ref_clk);
+    reg_addr = addr;
+    #1;
+    data = reg_rdata;
+  endtask
+
+  task automatic write_n(input int n_value);
+    write_reg(4'd0, 16'h0010 | 16'(n_value - 6));
+  endtask
+
+  // Waits for a condition with a bound in ns, returns the time taken or -1
+  task automatic wait_done(input real limit_ns, output real taken_ns);
+    real start_ns;
+    start_ns = $realtime;
+    taken_ns = -1.0;
+    while ($realtime - start_ns < limit_ns) begin
+      @(posedge ref_clk or negedge ref_clk);
+      if (cal_done && locked) begin
+        taken_ns = $realtime - start_ns;
+        break;
+      end
+    end
+  endtask
+
+  // PHASE MEASUREMENT
+  real last_rise [4];
+  real high_ns [4];
+
+  always @(posedge phase_i) last_rise[0] = $realtime;
+  always @(posedge phase_q) last_rise[1] = $realtime;
+  always @(posedge phase_ib) last_rise[2] = $realtime;
+  always @(posedge phase_qb) last_rise[3] = $realtime;
+  always @(negedge phase_i) high_ns[0] = $realtime - last_rise[0];
+  always @(negedge phase_q) high_ns[1] = $realtime - last_rise[1];
+  always @(negedge phase_ib) high_ns[2] = $realtime - last_rise[2];
+  always @(negedge phase_qb) high_ns[3] = $realtime - last_rise[3];
+
+  // Spacing between rising edges and duty, averaged over 64 output cycles
+  real spacing [4];
+  real duty [4];
+
+  task automatic measure_phases();
+    real edge_ns [5], period_ns;
+    for (int k = 0; k < 4; k++) begin
+      spacing[k] = 0.0;
+      duty[k] = 0.0;
+    end
+    for (int cycle = 0; cycle < 64; cycle++) begin
+      @(posedge phase_i) edge_ns[0] = $realtime;
+      @(posedge phase_q) edge_ns[1] = $realtime;
+      @(posedge phase_ib) edge_ns[2] = $realtime;
+      @(posedge phase_qb) edge_ns[3] = $realtime;
+      @(posedge phase_i) edge_ns[4] = $realtime;
+      #0.01;
+      period_ns = edge_ns[4] - edge_ns[0];
+      for (int k = 0; k < 4; k++) begin
+        spacing[k] = spacing[k] + 360.0 * (edge_ns[k + 1] - edge_ns[k]) / period_ns / 64.0;
+        duty[k] = duty[k] + 100.0 * high_ns[k] / period_ns / 64.0;
+      end
+    end
+  endtask
+
+  // SHARED STEPS
+  real released_ns;
+
+  task automatic start(input int n_value);
+    rst_n = 1'b0;
+    repeat (4) @(posedge ref_clk);
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    released_ns = $realtime;
+    write_n(n_value);
+  endtask
+
+  task automatic report_state(input string tag);
+    logic [15:0] status;
+    read_reg(4'd11, status);
+    result({tag, "_band"}, band);
+    result({tag, "_gain"}, gain);
+    result({tag, "_n"}, 6 + nsel);
+    result({tag, "_vctrl_v"}, vctrl);
+    result({tag, "_status"}, status);
+  endtask
+
+  task automatic cold_start(input string tag, input int n_value, input bit expect_pass);
+    real taken_ns;
+    logic [15:0] status;
+    bit stayed;
+    start(n_value);
+    wait_done(SETTLE_LIMIT_NS + 2000.0, taken_ns);
+    if (taken_ns > 0.0) taken_ns = $realtime - released_ns;
+    result({tag, "_settle_us"}, taken_ns / 1000.0);
+    result({tag, "_lock_us"}, (first_lock_ns - released_ns) / 1000.0);
+    check({tag, "_settled_in_40us"}, taken_ns > 0.0 && taken_ns <= SETTLE_LIMIT_NS,
+          $sformatf("N=%0d lock and calibration done at %0.2f us", n_value, taken_ns / 1000.0));
+    if (taken_ns < 0.0) return;
+    report_state(tag);
+    check({tag, "_monitor_idle"}, mon_sel[3] == 1'b1, $sformatf("mon_sel=%b after calibration", mon_sel));
+    if (expect_pass) begin
+      check({tag, "_calibration_passed"}, !cal_fail, $sformatf("cal_fail=%b", cal_fail));
+      measure_phases();
+      for (int k = 0; k < 4; k++) begin
+        result($sformatf("%s_spacing_%0d_deg", tag, k), spacing[k]);
+        result($sformatf("%s_duty_%0d_pct", tag, k), duty[k]);
+      end
+      check({tag, "_spacing_after_calibration"},
+            spacing[0] > 87.5 && spacing[0] < 92.5 && spacing[1] > 87.5 && spacing[1] < 92.5 &&
+            spacing[2] > 87.5 && spacing[2] < 92.5 && spacing[3] > 87.5 && spacing[3] < 92.5,
+            $sformatf("%0.2f %0.2f %0.2f %0.2f deg", spacing[0], spacing[1], spacing[2], spacing[3]));
+      check({tag, "_duty_after_calibration"},
+            duty[0] > 49.0 && duty[0] < 51.0 && duty[1] > 49.0 && duty[1] < 51.0 &&
+            duty[2] > 49.0 && duty[2] < 51.0 && duty[3] > 49.0 && duty[3] < 51.0,
+            $sformatf("%0.2f %0.2f %0.2f %0.2f %%", duty[0], duty[1], duty[2], duty[3]));
+    end
+    stayed = 1'b1;
+    repeat (200) begin
+      @(posedge ref_clk);
+      if (!locked) stayed = 1'b0;
+    end
+    read_reg(4'd11, status);
+    check({tag, "_lock_held"}, stayed && !status[1], $sformatf("status=%h", status));
+  endtask
+
+  // CASES
+  string case_name;
+  string tag;
+  int n_value;
+
+  // A case that hangs counts as a failed check
+  initial begin
+    #(TIME_LIMIT_NS);
+    check("time_limit", 1'b0, $sformatf("case %s still running at %0.0f us", case_name, TIME_LIMIT_NS / 1000.0));
+    $display("SUMMARY checks=%0d failures=%0d", checks, failures);
+    $finish;
+  end
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no case: give +case=NAME");
+    if (!$value$plusargs("tag=%s", tag)) tag = case_name;
+    if (!$value$plusargs("n=%d", n_value)) n_value = 8;
+
+    if (case_name == "cold") begin
+        cold_start(tag, n_value, 1'b1);
+        if (n_value == 6)
+          check({tag, "_fastest_trial_fb"}, shortest_fb_ns >= 5.0,
+                $sformatf("shortest fb period while held %0.3f ns", shortest_fb_ns));
+    end else if (case_name == "trim_fail") begin
+        real taken_ns;
+        logic [15:0] status;
+        int search_index;
+        if (!$value$plusargs("search=%d", search_index)) $fatal(1, "no search index: give +search=K");
+        start(n_value);
+        wait_done(SETTLE_LIMIT_NS + 2000.0, taken_ns);
+        read_reg(4'd11, status);
+        result({tag, "_status"}, status);
+        check({tag, "_calibration_fail"}, taken_ns > 0.0 && cal_fail && status[5] && status[8 + search_index],
+              $sformatf("done after %0.2f us, status=%h, search %0d", taken_ns / 1000.0, status, search_index));
+    end else if (case_name == "write_n_calibrating") begin
+        real taken_ns, write_ns, restart_ns;
+        logic [15:0] status;
+        start(8);
+        wait (mon_sel[3] == 1'b0);
+        #1000.0;
+        write_n(n_value);
+        write_ns = $realtime;
+        read_reg(4'd11, status);
+        check({tag, "_write_held"}, status[6] && !hold, $sformatf("status=%h hold=%b after the write", status, hold));
+        wait (hold == 1'b1);
+        restart_ns = $realtime - write_ns;
+        result({tag, "_restart_after_ns"}, restart_ns);
+        check({tag, "_restart_at_step_end"}, restart_ns > 30.0 && restart_ns < 5000.0,
+              $sformatf("restart %0.1f ns after the write", restart_ns));
+        wait_done(SETTLE_LIMIT_NS, taken_ns);
+        check({tag, "_relock"}, taken_ns > 0.0 && nsel == 2'(n_value - 6) && !cal_fail,
+              $sformatf("N=%0d done %0.2f us after restart", 6 + nsel, taken_ns / 1000.0));
+    end else if (case_name == "write_n_locked") begin
+        real taken_ns;
+        start(7);
+        wait_done(SETTLE_LIMIT_NS + 2000.0, taken_ns);
+        write_n(n_value);
+        repeat (3) @(posedge ref_clk);
+        check({tag, "_restart"}, hold && !locked && !cal_done, $sformatf("hold=%b locked=%b", hold, locked));
+        wait_done(SETTLE_LIMIT_NS, taken_ns);
+        check({tag, "_relock"}, taken_ns > 0.0 && nsel == 2'(n_value - 6) && !cal_fail,
+              $sformatf("N=%0d done %0.2f us after the write", 6 + nsel, taken_ns / 1000.0));
+    end else if (case_name == "reference_stop") begin
+        real taken_ns, stop_ns, held_ns, stop_fb_period_ns;
+        logic [15:0] status;
+        bit cleared;
+        start(n_value);
+        wait_done(SETTLE_LIMIT_NS + 2000.0, taken_ns);
+        @(negedge ref_clk);
+        ref_run = 1'b0;
+        stop_ns = $realtime;
+        stop_fb_period_ns = fb_period_ns;
+        fork
+          wait (pfd_en == 1'b0 && locked == 1'b0);
+          #500.0;
+        join_any
+        disable fork;
+        held_ns = $realtime - stop_ns;
+        result({tag, "_pfd_held_after_ns"}, held_ns);
+        // Once the PFD is held, the filter is emptied so that the ring runs at its vss frequency
+        core.lf.set_state(0.0, 0.0);
+        #1000.0;
+        cleared = !locked && !pfd_en;
+        #(2000.0 - ($realtime - stop_ns));
+        cleared = cleared && !locked && !pfd_en;
+        // Four quiet fb cycles, the two-flop synchroniser and the last edge itself
+        check({tag, "_lock_cleared"}, cleared && held_ns < 8.0 * stop_fb_period_ns,
+              $sformatf("PFD held and lock cleared %0.1f ns after the stop (fb period %0.2f ns), locked=%b pfd_en=%b at 2 us",
+              held_ns, stop_fb_period_ns, locked, pfd_en));
+        ref_run = 1'b1;
+        repeat (8) @(posedge ref_clk);
+        read_reg(4'd11, status);
+        check({tag, "_reference_lost_flag"}, status[2] && !status[0], $sformatf("status=%h", status));
+        wait_done(SETTLE_LIMIT_NS, taken_ns);
+        result({tag, "_relock_us"}, taken_ns / 1000.0);
+        check({tag, "_relock"}, taken_ns > 0.0, $sformatf("relock and calibration %0.2f us after restore", taken_ns / 1000.0));
+    end else begin
+      $fatal(1, "unknown case %s", case_name);
+    end
+
+    check({tag, "_pump_off_while_held"}, pump_while_held == 0, $sformatf("%0d cycles with pfd_en and hold", pump_while_held));
+    $display("SUMMARY checks=%0d failures=%0d", checks, failures);
+    $finish;
+  end
+
+endmodule

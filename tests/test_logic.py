@@ -1,0 +1,177 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import logic  # noqa: E402
+
+UNITS = [(12 + code % 4) / 19 * (19 / 14 if (code // 4) % 2 else 1) * (11 / 6 if code >= 8 else 1)
+         for code in range(16)]
+
+
+def small_params(tmp_path, extra=""):
+    path = tmp_path / "params.txt"
+    lines = [
+        "vdd_v 1.8  # supply",
+        "vctrl_points_v 0.0 0.6 1.4",
+        "preset_v 0.8 0.9 1.2",
+        "band_freq_hz_3 300e6 700e6 900e6",
+        "icp_a_n8 " + " ".join(f"{8 * 5e-6 * unit:.6e}" for unit in UNITS),
+        "skew_delay_s " + " ".join(f"{(code - 64) * 1e-12:.3e}" for code in range(128)),
+        "duty_shift_pct " + " ".join(f"{(code - 32) * 0.25:.3f}" for code in range(64)),
+    ]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return str(path)
+
+
+# PARAMETER FILE
+
+def test_parameters_are_read_with_comments(tmp_path):
+    params = logic.parse_params(small_params(tmp_path, "# a comment line\n\n"))
+    assert params["vdd_v"] == [1.8]
+    assert params["band_freq_hz_3"] == [300e6, 700e6, 900e6]
+    assert len(params["skew_delay_s"]) == 128
+
+
+@pytest.mark.parametrize("extra", ["preset_v 1 2 3\n", "leg_tau_s 5O-9\n", "leg_tau_s\n", "Leg 1\n", "leg nan\n"])
+def test_garbled_parameter_lines_fail(tmp_path, extra):
+    with pytest.raises(logic.BenchError):
+        logic.parse_params(small_params(tmp_path, extra))
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.parse_params(str(tmp_path / "none.txt"))
+
+
+def test_missing_or_short_parameter_fails(tmp_path):
+    params = logic.parse_params(small_params(tmp_path))
+    with pytest.raises(logic.BenchError):
+        logic.need(params, "leg_tau_s")
+    with pytest.raises(logic.BenchError):
+        logic.need(params, "preset_v", 4)
+
+
+# TABLE LOOK-UP
+
+def test_band_frequency_between_points(tmp_path):
+    params = logic.parse_params(small_params(tmp_path))
+    assert logic.band_hz(params, 3, 1.0) == pytest.approx(800e6)
+    assert logic.band_hz(params, 3, 0.3) == pytest.approx(500e6)
+    assert logic.band_hz(params, 3, 0.6) == pytest.approx(700e6)
+    assert logic.band_hz(params, 3, 1.8) == pytest.approx(900e6)
+
+
+def test_gain_count_step_known_answer(tmp_path):
+    params = logic.parse_params(small_params(tmp_path))
+    # 750 and 850 MHz at the presets, N = 8: 12.5 MHz of fb over 64 cycles of 10 ns
+    assert logic.gain_count_step(params, 3, 8) == pytest.approx(8.0)
+
+
+def test_nearest_gain_code_known_gains(tmp_path):
+    params = logic.parse_params(small_params(tmp_path))
+    assert logic.nearest_gain_code(params, 8, 500e6) == 6
+    assert logic.nearest_gain_code(params, 8, 250e6) == 15
+    assert logic.nearest_gain_code(params, 8, 400e6) == 9
+    assert logic.nearest_gain_code(params, 8, 900e6) == 0
+
+
+def test_nearest_gain_code_follows_the_table_order(tmp_path):
+    params = logic.parse_params(small_params(tmp_path))
+    params["icp_a_n8"] = list(reversed(params["icp_a_n8"]))
+    assert logic.nearest_gain_code(params, 8, 500e6) == 9
+    assert logic.nearest_gain_code(params, 8, 250e6) == 0
+
+
+def test_gain_codes_within_one_count(tmp_path):
+    params = logic.parse_params(small_params(tmp_path))
+    codes, exact = logic.gain_codes_within_count(params, 3, 8)
+    # 8 counts over 0.4 V give 250 MHz/V, and 7 to 9 counts read over 0.388 V span 226 to 290 MHz/V
+    assert exact == 15
+    assert codes == {13, 14, 15}
+
+
+def test_loop_constant_error_known_answer(tmp_path):
+    params = logic.parse_params(small_params(tmp_path))
+    # 250 MHz/V with code 15 (1.964 units, 78.6 uA at N = 8) against 40 uA x 500 MHz/V
+    assert logic.loop_constant_error(params, 3, 8, 15) == pytest.approx(UNITS[15] * 250 / 500 - 1, rel=1e-3)
+    assert logic.loop_constant_error(params, 3, 8, 6) == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_trim_ends_known_answer(tmp_path):
+    params = logic.parse_params(small_params(tmp_path))
+    (skew_bottom, skew_top), (duty_bottom, duty_top) = logic.trim_ends(params)
+    assert skew_bottom == pytest.approx(-64e-12 * 800e6 * 360)
+    assert skew_top == pytest.approx(63e-12 * 800e6 * 360)
+    assert (duty_bottom, duty_top) == pytest.approx((-8.0, 7.75))
+
+
+def test_beyond_moves_away_from_the_other_end():
+    assert logic.beyond(-8.0, 7.75, 2.0) == pytest.approx(-10.0)
+    assert logic.beyond(7.75, -8.0, 2.0) == pytest.approx(9.75)
+    assert logic.beyond(3.8, -8.8, 2.0) == pytest.approx(5.8)
+    assert logic.beyond(-8.8, 3.8, 2.0) == pytest.approx(-10.8)
+
+
+# SIMULATOR LOG
+
+GOOD_LOG = """CHECK PASS cold_settled_in_40us N=8 lock and calibration done at 33.03 us
+RESULT cold_band 6
+CHECK FAIL cold_lock_held status=0019
+SUMMARY checks=2 failures=1
+../../bench/logic/kq_loop_tb.sv:288: $finish called at 35261000000 (1fs)
+"""
+
+
+def test_log_with_a_failure():
+    parsed = logic.parse_log(GOOD_LOG)
+    assert [(name, ok) for name, ok, _ in parsed["checks"]] == [("cold_settled_in_40us", True),
+                                                              ("cold_lock_held", False)]
+    assert parsed["results"] == {"cold_band": 6.0}
+
+
+@pytest.mark.parametrize("log", [
+    GOOD_LOG.replace("SUMMARY checks=2 failures=1\n", ""),
+    GOOD_LOG.replace("failures=1", "failures=0"),
+    GOOD_LOG.replace("CHECK FAIL", "CHECK MAYBE"),
+    GOOD_LOG.replace("RESULT cold_band 6", "RESULT cold_band six"),
+    GOOD_LOG + "FATAL: model/kq_cp_model.sv:45: pump input unknown\n",
+    "",
+])
+def test_garbled_or_short_logs_fail(log):
+    with pytest.raises(logic.BenchError):
+        logic.parse_log(log)
+
+
+def test_reset_log():
+    log = "UNKNOWN cmp_clk = 000000000000000x\nSUMMARY unknown=1\n"
+    assert logic.parse_log(log, reset=True) == {"unknown": 1}
+    with pytest.raises(logic.BenchError):
+        logic.parse_log("SUMMARY unknown=2\n" + log.splitlines()[0], reset=True)
+
+
+# MODEL CHECKS
+
+def test_model_checks_pass_and_fail(tmp_path):
+    params = logic.parse_params(small_params(tmp_path))
+    results = {"t_band": 3, "t_gain": 14, "t_n": 8, "t_vctrl_v": 1.0}
+    assert all(ok for _, ok, _ in logic.model_checks(params, "t", results))
+
+    outside = dict(results, t_vctrl_v=0.7)
+    failed = {name for name, ok, _ in logic.model_checks(params, "t", outside) if not ok}
+    assert failed == {"t_lock_point"}
+
+    params["band_freq_hz_3"] = [300e6, 805e6, 1005e6]
+    failed = {name for name, ok, _ in logic.model_checks(params, "t", results) if not ok}
+    assert failed == {"t_band_window"}
+
+    params = logic.parse_params(small_params(tmp_path))
+    wrong_gain = dict(results, t_gain=6)
+    failed = {name for name, ok, _ in logic.model_checks(params, "t", wrong_gain) if not ok}
+    assert failed == {"t_gain_code"}
+
+
+def test_model_checks_without_results_fail(tmp_path):
+    params = logic.parse_params(small_params(tmp_path))
+    assert [ok for _, ok, _ in logic.model_checks(params, "t", {"t_band": 3})] == [False]
