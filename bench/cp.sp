@@ -1,7 +1,7 @@
 kq_cp pump currents, matching over vctrl and locked-state charge
 
 .param vc = 1.0
-.param c0 = 0 c1 = 0 k0 = 1 k1 = 1 k2 = 0
+.param c0 = 0 c1 = 0 k0 = 0 k1 = 1 k2 = 1 k3 = 0
 .param uplo = 1 uphi = 1 dnlo = 0 dnhi = 0
 
 Vdd vdd 0 {vdd}
@@ -15,11 +15,13 @@ Vn1 n1r 0 {c1*vdd}
 Vg0 g0r 0 {k0*vdd}
 Vg1 g1r 0 {k1*vdd}
 Vg2 g2r 0 {k2*vdd}
+Vg3 g3r 0 {k3*vdd}
 Rn0 n0r n0 1k
 Rn1 n1r n1 1k
 Rg0 g0r g0 1k
 Rg1 g1r g1 1k
 Rg2 g2r g2 1k
+Rg3 g3r g3 1k
 
 * PFD-LIKE DRIVE
 * Each line has its own two-inverter driver, so true and complement cross
@@ -40,7 +42,7 @@ xddn vdd 0 dnr dn drv
 xddnb vdd 0 dnbr dnb drv
 
 * PUMP
-xcp vdd 0 ib_cp up upb dn dnb n0 n1 g0 g1 g2 vctrl kq_cp
+xcp vdd 0 ib_cp up upb dn dnb n0 n1 g0 g1 g2 g3 vctrl kq_cp
 
 * VCTRL HOLD
 Vhold vh 0 {vc}
@@ -53,42 +55,62 @@ op
 let top = v(vdd) - 0.4
 set vtop = "$&top"
 
-* GAIN TABLE, N = 8, MIDDLE OF THE WINDOW
+* GAIN TABLE, MIDDLE OF THE WINDOW
+* Each code is the mean of the up and the down current, as the loop sees it.
 alterparam vc = 1.0
-alterparam c0 = 0
-alterparam c1 = 1
-alterparam uplo = 1
-alterparam dnlo = 0
-set iprev = 0
+alterparam uphi = 1
+alterparam dnhi = 0
 set smax = 0
 set smin = 100
-foreach k 0 1 2 3 4 5 6 7
-  let kv = $k
-  let bit0 = kv - 2 * floor(kv / 2)
-  let bit1 = floor(kv / 2) - 2 * floor(kv / 4)
-  let bit2 = floor(kv / 4)
-  set b0 = "$&bit0"
-  set b1 = "$&bit1"
-  set b2 = "$&bit2"
-  alterparam k0 = $b0
-  alterparam k1 = $b1
-  alterparam k2 = $b2
-  reset
-  op
-  let iv = i(Vhold)
-  let ratio = iv / 40e-6
-  echo "gain code $k"
-  echo "gain_ratio = $&ratio"
-  if $k > 0
-    let st = (iv / $iprev - 1) * 100
-    if st > $smax
-      set smax = "$&st"
+foreach nv 6 7 8
+  let nsel0 = $nv - 6 - 2 * floor(($nv - 6) / 2)
+  let nsel1 = floor(($nv - 6) / 2)
+  set a0 = "$&nsel0"
+  set a1 = "$&nsel1"
+  alterparam c0 = $a0
+  alterparam c1 = $a1
+  set iprev = 0
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let kv = $k
+    let bit0 = kv - 2 * floor(kv / 2)
+    let bit1 = floor(kv / 2) - 2 * floor(kv / 4)
+    let bit2 = floor(kv / 4) - 2 * floor(kv / 8)
+    let bit3 = floor(kv / 8)
+    set b0 = "$&bit0"
+    set b1 = "$&bit1"
+    set b2 = "$&bit2"
+    set b3 = "$&bit3"
+    alterparam k0 = $b0
+    alterparam k1 = $b1
+    alterparam k2 = $b2
+    alterparam k3 = $b3
+    alterparam uplo = 1
+    alterparam dnlo = 0
+    reset
+    op
+    let iv = i(Vhold)
+    set iup = "$&iv"
+    alterparam uplo = 0
+    alterparam dnlo = 1
+    reset
+    op
+    let iv = ($iup - i(Vhold)) / 2
+    let icp = iv * 1e6
+    let ratio = iv / ($nv * 5e-6)
+    echo "config: N $nv, gain code $k"
+    echo "icp_ua = $&icp"
+    echo "gain_ratio = $&ratio"
+    if $k > 0
+      let st = (iv / $iprev - 1) * 100
+      if st > $smax
+        set smax = "$&st"
+      end
+      if st < $smin
+        set smin = "$&st"
+      end
     end
-    if st < $smin
-      set smin = "$&st"
-    end
+    set iprev = "$&iv"
   end
-  set iprev = "$&iv"
 end
 echo "gain_step_max_pct = $smax"
 echo "gain_step_min_pct = $smin"
@@ -96,15 +118,16 @@ echo "gain_step_min_pct = $smin"
 * UP AND DOWN CURRENTS OVER THE WINDOW
 foreach vcx 0.6 1.0 $vtop
   alterparam vc = $vcx
-  foreach cfg 63 73 83 80 87
+  foreach cfg 615 715 815 800 806
     let cv = $cfg
-    let nv = floor(cv / 10)
-    let kv = cv - 10 * nv
+    let nv = floor(cv / 100)
+    let kv = cv - 100 * nv
     let nsel0 = nv - 6 - 2 * floor((nv - 6) / 2)
     let nsel1 = floor((nv - 6) / 2)
     let bit0 = kv - 2 * floor(kv / 2)
     let bit1 = floor(kv / 2) - 2 * floor(kv / 4)
-    let bit2 = floor(kv / 4)
+    let bit2 = floor(kv / 4) - 2 * floor(kv / 8)
+    let bit3 = floor(kv / 8)
     set nn = "$&nv"
     set kk = "$&kv"
     set a0 = "$&nsel0"
@@ -112,11 +135,13 @@ foreach vcx 0.6 1.0 $vtop
     set b0 = "$&bit0"
     set b1 = "$&bit1"
     set b2 = "$&bit2"
+    set b3 = "$&bit3"
     alterparam c0 = $a0
     alterparam c1 = $a1
     alterparam k0 = $b0
     alterparam k1 = $b1
     alterparam k2 = $b2
+    alterparam k3 = $b3
     alterparam uplo = 1
     alterparam dnlo = 0
     reset
@@ -140,9 +165,10 @@ end
 * LOCKED STATE, N = 8, NOMINAL CODE
 alterparam c0 = 0
 alterparam c1 = 1
-alterparam k0 = 1
+alterparam k0 = 0
 alterparam k1 = 1
-alterparam k2 = 0
+alterparam k2 = 1
+alterparam k3 = 0
 foreach vcx 0.6 1.0 $vtop
   alterparam vc = $vcx
   alterparam uplo = 1
@@ -169,7 +195,7 @@ foreach vcx 0.6 1.0 $vtop
   let qnet = qv[k2] - qv[k1]
   let offs = qnet / $iref * 1e12
   let pwu = (ev[k2] - ev[k1]) / 10n * 1e6
-  echo "config: vctrl $vcx V, N 8, gain code 3, 150 ps pulses"
+  echo "config: vctrl $vcx V, N 8, gain code 6, 150 ps pulses"
   echo "static_offset_ps = $&offs"
   echo "power_uw = $&pwu"
 end

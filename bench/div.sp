@@ -1,4 +1,4 @@
-* kq_div testbench: division ratio at 1.3 GHz and 600 MHz, reset, power and delay at 800 MHz
+* kq_div testbench: division ratio at 2.3 GHz and 600 MHz, reset, power and delay at 800 MHz
 
 .option method=trap
 Vdd vdd 0 {vdd}
@@ -20,7 +20,10 @@ XMP2 o2 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=
 .ends fbload
 
 * STIMULUS
-Vfast sfast 0 pulse(0 {vdd} 0.2n 40p 40p {0.5/1.3g-40p} {1/1.3g})
+* The fast clock sits above the ring's fastest band with vctrl at vdd at every corner (1139, 1552 and
+* 2068 MHz at ss, tt and ff), because a reset band or a lost reference can leave the ring there.
+.param ftop = 2.3g
+Vfast sfast 0 pulse(0 {vdd} 0.2n 40p 40p {0.5/ftop-40p} {1/ftop})
 Vslow sslow 0 pulse(0 {vdd} 0.2n 40p 40p {0.5/0.6g-40p} {1/0.6g})
 Vmid smid 0 pulse(0 {vdd} 0.2n 40p 40p {0.5/0.8g-40p} {1/0.8g})
 Vrst srst 0 pwl(0 0 3n 0 3.06n {vdd} 60n {vdd} 60.06n 0 70n 0 70.06n {vdd})
@@ -29,7 +32,7 @@ xds vdd 0 sslow clks driver
 xdm vdd 0 smid clkm driver
 xdr vdd 0 srst rstb driver
 
-* DIVIDERS AT 1.3 GHZ
+* DIVIDERS AT THE TOP
 xf6 vdd 0 clkf 0 0 rstb fbf6 kq_div
 xf7 vdd 0 clkf vdd 0 rstb fbf7 kq_div
 xf8 vdd 0 clkf 0 vdd rstb fbf8 kq_div
@@ -37,7 +40,7 @@ xlf6 vdd 0 fbf6 fbload
 xlf7 vdd 0 fbf7 fbload
 xlf8 vdd 0 fbf8 fbload
 
-* RECOVERY FROM AN ILLEGAL STATE AT 1.3 GHZ
+* RECOVERY FROM AN ILLEGAL STATE AT THE TOP
 * flops start at q = 1010, a state outside every count sequence
 xr6 vdd 0 clkf 0 0 vdd fbr6 kq_div
 xr7 vdd 0 clkf vdd 0 vdd fbr7 kq_div
@@ -68,7 +71,9 @@ xlm8 vdd 0 fbm8 fbload
 run
 let supply = vdd[0]
 let half = supply/2
-let fast = 1/1.3e9
+let fast = 1/2.3e9
+let clk_top_mhz = 2300
+echo "clk_top_mhz = $&clk_top_mhz"
 let slow = 1/0.6e9
 let fmax_ok = 1
 let slow_ok = 1
@@ -135,7 +140,7 @@ if abs(ratio - 8) > 0.01
 end
 echo "ratio_600mhz_n8 = $&ratio"
 
-* RESET HOLD AND RESTART AT 1.3 GHZ
+* RESET HOLD AND RESTART AT THE TOP
 let fb_reset_max = 0
 meas tran fbmax max v(fbf6) from=62n to=70n
 if fbmax > fb_reset_max

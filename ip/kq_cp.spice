@@ -1,24 +1,26 @@
-.subckt kq_cp vdd vss ib up upb dn dnb n0 n1 g0 g1 g2 vctrl
+.subckt kq_cp vdd vss ib up upb dn dnb n0 n1 g0 g1 g2 g3 vctrl
 
 * REFERENCE
-XMR0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=11 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ eleven units take the 5 uA from the bias
+XMR0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=19 l=4 nf=19 ad=2.9 as=2.9 pd=25.8 ps=25.8 $ nineteen units take the 5 uA from the bias
 
-* GAIN STAGE A, 8/7 ON G0
-XMA7 pa ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 nf=7 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ 7/11 sets code 0 at 0.64
-XMA1 xa ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
-XSA1 pa g0 xa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPA pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ ten units, long for matching
+* GAIN STAGE A, 13/12 ON G0, 14/12 ON G1
+XMA12 pa ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06 $ 12/19 sets code 0 at 0.63
+XMA1 xa1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XSA1 pa g0 xa1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2 xa2 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ two units
+XSA2 pa g1 xa2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPA pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 $ fourteen units, long for matching
 
-* GAIN STAGE B, 13/10 ON G1
-XMB10 nbb pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ copy of MPA
-XMB3 xb pa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ three units
-XSB3 nbb g1 xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNB nbb nbb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ ten units
+* GAIN STAGE B, 19/14 ON G2
+XMB14 nbb pa vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 $ copy of MPA
+XMB5 xb pa vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ five units
+XSB5 nbb g2 xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB nbb nbb vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ six units
 
-* GAIN STAGE C, 1.686 ON G2
-XMC10 pc nbb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ copy of MNB
-XMC7 xc nbb vss vss sky130_fd_pr__nfet_01v8 w=6.86 l=4 nf=7 ad=1.137 as=1.137 pd=10.24 ps=10.24 $ 6.86 units keep the step from code 3 to 4 under 15 %
-XSC7 pc g2 xc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* GAIN STAGE C, 11/6 ON G3
+XMC6 pc nbb vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ copy of MNB
+XMC5 xc nbb vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ five units
+XSC5 pc g3 xc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPC pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ one pump unit, 5 uA at gain 1
 
 * SINK REFERENCE
@@ -61,9 +63,9 @@ XGDDp gdd dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XGDDn gdd dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * STEERING
-XSUP vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small to limit charge injection
-XSUD dum gud sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XSUP
-XSDN vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 64 uA at the bottom of the window
+XSUP vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um leaves the source array 0.3 V at 76 uA at the top of the window, ss
+XSUD dum gud sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XSUP
+XSDN vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops 0.1 V at 76 uA at the bottom of the window, ss
 XSDD dum gdd sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XSDN
 
 * REPLICA BUFFER

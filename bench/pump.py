@@ -1,0 +1,312 @@
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waves  # noqa: E402
+
+F_REF = 100e6
+ERRORS_S = (0.0, 5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12)
+GAIN_ERROR_S = 10e-12
+FIRST_EDGE_S = 3e-9
+FIRST_MEASURED = 2
+MEASURED_CYCLES = 2
+NOMINAL_GAIN = 6
+NOMINAL_N = 8
+GAIN_FLOOR = 0.5
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ARITHMETIC
+
+def net_charge(t, current, t0, t1):
+    """net_charge(t, current, t0, t1) -> charge in C delivered over [t0, t1], by the trapezoid rule."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or t.size < 2:
+        raise ValueError("time and current must be equal-length vectors of at least 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
+        raise ValueError("NaN or infinity in the current")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not strictly increasing")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError(f"window {t0:g} to {t1:g} s is outside the run ({t[0]:g} to {t[-1]:g} s)")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, current)], current[inside], [np.interp(t1, t, current)]))
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+
+
+def pulse_width(t, v, threshold, t0, t1):
+    """pulse_width(t, v, threshold, t0, t1) -> width in s of the one high pulse that starts inside [t0, t1]."""
+    rise = waves.rising_edges(t, v, threshold)
+    fall = waves.falling_edges(t, v, threshold)
+    rise = rise[(rise >= t0) & (rise <= t1)]
+    if rise.size != 1:
+        raise ValueError(f"{rise.size} rising edges between {t0:g} and {t1:g} s, expected 1")
+    fall = fall[fall > rise[0]]
+    if fall.size == 0:
+        raise ValueError(f"pulse from {rise[0]:g} s never falls")
+    return float(fall[0] - rise[0])
+
+
+def small_signal_gain(charges, icp, error):
+    """small_signal_gain(charges, icp, error) -> (gain above zero, gain below zero) as fractions of icp error.
+
+    charges maps phase error in s (fb later than ref is positive) to net charge in C into vctrl.
+    """
+    if not (np.isfinite(icp) and icp > 0):
+        raise ValueError(f"pump current must be positive, got {icp}")
+    if not error > 0:
+        raise ValueError(f"error must be positive, got {error}")
+    points = {round(key * 1e15): value for key, value in charges.items()}
+    for key in (0, round(error * 1e15), round(-error * 1e15)):
+        if key not in points:
+            raise ValueError(f"no charge at a phase error of {key * 1e-3:g} ps")
+    zero = points[0]
+    above = (points[round(error * 1e15)] - zero) / (icp * error)
+    below = (zero - points[round(-error * 1e15)]) / (icp * error)
+    return float(above), float(below)
+
+
+def zero_crossing(charges):
+    """zero_crossing(charges) -> phase error in s at which the net charge crosses zero (the offset in lock)."""
+    if len(charges) < 2:
+        raise ValueError("at least 2 phase errors are needed")
+    errors = np.array(sorted(charges))
+    values = np.array([charges[key] for key in errors], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("NaN or infinity in the charges")
+    for index in range(errors.size - 1):
+        low, high = values[index], values[index + 1]
+        if low == 0:
+            return float(errors[index])
+        if low < 0 < high:
+            return float(errors[index] + (errors[index + 1] - errors[index]) * -low / (high - low))
+    if values[-1] == 0:
+        return float(errors[-1])
+    raise ValueError("the net charge does not rise through zero over the phase errors given")
+
+
+# DECK
+
+DRIVER = """
+.subckt pump_inv vdd vss in out wp=2 wn=1
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends pump_inv
+"""
+
+
+def code_pins(values):
+    lines = ["Vhi bench_hi 0 {vdd}", "Vlo bench_lo 0 0"]
+    for pin, level in values.items():
+        lines.append(f"Rcode_{pin} {pin} {'bench_hi' if level else 'bench_lo'} 1k")
+    return "\n".join(lines)
+
+
+def deck(env, gain, n, errors_s, vctrl, prefix):
+    """One deck: the DC pump currents first, then one transient of the PFD and pump for each phase error."""
+    vdd = float(env["SIGNOFF_VDD"])
+    pins = {"bias_en": 1}
+    for bit in range(4):
+        pins[f"g{bit}"] = (gain >> bit) & 1
+    for bit in range(2):
+        pins[f"n{bit}"] = ((n - 6) >> bit) & 1
+    period = 1 / F_REF
+    high = period / 2 - 60e-12
+    stop = FIRST_EDGE_S + (FIRST_MEASURED + MEASURED_CYCLES - 0.25) * period
+    runs = []
+    for index, error in enumerate(errors_s):
+        runs.append(f"""alterparam err = {error:.6e}
+reset
+tran 1p {stop:.6e} 0 5p
+write {prefix}_{index}.raw i(vhold) v(up) v(dn)""")
+    runs = "\n".join(runs)
+    return f"""* keaquad PFD and pump transfer near zero
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+{DRIVER}
+.param err = 0
+Vdd vdd 0 {{vdd}}
+{code_pins(pins)}
+
+* CLOCKS
+Vref sref 0 PULSE(0 {{vdd}} {FIRST_EDGE_S:.6e} 60p 60p {high:.6e} {period:.6e})
+Vfb sfb 0 PULSE(0 {{vdd}} {{{FIRST_EDGE_S:.6e} + err}} 60p 60p {high:.6e} {period:.6e})
+xref1 vdd 0 sref refm pump_inv wp=1 wn=0.5
+xref2 vdd 0 refm ref pump_inv
+xfb1 vdd 0 sfb fbm pump_inv wp=1 wn=0.5
+xfb2 vdd 0 fbm fb pump_inv
+
+* ENABLE
+* The PFD is held in reset through the operating point, so that the run starts with no pump current and
+* the filter's main capacitor starts at vctrl. It is released 2 ns before the first reference edge.
+Ven sen 0 PWL(0 0 1n 0 1.06n {{vdd}})
+xen1 vdd 0 sen enm pump_inv wp=1 wn=0.5
+xen2 vdd 0 enm pfd_en pump_inv
+
+* LOOP SIDE
+xbias vdd 0 bias_en ib_cp ib_d2s ib_duty ib_vhold kq_bias
+xpfd vdd 0 pfd_en ref fb up upb dn dnb kq_pfd
+xcp vdd 0 ib_cp up upb dn dnb n0 n1 g0 g1 g2 g3 vctrl kq_cp
+xlf vctrl 0 kq_lf
+Vhold held 0 {vctrl:.6f}
+XRhold vctrl held 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+* DC PUMP
+* A second pump with its own bias gives the static currents, because the PFD can not hold one side on.
+xbias_dc vdd 0 bias_en ib_dc ib_d2s_dc ib_duty_dc ib_vhold_dc kq_bias
+xcp_dc vdd 0 ib_dc up_dc upb_dc dn_dc dnb_dc n0 n1 g0 g1 g2 g3 out_dc kq_cp
+Vup_dc up_src 0 {{vdd}}
+Vupb_dc upb_src 0 0
+Vdn_dc dn_src 0 0
+Vdnb_dc dnb_src 0 {{vdd}}
+Rup_dc up_src up_dc 1k
+Rupb_dc upb_src upb_dc 1k
+Rdn_dc dn_src dn_dc 1k
+Rdnb_dc dnb_src dnb_dc 1k
+Vout_dc out_dc 0 {vctrl:.6f}
+
+.option method=trap
+.control
+set filetype=binary
+op
+let sourced = i(vout_dc)
+echo "pump sourced $&sourced"
+alter vup_dc dc=0
+alter vupb_dc dc={vdd}
+alter vdn_dc dc={vdd}
+alter vdnb_dc dc=0
+op
+let sunk = -i(vout_dc)
+echo "pump sunk $&sunk"
+alter vdn_dc dc=0
+alter vdnb_dc dc={vdd}
+{runs}
+.endc
+.end
+"""
+
+
+def run_ngspice(text, name, directory):
+    path = directory / f"{name}.sp"
+    path.write_text(text)
+    log = directory / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, stdout=stream,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    output = log.read_text(errors="replace")
+    if done.returncode != 0 or "error" in output.lower().replace("reltol", ""):
+        failed = [line for line in output.splitlines() if "error" in line.lower()][:5]
+        raise BenchError(f"ngspice failed on {name}: {failed or done.returncode}")
+    return output
+
+
+def echoed(output, label):
+    values = [line.split(label, 1)[1].split() for line in output.splitlines() if line.startswith(label)]
+    if len(values) != 1 or len(values[0]) != 1:
+        raise BenchError(f"'{label}' missing or repeated in the log")
+    try:
+        return float(values[0][0])
+    except ValueError:
+        raise BenchError(f"'{label}' is not a number: {values[0][0]}") from None
+
+
+# TRANSFER
+
+def transfer(env, directory, gain, n, errors_s=ERRORS_S, vctrl=None):
+    """transfer(env, directory, gain, n, errors_s, vctrl) -> dict of the PFD and pump transfer near zero.
+
+    Keys: charge_c (phase error in s to net charge in C into vctrl over one reference cycle), icp_up_a,
+    icp_dn_a, icp_a (their mean, static), reset_s (overlap of up and dn at the smallest error), offset_s
+    (error at which the charge crosses zero, given two errors or more) and, when 0 and +-10 ps are among
+    the errors, gain_above and gain_below (charge slope as a fraction of icp). vctrl defaults to 0.55 vdd.
+    """
+    directory = Path(directory)
+    vdd = float(env["SIGNOFF_VDD"])
+    if not 6 <= n <= 8 or not 0 <= gain <= 15:
+        raise ValueError(f"N {n} or gain code {gain} out of range")
+    if len(set(errors_s)) != len(errors_s) or not errors_s:
+        raise ValueError("phase errors must be given once each")
+    vctrl = 0.55 * vdd if vctrl is None else vctrl
+    prefix = f"pump_g{gain}_n{n}_v{round(vctrl * 1000)}"
+    output = run_ngspice(deck(env, gain, n, errors_s, vctrl, prefix), prefix, directory)
+    up, down = echoed(output, "pump sourced"), echoed(output, "pump sunk")
+    if min(up, down) <= 0:
+        raise BenchError(f"pump current has the wrong sign: up {up}, down {down}")
+
+    period = 1 / F_REF
+    event = FIRST_EDGE_S + FIRST_MEASURED * period
+    t0, t1 = event - 0.3 * period, event + (MEASURED_CYCLES - 0.3) * period
+    charges, widths = {}, {}
+    for index, error in enumerate(errors_s):
+        t, data = waves.read_raw(directory / f"{prefix}_{index}.raw")
+        current = data.get("i(vhold)")
+        if current is None or "v(up)" not in data or "v(dn)" not in data:
+            raise BenchError(f"{prefix}_{index}.raw lacks i(vhold), v(up) or v(dn)")
+        charges[error] = net_charge(t, current, t0, t1) / MEASURED_CYCLES
+        widths[error] = min(pulse_width(t, data["v(up)"], vdd / 2, t0, t0 + period),
+                            pulse_width(t, data["v(dn)"], vdd / 2, t0, t0 + period))
+
+    icp = (up + down) / 2
+    result = {"charge_c": charges, "icp_up_a": up, "icp_dn_a": down, "icp_a": icp,
+              "reset_s": widths[min(errors_s, key=abs)]}
+    if len(errors_s) > 1:
+        result["offset_s"] = zero_crossing(charges)
+    if all(any(abs(error - point) < 1e-15 for error in errors_s) for point in (0, GAIN_ERROR_S, -GAIN_ERROR_S)):
+        result["gain_above"], result["gain_below"] = small_signal_gain(charges, icp, GAIN_ERROR_S)
+    return result
+
+
+# BENCH
+
+def main():
+    env = os.environ
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        if key not in env:
+            raise BenchError(f"{key} is not set")
+    directory = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    start = time.process_time() + sum(os.times()[2:4])
+    result = transfer(env, directory, NOMINAL_GAIN, NOMINAL_N)
+    cpu = time.process_time() + sum(os.times()[2:4]) - start
+    ends = {vctrl: transfer(env, directory, NOMINAL_GAIN, NOMINAL_N, (0.0,), vctrl) for vctrl in (0.6, vdd - 0.4)}
+
+    icp = result["icp_a"]
+    print(f"config: {env['SIGNOFF_CORNER']}, N {NOMINAL_N}, gain code {NOMINAL_GAIN}, vctrl 0.55 vdd")
+    print(f"icp_ua = {icp * 1e6:.6g}")
+    print(f"icp_up_ua = {result['icp_up_a'] * 1e6:.6g}")
+    print(f"icp_dn_ua = {result['icp_dn_a'] * 1e6:.6g}")
+    for error in sorted(result["charge_c"]):
+        charge = result["charge_c"][error]
+        print(f"config: phase error {error * 1e12:+.0f} ps")
+        print(f"net_charge_fc = {charge * 1e15:.6g}")
+        print(f"net_ps = {charge / icp * 1e12:.6g}")
+    print(f"reset_pulse_ps = {result['reset_s'] * 1e12:.6g}")
+    print(f"offset_ps = {result['offset_s'] * 1e12:.6g}")
+    print(f"gain_above = {result['gain_above']:.6g}")
+    print(f"gain_below = {result['gain_below']:.6g}")
+    print(f"transfer_cpu_s = {cpu:.3g}")
+    for vctrl, end in ends.items():
+        print(f"config: zero phase error, vctrl {vctrl:.3g} V")
+        print(f"window_net_ps = {end['charge_c'][0.0] / end['icp_a'] * 1e12:.6g}")
+    if min(result["gain_above"], result["gain_below"]) < GAIN_FLOOR:
+        print(f"pump gain below {GAIN_FLOOR} of Icp near zero phase error", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, OSError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,174 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import pump  # noqa: E402
+
+ICP = 40e-6
+VDD = 1.8
+
+
+def pulse(t, start, width, level, ramp=20e-12):
+    """Trapezoid whose mid-level crossings sit at start and start + width."""
+    rise = np.clip((t - start + ramp / 2) / ramp, 0, 1)
+    fall = np.clip((t - start - width + ramp / 2) / ramp, 0, 1)
+    return level * (rise - fall)
+
+
+def linear_charges(above, below, offset=0.0, errors=pump.ERRORS_S):
+    """Charge against phase error with its own slope on each side of zero, as fractions of ICP."""
+    return {error: ICP * ((above if error > 0 else below) * error + offset) for error in errors}
+
+
+# NET CHARGE
+
+def test_up_pulse_gives_its_charge():
+    t = np.arange(0, 10e-9, 1e-12)
+    current = pulse(t, 3e-9, 200e-12, ICP)
+    assert pump.net_charge(t, current, 1e-9, 9e-9) == pytest.approx(ICP * 200e-12, rel=1e-3)
+
+
+def test_overlapping_up_and_down_leave_the_difference():
+    t = np.arange(0, 10e-9, 1e-12)
+    current = pulse(t, 3e-9, 210e-12, ICP) - pulse(t, 3e-9, 200e-12, 1.04 * ICP)
+    expected = ICP * 210e-12 - 1.04 * ICP * 200e-12
+    assert pump.net_charge(t, current, 1e-9, 9e-9) == pytest.approx(expected, rel=1e-3)
+    assert pump.net_charge(t, -current, 1e-9, 9e-9) == pytest.approx(-expected, rel=1e-3)
+
+
+def test_window_edges_are_interpolated():
+    t = np.linspace(0, 10e-9, 11)
+    current = np.full(t.size, ICP)
+    assert pump.net_charge(t, current, 0.25e-9, 7.75e-9) == pytest.approx(ICP * 7.5e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("t, current, window", [
+    (np.linspace(0, 1e-8, 11), np.ones(11), (0, 2e-8)),
+    (np.linspace(0, 1e-8, 11), np.ones(10), (0, 5e-9)),
+    (np.linspace(0, 1e-8, 11)[::-1], np.ones(11), (0, 5e-9)),
+    (np.linspace(0, 1e-8, 11), np.r_[np.ones(10), np.nan], (0, 5e-9)),
+    (np.linspace(0, 1e-8, 11), np.ones(11), (5e-9, 5e-9)),
+])
+def test_bad_current_or_window_fails(t, current, window):
+    with pytest.raises(ValueError):
+        pump.net_charge(t, current, *window)
+
+
+# PULSE WIDTH
+
+def test_pulse_width_inside_window():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = pulse(t, 3e-9, 201.5e-12, VDD) + pulse(t, 8e-9, 300e-12, VDD)
+    assert pump.pulse_width(t, v, VDD / 2, 2e-9, 5e-9) == pytest.approx(201.5e-12, abs=0.1e-12)
+    assert pump.pulse_width(t, v, VDD / 2, 7e-9, 9e-9) == pytest.approx(300e-12, abs=0.1e-12)
+
+
+def test_missing_or_double_pulse_fails():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = pulse(t, 3e-9, 200e-12, VDD) + pulse(t, 4e-9, 200e-12, VDD)
+    with pytest.raises(ValueError):
+        pump.pulse_width(t, v, VDD / 2, 5e-9, 9e-9)
+    with pytest.raises(ValueError):
+        pump.pulse_width(t, v, VDD / 2, 2e-9, 5e-9)
+    stuck = pulse(t, 3e-9, 20e-9, VDD)
+    with pytest.raises(ValueError):
+        pump.pulse_width(t, stuck, VDD / 2, 2e-9, 5e-9)
+
+
+# GAIN NEAR ZERO
+
+def test_gain_each_side_in_order():
+    above, below = pump.small_signal_gain(linear_charges(1.0, 0.6, offset=-14e-12), ICP, 10e-12)
+    assert above == pytest.approx(1.0, rel=1e-9)
+    assert below == pytest.approx(0.6, rel=1e-9)
+    above, below = pump.small_signal_gain(linear_charges(0.6, 1.0), ICP, 10e-12)
+    assert above == pytest.approx(0.6, rel=1e-9)
+    assert below == pytest.approx(1.0, rel=1e-9)
+
+
+def test_gain_scales_with_current():
+    charges = linear_charges(1.0, 1.0)
+    assert pump.small_signal_gain(charges, 2 * ICP, 10e-12) == pytest.approx((0.5, 0.5), rel=1e-9)
+
+
+def test_dead_zone_reads_low():
+    charges = {error: ICP * np.sign(error) * max(abs(error) - 8e-12, 0) for error in pump.ERRORS_S}
+    above, below = pump.small_signal_gain(charges, ICP, 10e-12)
+    assert above == pytest.approx(0.2, rel=1e-9)
+    assert below == pytest.approx(0.2, rel=1e-9)
+    assert max(above, below) < pump.GAIN_FLOOR
+
+
+def test_swapped_sign_reads_negative():
+    charges = {error: -value for error, value in linear_charges(1.0, 1.0).items()}
+    assert pump.small_signal_gain(charges, ICP, 10e-12) == pytest.approx((-1.0, -1.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("charges, icp", [
+    ({0.0: 0.0, 10e-12: 4e-16}, ICP),
+    ({10e-12: 4e-16, -10e-12: -4e-16}, ICP),
+    (linear_charges(1.0, 1.0), 0.0),
+    (linear_charges(1.0, 1.0), float("nan")),
+])
+def test_gain_without_its_points_fails(charges, icp):
+    with pytest.raises(ValueError):
+        pump.small_signal_gain(charges, icp, 10e-12)
+
+
+# OFFSET IN LOCK
+
+def test_offset_is_where_charge_crosses_zero():
+    charges = linear_charges(1.1, 1.1, offset=-14.7e-12 * 1.1)
+    assert pump.zero_crossing(charges) == pytest.approx(14.7e-12, abs=1e-15)
+    charges = linear_charges(1.1, 1.1, offset=3e-12)
+    assert pump.zero_crossing(charges) == pytest.approx(-3e-12 / 1.1, abs=1e-15)
+
+
+def test_offset_ignores_dict_order():
+    charges = linear_charges(1.0, 0.5, offset=-2e-12)
+    shuffled = dict(reversed(list(charges.items())))
+    assert pump.zero_crossing(shuffled) == pytest.approx(pump.zero_crossing(charges), abs=1e-18)
+    assert pump.zero_crossing(charges) == pytest.approx(2e-12, abs=1e-15)
+
+
+def test_offset_outside_the_errors_fails():
+    with pytest.raises(ValueError):
+        pump.zero_crossing(linear_charges(1.0, 1.0, offset=-40e-12))
+    with pytest.raises(ValueError):
+        pump.zero_crossing({0.0: 1e-16})
+
+
+# LOG PARSING
+
+def test_echoed_value_read_once():
+    assert pump.echoed("x\npump sourced 3.97451E-05\n", "pump sourced") == pytest.approx(3.97451e-5)
+
+
+@pytest.mark.parametrize("log", ["", "pump sourced\n", "pump sourced abc\n",
+                                 "pump sourced 1e-5\npump sourced 2e-5\n"])
+def test_missing_or_garbled_value_fails(log):
+    with pytest.raises(pump.BenchError):
+        pump.echoed(log, "pump sourced")
+
+
+# DECK
+
+ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8"}
+
+
+def test_deck_sets_code_pins_and_fb_delay():
+    text = pump.deck(ENV, 9, 7, (0.0, 10e-12), 0.99, "run")
+    for pin, rail in (("g0", "hi"), ("g1", "lo"), ("g2", "lo"), ("g3", "hi"), ("n0", "hi"), ("n1", "lo")):
+        assert f"Rcode_{pin} {pin} bench_{rail} 1k" in text
+    assert "{3.000000e-09 + err}" in text
+    assert "alterparam err = 1.000000e-11" in text
+    assert text.count("\ntran ") == 2
+
+
+@pytest.mark.parametrize("gain, n", [(16, 8), (-1, 8), (6, 5), (6, 9)])
+def test_transfer_rejects_codes_out_of_range(tmp_path, gain, n):
+    with pytest.raises(ValueError):
+        pump.transfer(ENV, tmp_path, gain, n)
