@@ -8,7 +8,7 @@ XMN1b ip qp t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17
 XMP1a in ip vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ minimum length for speed, half the pair width so the tail always wins the latch
 XMP1b ip in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMT1 t1 vctrl vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ triode tail, tunes the cell current over the window
-XMA1 t1 vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ keeps the ring running with vctrl at vss, at about 72% of the band top
+XMA1 t1 vdd vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.3 nf=4 ad=1.015 as=1.5225 pd=8.16 ps=12.24 $ runs the ring at about 2/3 of the band top with vctrl at vss, and no wider so that each band tunes across a band step
 
 * STAGE 2
 XMN2a qn ip t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -16,7 +16,7 @@ XMN2b qp in t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17
 XMP2a qn qp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMP2b qp qn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMT2 t2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMA2 t2 vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMA2 t2 vdd vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.3 nf=4 ad=1.015 as=1.5225 pd=8.16 ps=12.24
 
 * BANDS
 * Each off switch node is pulled to vdd so that it never floats and its junction stays reverse biased.
