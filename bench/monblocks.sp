@@ -3,6 +3,7 @@ keaquad monitor blocks, I against Q at 800 MHz with an injected skew
 .option method=trap
 .param skew=2
 .param chop=0
+.param idle=0
 .param period=1.25n
 .param tedge=75p
 .param tstart=0.2n
@@ -20,7 +21,7 @@ x2 vdd vss mid out bench_inv wp=8 wn=4
 .ends bench_drv
 
 * SUPPLIES
-* The monitor has a supply of its own so that its idle power can be read.
+* The monitor has a supply of its own so that its power can be read.
 Vdd vdd 0 {vdd}
 Vmon vmon 0 {vdd}
 
@@ -43,10 +44,12 @@ Cqb qb 0 150f
 Vm0 m0s 0 0
 Vm1 m1s 0 0
 Vm2 m2s 0 0
+Vm3 m3s 0 {idle*vdd}
 Vchop chops 0 {chop*vdd}
 Rm0 m0s m0 1k
 Rm1 m1s m1 1k
 Rm2 m2s m2 1k
+Rm3 m3s m3 1k
 Rchop chops chop 1k
 
 * COMPARATOR CLOCK
@@ -54,7 +57,7 @@ Vck ckp 0 pulse(0 {vdd} {tclk-0.1n} {tedge} {tedge} {5n-tedge} 10n)
 Xdck vdd 0 ckp clk bench_drv
 
 * MONITOR
-Xmux vmon 0 i q ib qb m0 m1 m2 a b kq_monmux
+Xmux vmon 0 i q ib qb m0 m1 m2 m3 a b kq_monmux
 Xgate vmon 0 a b x xn kq_xor
 Xleg vmon 0 chop x xn fx fxn kq_rcleg
 Xcomp vmon 0 clk fx fxn out kq_comp
@@ -74,7 +77,7 @@ Xlogic vdd 0 out outl bench_inv wp=0.84 wn=0.42
 .ic v(xcomp.q)={qstart} v(xcomp.qb)={vdd-qstart}
 
 .control
-save v(fx) v(fxn) v(out) v(clk) v(xleg.la) v(xleg.lb) i(vmon)
+save v(fx) v(fxn) v(out) v(clk) v(xleg.la) v(xleg.lb) v(a) v(b) i(vmon)
 set failed = 0
 
 * SKEW +2, CHOP LOW
@@ -117,12 +120,12 @@ if (vd gt 1e8) | (vdearly gt 1e8) | (dec gt 1e8) | (tcq gt 1e8) | (imon gt 1e8)
   set failed = 1
 end
 let decided = dec gt half
-let idle = -imon*vddc
+let active = -imon*vddc
 set vd_pos0 = $&vd
 set early_pos0 = $&vdearly
 set dec_pos0 = $&decided
 set tcq_pos0 = $&tcq
-set idle_pos0 = $&idle
+set active_pos0 = $&active
 
 * SKEW -2, CHOP LOW
 alterparam skew=-2
@@ -164,12 +167,12 @@ if (vd gt 1e8) | (vdearly gt 1e8) | (dec gt 1e8) | (tcq gt 1e8) | (imon gt 1e8)
   set failed = 1
 end
 let decided = dec gt half
-let idle = -imon*vddc
+let active = -imon*vddc
 set vd_neg0 = $&vd
 set early_neg0 = $&vdearly
 set dec_neg0 = $&decided
 set tcq_neg0 = $&tcq
-set idle_neg0 = $&idle
+set active_neg0 = $&active
 
 * SKEW +2, CHOP HIGH
 alterparam skew=2
@@ -211,12 +214,12 @@ if (vd gt 1e8) | (vdearly gt 1e8) | (dec gt 1e8) | (tcq gt 1e8) | (imon gt 1e8)
   set failed = 1
 end
 let decided = dec gt half
-let idle = -imon*vddc
+let active = -imon*vddc
 set vd_pos1 = $&vd
 set early_pos1 = $&vdearly
 set dec_pos1 = $&decided
 set tcq_pos1 = $&tcq
-set idle_pos1 = $&idle
+set active_pos1 = $&active
 
 * SKEW -2, CHOP HIGH
 alterparam skew=-2
@@ -258,12 +261,37 @@ if (vd gt 1e8) | (vdearly gt 1e8) | (dec gt 1e8) | (tcq gt 1e8) | (imon gt 1e8)
   set failed = 1
 end
 let decided = dec gt half
-let idle = -imon*vddc
+let active = -imon*vddc
 set vd_neg1 = $&vd
 set early_neg1 = $&vdearly
 set dec_neg1 = $&decided
 set tcq_neg1 = $&tcq
-set idle_neg1 = $&idle
+set active_neg1 = $&active
+* IDLE
+* With m3 high the legs settle at 0 and vdd, so they start there and the
+* supply carries only what the idle gates draw.
+alterparam idle=1
+alterparam skew=0
+alterparam chop=0
+alterparam fxstart=0
+alterparam fxnstart=$&vddc
+reset
+tran 5p 30n 0 20p
+let half = vddc/2
+let imon = 1e9
+let amax = 1e9
+let bmax = 1e9
+meas tran imon avg i(vmon) from=10n to=30n
+meas tran amax max v(a) from=5n to=30n
+meas tran bmax max v(b) from=5n to=30n
+if (imon gt 1e8) | (amax gt 1e8) | (bmax gt 1e8)
+  set failed = 1
+end
+let idle_uw = -imon*vddc*1e6
+set idle_uw = $&idle_uw
+set amax = $&amax
+set bmax = $&bmax
+
 * FIGURES
 if $failed = 1
   echo "monblocks: a measurement failed"
@@ -282,7 +310,10 @@ let drift[3] = abs($vd_neg1 - $early_neg1)
 let settle_drift_mv = vecmax(drift)*1e3
 let vdiff_mv_per_deg = slope_0*1e3
 let vdiff_chop_mv_per_deg = slope_1*1e3
-let idle_power_mw = $idle_pos0*1e3
+let active_power_mw = $active_pos0*1e3
+let idle_power_mw = $idle_uw*1e-3
+let idle_a_max_v = $amax
+let idle_b_max_v = $bmax
 let decision_pos = $dec_pos0
 let decision_neg = $dec_neg0
 let decision_pos_chop = $dec_pos1
@@ -305,7 +336,10 @@ let delay = $tcq_pos1*1e12
 echo "clk_to_out_ps = $&delay"
 let delay = $tcq_neg1*1e12
 echo "clk_to_out_ps = $&delay"
+echo "active_power_mw = $&active_power_mw"
 echo "idle_power_mw = $&idle_power_mw"
+echo "idle_a_max_v = $&idle_a_max_v"
+echo "idle_b_max_v = $&idle_b_max_v"
 .endc
 
 .end

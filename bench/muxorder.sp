@@ -36,12 +36,14 @@ Cqb qb 0 150f
 Vm0 m0s 0 0
 Vm1 m1s 0 0
 Vm2 m2s 0 0
+Vm3 m3s 0 0
 Rm0 m0s m0 1k
 Rm1 m1s m1 1k
 Rm2 m2s m2 1k
+Rm3 m3s m3 1k
 
 * MUX AND ITS LOAD
-Xmux vdd 0 i q ib qb m0 m1 m2 a b kq_monmux
+Xmux vdd 0 i q ib qb m0 m1 m2 m3 a b kq_monmux
 Xgate vdd 0 a b x xn kq_xor
 
 .tran 5p 8n
@@ -68,6 +70,20 @@ foreach code 0 1 2 3 4 5 6 7
     meas tran bmax max v(b) from=4n to=8n > /dev/null
     echo "b_high_v_code$code = $&bmax"
   end
+  destroy all
+end
+
+* IDLE, EVERY CODE HELD BY M3
+alter vm3 dc = 2 * vhalf
+foreach code 0 5
+  alter vm0 dc = ($code % 2) * 2 * vhalf
+  alter vm1 dc = 0
+  alter vm2 dc = floor($code / 4) * 2 * vhalf
+  run
+  meas tran amax max v(a) from=2n to=8n > /dev/null
+  meas tran bmax max v(b) from=2n to=8n > /dev/null
+  echo "idle_a_high_v_code$code = $&amax"
+  echo "idle_b_high_v_code$code = $&bmax"
   destroy all
 end
 .endc

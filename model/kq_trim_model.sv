@@ -8,9 +8,10 @@ module kq_trim_model (
   output logic       out
 );
 
-  // A transport delay cannot be negative, so every edge carries a common 200 ps
-  // ahead of the table's shift. It moves all four phases alike.
-  localparam real BASE_S = 200e-12;
+  // A transport delay cannot be negative, so every edge carries a common 500 ps
+  // ahead of the table's shift. It moves all four phases alike, and it covers the
+  // slow corner's skew range (-125 ps at code 0) with a duty shift on top.
+  localparam real BASE_S = 500e-12;
 
   real duty_shift_pct [0:63];   // against code 32
   real skew_delay_s [0:127];    // against code 64
@@ -49,6 +50,8 @@ module kq_trim_model (
     if ($time > 0) begin
       assert (!$isunknown(skew) && !$isunknown(duty)) else $fatal(1, "trim code is unknown");
       shift_s = duty_shift_pct[duty] / 100.0 * period_s;
+      assert (BASE_S + skew_delay_s[skew] + shift_s > 0.0)
+        else $fatal(1, "falling edge delay below zero: skew %0d, duty %0d", skew, duty);
       out <= #((BASE_S + skew_delay_s[skew] + shift_s) * 1e15) 1'b0;
     end
   end

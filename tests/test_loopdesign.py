@@ -69,3 +69,138 @@ def test_refuses_bad_gain(kvco):
         loopdesign.crossover(40e-6, kvco, 8)
     with pytest.raises(ValueError):
         loopdesign.gain_code({0: 40e-6}, kvco, 8)
+
+
+# HAND-WORKED LOOP
+
+def test_type_two_loop_worked_by_hand():
+    # With C3 and the delay gone, G = A (1 + s R C) / s^2 with A = Icp Kvco / (N C) = 6.25e13.
+    # |G| = 1 gives w^4 = A^2 (1 + w^2 R^2 C^2), so w = 1.9035e7 rad/s (3.030 MHz), and the margin
+    # is atan(w R C) = atan(5.711) = 80.07 deg.
+    found = loopdesign.crossover(40e-6, 500e6, 8, c3=1e-20, **NO_DELAY)
+    assert found == pytest.approx(3.0296e6, rel=0.003)
+    margin = loopdesign.phase_margin(40e-6, 500e6, 8, c3=1e-20, **NO_DELAY)
+    assert margin == pytest.approx(80.07, abs=0.1)
+
+
+# SPUR
+
+def test_spur_worked_by_hand():
+    # |Y(100 MHz)| = |j w C3 + j w C / (1 + j w R C)| = 7.664e-4 S, so |Z| = 1304.8 Ohm. A charge of
+    # 0.2 fC gives dv = 2 q fref |Z| = 52.19 uV, and 500 MHz/V x 52.19 uV / 200 MHz = 1.305e-4.
+    assert loopdesign.spur_dbc(2e-16, 500e6) == pytest.approx(-77.69, abs=0.05)
+
+
+def test_spur_grows_with_charge_and_gain_not_sign():
+    base = loopdesign.spur_dbc(2e-16, 500e6)
+    assert loopdesign.spur_dbc(4e-16, 500e6) - base == pytest.approx(6.02, abs=0.01)
+    assert loopdesign.spur_dbc(2e-16, 1000e6) - base == pytest.approx(6.02, abs=0.01)
+    assert loopdesign.spur_dbc(-2e-16, 500e6) == pytest.approx(base)
+    assert loopdesign.spur_dbc(0.0, 500e6) == -math.inf
+
+
+@pytest.mark.parametrize("charge, kvco", [(float("nan"), 500e6), (2e-16, 0.0), (2e-16, float("nan"))])
+def test_spur_refuses_bad_input(charge, kvco):
+    with pytest.raises(ValueError):
+        loopdesign.spur_dbc(charge, kvco)
+
+
+# CREDITED WINDOW
+
+VCTRL = [0.6 + 0.1 * k for k in range(9)]
+
+
+def curve(linear, square):
+    return [600e6 + linear * (v - 0.6) + square * (v - 0.6) ** 2 for v in VCTRL]
+
+
+def test_window_of_a_falling_gain():
+    # f = 600 + 500 x - 300 x^2 MHz with x = v - 0.6. The secant from 0.8 to 1.2 V is 260 MHz/V and the
+    # gain 500 - 600 x meets 1.4 x 260 at 0.8267 V and 0.7 x 260 at 1.13 V.
+    start, end, k_start, k_end, chord = loopdesign.credited_window(VCTRL, curve(500e6, -300e6), 0.8, 1.2,
+                                                                   (0.6, 1.4))
+    assert chord == pytest.approx(260e6, rel=1e-6)
+    assert (start, end) == pytest.approx((0.82667, 1.13), abs=1e-4)
+    assert (k_start, k_end) == pytest.approx((364e6, 182e6), rel=1e-6)
+
+
+def test_window_of_a_rising_gain():
+    # f = 600 + 200 x + 600 x^2 MHz: secant 680 MHz/V, 0.7 of it at 0.83 V and 1.4 of it at 1.2267 V.
+    start, end, k_start, k_end, chord = loopdesign.credited_window(VCTRL, curve(200e6, 600e6), 0.8, 1.2,
+                                                                   (0.6, 1.4))
+    assert chord == pytest.approx(680e6, rel=1e-6)
+    assert (start, end) == pytest.approx((0.83, 1.22667), abs=1e-4)
+    assert (k_start, k_end) == pytest.approx((476e6, 952e6), rel=1e-6)
+
+
+def test_straight_curve_credits_the_whole_window():
+    start, end, k_start, k_end, chord = loopdesign.credited_window(VCTRL, curve(400e6, 0.0), 0.8, 1.2,
+                                                                   (0.6, 1.4))
+    assert (start, end) == pytest.approx((0.6, 1.4))
+    assert k_start == pytest.approx(400e6) and k_end == pytest.approx(400e6)
+
+
+def test_window_ignores_points_outside_it():
+    vctrl = [0.0] + VCTRL
+    freq = [100e6] + curve(400e6, 0.0)
+    start, end, *_ = loopdesign.credited_window(vctrl, freq, 0.8, 1.2, (0.6, 1.4))
+    assert start == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("vctrl, freq", [
+    (VCTRL[:2], curve(400e6, 0.0)[:2]),
+    (VCTRL[::-1], curve(400e6, 0.0)),
+    (VCTRL, curve(400e6, 0.0)[:-1]),
+    (VCTRL, [float("nan")] + curve(400e6, 0.0)[1:]),
+])
+def test_window_refuses_garbled_curves(vctrl, freq):
+    with pytest.raises(ValueError):
+        loopdesign.credited_window(vctrl, freq, 0.8, 1.2, (0.6, 1.4))
+
+
+def test_window_refuses_a_kink_at_the_presets():
+    freq = curve(400e6, 0.0)
+    freq[3] += 60e6
+    with pytest.raises(ValueError):
+        loopdesign.credited_window(VCTRL, freq, 0.8, 1.2, (0.6, 1.4))
+
+
+def test_lock_point_and_its_gain():
+    v, gain = loopdesign.lock_point(VCTRL, curve(500e6, -300e6), 800e6)
+    # 600 + 500 x - 300 x^2 = 800 at x = 2/3, where the gain is 500 - 600 x = 100 MHz/V. Both are read
+    # between points 0.1 V apart, so they carry the interpolation's error.
+    assert v == pytest.approx(1.2667, abs=0.01)
+    assert gain == pytest.approx(100e6, rel=0.05)
+    with pytest.raises(ValueError):
+        loopdesign.lock_point(VCTRL, curve(500e6, -300e6), 950e6)
+
+
+# BAND SEARCH
+
+def tables(spread):
+    middle = [1200e6 - 40e6 * band for band in range(16)]
+    return middle, [f - spread for f in middle], [f + spread for f in middle]
+
+
+def test_search_keeps_the_slowest_band_that_reads_fast():
+    assert loopdesign.search_band(*tables(80e6), 800e6) == (10, False)
+
+
+def test_search_steps_slower_when_target_is_below_the_low_count():
+    # Band 10 reads 800 MHz at the middle and 790 MHz at the low preset, so 785 MHz needs band 11.
+    assert loopdesign.search_band(*tables(10e6), 785e6) == (11, True)
+
+
+def test_search_starts_at_band_eight():
+    middle, low, high = tables(200e6)
+    middle[8] = 700e6
+    # Band 8 reads slow, so the search never tries 9 to 15 and ends on 7.
+    assert loopdesign.search_band(middle, low, high, 800e6) == (7, False)
+
+
+def test_search_refuses_short_tables():
+    middle, low, high = tables(80e6)
+    with pytest.raises(ValueError):
+        loopdesign.search_band(middle[:15], low, high, 800e6)
+    with pytest.raises(ValueError):
+        loopdesign.search_band(middle, low, [float("nan")] + high[1:], 800e6)

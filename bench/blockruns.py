@@ -1,0 +1,483 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+import waves  # noqa: E402
+from loop import BenchError, bits, header, instance, ports, run_ngspice, same_names  # noqa: E402
+
+F_REF = 100e6
+REF_DELAY_S = 2.0137e-9    # off the round times, so the edges miss other breakpoints
+PHASES = ("i", "q", "ib", "qb")
+EDGE_S = 60e-12
+
+
+# DECK PIECES
+
+def code_sources(pins):
+    """Code pins through 1 kOhm from sources that a control block can alter (vc_<pin>)."""
+    lines = []
+    for pin, level in pins.items():
+        lines.append(f"Vc_{pin} c_{pin} 0 {'{vdd}' if level else 0}")
+        lines.append(f"Rc_{pin} {pin} c_{pin} 1k")
+    return "\n".join(lines)
+
+
+def alter_codes(pins, vdd):
+    return [f"alter vc_{pin} dc={vdd if level else 0}" for pin, level in pins.items()]
+
+
+def clock_source(name, net, delay, period, vdd, stop):
+    """Clock with real edges through two kit inverters, so net has the polarity of the source.
+
+    The edges are written out as a PWL, because a pulse source whose breakpoints fall close to another
+    source's made ngspice stop with a time step too small.
+    """
+    points = ["0 0"]
+    start = delay
+    while start < stop:
+        for time, level in ((start, 0), (start + EDGE_S, vdd), (start + period / 2, vdd),
+                            (start + period / 2 + EDGE_S, 0)):
+            points.append(f"{time:.6e} {level}")
+        start += period
+    text = " ".join(points)
+    return (f"V{name} {name}_src 0 pwl({text})\n"
+            f"x{name}_a vdd 0 {name}_src {name}_b bench_inv wp=2 wn=1\n"
+            f"x{name}_b vdd 0 {name}_b {net} bench_inv wp=4 wn=2")
+
+
+def echo_line(label, name, vector):
+    return f'echo "{label} {name} $&{vector}" >> {label}_values.txt'
+
+
+def echoed(work, label):
+    """Values that a control block wrote to LABEL_values.txt as 'label name value' lines.
+
+    The control block echoes into a file, because ngspice's notes on stderr can land inside a line of
+    the log.
+    """
+    path = Path(work) / f"{label}_values.txt"
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    found = {}
+    for name, value in re.findall(rf"^{label} (\S+) (\S+)\s*$", path.read_text(), re.MULTILINE):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BenchError(f"unparsed value {value!r} for {label} {name}") from None
+    return found
+
+
+def table(path, columns, stop):
+    """A wrdata file with a single time scale, checked for its column count and its end time."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != columns + 1 or data.shape[0] < 10:
+        raise BenchError(f"{path.name} has {data.shape} values, {columns} columns expected")
+    if data[-1, 0] < stop * (1 - 1e-6):
+        raise BenchError(f"{path.name} ends at {data[-1, 0]:.4g} s, the run was cut short before {stop:.4g} s")
+    return data[:, 0], [data[:, k + 1] for k in range(columns)]
+
+
+# WAVEFORM FIGURES
+
+def settle_time(t, v, tolerance, start=0.0):
+    """Time after start at which v last leaves the band of tolerance around its final value.
+
+    The signal must then stay in the band for the last tenth of the run at least.
+    """
+    t, v = waves._signal(t, v)
+    final = v[-1]
+    outside = np.flatnonzero((np.abs(v - final) > tolerance) & (t >= start))
+    if outside.size == 0:
+        return 0.0
+    settled = float(t[outside[-1] + 1] - start)
+    if settled > 0.9 * (t[-1] - start):
+        raise ValueError("the signal stays in its final band for less than the last tenth of the run")
+    return settled
+
+
+def edge_delay(causes, effects):
+    """Mean delay from each effect edge back to the latest cause edge before it."""
+    causes = waves._edges(causes, 1, "cause edges")
+    effects = waves._edges(effects, 1, "effect edges")
+    effects = effects[effects > causes[0]]
+    if effects.size == 0:
+        raise ValueError("no effect edge after the first cause edge")
+    before = causes[np.searchsorted(causes, effects) - 1]
+    return float(np.mean(effects - before))
+
+
+def phase_offsets(rises):
+    """Rising-edge phase of I, Q, Ib and Qb against 0, 90, 180 and 270 deg, I being 0."""
+    spacing = waves.spacings(*(rises[phase] for phase in PHASES))
+    if abs(sum(spacing) - 360.0) > 1.0:
+        raise ValueError(f"spacings add up to {sum(spacing):.1f} deg, the phases are out of order")
+    return tuple(float(sum(spacing[:k]) - 90.0 * k) for k in range(4))
+
+
+# BIAS, PRESETS, HOLD PATH AND FILTER
+
+def support_deck(env, work):
+    """Presets and hold resistance by operating points, the filter by AC, the bias start by a transient."""
+    vdd = float(env["SIGNOFF_VDD"])
+    pins = {"bias_en": 1, "hold": 1, "p0": 0, "p1": 0}
+    bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
+    hold = instance("xhold", "kq_vhold", same_names(ports("kq_vhold"), vss="0"))
+    filt = instance("xlf", "kq_lf", same_names(ports("kq_lf"), vss="0"))
+    alone = instance("xlfac", "kq_lf", same_names(ports("kq_lf"), vss="0", vctrl="zac"))
+    # No vector may be called v, because ngspice then reads v(zac) below as an index into it.
+    control = ["op", "let vc = v(vctrl)", echo_line("support", "preset_middle", "vc")]
+    for name, codes in (("preset_low", {"p0": 1, "p1": 0}), ("preset_high", {"p0": 0, "p1": 1})):
+        control += alter_codes(codes, vdd) + ["op", "let vc = v(vctrl)", echo_line("support", name, "vc")]
+    control += alter_codes({"p0": 0, "p1": 0}, vdd)
+    control += ["alter itest dc=1e-6", "op", "let vc = v(vctrl)", echo_line("support", "hold_plus", "vc"),
+                "alter itest dc=0", "op"]
+    control += ["ac dec 1 1k 1g", "let y = 1/v(zac)", "let yr = real(y[6])", "let yi = imag(y[6])",
+                "let yl = imag(y[0])", echo_line("support", "y_real_high", "yr"),
+                echo_line("support", "y_imag_high", "yi"), echo_line("support", "y_imag_low", "yl")]
+    return f"""* keaquad presets, hold path and filter
+{header(env)}
+Vdd vdd 0 {{vdd}}
+{code_sources(pins)}
+{bias}
+{hold}
+{filt}
+Itest 0 vctrl dc 0
+{alone}
+Iac 0 zac dc 0 ac 1
+Rdc zac 0 1g
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def support(env, work):
+    (work / "support_values.txt").unlink(missing_ok=True)
+    run_ngspice(support_deck(env, work), "support", work)
+    found = echoed(work, "support")
+    needed = ["preset_low", "preset_middle", "preset_high", "hold_plus", "y_real_high", "y_imag_high",
+              "y_imag_low"]
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise BenchError(f"support deck printed no {' '.join(missing)}")
+    presets = (found["preset_low"], found["preset_middle"], found["preset_high"])
+    if not presets[0] < presets[1] < presets[2]:
+        raise BenchError(f"presets out of order: {presets}")
+    hold_r = (found["hold_plus"] - found["preset_middle"]) / 1e-6
+
+    # Y = s C3 + s C / (1 + s R C): its real part tends to 1/R far above the zero, and its imaginary part
+    # over omega to C + C3 far below it and to C3 far above it.
+    low, high = 2 * np.pi * 1e3, 2 * np.pi * 1e9
+    r = 1 / found["y_real_high"]
+    c3 = found["y_imag_high"] / high
+    c = found["y_imag_low"] / low - c3
+    if not (r > 0 and c > 0 and c3 > 0 and hold_r > 0):
+        raise BenchError(f"filter or hold values not positive: R {r}, C {c}, C3 {c3}, hold {hold_r}")
+    return {"presets": presets, "hold_r": hold_r, "r": r, "c": c, "c3": c3}
+
+
+def bias_settle(env, work, tolerance=0.01, stop=6e-6):
+    """Time from bias_en to the pump's up current within tolerance of its final value."""
+    vdd = float(env["SIGNOFF_VDD"])
+    pins = bits("n", 2, 2) | bits("g", 4, loop.gain_bits()) | {"up": 1, "upb": 0, "dn": 0, "dnb": 1}
+    bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
+    pump = instance("xcp", "kq_cp", same_names(ports("kq_cp"), vss="0", ib="ib_cp", vctrl="vout"))
+    start = 100e-9
+    deck = f"""* keaquad bias start
+{header(env)}
+Vdd vdd 0 {{vdd}}
+{code_sources(pins)}
+Ven en_src 0 pwl(0 0 {start:.3e} 0 {start + 1e-9:.3e} {vdd})
+Ren bias_en en_src 1k
+{bias}
+{pump}
+Vout vout 0 {vdd / 2:.4f}
+* Gear, because trap rings on the current of a source that holds a node.
+.option method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n {stop:.3e} 0 5n
+wrdata bias_settle.txt i(vout)
+.endc
+.end
+"""
+    run_ngspice(deck, "bias_settle", work)
+    t, (current,) = table(work / "bias_settle.txt", 1, stop)
+    final = current[-1]
+    if not final > 1e-6:
+        raise BenchError(f"pump current after the bias start is {final:.3g} A")
+    return settle_time(t, current, tolerance * abs(final), start)
+
+
+# PUMP
+
+def pump_currents(env, work, vout, n_codes=(0, 1, 2), gains=range(16)):
+    """Up and down currents of every N and gain code at a fixed vctrl, by operating points in one run."""
+    vdd = float(env["SIGNOFF_VDD"])
+    width = loop.gain_bits()
+    pins = {"bias_en": 1, "up": 1, "upb": 0, "dn": 0, "dnb": 1} | bits("n", 0, 2) | bits("g", 0, width)
+    bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
+    pump = instance("xcp", "kq_cp", same_names(ports("kq_cp"), vss="0", ib="ib_cp", vctrl="vout"))
+    control = []
+    for n in n_codes:
+        for gain in gains:
+            codes = bits("n", n, 2) | bits("g", gain % (1 << width), width)
+            control += alter_codes(codes | {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, vdd)
+            control += ["op", "let i = i(vout)", echo_line("pump", f"up_{n}_{gain}", "i")]
+            control += alter_codes({"up": 0, "upb": 1, "dn": 1, "dnb": 0}, vdd)
+            control += ["op", "let i = -i(vout)", echo_line("pump", f"dn_{n}_{gain}", "i")]
+    deck = f"""* keaquad pump currents
+{header(env)}
+Vdd vdd 0 {{vdd}}
+{code_sources(pins)}
+{bias}
+{pump}
+Vout vout 0 {vout:.4f}
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+    (work / "pump_values.txt").unlink(missing_ok=True)
+    run_ngspice(deck, "pump_currents", work)
+    found = echoed(work, "pump")
+    currents = {}
+    for n in n_codes:
+        for gain in gains:
+            up, dn = found.get(f"up_{n}_{gain}"), found.get(f"dn_{n}_{gain}")
+            if up is None or dn is None or min(up, dn) <= 0:
+                raise BenchError(f"pump currents at N code {n}, gain {gain}: up {up}, down {dn}")
+            currents[(n, gain)] = (up, dn)
+    return currents, width
+
+
+def pfd_pump_deck(env, n_code, gain, vout, error, stop, name, step):
+    vdd = float(env["SIGNOFF_VDD"])
+    width = loop.gain_bits()
+    pins = {"bias_en": 1, "pfd_en": 1} | bits("n", n_code, 2) | bits("g", gain, width)
+    bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
+    pfd = instance("xpfd", "kq_pfd", same_names(ports("kq_pfd"), vss="0", en="pfd_en"))
+    pump = instance("xcp", "kq_cp", same_names(ports("kq_cp"), vss="0", ib="ib_cp", vctrl="vout"))
+    period = 1 / F_REF
+    return f"""* keaquad PFD and pump near lock
+{header(env)}
+Vdd vdd 0 {{vdd}}
+{code_sources(pins)}
+{bias}
+{clock_source("ref", "ref", REF_DELAY_S, period, vdd, stop)}
+{clock_source("fb", "fb", REF_DELAY_S + error, period, vdd, stop)}
+{pfd}
+{pump}
+Vout vout 0 {vout:.4f}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.4e} 0 {step:.1e}
+wrdata {name}.txt v(ref) v(fb) v(up) v(dn) i(vout)
+.endc
+.end
+"""
+
+
+def loop_delay(env, work, n_code, gain, vout, icp, error=1e-9):
+    """Time from the reference edge to half the pump current, with fb late enough for the up current to settle.
+
+    A run that stops with a time step too small is run once more with half the step, because ngspice did
+    so at 2 and 4 ps on some phase errors and not on others.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    period = 1 / F_REF
+    stop = REF_DELAY_S + 1.6 * period
+    edge = REF_DELAY_S + period
+    for step in (2e-12, 1e-12):
+        try:
+            deck = pfd_pump_deck(env, n_code, gain, vout, error, stop, "loop_delay", step)
+            run_ngspice(deck, "loop_delay", work)
+            break
+        except BenchError:
+            if "too small" not in (work / "loop_delay.log").read_text() or step == 1e-12:
+                raise
+    t, (ref, fb, up, dn, current) = table(work / "loop_delay.txt", 5, stop)
+    ref_edges = waves.rising_edges(t, ref, vdd / 2)
+    ref_edge = ref_edges[np.argmin(np.abs(ref_edges - edge))]
+    later = t > ref_edge
+    half = waves.rising_edges(t[later], current[later], icp / 2, band=icp / 10)
+    if half.size == 0:
+        raise BenchError("the pump current never reached half its height after the reference edge")
+    return float(half[0] - ref_edge)
+
+
+# DIVIDER
+
+def divider_delay(env, work, n_code=2, f_clk=800e6, stop=40e-9):
+    """Delay from the divider's clock edge to fb, clocked through a tap as in the core, loaded by the PFD."""
+    vdd = float(env["SIGNOFF_VDD"])
+    pins = {"rstb": 1, "pfd_en": 0, "ref": 0} | bits("n", n_code, 2)
+    tap = instance("xtap", "kq_tap", same_names(ports("kq_tap"), vss="0", **{"in": "ci", "out": "clk"}))
+    divider = instance("xdiv", "kq_div", same_names(ports("kq_div"), vss="0"))
+    pfd = instance("xpfd", "kq_pfd", same_names(ports("kq_pfd"), vss="0", en="pfd_en"))
+    deck = f"""* keaquad divider delay
+{header(env)}
+Vdd vdd 0 {{vdd}}
+{code_sources(pins)}
+{clock_source("ck", "ci", 1e-9, 1 / f_clk, vdd, stop)}
+{tap}
+Cwclk clk 0 3f
+{divider}
+{pfd}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.3e} 0 5p
+wrdata divider.txt v(clk) v(fb)
+.endc
+.end
+"""
+    run_ngspice(deck, "divider", work)
+    t, (clk, fb) = table(work / "divider.txt", 2, stop)
+    later = t > 8e-9
+    clk_edges = waves.rising_edges(t[later], clk[later], vdd / 2)
+    fb_edges = waves.rising_edges(t[later], fb[later], vdd / 2)
+    ratio = waves.frequency(clk_edges) / waves.frequency(fb_edges)
+    if abs(ratio - (n_code + 6)) > 0.05:
+        raise BenchError(f"the divider divides by {ratio:.3f}, not {n_code + 6}")
+    return edge_delay(clk_edges, fb_edges)
+
+
+# TRIMS
+
+RAILS = "Vhi bench_hi 0 {vdd}\nVlo bench_lo 0 0"
+
+
+def chain(label, clock_net, duty, skew):
+    """Duty trim, skew trim, spine buffer and 150 fF, codes through 1 kOhm to the bench rails."""
+    lines = []
+    for name, code, width in (("d", duty, 6), ("s", skew, 7)):
+        for bit in range(width):
+            rail = "bench_hi" if code >> bit & 1 else "bench_lo"
+            lines.append(f"Rc_{label}_{name}{bit} {name}{bit}_{label} {rail} 1k")
+    nets = {"vdd": "vdd", "vss": "0", "ib": "ib_duty", "in": clock_net, "out": f"u_{label}"}
+    nets |= {f"d{bit}": f"d{bit}_{label}" for bit in range(6)}
+    lines.append(instance(f"xduty_{label}", "kq_duty", nets))
+    nets = {"vdd": "vdd", "vss": "0", "in": f"u_{label}", "out": f"w_{label}"}
+    nets |= {f"s{bit}": f"s{bit}_{label}" for bit in range(7)}
+    lines.append(instance(f"xskew_{label}", "kq_skew", nets))
+    lines.append(instance(f"xspine_{label}", "kq_spine",
+                          {"vdd": "vdd", "vss": "0", "in": f"w_{label}", "out": f"ph_{label}"}))
+    lines.append(f"Cspine_{label} ph_{label} 0 150f")
+    return "\n".join(lines)
+
+
+def trim_tables(env, work, duty_codes=(0, 16, 32, 48, 63), skew_codes=(0, 32, 64, 96, 127), f_clk=800e6,
+                cycles=6):
+    """Duty change against code 32 and delay against code 64 from chains side by side in one run.
+
+    Every chain has its own clock driver, so the chains do not load one another.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    period = 1 / f_clk
+    chains = [("d", code, 64) for code in duty_codes] + [("s", 32, code) for code in skew_codes if code != 64]
+    bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
+    stop = 0.5e-9 + (cycles + 3) * period
+    lines = [RAILS, "Rc_bias_en bias_en bench_hi 1k"]
+    for kind, duty, skew in chains:
+        label = f"{kind}{duty if kind == 'd' else skew}"
+        lines.append(clock_source(f"ck_{label}", f"c_{label}", 0.5e-9, period, vdd, stop))
+        lines.append(chain(label, f"c_{label}", duty, skew))
+    labels = [f"{kind}{duty if kind == 'd' else skew}" for kind, duty, skew in chains]
+    saved = " ".join(f"v(ph_{label})" for label in labels)
+    deck = f"""* keaquad duty and skew trims
+{header(env)}
+Vdd vdd 0 {{vdd}}
+{bias}
+{chr(10).join(lines)}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.4e} 0 {period / 200:.3e}
+wrdata trims.txt {saved}
+.endc
+.end
+"""
+    run_ngspice(deck, "trims", work)
+    t, columns = table(work / "trims.txt", len(labels), stop)
+    later = t > 0.5e-9 + 2 * period
+    rises, duties = {}, {}
+    for label, v in zip(labels, columns):
+        rise = waves.rising_edges(t[later], v[later], vdd / 2)
+        fall = waves.falling_edges(t[later], v[later], vdd / 2)
+        rises[label] = rise
+        duties[label] = waves.duty(rise, fall[fall > rise[0]])
+    duty_shift = {code: duties[f"d{code}"] - duties["d32"] for code in duty_codes}
+    delay = {}
+    for code in skew_codes:
+        label = "d32" if code == 64 else f"s{code}"
+        offset = rises[label][:, None] - rises["d32"][None, :]
+        nearest = offset[np.arange(offset.shape[0]), np.argmin(np.abs(offset), axis=1)]
+        delay[code] = float(np.mean(nearest))
+    return duty_shift, delay
+
+
+def interpolate_codes(measured, count):
+    """Values at every code 0..count-1, linear between the measured codes."""
+    codes = sorted(measured)
+    if codes[0] != 0 or codes[-1] != count - 1:
+        raise ValueError("the end codes must be measured")
+    return [float(value) for value in np.interp(range(count), codes, [measured[c] for c in codes])]
+
+
+# RING WITH TRIMS
+
+def ring_phases(env, work, band, vctrl, stop=30e-9, settled=14e-9):
+    """Untrimmed phase offsets and duties at the spine outputs, from the ring with every core load."""
+    vdd = float(env["SIGNOFF_VDD"])
+    pins = {"rstb": 1, "bias_en": 1} | bits("b", band, 4) | bits("n", 2, 2)
+    bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
+    vco = instance("xvco", "kq_vco", same_names(ports("kq_vco"), vring="vdd", vss="0", ib="ib_d2s"))
+    divider = instance("xdiv", "kq_div", same_names(ports("kq_div"), vss="0"))
+    chains = "\n".join(chain(phase, f"c{phase}", 32, 64) for phase in PHASES)
+    saved = " ".join(f"v(ph_{phase})" for phase in PHASES)
+    deck = f"""* keaquad ring, converters, trims and spine buffers
+{header(env)}
+Vdd vdd 0 {{vdd}}
+{RAILS}
+{code_sources(pins)}
+{bias}
+Vset vset 0 {vctrl:.5f}
+XRset vset vctrl 0 sky130_fd_pr__res_high_po w=1 l=2.5
+Cvctrl vctrl 0 1p
+{vco}
+{divider}
+{chains}
+.ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2} v(vctrl)={vctrl:.4f}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.3e} 0 6p
+wrdata ring.txt {saved}
+.endc
+.end
+"""
+    run_ngspice(deck, "ring", work)
+    t, columns = table(work / "ring.txt", 4, stop)
+    later = t > settled
+    rises, duties = {}, []
+    for phase, v in zip(PHASES, columns):
+        rise = waves.rising_edges(t[later], v[later], vdd / 2)
+        fall = waves.falling_edges(t[later], v[later], vdd / 2)
+        rises[phase] = rise
+        duties.append(waves.duty(rise, fall[fall > rise[0]]))
+    return phase_offsets(rises), tuple(duties), waves.frequency(rises["i"])

@@ -1,0 +1,785 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waves  # noqa: E402
+
+PERIOD = 1.25e-9
+EDGE = 75e-12
+START = 0.2e-9
+PHASES = ("i", "q", "ib", "qb")
+NOMINAL_DEG = {"i": 0.0, "q": 90.0, "ib": 180.0, "qb": 270.0}
+PAIRS = ("iq", "qib", "ibqb", "qbi")
+PAIR_PHASES = {"iq": ("i", "q"), "qib": ("q", "ib"), "ibqb": ("ib", "qb"), "qbi": ("qb", "i")}
+TRIMMED = {"iq": "q", "qib": "ib", "ibqb": "qb", "qbi": "qb"}
+SKEW_BITS = 7
+DUTY_BITS = 6
+SKEW_CENTRE = 64
+DUTY_CENTRE = 32
+SKEW_WINDOW = 8
+DUTY_WINDOW = 4
+SWEEP_DEG = (-10.0, 0.0, 10.0)
+SAMPLE_SWEEP_DEG = (-10.0, 10.0)
+DUTY_KNOWN_PCT = 0.4
+
+# One decision run: the phases start, the leg inputs are averaged over two
+# periods and the comparator is clocked at the end of that window.
+SETTLE_S = START + 2 * PERIOD
+AVERAGE_PERIODS = 2
+CLOCK_S = SETTLE_S + AVERAGE_PERIODS * PERIOD
+STOP_S = CLOCK_S + 0.9e-9
+DELAY_STOP_S = START + 3.2 * PERIOD
+TAU_STOP_S = 20e-9
+STEP_MAX_S = 20e-12
+RUNS_PER_DECISION = 4
+RESIDUAL_V = 1e-3          # 0.05 deg at 20 mV/deg
+OFFSET_BOUND_V = 10e-3
+THRESHOLD_GUARD_V = 2e-3
+START_GAIN = 0.8
+NOMINAL_STEP_DEG = 0.3
+NOMINAL_DUTY_STEP_PCT = 0.25
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ARITHMETIC
+
+def mean(t, v, t0, t1):
+    """Time average of v over [t0, t1] by the trapezoid rule, with the window ends interpolated."""
+    t, v = waves._signal(t, v)
+    t0, t1 = float(t0), float(t1)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise ValueError(f"window [{t0}, {t1}] is empty or outside the data [{t[0]}, {t[-1]}]")
+    inside = (t > t0) & (t < t1)
+    grid = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2.0 / (t1 - t0))
+
+
+def code_bits(name, code, width):
+    """{name0: bit0, ...} for a code of width bits, checked for range."""
+    code = int(code)
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"{name} code {code} is outside 0..{2 ** width - 1}")
+    return {f"{name}{bit}": (code >> bit) & 1 for bit in range(width)}
+
+
+def spacing_deg(early, late, period=PERIOD):
+    """Mean lag in degrees from each early edge to the next late edge (one edge of each at least)."""
+    early = waves._edges(early, 1, "early edges")
+    late = waves._edges(late, 1, "late edges")
+    period = waves._positive(period, "period")
+    position = np.searchsorted(late, early, side="right")
+    valid = position < late.size
+    if not np.any(valid):
+        raise ValueError("no late edge follows an early edge")
+    lag = late[position[valid]] - early[valid]
+    if np.any(lag >= period):
+        raise ValueError("a late edge is more than a period after its early edge")
+    return float(np.mean(lag) / period * 360.0)
+
+
+def lag(source, edges, period=PERIOD, rough=None):
+    """Mean delay of edges after a source with one edge a period from source.
+
+    The whole periods are taken from rough (a first-edge delay) when given, else the delay is kept under a period.
+    """
+    edges = waves._edges(edges, 1)
+    period = waves._positive(period, "period")
+    delays = np.mod(edges - float(source), period)
+    delays = delays[0] + np.mod(delays - delays[0] + period / 2, period) - period / 2
+    if np.ptp(delays) > period / 4:
+        raise ValueError("the edges wander by more than a quarter period against the source")
+    value = float(np.mean(delays))
+    if rough is not None:
+        value += round((float(rough) - value) / period) * period
+    return value
+
+
+def search(decide, low, width, rising):
+    """Successive approximation over codes low .. low + 2**width - 1.
+
+    decide(code) is True when the spacing (or duty) at that code is too large. rising says the
+    quantity grows with the code. The result is the last code on the small side of the null
+    (rising) or on the large side of it (falling), as the logic keeps a bit.
+    """
+    code = int(low)
+    for bit in reversed(range(int(width))):
+        trial = code + (1 << bit)
+        large = bool(decide(trial))
+        if large != bool(rising):
+            code = trial
+    return code
+
+
+def chop_window(code, half, width):
+    """Low end and width in bits of the second search, half codes each way around code, kept inside 0 .. 2**width - 1."""
+    half = int(half)
+    if half < 1 or half & (half - 1):
+        raise ValueError(f"window half-width {half} is not a power of two")
+    low = min(max(int(code) - half, 0), 2 ** width - 2 * half)
+    return low, int(math.log2(2 * half))
+
+
+def mean_code(first, second, top=2 ** SKEW_BITS - 1):
+    """The code the logic loads after both chop states.
+
+    Each search ends on the last code below its null, so each null is taken half a code above it, and the
+    mean of the two nulls is rounded half up.
+    """
+    return min((int(first) + int(second) + 2) // 2, int(top))
+
+
+def threshold(inputs, decisions, tolerance=0.0):
+    """Comparator threshold bracket (low, high) from settled inputs and their decisions (True for out high).
+
+    Decisions that overlap by up to tolerance give a bracket of zero width at the middle of the overlap.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if inputs.size != decisions.size or inputs.size == 0:
+        raise ValueError("inputs and decisions must be non-empty and of one length")
+    if not np.all(np.isfinite(inputs)):
+        raise ValueError("an input is not finite")
+    if decisions.all() or not decisions.any():
+        raise ValueError("every decision has one sign, so the threshold is not bracketed")
+    low = float(inputs[~decisions].max())
+    high = float(inputs[decisions].min())
+    if low - high > tolerance:
+        raise ValueError(f"decisions overlap: out low at {low:.6g} V and out high at {high:.6g} V")
+    if low >= high:
+        return (low + high) / 2, (low + high) / 2
+    return low, high
+
+
+def slope(x, y):
+    """Least-squares slope of y against x (two distinct x at least)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size != y.size or x.size < 2 or np.ptp(x) == 0:
+        raise ValueError("need two or more points with distinct x")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("a point is not finite")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+# DECK
+
+DRIVER = """
+.subckt bench_inv vdd vss in out wp=2 wn=1
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends bench_inv
+
+.subckt bench_drv vdd vss in out
+x1 vdd vss in mid bench_inv wp=2 wn=1
+x2 vdd vss mid out bench_inv wp=8 wn=4
+.ends bench_drv
+"""
+
+SAVED = ["v(ph_i)", "v(ph_q)", "v(ph_ib)", "v(ph_qb)", "v(xleg.la)", "v(xleg.lb)", "v(fx)", "v(fxn)",
+         "v(out)", "v(xcomp.on)", "v(xcomp.op)"]
+
+
+def default_settings():
+    settings = {"chop": 0, "tclk": CLOCK_S, "ma0": 0.9, "fx0": 0.9, "mb0": 0.9, "fxn0": 0.9, "qs": 0}
+    settings |= code_bits("m", 0, 4)
+    for phase in PHASES:
+        settings[f"skew_{phase}"] = 0.0
+        settings[f"width_{phase}"] = 0.0
+        settings |= code_bits(f"s{phase}", SKEW_CENTRE, SKEW_BITS)
+        settings |= code_bits(f"d{phase}", DUTY_CENTRE, DUTY_BITS)
+    return settings
+
+
+def deck(env):
+    """Four phases through duty trim, skew trim and spine, into the monitor; every setting is a parameter."""
+    settings = default_settings()
+    lines = ["* keaquad skew monitor at 800 MHz",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             DRIVER,
+             f".param period={PERIOD} tedge={EDGE} tstart={START}"]
+    names = sorted(settings)
+    for k in range(0, len(names), 8):
+        lines.append(".param " + " ".join(f"{name}={settings[name]}" for name in names[k:k + 8]))
+
+    lines += ["", "* SUPPLIES",
+              "* The monitor has its own supply so that its current can be read apart from the chains.",
+              "Vdd vdd 0 {vdd}", "Vmon vmon 0 {vdd}", "Vhi bench_hi 0 {vdd}", "Rbias_en bias_en bench_hi 1k",
+              "xbias vdd 0 bias_en ib_cp ib_d2s ib_duty ib_vhold kq_bias"]
+
+    for phase in PHASES:
+        delay = f"tstart+period*({NOMINAL_DEG[phase]}+skew_{phase})/360"
+        width = f"period*(0.5+width_{phase}/100)-tedge"
+        lines += ["", f"* PHASE {phase.upper()}",
+                  f"Vsrc_{phase} src_{phase} 0 pulse(0 {{vdd}} {{{delay}}} {{tedge}} {{tedge}} {{{width}}} {{period}})",
+                  f"xdrv_{phase} vdd 0 src_{phase} c_{phase} bench_drv"]
+        for bit in range(DUTY_BITS):
+            lines += [f"Vd{phase}{bit} dc{phase}{bit} 0 {{vdd*d{phase}{bit}}}", f"Rd{phase}{bit} dc{phase}{bit} d{phase}{bit} 1k"]
+        for bit in range(SKEW_BITS):
+            lines += [f"Vs{phase}{bit} sc{phase}{bit} 0 {{vdd*s{phase}{bit}}}", f"Rs{phase}{bit} sc{phase}{bit} s{phase}{bit} 1k"]
+        duty_pins = " ".join(f"d{phase}{bit}" for bit in range(DUTY_BITS))
+        skew_pins = " ".join(f"s{phase}{bit}" for bit in range(SKEW_BITS))
+        lines += [f"xduty_{phase} vdd 0 ib_duty c_{phase} {duty_pins} u_{phase} kq_duty",
+                  f"xskew_{phase} vdd 0 u_{phase} {skew_pins} w_{phase} kq_skew",
+                  f"xspine_{phase} vdd 0 w_{phase} ph_{phase} kq_spine",
+                  f"Cspine_{phase} ph_{phase} 0 150f"]
+
+    lines += ["", "* MONITOR CODES"]
+    for pin in ("m0", "m1", "m2", "m3", "chop"):
+        lines += [f"V{pin} {pin}s 0 {{vdd*{pin}}}", f"R{pin} {pin}s {pin} 1k"]
+    lines += ["", "* COMPARATOR CLOCK",
+              "Vck ckp 0 pulse(0 {vdd} {tclk-tedge/2} {tedge} {tedge} 4n 10n)",
+              "xdck vdd 0 ckp cclk bench_drv",
+              "", "* MONITOR",
+              "xmux vmon 0 ph_i ph_q ph_ib ph_qb m0 m1 m2 m3 a b kq_monmux",
+              "xgate vmon 0 a b x xn kq_xor",
+              "xleg vmon 0 chop x xn fx fxn kq_rcleg",
+              "xcomp vmon 0 cclk fx fxn out kq_comp",
+              "xlogic vdd 0 out outl bench_inv wp=0.84 wn=0.42",
+              "", "* START",
+              "* The legs start near their settled values so that a decision needs no 50 ns settling.",
+              ".ic v(xleg.ma)={ma0} v(fx)={fx0} v(xleg.mb)={mb0} v(fxn)={fxn0}",
+              ".ic v(xcomp.q)={qs*vdd} v(xcomp.qb)={vdd-qs*vdd}",
+              ".option method=trap",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# SESSION
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Undefined parameter|Unable to open|singular matrix|doAnalyses:", re.I)
+
+
+class Session:
+    """One ngspice process in pipe mode, so that every run of a corner shares one mismatch sample."""
+
+    def __init__(self, env, directory):
+        self.env = env
+        self.directory = Path(directory)
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.settings = default_settings()
+        self.count = 0
+        self.runs = 0
+        deck_path = self.directory / "monitor.sp"
+        deck_path.write_text(deck(env))
+        self.log = open(self.directory / "monitor.log", "w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck_path)], cwd=self.directory,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1)
+        self.command("set num_threads=1\nset filetype=binary\noption klu")
+
+    def command(self, text):
+        """Send commands and return their output, failing on any ngspice error."""
+        self.count += 1
+        marker = f"@@done{self.count}@@"
+        self.log.write(text + "\n")
+        self.process.stdin.write(text + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise BenchError(f"ngspice ended during: {text.splitlines()[0]}")
+            if line.strip() == marker:
+                break
+            output.append(line.rstrip("\n"))
+        self.log.write("\n".join(output) + "\n")
+        self.log.flush()
+        failed = [line for line in output if ERROR.search(line)]
+        if failed:
+            raise BenchError(f"ngspice failed on {text.splitlines()[0]!r}: {failed[:3]}")
+        return output
+
+    def run(self, changes, stop):
+        """One transient with some settings changed; returns (time, vectors)."""
+        self.settings |= changes
+        alters = "\n".join(f"alterparam {name}={value:.9g}" for name, value in changes.items())
+        self.runs += 1
+        raw = self.directory / "run.raw"
+        if raw.exists():
+            raw.unlink()
+        self.command(f"{alters}\nreset\ntran 5p {stop:.6e} 0 {STEP_MAX_S:.3e}\n"
+                     f"write {raw} {' '.join(SAVED)}\ndestroy all")
+        return waves.read_raw(raw)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=60)
+        self.log.close()
+
+    def cpu_s(self):
+        """CPU time of this process and its finished children."""
+        usage = os.times()
+        return usage.user + usage.system + usage.children_user + usage.children_system
+
+
+# MONITOR
+
+class Monitor:
+    """The calibration's searches on the transistor monitor, one corner or sample."""
+
+    def __init__(self, env, directory):
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+            if not env.get(key):
+                raise BenchError(f"{key} is not set")
+        self.session = Session(env, directory)
+        self.vdd = self.session.vdd
+        self.spacings = {}        # (pair, skew, width, code) -> (rising, mean) spacing, deg
+        self.delays = {}          # (pair, skew, width, code) -> trimmed chain's (rise, fall) delay, s
+        self.history = {}         # context -> [(code, la, lb, zero-residual start a, b)]
+        self.decisions = []       # (comparator input at the clock, out high)
+        self.gain_points = []     # (spine spacing in deg, leg input difference) in chop 0
+        self.tau = None
+        self.offsets = {}         # (kind, chop) -> last zero-residual start less average, legs a and b
+        self.guesses = {}
+        self.gain_a = self.gain_b = START_GAIN
+        self.duty_codes = {phase: DUTY_CENTRE for phase in PHASES}
+
+    def close(self):
+        self.session.close()
+
+    # Settings
+
+    def _pair_settings(self, pair, chop, skew, width):
+        early, late = PAIR_PHASES[pair]
+        changes = {f"skew_{phase}": 0.0 for phase in PHASES} | {f"width_{phase}": 0.0 for phase in PHASES}
+        changes[f"skew_{late}"] = float(skew)
+        changes[f"width_{late}"] = float(width)
+        changes |= code_bits("m", PAIRS.index(pair), 4) | {"chop": int(chop)}
+        for phase in PHASES:
+            changes |= code_bits(f"s{phase}", SKEW_CENTRE, SKEW_BITS)
+            changes |= code_bits(f"d{phase}", self.duty_codes[phase], DUTY_BITS)
+        return changes
+
+    def _duty_settings(self, phase, chop, width):
+        changes = {f"skew_{p}": 0.0 for p in PHASES} | {f"width_{p}": 0.0 for p in PHASES}
+        changes[f"width_{phase}"] = float(width)
+        changes |= code_bits("m", 4 + PHASES.index(phase), 4) | {"chop": int(chop)}
+        for p in PHASES:
+            changes |= code_bits(f"s{p}", SKEW_CENTRE, SKEW_BITS) | code_bits(f"d{p}", self.duty_codes[p], DUTY_BITS)
+        return changes
+
+    # Runs
+
+    def _first_rise(self, t, data, phase):
+        edges = waves.rising_edges(t, data[f"v(ph_{phase})"], self.vdd / 2)
+        if edges.size < 1:
+            raise BenchError(f"phase {phase} never rises")
+        return float(edges[0])
+
+    def _edges(self, t, data, phase):
+        threshold = self.vdd / 2
+        later = t > SETTLE_S - PERIOD / 2
+        rise = waves.rising_edges(t[later], data[f"v(ph_{phase})"][later], threshold)
+        fall = waves.falling_edges(t[later], data[f"v(ph_{phase})"][later], threshold)
+        if rise.size < 1 or fall.size < 1:
+            raise BenchError(f"phase {phase} has no edge after {SETTLE_S * 1e9:.2f} ns")
+        return rise, fall
+
+    def _delay(self, t, data, phase):
+        """Spine edges less the source's own edges, (rise, fall) in seconds."""
+        rise, fall = self._edges(t, data, phase)
+        skew = self.session.settings[f"skew_{phase}"]
+        width = self.session.settings[f"width_{phase}"]
+        first_rise = START + PERIOD * (NOMINAL_DEG[phase] + skew) / 360 + EDGE / 2
+        first_fall = first_rise + PERIOD * (0.5 + width / 100)
+        rough = self._first_rise(t, data, phase) - first_rise
+        return lag(first_rise, rise, rough=rough), lag(first_fall, fall, rough=rough)
+
+    def _record(self, t, data, pair, code, skew, width):
+        """Spacing of the pair (rising, mean of rising and falling) and the trimmed chain's delay, for this context."""
+        early, late = PAIR_PHASES[pair]
+        rise_a, fall_a = self._edges(t, data, early)
+        rise_b, fall_b = self._edges(t, data, late)
+        rising = spacing_deg(rise_a, rise_b)
+        both = (rising + spacing_deg(fall_a, fall_b)) / 2
+        key = (pair, float(skew), float(width), int(code))
+        self.spacings.setdefault(key, (rising, both))
+        self.delays.setdefault(key, self._delay(t, data, TRIMMED[pair]))
+        return rising, both
+
+    def spacing(self, pair, code, skew=0.0, width=0.0):
+        """Rising and mean spacing of a pair in degrees at a code of its trimmed phase, from a short run if not yet measured."""
+        key = (pair, float(skew), float(width), int(code))
+        if key not in self.spacings:
+            changes = self._pair_settings(pair, 0, skew, width) | code_bits(f"s{TRIMMED[pair]}", code, SKEW_BITS)
+            t, data = self.session.run(changes, DELAY_STOP_S)
+            self._record(t, data, pair, code, skew, width)
+        return self.spacings[key]
+
+    def delay(self, pair, code):
+        """Rising and falling delay of the pair's trimmed chain at a code, with no skew injected."""
+        self.spacing(pair, code)
+        return self.delays[(pair, 0.0, 0.0, int(code))]
+
+    def _decision_run(self, changes, context, code, guess, settle=False):
+        """Runs until the legs were within RESIDUAL_V of settled at the clock; returns the last run and its figures."""
+        history = self.history.setdefault(context, [])
+        _, _, start_a, start_b = self._predict(history, code, guess)
+        tried = []
+        for attempt in range(RUNS_PER_DECISION):
+            run = {"ma0": start_a, "fx0": start_a, "mb0": start_b, "fxn0": start_b, "qs": 0}
+            t, data = self.session.run(changes | run, STOP_S)
+            result = self._read(t, data)
+            result["attempts"] = attempt + 1
+            tried.append((start_a, start_b, result["error_a"], result["error_b"]))
+
+            # A decision stands when the legs were within RESIDUAL_V of settled at the
+            # clock, or so far from the comparator threshold that the residual cannot
+            # change it. Until the decisions bracket the threshold, any offset up to
+            # OFFSET_BOUND_V is allowed for.
+            residual = abs(result["error_a"] - result["error_b"])
+            try:
+                low, high = threshold([d[0] for d in self.decisions], [d[1] for d in self.decisions], RESIDUAL_V)
+                centre, bound = (low + high) / 2, (high - low) / 2 + THRESHOLD_GUARD_V
+            except ValueError:
+                centre, bound = 0.0, OFFSET_BOUND_V
+            self.session.log.write(f"* decision {context} code {code} run {attempt + 1}: settled {result['settled']:.6f} V, "
+                                   f"at the clock {result['at_clock']:.6f} V, "
+                                   f"residual {residual:.6f} V, out {int(result['out'])}\n")
+            result["residual"] = residual
+            if residual < RESIDUAL_V or (not settle and abs(result["at_clock"] - centre) > residual + bound):
+                break
+
+            # The residual is linear in the start, so a secant step finds the start
+            # that leaves none. The slope comes from the last two runs when there are two.
+            if len(tried) >= 2 and abs(tried[-1][0] - tried[-2][0]) > 1e-5 and abs(tried[-1][1] - tried[-2][1]) > 1e-5:
+                gains = ((tried[-1][2] - tried[-2][2]) / (tried[-1][0] - tried[-2][0]),
+                         (tried[-1][3] - tried[-2][3]) / (tried[-1][1] - tried[-2][1]))
+                if all(0.3 < gain < 1.2 for gain in gains):
+                    self.gain_a, self.gain_b = gains
+            start_a -= result["error_a"] / self.gain_a
+            start_b -= result["error_b"] / self.gain_b
+        else:
+            raise BenchError(f"legs not settled after {RUNS_PER_DECISION} runs at code {code} ({context})")
+        last_a, last_b, error_a, error_b = tried[-1]
+        entry = (code, result["la"], result["lb"], last_a - error_a / self.gain_a, last_b - error_b / self.gain_b)
+        history.append(entry)
+        self.offsets[guess.chop_state] = (entry[3] - entry[1], entry[4] - entry[2])
+        self.decisions.append((result["at_clock"], result["out"]))
+        return t, data, result
+
+    def _predict(self, history, code, guess):
+        """Leg input averages and zero-residual starts for a code.
+
+        From two runs of the same search they are interpolated in code. With fewer, guess(code) gives the
+        ideal averages and the legs' start offsets come from the last run in the same chop state.
+        """
+        known = {entry[0]: entry for entry in history}
+        nearest = sorted(known, key=lambda c: abs(c - code))
+        if len(nearest) >= 2:
+            first, second = known[nearest[0]], known[nearest[1]]
+            share = (code - first[0]) / (second[0] - first[0])
+            return tuple(first[k] + (second[k] - first[k]) * share for k in range(1, 5))
+        if nearest:
+            entry = known[nearest[0]]
+            shift = np.subtract(guess(code), guess(entry[0]))
+            return entry[1] + shift[0], entry[2] + shift[1], entry[3] + shift[0], entry[4] + shift[1]
+        la, lb = guess(code)
+        offset_a, offset_b = self.offsets.get(guess.chop_state, (0.0, 0.0))
+        return la, lb, la + offset_a, lb + offset_b
+
+    def _guess(self, kind, chop, skew=0.0, pair="iq"):
+        """Ideal leg input averages against code, one function for each kind, chop state and skew.
+
+        A spacing code moves the trimmed edge by about NOMINAL_STEP_DEG, and a duty code the duty by about
+        NOMINAL_DUTY_STEP_PCT.
+        """
+        key = (kind, chop, float(skew), pair)
+        if key not in self.guesses:
+            vdd = self.vdd
+            if kind == "pair":
+                sign = 1.0 if TRIMMED[pair] == PAIR_PHASES[pair][1] else -1.0
+
+                def share(code):
+                    return (90.0 + skew + sign * (code - SKEW_CENTRE) * NOMINAL_STEP_DEG) / 180.0
+            else:
+                def share(code):
+                    return 0.5 - (code - DUTY_CENTRE) * NOMINAL_DUTY_STEP_PCT / 100.0
+
+            def guess(code):
+                high = vdd * share(code)
+                return (high, vdd - high) if chop == 0 else (vdd - high, high)
+
+            guess.chop_state = (kind, chop)
+            self.guesses[key] = guess
+        return self.guesses[key]
+
+    def _read(self, t, data):
+        t0 = CLOCK_S - AVERAGE_PERIODS * PERIOD
+        la = mean(t, data["v(xleg.la)"], t0, CLOCK_S)
+        lb = mean(t, data["v(xleg.lb)"], t0, CLOCK_S)
+        fx = mean(t, data["v(fx)"], CLOCK_S - PERIOD, CLOCK_S)
+        fxn = mean(t, data["v(fxn)"], CLOCK_S - PERIOD, CLOCK_S)
+        error_a, error_b = fx - la, fxn - lb
+        at_clock = float(np.interp(CLOCK_S, t, data["v(fx)"] - data["v(fxn)"]))
+        on = float(data["v(xcomp.on)"][-1])
+        op = float(data["v(xcomp.op)"][-1])
+        out = float(data["v(out)"][-1])
+        # The decision is read on the regenerated nodes, because a late decision in
+        # a mismatch sample has not reached the latch output when the run ends. The
+        # logic samples the output a reference period later, and the latch itself is
+        # timed on the block bench.
+        if abs(on - op) < 0.5 * self.vdd:
+            raise BenchError(f"the comparator did not resolve (on {on:.3f} V, op {op:.3f} V, out {out:.3f} V)")
+        decided = on < op
+        return {"la": la, "lb": lb, "error_a": error_a, "error_b": error_b,
+                "settled": la - lb, "at_clock": at_clock, "out": decided}
+
+    # Searches
+
+    def decide_pair(self, pair, code, chop, skew=0.0, width=0.0):
+        """True when the monitor finds the pair's spacing too large at this code of the trimmed phase."""
+        changes = self._pair_settings(pair, chop, skew, width) | code_bits(f"s{TRIMMED[pair]}", code, SKEW_BITS)
+        t, data, result = self._decision_run(changes, ("pair", pair, chop, skew, width), code,
+                                             self._guess("pair", chop, skew, pair))
+        _, both = self._record(t, data, pair, code, skew, width)
+        if chop == 0 and result["residual"] < RESIDUAL_V:
+            self.gain_points.append((both, result["settled"]))
+        return result["out"] if chop == 0 else not result["out"]
+
+    def read_pair(self, pair, skew=0.0, width=0.0, around=None):
+        """The calibration's search of one pair: the codes of chop 0 and 1 and the code loaded.
+
+        around gives a code to search a window around in chop 0 instead of the whole range.
+        """
+        rising = TRIMMED[pair] == PAIR_PHASES[pair][1]
+
+        def decide(chop):
+            return lambda code: self.decide_pair(pair, code, chop, skew, width)
+
+        if around is None:
+            first = search(decide(0), 0, SKEW_BITS, rising)
+        else:
+            low, bits = chop_window(around, SKEW_WINDOW, SKEW_BITS)
+            first = search(decide(0), low, bits, rising)
+            if first in (low, low + 2 ** bits - 1):
+                first = search(decide(0), 0, SKEW_BITS, rising)
+        low, bits = chop_window(first, SKEW_WINDOW, SKEW_BITS)
+        second = search(decide(1), low, bits, rising)
+        return {"code_chop0": first, "code_chop1": second, "code": mean_code(first, second)}
+
+    def pair_error(self, pair, skew=0.0, width=0.0, around=None):
+        """Monitor reading less the skew at its inputs, in degrees, for chop 0, chop 1 and the loaded code.
+
+        The reading is the rising-edge spacing that the trim took out against code 64, and the skew at the
+        inputs is the rising-edge spacing at code 64 less 90 deg, both from runs with the same phases, so
+        the error is 90 deg less the rising spacing left at the code.
+        """
+        result = self.read_pair(pair, skew, width, around)
+        centre = self.spacing(pair, SKEW_CENTRE, skew, width)[0]
+        errors = {name: 90.0 - self.spacing(pair, result[f"code{suffix}"], skew, width)[0]
+                  for name, suffix in (("chop0", "_chop0"), ("chop1", "_chop1"), ("chopped", ""))}
+        mean_edges = 90.0 - self.spacing(pair, result["code"], skew, width)[1]
+        return result | errors | {"true": centre - 90.0, "reading": centre - 90.0 + errors["chopped"],
+                                  "mean_edges": mean_edges}
+
+    def duty_shift(self, plain, pair="iq", width=DUTY_KNOWN_PCT):
+        """Shift of the chopped reading when the later phase of the pair has width percent more duty at its
+        source, against a plain reading at 0 deg. Returns the shift and the spine duty difference (later less earlier)."""
+        early, late = PAIR_PHASES[pair]
+        wide = self.pair_error(pair, 0.0, width, plain["code_chop0"])
+        changes = self._pair_settings(pair, 0, 0.0, width) | code_bits(f"s{TRIMMED[pair]}", wide["code"], SKEW_BITS)
+        t, data = self.session.run(changes, DELAY_STOP_S + PERIOD)
+        duties = [waves.duty(*self._edges(t, data, phase)) for phase in (early, late)]
+        return wide["reading"] - plain["reading"], duties[1] - duties[0]
+
+    # Duty searches
+
+    def decide_duty(self, phase, code, chop, width=0.0):
+        """True when the monitor finds the phase's duty above 50 % at this duty code."""
+        changes = self._duty_settings(phase, chop, width) | code_bits(f"d{phase}", code, DUTY_BITS)
+        _, _, result = self._decision_run(changes, ("duty", phase, chop, width), code, self._guess("duty", chop))
+        return result["out"] if chop == 0 else not result["out"]
+
+    def calibrate_duty(self, phase):
+        """The calibration's duty search of one phase in both chop states; the mean code is loaded and returned."""
+        first = search(lambda code: self.decide_duty(phase, code, 0), 0, DUTY_BITS, False)
+        low, bits = chop_window(first, DUTY_WINDOW, DUTY_BITS)
+        second = search(lambda code: self.decide_duty(phase, code, 1), low, bits, False)
+        self.duty_codes[phase] = mean_code(first, second, 2 ** DUTY_BITS - 1)
+        return self.duty_codes[phase]
+
+    def duty_at(self, phase, code, width=0.0):
+        """Duty in percent at the spine output of one phase at a duty code."""
+        changes = self._duty_settings(phase, 0, width) | code_bits(f"d{phase}", code, DUTY_BITS)
+        t, data = self.session.run(changes, DELAY_STOP_S + PERIOD)
+        rise, fall = self._edges(t, data, phase)
+        return waves.duty(rise, fall)
+
+    def duty_error(self, phase):
+        """Reading less true duty, in percent, of one phase for chop 0 and chop 1 (duty falls as the code rises)."""
+        first = search(lambda code: self.decide_duty(phase, code, 0), 0, DUTY_BITS, False)
+        low, bits = chop_window(first, DUTY_WINDOW, DUTY_BITS)
+        second = search(lambda code: self.decide_duty(phase, code, 1), low, bits, False)
+        return {"chop0": 50.0 - self.duty_at(phase, first), "chop1": 50.0 - self.duty_at(phase, second),
+                "code_chop0": first, "code_chop1": second}
+
+    # Small figures
+
+    def leg_tau(self):
+        """Main time constant of the legs, from the idle monitor's legs relaxing to the rails."""
+        middle = self.vdd / 2
+        changes = code_bits("m", 8, 4) | {"chop": 0, "ma0": middle, "fx0": middle, "mb0": middle, "fxn0": middle,
+                                          "tclk": TAU_STOP_S + 1e-9}
+        t, data = self.session.run(changes, TAU_STOP_S)
+        self.session.settings["tclk"] = CLOCK_S
+        self.session.command(f"alterparam tclk={CLOCK_S:.9g}")
+        times = (TAU_STOP_S / 2, TAU_STOP_S)
+        fx = [float(np.interp(point, t, data["v(fx)"])) for point in times]
+        fxn = [self.vdd - float(np.interp(point, t, data["v(fxn)"])) for point in times]
+        if min(fx + fxn) <= 0 or fx[1] >= fx[0] or fxn[1] >= fxn[0]:
+            raise BenchError(f"the legs did not relax toward the rails (fx {fx}, vdd - fxn {fxn})")
+        estimates = [(times[1] - times[0]) / math.log(first / last) for first, last in (fx, fxn)]
+        self.tau = float(np.mean(estimates))
+        return self.tau
+
+    def duty_gain(self, phase="i", width=1.0):
+        """Leg input difference per percent of duty in the duty pair of one phase, chop 0."""
+        points = []
+        for value in (-width, width):
+            changes = self._duty_settings(phase, 0, value) | code_bits(f"d{phase}", DUTY_CENTRE, DUTY_BITS)
+            t, data, result = self._decision_run(changes, ("duty gain", phase, value), DUTY_CENTRE,
+                                                 self._guess("duty", 0), settle=True)
+            rise, fall = self._edges(t, data, phase)
+            points.append((waves.duty(rise, fall), result["settled"]))
+        return slope([p[0] for p in points], [p[1] for p in points])
+
+    def spacing_gain(self):
+        """Leg input difference per degree of spine spacing (mean of rising and falling), from the chop 0 runs."""
+        return slope([p[0] for p in self.gain_points], [p[1] for p in self.gain_points])
+
+    def comparator_offset(self):
+        """Threshold of the comparator from every decision so far, with the half-width of its bracket, in volts.
+
+        The inputs are taken at the clock, so ripple and leg residual are in them. Where decisions of different
+        runs overlap, the half-width is negative and gives how far the threshold moved between runs.
+        """
+        inputs = np.array([d[0] for d in self.decisions])
+        decisions = np.array([d[1] for d in self.decisions], dtype=bool)
+        threshold(inputs, decisions, OFFSET_BOUND_V)
+        low, high = float(inputs[~decisions].max()), float(inputs[decisions].min())
+        return (low + high) / 2, (high - low) / 2
+
+    def step_table(self, pair="iq", transitions=None):
+        """Rising-edge delay steps in seconds into each code of transitions, by default every carry into bit 4,
+        5 or 6 and the first carry into bit 3 (codes 8, 16, 32, 48, 64, 80, 96 and 112)."""
+        if transitions is None:
+            transitions = [8] + list(range(16, 2 ** SKEW_BITS, 16))
+        return {code: self.delay(pair, code)[0] - self.delay(pair, code - 1)[0] for code in transitions}
+
+
+# MODEL PARAMETERS
+
+def model_parameters(env, directory):
+    """The monitor's lines of the model parameter file, measured at the corner: {name: [values]}."""
+    monitor = Monitor(env, directory)
+    try:
+        tau = monitor.leg_tau()
+        errors = {pair: monitor.pair_error(pair) for pair in PAIRS}
+        duties = {phase: monitor.duty_error(phase) for phase in PHASES}
+        offset, _ = monitor.comparator_offset()
+        return {
+            "leg_tau_s": [tau],
+            "comp_offset_v": [offset],
+            "mon_gain_v_per_deg": [monitor.spacing_gain()],
+            "mon_gain_v_per_pct": [monitor.duty_gain()],
+            "mon_pair_error_deg_chop0": [errors[pair]["chop0"] for pair in PAIRS],
+            "mon_pair_error_deg_chop1": [errors[pair]["chop1"] for pair in PAIRS],
+            "mon_duty_error_pct_chop0": [duties[phase]["chop0"] for phase in PHASES],
+            "mon_duty_error_pct_chop1": [duties[phase]["chop1"] for phase in PHASES],
+        }
+    finally:
+        monitor.close()
+
+
+# BENCH
+
+def sweep_points(env):
+    """Injected skews: the environment's MONITOR_SWEEP_DEG (comma list) if set, else the CI points."""
+    text = env.get("MONITOR_SWEEP_DEG", "").strip()
+    if text:
+        try:
+            return tuple(float(value) for value in text.split(","))
+        except ValueError:
+            raise BenchError(f"MONITOR_SWEEP_DEG is not a comma list of numbers: {text!r}") from None
+    return SAMPLE_SWEEP_DEG if env.get("SIGNOFF_SEED") else SWEEP_DEG
+
+
+def main():
+    env = os.environ
+    if not env.get("SIGNOFF_DIR"):
+        raise BenchError("SIGNOFF_DIR is not set")
+    directory = Path(env["SIGNOFF_DIR"])
+    sample = bool(env.get("SIGNOFF_SEED"))
+    figures = []
+    monitor = Monitor(env, directory)
+    try:
+        tau = monitor.leg_tau()
+        figures.append(("leg_tau_ns", tau * 1e9))
+
+        # Duty first, as the calibration does. A mismatch sample leaves the two
+        # chains with unequal duty, which the XOR would read as skew. At the
+        # nominal corners the chains are alike and the search is left out.
+        if sample:
+            for phase in PAIR_PHASES["iq"]:
+                figures.append((f"duty_code_{phase}", monitor.calibrate_duty(phase)))
+
+        zero = None
+        for skew in sweep_points(env):
+            result = monitor.pair_error("iq", skew)
+            figures += [("error_deg", result["chopped"]), ("error_chop0_deg", result["chop0"]),
+                        ("error_chop1_deg", result["chop1"]), ("error_mean_edges_deg", result["mean_edges"])]
+            print(f"skew {skew:+.1f} deg: codes {result['code_chop0']} and {result['code_chop1']}, loaded {result['code']}, "
+                  f"{result['true']:+.3f} deg at the inputs, reading {result['reading']:+.3f} deg", file=sys.stderr)
+            if skew == 0.0:
+                zero = result
+                figures += [("pair_error_deg_iq_chop0", result["chop0"]), ("pair_error_deg_iq_chop1", result["chop1"])]
+
+        if not sample:
+            if zero is None:
+                zero = monitor.pair_error("iq", 0.0)
+            for pair in PAIRS[1:]:
+                result = monitor.pair_error(pair, 0.0, around=zero["code_chop0"])
+                figures += [(f"pair_error_deg_{pair}_chop0", result["chop0"]),
+                            (f"pair_error_deg_{pair}_chop1", result["chop1"])]
+            shift, difference = monitor.duty_shift(zero, "iq", DUTY_KNOWN_PCT)
+            figures += [("duty_shift_deg", shift), ("duty_difference_pct", difference),
+                        ("duty_shift_expected_deg", 1.8 * difference)]
+            figures.append(("gain_mv_per_pct", monitor.duty_gain() * 1e3))
+
+        if not sample:
+            steps = monitor.step_table("iq")
+            figures.append(("step_deg", max(abs(value) for value in steps.values()) / PERIOD * 360.0))
+            low, high = monitor.delay("iq", 16), monitor.delay("iq", 112)
+            figures.append(("trim_fall_rise_ratio", (high[1] - low[1]) / (high[0] - low[0])))
+        figures.append(("gain_mv_per_deg", monitor.spacing_gain() * 1e3))
+        offset, resolution = monitor.comparator_offset()
+        figures += [("comp_offset_mv", offset * 1e3), ("comp_offset_resolution_mv", resolution * 1e3)]
+        figures.append(("runs", monitor.session.runs))
+    finally:
+        monitor.close()
+    figures.append(("cpu_min", monitor.session.cpu_s() / 60))
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, KeyError, OSError) as error:
+        print(f"monitor bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,148 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import blockruns  # noqa: E402
+import model  # noqa: E402
+
+
+# PARAMETER FILE
+
+def complete_params():
+    points = [0.0, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4]
+    params = {}
+    for name, count in model.FIXED_NAMES.items():
+        params[name] = [1.0 + k for k in range(len(points) if count is None else count)]
+    params["vctrl_points_v"] = points
+    return params
+
+
+def test_parameter_file_round_trip(tmp_path):
+    params = complete_params()
+    path = tmp_path / "model_params.txt"
+    model.write_params(path, params, ["made by the test"])
+    text = path.read_text()
+    assert text.startswith("# made by the test\n")
+    read = model.read_params(path)
+    assert set(read) == set(model.FIXED_NAMES)
+    assert read["skew_delay_s"] == pytest.approx(params["skew_delay_s"])
+    assert read["vctrl_points_v"][0] == 0.0
+
+
+@pytest.mark.parametrize("name", ["band_freq_hz_15", "pump_offset_s", "mon_duty_error_pct_chop1"])
+def test_parameter_file_refuses_a_missing_name(tmp_path, name):
+    params = complete_params()
+    del params[name]
+    with pytest.raises(model.BenchError, match=name):
+        model.write_params(tmp_path / "p.txt", params, [])
+    assert not (tmp_path / "p.txt").exists()
+
+
+def test_parameter_file_refuses_a_short_or_unfinished_list(tmp_path):
+    params = complete_params()
+    params["duty_shift_pct"] = params["duty_shift_pct"][:-1]
+    params["preset_v"][1] = math.nan
+    problems = model.check_params(params)
+    assert any("duty_shift_pct" in problem for problem in problems)
+    assert any("preset_v" in problem for problem in problems)
+
+
+def test_parameter_file_needs_vss_first():
+    params = complete_params()
+    params["vctrl_points_v"] = params["vctrl_points_v"][1:] + [1.5]
+    assert model.check_params(params)
+
+
+@pytest.mark.parametrize("line", ["pfd_reset_s 1.5e-10x", "pfd_reset_s"])
+def test_reading_refuses_garbled_lines(tmp_path, line):
+    path = tmp_path / "p.txt"
+    path.write_text(f"vdd_v 1.8\n{line}\n")
+    with pytest.raises(ValueError):
+        model.read_params(path)
+
+
+def test_window_grid_holds_the_presets():
+    grid = model.window_grid(1.8, (0.8, 0.9, 1.2))
+    assert grid[0] == pytest.approx(0.6) and grid[-1] == pytest.approx(1.4)
+    assert {0.8, 0.9, 1.2} <= set(grid)
+    assert len(grid) >= 8 and grid == sorted(grid)
+    assert min(np.diff(grid)) > model.NEAR_V
+
+
+# WAVEFORM FIGURES
+
+def test_settle_time_of_an_exponential():
+    # 1 - exp(-t / tau) is within 1 % of its end after tau ln(100) = 4.61 tau
+    tau = 200e-9
+    t = np.linspace(0, 4e-6, 40001)
+    v = 1.8 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / tau))
+    found = blockruns.settle_time(t, v, 0.018, start=1e-6)
+    assert found == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_settle_time_refuses_a_ramp():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError):
+        blockruns.settle_time(t, t * 1e6, 0.01)
+
+
+def test_edge_delay_takes_the_latest_cause():
+    causes = np.arange(10) * 1.25e-9
+    effects = causes[[2, 6]] + 300e-12
+    assert blockruns.edge_delay(causes, effects) == pytest.approx(300e-12)
+    assert blockruns.edge_delay(causes, causes[[3, 7]] + 1.0e-9) == pytest.approx(1.0e-9)
+
+
+def quadrature(shift_deg, period=1.25e-9, cycles=8):
+    base = np.arange(cycles) * period
+    return {phase: base + (90 * k + shift) / 360 * period + 0.2e-9
+            for k, (phase, shift) in enumerate(zip(blockruns.PHASES, shift_deg))}
+
+
+def test_phase_offsets_of_known_edges():
+    offsets = blockruns.phase_offsets(quadrature((0, 2.0, -1.0, 0.5)))
+    assert offsets == pytest.approx((0.0, 2.0, -1.0, 0.5), abs=1e-6)
+
+
+def test_phase_offsets_refuse_swapped_i_and_q():
+    rises = quadrature((0, 0, 0, 0))
+    rises["i"], rises["q"] = rises["q"], rises["i"]
+    with pytest.raises(ValueError):
+        blockruns.phase_offsets(rises)
+
+
+def test_interpolated_codes():
+    values = blockruns.interpolate_codes({0: 4.0, 32: 0.0, 63: -8.0}, 64)
+    assert len(values) == 64
+    assert values[16] == pytest.approx(2.0)
+    assert values[48] == pytest.approx(-8.0 * 16 / 31)
+    with pytest.raises(ValueError):
+        blockruns.interpolate_codes({0: 4.0, 32: 0.0}, 64)
+
+
+def test_echoed_values_and_garbled_ones(tmp_path):
+    (tmp_path / "pump_values.txt").write_text("pump up_2_4 3.55E-05\npump dn_2_4 3.49e-05\n")
+    assert blockruns.echoed(tmp_path, "pump") == {"up_2_4": 3.55e-5, "dn_2_4": 3.49e-5}
+    (tmp_path / "pump_values.txt").write_text("pump up_2_4 3.5Note\n")
+    with pytest.raises(blockruns.BenchError):
+        blockruns.echoed(tmp_path, "pump")
+    with pytest.raises(blockruns.BenchError):
+        blockruns.echoed(tmp_path, "support")
+
+
+def test_table_refuses_a_short_run(tmp_path):
+    path = tmp_path / "run.txt"
+    rows = "\n".join(f"{k * 1e-10:.3e} {k * 0.1:.3f}" for k in range(20))
+    path.write_text("time v(x)\n" + rows + "\n")
+    t, (x,) = blockruns.table(path, 1, 1.9e-9)
+    assert x[-1] == pytest.approx(1.9)
+    with pytest.raises(blockruns.BenchError):
+        blockruns.table(path, 1, 5e-9)
+    with pytest.raises(blockruns.BenchError):
+        blockruns.table(path, 2, 1.9e-9)
+    with pytest.raises(blockruns.BenchError):
+        blockruns.table(tmp_path / "none.txt", 1, 1e-9)

@@ -1,0 +1,227 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import monitor  # noqa: E402
+
+PERIOD = 1.25e-9
+
+
+def square(t, delay, duty=0.5, vdd=1.8, edge=20e-12):
+    """Trapezoid clock at 800 MHz with linear edges, high from delay for duty of a period."""
+    phase = np.mod(t - delay, PERIOD)
+    high = duty * PERIOD
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high) / edge, 0, 1)
+    return vdd * (rise - fall)
+
+
+# AVERAGES
+
+def test_mean_of_square_wave_is_its_duty():
+    t = np.linspace(0, 10 * PERIOD, 20001)
+    v = square(t, 0.1e-9, duty=0.3)
+    assert monitor.mean(t, v, 2 * PERIOD, 6 * PERIOD) == pytest.approx(0.3 * 1.8, abs=2e-3)
+
+
+def test_mean_of_ramp_interpolates_window_ends():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 2.0, 3.0])
+    assert monitor.mean(t, v, 0.5, 2.5) == pytest.approx(1.5)
+
+
+def test_mean_window_outside_data_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        monitor.mean(t, np.zeros(11), 0.5e-9, 2e-9)
+
+
+def test_mean_garbled_input_fails():
+    with pytest.raises(ValueError):
+        monitor.mean([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0], 0.0, 2.0)
+    with pytest.raises(ValueError):
+        monitor.mean([0.0, 1.0], [0.0, 1.0, 2.0], 0.0, 1.0)
+
+
+# EDGES
+
+def test_spacing_of_quadrature_pair_and_swapped_order():
+    i = np.arange(5) * PERIOD + 0.2e-9
+    q = i + PERIOD * 92 / 360
+    assert monitor.spacing_deg(i, q) == pytest.approx(92.0)
+    assert monitor.spacing_deg(q, i) == pytest.approx(268.0)
+
+
+def test_spacing_without_following_edge_fails():
+    with pytest.raises(ValueError):
+        monitor.spacing_deg([1e-9], [0.5e-9])
+    with pytest.raises(ValueError):
+        monitor.spacing_deg([], [1e-9])
+
+
+def test_lag_of_late_edges_against_source():
+    edges = 0.3e-9 + 0.79e-9 + PERIOD * np.arange(2, 6)
+    assert monitor.lag(0.3e-9, edges) == pytest.approx(0.79e-9)
+    assert monitor.lag(0.3e-9, edges - 0.05e-9) == pytest.approx(0.74e-9)
+
+
+def test_lag_across_the_period_boundary_and_whole_periods():
+    edges = np.array([1.24e-9, 2 * PERIOD + 0.01e-9])
+    assert monitor.lag(0.0, edges) == pytest.approx(1.25e-9)
+    assert monitor.lag(0.0, edges, rough=1.3e-9) == pytest.approx(1.25e-9)
+    assert monitor.lag(0.3e-9, 0.3e-9 + 1.6e-9 + PERIOD * np.arange(3), rough=1.55e-9) == pytest.approx(1.6e-9)
+
+
+def test_lag_of_wandering_edges_fails():
+    edges = np.array([0.2e-9, PERIOD + 0.2e-9 + 0.6e-9])
+    with pytest.raises(ValueError):
+        monitor.lag(0.0, edges)
+
+
+# SEARCHES
+
+@pytest.mark.parametrize("null", [0.4, 37.4, 63.6, 64.5, 126.5])
+def test_search_rising_keeps_last_code_below_null(null):
+    visited = []
+
+    def decide(code):
+        visited.append(code)
+        return code > null
+
+    assert monitor.search(decide, 0, 7, True) == int(np.floor(null))
+    assert visited[0] == 64 and len(visited) == 7
+
+
+@pytest.mark.parametrize("null", [5.5, 37.4, 100.2])
+def test_search_falling_keeps_last_code_above_null(null):
+    assert monitor.search(lambda code: code < null, 0, 7, False) == int(np.ceil(null)) - 1
+
+
+def test_search_in_window_stays_inside():
+    codes = []
+
+    def decide(code):
+        codes.append(code)
+        return code > 50.5
+
+    assert monitor.search(decide, 44, 4, True) == 50
+    assert min(codes) >= 44 and max(codes) <= 59
+
+
+def test_chop_window_is_clamped_to_the_code_range():
+    assert monitor.chop_window(64, 8, 7) == (56, 4)
+    assert monitor.chop_window(3, 8, 7) == (0, 4)
+    assert monitor.chop_window(125, 8, 7) == (112, 4)
+    assert monitor.chop_window(30, 4, 6) == (26, 3)
+    with pytest.raises(ValueError):
+        monitor.chop_window(30, 6, 6)
+
+
+def test_mean_code_rounds_the_mean_null_half_up():
+    assert monitor.mean_code(64, 64) == 65
+    assert monitor.mean_code(65, 64) == 65
+    assert monitor.mean_code(64, 65) == 65
+    assert monitor.mean_code(40, 43) == 42
+    assert monitor.mean_code(40, 42) == 42
+    assert monitor.mean_code(127, 127) == 127
+    assert monitor.mean_code(63, 63, 63) == 63
+
+
+def test_code_bits_lsb_first_and_range():
+    assert monitor.code_bits("s", 64, 7) == {"s0": 0, "s1": 0, "s2": 0, "s3": 0, "s4": 0, "s5": 0, "s6": 1}
+    assert monitor.code_bits("m", 9, 4) == {"m0": 1, "m1": 0, "m2": 0, "m3": 1}
+    with pytest.raises(ValueError):
+        monitor.code_bits("s", 128, 7)
+
+
+# COMPARATOR AND GAINS
+
+def test_threshold_bracket_in_both_orders():
+    inputs = [-0.030, 0.004, -0.002, 0.020, 0.001]
+    decisions = [False, True, False, True, False]
+    assert monitor.threshold(inputs, decisions) == (pytest.approx(0.001), pytest.approx(0.004))
+    assert monitor.threshold(inputs[::-1], decisions[::-1]) == (pytest.approx(0.001), pytest.approx(0.004))
+
+
+def test_threshold_needs_both_decisions_and_no_overlap():
+    with pytest.raises(ValueError):
+        monitor.threshold([0.01, 0.02], [True, True])
+    with pytest.raises(ValueError):
+        monitor.threshold([0.01, 0.02], [True, False])
+    assert monitor.threshold([0.0100, 0.0105], [True, False], 1e-3) == (pytest.approx(0.01025), pytest.approx(0.01025))
+    with pytest.raises(ValueError):
+        monitor.threshold([], [])
+
+
+def test_slope_known_answer_and_sign():
+    assert monitor.slope([88.0, 92.0], [-0.040, 0.040]) == pytest.approx(0.020)
+    assert monitor.slope([92.0, 88.0], [-0.040, 0.040]) == pytest.approx(-0.020)
+    with pytest.raises(ValueError):
+        monitor.slope([90.0, 90.0], [0.0, 0.1])
+
+
+# BENCH SETTINGS
+
+def test_sweep_points_from_environment():
+    assert monitor.sweep_points({}) == (-10.0, 0.0, 10.0)
+    assert monitor.sweep_points({"SIGNOFF_SEED": "3"}) == (-10.0, 10.0)
+    assert monitor.sweep_points({"MONITOR_SWEEP_DEG": "-12,-10,12"}) == (-12.0, -10.0, 12.0)
+    with pytest.raises(monitor.BenchError):
+        monitor.sweep_points({"MONITOR_SWEEP_DEG": "-12;10"})
+
+
+def test_deck_orders_the_idle_bit_after_m2():
+    text = monitor.deck({"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"})
+    assert "xmux vmon 0 ph_i ph_q ph_ib ph_qb m0 m1 m2 m3 a b kq_monmux" in text
+    assert ".include header.spice" in text and ".include cells.spice" in text
+    for phase in monitor.PHASES:
+        assert f"Cspine_{phase} ph_{phase} 0 150f" in text
+
+
+# DECISION RUN READ-OUT
+
+def decision_data(la, lb, fx, fxn, out, on=0.0, op=1.8):
+    t = np.linspace(0, monitor.STOP_S, 2001)
+    ripple = 0.01 * np.sin(2 * np.pi * t / PERIOD * 2)
+    data = {"v(xleg.la)": la + 0.5 * np.sign(ripple), "v(xleg.lb)": lb - 0.5 * np.sign(ripple),
+            "v(fx)": fx + ripple, "v(fxn)": fxn - ripple, "v(out)": np.full(t.size, out),
+            "v(xcomp.on)": np.full(t.size, on), "v(xcomp.op)": np.full(t.size, op)}
+    return t, data
+
+
+def bare_monitor():
+    bench = monitor.Monitor.__new__(monitor.Monitor)
+    bench.vdd = 1.8
+    return bench
+
+
+def test_read_gives_settled_input_residual_and_decision():
+    t, data = decision_data(0.95, 0.85, 0.952, 0.849, 1.8)
+    result = bare_monitor()._read(t, data)
+    assert result["settled"] == pytest.approx(0.10, abs=1e-3)
+    assert result["error_a"] == pytest.approx(0.002, abs=5e-4)
+    assert result["error_b"] == pytest.approx(-0.001, abs=5e-4)
+    assert result["out"] is True
+    swapped = bare_monitor()._read(*decision_data(0.85, 0.95, 0.849, 0.952, 0.0, on=1.8, op=0.0))
+    assert swapped["settled"] == pytest.approx(-0.10, abs=1e-3) and swapped["out"] is False
+
+
+def test_read_takes_a_late_decision_from_the_regenerated_nodes():
+    t, data = decision_data(0.95, 0.85, 0.95, 0.85, 1.31)
+    assert bare_monitor()._read(t, data)["out"] is True
+
+
+def test_read_of_unresolved_comparator_fails():
+    t, data = decision_data(0.9, 0.9, 0.9, 0.9, 0.9, on=0.9, op=0.95)
+    with pytest.raises(monitor.BenchError):
+        bare_monitor()._read(t, data)
+
+
+def test_read_with_missing_vector_fails():
+    t, data = decision_data(0.9, 0.9, 0.9, 0.9, 1.8)
+    del data["v(fxn)"]
+    with pytest.raises(KeyError):
+        bare_monitor()._read(t, data)
