@@ -1,0 +1,207 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import ringtrim  # noqa: E402
+
+F_OUT = 800e6
+PERIOD = 1 / F_OUT
+VDD = 1.8
+GUESS = {"rise_skew": 0.35, "duty_duty": -0.15, "rise_duty": 0.54, "duty_skew": -0.035}
+
+
+# SIGNALS OF KNOWN ANSWER
+
+def clock(t, duty, delay, ramp=50e-12):
+    """Trapezoid clock with mid-swing rising edges at delay + k period and duty as a fraction."""
+    phase = np.mod(t - delay, PERIOD)
+    up = np.clip((phase + ramp / 2) / ramp, 0, 1)
+    down = np.clip((phase - duty * PERIOD + ramp / 2) / ramp, 0, 1)
+    late = np.clip((phase - PERIOD + ramp / 2) / ramp, 0, 1)
+    return VDD * (up - down + late)
+
+
+def phases(lags_deg, duties, clock_delay=0.21e-9, stop=12e-9):
+    """Time and waveforms of the divider clock and the four spine phases."""
+    t = np.arange(0, stop, 1e-12)
+    data = {"v(clk)": clock(t, 0.5, clock_delay)}
+    for name, lag, duty in zip(("phi", "phq", "phib", "phqb"), lags_deg, duties):
+        data[f"v({name})"] = clock(t, duty, clock_delay + lag / 360 * PERIOD)
+    return t, data
+
+
+def run(duty_codes, skew_codes, spread, duty):
+    names = ringtrim.PHASES
+    return {"duty_codes": dict(zip(names, duty_codes)), "skew_codes": dict(zip(names, skew_codes)),
+            "rise_spread": dict(zip(names, spread)), "duty": dict(zip(names, duty))}
+
+
+# LAG AND SPREAD
+
+def test_lag_known_answer_and_wrap():
+    reference = 0.1e-9 + np.arange(12) * PERIOD
+    lags = ringtrim.lag_deg(reference, {"q": reference + 0.25 * PERIOD, "qb": reference + 0.75 * PERIOD})
+    assert lags["q"] == pytest.approx(90.0, abs=1e-9)
+    assert lags["qb"] == pytest.approx(270.0, abs=1e-9)
+    # Edges that land just before and just after the reference from cycle to cycle average to zero.
+    jitter = np.where(np.arange(12) % 2, 1e-12, -1e-12)
+    lag = ringtrim.lag_deg(reference, {"i": reference + jitter})["i"]
+    assert ringtrim.wrap_deg(lag) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_lag_removes_shared_drift():
+    # Every output moves 0.5 deg a ns against the reference. The lags are read at one instant, so
+    # phases that sit late in the cycle gain nothing over early ones.
+    reference = np.arange(14) * PERIOD
+    drift = 0.5e9 / 360 * PERIOD
+    lags = {"i": 300.0, "q": 30.0, "ib": 120.0, "qb": 210.0}
+    edges = {}
+    for phase, lag in lags.items():
+        times = reference + lag / 360 * PERIOD
+        edges[phase] = times + drift * times
+    measured = ringtrim.lag_deg(reference, edges)
+    middle = reference[-1] / 2
+    shift = 0.5e9 * middle
+    for phase, lag in lags.items():
+        assert ringtrim.wrap_deg(measured[phase] - lag - shift) == pytest.approx(0.0, abs=0.01), phase
+
+
+def test_lag_rejects_bad_edges():
+    reference = np.arange(12) * PERIOD
+    with pytest.raises(ValueError):
+        ringtrim.lag_deg(reference, {"i": np.arange(12) * PERIOD * 1.05})
+    with pytest.raises(ValueError):
+        ringtrim.lag_deg(reference, {"i": [1e-9]})
+    with pytest.raises(ValueError):
+        ringtrim.lag_deg(reference, {"i": [2e-9, 1e-9, 3e-9]})
+    with pytest.raises(ValueError):
+        ringtrim.lag_deg(reference, {"i": [1e-9, np.nan, 3e-9]})
+    with pytest.raises(ValueError):
+        ringtrim.lag_deg([1e-9], {"i": reference})
+
+
+def test_spread_known_answer_and_swapped_phases():
+    lag = {"i": 10.0, "q": 101.0, "ib": 190.0, "qb": 279.0}
+    spread = ringtrim.spread_deg(lag)
+    assert [spread[p] for p in ringtrim.PHASES] == pytest.approx([0.0, 1.0, 0.0, -1.0], abs=1e-9)
+    # I and Q swapped put both far from their places.
+    swapped = ringtrim.spread_deg({"i": 101.0, "q": 10.0, "ib": 190.0, "qb": 279.0})
+    assert min(abs(swapped["i"] - swapped["q"]), abs(swapped["ib"] - swapped["q"])) > 45
+
+
+# EDGE FIGURES
+
+def test_edge_figures_known_answer():
+    lags = (30.0, 121.0, 209.5, 300.0)
+    t, data = phases(lags, (0.49, 0.50, 0.512, 0.50))
+    figures = ringtrim.edge_figures(t, data, VDD)
+    assert figures["spacing"] == pytest.approx((91.0, 88.5, 90.5, 90.0), abs=0.01)
+    assert [figures["duty"][p] for p in ringtrim.PHASES] == pytest.approx([49.0, 50.0, 51.2, 50.0], abs=0.01)
+    assert figures["freq"] == pytest.approx(F_OUT, rel=1e-6)
+    rise = [figures["rise_spread"][p] for p in ringtrim.PHASES]
+    assert rise == pytest.approx([-0.125, 0.875, -0.625, -0.125], abs=0.01)
+    # A falling edge sits 3.6 deg a percent of duty away from its rising edge.
+    duties = np.array([49.0, 50.0, 51.2, 50.0])
+    fall = np.array([figures["fall_spread"][p] for p in ringtrim.PHASES])
+    assert fall - np.array(rise) == pytest.approx(3.6 * (duties - duties.mean()), abs=0.02)
+
+
+def test_edge_figures_rejects_swapped_i_and_q():
+    t, data = phases((30.0, 120.0, 210.0, 300.0), (0.5, 0.5, 0.5, 0.5))
+    data["v(phi)"], data["v(phq)"] = data["v(phq)"], data["v(phi)"]
+    with pytest.raises(ValueError):
+        ringtrim.edge_figures(t, data, VDD)
+
+
+def test_edge_figures_rejects_missing_or_garbled_node():
+    t, data = phases((30.0, 120.0, 210.0, 300.0), (0.5, 0.5, 0.5, 0.5))
+    missing = dict(data)
+    del missing["v(phqb)"]
+    with pytest.raises(KeyError):
+        ringtrim.edge_figures(t, missing, VDD)
+    stuck = dict(data)
+    stuck["v(phib)"] = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        ringtrim.edge_figures(t, stuck, VDD)
+    garbled = dict(data)
+    garbled["v(phq)"] = garbled["v(phq)"].copy()
+    garbled["v(phq)"][5000] = np.nan
+    with pytest.raises(ValueError):
+        ringtrim.edge_figures(t, garbled, VDD)
+
+
+def test_toggling_finds_a_held_output():
+    t, data = phases((30.0, 120.0, 210.0, 300.0), (0.5, 0.5, 0.5, 0.5))
+    assert ringtrim.toggling(t, data, VDD)
+    held = dict(data)
+    held["v(phib)"] = np.where(t < 4e-9, VDD, data["v(phib)"])
+    assert not ringtrim.toggling(t, held, VDD)
+    late = dict(data)
+    late["v(phqb)"] = np.where(t > 9e-9, 0.0, data["v(phqb)"])
+    assert not ringtrim.toggling(t, late, VDD)
+    with pytest.raises(KeyError):
+        ringtrim.toggling(t, {"v(clk)": data["v(clk)"]}, VDD)
+
+
+# STEPS AND CODES
+
+def linear_trims(duty_codes, skew_codes, steps, base_spread, base_duty, drift=0.0):
+    """Spread and duty of four trims that follow the steps exactly, with a drift shared by the phases."""
+    duty_move = np.array(duty_codes) - 32
+    skew_move = np.array(skew_codes) - 64
+    rise = np.array(base_spread) + steps["rise_duty"] * duty_move + steps["rise_skew"] * skew_move
+    rise -= rise.mean()
+    duty = np.array(base_duty) + steps["duty_duty"] * duty_move + steps["duty_skew"] * skew_move + drift
+    return run(duty_codes, skew_codes, rise, duty)
+
+
+def test_fit_recovers_steps_despite_shared_drift():
+    steps = {"rise_skew": 0.31, "duty_duty": -0.21, "rise_duty": 0.70, "duty_skew": -0.05}
+    base_spread, base_duty = (1.0, -2.0, 0.5, 0.5), (49.0, 49.4, 50.2, 48.8)
+    codes = [((32, 32, 32, 32), (64, 64, 64, 64), 0.0), ((32, 32, 32, 32), (61, 70, 62, 66), 0.3),
+             ((38, 35, 30, 40), (61, 70, 62, 66), -0.2), ((37, 36, 31, 39), (63, 69, 62, 65), 0.1)]
+    runs = [linear_trims(d, s, steps, base_spread, base_duty, drift) for d, s, drift in codes]
+    fitted = ringtrim.fit_steps(runs, GUESS)
+    for name, value in steps.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_fit_keeps_guess_without_moves_or_with_wrong_sign():
+    still = run((32,) * 4, (64,) * 4, (0.1, -0.1, 0.2, -0.2), (49.0, 49.0, 49.0, 49.0))
+    assert ringtrim.fit_steps([still, still], GUESS) == GUESS
+    # Skew moves that shift the spread the wrong way leave the skew steps at their guesses.
+    moved = run((32,) * 4, (66, 62, 64, 64), (-0.6, 0.5, 0.2, -0.2), (49.0, 49.0, 49.0, 49.0))
+    fitted = ringtrim.fit_steps([still, moved], GUESS)
+    assert fitted["rise_skew"] == GUESS["rise_skew"]
+    assert fitted["duty_skew"] == GUESS["duty_skew"]
+
+
+def test_solve_codes_known_answer_and_signs():
+    steps = {"rise_skew": 0.35, "duty_duty": -0.15, "rise_duty": 0.54, "duty_skew": -0.035}
+    # A late edge at the right duty takes a lower skew code and a duty code that makes up for it.
+    duty_code, skew_code = ringtrim.solve_codes(32, 64, 3.5, 50.0, steps)
+    assert skew_code < 64
+    spread = 3.5 + steps["rise_duty"] * (duty_code - 32) + steps["rise_skew"] * (skew_code - 64)
+    duty = 50.0 + steps["duty_duty"] * (duty_code - 32) + steps["duty_skew"] * (skew_code - 64)
+    assert abs(spread) <= 0.35 and abs(duty - 50) <= 0.15
+    # A low duty takes a lower duty code, since the duty falls as the code rises.
+    duty_code, _ = ringtrim.solve_codes(32, 64, 0.0, 49.0, steps)
+    assert duty_code < 32
+    duty_code, _ = ringtrim.solve_codes(32, 64, 0.0, 51.0, steps)
+    assert duty_code > 32
+
+
+def test_solve_codes_stays_in_range():
+    steps = {"rise_skew": 0.35, "duty_duty": -0.15, "rise_duty": 0.54, "duty_skew": -0.035}
+    assert ringtrim.solve_codes(2, 120, -60.0, 40.0, steps)[1] == 127
+    assert ringtrim.solve_codes(2, 120, 0.0, 40.0, steps)[0] == 0
+    # A duty beyond the range pins the duty code, and the skew code still nulls the spread.
+    duty_code, skew_code = ringtrim.solve_codes(60, 64, -7.0, 58.0, steps)
+    assert duty_code == 63
+    spread = -7.0 + steps["rise_duty"] * 3 + steps["rise_skew"] * (skew_code - 64)
+    assert abs(spread) <= steps["rise_skew"] / 2 + 1e-9
+    with pytest.raises(ValueError):
+        ringtrim.solve_codes(32, 64, 0.0, 50.0, dict(steps, rise_duty=0.35 * -0.15 / -0.035))
