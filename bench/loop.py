@@ -1,11 +1,10 @@
-"""Closed-loop bench: presets from block runs at the corner, then the whole transistor loop at N = 8."""
-
+import importlib.util
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -20,11 +19,19 @@ N_DIV = 8
 DUTY_CODE = 32
 SKEW_CODE = 64
 PRESET_MIDDLE, PRESET_LOW, PRESET_HIGH = (0, 0), (1, 0), (0, 1)
-REF_LEAD_S = 1e-9
-PRE_RUN_S = 40e-9
-SETTLED_S = 15e-9
-SETTLE_CYCLES = 100
+STEP_S = 0.2e-9                       # reference ahead of fb at the step
+SETTLED_S = 20e-9                     # bias, converters and the filter settled after the start
+RING_PERIODS = 32                     # ring periods a preset measurement
+PRE_RUN_S = 64e-9
+REF_PROBE_S = 2e-9                    # reference start in the pre-runs, which measure its driver's delay
+OFFSET_LIMIT = 1e-4                   # divided clock against the reference
+PRESET_RUNS = 5                       # whole-core pre-runs at most
+SLOPE_STEP_V = 0.03                   # half span of the local slope runs
+SETTLE_CYCLES = 60
+LOCK_WINDOW = 20
 STEP_MAX_S = 25e-12
+ENABLE_NEVER_S = 1.0                  # enable edge of a pre-run, far past its stop
+OSC_STOP_S = 60e-9
 
 
 class BenchError(RuntimeError):
@@ -41,9 +48,54 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29
 """
 
 
+LEVELS = ("kq_vco", "kq_core")
+
+
+def level_path(env, cell):
+    """The run's own copy of an upper level, taken once at the start of the run."""
+    copy = Path(env["SIGNOFF_DIR"]) / f"{cell}.spice"
+    if not copy.is_file():
+        copy.write_text((ROOT / "ip" / f"{cell}.spice").read_text())
+    return copy
+
+
 def header(env):
-    return (f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-            f".include {ROOT}/ip/kq_core.spice\n{DRIVER}")
+    levels = "\n".join(f".include {level_path(env, cell)}" for cell in LEVELS)
+    return f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{levels}\n{DRIVER}"
+
+
+def cell_source(cell):
+    """Where a cell's port list is read: the run's netlist and level copies, else ip/.
+
+    Other parts edit ip/ while a long run goes on, so a run reads the copies it simulates.
+    """
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist and os.environ.get("SIGNOFF_DIR"):
+        if cell in LEVELS:
+            return level_path(os.environ, cell)
+        return Path(netlist)
+    return ROOT / "ip" / f"{cell}.spice"
+
+
+def ports(cell):
+    """Port names of a subcircuit, read from the netlist that the run simulates."""
+    path = cell_source(cell)
+    text = path.read_text()
+    found = re.search(rf"^\.subckt\s+{cell}\b(.*?)^(?!\+)", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise BenchError(f"{path}: no .subckt line for {cell}")
+    names = found.group(1).replace("\n+", " ").split()
+    if not names or any("=" in name for name in names):
+        raise BenchError(f"{path}: unexpected port list {names}")
+    return [name.lower() for name in names]
+
+
+def instance(name, cell, nets):
+    """One instance with every port named; a port missing from nets is an error."""
+    missing = [port for port in ports(cell) if port not in nets]
+    if missing:
+        raise BenchError(f"{cell} has ports the bench does not drive: {' '.join(missing)}")
+    return f"{name} " + " ".join(nets[port] for port in ports(cell)) + f" {cell}"
 
 
 def code_pins(values):
@@ -57,6 +109,19 @@ def code_pins(values):
 
 def bits(name, value, width):
     return {f"{name}{bit}": (value >> bit) & 1 for bit in range(width)}
+
+
+def gain_bits():
+    return sum(1 for port in ports("kq_cp") if re.fullmatch(r"g\d", port))
+
+
+def same_names(names, **renamed):
+    return {name: name for name in names} | renamed
+
+
+def child_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_ngspice(deck_text, name, directory):
@@ -75,52 +140,61 @@ def run_ngspice(deck_text, name, directory):
 
 # OSCILLATOR RUNS
 
-def oscillator_deck(env, band, preset, raw):
-    """Ring, converters and taps as in the core, vctrl parked by the hold switch at a preset."""
+def oscillator_deck(env, band, vctrl, raw):
+    """Oscillator with its core loads (four duty trims, the divider), vctrl from a preset (p0, p1) or a voltage."""
     vdd = float(env["SIGNOFF_VDD"])
-    pins = {"bias_en": 1, "hold": 1, "p0": preset[0], "p1": preset[1]} | bits("b", band, 4)
-    return f"""* keaquad oscillator at one band and preset
+    pins = {"bias_en": 1, "hold": 1, "rstb": 1} | bits("b", band, 4) | bits("n", N_DIV - 6, 2)
+    for phase in ("i", "q", "ib", "qb"):
+        pins |= bits(f"d{phase}", DUTY_CODE, 6)
+    if isinstance(vctrl, tuple):
+        pins |= {"p0": vctrl[0], "p1": vctrl[1]}
+        hold = instance("xhold", "kq_vhold", same_names(ports("kq_vhold"), vss="0"))
+        start = vdd * 0.55
+    else:
+        hold = f"Vset vset 0 {vctrl:.5f}\nXRset vset vctrl 0 sky130_fd_pr__res_high_po w=1 l=2.5"
+        start = vctrl
+    loads = []
+    for phase, net in (("i", "ci"), ("q", "cq"), ("ib", "cib"), ("qb", "cqb")):
+        nets = {"vdd": "vdd", "vss": "0", "ib": "ib_duty", "in": net, "out": f"u{phase}"}
+        nets |= {f"d{bit}": f"d{phase}{bit}" for bit in range(6)}
+        loads.append(instance(f"xduty_{phase}", "kq_duty", nets))
+    bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
+    vco = instance("xvco", "kq_vco", same_names(ports("kq_vco"), vring="vdd", vss="0", ib="ib_d2s"))
+    divider = instance("xdiv", "kq_div", same_names(ports("kq_div"), vss="0"))
+    loads_text = "\n".join(loads)
+    return f"""* keaquad oscillator at one band, loaded as in the core
 {header(env)}
 Vdd vdd 0 {{vdd}}
 {code_pins(pins)}
-xbias vdd 0 bias_en ib_cp ib_d2s ib_duty ib_vhold kq_bias
-xhold vdd 0 hold p0 p1 vctrl kq_vhold
-xring vdd 0 vctrl b0 b1 b2 b3 ip in qp qn kq_ring
-xd2s_i vdd 0 ib_d2s ip in ci kq_d2s
-xd2s_q vdd 0 ib_d2s qp qn cq kq_d2s
-xd2s_ib vdd 0 ib_d2s in ip cib kq_d2s
-xd2s_qb vdd 0 ib_d2s qn qp cqb kq_d2s
-xtap_i vdd 0 ci ti kq_tap
-xtap_q vdd 0 cq tq kq_tap
-xtap_ib vdd 0 cib tib kq_tap
-xtap_qb vdd 0 cqb tqb kq_tap
-xload_i vdd 0 ti li bench_inv wp=2 wn=1
-Cload_ti ti 0 6f
-Cload_q tq 0 8f
-Cload_ib tib 0 8f
-Cload_qb tqb 0 8f
+{bias}
+{hold}
+{vco}
+{divider}
+{loads_text}
 Cvctrl vctrl 0 1p
-.ic v(ip)={vdd} v(in)=0 v(qp)={vdd / 2} v(qn)={vdd / 2} v(vctrl)={vdd * 0.55}
+.ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2} v(vctrl)={start:.4f}
 .option method=trap
-.tran 20p 100n
+.tran 20p {OSC_STOP_S:.3e}
 .control
 set filetype=binary
-save v(ci) v(vctrl)
+save v(clk) v(vctrl)
 run
-write {raw} v(ci) v(vctrl)
+write {raw} v(clk) v(vctrl)
 .endc
 .end
 """
 
 
-def oscillator(env, directory, band, preset):
-    name = f"osc_b{band}_p{preset[0]}{preset[1]}"
+def oscillator(env, directory, band, vctrl):
+    """Ring frequency and mean vctrl after the start-up."""
+    label = f"p{vctrl[0]}{vctrl[1]}" if isinstance(vctrl, tuple) else f"v{vctrl * 1e3:.0f}"
+    name = f"osc_b{band}_{label}"
     raw = directory / f"{name}.raw"
-    run_ngspice(oscillator_deck(env, band, preset, raw), name, directory)
+    run_ngspice(oscillator_deck(env, band, vctrl, raw), name, directory)
     t, data = waves.read_raw(raw)
     vdd = float(env["SIGNOFF_VDD"])
-    later = t > 40e-9
-    edges = waves.rising_edges(t[later], data["v(ci)"][later], vdd / 2)
+    later = t > SETTLED_S
+    edges = waves.rising_edges(t[later], data["v(clk)"][later], vdd / 2)
     return waves.frequency(edges), float(np.mean(data["v(vctrl)"][later]))
 
 
@@ -143,14 +217,16 @@ def band_search(env, directory):
 
 # PUMP RUN
 
-def pump_deck(env, gain):
+def pump_deck(env, gain, width):
     vdd = float(env["SIGNOFF_VDD"])
-    pins = {"bias_en": 1} | bits("n", 2, 2) | bits("g", gain, 3)
+    pins = {"bias_en": 1} | bits("n", N_DIV - 6, 2) | bits("g", gain, width)
+    bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
+    pump = instance("xcp", "kq_cp", same_names(ports("kq_cp"), vss="0", ib="ib_cp", vctrl="vout"))
     return f"""* keaquad pump current at the middle of the window
 {header(env)}
 Vdd vdd 0 {{vdd}}
 {code_pins(pins)}
-xbias vdd 0 bias_en ib_cp ib_d2s ib_duty ib_vhold kq_bias
+{bias}
 Vupc upc 0 {{vdd}}
 Vupbc upbc 0 0
 Vdnc dnc 0 0
@@ -159,7 +235,7 @@ Rup upc up 1k
 Rupb upbc upb 1k
 Rdn dnc dn 1k
 Rdnb dnbc dnb 1k
-xcp vdd 0 ib_cp up upb dn dnb n0 n1 g0 g1 g2 vout kq_cp
+{pump}
 Vout vout 0 {{vdd * 0.55}}
 .control
 op
@@ -177,9 +253,9 @@ echo "pump sunk $&sunk"
 """
 
 
-def pump_current(env, directory, gain):
+def pump_current(env, directory, gain, width):
     """Mean of the up and down currents at vctrl = 0.55 vdd, from two operating points."""
-    text = run_ngspice(pump_deck(env, gain), f"pump_g{gain}", directory)
+    text = run_ngspice(pump_deck(env, gain, width), f"pump_g{gain}", directory)
     sourced = re.search(r"pump sourced (\S+)", text)
     sunk = re.search(r"pump sunk (\S+)", text)
     if not (sourced and sunk):
@@ -192,28 +268,37 @@ def pump_current(env, directory, gain):
 
 # START STATE
 
-STATE_PREFIXES = ("xbias.",)
+STATE_PREFIXES = ("xbias.", "xvco.xring.")
 STATE_NETS = ("ib_cp", "ib_d2s", "ib_duty", "ib_vhold")
 
 
-def start_state(env, directory, gain, vctrl0):
-    """Operating point of the bias with the pump, hold and filter around it, as .nodeset entries for the core.
+def start_state(env, directory, band, gain, width, vctrl0):
+    """Operating point of the bias, pump, hold, filter and oscillator at the preset, as .nodeset entries for
+    the core.
 
     Without them the whole core's operating point fails gmin and source stepping at ss and falls back to a
-    pseudo-transient that took over 30 minutes. Node sets on the pump's nodes made it slower, so only the
-    bias is set.
+    pseudo-transient that took over 30 minutes. The ring's nodes are set too, because a ring whose tails were
+    biased by a mirror chain with 1 pF on it kept that fallback above 10 minutes at ss. Node sets on the pump's nodes made it
+    slower, so they are left out.
     """
+    vdd = float(env["SIGNOFF_VDD"])
     pins = {"bias_en": 1, "hold": 0, "p0": 0, "p1": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
-    pins |= bits("n", 2, 2) | bits("g", gain, 3)
-    deck = f"""* keaquad bias and pump operating point at the preset
+    pins |= bits("n", N_DIV - 6, 2) | bits("g", gain, width) | bits("b", band, 4)
+    bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
+    pump = instance("xcp", "kq_cp", same_names(ports("kq_cp"), vss="0", ib="ib_cp"))
+    hold = instance("xhold", "kq_vhold", same_names(ports("kq_vhold"), vss="0"))
+    vco = instance("xvco", "kq_vco", same_names(ports("kq_vco"), vring="vdd", vss="0", ib="ib_d2s"))
+    deck = f"""* keaquad bias, pump and oscillator operating point at the preset
 {header(env)}
 Vdd vdd 0 {{vdd}}
 {code_pins(pins)}
-xbias vdd 0 bias_en ib_cp ib_d2s ib_duty ib_vhold kq_bias
-xcp vdd 0 ib_cp up upb dn dnb n0 n1 g0 g1 g2 vctrl kq_cp
-xhold vdd 0 hold p0 p1 vctrl kq_vhold
+{bias}
+{pump}
+{hold}
+{vco}
 xlf vctrl 0 kq_lf
 Vpreset vctrl 0 {vctrl0:.4f}
+.ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2}
 .control
 op
 print all
@@ -221,13 +306,14 @@ print all
 .end
 """
     text = run_ngspice(deck, "start_state", directory)
+    ring = {"ip", "in", "qp", "qn"}
     entries = []
     for line in text.splitlines():
         found = re.match(r"^([\w.]+) = (\S+)$", line.strip())
         if not found:
             continue
         name, value = found.group(1).lower(), float(found.group(2))
-        if name.startswith(STATE_PREFIXES) or name in STATE_NETS:
+        if (name.startswith(STATE_PREFIXES) or name in STATE_NETS) and name.split(".")[-1] not in ring:
             entries.append(f"v(xcore.{name})={value:.5f}")
     if not any(name.startswith("v(xcore.xbias.") for name in entries) or len(entries) < 6:
         raise BenchError(f"start state has too few nodes ({len(entries)})")
@@ -236,24 +322,33 @@ print all
 
 # CLOSED LOOP
 
-def loop_deck(env, band, gain, vctrl0, start, ref_delay, enable_at, stop, raw):
-    """The core with every code preset; the PFD is enabled at enable_at (never when None)."""
-    vdd = float(env["SIGNOFF_VDD"])
+CORE_OUTPUTS = ("ref", "pfd_en", "phi", "phq", "phib", "phqb", "fb", "cmp", "vctrl")
+
+
+def core_pins(band, gain, width):
+    """Level of every code pin of the core. The monitor is parked on its idle code (m3 high)."""
     pins = {"bias_en": 1, "rstb": 1, "hold": 0, "p0": 0, "p1": 0,
-            "m0": 0, "m1": 0, "m2": 0, "chop": 0, "cclk": 0}
-    pins |= bits("n", 2, 2) | bits("b", band, 4) | bits("g", gain, 3)
+            "m0": 0, "m1": 0, "m2": 0, "m3": 1, "chop": 0, "cclk": 0}
+    pins |= bits("n", N_DIV - 6, 2) | bits("b", band, 4) | bits("g", gain, max(width, 4))
     for phase in ("i", "q", "ib", "qb"):
         pins |= bits(f"d{phase}", DUTY_CODE, 6) | bits(f"s{phase}", SKEW_CODE, 7)
-    ports = ("vdd 0 ref bias_en pfd_en rstb n0 n1 b0 b1 b2 b3 g0 g1 g2 hold p0 p1 "
-             + " ".join(f"d{p}{b}" for p in ("i", "q", "ib", "qb") for b in range(6)) + " "
-             + " ".join(f"s{p}{b}" for p in ("i", "q", "ib", "qb") for b in range(7))
-             + " m0 m1 m2 chop cclk phi phq phib phqb fb cmp vctrl")
+    return pins
+
+
+def loop_deck(env, band, gain, width, vctrl0, start, ref_delay, enable_at, stop, raw, saved):
+    """The core with every code preset; the PFD is enabled at enable_at (never when None)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    pins = core_pins(band, gain, width)
+    core = instance("xcore", "kq_core", same_names(list(pins) + list(CORE_OUTPUTS), vss="0") | {"vdd": "vdd"})
     half = 0.5 / F_REF
-    if enable_at is None:
-        enable = "Ren pfd_en bench_lo 1k"
-    else:
-        enable = (f"Vensrc ensrc 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 60e-12:.6e} {vdd})\n"
-                  "Ren pfd_en ensrc 1k")
+
+    # The pre-runs hold the enable low with the same source that the loop run ramps, long after their stop,
+    # so both decks solve one operating point. At ss a deck that differed only in this source failed gmin
+    # and source stepping and fell back to a pseudo-transient that ran for over an hour.
+    rise = ENABLE_NEVER_S if enable_at is None else enable_at
+    enable = (f"Vensrc ensrc 0 pwl(0 0 {rise:.6e} 0 {rise + 60e-12:.6e} {vdd})\n"
+              "Ren pfd_en ensrc 1k")
+    vectors = " ".join(saved)
     return f"""* keaquad closed loop, N = 8
 {header(env)}
 Vdd vdd 0 {{vdd}}
@@ -263,35 +358,145 @@ Vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} 60p 60p {half - 60e-12:.6e} {1 
 xref1 bench_vdd 0 refsrc refb bench_inv wp=2 wn=1
 xref2 bench_vdd 0 refb ref bench_inv wp=4 wn=2
 {enable}
-xcore {ports} kq_core
-.ic v(xcore.ip)={vdd} v(xcore.in)=0 v(xcore.qp)={vdd / 2} v(xcore.qn)={vdd / 2}
-+ v(vctrl)={vctrl0:.4f} {loopdesign.filter_ic_nodes(vctrl0)}
+{core}
+.ic v(xcore.xvco.ip)={vdd} v(xcore.xvco.in)=0 v(xcore.xvco.qp)={vdd / 2} v(xcore.xvco.qn)={vdd / 2}
++ v(vctrl)={vctrl0:.5f} {loopdesign.filter_ic_nodes(vctrl0)}
 .nodeset
 {start}
 .option method=trap
 .tran {STEP_MAX_S:.3e} {stop:.6e} 0 {STEP_MAX_S:.3e}
 .control
 set filetype=binary
-save v(ref) v(fb) v(vctrl) v(phi) v(phq) v(phib) v(phqb) i(vdd)
+save {vectors}
 run
-write {raw} v(ref) v(fb) v(vctrl) v(phi) v(phq) v(phib) v(phqb) i(vdd)
+rusage all
+write {raw} {vectors}
 .endc
 .end
 """
 
 
-def first_fb_edge(env, directory, band, gain, vctrl0, start):
-    """The divider's edges after its first few cycles from the preset start."""
-    raw = directory / "loop_pre.raw"
-    run_ngspice(loop_deck(env, band, gain, vctrl0, start, 1.0, None, PRE_RUN_S, raw), "loop_pre", directory)
+def preset_run(env, directory, band, gain, width, vctrl0, start, index):
+    """Whole core with the PFD held off: ring frequency over 32 periods, the divider's edges, and the
+    delay of the reference's driver from its source."""
+    name = f"loop_pre{index}"
+    raw = directory / f"{name}.raw"
+    saved = ("v(ref)", "v(fb)", "v(vctrl)", "v(xcore.clk)")
+    run_ngspice(loop_deck(env, band, gain, width, vctrl0, start, REF_PROBE_S, None, PRE_RUN_S, raw, saved),
+                name, directory)
     t, data = waves.read_raw(raw)
     vdd = float(env["SIGNOFF_VDD"])
-    edges = waves.rising_edges(t, data["v(fb)"], vdd / 2)
-    edges = edges[edges > SETTLED_S]
-    if len(edges) < 2:
-        raise BenchError(f"the divider gave fewer than two edges between {SETTLED_S * 1e9:.0f} and "
-                         f"{PRE_RUN_S * 1e9:.0f} ns")
-    return edges
+    later = t > SETTLED_S
+    ring = waves.rising_edges(t[later], data["v(xcore.clk)"][later], vdd / 2)
+    fb = waves.rising_edges(t[later], data["v(fb)"][later], vdd / 2)
+    if ring.size < RING_PERIODS + 1 or fb.size < 2:
+        raise BenchError(f"{name}: {ring.size} ring and {fb.size} divider edges after "
+                         f"{SETTLED_S * 1e9:.0f} ns, too few")
+    ref = waves.rising_edges(t, data["v(ref)"], vdd / 2)
+    if ref.size < 2:
+        raise BenchError(f"{name}: the reference gave {ref.size} edges")
+    ref_driver = float(np.mean(ref - REF_PROBE_S - np.arange(ref.size) / F_REF))
+    ring_frequency = waves.frequency(ring[:RING_PERIODS + 1])
+    fb_frequency = waves.frequency(fb)
+    if abs(fb_frequency * N_DIV / ring_frequency - 1) > 0.01:
+        raise BenchError(f"{name}: the divider does not divide by {N_DIV} "
+                         f"({ring_frequency / 1e6:.2f} and {fb_frequency / 1e6:.3f} MHz)")
+    return ring_frequency / N_DIV / F_REF - 1, fb, ref_driver
+
+
+def corrected_preset(env, directory, band, gain, width, vctrl0, slope, start):
+    """Whole-core pre-runs until the divided clock is within OFFSET_LIMIT of the reference."""
+    target = N_DIV * F_REF
+    history = []
+    vctrl = vctrl0
+    for index in range(PRESET_RUNS):
+        offset, fb, ref_driver = preset_run(env, directory, band, gain, width, vctrl, start, index)
+        history.append((vctrl, offset))
+        print(f"preset run {index}: vctrl {vctrl:.5f} V, offset {offset * 1e6:.1f} ppm", file=sys.stderr)
+        if abs(offset) <= OFFSET_LIMIT:
+            return vctrl, offset, fb, ref_driver, history
+        local = slope
+        if len(history) > 1:
+            (v_a, o_a), (v_b, o_b) = history[-2], history[-1]
+            secant = (o_b - o_a) * target / (v_b - v_a) if v_b != v_a else 0.0
+            if 0.5 * slope < secant < 2 * slope:
+                local = secant
+        vctrl -= offset * target / local
+    raise BenchError(f"the divided clock is still {history[-1][1] * 1e6:.0f} ppm off after "
+                     f"{PRESET_RUNS} pre-runs (limit {OFFSET_LIMIT * 1e6:.0f} ppm)")
+
+
+# MODEL COMPARISON
+
+def model_runner():
+    """model/run.py as a module, or None while it is not in the tree."""
+    path = ROOT / "model" / "run.py"
+    if not path.is_file():
+        return None
+    spec = importlib.util.spec_from_file_location("model_run", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for name in ("step_response", "write_params"):
+        if not hasattr(module, name):
+            raise BenchError(f"model/run.py has no {name}")
+    return module
+
+
+def model_params(env, directory, vdd, band, gain, vctrl_lock):
+    """The loop's model parameters from block runs at this corner, taken as the model bench takes them."""
+    blockruns, model_bench, pump = (sys.modules[name] for name in ("blockruns", "model", "pump"))
+
+    work = directory / "model_blocks"
+    work.mkdir(exist_ok=True)
+    support = blockruns.support(env, work)
+    presets = support["presets"]
+    freq, _, _, points = model_bench.oscillator_table(work, vdd, presets)
+    currents, _ = blockruns.pump_currents(env, work, presets[1])
+    near = pump.transfer(env, work, gain, N_DIV, model_bench.PFD_ERRORS_S, vctrl_lock)
+    pfd_delay = blockruns.loop_delay(env, work, N_DIV - 6, gain, vctrl_lock, near["icp_a"])
+    div_delay = blockruns.divider_delay(env, work)
+
+    params = {"vdd_v": [vdd], "fref_hz": [F_REF], "vctrl_points_v": list(points),
+              "pump_mismatch": [near["icp_up_a"] / near["icp_dn_a"] - 1], "pump_offset_s": [near["offset_s"]],
+              "pfd_reset_s": [near["reset_s"]], "pfd_delay_s": [pfd_delay], "div_delay_s": [div_delay],
+              "filter_r_ohm": [support["r"]], "filter_c_f": [support["c"]], "filter_c3_f": [support["c3"]],
+              "hold_r_ohm": [support["hold_r"]], "preset_v": list(presets)}
+    for n in (6, 7, 8):
+        params[f"icp_a_n{n}"] = [sum(currents[(n - 6, code)]) / 2 for code in range(16)]
+    for number in range(16):
+        params[f"band_freq_hz_{number}"] = list(model_bench.band_curve(freq, number, points)[2])
+    return params
+
+
+def step_figures(times, error):
+    """10 % settling time and output overshoot from the first sample on, both against the mean of the
+    last 20 samples."""
+    final = waves.final_value(error, LOCK_WINDOW)
+    return (waves.settling_time(times, error, times[0], final), waves.overshoot(times, error, times[0], final),
+            final)
+
+
+def model_comparison(env, directory, runner, band, gain, vctrl0, offset, step, cycles, vctrl_lock, transistor):
+    """Largest relative difference of settling and overshoot, with both responses and their figures."""
+    vdd = float(env["SIGNOFF_VDD"])
+    params = model_params(env, directory, vdd, band, gain, vctrl_lock)
+    path = directory / "loop_model_params.txt"
+    runner.write_params(params, path)
+    work = directory / "model_step"
+    work.mkdir(exist_ok=True)
+    t_model, e_model = runner.step_response(path, N_DIV, band, gain, vctrl0, offset, step, cycles, work)
+    t_model = np.asarray(t_model, dtype=float)
+    e_model = np.asarray(e_model, dtype=float)
+    measured = step_figures(*transistor)
+    modelled = step_figures(t_model, e_model)
+    error = max(waves.relative_difference(a, b) for a, b in zip(measured[:2], modelled[:2]))
+    return error, measured, modelled, (t_model, e_model)
+
+
+def rusage_lines(text):
+    keys = ("Total iterations", "Total analysis time", "Transient", "Accepted timepoints", "Rejected timepoints",
+            "Matrix", "Circuit Equations")
+    return [line.strip() for line in text.splitlines() if line.strip().startswith(keys)]
 
 
 def main():
@@ -301,8 +506,17 @@ def main():
             raise BenchError(f"{key} is not set")
     directory = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    started = time.monotonic()
+    target = N_DIV * F_REF
+    for cell in LEVELS:
+        level_path(env, cell)
 
+    # The model's block runs come from files that other parts edit, so they are loaded with this run's start.
+    runner = model_runner()
+    if runner is not None:
+        for name in ("blockruns", "model", "pump"):
+            importlib.import_module(name)
+
+    # BAND, GAIN AND PRESET
     band, f_middle, v_middle = band_search(env, directory)
     f_low, v_low = oscillator(env, directory, band, PRESET_LOW)
     f_high, v_high = oscillator(env, directory, band, PRESET_HIGH)
@@ -310,32 +524,57 @@ def main():
     if kvco <= 0:
         raise BenchError(f"oscillator gain is not positive: {kvco}")
 
-    currents = {gain: pump_current(env, directory, gain) for gain in range(8)}
+    width = gain_bits()
+    currents = {gain: pump_current(env, directory, gain, width) for gain in range(1 << width)}
     gain = loopdesign.gain_code(currents, kvco, N_DIV)
-    vctrl0 = float(np.clip(v_middle + (N_DIV * F_REF - f_middle) / kvco, v_low, v_high))
 
-    start = start_state(env, directory, gain, vctrl0)
-    edges = first_fb_edge(env, directory, band, gain, vctrl0, start)
-    ref_delay = edges[1] - REF_LEAD_S
-    enable_at = (edges[0] + ref_delay) / 2
+    estimate = float(np.clip(v_middle + (target - f_middle) / kvco, v_low, v_high))
+    f_below, _ = oscillator(env, directory, band, estimate - SLOPE_STEP_V)
+    f_above, _ = oscillator(env, directory, band, estimate + SLOPE_STEP_V)
+    slope = (f_above - f_below) / (2 * SLOPE_STEP_V)
+    if slope <= 0:
+        raise BenchError(f"local oscillator gain is not positive: {slope}")
+    estimate += (target - (f_below + f_above) / 2) / slope
+
+    # CORRECTED PRESET
+    start = start_state(env, directory, band, gain, width, estimate)
+    vctrl0, offset, fb_edges, ref_driver, history = corrected_preset(env, directory, band, gain, width, estimate,
+                                                                     slope, start)
+
+    # CLOSED LOOP
+    ref_delay = fb_edges[1] - STEP_S - ref_driver
+    enable_at = (fb_edges[0] + ref_delay) / 2
     stop = ref_delay + SETTLE_CYCLES / F_REF
     raw = directory / "loop.raw"
-    run_ngspice(loop_deck(env, band, gain, vctrl0, start, ref_delay, enable_at, stop, raw), "loop", directory)
+    saved = ("v(ref)", "v(fb)", "v(vctrl)", "v(phi)", "v(phq)", "v(phib)", "v(phqb)", "i(vdd)")
+    before = child_cpu_s()
+    text = run_ngspice(loop_deck(env, band, gain, width, vctrl0, start, ref_delay, enable_at, stop, raw, saved),
+                       "loop", directory)
+    loop_run_s = child_cpu_s() - before
+    profile = rusage_lines(text)
+    (directory / "loop_profile.txt").write_text("\n".join(profile) + "\n")
+    for line in profile:
+        print(f"loop profile: {line}", file=sys.stderr)
 
     t, data = waves.read_raw(raw)
     threshold = vdd / 2
     ref_edges = waves.rising_edges(t, data["v(ref)"], threshold)
-    fb_edges = waves.rising_edges(t, data["v(fb)"], threshold)
+    fb_loop = waves.rising_edges(t, data["v(fb)"], threshold)
     rises = {p: waves.rising_edges(t, data[f"v({p})"], threshold) for p in ("phi", "phq", "phib", "phqb")}
     falls = {p: waves.falling_edges(t, data[f"v({p})"], threshold) for p in ("phi", "phq", "phib", "phqb")}
-    is_locked, lock_time, residual, f_out = waves.locked(ref_edges, fb_edges, rises["phi"], N_DIV, F_REF)
-    window_start = ref_edges[-21]
+    is_locked, lock_time, residual, f_out = waves.locked(ref_edges, fb_loop, rises["phi"], N_DIV, F_REF,
+                                                         window=LOCK_WINDOW)
+    window_start = ref_edges[-LOCK_WINDOW - 1]
     last = {p: e[e >= window_start] for p, e in rises.items()}
     spacing = waves.spacings(last["phi"], last["phq"], last["phib"], last["phqb"])
     duties = [waves.duty(last[p], falls[p][falls[p] >= window_start]) for p in ("phi", "phq", "phib", "phqb")]
     power = waves.power(t, data["i(vdd)"], vdd, window_start, t[-1])
     vctrl_lock = float(np.mean(data["v(vctrl)"][t >= window_start]))
-    error = waves.phase_error(ref_edges, fb_edges)
+    error = waves.phase_error(ref_edges, fb_loop)
+    initial_error = float(error[0])
+    if abs(initial_error / STEP_S - 1) > 0.1:
+        raise BenchError(f"the first reference edge sees {initial_error * 1e9:.3f} ns, not about "
+                         f"{STEP_S * 1e9:.1f} ns")
 
     stride = max(1, len(t) // 4000)
     with open(directory / "lock.csv", "w") as stream:
@@ -345,30 +584,57 @@ def main():
         stream.write("\ntime_s,phase_error_s\n")
         for time_value, error_value in zip(ref_edges, error):
             stream.write(f"{time_value:.6e},{error_value:.6e}\n")
+
+    # MODEL
+    step_time = ref_edges[0]
+    transistor = (ref_edges - step_time, error)
+    comparison = None
+    if runner is None:
+        print("model/run.py is not in the tree, so model_error_pct is not printed", file=sys.stderr)
+    else:
+        comparison = model_comparison(env, directory, runner, band, gain, vctrl0, offset, initial_error,
+                                      ref_edges.size, vctrl_lock, transistor)
+        with open(directory / "lock.csv", "a") as stream:
+            stream.write("\ntime_s,model_phase_error_s\n")
+            for time_value, error_value in zip(*comparison[3]):
+                stream.write(f"{step_time + time_value:.6e},{error_value:.6e}\n")
+
     summary = {"corner": env["SIGNOFF_CORNER"], "band": band, "gain_code": gain, "kvco_mhz_per_v": kvco / 1e6,
-               "icp_ua": currents[gain] * 1e6, "vctrl_preset_v": vctrl0, "f_preset_mhz": f_middle / 1e6}
+               "local_kvco_mhz_per_v": slope / 1e6, "icp_ua": currents[gain] * 1e6, "vctrl_preset_v": vctrl0,
+               "preset_runs": [[v, o * 1e6] for v, o in history], "ref_delay_s": ref_delay,
+               "ref_driver_s": ref_driver, "enable_s": enable_at, "profile": profile}
     (directory / "loop_summary.json").write_text(json.dumps(summary, indent=1))
 
     figures = [
         ("band", band), ("gain_code", gain), ("kvco_mhz_per_v", kvco / 1e6),
-        ("icp_ua", currents[gain] * 1e6), ("vctrl_preset_v", vctrl0), ("f_preset_mhz", f_middle / 1e6),
-        ("initial_error_ns", REF_LEAD_S * 1e9),
+        ("icp_ua", currents[gain] * 1e6), ("vctrl_preset_v", vctrl0), ("preset_offset_ppm", offset * 1e6),
+        ("initial_error_ns", initial_error * 1e9),
         ("locked", int(is_locked)),
         ("phase_error_ps", residual * 1e12), ("fout_mhz", f_out / 1e6), ("vctrl_lock_v", vctrl_lock),
         ("power_mw", power),
     ]
     if lock_time is not None:
         figures.append(("lock_time_us", (lock_time - ref_delay) * 1e6))
+    if comparison is not None:
+        model_error, measured, modelled, _ = comparison
+        figures += [("model_error_pct", model_error * 100),
+                    ("settling_10pct_us", measured[0] * 1e6), ("model_settling_10pct_us", modelled[0] * 1e6),
+                    ("overshoot_pct", measured[1] * 100), ("model_overshoot_pct", modelled[1] * 100),
+                    ("final_error_ps", measured[2] * 1e12), ("model_final_error_ps", modelled[2] * 1e12)]
     figures += [("spacing_deg", value) for value in spacing]
     figures += [("duty_pct", value) for value in duties]
-    figures.append(("cpu_min", (time.monotonic() - started) / 60))
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures.append(("cpu_min", (child_cpu_s() + own.ru_utime + own.ru_stime) / 60))
+    figures.append(("loop_run_min", loop_run_s / 60))
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
+    # The model's block runs import this file as loop, so they must see this module and its BenchError.
+    sys.modules.setdefault("loop", sys.modules[__name__])
     try:
         main()
-    except (BenchError, ValueError, KeyError, OSError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

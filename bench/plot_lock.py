@@ -11,26 +11,27 @@ The CSV holds two sections separated by a blank line, each with a header row:
     ...
 
 The first section is the control voltage against time, the second the phase error of each
-reference edge (feedback minus reference, positive when feedback lags).
+reference edge (feedback minus reference, positive when feedback lags). An optional third section,
+time_s,model_phase_error_s, holds the real-number model's response to the same step.
 """
 import sys
 
 import numpy as np
 
 
-SECTIONS = (("time_s", "vctrl_v"), ("time_s", "phase_error_s"))
+SECTIONS = (("time_s", "vctrl_v"), ("time_s", "phase_error_s"), ("time_s", "model_phase_error_s"))
 
 
 def read_sections(path):
-    """read_sections(path) -> [vctrl table, phase error table], each an (n, 2) float array."""
+    """read_sections(path) -> [vctrl table, phase error table, model table if any], each an (n, 2) float array."""
     try:
         with open(path, encoding="utf-8") as handle:
             text = handle.read()
     except OSError as error:
         raise ValueError(f"{path}: {error.strerror}") from None
     blocks = [block for block in text.replace("\r\n", "\n").split("\n\n") if block.strip()]
-    if len(blocks) != len(SECTIONS):
-        raise ValueError(f"{path}: expected {len(SECTIONS)} sections, found {len(blocks)}")
+    if len(blocks) not in (len(SECTIONS) - 1, len(SECTIONS)):
+        raise ValueError(f"{path}: expected {len(SECTIONS) - 1} or {len(SECTIONS)} sections, found {len(blocks)}")
 
     tables = []
     for block, header in zip(blocks, SECTIONS):
@@ -57,12 +58,16 @@ def plot(tables, png, title):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    vctrl, error = tables
+    vctrl, error = tables[:2]
     figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=90)
     top.plot(vctrl[:, 0] * 1e6, vctrl[:, 1], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
     top.grid(True, linewidth=0.3)
-    bottom.plot(error[:, 0] * 1e6, error[:, 1] * 1e12, marker=".", markersize=2, linewidth=0.6)
+    bottom.plot(error[:, 0] * 1e6, error[:, 1] * 1e12, marker=".", markersize=2, linewidth=0.6, label="transistors")
+    if len(tables) > 2:
+        model = tables[2]
+        bottom.plot(model[:, 0] * 1e6, model[:, 1] * 1e12, linewidth=0.8, label="model")
+        bottom.legend(fontsize=8)
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, linewidth=0.3)

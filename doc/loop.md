@@ -11,40 +11,242 @@ loop. The equations are in `bench/loopdesign.py`.
 |---|---|
 | R (res_high_po) | 7.5 kOhm |
 | C, C3 (cap_mim_m3_1) | 40 pF, 1.2 pF |
-| Pump unit | N x 5 uA, gain codes 0 to 7 from 0.63 to 1.57 of it, steps of 15 % or less |
-| Oscillator gain near 800 MHz, tt | 414 to 464 MHz/V (oscillator and loop benches) |
+| Pump unit | N x 5 uA, gain codes 0 to 15 from 0.63 to 1.92 of it |
 
 The pump current scales with N, and the gain code takes out the oscillator's gain at the chosen band and
-corner. The loop bench picks the code the way the sequencer will: the code whose measured Icp times the
-measured Kvco over N lies nearest the target on a log scale. At tt it picks code 4 (42.4 uA) for a Kvco of
-464 MHz/V, which is 0.98 of the target.
+corner. The sequencer sets the code from the secant gain between the low and high presets: the code whose
+measured Icp times that gain over N lies nearest the target on a log scale. The model bench picks the band
+and the code the same way.
 
-The plan's filter values were kept. The measured gain at tt sits inside the range that the gain code covers,
-so the filter needs no change for the first loop. At ff the gain near 800 MHz falls to about 235 MHz/V at the
-bottom of the window, which needs about 85 uA and is beyond code 7 (62.7 uA). The model bench must show what
-that does to the bandwidth before the corners close.
+## Model bench
+
+`bench/model.py` measures every block that the model needs at its corner, computes the loop figures and
+writes the model parameter file (`model_params.txt` in the run folder). The block runs are in
+`bench/blockruns.py`, except for the oscillator sweep (`bench/osc.py`), the PFD and pump transfer
+(`bench/pump.py`) and the monitor (`bench/monitor.py`).
+
+| Run | Deck | Parameters |
+|---|---|---|
+| Presets, hold path, filter | bias, hold and filter by operating points, the filter alone by AC | preset_v, hold_r_ohm, filter_r_ohm, filter_c_f, filter_c3_f |
+| Bias start | bias and pump, bias_en stepped, up current into a held vctrl | bias_settle_s |
+| Oscillator | every band at vss, the window ends and the three presets, and the bands near 600 to 800 MHz at every window point | vctrl_points_v, band_freq_hz_0 to 15 |
+| Pump currents | up and down currents by operating points at the middle preset, every N and code | icp_a_n6, icp_a_n7, icp_a_n8 |
+| PFD and pump | net charge at 0, +-5, +-10 and +-20 ps at the 800 MHz lock point | pump_mismatch, pump_offset_s, pfd_reset_s |
+| Loop delay | reference edge to half the pump current, fb 1 ns late | pfd_delay_s |
+| Divider | clock through a tap at 800 MHz, N = 8, PFD as load | div_delay_s |
+| Trims | duty and skew chains side by side at 800 MHz, each with spine buffer and 150 fF | duty_shift_pct, skew_delay_s |
+| Ring with trims | ring, converters, taps, divider and four chains at the 800 MHz lock point | phase_offset_deg, duty_untrimmed_pct |
+| Monitor | calibration searches on the transistor monitor | leg_tau_s, comp_offset_v, mon_* |
+
+Bands outside 600 to 800 MHz keep their six measured points in the file, and their other window points are
+linear between them. The duty trim is run at nine codes and the skew trim at five, and the tables are
+linear between them. The duty trim is far from linear (+3.7 % at code 0 against -8.5 % at code 63 at tt),
+so it gets nine codes.
+
+For each N the bench repeats the start-up choices:
+- a binary search from band 8 with vctrl at the middle preset, which keeps a trial that reads at or above
+  the target
+- one band step when the target lies outside the frequencies at the low and high presets
+- the gain code from the secant gain between those presets
+
+The credited window of the chosen band is the stretch around the presets where the local gain stays within
+0.7 to 1.4 of that secant. Its ends are placed by interpolation where the ratio crosses a bound.
+`bandwidth_mhz` and `phase_margin_deg` are printed at both ends, with the measured filter and a loop delay of
+half a reference period plus the measured loop and divider delays. The bench also prints both at the lock
+point of each N, for information.
+
+The spur comes from the net pump charge q at zero phase error. Its first harmonic (2 q fref) through the
+filter impedance at 100 MHz gives the ripple on vctrl, and narrowband FM gives
+spur = 20 log10(Kvco dv / (2 fref)) with Kvco at the lock point. The charge that cancels q later in the cycle
+is ignored, so the figure is pessimistic.
+
+### Results
+
+The table gives the model bench's figures from `signoff sim signoff/keaquad.toml model --corner C`. The
+bandwidth and margin rows give the range over N = 6, 7 and 8. The three corners were run while other blocks
+were still changing. The tt run was made after the latest change to kq_ring and the ss and ff runs before
+it, and the ss pump figures come from the kq_cp before its latest change.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, N = 6, 7, 8 | 8, 5, 4 | 3, 2, 1 | 15, 12, 10 |
+| Gain code, N = 6, 7, 8 | 8, 5, 4 | 6, 5, 3 | 13, 11, 10 |
+| Secant Kvco, N = 8 (MHz/V) | 592 | 618 | 367 |
+| Credited window, N = 8 (V) | 0.75 to 1.15 | 0.73 to 1.11 | 0.78 to 1.19 |
+| Kvco at both window ends, N = 8 (MHz/V) | 414 | 432 | 257 |
+| Kvco at the 800 MHz lock point (MHz/V) | 693 | 721 | 427 |
+| Bandwidth at the window ends (MHz) | 3.18 to 3.20 | 3.66 to 3.85 | 2.65 to 2.72 |
+| Phase margin at the window ends (deg) | 65.2 | 65.4 | 61.0 |
+| Bandwidth at the lock point (MHz) | 5.53 to 5.73 | 6.73 to 7.11 | 4.16 to 4.51 |
+| Phase margin at the lock point (deg) | 63.5 | 59.6 | 63.9 |
+| Spur (dBc) | -82.7 | -88.8 | -87.2 |
+| Net charge at zero error over Icp (ps) | -2.42 | -1.40 | -1.31 |
+| pump_gain_frac at -10 and +10 ps | 1.09, 1.09 | 1.10, 1.10 | 1.10, 1.10 |
+| Reset pulse (ps) | 205 | 257 | 165 |
+| Loop delay, reference to half the pump current (ps) | 158 | 217 | 114 |
+| Divider delay (ps) | 294 | 387 | 228 |
+| R, C, C3 | 7.66 kOhm, 40.1 pF, 1.22 pF | 9.05 kOhm, 44.8 pF, 1.37 pF | 6.41 kOhm, 35.6 pF, 1.08 pF |
+| Hold path (kOhm) | 4.97 | 5.30 | 3.99 |
+| Bias settle to 1 % (us) | 0.49 | 0.55 | 0.42 |
+
+The credited window ends where the local gain falls to 0.7 of the secant at every corner, because the gain
+peaks near the middle of the window and falls toward both ends. The loop therefore runs at about 0.7 of its
+target gain at the window ends and at about 1.17 of it at the lock points. Both stay inside 2.5 to 8 MHz with at
+least 59 deg of margin. The lowest figure is 2.65 MHz at ff, N = 7, which is 6 % above the limit.
+
+We kept the filter. The bandwidths run from 2.65 to 7.11 MHz over corners, N and the window, a spread of 2.7
+against the 3.2 that the limits allow, and the geometric middle of that spread (4.3 MHz) sits close to the
+middle of the limits (4.5 MHz). A larger R would lift the ff window ends but push the ss lock points toward 8
+MHz, and the reverse holds for a smaller R, so no other value is better at every corner and N.
+
+### Monitor and cold start
+
+The monitor's lines come from the calibration searches of `bench/monitor.py` on the transistor monitor. The
+model then runs from reset with `kq_ctrl` (`model/run.py`, N = 8) and gives the settle time and the four
+spacings and duties after calibration.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Leg time constant (ns) | 58.4 | 77.7 | 43.5 |
+| Comparator offset, untrimmed (mV) | 3.80 | 3.91 | 3.88 |
+| Gain (mV/deg, mV/%) | 24.2, 36.8 | 36.5, 37.7 | 21.7, 40.0 |
+| Pair reading error, chop 0 (deg) | -0.49, -0.48, -0.44, -0.60 | 0.06, -0.02, 0.01, -0.36 | -0.00, -0.33, -0.37, -0.58 |
+| Pair reading error, chop 1 (deg) | -0.00, 0.00, 0.05, -0.04 | 0.06, -0.02, 0.01, 0.04 | -0.00, 0.01, -0.00, 0.04 |
+| Duty reading error, chop 0 (%) | -2.33, -3.45, -4.29, -4.28 | -4.10, -5.21, -5.20, -5.20 | -1.25, -2.02, -2.83, -3.82 |
+| Duty reading error, chop 1 (%) | -2.14, -3.23, -4.01, -4.28 | -4.10, -4.96, -5.20, -5.20 | -1.00, -1.70, -2.58, -3.58 |
+| Settle from cold start (us) | 34.8 | not run | 34.3 |
+| Spacing after calibration (deg) | 88.63, 90.50, 89.58, 91.30 | not run | 88.58, 88.58, 89.29, 93.56 |
+| Duty after calibration (%) | 52.15, 53.22, 53.29, 53.27 | not run | 51.09, 51.83, 52.70, 53.01 |
+| Calibration fail flag | 1 | not run | 1 |
+
+At tt the four spacings meet their limit, and at ff the spacing of Qb to I (93.56 deg) misses it. All four
+duties miss at both corners, and the logic raises calibration fail. The duty reading errors are several
+percent, far beyond the plan's monitor budget, and they grow from I toward Qb in the order that the searches
+run. We have not found their cause.
+
+At ss the model stopped on its own check that every skew_delay_s value lies within half its base
+delay, because the skew trim there spans -124.5 to +105.2 ps.
+
+### CPU time
+
+| Part (minutes, one core) | tt | ss | ff |
+|---|---|---|---|
+| Oscillator sweep | 2.50 | not printed | 4.44 |
+| Pump, PFD, loop delay and divider | 3.55 | not printed | 2.71 |
+| Trims and ring | 2.52 | not printed | 1.88 |
+| Monitor | 14.00 | not printed | 16.36 |
+| Cold start | 0.47 | not printed | 0.36 |
+| Whole bench | 23.09 | not printed | 25.79 |
+
+The bench is over its 12 minutes at every corner where the monitor runs, and the monitor's searches take
+more than half of it. Without them the runs take 8.6 (tt) and 9.1 (ff) minutes. The ss run stopped in the
+cold start before it printed its CPU figures.
 
 ## Loop bench
 
-`bench/loop.py` runs at each corner and works in this order:
-- a binary search of the band with vctrl parked at the middle preset by `kq_vhold`, ring, converters and
-  taps on transistors, as the sequencer will do it
-- the oscillator gain from two runs at the presets 0.2 V below and above the middle
-- the pump current of every gain code from two operating points (up alone, dn alone)
-- the operating point of the bias, pump, hold and filter with vctrl at the preset, whose bias voltages are
-  the node sets of the whole core's operating point
-- a 40 ns pre-run of the whole core with the PFD disabled, which places the divider's edges
-- the whole transistor loop at N = 8 for 100 reference cycles, with vctrl and the filter's main node preset to
-  the Kvco estimate for 800 MHz, the reference placed 1 ns ahead of the second fb edge after 15 ns, and the PFD enabled
-  between the first fb edge and the first reference edge
+`bench/loop.py` runs at each corner. It first makes the choices the sequencer will make, from transistor runs
+of the blocks:
+- a binary search of the band with vctrl parked at the middle preset by `kq_vhold`, on `kq_vco` loaded as in
+  the core by the four duty trims and the divider
+- the oscillator gain as the chord between the low and high presets, and from it the pump gain code, using the
+  measured current of all 16 codes
+- two oscillator runs 30 mV either side of the chord's estimate of the 800 MHz point, which give the local
+  slope of the band's tuning and a second estimate
+- the operating point of the bias, pump, hold and filter at that estimate, whose bias voltages become the node
+  sets of the whole core's operating point
 
-The reference comes from a pulse source with 60 ps edges through two kit inverters. Every code pin is tied to
-a rail through 1 kOhm. The monitor is present and idle (comparator clock low).
+The whole core then runs with the PFD disabled. Each pre-run measures the ring over 32 periods from 20 ns on,
+and vctrl is moved by the local slope until the divided clock is within 0.01 % of the reference. The bench
+allows five pre-runs and fails if the last is still outside. The pre-runs also run the reference, so the
+delay of its driver is measured and the loop run can place the first reference edge exactly 0.2 ns ahead of
+an fb edge.
+
+The loop run repeats the last pre-run with the PFD enabled between an fb edge and the first reference edge,
+and runs 56 reference cycles after the step. The reference comes from a pulse source with 60 ps edges through
+two kit inverters. Every code pin is tied to a rail through 1 kOhm. The monitor's mux is parked on its idle
+code (m3 high), so the XOR, legs and comparator are still.
 
 Lock follows the plan's definition: the divided output within 20 ps of the reference for the last 20
-reference cycles, and the output frequency within 0.1 % of 800 MHz over the same cycles. The bench prints
-lock, lock time, residual phase error, output frequency, vctrl in lock, power, the four untrimmed rising-edge
-spacings and duties, and its CPU time.
+reference cycles, and the output frequency within 0.1 % of 800 MHz over the same cycles.
+
+### Model comparison
+
+After the loop run the bench measures the loop's model parameters the way the model bench does (presets,
+hold and filter, the oscillator table, pump currents, the PFD and pump near lock, the divider delay) and runs
+the real-number model's step response with the same band, gain code, vctrl, phase step, frequency offset and
+number of reference cycles. On both responses the 10 % settling time and the output's overshoot are taken
+against the final value, the mean of the last 20 cycles. `model_error_pct` is the larger of the two relative
+differences, with the transistor response as the reference.
+
+### Figures
+
+| Figure | Meaning |
+|---|---|
+| band, gain_code | codes from the band search and the gain measurement |
+| kvco_mhz_per_v, icp_ua | chord gain between the presets, pump current at the chosen code |
+| vctrl_preset_v, preset_offset_ppm | corrected preset and the divided clock's remaining offset |
+| initial_error_ns | fb less reference at the first reference edge |
+| locked, phase_error_ps, lock_time_us | lock, largest error over the last 20 cycles, time from the step |
+| fout_mhz, vctrl_lock_v, power_mw | over the last 20 cycles |
+| spacing_deg, duty_pct | untrimmed, four values each, I first |
+| settling_10pct_us, overshoot_pct, final_error_ps | transistor step response, with model_ twins |
+| model_error_pct | larger relative difference of settling and overshoot |
+| loop_run_min, cpu_min | CPU of the loop deck alone and of the whole bench |
+
+### CPU time
+
+The profile below is ngspice's `rusage all` at the end of the tt loop deck (run `build/signoff/loop_tt`,
+591 ns of transient, 4667 circuit equations, one core on a shared machine).
+
+| Part | Seconds | Share |
+|---|---|---|
+| Device load | 662 | 65 % |
+| Matrix factor | 182 | 18 % |
+| Matrix solve | 68 | 7 % |
+| Truncation error | 19 | 2 % |
+| Operating point and the rest | 93 | 9 % |
+| Total | 1024 | |
+
+The deck took 31002 time points (27346 accepted, 3656 rejected), an average step of 19 ps, below the
+25 ps cap, with 4.4 Newton iterations a point. Device evaluation dominates, so the time goes down only with fewer
+time points or fewer devices. The 0.2 ns step and the corrected preset cut the transient from the first loop's
+1.1 us to 0.59 us of loop run plus two 64 ns pre-runs.
+
+| Corner | Loop deck | Whole bench |
+|---|---|---|
+| tt | 17.1 min | 31.9 min |
+| ss | over 77 min, not finished (run `build/signoff/loop_ss`) | |
+| ff | 21.0 min | 36.8 min |
+
+At ss the core's operating point fails gmin and source stepping and needs the pseudo-transient. Node sets
+on the ring's tail bias and bias nodes bring it to about one minute, but the ss loop deck stays over 30
+minutes, so ss needs the two-run form, which is not built yet.
+
+### Results
+
+Run `build/signoff/loop_tt` at tt, schematic:
+
+| Figure | Value |
+|---|---|
+| band, gain_code | 5, 7 |
+| kvco_mhz_per_v, icp_ua | 464.2, 42.36 |
+| vctrl_preset_v, preset_offset_ppm | 1.0222, 35.4 (two pre-runs, the first at 305 ppm) |
+| initial_error_ns | 0.201 |
+| locked, phase_error_ps, lock_time_us | 0, 21.46, 0.430 |
+| fout_mhz, vctrl_lock_v, power_mw | 799.97, 1.0219, 8.47 |
+| settling_10pct_us, overshoot_pct, final_error_ps | 0.0816, 5.92, -19.1 |
+| model_settling_10pct_us, model_overshoot_pct, model_final_error_ps | 0.0865, 6.51, -11.9 |
+| model_error_pct | 9.88 |
+| spacing_deg, duty_pct | 89.90 to 90.08, 49.42 to 49.45 |
+
+The step settles within 10 % in 82 ns and the model agrees, but the loop then sits near -19 ps of static
+phase error with a slow tail, so the last 20 cycles reach 21.5 ps against the 20 ps limit and lock is missed
+at tt. The plot is `doc/lock_tt.png` from the same run.
+
+Run `build/signoff/loop_ff` at ff gave the same picture: a 0.199 ns step, preset offset -11.6 ppm after one
+pre-run, 10 % settling in 94 ns against the model's 99 ns, overshoot 8.56 % against 8.99 %
+(`model_error_pct` 5.02), then a tail near -20 ps, so 23.4 ps over the last 20 cycles and no lock.
+Power was 9.92 mW.
 
 ## Bring-up
 
