@@ -22,7 +22,7 @@ corners: $(VENV)/ready
 osc: $(VENV)/ready
 	$(SIGNOFF_PATH) signoff sim signoff/keaquad.toml osc --corner $(CORNER)
 
-BLOCK_BENCHES := bias cp pfd div trim monblocks muxorder
+BLOCK_BENCHES := bias cp pfd pump div trim monblocks muxorder
 blocks: $(VENV)/ready
 	for bench in $(BLOCK_BENCHES); do \
 	  $(SIGNOFF_PATH) signoff sim bench/blocks.toml $$bench --corner $(CORNER) || exit 1; done

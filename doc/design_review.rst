@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault
 below was shown with a failing case, and the plan was changed for it without easing any limit. A second
-reading of the plan added five more cases (S1 to S5). A test marked *not built* does not exist yet and stands
-in ``signoff/pending``.
+reading of the plan added five more cases (S1 to S5). The first closed loop was then read as a review (F1 to
+F7), and the revised plan once more (P1 to P5). A test marked *not built* does not exist yet and stands in
+``signoff/pending``. Where a row is still missed, its figures are in ``signoff/pending`` and the README.
 
 .. list-table::
    :header-rows: 1
@@ -22,24 +23,24 @@ in ``signoff/pending``.
      - fb is a second clock of ``kq_ctrl``. A counter in the fb domain is gated by a synchronised start and
        stop toggle and read back by handshake. The flow declares both clocks and the crossing.
      - Logic bench with fb at 0.97, 1.00 and 1.03 of the reference (31, 32, 33), lock with fb 20 ps and 0 ps
-       from the reference, slack of both domains in the flow (*not built*).
+       from the reference (logic bench). Slack of both domains in the flow (*not built*).
    * - R2
      - Trimming I-Q, Q-Ib and Ib-Qb left Qb-I with three times the monitor's common error, 86.4 deg against
        87.5.
      - high
      - Each spacing search runs in both chop states and loads the mean code. Qb is trimmed against Ib and
        against I and set to the mean. Row ``spacing_calibrated`` holds the calibrated spacings in the model.
-     - Monitor bench error in each chop state and chopped, model bench calibrated spacings, ``make bist``
+     - Monitor bench error in each chop state and chopped, model bench calibrated spacings. ``make bist``
        (*not built*).
    * - R3
      - With switched-capacitor bands Kvco scales with the band frequency, so N x 5 uA left the crossover
        proportional to N. The bandwidth spread 2.25 to 11.2 MHz against 2.5 to 8.
      - high
-     - The pump current scales with N and with a 3-bit gain code set from two fb counts at presets 0.2 V
-       apart, so Icp Kvco / N holds within 10 %. The filter is centred at 2.9 MHz crossover.
+     - The pump current scales with N and with a gain code (4 bits since P4) set from two fb counts at the
+       low and high presets, so Icp Kvco / N holds within 10 %. The filter is centred at 2.9 MHz crossover.
      - ``kq_cp`` has the N select and gain code. The loop bench measures Kvco and the pump current at the
        corner and picks the code as the logic will. Model bench bandwidth and margin at every corner and N,
-       logic bench code choice (*not built*).
+       logic bench code choice for known oscillator gains.
    * - R4
      - A 6-bit skew trim of 0.35 deg at tt reached only +-7.7 deg at ff, so +10 deg read 7.7 deg. A 6-step
        search never tested code 0.
@@ -47,21 +48,22 @@ in ``signoff/pending``.
      - ``kq_skew`` has 7 bits of about 0.30 deg at tt, ``kq_duty`` 6 bits. End codes are tested before
        calibration fail is raised.
      - Trim bench step and range at each corner (``bench/trim.sp``). Monitor bench at -12, -10, +10 and
-       +12 deg, logic bench cases beyond each end (*not built*).
+       +12 deg (``make bist``, *not built*). Monitor bench at -10, 0 and +10 deg at every corner, logic bench
+       cases beyond each end of the skew and duty trims.
    * - R5
      - With no PFD enable the pump drove 20 uA into the hold divider during the band search, moving vctrl by
        0.2 V, so every band within 25 % read the same count.
      - high
      - ``kq_pfd`` has an enable and is held in reset whenever vhold is asserted.
      - PFD bench shows no up or dn activity with en low (``bench/pfd.sp``). Model run of the band search
-       with the hold divider's real resistance (*not built*).
+       with the hold divider's measured resistance and the pump held off (logic bench).
    * - R6
      - A lost reference froze the logic with lock set, and the pump drove vctrl out of its window in 0.3 us.
      - high
      - A watchdog clocked by fb clears lock, sets a sticky reference-lost bit and holds the PFD in reset
        after four fb cycles without a reference edge.
-     - Logic bench stops the reference for 2 us and checks flags and relock (*not built*). See S3 for the
-       ring's part.
+     - Logic bench stops the reference for 2 us and checks flags and relock in ``bench/logic/kq_count_tb.sv`` and
+       ``kq_loop_tb.sv``. See S3 for the ring's part.
    * - R7
      - The budget paired the slow corner's ring noise with the typical loop, 9.5 to 10.3 ps against 10.
      - medium
@@ -73,7 +75,7 @@ in ``signoff/pending``.
        the reading by 0.72 deg.
      - medium
      - Spacing is defined at rising edges and duty is trimmed first through the same monitor.
-     - Monitor bench known-answer case with 0.4 % duty difference (*not built*).
+     - Monitor bench known-answer case with 0.4 % duty difference (``duty_shift_deg``).
    * - R9
      - One monitor reading was budgeted, not a sweep. CI came to 36 to 52 minutes on 8 cores.
      - high
@@ -87,22 +89,23 @@ in ``signoff/pending``.
      - The duty search runs in both chop states and loads the mean code. The monitor's duty-reading error is
        measured at each corner and in mismatch and applied in the model's calibration, and a row holds the
        calibrated duty to 49 to 51 %.
-     - Model bench calibrated duty (*not built*, pending ``duty_calibrated``).
+     - Monitor duty-reading error in both chop states, measured by the model bench, and row
+       ``duty_calibrated`` from the model's calibration.
    * - S2
      - A loop pinned at the top of the pump's range at 790 MHz counts 63 or 64 in a 64-cycle window, so lock
        stays set while the phase slips a cycle every 80 reference cycles.
      - high
      - The lock detector keeps a running difference of fb and reference cycles from the moment of lock and
        declares loss of lock when it moves by more than one.
-     - Logic bench case with a steady 1.25 % frequency error (*not built*, pending ``lock_detector_slip``).
+     - Logic bench cases with steady 0.5 % and 1.25 % frequency errors, each from three start phases.
    * - S3
      - After a lost reference dn pulled vctrl below the ring's threshold before four fb cycles, the ring
        stopped, and with it fb and the watchdog.
      - high
      - ``kq_ring`` has an always-on tail path beside the triode tail, so it oscillates with vctrl at vss.
      - Oscillator bench figure ``vss_freq_mhz`` at every corner (339, 208 and 534 MHz at tt, ss and ff), held
-       by the project's row ``ring_at_vss``. The logic bench's reference-loss case with that frequency (*not
-       built*, pending ``reference_loss_case``).
+       by the project's row ``ring_at_vss``. The logic bench stops the reference with the ring at its
+       measured vss frequency.
    * - S4
      - A 4.5 ps delay difference between the XOR inputs doubles on Qb-I when the last pair is taken in the
        opposite order, 87.4 deg against 87.5.
@@ -111,12 +114,97 @@ in ``signoff/pending``.
        for the last. Each pair's error is measured and used in the model.
      - ``bench/muxorder.sp`` (``make blocks``) drives the four phases at 80, 85, 95 and 100 deg spacing and
        reads each select code's lag from a to b, 79.9, 84.9, 95.0 and 100.2 deg at tt, so Qb is on a and I on b
-       for the last pair, at tt, ss and ff. Monitor bench error of each pair (*not built*, pending
-       ``monitor_pair_errors``).
+       for the last pair, at tt, ss and ff. Monitor bench ``pair_error_deg`` of each pair in
+       each chop state, which the model bench measures too and the model applies pair by pair.
    * - S5
      - Bandwidth was checked with Kvco from the middle third of the vctrl window only. A top band reaching
        800 MHz at 1.3 V with 35 % less gain gives 2.1 MHz against 2.5.
      - medium
      - Bandwidth and margin are computed with Kvco across the whole window credited to coverage, with the
        gain code that the start-up measurement would pick.
-     - Model bench over the whole window (*not built*, pending ``bandwidth_window``).
+     - Model bench bandwidth and margin at both ends of the credited window at N = 6, 7 and 8.
+   * - F1
+     - The transistor loop took 36.6 to 45.3 minutes a corner and CI 46 minutes on 8 cores with no model,
+       ring-and-trim or monitor bench yet.
+     - high
+     - A 0.2 ns step from a corrected preset, the idle monitor parked on its idle pair, 60 reference cycles
+       after the step, and a profile of the loop deck (``rusage all``) before anything was cut. At ss the loop
+       deck once ran past 77 minutes in a pseudo-transient operating point, so the pre-runs and the loop run
+       now solve one identical operating point.
+     - CPU time of every loop run (``loop_run_min``, ``cpu_min``) and the CI log's bench times and core
+       minutes. The profile is in ``doc/loop.md``.
+   * - F2
+     - Lock at ss missed by 2.1 ps after 100 cycles, still settling from a 2.6 % preset frequency error.
+     - high
+     - The preset is corrected from whole-core pre-runs (P3).
+     - Row ``lock`` at every corner, loop bench.
+   * - F3
+     - Kvco was a chord between four vctrl points, which hid a gain of 235 MHz/V at the bottom of the window
+       at ff against 365 MHz/V at its middle.
+     - medium
+     - The oscillator bench samples nine points in every band that reaches 600 to 800 MHz, and credits only
+       the part of a band where the local gain is within 0.7 to 1.4 of the secant between the gain presets.
+       Range and overlap are judged on that window. The narrower always-on tail keeps the overlap above 8 %
+       there at every corner.
+     - Oscillator bench figures at every corner, ``tests/test_waves.py`` (credited window), model bench
+       bandwidth and margin at both ends of the window.
+   * - F4
+     - The ring moved 633 to 845 MHz per volt of vdd against a Kvco of 414 to 464 MHz/V.
+     - medium
+     - A supply-independent gate bias for the always-on tail was tried and taken out again, because it lost
+       the band overlap (``doc/failures/ring-supply-pushing.md``). The pushing is printed beside Kvco.
+     - Oscillator bench ``pushing_mhz_per_v`` at every corner. Still above Kvco at tt and ff, listed in
+       ``signoff/pending``.
+   * - F5
+     - Nothing showed the PFD and pump through zero phase error.
+     - medium
+     - ``bench/pump.py`` measures the net pump charge of the transistor PFD and pump at 0, +-5, +-10 and
+       +-20 ps.
+     - Model bench ``pump_gain_frac`` at -10 and +10 ps at every corner (1.09 to 1.10 in the model bench's
+       development runs, no dead zone), ``make blocks`` bench ``pump``.
+   * - F6
+     - Edge measurement was written in two modules, and the ring, converter and tap wiring in two benches.
+     - low
+     - ``bench/waves.py`` is the one measurement module. ``ip/kq_vco.spice`` holds the ring, converters and
+       taps, and every bench instantiates it.
+     - ``tests/test_waves.py``.
+   * - F7
+     - ``make loop CORNER=tt`` ended with an error after a good lock, because ``model_error_pct`` was not
+       printed.
+     - medium
+     - The loop bench prints every figure of its rows, ``model_error_pct`` included.
+     - ``make loop CORNER=tt`` from a fresh clone. Its exit status follows the rows lock_typical, lock, power
+       and model_agreement at tt.
+   * - P1
+     - The monitor's waits were graded the wrong way, so the first bits decided before the legs had settled.
+     - high
+     - Each wait is the legs' time constant at ss times ln(10 x the preceding step), with the second chop
+       state searching 8 skew codes or 4 duty codes each way around the first.
+     - Logic bench cold starts at every parameter set and N. Model bench ``settle_us``,
+       ``spacing_calibrated_deg`` and ``duty_calibrated_pct``.
+   * - P2
+     - A 1 ns step could not settle within 30 minutes of transistor loop.
+     - high
+     - A 0.2 ns step. ``model_agreement`` always comes from a whole-transistor run.
+     - Loop bench ``initial_error_ns`` (the bench fails more than 10 % from 0.2 ns), rows ``lock`` and
+       ``model_agreement``.
+   * - P3
+     - A preset 0.3 % off frequency swamped the step response.
+     - high
+     - Whole-core pre-runs with the PFD held off correct vctrl until the divided clock is within 0.01 %.
+     - Loop bench ``preset_offset_ppm`` (the bench fails above 100 ppm).
+   * - P4
+     - The gain code could not hold the bandwidth over the whole window at ff, and N = 6 at ff needed 1.82
+       pump units against 1.57.
+     - high
+     - The pump has a 4-bit gain code from 0.63 to 1.92 units in steps of 9 % or less. The band is stepped
+       once when the target count is outside the two gain counts.
+     - ``make blocks`` bench ``cp``, model bench bandwidth and margin at both ends of the credited window at
+       N = 6, 7 and 8, logic bench band-step case.
+   * - P5
+     - A lock detector that looked at two windows accepted a loop slipping at 1.25 %.
+     - medium
+     - Lock when the running fb-minus-reference count has not changed for 256 reference cycles, loss of lock
+       at a departure of two.
+     - Logic bench cases at 0.5 % and 1.25 %, each from three start phases.
+
