@@ -24,3 +24,16 @@ In `bench/pfd.sp` the reset pulse grew from 201 to 207 ps at tt, from 253 to 260
 
 ## Run
 `signoff sim bench/blocks.toml pump` at tt, ss and ff before and after the change, and `bench/pfd.sp` at the three corners after it.
+
+## Taken back
+The closed loop disagreed with this bench. With the faster complement branch the transistor loop settled
+with fb 19 ps from the reference at tt and 20 ps at ff (loop bench, final phase error), so the residual over the
+last 20 cycles was 21.5 and 23.4 ps against 20. With the PFD's earlier output stage the same loop settled at
+-3.3 ps at tt and locked with an 8.2 ps residual (loop bench at tt on a copy of the cells with the earlier
+kq_pfd). The output stage is back to its earlier sizes. The lock row judges the loop itself, so it decides.
+
+We have not found why the pump bench's net charge at zero error and the loop's own offset move in opposite
+directions. The two differ in their drive: the loop's fb comes from the divider's flop and its reference from
+two bench inverters, where the pump bench drives both inputs through identical inverters, and the loop's
+vctrl moves with the pump, where the pump bench holds it. The pump bench still shows no dead zone with the
+earlier stage, so F5's figures stand on it as built.
