@@ -35,5 +35,5 @@ kq_pfd). The output stage is back to its earlier sizes. The lock row judges the 
 We have not found why the pump bench's net charge at zero error and the loop's own offset move in opposite
 directions. The two differ in their drive: the loop's fb comes from the divider's flop and its reference from
 two bench inverters, where the pump bench drives both inputs through identical inverters, and the loop's
-vctrl moves with the pump, where the pump bench holds it. The pump bench still shows no dead zone with the
-earlier stage, so F5's figures stand on it as built.
+vctrl moves with the pump, where the pump bench holds it. The table above was measured on the faster
+stage. The transfer of the PFD as built (earlier stage) is the model bench's pump_gain_frac in the CI run.
