@@ -36,7 +36,7 @@ writes the model parameter file (`model_params.txt` in the run folder). The bloc
 | Divider | clock through a tap at 800 MHz, N = 8, PFD as load | div_delay_s |
 | Trims | duty and skew chains side by side at 800 MHz, each with spine buffer and 150 fF | duty_shift_pct, skew_delay_s |
 | Ring with trims | ring, converters, taps, divider and four chains at the 800 MHz lock point | phase_offset_deg, duty_untrimmed_pct |
-| Monitor | calibration searches on the transistor monitor | leg_tau_s, comp_offset_v, mon_* |
+| Monitor | idle legs started at known differences for the comparator threshold, then one settled run of each pair and each phase's duty in each chop state | leg_tau_s, comp_offset_v, mon_* |
 
 Bands outside 600 to 800 MHz keep their six measured points in the file, and their other window points are
 linear between them. The duty trim is run at nine codes and the skew trim at five, and the tables are
@@ -101,7 +101,10 @@ MHz, and the reverse holds for a smaller R, so no other value is better at every
 
 ### Monitor and cold start
 
-The monitor's lines come from the calibration searches of `bench/monitor.py` on the transistor monitor. The
+The figures below come from the first version of the monitor extraction, which took the reading errors from
+calibration searches and so counted the comparator offset twice (`doc/failures/monitor-offset-counted-twice.md`).
+The extraction now measures the legs and the comparator apart, and the README gives the figures of the CI
+run. The monitor's lines came from the calibration searches of `bench/monitor.py` on the transistor monitor. The
 model then runs from reset with `kq_ctrl` (`model/run.py`, N = 8) and gives the settle time and the four
 spacings and duties after calibration.
 
