@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -8,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
+from loop import BenchError, run_ngspice  # noqa: E402
 
 F_REF = 100e6
 ERRORS_S = (0.0, 5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12)
@@ -18,10 +18,6 @@ MEASURED_CYCLES = 2
 NOMINAL_GAIN = 6
 NOMINAL_N = 8
 GAIN_FLOOR = 0.5
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # ARITHMETIC
@@ -194,20 +190,6 @@ alter vdnb_dc dc={vdd}
 .endc
 .end
 """
-
-
-def run_ngspice(text, name, directory):
-    path = directory / f"{name}.sp"
-    path.write_text(text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, stdout=stream,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    output = log.read_text(errors="replace")
-    if done.returncode != 0 or "error" in output.lower().replace("reltol", ""):
-        failed = [line for line in output.splitlines() if "error" in line.lower()][:5]
-        raise BenchError(f"ngspice failed on {name}: {failed or done.returncode}")
-    return output
 
 
 def echoed(output, label):
