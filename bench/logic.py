@@ -32,6 +32,7 @@ MODEL_PACKAGE = "model/kq_params.sv"
 LOOP_BENCH = ["bench/logic/kq_loop_tb.sv"]
 COUNT_BENCH = ["bench/logic/kq_count_tb.sv"]
 RESET_BENCH = ["bench/logic/kq_reset_tb.sv"]
+INCLUDE_DIRS = ["model", "bench/logic"]
 
 CHECK_LINE = re.compile(r"^CHECK (PASS|FAIL) (\w+) ?(.*)$")
 RESULT_LINE = re.compile(r"^RESULT (\w+) (\S+)$")
@@ -303,14 +304,16 @@ def sources(names):
 def build(simulator, work, top, files):
     if simulator == "icarus":
         output = os.path.join(work, f"{top}.vvp")
-        code, text = command(["iverilog", "-g2012", "-o", output, "-s", top] + files, work,
+        includes = [flag for name in INCLUDE_DIRS for flag in ("-I", os.path.join(ROOT, name))]
+        code, text = command(["iverilog", "-g2012", "-o", output, "-s", top] + includes + files, work,
                              os.path.join(work, f"icarus_{top}_build.log"))
         if code != 0:
             raise BenchError(f"Icarus compile of {top} failed:\n{text}")
         return ["vvp", "-n", output]
     folder = os.path.join(work, f"verilator_{top}")
     code, text = command(["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint",
-                          "-Wno-style", "--top-module", top, "-Mdir", folder, "-o", "simulation"] + files, work,
+                          "-Wno-style", "--top-module", top, "-Mdir", folder, "-o", "simulation"]
+                         + [f"-I{os.path.join(ROOT, name)}" for name in INCLUDE_DIRS] + files, work,
                          os.path.join(work, f"verilator_{top}_build.log"))
     if code != 0:
         raise BenchError(f"Verilator build of {top} failed:\n{text}")

@@ -117,12 +117,13 @@ def _build(top, sources, workdir, simulator):
     files = [str(source) for source in sources]
     if simulator == "icarus":
         image = workdir / f"{top}.vvp"
-        _run(["iverilog", "-g2012", "-o", str(image), "-s", top] + files, workdir, f"{top} compile")
+        _run(["iverilog", "-g2012", "-I", str(MODEL), "-o", str(image), "-s", top] + files, workdir,
+             f"{top} compile")
         return ["vvp", "-n", str(image)]
     if simulator == "verilator":
         objects = workdir / f"{top}_obj"
         _run(["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-              "-Wno-TIMESCALEMOD", "-Wno-ZERODLY", "--top-module", top, "-Mdir", str(objects), "-o", top]
+              "-Wno-TIMESCALEMOD", "-Wno-ZERODLY", "--top-module", top, "-Mdir", str(objects), "-o", top, f"-I{MODEL}"]
              + files, workdir, f"{top} compile")
         return [str(objects / top)]
     raise ValueError(f"unknown simulator {simulator!r}")

@@ -25,26 +25,10 @@ module tb_coldstart;
   end
 
   // LOGIC AND CORE
-  logic        reg_we = 1'b0;
-  logic [3:0]  reg_addr = 4'd0;
-  logic [15:0] reg_wdata = 16'd0;
-  logic [15:0] reg_rdata;
-  logic        bias_en, pfd_en, div_rstb, hold, chop, cmp_clk, locked, cal_done, cal_fail;
-  logic [1:0]  preset, nsel;
-  logic [3:0]  band, gain, mon_sel;
-  logic [5:0]  duty_i, duty_q, duty_ib, duty_qb;
-  logic [6:0]  skew_i, skew_q, skew_ib, skew_qb;
-  logic        fb, cmp, phi, phq, phib, phqb;
-  real         vctrl;
+  logic fb, cmp, phi, phq, phib, phqb;
+  real  vctrl;
 
-  kq_ctrl ctrl (
-    .ref_clk(ref_clk), .fb_clk(fb), .rst_n(rst_n), .cmp(cmp), .reg_we(reg_we), .reg_addr(reg_addr),
-    .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .bias_en(bias_en), .pfd_en(pfd_en),
-    .div_rstb(div_rstb), .hold(hold), .preset(preset), .nsel(nsel), .band(band), .gain(gain),
-    .duty_i(duty_i), .duty_q(duty_q), .duty_ib(duty_ib), .duty_qb(duty_qb),
-    .skew_i(skew_i), .skew_q(skew_q), .skew_ib(skew_ib), .skew_qb(skew_qb),
-    .mon_sel(mon_sel), .chop(chop), .cmp_clk(cmp_clk), .locked(locked), .cal_done(cal_done),
-    .cal_fail(cal_fail));
+  `include "kq_ctrl_dut.svh"
 
   kq_core_model core (
     .ref_clk(ref_clk), .bias_en(bias_en), .pfd_en(pfd_en), .rstb(div_rstb), .n(nsel), .band(band),

@@ -16,33 +16,13 @@ module kq_count_tb;
   always #(REF_HALF_NS) ref_clk = ~ref_clk;
 
   // DEVICE
-  logic        fb = 1'b0;
-  logic        cmp = 1'b0;
-  logic        reg_we = 1'b0;
-  logic [3:0]  reg_addr = 4'd0;
-  logic [15:0] reg_wdata = 16'd0;
-  logic [15:0] reg_rdata;
-  logic        bias_en, pfd_en, div_rstb, hold, chop, cmp_clk, locked, cal_done, cal_fail;
-  logic [1:0]  preset, nsel;
-  logic [3:0]  band, gain, mon_sel;
-  logic [5:0]  duty_i, duty_q, duty_ib, duty_qb;
-  logic [6:0]  skew_i, skew_q, skew_ib, skew_qb;
+  logic fb = 1'b0;
+  logic cmp = 1'b0;
 
-  kq_ctrl dut (
-    .ref_clk, .fb_clk(fb), .rst_n, .cmp, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .pfd_en, .div_rstb, .hold, .preset, .nsel, .band, .gain,
-    .duty_i, .duty_q, .duty_ib, .duty_qb, .skew_i, .skew_q, .skew_ib, .skew_qb,
-    .mon_sel, .chop, .cmp_clk, .locked, .cal_done, .cal_fail);
+  `include "kq_ctrl_dut.svh"
 
-  // CHECK BOOKKEEPING
-  int checks = 0;
-  int failures = 0;
-
-  task automatic check(input string name, input bit ok, input string detail);
-    checks++;
-    if (!ok) failures++;
-    $display("CHECK %s %s %s", ok ? "PASS" : "FAIL", name, detail);
-  endtask
+  // CHECKS AND REGISTERS
+  `include "kq_bench_tasks.svh"
 
   // FB SOURCES
   // Mode 0 is a fixed ratio to the reference, mode 1 a delayed copy of it, mode 2 an oscillator
@@ -78,23 +58,7 @@ module kq_count_tb;
     end
   end
 
-  // REGISTER ACCESS
-  task automatic write_reg(input logic [3:0] addr, input logic [15:0] data);
-    @(negedge ref_clk);
-    reg_addr = addr;
-    reg_wdata = data;
-    reg_we = 1'b1;
-    @(negedge ref_clk);
-    reg_we = 1'b0;
-  endtask
-
-  task automatic read_reg(input logic [3:0] addr, output logic [15:0] data);
-    @(negedge ref_clk);
-    reg_addr = addr;
-    #1;
-    data = reg_rdata;
-  endtask
-
+  // SHARED STEPS
   task automatic start(input int n_value);
     rst_n = 1'b0;
     repeat (4) @(posedge ref_clk);

@@ -18,23 +18,10 @@ module kq_loop_tb;
   end
 
   // DEVICE AND MODEL
-  logic        reg_we = 1'b0;
-  logic [3:0]  reg_addr = 4'd0;
-  logic [15:0] reg_wdata = 16'd0;
-  logic [15:0] reg_rdata;
-  logic        bias_en, pfd_en, div_rstb, hold, chop, cmp_clk, locked, cal_done, cal_fail;
-  logic [1:0]  preset, nsel;
-  logic [3:0]  band, gain, mon_sel;
-  logic [5:0]  duty_i, duty_q, duty_ib, duty_qb;
-  logic [6:0]  skew_i, skew_q, skew_ib, skew_qb;
-  logic        fb, cmp, phase_i, phase_q, phase_ib, phase_qb;
-  real         vctrl;
+  logic fb, cmp, phase_i, phase_q, phase_ib, phase_qb;
+  real  vctrl;
 
-  kq_ctrl dut (
-    .ref_clk, .fb_clk(fb), .rst_n, .cmp, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .pfd_en, .div_rstb, .hold, .preset, .nsel, .band, .gain,
-    .duty_i, .duty_q, .duty_ib, .duty_qb, .skew_i, .skew_q, .skew_ib, .skew_qb,
-    .mon_sel, .chop, .cmp_clk, .locked, .cal_done, .cal_fail);
+  `include "kq_ctrl_dut.svh"
 
   kq_core_model core (
     .ref_clk, .bias_en, .pfd_en, .rstb(div_rstb), .n(nsel), .band, .gain, .hold, .p(preset),
@@ -42,15 +29,8 @@ module kq_loop_tb;
     .mon_sel, .chop, .cclk(cmp_clk), .phi(phase_i), .phq(phase_q), .phib(phase_ib), .phqb(phase_qb),
     .fb, .cmp, .vctrl);
 
-  // CHECK BOOKKEEPING
-  int checks = 0;
-  int failures = 0;
-
-  task automatic check(input string name, input bit ok, input string detail);
-    checks++;
-    if (!ok) failures++;
-    $display("CHECK %s %s %s", ok ? "PASS" : "FAIL", name, detail);
-  endtask
+  // CHECKS AND REGISTERS
+  `include "kq_bench_tasks.svh"
 
   task automatic result(input string name, input real value);
     $display("RESULT %s %0.6g", name, value);
@@ -78,23 +58,6 @@ module kq_loop_tb;
     if (last_fb_ns > 0.0) fb_period_ns = $realtime - last_fb_ns;
     last_fb_ns = $realtime;
   end
-
-  // REGISTER ACCESS
-  task automatic write_reg(input logic [3:0] addr, input logic [15:0] data);
-    @(negedge ref_clk);
-    reg_addr = addr;
-    reg_wdata = data;
-    reg_we = 1'b1;
-    @(negedge ref_clk);
-    reg_we = 1'b0;
-  endtask
-
-  task automatic read_reg(input logic [3:0] addr, output logic [15:0] data);
-    @(negedge ref_clk);
-    reg_addr = addr;
-    #1;
-    data = reg_rdata;
-  endtask
 
   task automatic write_n(input int n_value);
     write_reg(4'd0, 16'h0010 | 16'(n_value - 6));

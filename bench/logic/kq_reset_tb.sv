@@ -4,24 +4,11 @@
 module kq_reset_tb;
 
   logic        ref_clk = 1'b0;
-  logic        fb_clk = 1'b0;
+  logic        fb = 1'b0;
   logic        rst_n = 1'b1;
   logic        cmp = 1'b0;
-  logic        reg_we = 1'b0;
-  logic [3:0]  reg_addr = 4'd0;
-  logic [15:0] reg_wdata = 16'd0;
-  logic [15:0] reg_rdata;
-  logic        bias_en, pfd_en, div_rstb, hold, chop, cmp_clk, locked, cal_done, cal_fail;
-  logic [1:0]  preset, nsel;
-  logic [3:0]  band, gain, mon_sel;
-  logic [5:0]  duty_i, duty_q, duty_ib, duty_qb;
-  logic [6:0]  skew_i, skew_q, skew_ib, skew_qb;
 
-  kq_ctrl dut (
-    .ref_clk, .fb_clk, .rst_n, .cmp, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .pfd_en, .div_rstb, .hold, .preset, .nsel, .band, .gain,
-    .duty_i, .duty_q, .duty_ib, .duty_qb, .skew_i, .skew_q, .skew_ib, .skew_qb,
-    .mon_sel, .chop, .cmp_clk, .locked, .cal_done, .cal_fail);
+  `include "kq_ctrl_dut.svh"
 
   int unknown = 0;
 
