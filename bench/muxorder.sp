@@ -18,15 +18,21 @@ x2 vdd vss mid out bench_inv wp=8 wn=4
 
 * PHASES
 * Spacings of 80, 85, 95 and 100 deg, so that every pair reads its own lag.
+* The spine buffers give the mux the edges of the core, since the duty error
+* of its gates depends on the slope at their inputs.
 Vdd vdd 0 {vdd}
 Vpi pi 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {period/2-tedge} {period})
 Vpq pq 0 pulse(0 {vdd} {tstart+period*80/360} {tedge} {tedge} {period/2-tedge} {period})
 Vpib pib 0 pulse(0 {vdd} {tstart+period*165/360} {tedge} {tedge} {period/2-tedge} {period})
 Vpqb pqb 0 pulse(0 {vdd} {tstart+period*260/360} {tedge} {tedge} {period/2-tedge} {period})
-Xdi vdd 0 pi i bench_drv
-Xdq vdd 0 pq q bench_drv
-Xdib vdd 0 pib ib bench_drv
-Xdqb vdd 0 pqb qb bench_drv
+Xdi vdd 0 pi si bench_drv
+Xdq vdd 0 pq sq bench_drv
+Xdib vdd 0 pib sib bench_drv
+Xdqb vdd 0 pqb sqb bench_drv
+Xsi vdd 0 si i kq_spine
+Xsq vdd 0 sq q kq_spine
+Xsib vdd 0 sib ib kq_spine
+Xsqb vdd 0 sqb qb kq_spine
 Ci i 0 150f
 Cq q 0 150f
 Cib ib 0 150f
@@ -46,45 +52,123 @@ Rm3 m3s m3 1k
 Xmux vdd 0 i q ib qb m0 m1 m2 m3 a b kq_monmux
 Xgate vdd 0 a b x xn kq_xor
 
-.tran 5p 8n
+.tran 2p 9n 0 5p
 .control
 op
 let supply_half = v(vdd) / 2
 set half = $&supply_half
 destroy all
 let vhalf = $half
+let vfull = 2 * vhalf
+set failed = 0
 foreach code 0 1 2 3 4 5 6 7
   let b0 = $code % 2
   let b1 = floor($code / 2) % 2
   let b2 = floor($code / 4)
-  alter vm0 dc = b0 * 2 * vhalf
-  alter vm1 dc = b1 * 2 * vhalf
-  alter vm2 dc = b2 * 2 * vhalf
+  alter vm0 dc = b0 * vfull
+  alter vm1 dc = b1 * vfull
+  alter vm2 dc = b2 * vfull
   run
+  let ta = 1e9
+  let fa = 1e9
+  let xavg = 1e9
+  let xnavg = 1e9
   meas tran ta when v(a)=vhalf rise=4 > /dev/null
+  meas tran fa when v(a)=vhalf fall=4 > /dev/null
+  meas tran xavg avg v(x) from=3.95n to=8.95n > /dev/null
+  meas tran xnavg avg v(xn) from=3.95n to=8.95n > /dev/null
+  if (ta gt 1e8) | (fa gt 1e8) | (xavg gt 1e8) | (xnavg gt 1e8)
+    set failed = 1
+  end
+  let reading = (xavg - xnavg) / vfull
+
+  * Input edges of the phase on a, and of the phase on b in a pair
+  let sel = $code % 4
+  if sel = 0
+    let early = v(i)
+    let late = v(q)
+  end
+  if sel = 1
+    let early = v(q)
+    let late = v(ib)
+  end
+  if sel = 2
+    let early = v(ib)
+    let late = v(qb)
+  end
+  if sel = 3
+    let early = v(qb)
+    let late = v(i)
+  end
+  let tin = 1e9
+  let fin = 1e9
+  meas tran tin when early=vhalf rise=4 > /dev/null
+  meas tran fin when early=vhalf fall=4 > /dev/null
+  if (tin gt 1e8) | (fin gt 1e8)
+    set failed = 1
+  end
+  let duty_in = ((fin - tin) / 1.25e-9 - floor((fin - tin) / 1.25e-9)) * 100
+
   if $code < 4
+    let tb = 1e9
+    let fb = 1e9
+    let tlate = 1e9
+    let flate = 1e9
     meas tran tb when v(b)=vhalf rise=4 > /dev/null
+    meas tran fb when v(b)=vhalf fall=4 > /dev/null
+    meas tran tlate when late=vhalf rise=4 > /dev/null
+    meas tran flate when late=vhalf fall=4 > /dev/null
+    if (tb gt 1e8) | (fb gt 1e8) | (tlate gt 1e8) | (flate gt 1e8)
+      set failed = 1
+    end
     let lag = ((tb - ta) / 1.25e-9 - floor((tb - ta) / 1.25e-9)) * 360
+    let lag_fall = ((fb - fa) / 1.25e-9 - floor((fb - fa) / 1.25e-9)) * 360
+    let in_rise = ((tlate - tin) / 1.25e-9 - floor((tlate - tin) / 1.25e-9)) * 360
+    let in_fall = ((flate - fin) / 1.25e-9 - floor((flate - fin) / 1.25e-9)) * 360
+    let in_mean = (in_rise + in_fall) / 2
+    let pair_error = 90 * (1 + reading) - in_mean
     echo "lag_deg_code$code = $&lag"
+    echo "lag_fall_deg_code$code = $&lag_fall"
+    echo "pair_read_error_deg_code$code = $&pair_error"
   else
-    meas tran bmax max v(b) from=4n to=8n > /dev/null
+    let bmax = 1e9
+    meas tran bmax max v(b) from=4n to=9n > /dev/null
+    if bmax gt 1e8
+      set failed = 1
+    end
+    let duty_a = ((fa - ta) / 1.25e-9 - floor((fa - ta) / 1.25e-9)) * 100
+    let a_error = duty_a - duty_in
+    let read_error = 50 * (1 + reading) - duty_in
     echo "b_high_v_code$code = $&bmax"
+    echo "duty_in_pct_code$code = $&duty_in"
+    echo "duty_a_error_pct_code$code = $&a_error"
+    echo "duty_read_error_pct_code$code = $&read_error"
   end
   destroy all
 end
 
 * IDLE, EVERY CODE HELD BY M3
-alter vm3 dc = 2 * vhalf
+alter vm3 dc = vfull
 foreach code 0 5
-  alter vm0 dc = ($code % 2) * 2 * vhalf
+  alter vm0 dc = ($code % 2) * vfull
   alter vm1 dc = 0
-  alter vm2 dc = floor($code / 4) * 2 * vhalf
+  alter vm2 dc = floor($code / 4) * vfull
   run
-  meas tran amax max v(a) from=2n to=8n > /dev/null
-  meas tran bmax max v(b) from=2n to=8n > /dev/null
+  let amax = 1e9
+  let bmax = 1e9
+  meas tran amax max v(a) from=2n to=9n > /dev/null
+  meas tran bmax max v(b) from=2n to=9n > /dev/null
+  if (amax gt 1e8) | (bmax gt 1e8)
+    set failed = 1
+  end
   echo "idle_a_high_v_code$code = $&amax"
   echo "idle_b_high_v_code$code = $&bmax"
   destroy all
+end
+
+if $failed = 1
+  echo "muxorder: a measurement failed"
+  quit 1
 end
 .endc
 .end

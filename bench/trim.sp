@@ -169,11 +169,19 @@ alter @vd4[dc] = 0
 alter @vd5[dc] = $vs
 
 * SKEW SWEEP
+* Both edges are timed from the input edge of the same polarity, and the output is searched from 0.4 ns on,
+* since the chain's delay spans about 0.55 to 1.05 ns over the corners and codes.
 let code = 0
-let sprev = 0
-let sfirst = 0
-let smax = 0
-let smin = 1
+let rprev = 0
+let fprev = 0
+let rfirst = 0
+let ffirst = 0
+let rmax = 0
+let rmin = 1
+let fmax = 0
+let fmin = 1
+let qmax = 0
+let qmin = 10
 let sfail = 0
 while code lt 128
   let rest = code
@@ -199,45 +207,88 @@ while code lt 128
   tran 2p 6.2n 0 5p
   let ti = 0
   let tr = 0
+  let tj = 0
+  let tf = 0
   meas tran ti when v(in)=const.half rise=4 > /dev/null
-  let tw = ti + 0.5n
+  let tw = ti + 0.4n
   meas tran tr when v(out)=const.half rise=1 td=$&tw > /dev/null
-  let ok = (ti gt 0) & (tr gt ti)
-  let delay = tr - ti
+  meas tran tj when v(in)=const.half fall=1 td=$&ti > /dev/null
+  let tx = tj + 0.4n
+  meas tran tf when v(out)=const.half fall=1 td=$&tx > /dev/null
+  let ok = (ti gt 0) & (tr gt tw) & (tj gt ti) & (tf gt tx)
+  let rdelay = tr - ti
+  let fdelay = tf - tj
   set okv = "$&ok"
-  set sv = "$&delay"
+  set rv = "$&rdelay"
+  set fv = "$&fdelay"
   setplot const
   destroy all
   if $okv = 0
     let sfail = 1
   end
-  let snow = $sv
-  echo "skew code $&code $&snow"
+  let rnow = $rv
+  let fnow = $fv
+  echo "skew code $&code rise $&rnow fall $&fnow"
   if code = 0
-    let sfirst = snow
+    let rfirst = rnow
+    let ffirst = fnow
   else
-    let sstep = (snow - sprev)/$cstep
-    if sstep gt smax
-      let smax = sstep
+    let rstep = rnow - rprev
+    let fstep = fnow - fprev
+    if rstep gt rmax
+      let rmax = rstep
     end
-    if sstep lt smin
-      let smin = sstep
+    if rstep lt rmin
+      let rmin = rstep
+    end
+    if fstep gt fmax
+      let fmax = fstep
+    end
+    if fstep lt fmin
+      let fmin = fstep
+    end
+    if rstep gt 0
+      let ratio = fstep/rstep
+      if ratio gt qmax
+        let qmax = ratio
+      end
+      if ratio lt qmin
+        let qmin = ratio
+      end
     end
   end
-  let sprev = snow
-  let code = code + $cstep
+  let rprev = rnow
+  let fprev = fnow
+  let code = code + 1
+end
+let smax = rmax
+if fmax gt rmax
+  let smax = fmax
 end
 let skew_step_ps = 1e12*smax
 let skew_step_deg = 360*smax/1.25n
-let skew_range_ps = 1e12*(sprev - sfirst)
-let skew_monotonic = smin gt 0
+let skew_rise_step_deg = 360*rmax/1.25n
+let skew_fall_step_deg = 360*fmax/1.25n
+let skew_range_ps = 1e12*(rprev - rfirst)
+let skew_range_deg = 360*(rprev - rfirst)/1.25n
+let skew_fall_range_ps = 1e12*(fprev - ffirst)
+let skew_fall_rise_ratio = (fprev - ffirst)/(rprev - rfirst)
+let skew_monotonic = (rmin gt 0) & (fmin gt 0)
 if sfail = 0
   echo "skew_step_ps = $&skew_step_ps"
   echo "skew_step_deg = $&skew_step_deg"
+  echo "skew_rise_step_deg = $&skew_rise_step_deg"
+  echo "skew_fall_step_deg = $&skew_fall_step_deg"
   echo "skew_range_ps = $&skew_range_ps"
+  echo "skew_range_deg = $&skew_range_deg"
+  echo "skew_fall_range_ps = $&skew_fall_range_ps"
+  echo "skew_fall_rise_ratio = $&skew_fall_rise_ratio"
+  echo "skew_fall_rise_step_ratio_min = $&qmin"
+  echo "skew_fall_rise_step_ratio_max = $&qmax"
   echo "skew_monotonic = $&skew_monotonic"
 else
   echo "skew sweep measure failed"
+  quit 1
 end
 .endc
 .end
