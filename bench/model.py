@@ -111,7 +111,7 @@ def sweep(work, name, pairs, guess, vdd):
 def oscillator_table(work, vdd, presets):
     """Every band at vss, the window ends and the presets, and the bands near the targets at every point."""
     low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
-    probe_points = [(0, 0.0, 20.0, 20.0, vdd), (0, high, 20.0, 20.0, vdd), (BANDS - 1, high, 40.0, 40.0, vdd)]
+    probe_points = [(0, 0.0, 12.0, 20.0, vdd), (0, high, 12.0, 20.0, vdd), (BANDS - 1, high, 24.0, 40.0, vdd)]
     probe = [osc.measure(wave, vdd, osc.SKIP_NS)[0] for wave in
              osc.simulate(str(work / "osc"), "probe", probe_points, "kick", vdd)]
     guess = osc.estimator(probe, low, high)

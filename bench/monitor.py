@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +40,7 @@ TAU_STOP_S = 20e-9
 STEP_MAX_S = 20e-12
 RUNS_PER_DECISION = 4
 RESIDUAL_V = 1e-3          # 0.05 deg at 20 mV/deg
+RESIDUAL_REACH = 1.5
 OFFSET_BOUND_V = 10e-3
 THRESHOLD_GUARD_V = 2e-3
 START_GAIN = 0.8
@@ -250,7 +252,7 @@ def deck(env):
               "* The legs start near their settled values so that a decision needs no 50 ns settling.",
               ".ic v(xleg.ma)={ma0} v(fx)={fx0} v(xleg.mb)={mb0} v(fxn)={fxn0}",
               ".ic v(xcomp.q)={qs*vdd} v(xcomp.qb)={vdd-qs*vdd}",
-              ".option method=trap",
+              ".option method=trap klu",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -277,13 +279,14 @@ class Session:
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck_path)], cwd=self.directory,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, bufsize=1)
-        self.command("set num_threads=1\nset filetype=binary\noption klu")
+        self.command("set num_threads=1\nset filetype=binary")
 
     def command(self, text):
         """Send commands and return their output, failing on any ngspice error."""
         self.count += 1
         marker = f"@@done{self.count}@@"
         self.log.write(text + "\n")
+        began = time.perf_counter()
         self.process.stdin.write(text + f"\necho {marker}\n")
         self.process.stdin.flush()
         output = []
@@ -294,7 +297,7 @@ class Session:
             if line.strip() == marker:
                 break
             output.append(line.rstrip("\n"))
-        self.log.write("\n".join(output) + "\n")
+        self.log.write("\n".join(output) + f"\n* wall {time.perf_counter() - began:.3f} s\n")
         self.log.flush()
         failed = [line for line in output if ERROR.search(line)]
         if failed:
@@ -310,7 +313,7 @@ class Session:
         if raw.exists():
             raw.unlink()
         self.command(f"{alters}\nreset\ntran 5p {stop:.6e} 0 {STEP_MAX_S:.3e}\n"
-                     f"write {raw} {' '.join(SAVED)}\ndestroy all")
+                     f"write {raw} {' '.join(SAVED)}\nrusage all\ndestroy all")
         return waves.read_raw(raw)
 
     def close(self):
@@ -345,6 +348,8 @@ class Monitor:
         self.tau = None
         self.offsets = {}         # (kind, chop) -> last zero-residual start less average, legs a and b
         self.guesses = {}
+        self.slopes = {}          # (kind, chop[, sign]) -> [leg input change per code, legs a and b]
+        self.decided = {}         # (pair, code, chop, skew, width) -> spacing found too large
         self.gain_a = self.gain_b = START_GAIN
         self.duty_codes = {phase: DUTY_CENTRE for phase in PHASES}
 
@@ -373,6 +378,10 @@ class Monitor:
         return changes
 
     # Runs
+
+    def edge_run(self, changes, stop):
+        """A run for edges alone, with the comparator clock after its end so that no decision disturbs the spine."""
+        return self.session.run(changes | {"tclk": stop + 1e-9}, stop)
 
     def _first_rise(self, t, data, phase):
         edges = waves.rising_edges(t, data[f"v(ph_{phase})"], self.vdd / 2)
@@ -416,9 +425,25 @@ class Monitor:
         key = (pair, float(skew), float(width), int(code))
         if key not in self.spacings:
             changes = self._pair_settings(pair, 0, skew, width) | code_bits(f"s{TRIMMED[pair]}", code, SKEW_BITS)
-            t, data = self.session.run(changes, DELAY_STOP_S)
+            t, data = self.edge_run(changes, DELAY_STOP_S)
             self._record(t, data, pair, code, skew, width)
         return self.spacings[key]
+
+    def predicted_code(self, pair, skew):
+        """Code of the pair's trimmed phase at which the rising spacing with skew injected is expected at 90 deg.
+
+        A line is fitted to the rising spacings measured so far with no duty change, each less its own
+        injected skew. None when fewer than two codes are known.
+        """
+        points = [(code, value[0] - known) for (name, known, width, code), value in self.spacings.items()
+                  if name == pair and width == 0.0]
+        if len({code for code, _ in points}) < 2:
+            return None
+        gain, offset = np.polyfit([p[0] for p in points], [p[1] for p in points], 1)
+        if gain == 0:
+            return None
+        code = round((90.0 - float(skew) - offset) / gain)
+        return min(max(int(code), 0), 2 ** SKEW_BITS - 1)
 
     def delay(self, pair, code):
         """Rising and falling delay of the pair's trimmed chain at a code, with no skew injected."""
@@ -428,30 +453,26 @@ class Monitor:
     def _decision_run(self, changes, context, code, guess, settle=False):
         """Runs until the legs were within RESIDUAL_V of settled at the clock; returns the last run and its figures."""
         history = self.history.setdefault(context, [])
-        _, _, start_a, start_b = self._predict(history, code, guess)
+        _, _, start_a, start_b = self._predict(history, code, guess, self._related(context))
         tried = []
         for attempt in range(RUNS_PER_DECISION):
             run = {"ma0": start_a, "fx0": start_a, "mb0": start_b, "fxn0": start_b, "qs": 0}
-            t, data = self.session.run(changes | run, STOP_S)
+            t, data = self.session.run(changes | run | {"tclk": CLOCK_S}, STOP_S)
             result = self._read(t, data)
             result["attempts"] = attempt + 1
             tried.append((start_a, start_b, result["error_a"], result["error_b"]))
 
             # A decision stands when the legs were within RESIDUAL_V of settled at the
             # clock, or so far from the comparator threshold that the residual cannot
-            # change it. Until the decisions bracket the threshold, any offset up to
-            # OFFSET_BOUND_V is allowed for.
+            # change it. A start error moves the input at the clock by about 1.2 times
+            # the residual it leaves, so the margin is RESIDUAL_REACH residuals.
             residual = abs(result["error_a"] - result["error_b"])
-            try:
-                low, high = threshold([d[0] for d in self.decisions], [d[1] for d in self.decisions], RESIDUAL_V)
-                centre, bound = (low + high) / 2, (high - low) / 2 + THRESHOLD_GUARD_V
-            except ValueError:
-                centre, bound = 0.0, OFFSET_BOUND_V
+            centre, bound = self._threshold_band()
             self.session.log.write(f"* decision {context} code {code} run {attempt + 1}: settled {result['settled']:.6f} V, "
                                    f"at the clock {result['at_clock']:.6f} V, "
                                    f"residual {residual:.6f} V, out {int(result['out'])}\n")
             result["residual"] = residual
-            if residual < RESIDUAL_V or (not settle and abs(result["at_clock"] - centre) > residual + bound):
+            if residual < RESIDUAL_V or (not settle and abs(result["at_clock"] - centre) > RESIDUAL_REACH * residual + bound):
                 break
 
             # The residual is linear in the start, so a secant step finds the start
@@ -467,16 +488,73 @@ class Monitor:
             raise BenchError(f"legs not settled after {RUNS_PER_DECISION} runs at code {code} ({context})")
         last_a, last_b, error_a, error_b = tried[-1]
         entry = (code, result["la"], result["lb"], last_a - error_a / self.gain_a, last_b - error_b / self.gain_b)
+        others = [known for known in history if known[0] != code]
+        if others:
+            other = min(others, key=lambda known: abs(known[0] - code))
+            self.slopes.setdefault(guess.slope_key, []).append(
+                ((entry[1] - other[1]) / (code - other[0]), (entry[2] - other[2]) / (code - other[0])))
         history.append(entry)
         self.offsets[guess.chop_state] = (entry[3] - entry[1], entry[4] - entry[2])
         self.decisions.append((result["at_clock"], result["out"]))
         return t, data, result
 
-    def _predict(self, history, code, guess):
+    def _threshold_band(self):
+        """Centre and half-width of the range that holds the comparator threshold, in volts.
+
+        Any offset up to OFFSET_BOUND_V is allowed for, narrowed by the bracket of the decisions so far.
+        """
+        low, high = -OFFSET_BOUND_V, OFFSET_BOUND_V
+        try:
+            below, above = threshold([d[0] for d in self.decisions], [d[1] for d in self.decisions], RESIDUAL_V)
+        except ValueError:
+            return 0.0, OFFSET_BOUND_V
+
+        # A bracket that lies wholly outside the assumed offset range is taken as it is.
+        if below > high or above < low:
+            low, high = below, above
+        else:
+            low, high = max(low, below), min(high, above)
+        return (low + high) / 2, (high - low) / 2 + THRESHOLD_GUARD_V
+
+    def _shift(self, guess, start, code):
+        """Change of the leg input averages (a, b) from code start to code.
+
+        The slope comes from earlier searches of the same kind and chop state when there are any, else from
+        the nominal step in guess.
+        """
+        measured = self.slopes.get(guess.slope_key)
+        if measured:
+            return np.mean(measured, axis=0) * (code - start)
+        return np.subtract(guess(code), guess(start))
+
+    def _related(self, context):
+        """Searches already run that tell a new search where its legs start: [(history, guess, swapped)].
+
+        The same pair or phase in the other chop state comes first, with legs a and b swapped, then the same
+        chop state at another skew or duty change, latest first.
+        """
+        kind = context[0]
+        if kind not in ("pair", "duty"):
+            return []
+        subject, chop = context[1], context[2]
+        found = []
+        for other, history in reversed(list(self.history.items())):
+            if not history or other == context or other[0] != kind or other[1] != subject:
+                continue
+            if other[2] != chop and other[3:] != context[3:]:
+                continue
+            skew = other[3] if kind == "pair" else 0.0
+            guess = self._guess(kind, other[2], skew, subject) if kind == "pair" else self._guess(kind, other[2])
+            found.append((other[2] != chop, (history, guess, other[2] != chop)))
+        return [entry for _, entry in sorted(found, key=lambda item: not item[0])]
+
+    def _predict(self, history, code, guess, related=()):
         """Leg input averages and zero-residual starts for a code.
 
-        From two runs of the same search they are interpolated in code. With fewer, guess(code) gives the
-        ideal averages and the legs' start offsets come from the last run in the same chop state.
+        From two runs of the same search they are interpolated in code. With one, it is shifted by the slope
+        of _shift. With none, they come from the first related search, shifted by the change of the ideal
+        averages between the two, or else guess gives the ideal averages at the centre code and the legs'
+        start offsets come from the last run in the same chop state.
         """
         known = {entry[0]: entry for entry in history}
         nearest = sorted(known, key=lambda c: abs(c - code))
@@ -486,9 +564,16 @@ class Monitor:
             return tuple(first[k] + (second[k] - first[k]) * share for k in range(1, 5))
         if nearest:
             entry = known[nearest[0]]
-            shift = np.subtract(guess(code), guess(entry[0]))
+            shift = self._shift(guess, entry[0], code)
             return entry[1] + shift[0], entry[2] + shift[1], entry[3] + shift[0], entry[4] + shift[1]
-        la, lb = guess(code)
+        for other, other_guess, swapped in related:
+            values = self._predict(other, code, other_guess)
+            ideal = other_guess(code)
+            if swapped:
+                values, ideal = (values[1], values[0], values[3], values[2]), ideal[::-1]
+            shift = np.subtract(guess(code), ideal)
+            return values[0] + shift[0], values[1] + shift[1], values[2] + shift[0], values[3] + shift[1]
+        la, lb = np.add(guess(guess.centre), self._shift(guess, guess.centre, code))
         offset_a, offset_b = self.offsets.get(guess.chop_state, (0.0, 0.0))
         return la, lb, la + offset_a, lb + offset_b
 
@@ -515,6 +600,8 @@ class Monitor:
                 return (high, vdd - high) if chop == 0 else (vdd - high, high)
 
             guess.chop_state = (kind, chop)
+            guess.centre = SKEW_CENTRE if kind == "pair" else DUTY_CENTRE
+            guess.slope_key = (kind, chop, sign) if kind == "pair" else (kind, chop)
             self.guesses[key] = guess
         return self.guesses[key]
 
@@ -542,19 +629,28 @@ class Monitor:
     # Searches
 
     def decide_pair(self, pair, code, chop, skew=0.0, width=0.0):
-        """True when the monitor finds the pair's spacing too large at this code of the trimmed phase."""
+        """True when the monitor finds the pair's spacing too large at this code of the trimmed phase.
+
+        A code decided before in the same context keeps its first decision.
+        """
+        key = (pair, int(code), int(chop), float(skew), float(width))
+        if key in self.decided:
+            return self.decided[key]
         changes = self._pair_settings(pair, chop, skew, width) | code_bits(f"s{TRIMMED[pair]}", code, SKEW_BITS)
         t, data, result = self._decision_run(changes, ("pair", pair, chop, skew, width), code,
                                              self._guess("pair", chop, skew, pair))
         _, both = self._record(t, data, pair, code, skew, width)
         if chop == 0 and result["residual"] < RESIDUAL_V:
             self.gain_points.append((both, result["settled"]))
-        return result["out"] if chop == 0 else not result["out"]
+        self.decided[key] = result["out"] if chop == 0 else not result["out"]
+        return self.decided[key]
 
     def read_pair(self, pair, skew=0.0, width=0.0, around=None):
         """The calibration's search of one pair: the codes of chop 0 and 1 and the code loaded.
 
-        around gives a code to search a window around in chop 0 instead of the whole range.
+        around gives a code to search a window around in chop 0 instead of the whole range. A result on the
+        window's edge leaves the null outside it or on the edge, so a second window is searched with that
+        code inside it, and the whole range after a second result on an edge.
         """
         rising = TRIMMED[pair] == PAIR_PHASES[pair][1]
 
@@ -564,9 +660,13 @@ class Monitor:
         if around is None:
             first = search(decide(0), 0, SKEW_BITS, rising)
         else:
-            low, bits = chop_window(around, SKEW_WINDOW, SKEW_BITS)
-            first = search(decide(0), low, bits, rising)
-            if first in (low, low + 2 ** bits - 1):
+            for _ in range(2):
+                low, bits = chop_window(around, SKEW_WINDOW, SKEW_BITS)
+                first = search(decide(0), low, bits, rising)
+                if first not in (low, low + 2 ** bits - 1):
+                    break
+                around = first + 1 if first == low + 2 ** bits - 1 else first
+            else:
                 first = search(decide(0), 0, SKEW_BITS, rising)
         low, bits = chop_window(first, SKEW_WINDOW, SKEW_BITS)
         second = search(decide(1), low, bits, rising)
@@ -593,7 +693,7 @@ class Monitor:
         early, late = PAIR_PHASES[pair]
         wide = self.pair_error(pair, 0.0, width, plain["code_chop0"])
         changes = self._pair_settings(pair, 0, 0.0, width) | code_bits(f"s{TRIMMED[pair]}", wide["code"], SKEW_BITS)
-        t, data = self.session.run(changes, DELAY_STOP_S + PERIOD)
+        t, data = self.edge_run(changes, DELAY_STOP_S + PERIOD)
         duties = [waves.duty(*self._edges(t, data, phase)) for phase in (early, late)]
         return wide["reading"] - plain["reading"], duties[1] - duties[0]
 
@@ -616,7 +716,7 @@ class Monitor:
     def duty_at(self, phase, code, width=0.0):
         """Duty in percent at the spine output of one phase at a duty code."""
         changes = self._duty_settings(phase, 0, width) | code_bits(f"d{phase}", code, DUTY_BITS)
-        t, data = self.session.run(changes, DELAY_STOP_S + PERIOD)
+        t, data = self.edge_run(changes, DELAY_STOP_S + PERIOD)
         rise, fall = self._edges(t, data, phase)
         return waves.duty(rise, fall)
 
@@ -636,8 +736,6 @@ class Monitor:
         changes = code_bits("m", 8, 4) | {"chop": 0, "ma0": middle, "fx0": middle, "mb0": middle, "fxn0": middle,
                                           "tclk": TAU_STOP_S + 1e-9}
         t, data = self.session.run(changes, TAU_STOP_S)
-        self.session.settings["tclk"] = CLOCK_S
-        self.session.command(f"alterparam tclk={CLOCK_S:.9g}")
         times = (TAU_STOP_S / 2, TAU_STOP_S)
         fx = [float(np.interp(point, t, data["v(fx)"])) for point in times]
         fxn = [self.vdd - float(np.interp(point, t, data["v(fxn)"])) for point in times]
@@ -739,7 +837,7 @@ class Extraction(Monitor):
 
     def __init__(self, env, directory):
         super().__init__(env, directory)
-        self.start_offsets = {}   # (kind, chop) -> [zero-residual start less the ideal leg input, legs a and b]
+        self.start_offsets = {}   # (kind, chop, pair or phase) -> [zero-residual start less the ideal leg input, legs a and b]
         self.loading = {}         # kind -> [change of la - lb per volt of residual]
 
     def _ideal(self, kind, chop, amount):
@@ -748,23 +846,33 @@ class Extraction(Monitor):
         high = self.vdd * share
         return (high, self.vdd - high) if chop == 0 else (self.vdd - high, high)
 
-    def _start(self, kind, chop, amount):
-        """Leg starts from the mean offset of earlier runs of this kind, or of the other chop state with the legs swapped."""
+    def _start(self, kind, chop, subject, amount):
+        """Leg starts from the mean offset of earlier runs of the same pair or phase, else of this kind.
+
+        Runs in this chop state come first, then runs in the other one with the legs swapped.
+        """
         ideal = self._ideal(kind, chop, amount)
-        if self.start_offsets.get((kind, chop)):
-            offset = np.mean(self.start_offsets[(kind, chop)], axis=0)
-        elif self.start_offsets.get((kind, 1 - chop)):
-            offset = np.mean(self.start_offsets[(kind, 1 - chop)], axis=0)[::-1]
+        offset = (0.0, 0.0)
+        for state, swapped in ((chop, False), (1 - chop, True)):
+            found = self.start_offsets.get((kind, state, subject))
+            if found:
+                offset = np.mean(found, axis=0)[::-1] if swapped else np.mean(found, axis=0)
+                break
         else:
-            offset = (0.0, 0.0)
+            for state, swapped in ((chop, False), (1 - chop, True)):
+                found = [value for key, values in self.start_offsets.items() if key[:2] == (kind, state)
+                         for value in values]
+                if found:
+                    offset = np.mean(found, axis=0)[::-1] if swapped else np.mean(found, axis=0)
+                    break
         return ideal[0] + offset[0], ideal[1] + offset[1]
 
-    def settle(self, changes, kind, chop, amount=0.0):
+    def settle(self, changes, kind, chop, subject, amount=0.0):
         """Runs with the comparator unclocked until the legs are near settled at CLOCK_S.
 
         Returns the last run and the leg input difference la - lb, corrected to no residual.
         """
-        start_a, start_b = self._start(kind, chop, amount)
+        start_a, start_b = self._start(kind, chop, subject, amount)
         changes = changes | {"chop": int(chop), "tclk": STOP_S + 1e-9}
         tried = []
         for attempt in range(SETTLE_ATTEMPTS):
@@ -804,7 +912,7 @@ class Extraction(Monitor):
             raise BenchError(f"legs not settled after {SETTLE_ATTEMPTS} runs ({kind}, chop {chop}, {amount:+.2f})")
         ideal = self._ideal(kind, chop, amount)
         zero = (start_a - error_a / self.gain_a - ideal[0], start_b - error_b / self.gain_b - ideal[1])
-        self.start_offsets.setdefault((kind, chop), []).append(zero)
+        self.start_offsets.setdefault((kind, chop, subject), []).append(zero)
         return t, data, difference
 
     def pair_reading(self, pair, chop, skew=0.0):
@@ -814,7 +922,7 @@ class Extraction(Monitor):
         and the model adds the error to that mean.
         """
         changes = self._pair_settings(pair, chop, skew, 0.0)
-        t, data, difference = self.settle(changes, "pair", chop, skew)
+        t, data, difference = self.settle(changes, "pair", chop, pair, skew)
         early, late = PAIR_PHASES[pair]
         rise_a, fall_a = self._edges(t, data, early)
         rise_b, fall_b = self._edges(t, data, late)
@@ -825,7 +933,7 @@ class Extraction(Monitor):
     def duty_reading(self, phase, chop, width=0.0):
         """Settled leg difference and the true duty in percent of a phase at duty code 32."""
         changes = self._duty_settings(phase, chop, width)
-        t, data, difference = self.settle(changes, "duty", chop, width)
+        t, data, difference = self.settle(changes, "duty", chop, phase, width)
         return difference, waves.duty(*self._edges(t, data, phase))
 
     def gains(self):
@@ -957,9 +1065,18 @@ def main():
             for phase in PAIR_PHASES["iq"]:
                 figures.append((f"duty_code_{phase}", monitor.calibrate_duty(phase)))
 
+        # Skew 0 is searched first over the whole range. Each other skew is searched in a
+        # window around the code that the spacings so far predict, and over the whole
+        # range again when its result lands on the window's edge.
+        points = sweep_points(env)
+        results = {}
+        for skew in sorted(points, key=lambda value: value != 0.0):
+            around = monitor.predicted_code("iq", skew) if results else None
+            results[skew] = monitor.pair_error("iq", skew, around=around)
+
         zero = None
-        for skew in sweep_points(env):
-            result = monitor.pair_error("iq", skew)
+        for skew in points:
+            result = results[skew]
             figures += [("error_deg", result["chopped"]), ("error_chop0_deg", result["chop0"]),
                         ("error_chop1_deg", result["chop1"]), ("error_mean_edges_deg", result["mean_edges"])]
             print(f"skew {skew:+.1f} deg: codes {result['code_chop0']} and {result['code_chop1']}, loaded {result['code']}, "
