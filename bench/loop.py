@@ -21,8 +21,9 @@ SKEW_CODE = 64
 PRESET_MIDDLE, PRESET_LOW, PRESET_HIGH = (0, 0), (1, 0), (0, 1)
 STEP_S = 0.2e-9                       # reference ahead of fb at the step
 SETTLED_S = 20e-9                     # bias, converters and the filter settled after the start
-RING_PERIODS = 32                     # ring periods a preset measurement
-PRE_RUN_S = 64e-9
+RING_PERIODS = 16                     # ring periods a preset measurement
+PRE_SETTLED_S = 48e-9                 # vctrl back from the dip at the ring's start, 3.4 R C3 at ss
+PRE_RUN_S = 72e-9
 REF_PROBE_S = 2e-9                    # reference start in the pre-runs, which measure its driver's delay
 OFFSET_LIMIT = 1e-4                   # divided clock against the reference
 PRESET_RUNS = 5                       # whole-core pre-runs at most
@@ -31,7 +32,10 @@ SETTLE_CYCLES = 60
 LOCK_WINDOW = 20
 STEP_MAX_S = 25e-12
 ENABLE_NEVER_S = 1.0                  # enable edge of a pre-run, far past its stop
-OSC_STOP_S = 60e-9
+OSC_STOP_S = 44e-9
+LOAD_STEP_V = 0.02                    # vctrl step that measures the capacitance on vctrl
+LOAD_STEP_AT_S = 26e-9
+PFD_ERRORS_S = (0.0, -10e-12, 10e-12, -20e-12, 20e-12)
 
 
 class BenchError(RuntimeError):
@@ -201,17 +205,24 @@ def oscillator(env, directory, band, vctrl):
 def band_search(env, directory):
     """Binary search of the band, as the sequencer does, with vctrl at the middle preset."""
     target = N_DIV * F_REF
+    runs = {}
+
+    def middle(number):
+        if number not in runs:
+            runs[number] = oscillator(env, directory, number, PRESET_MIDDLE)
+        return runs[number]
+
     band = 0
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
-        frequency, _ = oscillator(env, directory, trial, PRESET_MIDDLE)
-        if frequency >= target:
+        if middle(trial)[0] >= target:
             band = trial
-    frequency, vctrl = oscillator(env, directory, band, PRESET_MIDDLE)
+    frequency, vctrl = middle(band)
     if band < 15:
-        slower, _ = oscillator(env, directory, band + 1, PRESET_MIDDLE)
+        slower, _ = middle(band + 1)
         if abs(slower - target) < abs(frequency - target):
             band, frequency = band + 1, slower
+            vctrl = middle(band)[1]
     return band, frequency, vctrl
 
 
@@ -264,6 +275,30 @@ def pump_current(env, directory, gain, width):
     if min(sourced, sunk) <= 0:
         raise BenchError(f"pump current has the wrong sign at code {gain}: {sourced}, {sunk}")
     return (sourced + sunk) / 2
+
+
+def tuning_point(voltages, frequencies, target):
+    """tuning_point(voltages, frequencies, target) -> (vctrl, slope in Hz/V) where the parabola through three
+    (vctrl, frequency) points meets target, with a rising slope and within half their span of them."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.shape != (3,) or frequencies.shape != (3,) or not np.all(np.isfinite(frequencies)):
+        raise ValueError("three voltages and three finite frequencies are needed")
+    span = float(np.ptp(voltages))
+    if span <= 0 or np.min(np.diff(np.sort(voltages))) < 0.1 * span:
+        raise ValueError(f"voltages {voltages} are too close together")
+    centre = float(np.mean(voltages))
+    bend, rise, level = np.polyfit(voltages - centre, frequencies, 2)
+    if abs(bend) * span < 1e-6 * abs(rise):
+        roots = np.array([(target - level) / rise]) if rise != 0 else np.array([])
+    else:
+        roots = np.roots([bend, rise, level - target])
+        roots = roots[np.abs(roots.imag) < 1e-12 * span].real
+    inside = [x for x in roots if abs(x) <= span and 2 * bend * x + rise > 0]
+    if not inside:
+        raise BenchError(f"the tuning through {voltages} V does not rise through {target / 1e6:.3f} MHz nearby")
+    x = min(inside, key=abs)
+    return centre + float(x), float(2 * bend * x + rise)
 
 
 # START STATE
@@ -377,8 +412,13 @@ write {raw} {vectors}
 
 
 def preset_run(env, directory, band, gain, width, vctrl0, start, index):
-    """Whole core with the PFD held off: ring frequency over 32 periods, the divider's edges, and the
-    delay of the reference's driver from its source."""
+    """Whole core with the PFD held off: ring frequency over 16 periods, the divider's edges, and the
+    delay of the reference's driver from its source.
+
+    The ring's start draws vctrl down by about 0.7 mV, and C3 recovers through R over tens of ns, so the
+    ring is measured only from PRE_SETTLED_S on. Measured from 20 ns, an ss pre-run read 45 ppm below its
+    periods after 44 ns.
+    """
     name = f"loop_pre{index}"
     raw = directory / f"{name}.raw"
     saved = ("v(ref)", "v(fb)", "v(vctrl)", "v(xcore.clk)")
@@ -387,11 +427,12 @@ def preset_run(env, directory, band, gain, width, vctrl0, start, index):
     t, data = waves.read_raw(raw)
     vdd = float(env["SIGNOFF_VDD"])
     later = t > SETTLED_S
-    ring = waves.rising_edges(t[later], data["v(xcore.clk)"][later], vdd / 2)
+    recovered = t > PRE_SETTLED_S
+    ring = waves.rising_edges(t[recovered], data["v(xcore.clk)"][recovered], vdd / 2)
     fb = waves.rising_edges(t[later], data["v(fb)"][later], vdd / 2)
     if ring.size < RING_PERIODS + 1 or fb.size < 2:
-        raise BenchError(f"{name}: {ring.size} ring and {fb.size} divider edges after "
-                         f"{SETTLED_S * 1e9:.0f} ns, too few")
+        raise BenchError(f"{name}: {ring.size} ring edges after {PRE_SETTLED_S * 1e9:.0f} ns and {fb.size} "
+                         f"divider edges after {SETTLED_S * 1e9:.0f} ns, too few")
     ref = waves.rising_edges(t, data["v(ref)"], vdd / 2)
     if ref.size < 2:
         raise BenchError(f"{name}: the reference gave {ref.size} edges")
@@ -442,8 +483,109 @@ def model_runner():
     return module
 
 
+def load_deck(env, band, gain, width, vctrl, raw_prefix):
+    """Everything the core hangs on vctrl except the filter: the loaded oscillator, the idle pump and the
+    released hold. vctrl comes from a source that steps it by LOAD_STEP_V in the second run."""
+    vdd = float(env["SIGNOFF_VDD"])
+    pins = {"bias_en": 1, "hold": 0, "p0": 0, "p1": 0, "rstb": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    pins |= bits("b", band, 4) | bits("n", N_DIV - 6, 2) | bits("g", gain, width)
+    for phase in ("i", "q", "ib", "qb"):
+        pins |= bits(f"d{phase}", DUTY_CODE, 6)
+    loads = []
+    for phase, net in (("i", "ci"), ("q", "cq"), ("ib", "cib"), ("qb", "cqb")):
+        nets = {"vdd": "vdd", "vss": "0", "ib": "ib_duty", "in": net, "out": f"u{phase}"}
+        nets |= {f"d{bit}": f"d{phase}{bit}" for bit in range(6)}
+        loads.append(instance(f"xduty_{phase}", "kq_duty", nets))
+    parts = [instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en")),
+             instance("xvco", "kq_vco", same_names(ports("kq_vco"), vring="vdd", vss="0", ib="ib_d2s")),
+             instance("xdiv", "kq_div", same_names(ports("kq_div"), vss="0")),
+             instance("xcp", "kq_cp", same_names(ports("kq_cp"), vss="0", ib="ib_cp")),
+             instance("xhold", "kq_vhold", same_names(ports("kq_vhold"), vss="0"))] + loads
+    parts = "\n".join(parts)
+    stop = LOAD_STEP_AT_S + 2e-9 + OSC_STOP_S - SETTLED_S
+    runs = []
+    for index, step in enumerate((0.0, LOAD_STEP_V)):
+        runs.append(f"""alterparam step = {step}
+reset
+tran 20p {stop:.3e}
+write {raw_prefix}_{index}.raw v(clk) i(vset)""")
+    runs = "\n".join(runs)
+    return f"""* keaquad capacitance on vctrl besides the filter
+{header(env)}
+.param step = 0
+Vdd vdd 0 {{vdd}}
+{code_pins(pins)}
+{parts}
+Vset vctrl 0 pwl(0 {vctrl:.5f} {LOAD_STEP_AT_S:.3e} {vctrl:.5f} {LOAD_STEP_AT_S + 2e-9:.3e} {{{vctrl:.5f} + step}})
+.ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2}
+.option method=trap
+.control
+set filetype=binary
+save v(clk) i(vset)
+{runs}
+.endc
+.end
+"""
+
+
+def charge_to_edge(t, current, edges, start):
+    """charge_to_edge(t, current, edges, start) -> charge in C from start to the last edge, by the
+    trapezoid rule."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("time and current must be equal-length vectors with rising time")
+    if not np.all(np.isfinite(current)):
+        raise ValueError("NaN or infinity in the current")
+    if edges.size == 0 or not t[0] <= start < edges[-1] <= t[-1]:
+        raise ValueError(f"no edge after {start:g} s inside the run")
+    inside = (t > start) & (t < edges[-1])
+    times = np.concatenate(([start], t[inside], [edges[-1]]))
+    values = np.interp(times, t, current)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+
+
+def load_capacitance(base, stepped, step_v, start):
+    """load_capacitance(base, stepped, step_v, start) -> capacitance in F from two runs, each (t, current into
+    the node, ring edges after the step): the extra charge of the stepped run over step_v.
+
+    Each charge runs to its run's last ring edge, so that the ring's own kicks on the node, which do not
+    average out over a part of a period, cancel between the two runs.
+    """
+    if not step_v > 0:
+        raise ValueError(f"step must be positive, got {step_v}")
+    return (charge_to_edge(*stepped, start) - charge_to_edge(*base, start)) / step_v
+
+
+def vctrl_load(env, directory, band, gain, width, vctrl):
+    """Capacitance on vctrl besides the filter, from a vctrl step against a run without it."""
+    name = "vctrl_load"
+    run_ngspice(load_deck(env, band, gain, width, vctrl, directory / name), name, directory)
+    vdd = float(env["SIGNOFF_VDD"])
+    runs = []
+    for index in range(2):
+        t, data = waves.read_raw(directory / f"{name}_{index}.raw")
+        if "v(clk)" not in data or "i(vset)" not in data:
+            raise BenchError(f"{name}_{index}.raw lacks v(clk) or i(vset)")
+        edges = waves.rising_edges(t, data["v(clk)"], vdd / 2)
+        edges = edges[edges > LOAD_STEP_AT_S + 12e-9]
+        if edges.size == 0:
+            raise BenchError(f"{name}_{index}: the ring stopped after the vctrl step")
+        runs.append((t, -data["i(vset)"], edges))
+    load = load_capacitance(runs[0], runs[1], LOAD_STEP_V, LOAD_STEP_AT_S - 4e-9)
+    if not 0 < load < 5e-12:
+        raise BenchError(f"capacitance on vctrl of {load * 1e12:.3f} pF is out of range")
+    return load
+
+
 def model_params(env, directory, vdd, band, gain, vctrl_lock):
-    """The loop's model parameters from block runs at this corner, taken as the model bench takes them."""
+    """The loop's model parameters from block runs at this corner, with the figures behind the pump and
+    filter entries.
+
+    C3 carries everything else that hangs on vctrl (oscillator, pump, hold), which the filter's own run
+    leaves out.
+    """
     blockruns, model_bench, pump = (sys.modules[name] for name in ("blockruns", "model", "pump"))
 
     work = directory / "model_blocks"
@@ -452,20 +594,24 @@ def model_params(env, directory, vdd, band, gain, vctrl_lock):
     presets = support["presets"]
     freq, _, _, points = model_bench.oscillator_table(work, vdd, presets)
     currents, _ = blockruns.pump_currents(env, work, presets[1])
-    near = pump.transfer(env, work, gain, N_DIV, model_bench.PFD_ERRORS_S, vctrl_lock)
+    near = pump.transfer(env, work, gain, N_DIV, PFD_ERRORS_S, vctrl_lock)
     pfd_delay = blockruns.loop_delay(env, work, N_DIV - 6, gain, vctrl_lock, near["icp_a"])
     div_delay = blockruns.divider_delay(env, work)
+    load = vctrl_load(env, work, band, gain, gain_bits(), vctrl_lock)
 
     params = {"vdd_v": [vdd], "fref_hz": [F_REF], "vctrl_points_v": list(points),
               "pump_mismatch": [near["icp_up_a"] / near["icp_dn_a"] - 1], "pump_offset_s": [near["offset_s"]],
               "pfd_reset_s": [near["reset_s"]], "pfd_delay_s": [pfd_delay], "div_delay_s": [div_delay],
-              "filter_r_ohm": [support["r"]], "filter_c_f": [support["c"]], "filter_c3_f": [support["c3"]],
+              "filter_r_ohm": [support["r"]], "filter_c_f": [support["c"]], "filter_c3_f": [support["c3"] + load],
               "hold_r_ohm": [support["hold_r"]], "preset_v": list(presets)}
     for n in (6, 7, 8):
         params[f"icp_a_n{n}"] = [sum(currents[(n - 6, code)]) / 2 for code in range(16)]
     for number in range(16):
         params[f"band_freq_hz_{number}"] = list(model_bench.band_curve(freq, number, points)[2])
-    return params
+    figures = {"pump_offset_ps": near["offset_s"] * 1e12, "pump_alignment_ps": near["alignment_s"] * 1e12,
+               "pump_gain_frac": min(near["gain_above"], near["gain_below"]), "filter_c3_pf": support["c3"] * 1e12,
+               "vctrl_load_pf": load * 1e12}
+    return params, figures
 
 
 def step_figures(times, error):
@@ -479,7 +625,7 @@ def step_figures(times, error):
 def model_comparison(env, directory, runner, band, gain, vctrl0, offset, step, cycles, vctrl_lock, transistor):
     """Largest relative difference of settling and overshoot, with both responses and their figures."""
     vdd = float(env["SIGNOFF_VDD"])
-    params = model_params(env, directory, vdd, band, gain, vctrl_lock)
+    params, figures = model_params(env, directory, vdd, band, gain, vctrl_lock)
     path = directory / "loop_model_params.txt"
     runner.write_params(params, path)
     work = directory / "model_step"
@@ -490,7 +636,7 @@ def model_comparison(env, directory, runner, band, gain, vctrl0, offset, step, c
     measured = step_figures(*transistor)
     modelled = step_figures(t_model, e_model)
     error = max(waves.relative_difference(a, b) for a, b in zip(measured[:2], modelled[:2]))
-    return error, measured, modelled, (t_model, e_model)
+    return error, measured, modelled, (t_model, e_model), figures
 
 
 def rusage_lines(text):
@@ -528,13 +674,12 @@ def main():
     currents = {gain: pump_current(env, directory, gain, width) for gain in range(1 << width)}
     gain = loopdesign.gain_code(currents, kvco, N_DIV)
 
+    # The tuning curve bends by up to 1.5 GHz/V^2 near the lock point at ss, which put a chord's estimate
+    # 870 ppm off there, so a parabola through three points takes its place.
     estimate = float(np.clip(v_middle + (target - f_middle) / kvco, v_low, v_high))
-    f_below, _ = oscillator(env, directory, band, estimate - SLOPE_STEP_V)
-    f_above, _ = oscillator(env, directory, band, estimate + SLOPE_STEP_V)
-    slope = (f_above - f_below) / (2 * SLOPE_STEP_V)
-    if slope <= 0:
-        raise BenchError(f"local oscillator gain is not positive: {slope}")
-    estimate += (target - (f_below + f_above) / 2) / slope
+    voltages = [estimate - SLOPE_STEP_V, estimate, estimate + SLOPE_STEP_V]
+    tuning = [oscillator(env, directory, band, voltage)[0] for voltage in voltages]
+    estimate, slope = tuning_point(voltages, tuning, target)
 
     # CORRECTED PRESET
     start = start_state(env, directory, band, gain, width, estimate)
@@ -616,7 +761,8 @@ def main():
     if lock_time is not None:
         figures.append(("lock_time_us", (lock_time - ref_delay) * 1e6))
     if comparison is not None:
-        model_error, measured, modelled, _ = comparison
+        model_error, measured, modelled, _, blocks = comparison
+        figures += list(blocks.items())
         figures += [("model_error_pct", model_error * 100),
                     ("settling_10pct_us", measured[0] * 1e6), ("model_settling_10pct_us", modelled[0] * 1e6),
                     ("overshoot_pct", measured[1] * 100), ("model_overshoot_pct", modelled[1] * 100),

@@ -18,6 +18,8 @@ MEASURED_CYCLES = 2
 NOMINAL_GAIN = 6
 NOMINAL_N = 8
 GAIN_FLOOR = 0.5
+CLOCK_START_S = 0.5e-9
+ALIGN_TOLERANCE_S = 0.5e-12
 
 
 # ARITHMETIC
@@ -91,6 +93,31 @@ def zero_crossing(charges):
     raise ValueError("the net charge does not rise through zero over the phase errors given")
 
 
+def edge_offset(ref_edges, fb_edges, t0, t1):
+    """edge_offset(ref_edges, fb_edges, t0, t1) -> mean of fb less the nearest ref edge, over the ref edges
+    inside [t0, t1]. Positive when fb is late."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    inside = ref_edges[(ref_edges >= t0) & (ref_edges <= t1)]
+    if inside.size == 0 or fb_edges.size == 0:
+        raise ValueError(f"no reference or fb edge between {t0:g} and {t1:g} s")
+    nearest = fb_edges[np.abs(fb_edges[None, :] - inside[:, None]).argmin(axis=1)]
+    return float(np.mean(nearest - inside))
+
+
+def reference_shift(ref_edge, fb_edges, period):
+    """reference_shift(ref_edge, fb_edges, period) -> delay in [0, period) that moves the reference's first
+    edge onto an fb edge, so that the reference never finds the divider idle."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    later = fb_edges[fb_edges >= ref_edge]
+    if later.size == 0:
+        raise ValueError(f"no fb edge at or after the reference's first edge at {ref_edge:g} s")
+    shift = float(later[0] - ref_edge)
+    if shift >= period:
+        raise ValueError(f"fb's first edge after {ref_edge:g} s comes {shift:g} s later, a period or more")
+    return shift
+
+
 # DECK
 
 DRIVER = """
@@ -108,23 +135,29 @@ def code_pins(values):
     return "\n".join(lines)
 
 
-def deck(env, gain, n, errors_s, vctrl, prefix):
-    """One deck: the DC pump currents first, then one transient of the PFD and pump for each phase error."""
+def deck(env, gain, n, errors_s, vctrl, prefix, shift=0.0):
+    """One deck: the DC pump currents first, then one transient of the PFD and pump for each phase error.
+
+    The reference comes through the loop bench's two inverters and fb from the divider, clocked at N fref
+    through two more, so that both PFD inputs have the edges they have in the core. A phase error moves the
+    divider's clock. shift delays the reference, its enable and the whole measurement.
+    """
     vdd = float(env["SIGNOFF_VDD"])
-    pins = {"bias_en": 1}
+    pins = {"bias_en": 1, "rstb": 1}
     for bit in range(4):
         pins[f"g{bit}"] = (gain >> bit) & 1
     for bit in range(2):
         pins[f"n{bit}"] = ((n - 6) >> bit) & 1
     period = 1 / F_REF
-    high = period / 2 - 60e-12
-    stop = FIRST_EDGE_S + (FIRST_MEASURED + MEASURED_CYCLES - 0.25) * period
+    clock = period / n
+    first = FIRST_EDGE_S + shift
+    stop = first + (FIRST_MEASURED + MEASURED_CYCLES - 0.25) * period
     runs = []
     for index, error in enumerate(errors_s):
         runs.append(f"""alterparam err = {error:.6e}
 reset
 tran 1p {stop:.6e} 0 5p
-write {prefix}_{index}.raw i(vhold) v(up) v(dn)""")
+write {prefix}_{index}.raw i(vhold) v(up) v(dn) v(ref) v(fb)""")
     runs = "\n".join(runs)
     return f"""* keaquad PFD and pump transfer near zero
 .include {env['SIGNOFF_HEADER']}
@@ -135,17 +168,18 @@ Vdd vdd 0 {{vdd}}
 {code_pins(pins)}
 
 * CLOCKS
-Vref sref 0 PULSE(0 {{vdd}} {FIRST_EDGE_S:.6e} 60p 60p {high:.6e} {period:.6e})
-Vfb sfb 0 PULSE(0 {{vdd}} {{{FIRST_EDGE_S:.6e} + err}} 60p 60p {high:.6e} {period:.6e})
-xref1 vdd 0 sref refm pump_inv wp=1 wn=0.5
-xref2 vdd 0 refm ref pump_inv
-xfb1 vdd 0 sfb fbm pump_inv wp=1 wn=0.5
-xfb2 vdd 0 fbm fb pump_inv
+Vref sref 0 PULSE(0 {{vdd}} {first:.6e} 60p 60p {period / 2 - 60e-12:.6e} {period:.6e})
+xref1 vdd 0 sref refm pump_inv wp=2 wn=1
+xref2 vdd 0 refm ref pump_inv wp=4 wn=2
+Vclk sclk 0 PULSE(0 {{vdd}} {{{CLOCK_START_S:.6e} + err}} 40p 40p {clock / 2 - 40e-12:.6e} {clock:.6e})
+xclk1 vdd 0 sclk clkm pump_inv wp=2 wn=1
+xclk2 vdd 0 clkm clk pump_inv wp=4 wn=2
+xdiv vdd 0 clk n0 n1 rstb fb kq_div
 
 * ENABLE
 * The PFD is held in reset through the operating point, so that the run starts with no pump current and
 * the filter's main capacitor starts at vctrl. It is released 2 ns before the first reference edge.
-Ven sen 0 PWL(0 0 1n 0 1.06n {{vdd}})
+Ven sen 0 PWL(0 0 {first - 2e-9:.6e} 0 {first - 1.94e-9:.6e} {{vdd}})
 xen1 vdd 0 sen enm pump_inv wp=1 wn=0.5
 xen2 vdd 0 enm pfd_en pump_inv
 
@@ -207,10 +241,12 @@ def echoed(output, label):
 def transfer(env, directory, gain, n, errors_s=ERRORS_S, vctrl=None):
     """transfer(env, directory, gain, n, errors_s, vctrl) -> dict of the PFD and pump transfer near zero.
 
-    Keys: charge_c (phase error in s to net charge in C into vctrl over one reference cycle), icp_up_a,
-    icp_dn_a, icp_a (their mean, static), reset_s (overlap of up and dn at the smallest error), offset_s
-    (error at which the charge crosses zero, given two errors or more) and, when 0 and +-10 ps are among
-    the errors, gain_above and gain_below (charge slope as a fraction of icp). vctrl defaults to 0.55 vdd.
+    Keys: charge_c (phase error asked for, in s, to net charge in C into vctrl over one reference cycle),
+    alignment_s (fb less ref at their mid-level crossings, less the error asked for), icp_up_a, icp_dn_a,
+    icp_a (their mean, static), reset_s (overlap of up and dn at the smallest error), offset_s (phase error
+    at the mid-level crossings at which the charge crosses zero, given two errors or more) and, when 0 and
+    +-10 ps are among the errors, gain_above and gain_below (charge slope as a fraction of icp). vctrl
+    defaults to 0.55 vdd.
     """
     directory = Path(directory)
     vdd = float(env["SIGNOFF_VDD"])
@@ -220,29 +256,52 @@ def transfer(env, directory, gain, n, errors_s=ERRORS_S, vctrl=None):
         raise ValueError("phase errors must be given once each")
     vctrl = 0.55 * vdd if vctrl is None else vctrl
     prefix = f"pump_g{gain}_n{n}_v{round(vctrl * 1000)}"
-    output = run_ngspice(deck(env, gain, n, errors_s, vctrl, prefix), prefix, directory)
+    period = 1 / F_REF
+
+    # ALIGNMENT
+    # The divider starts from its operating point, so where its edges fall is found by a first run.
+    probe = f"{prefix}_probe"
+    run_ngspice(deck(env, gain, n, (0.0,), vctrl, probe), probe, directory)
+    t, data = waves.read_raw(directory / f"{probe}_0.raw")
+    if "v(ref)" not in data or "v(fb)" not in data:
+        raise BenchError(f"{probe}_0.raw lacks v(ref) or v(fb)")
+    ref_edges = waves.rising_edges(t, data["v(ref)"], vdd / 2)
+    if ref_edges.size == 0:
+        raise BenchError(f"{probe}: the reference never rises")
+    shift = reference_shift(ref_edges[0], waves.rising_edges(t, data["v(fb)"], vdd / 2), period)
+
+    # TRANSFER
+    output = run_ngspice(deck(env, gain, n, errors_s, vctrl, prefix, shift), prefix, directory)
     up, down = echoed(output, "pump sourced"), echoed(output, "pump sunk")
     if min(up, down) <= 0:
         raise BenchError(f"pump current has the wrong sign: up {up}, down {down}")
 
-    period = 1 / F_REF
-    event = FIRST_EDGE_S + FIRST_MEASURED * period
+    event = FIRST_EDGE_S + shift + FIRST_MEASURED * period
     t0, t1 = event - 0.3 * period, event + (MEASURED_CYCLES - 0.3) * period
-    charges, widths = {}, {}
+    charges, widths, measured = {}, {}, {}
     for index, error in enumerate(errors_s):
         t, data = waves.read_raw(directory / f"{prefix}_{index}.raw")
         current = data.get("i(vhold)")
-        if current is None or "v(up)" not in data or "v(dn)" not in data:
-            raise BenchError(f"{prefix}_{index}.raw lacks i(vhold), v(up) or v(dn)")
+        if current is None or any(name not in data for name in ("v(up)", "v(dn)", "v(ref)", "v(fb)")):
+            raise BenchError(f"{prefix}_{index}.raw lacks i(vhold), v(up), v(dn), v(ref) or v(fb)")
         charges[error] = net_charge(t, current, t0, t1) / MEASURED_CYCLES
         widths[error] = min(pulse_width(t, data["v(up)"], vdd / 2, t0, t0 + period),
                             pulse_width(t, data["v(dn)"], vdd / 2, t0, t0 + period))
+        measured[error] = edge_offset(waves.rising_edges(t, data["v(ref)"], vdd / 2),
+                                      waves.rising_edges(t, data["v(fb)"], vdd / 2), t0, t1)
+
+    # Every run must land where its error says, since the errors move the divider's clock.
+    alignment = {error: measured[error] - error for error in errors_s}
+    spread = max(alignment.values()) - min(alignment.values())
+    if spread > ALIGN_TOLERANCE_S or abs(alignment[errors_s[0]]) > 10 * ALIGN_TOLERANCE_S:
+        raise BenchError("fb did not land where the errors put it: "
+                         + ", ".join(f"{e * 1e12:+.0f} ps at {a * 1e12:+.2f}" for e, a in alignment.items()))
 
     icp = (up + down) / 2
-    result = {"charge_c": charges, "icp_up_a": up, "icp_dn_a": down, "icp_a": icp,
-              "reset_s": widths[min(errors_s, key=abs)]}
+    result = {"charge_c": charges, "alignment_s": float(np.mean(list(alignment.values()))),
+              "icp_up_a": up, "icp_dn_a": down, "icp_a": icp, "reset_s": widths[min(errors_s, key=abs)]}
     if len(errors_s) > 1:
-        result["offset_s"] = zero_crossing(charges)
+        result["offset_s"] = zero_crossing({measured[error]: charges[error] for error in errors_s})
     if all(any(abs(error - point) < 1e-15 for error in errors_s) for point in (0, GAIN_ERROR_S, -GAIN_ERROR_S)):
         result["gain_above"], result["gain_below"] = small_signal_gain(charges, icp, GAIN_ERROR_S)
     return result
@@ -272,6 +331,7 @@ def main():
         print(f"config: phase error {error * 1e12:+.0f} ps")
         print(f"net_charge_fc = {charge * 1e15:.6g}")
         print(f"net_ps = {charge / icp * 1e12:.6g}")
+    print(f"alignment_ps = {result['alignment_s'] * 1e12:.6g}")
     print(f"reset_pulse_ps = {result['reset_s'] * 1e12:.6g}")
     print(f"offset_ps = {result['offset_s'] * 1e12:.6g}")
     print(f"gain_above = {result['gain_above']:.6g}")

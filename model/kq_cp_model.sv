@@ -37,9 +37,11 @@ module kq_cp_model (
   end
 
   // CURRENTS
-  // The overlap of up and dn carries the net charge of two aligned pulses,
-  // icp times pump_offset_s, spread over the reset pulse. It replaces the
-  // mismatch term there because the offset run already contains it.
+  // pump_offset_s is the phase error at which the net charge a cycle is zero,
+  // so aligned pulses carry the opposite charge, spread over the reset pulse.
+  // It is scaled by the side that pulses alone at that error, so the model
+  // locks at pump_offset_s. The overlap replaces the mismatch term because
+  // the offset run already contains it.
   always @(enable or up or dn or n or gain) begin
     if (enable === 1'b1 && $time > 0) begin
       assert (!$isunknown(up) && !$isunknown(dn) && !$isunknown(n) && !$isunknown(gain))
@@ -48,7 +50,7 @@ module kq_cp_model (
       icp = icp_table[n][gain];
       up_a = 2.0 * icp * (1.0 + mismatch) / (2.0 + mismatch);
       dn_a = 2.0 * icp / (2.0 + mismatch);
-      both_a = icp * offset_s / reset_s;
+      both_a = -(offset_s > 0.0 ? up_a : dn_a) * offset_s / reset_s;
       case ({up, dn})
         2'b10: current = up_a;
         2'b01: current = -dn_a;

@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -8,6 +9,9 @@ BENCH = Path(__file__).resolve().parent.parent / "bench"
 sys.path.insert(0, str(BENCH))
 import loop  # noqa: E402
 import waves  # noqa: E402
+
+sys.path.insert(0, str(BENCH.parent / "model"))
+import run  # noqa: E402
 
 T_REF = 10e-9
 
@@ -116,6 +120,92 @@ def test_relative_difference_in_both_orders():
         waves.relative_difference(0, 1)
     with pytest.raises(ValueError):
         waves.relative_difference(1, float("nan"))
+
+
+# PRESET ESTIMATE
+
+def test_tuning_point_on_a_bent_curve():
+    def curve(v):
+        return 800e6 + 700e6 * (v - 0.97) - 1500e6 * (v - 0.97) ** 2
+    voltages = [0.94, 0.97, 1.0]
+    vctrl, slope = loop.tuning_point(voltages, [curve(v) for v in voltages], 810e6)
+    assert curve(vctrl) == pytest.approx(810e6, abs=1.0)
+    assert slope == pytest.approx(700e6 - 3000e6 * (vctrl - 0.97), rel=1e-9)
+    # the chord through the outer points lands 0.9 MHz low at its own estimate
+    chord = 0.94 + (810e6 - curve(0.94)) / ((curve(1.0) - curve(0.94)) / 0.06)
+    assert abs(curve(chord) - 810e6) > 0.5e6
+
+
+def test_tuning_point_on_a_straight_curve_and_in_any_order():
+    voltages = [1.0, 0.94, 0.97]
+    vctrl, slope = loop.tuning_point(voltages, [800e6 + 500e6 * (v - 0.97) for v in voltages], 790e6)
+    assert vctrl == pytest.approx(0.95, abs=1e-9)
+    assert slope == pytest.approx(500e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("voltages, frequencies, target", [
+    ([0.94, 0.97, 1.0], [820e6, 800e6, 780e6], 800e6),
+    ([0.94, 0.97, 1.0], [780e6, 800e6, 820e6], 900e6),
+    ([0.94, 0.97], [780e6, 800e6], 790e6),
+    ([0.94, 0.94, 1.0], [780e6, 781e6, 820e6], 800e6),
+    ([0.94, 0.97, 1.0], [780e6, float("nan"), 820e6], 800e6),
+])
+def test_tuning_point_without_a_rising_crossing_fails(voltages, frequencies, target):
+    with pytest.raises((ValueError, loop.BenchError)):
+        loop.tuning_point(voltages, frequencies, target)
+
+
+# CAPACITANCE ON VCTRL
+
+def ring_run(period_after, step_v, capacitance, ripple=100e-6, step_at=26e-9, ramp=2e-9, stop=46e-9):
+    """Current into vctrl: the ring's kicks (a sine locked to its edges) and the charge of a vctrl ramp."""
+    t = np.arange(0, stop, 1e-12)
+    period = 1.25e-9
+    phase = np.where(t < step_at, t / period, step_at / period + (t - step_at) / period_after)
+    current = ripple * np.sin(2 * np.pi * phase)
+    current += np.where((t >= step_at) & (t < step_at + ramp), capacitance * step_v / ramp, 0.0)
+    edges = np.interp(np.arange(np.ceil(phase[-1]) - 1, 0, -1)[::-1], phase, t)
+    return t, current, edges[edges > step_at + 12e-9]
+
+
+def test_load_capacitance_known_answer_under_ring_kicks():
+    base = ring_run(1.25e-9, 0.0, 0.2e-12)
+    stepped = ring_run(1.22e-9, 0.02, 0.2e-12)
+    assert loop.load_capacitance(base, stepped, 0.02, 22e-9) == pytest.approx(0.2e-12, rel=0.02)
+    assert loop.load_capacitance(stepped, base, 0.02, 22e-9) == pytest.approx(-0.2e-12, rel=0.02)
+
+
+def test_load_capacitance_scales_with_the_step():
+    base = ring_run(1.25e-9, 0.0, 0.4e-12)
+    stepped = ring_run(1.22e-9, 0.01, 0.4e-12)
+    assert loop.load_capacitance(base, stepped, 0.01, 22e-9) == pytest.approx(0.4e-12, rel=0.02)
+
+
+def test_load_capacitance_without_edges_or_step_fails():
+    base = ring_run(1.25e-9, 0.0, 0.2e-12)
+    stepped = ring_run(1.22e-9, 0.02, 0.2e-12)
+    with pytest.raises(ValueError):
+        loop.load_capacitance(base, (stepped[0], stepped[1], np.array([])), 0.02, 22e-9)
+    with pytest.raises(ValueError):
+        loop.load_capacitance(base, stepped, 0.0, 22e-9)
+    with pytest.raises(ValueError):
+        loop.load_capacitance(base, (stepped[0], np.full(stepped[0].size, np.nan), stepped[2]), 0.02, 22e-9)
+
+
+# PUMP MODEL IN LOCK
+
+STEP_PARAMS = BENCH.parent / "tests" / "cases" / "model_step_params.txt"
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+@pytest.mark.parametrize("offset_s", [12e-12, -12e-12])
+def test_model_locks_at_the_pump_offset(tmp_path, offset_s):
+    # The mismatch makes the up and down currents differ, so the side that pulses alone must scale the overlap.
+    params = run.read_params(STEP_PARAMS) | {"pump_offset_s": [offset_s], "pump_mismatch": [0.05]}
+    path = tmp_path / "params.txt"
+    run.write_params(params, path)
+    _, errors = run.step_response(path, 8, 3, 5, 1.0, 0.0, 0.0, 200, tmp_path)
+    assert np.mean(errors[-20:]) == pytest.approx(offset_s, abs=0.05e-12)
 
 
 # PORT LISTS

@@ -159,13 +159,60 @@ def test_missing_or_garbled_value_fails(log):
 ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8"}
 
 
-def test_deck_sets_code_pins_and_fb_delay():
+def test_deck_sets_code_pins_and_moves_the_divider_clock():
     text = pump.deck(ENV, 9, 7, (0.0, 10e-12), 0.99, "run")
-    for pin, rail in (("g0", "hi"), ("g1", "lo"), ("g2", "lo"), ("g3", "hi"), ("n0", "hi"), ("n1", "lo")):
+    for pin, rail in (("g0", "hi"), ("g1", "lo"), ("g2", "lo"), ("g3", "hi"), ("n0", "hi"), ("n1", "lo"),
+                      ("rstb", "hi")):
         assert f"Rcode_{pin} {pin} bench_{rail} 1k" in text
-    assert "{3.000000e-09 + err}" in text
+    assert "Vclk sclk 0 PULSE(0 {vdd} {5.000000e-10 + err} 40p 40p 6.742857e-10 1.428571e-09)" in text
+    assert "xdiv vdd 0 clk n0 n1 rstb fb kq_div" in text
+    assert "Vref sref 0 PULSE(0 {vdd} 3.000000e-09 " in text
     assert "alterparam err = 1.000000e-11" in text
     assert text.count("\ntran ") == 2
+
+
+def test_deck_shift_moves_reference_enable_and_stop():
+    plain = pump.deck(ENV, 6, 8, (0.0,), 0.99, "run")
+    shifted = pump.deck(ENV, 6, 8, (0.0,), 0.99, "run", shift=4e-9)
+    assert "Vref sref 0 PULSE(0 {vdd} 7.000000e-09 " in shifted
+    assert "Ven sen 0 PWL(0 0 5.000000e-09 0 5.060000e-09 {vdd})" in shifted
+    assert "Ven sen 0 PWL(0 0 1.000000e-09 0 1.060000e-09 {vdd})" in plain
+    assert "tran 1p 4.050000e-08 0 5p" in plain
+    assert "tran 1p 4.450000e-08 0 5p" in shifted
+
+
+# ALIGNMENT
+
+def test_edge_offset_sign_and_size():
+    ref = np.array([3e-9, 13e-9, 23e-9, 33e-9])
+    assert pump.edge_offset(ref, ref + 3e-12, 10e-9, 30e-9) == pytest.approx(3e-12, abs=1e-18)
+    assert pump.edge_offset(ref + 3e-12, ref, 10e-9, 30e-9) == pytest.approx(-3e-12, abs=1e-18)
+
+
+def test_edge_offset_takes_the_nearest_fb_edge_in_the_window():
+    ref = np.array([3e-9, 13e-9, 23e-9])
+    fb = np.array([2.9e-9, 12.99e-9, 22.98e-9])
+    assert pump.edge_offset(ref, fb, 10e-9, 30e-9) == pytest.approx(-15e-12, abs=1e-18)
+
+
+def test_edge_offset_without_edges_fails():
+    ref = np.array([3e-9, 13e-9])
+    with pytest.raises(ValueError):
+        pump.edge_offset(ref, ref, 20e-9, 30e-9)
+    with pytest.raises(ValueError):
+        pump.edge_offset(ref, np.array([]), 0, 30e-9)
+
+
+def test_reference_shift_lands_on_the_next_fb_edge():
+    fb = np.array([1.3e-9, 11.3e-9, 21.3e-9])
+    assert pump.reference_shift(3.1e-9, fb, 10e-9) == pytest.approx(8.2e-9, abs=1e-18)
+    assert pump.reference_shift(1.3e-9, fb, 10e-9) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("fb", [np.array([1.3e-9, 2.3e-9]), np.array([]), np.array([1e-9, 15e-9])])
+def test_reference_shift_without_a_near_fb_edge_fails(fb):
+    with pytest.raises(ValueError):
+        pump.reference_shift(3.1e-9, fb, 10e-9)
 
 
 @pytest.mark.parametrize("gain, n", [(16, 8), (-1, 8), (6, 5), (6, 9)])

@@ -150,16 +150,20 @@ cold start before it printed its CPU figures.
 `bench/loop.py` runs at each corner. It first makes the choices the sequencer will make, from transistor runs
 of the blocks:
 - a binary search of the band with vctrl parked at the middle preset by `kq_vhold`, on `kq_vco` loaded as in
-  the core by the four duty trims and the divider
+  the core by the four duty trims and the divider, with each band run once however often the search reads it
 - the oscillator gain as the chord between the low and high presets, and from it the pump gain code, using the
   measured current of all 16 codes
-- two oscillator runs 30 mV either side of the chord's estimate of the 800 MHz point, which give the local
-  slope of the band's tuning and a second estimate
+- three oscillator runs at the chord's estimate of the 800 MHz point and 30 mV either side of it. The
+  parabola through them gives a second estimate and the local slope there. The tuning bends by about
+  1.5 GHz/V^2 near the ss lock point, where the chord of the two outer runs had put the estimate 870 ppm off
 - the operating point of the bias, pump, hold and filter at that estimate, whose bias voltages become the node
   sets of the whole core's operating point
 
-The whole core then runs with the PFD disabled. Each pre-run measures the ring over 32 periods from 20 ns on,
-and vctrl is moved by the local slope until the divided clock is within 0.01 % of the reference. The bench
+Each oscillator run lasts 44 ns and measures from 20 ns on. The whole core then runs with the PFD disabled.
+Each pre-run lasts 72 ns and measures the ring over 16 periods from 48 ns on, and vctrl is moved by the local
+slope until the divided clock is within 0.01 % of the reference. The ring's start draws vctrl about 0.7 mV
+down, and C3 recovers through R with a time constant near 14 ns at ss, so the ring is measured only after
+3.4 of them. The bench
 allows five pre-runs and fails if the last is still outside. The pre-runs also run the reference, so the
 delay of its driver is measured and the loop run can place the first reference edge exactly 0.2 ns ahead of
 an fb edge.
@@ -175,7 +179,16 @@ reference cycles, and the output frequency within 0.1 % of 800 MHz over the same
 ### Model comparison
 
 After the loop run the bench measures the loop's model parameters the way the model bench does (presets,
-hold and filter, the oscillator table, pump currents, the PFD and pump near lock, the divider delay) and runs
+hold and filter, the oscillator table, pump currents, the PFD and pump near lock, the divider delay), with two
+differences:
+- C3 is the filter's own capacitor plus everything else on vctrl (the loaded oscillator's tail gates, the
+  idle pump and the released hold), measured as the extra charge that a 20 mV step of vctrl draws against a
+  run without the step, each integrated to a ring edge
+- the PFD and pump transfer is taken at 0, +-10 and +-20 ps only
+
+The PFD and pump run (`pump.transfer`) drives fb from `kq_div` and the reference through the loop bench's
+inverters, so that both PFD inputs have their edges in the core, and reads the offset against the error
+between the mid-level crossings of both inputs. The bench then runs
 the real-number model's step response with the same band, gain code, vctrl, phase step, frequency offset and
 number of reference cycles. On both responses the 10 % settling time and the output's overshoot are taken
 against the final value, the mean of the last 20 cycles. `model_error_pct` is the larger of the two relative
@@ -194,62 +207,83 @@ differences, with the transistor response as the reference.
 | spacing_deg, duty_pct | untrimmed, four values each, I first |
 | settling_10pct_us, overshoot_pct, final_error_ps | transistor step response, with model_ twins |
 | model_error_pct | larger relative difference of settling and overshoot |
+| pump_offset_ps, pump_alignment_ps, pump_gain_frac | offset in lock from the PFD and pump run, fb less reference at its zero error, smaller charge slope over Icp |
+| filter_c3_pf, vctrl_load_pf | the filter's C3 and the other capacitance on vctrl, summed in the model |
 | loop_run_min, cpu_min | CPU of the loop deck alone and of the whole bench |
 
 ### CPU time
 
-The profile below is ngspice's `rusage all` at the end of the tt loop deck (run `build/signoff/loop_tt`,
-591 ns of transient, 4667 circuit equations, one core on a shared machine).
+The loop deck keeps its 0.2 ns step, its 60 reference cycles and its 25 ps step cap. In the CI run it took
+33050 time points at tt (29121 accepted, 3929 rejected) and 1304 s of analysis, of which device load took
+66 %, matrix factor 20 % and matrix solve 8 % (`rusage all`). Device evaluation dominates, so the deck gets
+faster only with fewer time points or fewer devices.
 
-| Part | Seconds | Share |
+The rest of the bench is short runs. The table gives the wall minutes of each part in the CI run, on one
+core with up to eight runs sharing the machine, read from the times of the run folder's files.
+
+| Part (minutes) | tt | ss | ff |
+|---|---|---|---|
+| Oscillator runs: band search, presets, local slope | 7.1 | 6.3 | 6.5 |
+| Pump codes and start state | 0.3 | 0.3 | 0.3 |
+| Pre-runs | 2.8 (one) | 5.3 (two) | 3.1 (one) |
+| Loop deck | 21.8 | 19.9 | 25.1 |
+| Model part | 6.1 | 6.2 | 9.6 |
+| Whole bench | 38.1 | 38.0 | 44.4 |
+
+The short runs were cut as follows:
+- the band search ran its chosen band and the next slower band a second time, and now runs each band once
+- each oscillator run stops at 44 ns instead of 60 ns, which leaves 24 ns (19 periods at 800 MHz) after
+  the 20 ns start
+- each pre-run measures 16 ring periods instead of 32, from 48 ns on instead of from 20 ns, and stops
+  at 72 ns instead of 64 ns (see the note on the pre-run window)
+- the PFD and pump transfer of the model part runs at five errors instead of seven, since its charge is
+  straight within 0.002 fC over +-20 ps
+
+The model part gained a first run of the PFD and pump that finds the divider's edges, and the run of the
+capacitance on vctrl. With the divider in it, each run of the PFD and pump takes 35 to 40 s at ss and ff.
+The development runs below had fewer runs sharing the machine than the CI run, so their loop decks ran 20
+to 30 % faster and only the shares compare.
+
+| Part (minutes) | ss | ff |
 |---|---|---|
-| Device load | 662 | 65 % |
-| Matrix factor | 182 | 18 % |
-| Matrix solve | 68 | 7 % |
-| Truncation error | 19 | 2 % |
-| Operating point and the rest | 93 | 9 % |
-| Total | 1024 | |
+| Oscillator runs | 2.9 (nine runs) | 3.8 (nine runs) |
+| Pump codes and start state | 0.3 | 0.3 |
+| Pre-runs | 4.8 (two) | 6.4 (two) |
+| Loop deck | 14.0 | 20.0 |
+| Model part | 6.6 | 11.8 |
+| Whole bench | 28.6 | 42.4 |
 
-The deck took 31002 time points (27346 accepted, 3656 rejected), an average step of 19 ps, below the
-25 ps cap, with 4.4 Newton iterations a point. Device evaluation dominates, so the time goes down only with fewer
-time points or fewer devices. The 0.2 ns step and the corrected preset cut the transient from the first loop's
-1.1 us to 0.59 us of loop run plus two 64 ns pre-runs.
-
-| Corner | Loop deck | Whole bench |
-|---|---|---|
-| tt | 17.1 min | 31.9 min |
-| ss | over 77 min, not finished (run `build/signoff/loop_ss`) | |
-| ff | 21.0 min | 36.8 min |
-
-At ss the core's operating point fails gmin and source stepping and needs the pseudo-transient. Node sets
-on the ring's tail bias and bias nodes bring it to about one minute, but the ss loop deck stays over 30
-minutes, so ss needs the two-run form, which is not built yet.
+Outside the loop deck the bench took 14.6 minutes at ss and 22.4 at ff, against 18.1 and 19.3 in the CI
+run, so the cuts did not reach 25 minutes a corner. The pre-runs needed their later window, and the model
+part grew with the divider and the capacitance run.
 
 ### Results
 
-Run `build/signoff/loop_tt` at tt, schematic:
+The table gives the loop bench's figures from `signoff sim signoff/keaquad.toml loop --corner C` on the
+schematic, after the fixes in the notes on the pump offset and the pre-run window. The ss run was made
+before the parabola took the chord's place in the preset estimate, so it needed two pre-runs.
 
-| Figure | Value |
-|---|---|
-| band, gain_code | 5, 7 |
-| kvco_mhz_per_v, icp_ua | 464.2, 42.36 |
-| vctrl_preset_v, preset_offset_ppm | 1.0222, 35.4 (two pre-runs, the first at 305 ppm) |
-| initial_error_ns | 0.201 |
-| locked, phase_error_ps, lock_time_us | 0, 21.46, 0.430 |
-| fout_mhz, vctrl_lock_v, power_mw | 799.97, 1.0219, 8.47 |
-| settling_10pct_us, overshoot_pct, final_error_ps | 0.0816, 5.92, -19.1 |
-| model_settling_10pct_us, model_overshoot_pct, model_final_error_ps | 0.0865, 6.51, -11.9 |
-| model_error_pct | 9.88 |
-| spacing_deg, duty_pct | 89.90 to 90.08, 49.42 to 49.45 |
+| Figure | ss | ff |
+|---|---|---|
+| band, gain_code | 1, 1 | 10, 8 |
+| vctrl_preset_v, preset_offset_ppm | 0.96932, -35.8 (two pre-runs, the first at 884.1 ppm) | 1.0525, -25.0 (two pre-runs, the first at -664.1 ppm) |
+| initial_error_ns | 0.204 | 0.199 |
+| locked, phase_error_ps, lock_time_us | 1, 9.02, 0.080 | 1, 11.49, 0.100 |
+| fout_mhz, vctrl_lock_v, power_mw | 799.99, 0.96932, 7.14 | 799.95, 1.0524, 9.91 |
+| pump_offset_ps, pump_gain_frac | 10.79, 1.088 | 6.39, 1.098 |
+| filter_c3_pf, vctrl_load_pf | 1.373, 0.202 | 1.080, 0.166 |
+| settling_10pct_us, model_settling_10pct_us | 0.0689, 0.0721 | 0.2298, 0.2526 |
+| overshoot_pct, model_overshoot_pct | 6.18, 5.42 | 10.82, 10.51 |
+| final_error_ps, model_final_error_ps | +8.20, +3.88 | +5.03, -2.97 |
+| model_error_pct | 12.4 | 9.9 |
+| loop_run_min, cpu_min | 14.0, 28.5 | 20.0, 42.2 |
 
-The step settles within 10 % in 82 ns and the model agrees, but the loop then sits near -19 ps of static
-phase error with a slow tail, so the last 20 cycles reach 21.5 ps against the 20 ps limit and lock is missed
-at tt. The plot is `doc/lock_tt.png` from the same run.
-
-Run `build/signoff/loop_ff` at ff gave the same picture: a 0.199 ns step, preset offset -11.6 ppm after one
-pre-run, 10 % settling in 94 ns against the model's 99 ns, overshoot 8.56 % against 8.99 %
-(`model_error_pct` 5.02), then a tail near -20 ps, so 23.4 ps over the last 20 cycles and no lock.
-Power was 9.92 mW.
+The model error comes from the overshoot at ss (5.42 against 6.18 %) and from the settling at ff (253
+against 230 ns). Over the last 20 cycles the model's error is still 3 to 9 ps below the lock point that the
+pump run gives it (+10.8 ps at ss, +6.4 ps at ff), because both responses carry a slow tail after the step.
+The model's charge slope is Icp, where the PFD and pump give 1.09 to 1.10 Icp, and the parameter file has no
+name for that. At ff the core's ring ran 664 ppm slower than the loaded oscillator runs at the same vctrl,
+so ff took two pre-runs. tt was not run with these changes.
 
 ## Bring-up
 
