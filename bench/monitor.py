@@ -334,6 +334,8 @@ class Session:
 class Monitor:
     """The calibration's searches on the transistor monitor, one corner or sample."""
 
+    settle_s = SETTLE_S
+
     def __init__(self, env, directory):
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
             if not env.get(key):
@@ -391,11 +393,11 @@ class Monitor:
 
     def _edges(self, t, data, phase):
         threshold = self.vdd / 2
-        later = t > SETTLE_S - PERIOD / 2
+        later = t > self.settle_s - PERIOD / 2
         rise = waves.rising_edges(t[later], data[f"v(ph_{phase})"][later], threshold)
         fall = waves.falling_edges(t[later], data[f"v(ph_{phase})"][later], threshold)
         if rise.size < 1 or fall.size < 1:
-            raise BenchError(f"phase {phase} has no edge after {SETTLE_S * 1e9:.2f} ns")
+            raise BenchError(f"phase {phase} has no edge after {self.settle_s * 1e9:.2f} ns")
         return rise, fall
 
     def _delay(self, t, data, phase):
@@ -835,6 +837,11 @@ def checked_parameters(parameters):
 class Extraction(Monitor):
     """Settled leg readings and the comparator threshold, measured apart for the model."""
 
+    # The readings start one period later than the decisions, because the first pulse after the
+    # phases start is up to 10 ps short at ss and fell inside Qb's window.
+    settle_s = SETTLE_S + PERIOD
+    clock_s = CLOCK_S + PERIOD
+
     def __init__(self, env, directory):
         super().__init__(env, directory)
         self.start_offsets = {}   # (kind, chop, pair or phase) -> [zero-residual start less the ideal leg input, legs a and b]
@@ -868,21 +875,21 @@ class Extraction(Monitor):
         return ideal[0] + offset[0], ideal[1] + offset[1]
 
     def settle(self, changes, kind, chop, subject, amount=0.0):
-        """Runs with the comparator unclocked until the legs are near settled at CLOCK_S.
+        """Runs with the comparator unclocked until the legs are near settled at the clock time.
 
         Returns the last run and the leg input difference la - lb, corrected to no residual.
         """
         start_a, start_b = self._start(kind, chop, subject, amount)
-        changes = changes | {"chop": int(chop), "tclk": STOP_S + 1e-9}
+        changes = changes | {"chop": int(chop), "tclk": self.clock_s + 2e-9}
         tried = []
         for attempt in range(SETTLE_ATTEMPTS):
             run = {"ma0": start_a, "fx0": start_a, "mb0": start_b, "fxn0": start_b, "qs": 0}
-            t, data = self.session.run(changes | run, CLOCK_S + 20e-12)
-            t0 = CLOCK_S - AVERAGE_PERIODS * PERIOD
-            la = mean(t, data["v(xleg.la)"], t0, CLOCK_S)
-            lb = mean(t, data["v(xleg.lb)"], t0, CLOCK_S)
-            error_a = mean(t, data["v(fx)"], CLOCK_S - PERIOD, CLOCK_S) - la
-            error_b = mean(t, data["v(fxn)"], CLOCK_S - PERIOD, CLOCK_S) - lb
+            t, data = self.session.run(changes | run, self.clock_s + 20e-12)
+            t0 = self.clock_s - AVERAGE_PERIODS * PERIOD
+            la = mean(t, data["v(xleg.la)"], t0, self.clock_s)
+            lb = mean(t, data["v(xleg.lb)"], t0, self.clock_s)
+            error_a = mean(t, data["v(fx)"], self.clock_s - PERIOD, self.clock_s) - la
+            error_b = mean(t, data["v(fxn)"], self.clock_s - PERIOD, self.clock_s) - lb
             residual = error_a - error_b
             tried.append((start_a, start_b, error_a, error_b, la - lb, residual))
             difference = la - lb
