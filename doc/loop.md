@@ -125,7 +125,10 @@ spacings and duties after calibration.
 At tt the four spacings meet their limit, and at ff the spacing of Qb to I (93.56 deg) misses it. All four
 duties miss at both corners, and the logic raises calibration fail. The duty reading errors are several
 percent, far beyond the plan's monitor budget, and they grow from I toward Qb in the order that the searches
-run. We have not found their cause.
+run. They came from the mux's NAND4, whose series device for each phase sat at a different stack position
+(`doc/failures/monitor-mux-stack-position.md`). With one identical clocked inverter a phase the duty reading
+errors are within 0.09 % at tt in both chop states (model bench development run), and the README gives the
+figures of the CI run.
 
 At ss the model stopped on its own check that every skew_delay_s value lies within half its base
 delay, because the skew trim there spans -124.5 to +105.2 ps.
