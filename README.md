@@ -22,77 +22,97 @@ ref --> PFD (en) --> pump (N x gain code) --> R-C-C3 --> vctrl --> ring, 2 stage
 ## Results
 
 Every figure below comes from the `signoff run` of `signoff/keaquad.toml` and `signoff/kq_ring.toml` that
-`.ci/run` made in a fresh clone of commit 4d81bdf (the CI run). The commit that added this table changes
-only documents, `signoff/pending` and the wording of the logic bench's no-corners reason. Its source is the schematic (transistors with junction
-areas and estimated wire loads, no layout yet) or the model (real-number SystemVerilog models and the loop
-equations, with parameters from block runs on the schematic at the same corner). The bench is named in the
-last column. Rows of the specification that are missed are in bold and stand in `signoff/pending`.
+`.ci/run` made in a fresh clone of commit c3efade (the CI run), unless the row says otherwise. Later commits
+change documents, `signoff/pending` and the logic bench's parameter sets, which are now the CI run's model
+bench files (the logic bench gave 0 failures in 203 checks with them in a development run). The source is the
+schematic (transistors with junction areas and estimated wire loads, no layout yet) or the model (real-number
+SystemVerilog models and the loop equations, with parameters from block runs on the schematic at the same
+corner). The bench is named in the last column. Rows of the specification that are missed are in bold and
+stand in `signoff/pending`.
 
 | Figure | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|
 | Lock from preset codes after a 0.2 ns step | yes | yes | yes | schematic | loop |
-| Residual phase error, last 20 reference cycles (ps) | 8.18 | 9.04 | 10.85 | schematic | loop |
-| Phase error settled to (ps) | -3.3 | +8.2 | +5.3 | schematic | loop |
-| Preset frequency offset after the pre-runs (ppm) | 79.0 | -50.8 | -30.0 | schematic | loop |
-| Output frequency (MHz) | 799.961 | 799.990 | 799.953 | schematic | loop |
-| Band, gain code, vctrl in lock (V) | 4, 4, 0.949 | 1, 1, 0.969 | 10, 8, 1.052 | schematic | loop |
-| Power in lock, four phases into 150 fF (mW) | 8.31 | 7.14 | 9.91 | schematic | loop |
-| Model against transistors on the step (%) | 2.8 | **24.7** | 8.5 | model and schematic | loop |
-| Untrimmed spacing (deg) | 89.95 to 90.06 | 89.92 to 90.06 | 89.91 to 90.06 | schematic | loop |
-| Untrimmed duty (%) | 49.42 to 49.47 | 52.23 to 52.26 | 48.42 to 48.44 | schematic | loop |
-| Covered range (MHz) | 334 to 1454 | 203 to 1054 | 501 to 1968 | schematic | osc |
-| Smallest band overlap on the credited window (%) | 12.77 | 20.62 | 10.43 | schematic | osc |
-| Slowest band with vctrl at vss (MHz) | 306.0 | 180.5 | 495.7 | schematic | osc |
-| Oscillator gain at 800 MHz (MHz/V) | 727.7 | 879.3 | 546.9 | schematic | osc |
-| Supply pushing at 800 MHz (MHz/V) | 765.0 | 816.4 | 664.5 | schematic | osc |
-| Ring, four D2S with taps, at 800 MHz (mW) | 2.54, 0.78 | 1.81, 0.67 | 3.55, 0.94 | schematic | osc |
-| Fastest band at vdd - 0.4 V, ring core alone (MHz) | 1532 | 1120 | 2047 | schematic | ring |
-| Bandwidth at the credited window's ends, N = 6, 7, 8 (MHz) | 3.18 to 3.20 | 3.78 to 3.96 | 2.72 to 2.74 | model | model |
+| Residual phase error, last 20 reference cycles (ps) | 3.20 | 8.52 | 6.17 | schematic | loop |
+| Phase error settled to (ps) | +1.7 | +5.7 | -3.2 | schematic | loop |
+| Preset frequency offset after the pre-runs (ppm) | 14.1 | -27.7 | -47.6 | schematic | loop |
+| Output frequency (MHz) | 799.999 | 799.976 | 799.955 | schematic | loop |
+| Band, gain code, vctrl in lock (V) | 4, 4, 0.950 | 1, 1, 0.971 | 10, 8, 1.052 | schematic | loop |
+| Power in lock, four phases into 150 fF (mW) | 9.31 | 8.08 | 10.98 | schematic | loop |
+| Model against transistors on the step (%) | **27.8** | 17.9 | **143.3** | model and schematic | loop |
+| Overshoot after the step, transistors and model (%) | 5.83, 7.44 | 6.71, 5.51 | 9.67, 10.18 | model and schematic | loop |
+| Extra capacitance on vctrl from ring, idle pump and hold (pF) | 0.196 | 0.207 | 0.162 | schematic | loop |
+| Untrimmed spacing (deg) | 89.86 to 90.11 | 89.96 to 90.02 | 89.89 to 90.06 | schematic | loop |
+| Untrimmed duty (%) | 49.22 to 49.26 | 53.50 to 53.52 | 48.11 to 48.16 | schematic | loop |
+| Covered range (MHz) | 334 to 1452 | 202 to 1052 | 524 to 1964 | schematic | osc |
+| Smallest band overlap on the credited window (%) | 12.76 | 20.59 | 10.42 | schematic | osc |
+| Slowest band with vctrl at vss (MHz) | 305.8 | 180.4 | 495.5 | schematic | osc |
+| Oscillator gain at 800 MHz (MHz/V) | 727.9 | 877.6 | 549.2 | schematic | osc |
+| Supply pushing at 800 MHz (MHz/V) | 763.8 | 814.3 | 662.5 | schematic | osc |
+| Ring, four D2S with taps, at 800 MHz (mW) | 2.54, 1.20 | 1.81, 1.02 | 3.55, 1.47 | schematic | osc |
+| Fastest band at vdd - 0.4 V, ring core alone (MHz) | 1529 | 1118 | 2043 | schematic | ring |
+| Bandwidth at the credited window's ends, N = 6, 7, 8 (MHz) | 3.18 to 3.19 | 3.77 to 3.94 | 2.72 to 2.74 | model | model |
 | Phase margin there (deg) | 65.2 | 65.3 to 65.5 | 61.3 | model | model |
-| Bandwidth at the 600, 700, 800 MHz lock points (MHz) | 5.53 to 5.73 | 6.50 to 6.82 | 4.31 to 4.44 | model | model |
+| Bandwidth at the 600, 700, 800 MHz lock points (MHz) | 5.53 to 5.69 | 6.49 to 6.79 | 4.34 to 4.43 | model | model |
 | Gain code picked, N = 6, 7, 8 | 8, 5, 4 | 4, 1, 0 | 11, 9, 7 | model | model |
-| PFD and pump gain at -10 and +10 ps, share of Icp times the error | 1.09, 1.09 | 1.10, 1.10 | 1.10, 1.11 | schematic | model |
-| Reference spur, worst N (dBc, stretch) | -66.2 | -65.4 | -67.5 | model | model |
-| Lock and calibration from cold start, N = 8 (us) | 35.2 | 35.3 | 34.3 | model | model |
-| Spacing after the monitor-driven calibration (deg) | 88.19 to 91.74 | 88.73 to 90.74 | **88.58 to 93.56** | model | model |
-| Duty after the monitor-driven calibration (%) | **52.05 to 53.29** | **54.20 to 55.01** | **50.81 to 53.02** | model | model |
-| Spacing after trim on the measured edges (deg) | 89.99 to 90.01 | 89.54 to 90.45 | 89.75 to 90.16 | schematic | ringtrim |
-| Spacing after trim, 8 mismatch samples at tt (deg) | **89.31 to 90.74, sample 5 gives no figure** | | | schematic | ringtrim |
-| Untrimmed spacing at 800 MHz (deg, reported) | 89.85 to 90.20 | 89.73 to 90.29 | 89.89 to 90.10 | schematic | ringtrim |
-| Duty after trim (%) | 49.78 to 49.79 | 50.05 to 50.09 | 50.15 to 50.29 | schematic | ringtrim |
-| Duty after trim, 8 mismatch samples at tt (%) | **44.69 to 54.78, sample 5 gives no figure** | | | schematic | ringtrim |
-| Trim codes, duty (all four) and skew I, Q, Ib, Qb | 28; 64, 64, 64, 64 | 54; 48, 47, 48, 47 | 19; 67, 67, 67, 67 | schematic | ringtrim |
-| Monitor error at -10, 0, +10 deg (deg) | **-1.84**, -0.49, **+1.57** | **-1.54**, -0.51, +0.83 | **-1.82**, -0.00, +1.12 | schematic | monitor |
-| Monitor error, 8 mismatch samples at +-10 deg (deg) | **-8.11 to +8.28, sample 3 gives no figure** | | | schematic | monitor |
-| Largest skew trim step at 800 MHz (deg) | 0.559 | 0.490 | **0.602** | schematic | monitor |
+| PFD and pump gain at -10 and +10 ps, share of Icp times the error | 1.08, 1.09 | 1.09, 1.09 | 1.09, 1.10 | schematic | model |
+| Reference spur, worst N (dBc, stretch) | -72.1 | -70.9 | -73.7 | model | model |
+| Lock and calibration from cold start, N = 8 (us) | 35.9 | 35.7 | 35.8 | model | model |
+| Spacing after the monitor-driven calibration (deg) | 89.60 to 90.42 | 89.80 to 90.26 | 89.70 to 90.30 | model | model |
+| Duty after the monitor-driven calibration (%) | 49.96 to 50.05 | 50.19 to 50.31 | 49.67 | model | model |
+| Spacing after trim on the measured edges (deg) | 89.68 to 90.32 | 90.00 | 89.86 to 90.28 | schematic | ringtrim |
+| Spacing after trim, 8 mismatch samples at tt (deg) | 88.27 to 91.30 | | | schematic | ringtrim |
+| Untrimmed spacing at 800 MHz (deg, reported) | 89.83 to 90.24 | 89.60 to 90.50 | 89.65 to 90.28 | schematic | ringtrim |
+| Duty after trim (%) | 49.77 to 49.81 | 50.00 to 50.01 | 49.97 to 50.17 | schematic | ringtrim |
+| Duty after trim, 8 mismatch samples at tt (%) | 49.31 to 50.21 (untrimmed 46.07 to 53.53) | | | schematic | ringtrim |
+| Trim codes, duty (I) and skew I, Q, Ib, Qb | 27; 63, 64, 64, 64 | 57; 62, 62, 62, 62 | 13; 75, 77, 76, 77 | schematic | ringtrim |
+| Monitor error at -10, 0, +10 deg (deg) | -0.05, -0.19, -0.47 | -0.19, -0.43, -0.70 | -0.15, -0.51, +0.13 | schematic | monitor |
+| Monitor error, 8 mismatch samples at +-10 deg (deg) | **-3.13 to +4.16** | | | schematic | monitor |
+| Largest skew trim step at 800 MHz (deg) | 0.423 | **0.671** | 0.298 | schematic | monitor |
 | Logic bench: failed checks, checks, unknown outputs after reset | 0, 203, 0 | | | model and RTL | logic |
 
 The supply pushing is larger than the oscillator gain at tt and ff, so a supply step moves the ring harder
 than its control. A supply-independent bias for the always-on tail was tried and lost the band overlap, so it
 was taken out (`doc/failures/ring-supply-pushing.md`).
 
-The monitor reads each phase's duty low by 2.1, 3.1, 4.2 and 5.2 % at tt for I, Q, Ib and Qb, in both chop
-states, so the calibrated duty misses 49 to 51 % at every corner in the model, and at ff the duty difference
-within the Qb-I pair moves that spacing to 93.6 deg. The skew trim moves falling edges by about 0.8 of its
-rising step, and the XOR nulls the mean of both, which sets most of the monitor's error at +-10 deg. In the
-mismatch samples the untrimmed duty spreads from 35 to 58 %, beyond the duty trim's range. These are the
-open design faults of this step, each listed in `signoff/pending`.
+This step changed six cells, each with its note in `doc/failures/`. The monitor mux passes every phase through
+an identical clocked inverter, so its duty reading no longer depends on the select position. The skew trim's
+two loaded nodes switch in opposite directions, so its rising and falling steps match. The comparator is a
+double-tail design with a low-threshold input pair that resolves at the legs' common mode, and the legs are
+back at a 50 ns time constant. The D2S has twice its tail current and wider mirrors, and the duty trim has
+longer bias devices and a DAC that steers its current to vdd instead of switching it off, so a code step
+settles within a cycle. The pump model now locks at the measured pump offset, and the loop bench adds the
+ring's and pump's capacitance on vctrl to the model's C3.
+
+Three rows are still missed, each after its second recorded attempt:
+- `model_agreement` at tt (27.8 %) and ff (143.3 %): at tt the model overshoots 7.44 % against 5.83 % on
+  transistors. At ff the model overshoots 10.18 % and the transistors 9.67 %, so the model's response leaves
+  the 10 % band and its settling time is 0.242 us against 0.099 us. The model
+  takes the pump's gain as 1.0 of Icp per unit of phase error, while the transistor PFD and pump give 1.08,
+  which puts the model's crossover closer to the filter zero. That is the likely cause, and it has not been
+  tried yet.
+- `monitor_mismatch` (-3.13 to +4.16 deg): the error of the mean of both edges alone reaches +-1.97 deg in
+  the samples, so mismatch in the mux and XOR paths ahead of the chop remains, and the XOR reads the duty
+  difference left in a pair as skew.
+- `trim_step` at ss (0.671 deg): the skew trim's step at ss grew from 0.556 deg with the earlier duty trim
+  and mux to 0.671 deg in the CI run.
 
 ### CPU time
 
 Wall time of each run on one core, with up to eight runs sharing the 8 cores, in the CI run. The loop
-bench's own transistor run (`loop_run_min`) took 21.8, 19.9 and 25.0 minutes at tt, ss and ff, inside the
-30 minutes a corner. The sign-off of keaquad took 78 minutes (364 core minutes) against the 50 aimed at,
-which stands in `signoff/pending`.
+bench's own transistor run (`loop_run_min`) took 26.2, 22.4 and 30.6 minutes at tt, ss and ff, so ff is just
+over the 30 minutes a corner. The sign-off of keaquad took 96 minutes (5732 s, 444 core minutes) against the
+50 aimed at, which stands in `signoff/pending`. The pump and PFD runs of the model and loop benches now carry
+the divider, which lengthened both benches.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
-| loop | 38.1 | 38.0 | 44.4 | |
-| model | 14.5 | 13.7 | 20.1 | |
-| monitor | 14.3 | 15.6 | 20.1 | 7.8 to 9.1 |
-| ringtrim | 4.0 | 6.1 | 5.6 | 4.4 to 6.4 |
-| osc | 2.3 | 2.0 | 6.5 | |
-| logic (no corners) | 5.7 | | | |
+| loop | 52.0 | 47.4 | 60.1 | |
+| model | 20.1 | 17.6 | 27.1 | |
+| monitor | 14.3 | 12.6 | 23.6 | 7.4 to 12.2 |
+| ringtrim | 6.4 | 6.9 | 6.8 | 5.7 to 7.7 |
+| osc | 3.3 | 2.8 | 7.9 | |
+| logic (no corners) | 6.0 | | | |
 | ring (kq_ring alone) | 0.1 | 0.1 | 0.1 | |
 
 ## Tools
@@ -114,7 +134,8 @@ make test              # the project's own tests
 ```
 
 `make loop` exits 0 when the loop's rows (lock_typical, lock, power and model_agreement) hold at that
-corner, and 1 when one of them misses or the bench fails. It takes 35 to 45 minutes on one core.
+corner, and 1 when one of them misses or the bench fails. It took 47 to 60 minutes a corner on one core in
+the CI run.
 
 | Target | What it runs |
 |---|---|
