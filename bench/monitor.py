@@ -859,20 +859,21 @@ class Extraction(Monitor):
         Runs in this chop state come first, then runs in the other one with the legs swapped.
         """
         ideal = self._ideal(kind, chop, amount)
-        offset = (0.0, 0.0)
-        for state, swapped in ((chop, False), (1 - chop, True)):
-            found = self.start_offsets.get((kind, state, subject))
-            if found:
-                offset = np.mean(found, axis=0)[::-1] if swapped else np.mean(found, axis=0)
-                break
-        else:
+
+        def same_subject(state):
+            return self.start_offsets.get((kind, state, subject), [])
+
+        def same_kind(state):
+            return [value for key, values in self.start_offsets.items() if key[:2] == (kind, state) for value in values]
+
+        for offsets_in in (same_subject, same_kind):
             for state, swapped in ((chop, False), (1 - chop, True)):
-                found = [value for key, values in self.start_offsets.items() if key[:2] == (kind, state)
-                         for value in values]
+                found = offsets_in(state)
                 if found:
-                    offset = np.mean(found, axis=0)[::-1] if swapped else np.mean(found, axis=0)
-                    break
-        return ideal[0] + offset[0], ideal[1] + offset[1]
+                    offset = np.mean(found, axis=0)
+                    offset = offset[::-1] if swapped else offset
+                    return ideal[0] + offset[0], ideal[1] + offset[1]
+        return ideal
 
     def settle(self, changes, kind, chop, subject, amount=0.0):
         """Runs with the comparator unclocked until the legs are near settled at the clock time.
