@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -128,18 +129,50 @@ def child_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_ngspice(deck_text, name, directory):
+# ngspice goes on past a netlist line it cannot read, so such a warning fails the run as an error does
+FAILED_LINE = re.compile(r"error|fatal|is not a valid .* line, ignored|simulation\(s\) aborted|timestep too small|"
+                         r"no such command|undefined parameter|unable to open", re.IGNORECASE)
+
+
+def timed_ngspice(deck_text, name, directory):
+    """One ngspice run -> (log text, CPU seconds of that process alone).
+
+    The process is reaped with wait4, because the model's block runs may have their own ngspice running
+    at the same time, and the children's total would count them too.
+    """
     deck = directory / f"{name}.sp"
     deck.write_text(deck_text)
     log = directory / f"{name}.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=stream,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=directory, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or "error" in text.lower().replace("reltol", ""):
-        failed = [line for line in text.splitlines() if "error" in line.lower()][:5]
-        raise BenchError(f"ngspice failed on {name}: {failed or done.returncode}")
-    return text
+    failed = [line for line in text.splitlines() if FAILED_LINE.search(line.lower().replace("reltol", ""))][:5]
+    if process.returncode != 0 or failed:
+        raise BenchError(f"ngspice failed on {name}: {failed or process.returncode}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(deck_text, name, directory):
+    return timed_ngspice(deck_text, name, directory)[0]
+
+
+def side_by_side(calls, workers=2):
+    """Results of independent calls (function, *args) in their order, at most workers of them at a time.
+
+    The first failure is raised once every call has ended, so no ngspice is left running behind it.
+    """
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(*call) for call in calls]
+        wait(futures)
+    return [future.result() for future in futures]
 
 
 # OSCILLATOR RUNS
@@ -412,8 +445,8 @@ write {raw} {vectors}
 
 
 def preset_run(env, directory, band, gain, width, vctrl0, start, index):
-    """Whole core with the PFD held off: ring frequency over 16 periods, the divider's edges, and the
-    delay of the reference's driver from its source.
+    """Whole core with the PFD held off: ring frequency from a line through its edges (16 periods at least),
+    the divider's edges, and the delay of the reference's driver from its source.
 
     The ring's start draws vctrl down by about 0.7 mV, and C3 recovers through R over tens of ns, so the
     ring is measured only from PRE_SETTLED_S on. Measured from 20 ns, an ss pre-run read 45 ppm below its
@@ -437,7 +470,10 @@ def preset_run(env, directory, band, gain, width, vctrl0, start, index):
     if ref.size < 2:
         raise BenchError(f"{name}: the reference gave {ref.size} edges")
     ref_driver = float(np.mean(ref - REF_PROBE_S - np.arange(ref.size) / F_REF))
-    ring_frequency = waves.frequency(ring[:RING_PERIODS + 1])
+    # Edges read from the raw file's 25 ps points scatter by 0.5 to 0.8 ps a period, so the two end edges of
+    # 16 periods gave the tt pre-run +14 ppm where a line through all of them gives -31 ppm and 400 ns of
+    # the same deck -30 ppm.
+    ring_frequency = waves.fitted_frequency(ring)
     fb_frequency = waves.frequency(fb)
     if abs(fb_frequency * N_DIV / ring_frequency - 1) > 0.01:
         raise BenchError(f"{name}: the divider does not divide by {N_DIV} "
@@ -601,6 +637,7 @@ def model_params(env, directory, vdd, band, gain, vctrl_lock):
 
     params = {"vdd_v": [vdd], "fref_hz": [F_REF], "vctrl_points_v": list(points),
               "pump_mismatch": [near["icp_up_a"] / near["icp_dn_a"] - 1], "pump_offset_s": [near["offset_s"]],
+              "pump_gain": [(near["gain_above"] + near["gain_below"]) / 2],
               "pfd_reset_s": [near["reset_s"]], "pfd_delay_s": [pfd_delay], "div_delay_s": [div_delay],
               "filter_r_ohm": [support["r"]], "filter_c_f": [support["c"]], "filter_c3_f": [support["c3"] + load],
               "hold_r_ohm": [support["hold_r"]], "preset_v": list(presets)}
@@ -622,10 +659,9 @@ def step_figures(times, error):
             final)
 
 
-def model_comparison(env, directory, runner, band, gain, vctrl0, offset, step, cycles, vctrl_lock, transistor):
-    """Largest relative difference of settling and overshoot, with both responses and their figures."""
-    vdd = float(env["SIGNOFF_VDD"])
-    params, figures = model_params(env, directory, vdd, band, gain, vctrl_lock)
+def model_comparison(directory, runner, blocks, band, gain, vctrl0, offset, step, cycles, transistor):
+    """Largest relative difference of settling and overshoot, with both responses and the block figures."""
+    params, figures = blocks
     path = directory / "loop_model_params.txt"
     runner.write_params(params, path)
     work = directory / "model_step"
@@ -664,21 +700,22 @@ def main():
 
     # BAND, GAIN AND PRESET
     band, f_middle, v_middle = band_search(env, directory)
-    f_low, v_low = oscillator(env, directory, band, PRESET_LOW)
-    f_high, v_high = oscillator(env, directory, band, PRESET_HIGH)
+    width = gain_bits()
+    calls = [(oscillator, env, directory, band, PRESET_LOW), (oscillator, env, directory, band, PRESET_HIGH)]
+    calls += [(pump_current, env, directory, code, width) for code in range(1 << width)]
+    (f_low, v_low), (f_high, v_high), *pumped = side_by_side(calls)
     kvco = (f_high - f_low) / (v_high - v_low)
     if kvco <= 0:
         raise BenchError(f"oscillator gain is not positive: {kvco}")
 
-    width = gain_bits()
-    currents = {gain: pump_current(env, directory, gain, width) for gain in range(1 << width)}
+    currents = dict(enumerate(pumped))
     gain = loopdesign.gain_code(currents, kvco, N_DIV)
 
     # The tuning curve bends by up to 1.5 GHz/V^2 near the lock point at ss, which put a chord's estimate
     # 870 ppm off there, so a parabola through three points takes its place.
     estimate = float(np.clip(v_middle + (target - f_middle) / kvco, v_low, v_high))
     voltages = [estimate - SLOPE_STEP_V, estimate, estimate + SLOPE_STEP_V]
-    tuning = [oscillator(env, directory, band, voltage)[0] for voltage in voltages]
+    tuning = [run[0] for run in side_by_side([(oscillator, env, directory, band, v) for v in voltages])]
     estimate, slope = tuning_point(voltages, tuning, target)
 
     # CORRECTED PRESET
@@ -686,16 +723,20 @@ def main():
     vctrl0, offset, fb_edges, ref_driver, history = corrected_preset(env, directory, band, gain, width, estimate,
                                                                      slope, start)
 
-    # CLOSED LOOP
+    # CLOSED LOOP AND MODEL BLOCK RUNS
     ref_delay = fb_edges[1] - STEP_S - ref_driver
     enable_at = (fb_edges[0] + ref_delay) / 2
     stop = ref_delay + SETTLE_CYCLES / F_REF
     raw = directory / "loop.raw"
     saved = ("v(ref)", "v(fb)", "v(vctrl)", "v(phi)", "v(phq)", "v(phib)", "v(phqb)", "i(vdd)")
-    before = child_cpu_s()
-    text = run_ngspice(loop_deck(env, band, gain, width, vctrl0, start, ref_delay, enable_at, stop, raw, saved),
-                       "loop", directory)
-    loop_run_s = child_cpu_s() - before
+    deck = loop_deck(env, band, gain, width, vctrl0, start, ref_delay, enable_at, stop, raw, saved)
+
+    # The block runs take the lock point from the corrected preset, which puts the divided clock within
+    # 0.01 % of the reference, so they run in a second ngspice process beside the loop deck instead of after it.
+    calls = [(timed_ngspice, deck, "loop", directory)]
+    if runner is not None:
+        calls.append((model_params, env, directory, vdd, band, gain, vctrl0))
+    (text, loop_run_s), *blocks = side_by_side(calls)
     profile = rusage_lines(text)
     (directory / "loop_profile.txt").write_text("\n".join(profile) + "\n")
     for line in profile:
@@ -737,8 +778,8 @@ def main():
     if runner is None:
         print("model/run.py is not in the tree, so model_error_pct is not printed", file=sys.stderr)
     else:
-        comparison = model_comparison(env, directory, runner, band, gain, vctrl0, offset, initial_error,
-                                      ref_edges.size, vctrl_lock, transistor)
+        comparison = model_comparison(directory, runner, blocks[0], band, gain, vctrl0, offset, initial_error,
+                                      ref_edges.size, transistor)
         with open(directory / "lock.csv", "a") as stream:
             stream.write("\ntime_s,model_phase_error_s\n")
             for time_value, error_value in zip(*comparison[3]):

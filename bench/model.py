@@ -36,7 +36,7 @@ FIXED_NAMES = {
     "vdd_v": 1, "fref_hz": 1, "vctrl_points_v": None,
     **{f"band_freq_hz_{band}": None for band in range(BANDS)},
     "icp_a_n6": 16, "icp_a_n7": 16, "icp_a_n8": 16, "pump_mismatch": 1, "pump_offset_s": 1,
-    "pfd_reset_s": 1, "pfd_delay_s": 1, "div_delay_s": 1,
+    "pump_gain": 1, "pfd_reset_s": 1, "pfd_delay_s": 1, "div_delay_s": 1,
     "filter_r_ohm": 1, "filter_c_f": 1, "filter_c3_f": 1, "hold_r_ohm": 1, "preset_v": 3, "bias_settle_s": 1,
     "phase_offset_deg": 4, "duty_untrimmed_pct": 4, "duty_shift_pct": 64, "skew_delay_s": 128,
     "leg_tau_s": 1, "comp_offset_v": 1, "mon_gain_v_per_deg": 1, "mon_gain_v_per_pct": 1,
@@ -224,6 +224,7 @@ def main():
     near = pump.transfer(env, work, row8["code"], 8, PFD_ERRORS_S, row8["v_lock"])
     up, dn, icp_lock = near["icp_up_a"], near["icp_dn_a"], near["icp_a"]
     charges, reset, offset = near["charge_c"], near["reset_s"], near["offset_s"]
+    pump_gain = (near["gain_above"] + near["gain_below"]) / 2
     pfd_delay = blockruns.loop_delay(env, work, 2, row8["code"], row8["v_lock"], icp_lock)
     div_delay = blockruns.divider_delay(env, work)
     mark("pfd")
@@ -276,7 +277,8 @@ def main():
     for error, charge in sorted(charges.items()):
         label = ("m" if error < 0 else "p") + f"{abs(error) * 1e12:.0f}"
         figures.append((f"pump_net_ps_{label}", charge / icp_lock * 1e12))
-    figures += [("pump_gain_frac", near["gain_below"]), ("pump_gain_frac", near["gain_above"])]
+    figures += [("pump_gain_frac", near["gain_below"]), ("pump_gain_frac", near["gain_above"]),
+                ("pump_gain", pump_gain)]
     figures += [("pump_mismatch_pct", (up / dn - 1) * 100), ("pump_offset_ps", offset * 1e12),
                 ("pfd_reset_ps", reset * 1e12), ("pfd_pump_delay_ps", pfd_delay * 1e12),
                 ("div_delay_ps", div_delay * 1e12),
@@ -291,7 +293,8 @@ def main():
 
     # PARAMETER FILE
     params = {"vdd_v": [vdd], "fref_hz": [F_REF], "vctrl_points_v": points,
-              "pump_mismatch": [up / dn - 1], "pump_offset_s": [offset], "pfd_reset_s": [reset],
+              "pump_mismatch": [up / dn - 1], "pump_offset_s": [offset], "pump_gain": [pump_gain],
+              "pfd_reset_s": [reset],
               "pfd_delay_s": [pfd_delay], "div_delay_s": [div_delay], "filter_r_ohm": [support["r"]],
               "filter_c_f": [support["c"]], "filter_c3_f": [support["c3"]], "hold_r_ohm": [support["hold_r"]],
               "preset_v": list(presets), "bias_settle_s": [settle], "phase_offset_deg": list(offsets),
@@ -308,7 +311,8 @@ def main():
               "duty_shift_pct and skew_delay_s are linear between the codes run: duty "
               + " ".join(map(str, DUTY_CODES)) + ", skew " + " ".join(map(str, SKEW_CODES)),
               "pfd_delay_s runs from the reference edge to half the pump current",
-              "pump_offset_s is the phase error at which the net pump charge crosses zero"]
+              "pump_offset_s is the phase error at which the net pump charge crosses zero",
+              "pump_gain is the mean charge slope over -10 to +10 ps as a fraction of the static pump current"]
 
     # The block figures go out before the monitor runs, so that a failed monitor run still leaves them in
     # the log.

@@ -57,7 +57,7 @@ Vck ckp 0 pulse(0 {vdd} {tclk-0.1n} {tedge} {tedge} {5n-tedge} 10n)
 Xdck vdd 0 ckp clk bench_drv
 
 * MONITOR
-Xmux vmon 0 i q ib qb m0 m1 m2 m3 a b kq_monmux
+Xmux vmon 0 i q ib qb m0 m1 m2 m3 chop a b kq_monmux
 Xgate vmon 0 a b x xn kq_xor
 Xleg vmon 0 chop x xn fx fxn kq_rcleg
 Xcomp vmon 0 clk fx fxn out kq_comp

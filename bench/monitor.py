@@ -36,6 +36,11 @@ AVERAGE_PERIODS = 2
 CLOCK_S = SETTLE_S + AVERAGE_PERIODS * PERIOD
 STOP_S = CLOCK_S + 0.9e-9
 DELAY_STOP_S = START + 3.2 * PERIOD
+# The first edges after the start run up to 1.3 ps early at ss while the duty trim
+# settles, so chain delays are timed on the same later cycles at every code.
+DELAY_CYCLES = (3, 4)
+DELAY_REACH_S = 1.8e-9     # longest chain delay at any corner and code, with margin
+DELAY_STEP_S = 5e-12       # at 20 ps, single steps read up to 1 ps off
 TAU_STOP_S = 20e-9
 STEP_MAX_S = 20e-12
 RUNS_PER_DECISION = 4
@@ -89,21 +94,21 @@ def spacing_deg(early, late, period=PERIOD):
     return float(np.mean(lag) / period * 360.0)
 
 
-def lag(source, edges, period=PERIOD, rough=None):
-    """Mean delay of edges after a source with one edge a period from source.
+def cycle_delay(source, edges, rough, cycles, period=PERIOD):
+    """Mean delay of the edges that answer the source edges of the given cycles (0 is the first source edge).
 
-    The whole periods are taken from rough (a first-edge delay) when given, else the delay is kept under a period.
+    Each edge is looked for a rough delay after its own source edge, so the delay may exceed a period.
     """
     edges = waves._edges(edges, 1)
     period = waves._positive(period, "period")
-    delays = np.mod(edges - float(source), period)
-    delays = delays[0] + np.mod(delays - delays[0] + period / 2, period) - period / 2
-    if np.ptp(delays) > period / 4:
-        raise ValueError("the edges wander by more than a quarter period against the source")
-    value = float(np.mean(delays))
-    if rough is not None:
-        value += round((float(rough) - value) / period) * period
-    return value
+    delays = []
+    for cycle in cycles:
+        expected = float(source) + cycle * period + float(rough)
+        nearest = edges[np.argmin(np.abs(edges - expected))]
+        if abs(nearest - expected) > period / 4:
+            raise ValueError(f"no edge within a quarter period of cycle {cycle}")
+        delays.append(nearest - float(source) - cycle * period)
+    return float(np.mean(delays))
 
 
 def search(decide, low, width, rising):
@@ -243,7 +248,7 @@ def deck(env):
               "Vck ckp 0 pulse(0 {vdd} {tclk-tedge/2} {tedge} {tedge} 4n 10n)",
               "xdck vdd 0 ckp cclk bench_drv",
               "", "* MONITOR",
-              "xmux vmon 0 ph_i ph_q ph_ib ph_qb m0 m1 m2 m3 a b kq_monmux",
+              "xmux vmon 0 ph_i ph_q ph_ib ph_qb m0 m1 m2 m3 chop a b kq_monmux",
               "xgate vmon 0 a b x xn kq_xor",
               "xleg vmon 0 chop x xn fx fxn kq_rcleg",
               "xcomp vmon 0 cclk fx fxn out kq_comp",
@@ -304,7 +309,7 @@ class Session:
             raise BenchError(f"ngspice failed on {text.splitlines()[0]!r}: {failed[:3]}")
         return output
 
-    def run(self, changes, stop):
+    def run(self, changes, stop, step=STEP_MAX_S):
         """One transient with some settings changed; returns (time, vectors)."""
         self.settings |= changes
         alters = "\n".join(f"alterparam {name}={value:.9g}" for name, value in changes.items())
@@ -312,7 +317,7 @@ class Session:
         raw = self.directory / "run.raw"
         if raw.exists():
             raw.unlink()
-        self.command(f"{alters}\nreset\ntran 5p {stop:.6e} 0 {STEP_MAX_S:.3e}\n"
+        self.command(f"{alters}\nreset\ntran 5p {stop:.6e} 0 {step:.3e}\n"
                      f"write {raw} {' '.join(SAVED)}\nrusage all\ndestroy all")
         return waves.read_raw(raw)
 
@@ -343,7 +348,7 @@ class Monitor:
         self.session = Session(env, directory)
         self.vdd = self.session.vdd
         self.spacings = {}        # (pair, skew, width, code) -> (rising, mean) spacing, deg
-        self.delays = {}          # (pair, skew, width, code) -> trimmed chain's (rise, fall) delay, s
+        self.delays = {}          # (pair, code) -> trimmed chain's (rise, fall) delay, s
         self.history = {}         # context -> [(code, la, lb, zero-residual start a, b)]
         self.decisions = []       # (comparator input at the clock, out high)
         self.gain_points = []     # (spine spacing in deg, leg input difference) in chop 0
@@ -381,9 +386,9 @@ class Monitor:
 
     # Runs
 
-    def edge_run(self, changes, stop):
+    def edge_run(self, changes, stop, step=STEP_MAX_S):
         """A run for edges alone, with the comparator clock after its end so that no decision disturbs the spine."""
-        return self.session.run(changes | {"tclk": stop + 1e-9}, stop)
+        return self.session.run(changes | {"tclk": stop + 1e-9}, stop, step)
 
     def _first_rise(self, t, data, phase):
         edges = waves.rising_edges(t, data[f"v(ph_{phase})"], self.vdd / 2)
@@ -400,18 +405,8 @@ class Monitor:
             raise BenchError(f"phase {phase} has no edge after {self.settle_s * 1e9:.2f} ns")
         return rise, fall
 
-    def _delay(self, t, data, phase):
-        """Spine edges less the source's own edges, (rise, fall) in seconds."""
-        rise, fall = self._edges(t, data, phase)
-        skew = self.session.settings[f"skew_{phase}"]
-        width = self.session.settings[f"width_{phase}"]
-        first_rise = START + PERIOD * (NOMINAL_DEG[phase] + skew) / 360 + EDGE / 2
-        first_fall = first_rise + PERIOD * (0.5 + width / 100)
-        rough = self._first_rise(t, data, phase) - first_rise
-        return lag(first_rise, rise, rough=rough), lag(first_fall, fall, rough=rough)
-
     def _record(self, t, data, pair, code, skew, width):
-        """Spacing of the pair (rising, mean of rising and falling) and the trimmed chain's delay, for this context."""
+        """Spacing of the pair (rising, mean of rising and falling), for this context."""
         early, late = PAIR_PHASES[pair]
         rise_a, fall_a = self._edges(t, data, early)
         rise_b, fall_b = self._edges(t, data, late)
@@ -419,7 +414,6 @@ class Monitor:
         both = (rising + spacing_deg(fall_a, fall_b)) / 2
         key = (pair, float(skew), float(width), int(code))
         self.spacings.setdefault(key, (rising, both))
-        self.delays.setdefault(key, self._delay(t, data, TRIMMED[pair]))
         return rising, both
 
     def spacing(self, pair, code, skew=0.0, width=0.0):
@@ -448,9 +442,25 @@ class Monitor:
         return min(max(int(code), 0), 2 ** SKEW_BITS - 1)
 
     def delay(self, pair, code):
-        """Rising and falling delay of the pair's trimmed chain at a code, with no skew injected."""
-        self.spacing(pair, code)
-        return self.delays[(pair, 0.0, 0.0, int(code))]
+        """Rising and falling delay of the pair's trimmed chain at a code, with no skew injected.
+
+        Every code gets a run of its own, so that no delay mixes edges of a decision run with those
+        of a shorter run.
+        """
+        key = (pair, int(code))
+        if key not in self.delays:
+            phase = TRIMMED[pair]
+            changes = self._pair_settings(pair, 0, 0.0, 0.0) | code_bits(f"s{phase}", code, SKEW_BITS)
+            first_rise = START + PERIOD * NOMINAL_DEG[phase] / 360 + EDGE / 2
+            first_fall = first_rise + PERIOD / 2
+            t, data = self.edge_run(changes, first_fall + DELAY_CYCLES[-1] * PERIOD + DELAY_REACH_S, DELAY_STEP_S)
+            rough = self._first_rise(t, data, phase) - first_rise
+            vector = data[f"v(ph_{phase})"]
+            rise = waves.rising_edges(t, vector, self.vdd / 2)
+            fall = waves.falling_edges(t, vector, self.vdd / 2)
+            self.delays[key] = (cycle_delay(first_rise, rise, rough, DELAY_CYCLES),
+                                cycle_delay(first_fall, fall, rough, DELAY_CYCLES))
+        return self.delays[key]
 
     def _decision_run(self, changes, context, code, guess, settle=False):
         """Runs until the legs were within RESIDUAL_V of settled at the clock; returns the last run and its figures."""

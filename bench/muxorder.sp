@@ -43,13 +43,15 @@ Vm0 m0s 0 0
 Vm1 m1s 0 0
 Vm2 m2s 0 0
 Vm3 m3s 0 0
+Vchop chops 0 0
 Rm0 m0s m0 1k
 Rm1 m1s m1 1k
 Rm2 m2s m2 1k
 Rm3 m3s m3 1k
+Rchop chops chop 1k
 
 * MUX AND ITS LOAD
-Xmux vdd 0 i q ib qb m0 m1 m2 m3 a b kq_monmux
+Xmux vdd 0 i q ib qb m0 m1 m2 m3 chop a b kq_monmux
 Xgate vdd 0 a b x xn kq_xor
 
 .tran 2p 9n 0 5p
@@ -61,6 +63,16 @@ destroy all
 let vhalf = $half
 let vfull = 2 * vhalf
 set failed = 0
+
+* With chop high the mux exchanges a and b, so the phase that chop low puts on
+* a is read on b and the figures keep their meaning.
+foreach chop 0 1
+alter vchop dc = $chop * vfull
+if $chop = 0
+  set tag = "_code"
+else
+  set tag = "_chop1_code"
+end
 foreach code 0 1 2 3 4 5 6 7
   let b0 = $code % 2
   let b1 = floor($code / 2) % 2
@@ -69,12 +81,19 @@ foreach code 0 1 2 3 4 5 6 7
   alter vm1 dc = b1 * vfull
   alter vm2 dc = b2 * vfull
   run
+  if $chop = 0
+    let first = v(a)
+    let second = v(b)
+  else
+    let first = v(b)
+    let second = v(a)
+  end
   let ta = 1e9
   let fa = 1e9
   let xavg = 1e9
   let xnavg = 1e9
-  meas tran ta when v(a)=vhalf rise=4 > /dev/null
-  meas tran fa when v(a)=vhalf fall=4 > /dev/null
+  meas tran ta when first=vhalf rise=4 > /dev/null
+  meas tran fa when first=vhalf fall=4 > /dev/null
   meas tran xavg avg v(x) from=3.95n to=8.95n > /dev/null
   meas tran xnavg avg v(xn) from=3.95n to=8.95n > /dev/null
   if (ta gt 1e8) | (fa gt 1e8) | (xavg gt 1e8) | (xnavg gt 1e8)
@@ -114,8 +133,8 @@ foreach code 0 1 2 3 4 5 6 7
     let fb = 1e9
     let tlate = 1e9
     let flate = 1e9
-    meas tran tb when v(b)=vhalf rise=4 > /dev/null
-    meas tran fb when v(b)=vhalf fall=4 > /dev/null
+    meas tran tb when second=vhalf rise=4 > /dev/null
+    meas tran fb when second=vhalf fall=4 > /dev/null
     meas tran tlate when late=vhalf rise=4 > /dev/null
     meas tran flate when late=vhalf fall=4 > /dev/null
     if (tb gt 1e8) | (fb gt 1e8) | (tlate gt 1e8) | (flate gt 1e8)
@@ -127,25 +146,27 @@ foreach code 0 1 2 3 4 5 6 7
     let in_fall = ((flate - fin) / 1.25e-9 - floor((flate - fin) / 1.25e-9)) * 360
     let in_mean = (in_rise + in_fall) / 2
     let pair_error = 90 * (1 + reading) - in_mean
-    echo "lag_deg_code$code = $&lag"
-    echo "lag_fall_deg_code$code = $&lag_fall"
-    echo "pair_read_error_deg_code$code = $&pair_error"
+    echo "lag_deg$tag$code = $&lag"
+    echo "lag_fall_deg$tag$code = $&lag_fall"
+    echo "pair_read_error_deg$tag$code = $&pair_error"
   else
     let bmax = 1e9
-    meas tran bmax max v(b) from=4n to=9n > /dev/null
+    meas tran bmax max second from=4n to=9n > /dev/null
     if bmax gt 1e8
       set failed = 1
     end
     let duty_a = ((fa - ta) / 1.25e-9 - floor((fa - ta) / 1.25e-9)) * 100
     let a_error = duty_a - duty_in
     let read_error = 50 * (1 + reading) - duty_in
-    echo "b_high_v_code$code = $&bmax"
-    echo "duty_in_pct_code$code = $&duty_in"
-    echo "duty_a_error_pct_code$code = $&a_error"
-    echo "duty_read_error_pct_code$code = $&read_error"
+    echo "b_high_v$tag$code = $&bmax"
+    echo "duty_in_pct$tag$code = $&duty_in"
+    echo "duty_a_error_pct$tag$code = $&a_error"
+    echo "duty_read_error_pct$tag$code = $&read_error"
   end
   destroy all
 end
+end
+alter vchop dc = 0
 
 * IDLE, EVERY CODE HELD BY M3
 alter vm3 dc = vfull

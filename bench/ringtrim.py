@@ -187,7 +187,7 @@ def bits(name, value, width):
 
 def deck(env, band, vctrl):
     vdd = float(env["SIGNOFF_VDD"])
-    codes = {"bias_en": 1, "rstb": 1, "m0": 0, "m1": 0, "m2": 0, "m3": 1}
+    codes = {"bias_en": 1, "rstb": 1, "m0": 0, "m1": 0, "m2": 0, "m3": 1, "chop": 0}
     codes |= bits("n", 2, 2) | bits("b", band, 4)
     for phase in PHASES:
         codes |= bits(f"d{phase}", DUTY_CENTRE, DUTY_BITS) | bits(f"s{phase}", SKEW_CENTRE, SKEW_BITS)
@@ -237,7 +237,7 @@ XMfbp fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 {chains}
 
 * MONITOR MUX
-xmux vdd 0 phi phq phib phqb m0 m1 m2 m3 ma mb kq_monmux
+xmux vdd 0 phi phq phib phqb m0 m1 m2 m3 chop ma mb kq_monmux
 Cma ma 0 4f $ XOR input and wire
 Cmb mb 0 4f $ XOR input and wire
 

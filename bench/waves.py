@@ -216,6 +216,15 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def fitted_frequency(edges):
+    """fitted_frequency(edges) -> frequency in Hz from a least-squares line through at least 3 edges of one
+    sense against their count."""
+    edges = _edges(edges, 3)
+    count = np.arange(edges.size, dtype=float)
+    count -= count.mean()
+    return float(np.sum(count * count) / np.sum(count * (edges - edges.mean())))
+
+
 def phase_error(ref_edges, fb_edges):
     """phase_error(ref_edges, fb_edges) -> nearest fb edge minus each ref edge in s (1 edge each at least)."""
     ref_edges = _edges(ref_edges, 1, "reference edges")

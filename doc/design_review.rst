@@ -110,8 +110,9 @@ F7), and the revised plan once more (P1 to P5). A test marked *not built* does n
      - A 4.5 ps delay difference between the XOR inputs doubles on Qb-I when the last pair is taken in the
        opposite order, 87.4 deg against 87.5.
      - medium
-     - ``kq_monmux`` puts the earlier phase on a and the later on b for all four pairs, Qb on a and I on b
-       for the last. Each pair's error is measured and used in the model.
+     - With chop low ``kq_monmux`` puts the earlier phase on a and the later on b for all four pairs, Qb on a
+       and I on b for the last. With chop high it exchanges a and b, so the chopped reading cancels an a
+       against b delay difference. Each pair's error is measured in both chop states and used in the model.
      - ``bench/muxorder.sp`` (``make blocks``) drives the four phases at 80, 85, 95 and 100 deg spacing and
        reads each select code's lag from a to b, 79.9, 84.9, 95.0 and 100.2 deg at tt, so Qb is on a and I on b
        for the last pair, at tt, ss and ff. Monitor bench ``pair_error_deg`` of each pair in

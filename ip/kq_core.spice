@@ -48,7 +48,7 @@ Cspine_ib phib vss 150f $ clock-spine wire, 150 fF a phase
 Cspine_qb phqb vss 150f $ clock-spine wire, 150 fF a phase
 
 * SKEW MONITOR
-xmux vdd vss phi phq phib phqb m0 m1 m2 m3 ma mb kq_monmux
+xmux vdd vss phi phq phib phqb m0 m1 m2 m3 chop ma mb kq_monmux
 xxor vdd vss ma mb mx mxn kq_xor
 xleg vdd vss chop mx mxn fx fxn kq_rcleg
 xcomp vdd vss cclk fx fxn cmp kq_comp

@@ -15,7 +15,7 @@ ROOT = MODEL.parent
 LOOP_NAMES = (
     ["vdd_v", "fref_hz", "vctrl_points_v"]
     + [f"band_freq_hz_{band}" for band in range(16)]
-    + ["icp_a_n6", "icp_a_n7", "icp_a_n8", "pump_mismatch", "pump_offset_s",
+    + ["icp_a_n6", "icp_a_n7", "icp_a_n8", "pump_mismatch", "pump_offset_s", "pump_gain",
        "pfd_reset_s", "pfd_delay_s", "div_delay_s",
        "filter_r_ohm", "filter_c_f", "filter_c3_f", "hold_r_ohm", "preset_v"]
 )

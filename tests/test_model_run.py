@@ -74,6 +74,7 @@ def test_typed_in_sets_hold_every_name():
 def first_correction(params, step_s):
     """Phase error at the second reference edge, from the filter and ring equations at 0.1 ps steps."""
     current = params["icp_a_n8"][0]
+    gain = params["pump_gain"][0]
     r, c, c3 = params["filter_r_ohm"][0], params["filter_c_f"][0], params["filter_c3_f"][0]
     pfd_delay, div_delay = params["pfd_delay_s"][0], params["div_delay_s"][0]
     points = params["vctrl_points_v"]
@@ -82,11 +83,13 @@ def first_correction(params, step_s):
     f0 = np.interp(1.0, points, curve)
     period = 8 / f0
     # The reference edge is at 0 and fb at step_s. Only the part of up or dn that the other
-    # does not overlap carries net charge, between the two edges, both delayed by the PFD.
+    # does not overlap carries net charge, between the two edges, both delayed by the PFD,
+    # and its first 20 ps carry the pump's gain.
     dt = 0.1e-12
     t = np.arange(min(0.0, step_s), step_s + period - div_delay, dt)
     early, late = sorted((0.0, step_s))
     drive = np.where((t >= early + pfd_delay) & (t < late + pfd_delay), math.copysign(current, step_s), 0.0)
+    drive = np.where(t < early + pfd_delay + 20e-12, gain * drive, drive)
     v3 = vc = phase = 0.0
     for i_pump in drive:
         flow = (v3 - vc) / r
@@ -109,6 +112,42 @@ def test_step_response_known_first_correction(tmp_path, step_s):
     assert abs(errors[-1]) < 20e-12
 
 
+def step_params(tmp_path, name, **changes):
+    params = run.read_params(STEP_PARAMS) | {key: [value] for key, value in changes.items()}
+    path = tmp_path / f"{name}.txt"
+    run.write_params(params, path)
+    return path
+
+
+@needs_icarus
+@pytest.mark.parametrize("step_s, ratio", [(10e-12, 1.2), (-10e-12, 1.2), (0.2e-9, 1.02)])
+def test_pump_gain_acts_on_the_first_20_ps(tmp_path, step_s, ratio):
+    # A lone pulse of 10 ps is all gain, one of 200 ps carries it over a tenth of its width.
+    corrections = []
+    for gain in (1.0, 1.2):
+        path = step_params(tmp_path, f"gain_{gain}", pump_gain=gain)
+        _, errors = run.step_response(path, 8, 3, 5, 1.0, 0.0, step_s, 3, tmp_path / f"run_{gain}")
+        corrections.append(step_s - errors[1])
+    assert corrections[0] * step_s > 0
+    assert corrections[1] / corrections[0] == pytest.approx(ratio, rel=2e-3)
+
+
+@needs_icarus
+@pytest.mark.parametrize("offset_s", [6e-12, -30e-12])
+def test_step_response_locks_at_the_pump_offset_with_gain(tmp_path, offset_s):
+    path = step_params(tmp_path, "offset", pump_gain=1.2, pump_offset_s=offset_s, pump_mismatch=0.05)
+    _, errors = run.step_response(path, 8, 3, 5, 1.0, 0.0, 0.0, 400, tmp_path)
+    assert np.mean(errors[-20:]) == pytest.approx(offset_s, abs=0.1e-12)
+
+
+@needs_icarus
+@pytest.mark.parametrize("gain", [0.5, 1.5])
+def test_step_response_refuses_a_pump_gain_out_of_range(tmp_path, gain):
+    path = step_params(tmp_path, "wide", pump_gain=gain)
+    with pytest.raises(run.ModelError, match="pump_gain"):
+        run.step_response(path, 8, 3, 5, 1.0, 0.0, 0.2e-9, 10, tmp_path)
+
+
 @needs_icarus
 def test_step_response_frequency_offset_sign(tmp_path):
     # A ring 0.1 % fast with no phase step makes fb lead at first, so the error goes negative.
@@ -127,12 +166,13 @@ def test_step_response_same_in_verilator(tmp_path):
     assert np.allclose(icarus[1], verilator[1], rtol=0.0, atol=1e-15)
 
 
-def test_step_response_missing_name_fails(tmp_path):
+@pytest.mark.parametrize("name", ["filter_c3_f", "pump_gain"])
+def test_step_response_missing_name_fails(tmp_path, name):
     params = run.read_params(STEP_PARAMS)
-    del params["filter_c3_f"]
+    del params[name]
     path = tmp_path / "short.txt"
     run.write_params(params, path)
-    with pytest.raises(run.ModelError, match="filter_c3_f"):
+    with pytest.raises(run.ModelError, match=name):
         run.step_response(path, 8, 3, 5, 1.0, 0.0, 0.2e-9, 10, tmp_path)
 
 

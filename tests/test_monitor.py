@@ -62,23 +62,29 @@ def test_spacing_without_following_edge_fails():
         monitor.spacing_deg([], [1e-9])
 
 
-def test_lag_of_late_edges_against_source():
-    edges = 0.3e-9 + 0.79e-9 + PERIOD * np.arange(2, 6)
-    assert monitor.lag(0.3e-9, edges) == pytest.approx(0.79e-9)
-    assert monitor.lag(0.3e-9, edges - 0.05e-9) == pytest.approx(0.74e-9)
+def test_cycle_delay_times_the_chosen_cycles_only():
+    edges = 0.3e-9 + 0.79e-9 + PERIOD * np.arange(6)
+    edges[:2] -= 1.3e-12
+    assert monitor.cycle_delay(0.3e-9, edges, 0.8e-9, (3, 4)) == pytest.approx(0.79e-9)
+    assert monitor.cycle_delay(0.3e-9, edges, 0.8e-9, (1, 2)) == pytest.approx(0.79e-9 - 0.65e-12)
 
 
-def test_lag_across_the_period_boundary_and_whole_periods():
-    edges = np.array([1.24e-9, 2 * PERIOD + 0.01e-9])
-    assert monitor.lag(0.0, edges) == pytest.approx(1.25e-9)
-    assert monitor.lag(0.0, edges, rough=1.3e-9) == pytest.approx(1.25e-9)
-    assert monitor.lag(0.3e-9, 0.3e-9 + 1.6e-9 + PERIOD * np.arange(3), rough=1.55e-9) == pytest.approx(1.6e-9)
+def test_cycle_delay_beyond_a_period_and_in_both_orders():
+    edges = 0.3e-9 + 1.6e-9 + PERIOD * np.arange(6)
+    assert monitor.cycle_delay(0.3e-9, edges, 1.55e-9, (3, 4)) == pytest.approx(1.6e-9)
+    late = edges + np.array([0, 0, 0, 2e-12, 0, 0])
+    assert monitor.cycle_delay(0.3e-9, late, 1.55e-9, (3, 4)) == pytest.approx(1.601e-9)
+    assert monitor.cycle_delay(0.3e-9, late, 1.55e-9, (4, 3)) == pytest.approx(1.601e-9)
 
 
-def test_lag_of_wandering_edges_fails():
-    edges = np.array([0.2e-9, PERIOD + 0.2e-9 + 0.6e-9])
+def test_cycle_delay_without_an_answering_edge_fails():
+    edges = 0.3e-9 + 0.79e-9 + PERIOD * np.arange(4)
     with pytest.raises(ValueError):
-        monitor.lag(0.0, edges)
+        monitor.cycle_delay(0.3e-9, edges, 0.8e-9, (3, 4))
+    with pytest.raises(ValueError):
+        monitor.cycle_delay(0.3e-9, [], 0.8e-9, (3,))
+    with pytest.raises(ValueError):
+        monitor.cycle_delay(0.3e-9, [float("nan"), 1e-9], 0.8e-9, (0,))
 
 
 # SEARCHES
@@ -175,7 +181,7 @@ def test_sweep_points_from_environment():
 
 def test_deck_orders_the_idle_bit_after_m2():
     text = monitor.deck({"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"})
-    assert "xmux vmon 0 ph_i ph_q ph_ib ph_qb m0 m1 m2 m3 a b kq_monmux" in text
+    assert "xmux vmon 0 ph_i ph_q ph_ib ph_qb m0 m1 m2 m3 chop a b kq_monmux" in text
     assert ".include header.spice" in text and ".include cells.spice" in text
     for phase in monitor.PHASES:
         assert f"Cspine_{phase} ph_{phase} 0 150f" in text

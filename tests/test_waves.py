@@ -585,3 +585,27 @@ def test_plot_lock_writes_png(tmp_path):
     subprocess.run([sys.executable, str(BENCH / "plot_lock.py"), str(CASES / "lock_small.csv"), str(png),
                     "lock tt N=8"], check=True)
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_fitted_frequency_beats_end_edges_on_scattered_edges():
+    # Alternate edges 0.6 ps early and late, as linear interpolation on a coarse grid leaves them.
+    scatter = 0.6e-12 * (-1.0) ** np.arange(19)
+    scatter[-1] = 0.6e-12
+    scatter[0] = -0.6e-12
+    edges = 40e-9 + np.arange(19) / 800.024e6 + scatter
+    end_edges = waves.frequency(edges[:17]) / 800.024e6 - 1
+    fitted = waves.fitted_frequency(edges) / 800.024e6 - 1
+    assert end_edges == pytest.approx(-60e-6, rel=0.02)
+    assert abs(fitted) < 20e-6
+    assert abs(fitted) < abs(end_edges) / 3
+
+
+def test_fitted_frequency_of_exact_edges():
+    assert waves.fitted_frequency(np.arange(5) / 700e6) == pytest.approx(700e6, rel=1e-12)
+    assert waves.fitted_frequency(3e-9 + np.arange(40) / 123e6) == pytest.approx(123e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 2e-9], [1e-9, np.nan, 3e-9], [3e-9, 2e-9, 1e-9], [[1e-9, 2e-9, 3e-9]]])
+def test_fitted_frequency_refuses_bad_edges(edges):
+    with pytest.raises(ValueError):
+        waves.fitted_frequency(edges)

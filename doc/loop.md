@@ -31,12 +31,25 @@ writes the model parameter file (`model_params.txt` in the run folder). The bloc
 | Bias start | bias and pump, bias_en stepped, up current into a held vctrl | bias_settle_s |
 | Oscillator | every band at vss, the window ends and the three presets, and the bands near 600 to 800 MHz at every window point | vctrl_points_v, band_freq_hz_0 to 15 |
 | Pump currents | up and down currents by operating points at the middle preset, every N and code | icp_a_n6, icp_a_n7, icp_a_n8 |
-| PFD and pump | net charge at 0, +-5, +-10 and +-20 ps at the 800 MHz lock point | pump_mismatch, pump_offset_s, pfd_reset_s |
+| PFD and pump | net charge at 0, +-5, +-10 and +-20 ps at the 800 MHz lock point | pump_mismatch, pump_offset_s, pump_gain, pfd_reset_s |
 | Loop delay | reference edge to half the pump current, fb 1 ns late | pfd_delay_s |
 | Divider | clock through a tap at 800 MHz, N = 8, PFD as load | div_delay_s |
 | Trims | duty and skew chains side by side at 800 MHz, each with spine buffer and 150 fF | duty_shift_pct, skew_delay_s |
 | Ring with trims | ring, converters, taps, divider and four chains at the 800 MHz lock point | phase_offset_deg, duty_untrimmed_pct |
 | Monitor | idle legs started at known differences for the comparator threshold, then one settled run of each pair and each phase's duty in each chop state | leg_tau_s, comp_offset_v, mon_* |
+
+The PFD and pump deliver more charge per unit of phase error near lock than their static current gives.
+`pump_gain` is the mean of the charge slopes over 0 to +10 ps and -10 to 0 ps, as a fraction of the static
+Icp at the lock point. The two slopes differ by less than 1.5 % at every corner, so one value stands for
+both. The model's pump carries pump_gain times its current over the first 20 ps of a pulse that runs alone,
+which is the widest error of the transfer run, and its static current after that. In the first cycle after
+the loop bench's 0.2 ns step, the transistor loop raises the mean of vctrl within 2 % of what the static
+current gives, so the extra gain does not extend to large errors. The charge at zero error is that of a lone
+pulse as wide as pump_offset_s, so the model still locks at pump_offset_s.
+
+The model bench takes C3 as the filter's own capacitor. The loop bench's run of the other capacitance on
+vctrl (0.16 to 0.21 pF) took 85 to 89 s a corner in the CI run, and the model bench is already over its time,
+so it is left out here.
 
 Bands outside 600 to 800 MHz keep their six measured points in the file, and their other window points are
 linear between them. The duty trim is run at nine codes and the skew trim at five, and the tables are
@@ -163,8 +176,12 @@ of the blocks:
   sets of the whole core's operating point
 
 Each oscillator run lasts 44 ns and measures from 20 ns on. The whole core then runs with the PFD disabled.
-Each pre-run lasts 72 ns and measures the ring over 16 periods from 48 ns on, and vctrl is moved by the local
-slope until the divided clock is within 0.01 % of the reference. The ring's start draws vctrl about 0.7 mV
+Each pre-run lasts 72 ns and measures the ring from 48 ns on by a least-squares line through its 19 or so
+rising edges, and vctrl is moved by the local slope until the divided clock is within 0.01 % of the
+reference. Edges read from the run's 25 ps points scatter by 0.5 to 0.8 ps a period, so the two end edges
+of 16 periods, which the bench used before, read the CI run's last tt pre-run at +14 ppm, where the line
+through the same edges gives -31 ppm and a 400 ns run of the same deck -30 ppm. The model comparison starts
+the model with this offset. The ring's start draws vctrl about 0.7 mV
 down, and C3 recovers through R with a time constant near 14 ns at ss, so the ring is measured only after
 3.4 of them. The bench
 allows five pre-runs and fails if the last is still outside. The pre-runs also run the reference, so the
@@ -181,9 +198,9 @@ reference cycles, and the output frequency within 0.1 % of 800 MHz over the same
 
 ### Model comparison
 
-After the loop run the bench measures the loop's model parameters the way the model bench does (presets,
-hold and filter, the oscillator table, pump currents, the PFD and pump near lock, the divider delay), with two
-differences:
+While the loop deck runs, the bench measures the loop's model parameters the way the model bench does
+(presets, hold and filter, the oscillator table, pump currents, the PFD and pump near lock, the divider
+delay), with the lock point taken as the corrected preset's vctrl and with two differences:
 - C3 is the filter's own capacitor plus everything else on vctrl (the loaded oscillator's tail gates, the
   idle pump and the released hold), measured as the extra charge that a 20 mV step of vctrl draws against a
   run without the step, each integrated to a ring edge
@@ -216,49 +233,55 @@ differences, with the transistor response as the reference.
 
 ### CPU time
 
-The loop deck keeps its 0.2 ns step, its 60 reference cycles and its 25 ps step cap. In the CI run it took
-33050 time points at tt (29121 accepted, 3929 rejected) and 1304 s of analysis, of which device load took
-66 %, matrix factor 20 % and matrix solve 8 % (`rusage all`). Device evaluation dominates, so the deck gets
-faster only with fewer time points or fewer devices.
+The loop deck keeps its 0.2 ns step, its 60 reference cycles and its 25 ps step cap. At ff it takes 36129
+time points (30692 accepted, 5437 rejected) and 178457 Newton iterations. In the CI run that was 1838 s of
+analysis, of which device load took 68 %, matrix factor 18 % and matrix solve 8 % (`rusage all`), and the
+deck's own CPU (`loop_run_min`) was 26.2, 22.4 and 30.6 minutes at tt, ss and ff.
 
-The rest of the bench is short runs. The table gives the wall minutes of each part in the CI run, on one
-core with up to eight runs sharing the machine, read from the times of the run folder's files.
+KLU in place of Sparse was run on the first 30 ns of the CI run's ff loop deck. It cut the analysis from 156
+to 89 s, but it moved the rising edges of the four phases by up to 3.6 ps and vctrl by up to 36 uV. The
+edge differences change sign from edge to edge without a drift, yet they are enough to change the printed
+lock figures, so the deck stays on Sparse.
 
-| Part (minutes) | tt | ss | ff |
-|---|---|---|---|
-| Oscillator runs: band search, presets, local slope | 7.1 | 6.3 | 6.5 |
-| Pump codes and start state | 0.3 | 0.3 | 0.3 |
-| Pre-runs | 2.8 (one) | 5.3 (two) | 3.1 (one) |
-| Loop deck | 21.8 | 19.9 | 25.1 |
-| Model part | 6.1 | 6.2 | 9.6 |
-| Whole bench | 38.1 | 38.0 | 44.4 |
+The bench runs two ngspice processes at a time wherever the runs do not depend on each other, because the
+loop rows start last in a sign-off and then run with most cores idle:
+- the two outer presets of the chosen band, together with the 16 pump codes
+- the three runs of the local slope
+- the model's block runs, beside the loop deck
 
-The short runs were cut as follows:
-- the band search ran its chosen band and the next slower band a second time, and now runs each band once
-- each oscillator run stops at 44 ns instead of 60 ns, which leaves 24 ns (19 periods at 800 MHz) after
-  the 20 ns start
-- each pre-run measures 16 ring periods instead of 32, from 48 ns on instead of from 20 ns, and stops
-  at 72 ns instead of 64 ns (see the note on the pre-run window)
-- the PFD and pump transfer of the model part runs at five errors instead of seven, since its charge is
-  straight within 0.002 fC over +-20 ps
+The block runs need only the band, the gain code and the lock point. The corrected preset already puts the
+divided clock within 0.01 % of the reference, so the block runs take the preset's vctrl as the lock point
+and no longer wait for the loop deck. At ff that vctrl is 0.15 mV above the one the loop settles to, which
+moved `vctrl_load_pf` from 0.1618 to 0.1606 and `pump_offset_ps` from 6.3860 to 6.3864. A run that fails in
+either process fails the bench once the other has ended. `loop_run_min` is the CPU of the loop deck's own
+process, and `cpu_min` covers every process of the bench.
 
-The model part gained a first run of the PFD and pump that finds the divider's edges, and the run of the
-capacitance on vctrl. With the divider in it, each run of the PFD and pump takes 35 to 40 s at ss and ff.
-The development runs below had fewer runs sharing the machine than the CI run, so their loop decks ran 20
-to 30 % faster and only the shares compare.
+The oscillator runs keep their 24 ns window after the 20 ns start. We cut the windows of the CI run's stored
+oscillator runs to end at 40, 36 and 32 ns, and the frequencies moved by up to 107, 203 and 439 ppm (at
+ss), which is more than the 100 ppm that the preset is held to.
 
-| Part (minutes) | ss | ff |
-|---|---|---|
-| Oscillator runs | 2.9 (nine runs) | 3.8 (nine runs) |
-| Pump codes and start state | 0.3 | 0.3 |
-| Pre-runs | 4.8 (two) | 6.4 (two) |
-| Loop deck | 14.0 | 20.0 |
-| Model part | 6.6 | 11.8 |
-| Whole bench | 28.6 | 42.4 |
+The table gives the wall minutes of each part, read from the times of the run folder's files. The CI run
+had eight runs sharing the machine, and the runs after the change had a load of 4 to 8.
 
-Outside the loop deck the bench took 14.6 minutes at ss and 22.4 at ff, against 18.1 and 19.3 in the CI
-run, so the cuts did not reach 25 minutes a corner. The pre-runs needed their later window, and the model
-part grew with the divider and the capacitance run.
+| Part (minutes) | tt, CI | tt | ff, CI | ff |
+|---|---|---|---|---|
+| Oscillator runs and pump codes | 7.2 | 5.3 | 6.4 | 4.5 |
+| Pre-runs (two) | 8.2 | 7.7 | 8.5 | 8.7 |
+| Loop deck | 26.4 | 23.2 | 30.7 | 33.0 |
+| Model block runs | 10.2 after the deck | 8.9 beside it | 14.5 after the deck | 15.6 beside it |
+| Whole bench | 52.0 | 36.3 | 60.1 | 46.3 |
+
+At both corners every figure outside the model block runs is the CI run's to the last printed digit. The
+loop deck's own CPU was 23.2 minutes at tt and 32.8 at ff, so at ff it still does not keep under 30 minutes
+on a loaded machine.
+
+The short runs were cut earlier as follows:
+- the band search runs each band once
+- each oscillator run stops at 44 ns, which leaves 24 ns (19 periods at 800 MHz) after the 20 ns start
+- each pre-run measures 16 ring periods from 48 ns on and stops at 72 ns (see the note on the pre-run
+  window)
+- the PFD and pump transfer of the model part runs at five errors, since its charge is straight within
+  0.002 fC over +-20 ps
 
 ### Results
 
@@ -284,9 +307,42 @@ before the parabola took the chord's place in the preset estimate, so it needed 
 The model error comes from the overshoot at ss (5.42 against 6.18 %) and from the settling at ff (253
 against 230 ns). Over the last 20 cycles the model's error is still 3 to 9 ps below the lock point that the
 pump run gives it (+10.8 ps at ss, +6.4 ps at ff), because both responses carry a slow tail after the step.
-The model's charge slope is Icp, where the PFD and pump give 1.09 to 1.10 Icp, and the parameter file has no
-name for that. At ff the core's ring ran 664 ppm slower than the loaded oscillator runs at the same vctrl,
-so ff took two pre-runs. tt was not run with these changes.
+At ff the core's ring ran 664 ppm slower than the loaded oscillator runs at the same vctrl, so ff took two
+pre-runs. tt was not run with these changes. These runs took the pump's charge slope as Icp.
+
+### Model against the CI run's transistor loop
+
+The model's step response was rerun against the transistor responses of the CI run of commit c3efade, from
+the loop bench's own parameter files, with pump_gain added from the transfer run of the same bench run.
+This takes seconds a corner, since only the model runs.
+
+| Model | tt | ss | ff |
+|---|---|---|---|
+| Transistor overshoot, settling | 5.83 %, 73.6 ns | 6.71 %, 72.5 ns | 9.67 %, 99.4 ns |
+| Pump at Icp (CI run) | 7.44 %, 72.0 ns, 27.8 % | 5.51 %, 72.2 ns, 17.9 % | 10.18 %, 241.7 ns, 143.3 % |
+| pump_gain on every lone pulse | 7.39 %, 66.0 ns, 26.9 % | 5.89 %, 65.9 ns, 12.2 % | 10.21 %, 225.4 ns, 126.8 % |
+| pump_gain over the first 20 ps | 7.20 %, 70.5 ns, 23.6 % | 5.49 %, 71.0 ns, 18.0 % | 9.91 %, 95.0 ns, 4.4 % |
+
+Each model row gives overshoot, settling and model_error_pct. The gain over the first 20 ps brings ff
+inside, because the model's overshoot no longer leaves the 10 % band, and leaves tt and ss near where they
+were. The ff figure is fragile, since both overshoots lie within 0.35 points of the 10 % band. With 4 ps
+less pump_offset_s the model's ff overshoot reaches 10.07 % and model_error_pct 128 %, while tt and ss move
+by less than a point. Halving or doubling the loop and divider delays moves no corner by more than 2 points,
+nor does a reset pulse 1.5 times as long. Of the filter values, 0.2 pF less C3 or 5 % more C helps tt and
+hurts ss, and only 5 % more R brings tt and ss inside (17.5 and 14.3 %), for which the filter's AC run gives
+no cause.
+
+The overshoot moves by 0.53 to 0.7 points for each 50 ppm of frequency offset at the step, so 20 % of the
+transistor's overshoot at tt spans only about 110 ppm either way. The pre-runs read that offset from 16 ring
+periods, whose single periods scatter by 0.8 ps rms at tt with the 25 ps step cap. The tt pre-run read
++14 ppm this way, while the divided clock of the same run read -57 ppm over its last four periods. The
+model meets the row at tt with 50 to 200 ppm less offset than it is given, at ss with 0 to 200 ppm more
+and at ff with 0 to 150 ppm less.
+
+A 400 ns run of the CI run's last tt pre-run deck, with the PFD held off as before, reads the ring at
+-30 ppm (-18 to -39 ppm over each 50 ns from 100 ns on, with vctrl steady), where the bench's 16 periods
+gave +14 ppm. With -30 ppm the model gives 15.4 % at tt (6.72 % against 5.83 %, 71.7 against 73.6 ns), and
+with the pump at Icp 19.2 %.
 
 ## Bring-up
 

@@ -12,7 +12,7 @@ The time unit and precision are 1 fs in every model file.
 |---|---|---|
 | kq_bias_model | `ready` rises t_bias after `en` rises and falls with `en` | bias_settle_s |
 | kq_pfd_model | `ref` sets up, `fb` sets dn, both clear t_rst after both are set, outputs delayed by t_pfd, held clear while `en` is low | pfd_reset_s, pfd_delay_s |
-| kq_cp_model | I_up = 2 Icp (1 + m) / (2 + m), I_dn = 2 Icp / (2 + m). While up and dn overlap the net current is -I_s t_off / t_rst, with I_s = I_up for t_off > 0 and I_dn otherwise, so the loop locks at t_off | icp_a_n6, icp_a_n7, icp_a_n8, pump_mismatch, pump_offset_s, pfd_reset_s |
+| kq_cp_model | I_up = 2 Icp (1 + m) / (2 + m), I_dn = 2 Icp / (2 + m). A side that pulses alone carries g times its current for its first 20 ps and its own current after that, so a lone pulse of width w carries I_s Q(w) with Q(w) = g min(w, 20 ps) + max(w - 20 ps, 0). While up and dn overlap the net current is -I_s Q(t_off) / t_rst, with I_s = I_up for t_off > 0 and I_dn otherwise, so the loop locks at t_off | icp_a_n6, icp_a_n7, icp_a_n8, pump_mismatch, pump_offset_s, pump_gain, pfd_reset_s |
 | kq_lf_model | closed-form step of the two capacitor voltages for a constant current and hold source, see below | filter_r_ohm, filter_c_f, filter_c3_f |
 | kq_vhold_model | a Thevenin source of conductance 1 / R_hold at preset_v[p] while `hold` is high, none otherwise | hold_r_ohm, preset_v |
 | kq_vco_model | f = F_b(vctrl), linear between the table points. The phase advances by f(mean vctrl) dt over each filter step, and edge j of cycle k falls at phase k + p_j | vctrl_points_v, band_freq_hz_0 .. 15, phase_offset_deg, duty_untrimmed_pct |
@@ -20,7 +20,7 @@ The time unit and precision are 1 fs in every model file.
 | kq_trim_model | rising edge delayed by 200 ps + s[skew], falling edge by 200 ps + s[skew] + d[duty] T / 100 | skew_delay_s, duty_shift_pct |
 | kq_monitor_model | reading R, legs v' = (chop ? -1 : 1) G (R - R0) / tau, `cmp` = v > V_os 0.5 ns after `cclk` rises | leg_tau_s, comp_offset_v, mon_gain_v_per_deg, mon_gain_v_per_pct, mon_pair_error_deg_chop0/1, mon_duty_error_pct_chop0/1, vdd_v |
 
-Symbols: Icp is the table entry for N and the gain code, m is pump_mismatch, t_off is pump_offset_s,
+Symbols: Icp is the table entry for N and the gain code, m is pump_mismatch, g is pump_gain, t_off is pump_offset_s,
 T is the period from the last two rising edges of the phase.
 
 ### Filter
