@@ -16,7 +16,7 @@ ref --> PFD (en) --> pump (N x gain code) --> R-C-C3 --> vctrl --> ring, 2 stage
                           v                    D2S --> duty trim --> skew trim --> spine buffer --> 150 fF (x4)
    kq_ctrl (ref and fb clocks) --> en, N, gain, band, hold, presets, duty and skew codes, mux, chop, cclk
         ^
-        +-- comparator <-- RC legs (50 ns) <-- chop <-- XOR, XNOR <-- mux <-- spine phases
+        +-- comparator <-- RC legs (50 ns) <-- chop <-- XOR, XNOR <-- mux (a, b swapped by chop) <-- spine phases
 ```
 
 ## Results
@@ -84,18 +84,39 @@ longer bias devices and a DAC that steers its current to vdd instead of switchin
 settles within a cycle. The pump model now locks at the measured pump offset, and the loop bench adds the
 ring's and pump's capacitance on vctrl to the model's C3.
 
-Three rows are still missed, each after its second recorded attempt:
-- `model_agreement` at tt (27.8 %) and ff (143.3 %): at tt the model overshoots 7.44 % against 5.83 % on
-  transistors. At ff the model overshoots 10.18 % and the transistors 9.67 %, so the model's response leaves
-  the 10 % band and its settling time is 0.242 us against 0.099 us. The model
-  takes the pump's gain as 1.0 of Icp per unit of phase error, while the transistor PFD and pump give 1.08,
-  which puts the model's crossover closer to the filter zero. That is the likely cause, and it has not been
-  tried yet.
-- `monitor_mismatch` (-3.13 to +4.16 deg): the error of the mean of both edges alone reaches +-1.97 deg in
-  the samples, so mismatch in the mux and XOR paths ahead of the chop remains, and the XOR reads the duty
-  difference left in a pair as skew.
-- `trim_step` at ss (0.671 deg): the skew trim's step at ss grew from 0.556 deg with the earlier duty trim
-  and mux to 0.671 deg in the CI run.
+### Third attempts (CI run of commit 80bc745)
+
+The three rows that missed twice had their third recorded attempt, and the `.ci/run` of commit 80bc745 in a
+fresh clone with an empty HOME did not finish green. The monitor bench at ff reached its 30-minute limit,
+and the loop bench at ss stalled in the whole core's operating point for 47 minutes until the run was
+stopped, so `lock` at ss and the monitor rows at ff were not judged. The monitor bench's limit is now 45
+minutes, and the operating point at ss is open (`loop_ss_start` in `signoff/pending`). The figures below are
+that run's where it finished.
+
+- `monitor_mismatch` is met. The mux takes chop as an input and exchanges a and b with it, so the chopped
+  reading cancels any a against b path difference and averages each phase over its two gates, whose nfets
+  are now 1.68/0.3 um. The eight samples read -1.38 to +0.76 deg at -10 and +10 deg, against -3.13 to
+  +4.16 deg. Each phase input loads the spine with 11.9 fF against 6.5 fF
+  (`doc/failures/monitor-mismatch-paths.md`).
+- `trim_step` is met at tt (0.381 deg) and ss (0.526 deg, 0.671 before) and was not reached at ff. The cell
+  is unchanged. The monitor bench had timed the steps on unlike runs, whose first edges come early at ss,
+  and each code's delay now has a run of its own (`doc/failures/monitor-step-timing.md`).
+- `model_agreement` misses at tt with 112.1 % (transistor overshoot 3.38 %, model 7.17 %) and at ff with
+  148.4 % (8.57 % against 10.71 %, so the model's response leaves the 10 % band again). The model's pump
+  now carries the measured PFD and pump gain (`pump_gain`, 1.085 to 1.094) over the first 20 ps of a lone
+  pulse, and the pre-runs read the ring's frequency from a line through all their edges. Against the
+  transistor responses of the CI run of c3efade, the new pump model gives 23.6, 18.0 and 4.4 % at tt, ss
+  and ff. The transistor loop settles 0.1 to 0.2 mV of vctrl away from the preset that the pre-runs find
+  with the PFD held off, which is a frequency step of about 100 ppm that the model is not given. This stays
+  in `signoff/pending` with its three records (`doc/failures/model-pump-gain.md`, `doc/loop.md`).
+
+The monitor bench at tt read -0.54, -0.59 and -0.86 deg at -10, 0 and +10 deg and at ss -0.12, -0.02 and -0.73
+deg. The loop locked at tt with a residual of 5.83 ps and 9.36 mW, and at ff with 7.67 ps and 11.04 mW. The
+ring-and-trim bench gave spacings of 89.51 to 90.22 deg and duties of 49.74 to 50.19 % after trim at the three
+corners, and 89.50 to 91.23 deg and 49.33 to 50.20 % in the eight samples. The model bench gave calibrated
+spacings of 89.60 to 90.42 deg and duties of 49.55 to 50.77 % over the three corners, and took 26.0, 24.0 and
+36.1 minutes. The monitor block bench's chopped XOR offset is 0.085, 0.086 and 0.179 deg at tt, ss and ff
+(development runs of `make blocks`), within the plan's 0.35 deg.
 
 ### CPU time
 

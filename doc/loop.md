@@ -278,8 +278,7 @@ on a loaded machine.
 The short runs were cut earlier as follows:
 - the band search runs each band once
 - each oscillator run stops at 44 ns, which leaves 24 ns (19 periods at 800 MHz) after the 20 ns start
-- each pre-run measures 16 ring periods from 48 ns on and stops at 72 ns (see the note on the pre-run
-  window)
+- each pre-run measures the ring from 48 ns on and stops at 72 ns (see the note on the pre-run window)
 - the PFD and pump transfer of the model part runs at five errors, since its charge is straight within
   0.002 fC over +-20 ps
 
@@ -333,8 +332,8 @@ hurts ss, and only 5 % more R brings tt and ss inside (17.5 and 14.3 %), for whi
 no cause.
 
 The overshoot moves by 0.53 to 0.7 points for each 50 ppm of frequency offset at the step, so 20 % of the
-transistor's overshoot at tt spans only about 110 ppm either way. The pre-runs read that offset from 16 ring
-periods, whose single periods scatter by 0.8 ps rms at tt with the 25 ps step cap. The tt pre-run read
+transistor's overshoot at tt spans only about 110 ppm either way. The pre-runs of that CI run read the offset
+from the two end edges of 16 ring periods, whose single periods scatter by 0.8 ps rms at tt with the 25 ps step cap. The tt pre-run read
 +14 ppm this way, while the divided clock of the same run read -57 ppm over its last four periods. The
 model meets the row at tt with 50 to 200 ppm less offset than it is given, at ss with 0 to 200 ppm more
 and at ff with 0 to 150 ppm less.
@@ -343,6 +342,15 @@ A 400 ns run of the CI run's last tt pre-run deck, with the PFD held off as befo
 -30 ppm (-18 to -39 ppm over each 50 ns from 100 ns on, with vctrl steady), where the bench's 16 periods
 gave +14 ppm. With -30 ppm the model gives 15.4 % at tt (6.72 % against 5.83 %, 71.7 against 73.6 ns), and
 with the pump at Icp 19.2 %.
+
+The transistor loop does not end where the pre-run puts it. Over its last 20 reference cycles the mean of
+vctrl lies 0.120 mV above the preset at tt, 0.100 mV below it at ss and 0.076 mV below it at ff in the CI
+run of commit c3efade. With the local gain, that is a frequency offset at the step of -105, +95 and +43 ppm,
+which neither the pre-run's end edges nor a line through its edges sees, since the pre-run has the PFD and
+pump held off. Started with those offsets, the model agrees with the transistors within 1.4 % at tt and
+5.5 % at ss, and misses by 160 % at ff, where its overshoot reaches 11.21 % against 9.67 %. The offsets are
+read from the transistor run's own end state, so the bench does not use them, and the row is judged with
+the pre-run's offset.
 
 ## Bring-up
 
