@@ -90,8 +90,11 @@ The three rows that missed twice had their third recorded attempt, and the `.ci/
 fresh clone with an empty HOME did not finish green. The monitor bench at ff reached its 30-minute limit,
 and the loop bench at ss stalled in the whole core's operating point for 47 minutes until the run was
 stopped, so `lock` at ss and the monitor rows at ff were not judged. The monitor bench's limit is now 45
-minutes, and the operating point at ss is open (`loop_ss_start` in `signoff/pending`). The figures below are
-that run's where it finished.
+minutes, and a development run at ff then took 42.3 minutes and met `monitor_error` (-0.48 to -0.11 deg) and
+`trim_step` (0.270 deg). The loop bench's start state now also solves the idle mux and sets its nodes in the
+core, which got a development run at ss through that operating point. Lock at ss with it is not shown yet
+(`loop_ss_start` in `signoff/pending`). Nothing after commit 80bc745 has been through CI. The other figures
+below are that CI run's.
 
 - `monitor_mismatch` is met. The mux takes chop as an input and exchanges a and b with it, so the chopped
   reading cancels any a against b path difference and averages each phase over its two gates, whose nfets

@@ -1,0 +1,13 @@
+# Whole-core operating point at ss with the chopped mux
+
+## What failed
+In the CI run of commit 80bc745 the loop bench at ss stalled on its first pre-run. Dynamic gmin stepping, true gmin stepping and source stepping all failed on the whole core's operating point, and the transient operating point had not converged after 47 minutes, when the run was stopped. tt and ff went through.
+
+## Cause
+The monitor mux that exchanges a and b with chop is the cause. The same ss deck converged by true gmin stepping with the mux taken out, and with the earlier mux in its place. The node inside the mux that holds the stepping back was not found. The mux alone, idle at ss, solves its operating point directly.
+
+## Fix
+The loop bench's start state, which solves the bias, pump, hold and oscillator at the preset and hands their nodes to the core as `.nodeset`, now solves the idle mux too, on the converters' outputs, and hands its nodes over as well. With node sets taken from an idle operating point of the mux alone, the stalled ss pre-run deck converged by true gmin stepping.
+
+## Run
+The CI run's ss pre-run deck, run alone with the kit's start-up file: as it was (stepping failed), with more gmin and source steps (failed), with the ring's Q pair started apart (failed), without the mux (converged), with the earlier mux (converged), and with the mux's node sets (converged). With the change, `signoff sim signoff/keaquad.toml loop --corner ss --samples 0 -j 1` got through the first pre-run's operating point by true gmin stepping. That run had not finished when this note was written, so lock at ss with the change is not shown yet.
