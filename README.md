@@ -22,9 +22,9 @@ ref --> PFD (en) --> pump (N x gain code) --> R-C-C3 --> vctrl --> ring, 2 stage
 ## Results
 
 Every figure below comes from the `signoff run` of `signoff/keaquad.toml` and `signoff/kq_ring.toml` that
-`.ci/run` made in a fresh clone of commit c3efade (the CI run), unless the row says otherwise. Later commits
-change documents, `signoff/pending` and the logic bench's parameter sets, which are now the CI run's model
-bench files (the logic bench gave 0 failures in 203 checks with them in a development run). The source is the
+`.ci/run` made in a fresh clone of commit c3efade (the CI run), unless the row says otherwise. The third
+attempts below come from a later CI run. The logic bench's parameter sets are the model bench files of that
+later run (the logic bench gave 0 failures in 203 checks and no unknown outputs with them in a development run). The source is the
 schematic (transistors with junction areas and estimated wire loads, no layout yet) or the model (real-number
 SystemVerilog models and the loop equations, with parameters from block runs on the schematic at the same
 corner). The bench is named in the last column. Rows of the specification that are missed are in bold and
