@@ -5,9 +5,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
 import waves  # noqa: E402
-from loop import BenchError, bits, header, instance, ports, run_ngspice, same_names  # noqa: E402
+from spice import BenchError, bits, gain_bits, header, instance, ports, run_ngspice, same_names  # noqa: E402
 
 F_REF = 100e6
 REF_DELAY_S = 2.0137e-9    # off the round times, so the edges miss other breakpoints
@@ -187,7 +186,7 @@ def support(env, work):
 def bias_settle(env, work, tolerance=0.01, stop=6e-6):
     """Time from bias_en to the pump's up current within tolerance of its final value."""
     vdd = float(env["SIGNOFF_VDD"])
-    pins = bits("n", 2, 2) | bits("g", 4, loop.gain_bits()) | {"up": 1, "upb": 0, "dn": 0, "dnb": 1}
+    pins = bits("n", 2, 2) | bits("g", 4, gain_bits()) | {"up": 1, "upb": 0, "dn": 0, "dnb": 1}
     bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
     pump = instance("xcp", "kq_cp", same_names(ports("kq_cp"), vss="0", ib="ib_cp", vctrl="vout"))
     start = 100e-9
@@ -223,7 +222,7 @@ wrdata bias_settle.txt i(vout)
 def pump_currents(env, work, vout, n_codes=(0, 1, 2), gains=range(16)):
     """Up and down currents of every N and gain code at a fixed vctrl, by operating points in one run."""
     vdd = float(env["SIGNOFF_VDD"])
-    width = loop.gain_bits()
+    width = gain_bits()
     pins = {"bias_en": 1, "up": 1, "upb": 0, "dn": 0, "dnb": 1} | bits("n", 0, 2) | bits("g", 0, width)
     bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
     pump = instance("xcp", "kq_cp", same_names(ports("kq_cp"), vss="0", ib="ib_cp", vctrl="vout"))
@@ -262,7 +261,7 @@ Vout vout 0 {vout:.4f}
 
 def pfd_pump_deck(env, n_code, gain, vout, error, stop, name, step):
     vdd = float(env["SIGNOFF_VDD"])
-    width = loop.gain_bits()
+    width = gain_bits()
     pins = {"bias_en": 1, "pfd_en": 1} | bits("n", n_code, 2) | bits("g", gain, width)
     bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
     pfd = instance("xpfd", "kq_pfd", same_names(ports("kq_pfd"), vss="0", en="pfd_en"))

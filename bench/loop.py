@@ -1,18 +1,22 @@
-import importlib.util
 import json
 import os
 import re
 import resource
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockruns  # noqa: E402
 import loopdesign  # noqa: E402
+import model as model_bench  # noqa: E402
+import pump  # noqa: E402
 import waves  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import run as model_run  # noqa: E402
+from spice import (LEVELS, BenchError, bits, child_cpu_s, code_pins, gain_bits, header, instance,  # noqa: E402
+                   level_path, ports, run_ngspice, same_names, side_by_side, timed_ngspice)
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 100e6
@@ -37,142 +41,6 @@ OSC_STOP_S = 44e-9
 LOAD_STEP_V = 0.02                    # vctrl step that measures the capacitance on vctrl
 LOAD_STEP_AT_S = 26e-9
 PFD_ERRORS_S = (0.0, -10e-12, 10e-12, -20e-12, 20e-12)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# DECK PIECES
-
-DRIVER = """
-.subckt bench_inv vdd vss in out wp=2 wn=1
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends bench_inv
-"""
-
-
-LEVELS = ("kq_vco", "kq_core")
-
-
-def level_path(env, cell):
-    """The run's own copy of an upper level, taken once at the start of the run."""
-    copy = Path(env["SIGNOFF_DIR"]) / f"{cell}.spice"
-    if not copy.is_file():
-        copy.write_text((ROOT / "ip" / f"{cell}.spice").read_text())
-    return copy
-
-
-def header(env):
-    levels = "\n".join(f".include {level_path(env, cell)}" for cell in LEVELS)
-    return f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{levels}\n{DRIVER}"
-
-
-def cell_source(cell):
-    """Where a cell's port list is read: the run's netlist and level copies, else ip/.
-
-    Other parts edit ip/ while a long run goes on, so a run reads the copies it simulates.
-    """
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist and os.environ.get("SIGNOFF_DIR"):
-        if cell in LEVELS:
-            return level_path(os.environ, cell)
-        return Path(netlist)
-    return ROOT / "ip" / f"{cell}.spice"
-
-
-def ports(cell):
-    """Port names of a subcircuit, read from the netlist that the run simulates."""
-    path = cell_source(cell)
-    text = path.read_text()
-    found = re.search(rf"^\.subckt\s+{cell}\b(.*?)^(?!\+)", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not found:
-        raise BenchError(f"{path}: no .subckt line for {cell}")
-    names = found.group(1).replace("\n+", " ").split()
-    if not names or any("=" in name for name in names):
-        raise BenchError(f"{path}: unexpected port list {names}")
-    return [name.lower() for name in names]
-
-
-def instance(name, cell, nets):
-    """One instance with every port named; a port missing from nets is an error."""
-    missing = [port for port in ports(cell) if port not in nets]
-    if missing:
-        raise BenchError(f"{cell} has ports the bench does not drive: {' '.join(missing)}")
-    return f"{name} " + " ".join(nets[port] for port in ports(cell)) + f" {cell}"
-
-
-def code_pins(values):
-    """DC code pins through 1 kOhm from the bench rails."""
-    lines = ["Vhi bench_hi 0 {vdd}", "Vlo bench_lo 0 0"]
-    for pin, level in values.items():
-        rail = "bench_hi" if level else "bench_lo"
-        lines.append(f"Rcode_{pin} {pin} {rail} 1k")
-    return "\n".join(lines)
-
-
-def bits(name, value, width):
-    return {f"{name}{bit}": (value >> bit) & 1 for bit in range(width)}
-
-
-def gain_bits():
-    return sum(1 for port in ports("kq_cp") if re.fullmatch(r"g\d", port))
-
-
-def same_names(names, **renamed):
-    return {name: name for name in names} | renamed
-
-
-def child_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-# ngspice goes on past a netlist line it cannot read, so such a warning fails the run as an error does
-FAILED_LINE = re.compile(r"error|fatal|is not a valid .* line, ignored|simulation\(s\) aborted|timestep too small|"
-                         r"no such command|undefined parameter|unable to open", re.IGNORECASE)
-
-
-def timed_ngspice(deck_text, name, directory):
-    """One ngspice run -> (log text, CPU seconds of that process alone).
-
-    The process is reaped with wait4, because the model's block runs may have their own ngspice running
-    at the same time, and the children's total would count them too.
-    """
-    deck = directory / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=directory, stdout=stream,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        except BaseException:
-            process.kill()
-            process.wait()
-            raise
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines() if FAILED_LINE.search(line.lower().replace("reltol", ""))][:5]
-    if process.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {name}: {failed or process.returncode}")
-    return text, usage.ru_utime + usage.ru_stime
-
-
-def run_ngspice(deck_text, name, directory):
-    return timed_ngspice(deck_text, name, directory)[0]
-
-
-def side_by_side(calls, workers=2):
-    """Results of independent calls (function, *args) in their order, at most workers of them at a time.
-
-    The first failure is raised once every call has ended, so no ngspice is left running behind it.
-    """
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(*call) for call in calls]
-        wait(futures)
-    return [future.result() for future in futures]
 
 
 # OSCILLATOR RUNS
@@ -512,20 +380,6 @@ def corrected_preset(env, directory, band, gain, width, vctrl0, slope, start):
 
 # MODEL COMPARISON
 
-def model_runner():
-    """model/run.py as a module, or None while it is not in the tree."""
-    path = ROOT / "model" / "run.py"
-    if not path.is_file():
-        return None
-    spec = importlib.util.spec_from_file_location("model_run", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    for name in ("step_response", "write_params"):
-        if not hasattr(module, name):
-            raise BenchError(f"model/run.py has no {name}")
-    return module
-
-
 def load_deck(env, band, gain, width, vctrl, raw_prefix):
     """Everything the core hangs on vctrl except the filter: the loaded oscillator, the idle pump and the
     released hold. vctrl comes from a source that steps it by LOAD_STEP_V in the second run."""
@@ -629,8 +483,6 @@ def model_params(env, directory, vdd, band, gain, vctrl_lock):
     C3 carries everything else that hangs on vctrl (oscillator, pump, hold), which the filter's own run
     leaves out.
     """
-    blockruns, model_bench, pump = (sys.modules[name] for name in ("blockruns", "model", "pump"))
-
     work = directory / "model_blocks"
     work.mkdir(exist_ok=True)
     support = blockruns.support(env, work)
@@ -666,14 +518,14 @@ def step_figures(times, error):
             final)
 
 
-def model_comparison(directory, runner, blocks, band, gain, vctrl0, offset, step, cycles, transistor):
+def model_comparison(directory, blocks, band, gain, vctrl0, offset, step, cycles, transistor):
     """Largest relative difference of settling and overshoot, with both responses and the block figures."""
     params, figures = blocks
     path = directory / "loop_model_params.txt"
-    runner.write_params(params, path)
+    model_run.write_params(params, path)
     work = directory / "model_step"
     work.mkdir(exist_ok=True)
-    t_model, e_model = runner.step_response(path, N_DIV, band, gain, vctrl0, offset, step, cycles, work)
+    t_model, e_model = model_run.step_response(path, N_DIV, band, gain, vctrl0, offset, step, cycles, work)
     t_model = np.asarray(t_model, dtype=float)
     e_model = np.asarray(e_model, dtype=float)
     measured = step_figures(*transistor)
@@ -698,12 +550,6 @@ def main():
     target = N_DIV * F_REF
     for cell in LEVELS:
         level_path(env, cell)
-
-    # The model's block runs come from files that other parts edit, so they are loaded with this run's start.
-    runner = model_runner()
-    if runner is not None:
-        for name in ("blockruns", "model", "pump"):
-            importlib.import_module(name)
 
     # BAND, GAIN AND PRESET
     band, f_middle, v_middle = band_search(env, directory)
@@ -740,10 +586,8 @@ def main():
 
     # The block runs take the lock point from the corrected preset, which puts the divided clock within
     # 0.01 % of the reference, so they run in a second ngspice process beside the loop deck instead of after it.
-    calls = [(timed_ngspice, deck, "loop", directory)]
-    if runner is not None:
-        calls.append((model_params, env, directory, vdd, band, gain, vctrl0))
-    (text, loop_run_s), *blocks = side_by_side(calls)
+    calls = [(timed_ngspice, deck, "loop", directory), (model_params, env, directory, vdd, band, gain, vctrl0)]
+    (text, loop_run_s), blocks = side_by_side(calls)
     profile = rusage_lines(text)
     (directory / "loop_profile.txt").write_text("\n".join(profile) + "\n")
     for line in profile:
@@ -781,16 +625,12 @@ def main():
     # MODEL
     step_time = ref_edges[0]
     transistor = (ref_edges - step_time, error)
-    comparison = None
-    if runner is None:
-        print("model/run.py is not in the tree, so model_error_pct is not printed", file=sys.stderr)
-    else:
-        comparison = model_comparison(directory, runner, blocks[0], band, gain, vctrl0, offset, initial_error,
-                                      ref_edges.size, transistor)
-        with open(directory / "lock.csv", "a") as stream:
-            stream.write("\ntime_s,model_phase_error_s\n")
-            for time_value, error_value in zip(*comparison[3]):
-                stream.write(f"{step_time + time_value:.6e},{error_value:.6e}\n")
+    comparison = model_comparison(directory, blocks, band, gain, vctrl0, offset, initial_error, ref_edges.size,
+                                  transistor)
+    with open(directory / "lock.csv", "a") as stream:
+        stream.write("\ntime_s,model_phase_error_s\n")
+        for time_value, error_value in zip(*comparison[3]):
+            stream.write(f"{step_time + time_value:.6e},{error_value:.6e}\n")
 
     summary = {"corner": env["SIGNOFF_CORNER"], "band": band, "gain_code": gain, "kvco_mhz_per_v": kvco / 1e6,
                "local_kvco_mhz_per_v": slope / 1e6, "icp_ua": currents[gain] * 1e6, "vctrl_preset_v": vctrl0,
@@ -808,13 +648,12 @@ def main():
     ]
     if lock_time is not None:
         figures.append(("lock_time_us", (lock_time - ref_delay) * 1e6))
-    if comparison is not None:
-        model_error, measured, modelled, _, blocks = comparison
-        figures += list(blocks.items())
-        figures += [("model_error_pct", model_error * 100),
-                    ("settling_10pct_us", measured[0] * 1e6), ("model_settling_10pct_us", modelled[0] * 1e6),
-                    ("overshoot_pct", measured[1] * 100), ("model_overshoot_pct", modelled[1] * 100),
-                    ("final_error_ps", measured[2] * 1e12), ("model_final_error_ps", modelled[2] * 1e12)]
+    model_error, measured, modelled, _, block_figures = comparison
+    figures += list(block_figures.items())
+    figures += [("model_error_pct", model_error * 100),
+                ("settling_10pct_us", measured[0] * 1e6), ("model_settling_10pct_us", modelled[0] * 1e6),
+                ("overshoot_pct", measured[1] * 100), ("model_overshoot_pct", modelled[1] * 100),
+                ("final_error_ps", measured[2] * 1e12), ("model_final_error_ps", modelled[2] * 1e12)]
     figures += [("spacing_deg", value) for value in spacing]
     figures += [("duty_pct", value) for value in duties]
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -825,8 +664,6 @@ def main():
 
 
 if __name__ == "__main__":
-    # The model's block runs import this file as loop, so they must see this module and its BenchError.
-    sys.modules.setdefault("loop", sys.modules[__name__])
     try:
         main()
     except (RuntimeError, ValueError, KeyError, OSError) as error:

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import sys
@@ -9,11 +8,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockruns  # noqa: E402
-import loop  # noqa: E402
 import loopdesign  # noqa: E402
+import monitor as monitor_bench  # noqa: E402
 import osc  # noqa: E402
 import pump  # noqa: E402
-from loop import BenchError  # noqa: E402
+from spice import BenchError, child_cpu_s  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import run as model_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 100e6
@@ -141,35 +142,19 @@ def band_curve(freq, band, points):
 # MONITOR AND MODEL RUNS FROM OTHER PARTS
 
 def monitor_figures(env, work):
-    """Monitor lines of the parameter file from bench/monitor.py, or the reason they are missing."""
-    path = ROOT / "bench" / "monitor.py"
-    if not path.is_file():
-        return None, "bench/monitor.py does not exist, so the monitor figures are not measured"
-    spec = importlib.util.spec_from_file_location("monitor", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    if not hasattr(module, "model_parameters"):
-        return None, "bench/monitor.py has no model_parameters(env, directory)"
+    """Monitor lines of the parameter file, measured at this corner."""
     folder = work / "monitor"
     folder.mkdir(exist_ok=True)
-    figures = module.model_parameters(env, folder)
+    figures = monitor_bench.model_parameters(env, folder)
     missing = [name for name in MONITOR_NAMES if name not in figures]
     if missing:
-        return None, "bench/monitor.py gave no " + " ".join(missing)
+        return None, "the monitor extraction gave no " + " ".join(missing)
     return {name: [float(value) for value in figures[name]] for name in MONITOR_NAMES}, None
 
 
 def cold_start(params_path):
-    """The model's run from reset with kq_ctrl, or the reason it is missing."""
-    path = ROOT / "model" / "run.py"
-    if not path.is_file():
-        return None, "model/run.py does not exist, so settle, spacing and duty after calibration are not run"
-    spec = importlib.util.spec_from_file_location("model_run", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    if not hasattr(module, "cold_start"):
-        return None, "model/run.py has no cold_start"
-    return module.cold_start(params_path, n=8, workdir=params_path.parent / "cold_start"), None
+    """The model's run from reset with kq_ctrl."""
+    return model_run.cold_start(params_path, n=8, workdir=params_path.parent / "cold_start"), None
 
 
 # MAIN
@@ -186,7 +171,7 @@ def main():
     lap = {}
 
     def mark(step):
-        lap[step] = loop.child_cpu_s() + time.process_time()
+        lap[step] = child_cpu_s() + time.process_time()
 
     # SUPPORT BLOCKS
     support = blockruns.support(env, work)

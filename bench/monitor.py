@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
+from spice import BenchError  # noqa: E402
 
 PERIOD = 1.25e-9
 EDGE = 75e-12
@@ -52,9 +53,6 @@ START_GAIN = 0.8
 NOMINAL_STEP_DEG = 0.3
 NOMINAL_DUTY_STEP_PCT = 0.25
 
-
-class BenchError(RuntimeError):
-    pass
 
 
 # ARITHMETIC

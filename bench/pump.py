@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
-from loop import BenchError, run_ngspice  # noqa: E402
+from spice import BenchError, run_ngspice  # noqa: E402
 
 F_REF = 100e6
 ERRORS_S = (0.0, 5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12)

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
+from spice import BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 800e6
@@ -37,9 +38,6 @@ TRIM_LIMIT_S = 400e-9
 JOINT_RUNS = 3
 SPREAD_DONE, DUTY_DONE = 0.3, 0.3   # deg and %, good enough to stop
 
-
-class BenchError(RuntimeError):
-    pass
 
 
 # TRIM ARITHMETIC

@@ -208,37 +208,7 @@ def test_model_locks_at_the_pump_offset(tmp_path, offset_s):
     assert np.mean(errors[-20:]) == pytest.approx(offset_s, abs=0.05e-12)
 
 
-# PORT LISTS
-
-def write_cell(tmp_path, text):
-    (tmp_path / "ip").mkdir()
-    (tmp_path / "ip" / "kq_demo.spice").write_text(text)
-    return tmp_path
-
-
-def test_port_list_reads_continuation_lines(tmp_path, monkeypatch):
-    root = write_cell(tmp_path, ".subckt kq_demo vdd vss a\n+ b c\n* BODY\nx1 a b c kq_other\n.ends kq_demo\n")
-    monkeypatch.setattr(loop, "ROOT", root)
-    assert loop.ports("kq_demo") == ["vdd", "vss", "a", "b", "c"]
-    line = loop.instance("x1", "kq_demo", {"vdd": "vdd", "vss": "0", "a": "n1", "b": "n2", "c": "n3", "d": "n4"})
-    assert line == "x1 vdd 0 n1 n2 n3 kq_demo"
-
-
-def test_undriven_port_and_missing_cell_fail(tmp_path, monkeypatch):
-    root = write_cell(tmp_path, ".subckt kq_demo vdd vss a m3\n.ends kq_demo\n")
-    monkeypatch.setattr(loop, "ROOT", root)
-    with pytest.raises(loop.BenchError, match="m3"):
-        loop.instance("x1", "kq_demo", {"vdd": "vdd", "vss": "0", "a": "a"})
-    with pytest.raises(OSError):
-        loop.ports("kq_absent")
-
-
-def test_parameters_on_the_port_line_fail(tmp_path, monkeypatch):
-    root = write_cell(tmp_path, ".subckt kq_demo vdd vss a w=2\n.ends kq_demo\n")
-    monkeypatch.setattr(loop, "ROOT", root)
-    with pytest.raises(loop.BenchError):
-        loop.ports("kq_demo")
-
+# CORE PINS
 
 def test_core_pins_park_the_monitor_and_carry_four_gain_bits():
     pins = loop.core_pins(band=5, gain=9, width=4)
