@@ -6,12 +6,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
-from spice import BenchError, bits, gain_bits, header, instance, ports, run_ngspice, same_names  # noqa: E402
+from spice import (BenchError, bits, code_pins, gain_bits, header, instance, ports, run_ngspice,  # noqa: E402
+                   same_names)
 
 F_REF = 100e6
 REF_DELAY_S = 2.0137e-9    # off the round times, so the edges miss other breakpoints
 PHASES = ("i", "q", "ib", "qb")
 EDGE_S = 60e-12
+DUTY_CENTRE = 32
+LOAD_STEP_V = 0.02          # vctrl step that measures the capacitance on vctrl
+LOAD_STEP_AT_S = 26e-9
+LOAD_RUN_S = 24e-9          # ring edges after the step
 
 
 # DECK PIECES
@@ -481,3 +486,101 @@ wrdata ring.txt {saved}
         rises[phase] = rise
         duties.append(waves.duty(rise, fall[fall > rise[0]]))
     return phase_offsets(rises), tuple(duties), waves.frequency(rises["i"])
+
+
+# CAPACITANCE ON VCTRL
+
+def load_deck(env, band, gain, width, vctrl, raw_prefix, n=8):
+    """Everything the core hangs on vctrl except the filter: the loaded oscillator, the idle pump and the
+    released hold. vctrl comes from a source that steps it by LOAD_STEP_V in the second run."""
+    vdd = float(env["SIGNOFF_VDD"])
+    pins = {"bias_en": 1, "hold": 0, "p0": 0, "p1": 0, "rstb": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    pins |= bits("b", band, 4) | bits("n", n - 6, 2) | bits("g", gain, width)
+    for phase in ("i", "q", "ib", "qb"):
+        pins |= bits(f"d{phase}", DUTY_CENTRE, 6)
+    loads = []
+    for phase, net in (("i", "ci"), ("q", "cq"), ("ib", "cib"), ("qb", "cqb")):
+        nets = {"vdd": "vdd", "vss": "0", "ib": "ib_duty", "in": net, "out": f"u{phase}"}
+        nets |= {f"d{bit}": f"d{phase}{bit}" for bit in range(6)}
+        loads.append(instance(f"xduty_{phase}", "kq_duty", nets))
+    parts = [instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en")),
+             instance("xvco", "kq_vco", same_names(ports("kq_vco"), vring="vdd", vss="0", ib="ib_d2s")),
+             instance("xdiv", "kq_div", same_names(ports("kq_div"), vss="0")),
+             instance("xcp", "kq_cp", same_names(ports("kq_cp"), vss="0", ib="ib_cp")),
+             instance("xhold", "kq_vhold", same_names(ports("kq_vhold"), vss="0"))] + loads
+    parts = "\n".join(parts)
+    stop = LOAD_STEP_AT_S + 2e-9 + LOAD_RUN_S
+    runs = []
+    for index, step in enumerate((0.0, LOAD_STEP_V)):
+        runs.append(f"""alterparam step = {step}
+reset
+tran 20p {stop:.3e}
+write {raw_prefix}_{index}.raw v(clk) i(vset)""")
+    runs = "\n".join(runs)
+    return f"""* keaquad capacitance on vctrl besides the filter
+{header(env)}
+.param step = 0
+Vdd vdd 0 {{vdd}}
+{code_pins(pins)}
+{parts}
+Vset vctrl 0 pwl(0 {vctrl:.5f} {LOAD_STEP_AT_S:.3e} {vctrl:.5f} {LOAD_STEP_AT_S + 2e-9:.3e} {{{vctrl:.5f} + step}})
+.ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2}
+.option method=trap
+.control
+set filetype=binary
+save v(clk) i(vset)
+{runs}
+.endc
+.end
+"""
+
+
+def charge_to_edge(t, current, edges, start):
+    """charge_to_edge(t, current, edges, start) -> charge in C from start to the last edge, by the
+    trapezoid rule."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("time and current must be equal-length vectors with rising time")
+    if not np.all(np.isfinite(current)):
+        raise ValueError("NaN or infinity in the current")
+    if edges.size == 0 or not t[0] <= start < edges[-1] <= t[-1]:
+        raise ValueError(f"no edge after {start:g} s inside the run")
+    inside = (t > start) & (t < edges[-1])
+    times = np.concatenate(([start], t[inside], [edges[-1]]))
+    values = np.interp(times, t, current)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+
+
+def load_capacitance(base, stepped, step_v, start):
+    """load_capacitance(base, stepped, step_v, start) -> capacitance in F from two runs, each (t, current into
+    the node, ring edges after the step): the extra charge of the stepped run over step_v.
+
+    Each charge runs to its run's last ring edge, so that the ring's own kicks on the node, which do not
+    average out over a part of a period, cancel between the two runs.
+    """
+    if not step_v > 0:
+        raise ValueError(f"step must be positive, got {step_v}")
+    return (charge_to_edge(*stepped, start) - charge_to_edge(*base, start)) / step_v
+
+
+def vctrl_load(env, directory, band, gain, width, vctrl):
+    """Capacitance on vctrl besides the filter, from a vctrl step against a run without it."""
+    name = "vctrl_load"
+    run_ngspice(load_deck(env, band, gain, width, vctrl, directory / name), name, directory)
+    vdd = float(env["SIGNOFF_VDD"])
+    runs = []
+    for index in range(2):
+        t, data = waves.read_raw(directory / f"{name}_{index}.raw")
+        if "v(clk)" not in data or "i(vset)" not in data:
+            raise BenchError(f"{name}_{index}.raw lacks v(clk) or i(vset)")
+        edges = waves.rising_edges(t, data["v(clk)"], vdd / 2)
+        edges = edges[edges > LOAD_STEP_AT_S + 12e-9]
+        if edges.size == 0:
+            raise BenchError(f"{name}_{index}: the ring stopped after the vctrl step")
+        runs.append((t, -data["i(vset)"], edges))
+    load = load_capacitance(runs[0], runs[1], LOAD_STEP_V, LOAD_STEP_AT_S - 4e-9)
+    if not 0 < load < 5e-12:
+        raise BenchError(f"capacitance on vctrl of {load * 1e12:.3f} pF is out of range")
+    return load

@@ -8,10 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import blockruns  # noqa: E402
 import loopdesign  # noqa: E402
 import model as model_bench  # noqa: E402
-import pump  # noqa: E402
 import waves  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import run as model_run  # noqa: E402
@@ -38,9 +36,6 @@ LOCK_WINDOW = 20
 STEP_MAX_S = 25e-12
 ENABLE_NEVER_S = 1.0                  # enable edge of a pre-run, far past its stop
 OSC_STOP_S = 44e-9
-LOAD_STEP_V = 0.02                    # vctrl step that measures the capacitance on vctrl
-LOAD_STEP_AT_S = 26e-9
-PFD_ERRORS_S = (0.0, -10e-12, 10e-12, -20e-12, 20e-12)
 
 
 # OSCILLATOR RUNS
@@ -380,136 +375,6 @@ def corrected_preset(env, directory, band, gain, width, vctrl0, slope, start):
 
 # MODEL COMPARISON
 
-def load_deck(env, band, gain, width, vctrl, raw_prefix):
-    """Everything the core hangs on vctrl except the filter: the loaded oscillator, the idle pump and the
-    released hold. vctrl comes from a source that steps it by LOAD_STEP_V in the second run."""
-    vdd = float(env["SIGNOFF_VDD"])
-    pins = {"bias_en": 1, "hold": 0, "p0": 0, "p1": 0, "rstb": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
-    pins |= bits("b", band, 4) | bits("n", N_DIV - 6, 2) | bits("g", gain, width)
-    for phase in ("i", "q", "ib", "qb"):
-        pins |= bits(f"d{phase}", DUTY_CODE, 6)
-    loads = []
-    for phase, net in (("i", "ci"), ("q", "cq"), ("ib", "cib"), ("qb", "cqb")):
-        nets = {"vdd": "vdd", "vss": "0", "ib": "ib_duty", "in": net, "out": f"u{phase}"}
-        nets |= {f"d{bit}": f"d{phase}{bit}" for bit in range(6)}
-        loads.append(instance(f"xduty_{phase}", "kq_duty", nets))
-    parts = [instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en")),
-             instance("xvco", "kq_vco", same_names(ports("kq_vco"), vring="vdd", vss="0", ib="ib_d2s")),
-             instance("xdiv", "kq_div", same_names(ports("kq_div"), vss="0")),
-             instance("xcp", "kq_cp", same_names(ports("kq_cp"), vss="0", ib="ib_cp")),
-             instance("xhold", "kq_vhold", same_names(ports("kq_vhold"), vss="0"))] + loads
-    parts = "\n".join(parts)
-    stop = LOAD_STEP_AT_S + 2e-9 + OSC_STOP_S - SETTLED_S
-    runs = []
-    for index, step in enumerate((0.0, LOAD_STEP_V)):
-        runs.append(f"""alterparam step = {step}
-reset
-tran 20p {stop:.3e}
-write {raw_prefix}_{index}.raw v(clk) i(vset)""")
-    runs = "\n".join(runs)
-    return f"""* keaquad capacitance on vctrl besides the filter
-{header(env)}
-.param step = 0
-Vdd vdd 0 {{vdd}}
-{code_pins(pins)}
-{parts}
-Vset vctrl 0 pwl(0 {vctrl:.5f} {LOAD_STEP_AT_S:.3e} {vctrl:.5f} {LOAD_STEP_AT_S + 2e-9:.3e} {{{vctrl:.5f} + step}})
-.ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2}
-.option method=trap
-.control
-set filetype=binary
-save v(clk) i(vset)
-{runs}
-.endc
-.end
-"""
-
-
-def charge_to_edge(t, current, edges, start):
-    """charge_to_edge(t, current, edges, start) -> charge in C from start to the last edge, by the
-    trapezoid rule."""
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    edges = np.asarray(edges, dtype=float)
-    if t.ndim != 1 or t.shape != current.shape or t.size < 2 or np.any(np.diff(t) <= 0):
-        raise ValueError("time and current must be equal-length vectors with rising time")
-    if not np.all(np.isfinite(current)):
-        raise ValueError("NaN or infinity in the current")
-    if edges.size == 0 or not t[0] <= start < edges[-1] <= t[-1]:
-        raise ValueError(f"no edge after {start:g} s inside the run")
-    inside = (t > start) & (t < edges[-1])
-    times = np.concatenate(([start], t[inside], [edges[-1]]))
-    values = np.interp(times, t, current)
-    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
-
-
-def load_capacitance(base, stepped, step_v, start):
-    """load_capacitance(base, stepped, step_v, start) -> capacitance in F from two runs, each (t, current into
-    the node, ring edges after the step): the extra charge of the stepped run over step_v.
-
-    Each charge runs to its run's last ring edge, so that the ring's own kicks on the node, which do not
-    average out over a part of a period, cancel between the two runs.
-    """
-    if not step_v > 0:
-        raise ValueError(f"step must be positive, got {step_v}")
-    return (charge_to_edge(*stepped, start) - charge_to_edge(*base, start)) / step_v
-
-
-def vctrl_load(env, directory, band, gain, width, vctrl):
-    """Capacitance on vctrl besides the filter, from a vctrl step against a run without it."""
-    name = "vctrl_load"
-    run_ngspice(load_deck(env, band, gain, width, vctrl, directory / name), name, directory)
-    vdd = float(env["SIGNOFF_VDD"])
-    runs = []
-    for index in range(2):
-        t, data = waves.read_raw(directory / f"{name}_{index}.raw")
-        if "v(clk)" not in data or "i(vset)" not in data:
-            raise BenchError(f"{name}_{index}.raw lacks v(clk) or i(vset)")
-        edges = waves.rising_edges(t, data["v(clk)"], vdd / 2)
-        edges = edges[edges > LOAD_STEP_AT_S + 12e-9]
-        if edges.size == 0:
-            raise BenchError(f"{name}_{index}: the ring stopped after the vctrl step")
-        runs.append((t, -data["i(vset)"], edges))
-    load = load_capacitance(runs[0], runs[1], LOAD_STEP_V, LOAD_STEP_AT_S - 4e-9)
-    if not 0 < load < 5e-12:
-        raise BenchError(f"capacitance on vctrl of {load * 1e12:.3f} pF is out of range")
-    return load
-
-
-def model_params(env, directory, vdd, band, gain, vctrl_lock):
-    """The loop's model parameters from block runs at this corner, with the figures behind the pump and
-    filter entries.
-
-    C3 carries everything else that hangs on vctrl (oscillator, pump, hold), which the filter's own run
-    leaves out.
-    """
-    work = directory / "model_blocks"
-    work.mkdir(exist_ok=True)
-    support = blockruns.support(env, work)
-    presets = support["presets"]
-    freq, _, _, points = model_bench.oscillator_table(work, vdd, presets)
-    currents, _ = blockruns.pump_currents(env, work, presets[1])
-    near = pump.transfer(env, work, gain, N_DIV, PFD_ERRORS_S, vctrl_lock)
-    pfd_delay = blockruns.loop_delay(env, work, N_DIV - 6, gain, vctrl_lock, near["icp_a"])
-    div_delay = blockruns.divider_delay(env, work)
-    load = vctrl_load(env, work, band, gain, gain_bits(), vctrl_lock)
-
-    params = {"vdd_v": [vdd], "fref_hz": [F_REF], "vctrl_points_v": list(points),
-              "pump_mismatch": [near["icp_up_a"] / near["icp_dn_a"] - 1], "pump_offset_s": [near["offset_s"]],
-              "pump_gain": [(near["gain_above"] + near["gain_below"]) / 2],
-              "pfd_reset_s": [near["reset_s"]], "pfd_delay_s": [pfd_delay], "div_delay_s": [div_delay],
-              "filter_r_ohm": [support["r"]], "filter_c_f": [support["c"]], "filter_c3_f": [support["c3"] + load],
-              "hold_r_ohm": [support["hold_r"]], "preset_v": list(presets)}
-    for n in (6, 7, 8):
-        params[f"icp_a_n{n}"] = [sum(currents[(n - 6, code)]) / 2 for code in range(16)]
-    for number in range(16):
-        params[f"band_freq_hz_{number}"] = list(model_bench.band_curve(freq, number, points)[2])
-    figures = {"pump_offset_ps": near["offset_s"] * 1e12, "pump_alignment_ps": near["alignment_s"] * 1e12,
-               "pump_gain_frac": min(near["gain_above"], near["gain_below"]), "filter_c3_pf": support["c3"] * 1e12,
-               "vctrl_load_pf": load * 1e12}
-    return params, figures
-
-
 def step_figures(times, error):
     """10 % settling time and output overshoot from the first sample on, both against the mean of the
     last 20 samples."""
@@ -586,7 +451,7 @@ def main():
 
     # The block runs take the lock point from the corrected preset, which puts the divided clock within
     # 0.01 % of the reference, so they run in a second ngspice process beside the loop deck instead of after it.
-    calls = [(timed_ngspice, deck, "loop", directory), (model_params, env, directory, vdd, band, gain, vctrl0)]
+    calls = [(timed_ngspice, deck, "loop", directory), (model_bench.loop_params, env, directory, vdd, band, gain, vctrl0)]
     (text, loop_run_s), blocks = side_by_side(calls)
     profile = rusage_lines(text)
     (directory / "loop_profile.txt").write_text("\n".join(profile) + "\n")

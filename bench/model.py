@@ -26,6 +26,7 @@ WINDOW_POINTS = 8
 TARGETS_HZ = (600e6, 700e6, 800e6)
 NEAR_V = 0.03                     # a window point this close to a preset is dropped
 PFD_ERRORS_S = (0.0, -5e-12, 5e-12, -10e-12, 10e-12, -20e-12, 20e-12)
+LOOP_PFD_ERRORS_S = (0.0, -10e-12, 10e-12, -20e-12, 20e-12)
 DUTY_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 SKEW_CODES = (0, 32, 64, 96, 127)
 
@@ -155,6 +156,42 @@ def monitor_figures(env, work):
 def cold_start(params_path):
     """The model's run from reset with kq_ctrl."""
     return model_run.cold_start(params_path, n=8, workdir=params_path.parent / "cold_start"), None
+
+
+# LOOP BENCH'S MODEL
+
+def loop_params(env, directory, vdd, band, gain, vctrl_lock, n=8):
+    """The loop's model parameters from block runs at this corner, with the figures behind the pump and
+    filter entries.
+
+    C3 carries everything else that hangs on vctrl (oscillator, pump, hold), which the filter's own run
+    leaves out.
+    """
+    work = directory / "model_blocks"
+    work.mkdir(exist_ok=True)
+    support = blockruns.support(env, work)
+    presets = support["presets"]
+    freq, _, _, points = oscillator_table(work, vdd, presets)
+    currents, _ = blockruns.pump_currents(env, work, presets[1])
+    near = pump.transfer(env, work, gain, n, LOOP_PFD_ERRORS_S, vctrl_lock)
+    pfd_delay = blockruns.loop_delay(env, work, n - 6, gain, vctrl_lock, near["icp_a"])
+    div_delay = blockruns.divider_delay(env, work)
+    load = blockruns.vctrl_load(env, work, band, gain, blockruns.gain_bits(), vctrl_lock)
+
+    params = {"vdd_v": [vdd], "fref_hz": [F_REF], "vctrl_points_v": list(points),
+              "pump_mismatch": [near["icp_up_a"] / near["icp_dn_a"] - 1], "pump_offset_s": [near["offset_s"]],
+              "pump_gain": [(near["gain_above"] + near["gain_below"]) / 2],
+              "pfd_reset_s": [near["reset_s"]], "pfd_delay_s": [pfd_delay], "div_delay_s": [div_delay],
+              "filter_r_ohm": [support["r"]], "filter_c_f": [support["c"]], "filter_c3_f": [support["c3"] + load],
+              "hold_r_ohm": [support["hold_r"]], "preset_v": list(presets)}
+    for divide in DIVIDES:
+        params[f"icp_a_n{divide}"] = [sum(currents[(divide - 6, code)]) / 2 for code in range(16)]
+    for number in range(16):
+        params[f"band_freq_hz_{number}"] = list(band_curve(freq, number, points)[2])
+    figures = {"pump_offset_ps": near["offset_s"] * 1e12, "pump_alignment_ps": near["alignment_s"] * 1e12,
+               "pump_gain_frac": min(near["gain_above"], near["gain_below"]), "filter_c3_pf": support["c3"] * 1e12,
+               "vctrl_load_pf": load * 1e12}
+    return params, figures
 
 
 # MAIN

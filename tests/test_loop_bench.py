@@ -7,6 +7,7 @@ import pytest
 
 BENCH = Path(__file__).resolve().parent.parent / "bench"
 sys.path.insert(0, str(BENCH))
+import blockruns  # noqa: E402
 import loop  # noqa: E402
 import waves  # noqa: E402
 
@@ -171,25 +172,25 @@ def ring_run(period_after, step_v, capacitance, ripple=100e-6, step_at=26e-9, ra
 def test_load_capacitance_known_answer_under_ring_kicks():
     base = ring_run(1.25e-9, 0.0, 0.2e-12)
     stepped = ring_run(1.22e-9, 0.02, 0.2e-12)
-    assert loop.load_capacitance(base, stepped, 0.02, 22e-9) == pytest.approx(0.2e-12, rel=0.02)
-    assert loop.load_capacitance(stepped, base, 0.02, 22e-9) == pytest.approx(-0.2e-12, rel=0.02)
+    assert blockruns.load_capacitance(base, stepped, 0.02, 22e-9) == pytest.approx(0.2e-12, rel=0.02)
+    assert blockruns.load_capacitance(stepped, base, 0.02, 22e-9) == pytest.approx(-0.2e-12, rel=0.02)
 
 
 def test_load_capacitance_scales_with_the_step():
     base = ring_run(1.25e-9, 0.0, 0.4e-12)
     stepped = ring_run(1.22e-9, 0.01, 0.4e-12)
-    assert loop.load_capacitance(base, stepped, 0.01, 22e-9) == pytest.approx(0.4e-12, rel=0.02)
+    assert blockruns.load_capacitance(base, stepped, 0.01, 22e-9) == pytest.approx(0.4e-12, rel=0.02)
 
 
 def test_load_capacitance_without_edges_or_step_fails():
     base = ring_run(1.25e-9, 0.0, 0.2e-12)
     stepped = ring_run(1.22e-9, 0.02, 0.2e-12)
     with pytest.raises(ValueError):
-        loop.load_capacitance(base, (stepped[0], stepped[1], np.array([])), 0.02, 22e-9)
+        blockruns.load_capacitance(base, (stepped[0], stepped[1], np.array([])), 0.02, 22e-9)
     with pytest.raises(ValueError):
-        loop.load_capacitance(base, stepped, 0.0, 22e-9)
+        blockruns.load_capacitance(base, stepped, 0.0, 22e-9)
     with pytest.raises(ValueError):
-        loop.load_capacitance(base, (stepped[0], np.full(stepped[0].size, np.nan), stepped[2]), 0.02, 22e-9)
+        blockruns.load_capacitance(base, (stepped[0], np.full(stepped[0].size, np.nan), stepped[2]), 0.02, 22e-9)
 
 
 # PUMP MODEL IN LOCK
