@@ -1,96 +1,38 @@
 import math
 import os
-import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
+from monitor_chain import (AVERAGE_PERIODS, CLOCK_S, DUTY_BITS, DUTY_CENTRE, EDGE, NOMINAL_DEG,  # noqa: E402
+                           OFFSET_BOUND_V, PAIR_PHASES, PAIRS, PERIOD, SKEW_BITS, SKEW_CENTRE,
+                           START, STEP_MAX_S, STOP_S, TRIMMED, Chain, code_bits, mean, slope, spacing_deg,
+                           threshold)
 from spice import BenchError  # noqa: E402
 
-PERIOD = 1.25e-9
-EDGE = 75e-12
-START = 0.2e-9
-PHASES = ("i", "q", "ib", "qb")
-NOMINAL_DEG = {"i": 0.0, "q": 90.0, "ib": 180.0, "qb": 270.0}
-PAIRS = ("iq", "qib", "ibqb", "qbi")
-PAIR_PHASES = {"iq": ("i", "q"), "qib": ("q", "ib"), "ibqb": ("ib", "qb"), "qbi": ("qb", "i")}
-TRIMMED = {"iq": "q", "qib": "ib", "ibqb": "qb", "qbi": "qb"}
-SKEW_BITS = 7
-DUTY_BITS = 6
-SKEW_CENTRE = 64
-DUTY_CENTRE = 32
 SKEW_WINDOW = 8
 DUTY_WINDOW = 4
 SWEEP_DEG = (-10.0, 0.0, 10.0)
 SAMPLE_SWEEP_DEG = (-10.0, 10.0)
 DUTY_KNOWN_PCT = 0.4
-
-# One decision run: the phases start, the leg inputs are averaged over two
-# periods and the comparator is clocked at the end of that window.
-SETTLE_S = START + 2 * PERIOD
-AVERAGE_PERIODS = 2
-CLOCK_S = SETTLE_S + AVERAGE_PERIODS * PERIOD
-STOP_S = CLOCK_S + 0.9e-9
 DELAY_STOP_S = START + 3.2 * PERIOD
 # The first edges after the start run up to 1.3 ps early at ss while the duty trim
 # settles, so chain delays are timed on the same later cycles at every code.
 DELAY_CYCLES = (3, 4)
 DELAY_REACH_S = 1.8e-9     # longest chain delay at any corner and code, with margin
 DELAY_STEP_S = 5e-12       # at 20 ps, single steps read up to 1 ps off
-TAU_STOP_S = 20e-9
-STEP_MAX_S = 20e-12
 RUNS_PER_DECISION = 4
 RESIDUAL_V = 1e-3          # 0.05 deg at 20 mV/deg
 RESIDUAL_REACH = 1.5
-OFFSET_BOUND_V = 10e-3
 THRESHOLD_GUARD_V = 2e-3
-START_GAIN = 0.8
 NOMINAL_STEP_DEG = 0.3
 NOMINAL_DUTY_STEP_PCT = 0.25
 
 
-
 # ARITHMETIC
-
-def mean(t, v, t0, t1):
-    """Time average of v over [t0, t1] by the trapezoid rule, with the window ends interpolated."""
-    t, v = waves._signal(t, v)
-    t0, t1 = float(t0), float(t1)
-    if not (t[0] <= t0 < t1 <= t[-1]):
-        raise ValueError(f"window [{t0}, {t1}] is empty or outside the data [{t[0]}, {t[-1]}]")
-    inside = (t > t0) & (t < t1)
-    grid = np.concatenate(([t0], t[inside], [t1]))
-    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2.0 / (t1 - t0))
-
-
-def code_bits(name, code, width):
-    """{name0: bit0, ...} for a code of width bits, checked for range."""
-    code = int(code)
-    if not 0 <= code < 2 ** width:
-        raise ValueError(f"{name} code {code} is outside 0..{2 ** width - 1}")
-    return {f"{name}{bit}": (code >> bit) & 1 for bit in range(width)}
-
-
-def spacing_deg(early, late, period=PERIOD):
-    """Mean lag in degrees from each early edge to the next late edge (one edge of each at least)."""
-    early = waves._edges(early, 1, "early edges")
-    late = waves._edges(late, 1, "late edges")
-    period = waves._positive(period, "period")
-    position = np.searchsorted(late, early, side="right")
-    valid = position < late.size
-    if not np.any(valid):
-        raise ValueError("no late edge follows an early edge")
-    lag = late[position[valid]] - early[valid]
-    if np.any(lag >= period):
-        raise ValueError("a late edge is more than a period after its early edge")
-    return float(np.mean(lag) / period * 360.0)
-
 
 def cycle_delay(source, edges, rough, cycles, period=PERIOD):
     """Mean delay of the edges that answer the source edges of the given cycles (0 is the first source edge).
@@ -143,244 +85,23 @@ def mean_code(first, second, top=2 ** SKEW_BITS - 1):
     return min((int(first) + int(second) + 2) // 2, int(top))
 
 
-def threshold(inputs, decisions, tolerance=0.0):
-    """Comparator threshold bracket (low, high) from settled inputs and their decisions (True for out high).
-
-    Decisions that overlap by up to tolerance give a bracket of zero width at the middle of the overlap.
-    """
-    inputs = np.asarray(inputs, dtype=float)
-    decisions = np.asarray(decisions, dtype=bool)
-    if inputs.size != decisions.size or inputs.size == 0:
-        raise ValueError("inputs and decisions must be non-empty and of one length")
-    if not np.all(np.isfinite(inputs)):
-        raise ValueError("an input is not finite")
-    if decisions.all() or not decisions.any():
-        raise ValueError("every decision has one sign, so the threshold is not bracketed")
-    low = float(inputs[~decisions].max())
-    high = float(inputs[decisions].min())
-    if low - high > tolerance:
-        raise ValueError(f"decisions overlap: out low at {low:.6g} V and out high at {high:.6g} V")
-    if low >= high:
-        return (low + high) / 2, (low + high) / 2
-    return low, high
-
-
-def slope(x, y):
-    """Least-squares slope of y against x (two distinct x at least)."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.size != y.size or x.size < 2 or np.ptp(x) == 0:
-        raise ValueError("need two or more points with distinct x")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError("a point is not finite")
-    return float(np.polyfit(x, y, 1)[0])
-
-
-# DECK
-
-DRIVER = """
-.subckt bench_inv vdd vss in out wp=2 wn=1
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends bench_inv
-
-.subckt bench_drv vdd vss in out
-x1 vdd vss in mid bench_inv wp=2 wn=1
-x2 vdd vss mid out bench_inv wp=8 wn=4
-.ends bench_drv
-"""
-
-SAVED = ["v(ph_i)", "v(ph_q)", "v(ph_ib)", "v(ph_qb)", "v(xleg.la)", "v(xleg.lb)", "v(fx)", "v(fxn)",
-         "v(out)", "v(xcomp.on)", "v(xcomp.op)"]
-
-
-def default_settings():
-    settings = {"chop": 0, "tclk": CLOCK_S, "ma0": 0.9, "fx0": 0.9, "mb0": 0.9, "fxn0": 0.9, "qs": 0}
-    settings |= code_bits("m", 0, 4)
-    for phase in PHASES:
-        settings[f"skew_{phase}"] = 0.0
-        settings[f"width_{phase}"] = 0.0
-        settings |= code_bits(f"s{phase}", SKEW_CENTRE, SKEW_BITS)
-        settings |= code_bits(f"d{phase}", DUTY_CENTRE, DUTY_BITS)
-    return settings
-
-
-def deck(env):
-    """Four phases through duty trim, skew trim and spine, into the monitor; every setting is a parameter."""
-    settings = default_settings()
-    lines = ["* keaquad skew monitor at 800 MHz",
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}",
-             DRIVER,
-             f".param period={PERIOD} tedge={EDGE} tstart={START}"]
-    names = sorted(settings)
-    for k in range(0, len(names), 8):
-        lines.append(".param " + " ".join(f"{name}={settings[name]}" for name in names[k:k + 8]))
-
-    lines += ["", "* SUPPLIES",
-              "* The monitor has its own supply so that its current can be read apart from the chains.",
-              "Vdd vdd 0 {vdd}", "Vmon vmon 0 {vdd}", "Vhi bench_hi 0 {vdd}", "Rbias_en bias_en bench_hi 1k",
-              "xbias vdd 0 bias_en ib_cp ib_d2s ib_duty ib_vhold kq_bias"]
-
-    for phase in PHASES:
-        delay = f"tstart+period*({NOMINAL_DEG[phase]}+skew_{phase})/360"
-        width = f"period*(0.5+width_{phase}/100)-tedge"
-        lines += ["", f"* PHASE {phase.upper()}",
-                  f"Vsrc_{phase} src_{phase} 0 pulse(0 {{vdd}} {{{delay}}} {{tedge}} {{tedge}} {{{width}}} {{period}})",
-                  f"xdrv_{phase} vdd 0 src_{phase} c_{phase} bench_drv"]
-        for bit in range(DUTY_BITS):
-            lines += [f"Vd{phase}{bit} dc{phase}{bit} 0 {{vdd*d{phase}{bit}}}", f"Rd{phase}{bit} dc{phase}{bit} d{phase}{bit} 1k"]
-        for bit in range(SKEW_BITS):
-            lines += [f"Vs{phase}{bit} sc{phase}{bit} 0 {{vdd*s{phase}{bit}}}", f"Rs{phase}{bit} sc{phase}{bit} s{phase}{bit} 1k"]
-        duty_pins = " ".join(f"d{phase}{bit}" for bit in range(DUTY_BITS))
-        skew_pins = " ".join(f"s{phase}{bit}" for bit in range(SKEW_BITS))
-        lines += [f"xduty_{phase} vdd 0 ib_duty c_{phase} {duty_pins} u_{phase} kq_duty",
-                  f"xskew_{phase} vdd 0 u_{phase} {skew_pins} w_{phase} kq_skew",
-                  f"xspine_{phase} vdd 0 w_{phase} ph_{phase} kq_spine",
-                  f"Cspine_{phase} ph_{phase} 0 150f"]
-
-    lines += ["", "* MONITOR CODES"]
-    for pin in ("m0", "m1", "m2", "m3", "chop"):
-        lines += [f"V{pin} {pin}s 0 {{vdd*{pin}}}", f"R{pin} {pin}s {pin} 1k"]
-    lines += ["", "* COMPARATOR CLOCK",
-              "Vck ckp 0 pulse(0 {vdd} {tclk-tedge/2} {tedge} {tedge} 4n 10n)",
-              "xdck vdd 0 ckp cclk bench_drv",
-              "", "* MONITOR",
-              "xmux vmon 0 ph_i ph_q ph_ib ph_qb m0 m1 m2 m3 chop a b kq_monmux",
-              "xgate vmon 0 a b x xn kq_xor",
-              "xleg vmon 0 chop x xn fx fxn kq_rcleg",
-              "xcomp vmon 0 cclk fx fxn out kq_comp",
-              "xlogic vdd 0 out outl bench_inv wp=0.84 wn=0.42",
-              "", "* START",
-              "* The legs start near their settled values so that a decision needs no 50 ns settling.",
-              ".ic v(xleg.ma)={ma0} v(fx)={fx0} v(xleg.mb)={mb0} v(fxn)={fxn0}",
-              ".ic v(xcomp.q)={qs*vdd} v(xcomp.qb)={vdd-qs*vdd}",
-              ".option method=trap klu",
-              ".end"]
-    return "\n".join(lines) + "\n"
-
-
-# SESSION
-
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
-                   r"no such command|Undefined parameter|Unable to open|singular matrix|doAnalyses:", re.I)
-
-
-class Session:
-    """One ngspice process in pipe mode, so that every run of a corner shares one mismatch sample."""
-
-    def __init__(self, env, directory):
-        self.env = env
-        self.directory = Path(directory)
-        self.vdd = float(env["SIGNOFF_VDD"])
-        self.settings = default_settings()
-        self.count = 0
-        self.runs = 0
-        deck_path = self.directory / "monitor.sp"
-        deck_path.write_text(deck(env))
-        self.log = open(self.directory / "monitor.log", "w")
-        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck_path)], cwd=self.directory,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        text=True, bufsize=1)
-        self.command("set num_threads=1\nset filetype=binary")
-
-    def command(self, text):
-        """Send commands and return their output, failing on any ngspice error."""
-        self.count += 1
-        marker = f"@@done{self.count}@@"
-        self.log.write(text + "\n")
-        began = time.perf_counter()
-        self.process.stdin.write(text + f"\necho {marker}\n")
-        self.process.stdin.flush()
-        output = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise BenchError(f"ngspice ended during: {text.splitlines()[0]}")
-            if line.strip() == marker:
-                break
-            output.append(line.rstrip("\n"))
-        self.log.write("\n".join(output) + f"\n* wall {time.perf_counter() - began:.3f} s\n")
-        self.log.flush()
-        failed = [line for line in output if ERROR.search(line)]
-        if failed:
-            raise BenchError(f"ngspice failed on {text.splitlines()[0]!r}: {failed[:3]}")
-        return output
-
-    def run(self, changes, stop, step=STEP_MAX_S):
-        """One transient with some settings changed; returns (time, vectors)."""
-        self.settings |= changes
-        alters = "\n".join(f"alterparam {name}={value:.9g}" for name, value in changes.items())
-        self.runs += 1
-        raw = self.directory / "run.raw"
-        if raw.exists():
-            raw.unlink()
-        self.command(f"{alters}\nreset\ntran 5p {stop:.6e} 0 {step:.3e}\n"
-                     f"write {raw} {' '.join(SAVED)}\nrusage all\ndestroy all")
-        return waves.read_raw(raw)
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait(timeout=60)
-        self.log.close()
-
-    def cpu_s(self):
-        """CPU time of this process and its finished children."""
-        usage = os.times()
-        return usage.user + usage.system + usage.children_user + usage.children_system
-
 
 # MONITOR
 
-class Monitor:
+class Monitor(Chain):
     """The calibration's searches on the transistor monitor, one corner or sample."""
 
-    settle_s = SETTLE_S
-
     def __init__(self, env, directory):
-        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-            if not env.get(key):
-                raise BenchError(f"{key} is not set")
-        self.session = Session(env, directory)
-        self.vdd = self.session.vdd
+        super().__init__(env, directory)
         self.spacings = {}        # (pair, skew, width, code) -> (rising, mean) spacing, deg
         self.delays = {}          # (pair, code) -> trimmed chain's (rise, fall) delay, s
         self.history = {}         # context -> [(code, la, lb, zero-residual start a, b)]
         self.decisions = []       # (comparator input at the clock, out high)
         self.gain_points = []     # (spine spacing in deg, leg input difference) in chop 0
-        self.tau = None
         self.offsets = {}         # (kind, chop) -> last zero-residual start less average, legs a and b
         self.guesses = {}
         self.slopes = {}          # (kind, chop[, sign]) -> [leg input change per code, legs a and b]
         self.decided = {}         # (pair, code, chop, skew, width) -> spacing found too large
-        self.gain_a = self.gain_b = START_GAIN
-        self.duty_codes = {phase: DUTY_CENTRE for phase in PHASES}
-
-    def close(self):
-        self.session.close()
-
-    # Settings
-
-    def _pair_settings(self, pair, chop, skew, width):
-        early, late = PAIR_PHASES[pair]
-        changes = {f"skew_{phase}": 0.0 for phase in PHASES} | {f"width_{phase}": 0.0 for phase in PHASES}
-        changes[f"skew_{late}"] = float(skew)
-        changes[f"width_{late}"] = float(width)
-        changes |= code_bits("m", PAIRS.index(pair), 4) | {"chop": int(chop)}
-        for phase in PHASES:
-            changes |= code_bits(f"s{phase}", SKEW_CENTRE, SKEW_BITS)
-            changes |= code_bits(f"d{phase}", self.duty_codes[phase], DUTY_BITS)
-        return changes
-
-    def _duty_settings(self, phase, chop, width):
-        changes = {f"skew_{p}": 0.0 for p in PHASES} | {f"width_{p}": 0.0 for p in PHASES}
-        changes[f"width_{phase}"] = float(width)
-        changes |= code_bits("m", 4 + PHASES.index(phase), 4) | {"chop": int(chop)}
-        for p in PHASES:
-            changes |= code_bits(f"s{p}", SKEW_CENTRE, SKEW_BITS) | code_bits(f"d{p}", self.duty_codes[p], DUTY_BITS)
-        return changes
 
     # Runs
 
@@ -393,15 +114,6 @@ class Monitor:
         if edges.size < 1:
             raise BenchError(f"phase {phase} never rises")
         return float(edges[0])
-
-    def _edges(self, t, data, phase):
-        threshold = self.vdd / 2
-        later = t > self.settle_s - PERIOD / 2
-        rise = waves.rising_edges(t[later], data[f"v(ph_{phase})"][later], threshold)
-        fall = waves.falling_edges(t[later], data[f"v(ph_{phase})"][later], threshold)
-        if rise.size < 1 or fall.size < 1:
-            raise BenchError(f"phase {phase} has no edge after {self.settle_s * 1e9:.2f} ns")
-        return rise, fall
 
     def _record(self, t, data, pair, code, skew, width):
         """Spacing of the pair (rising, mean of rising and falling), for this context."""
@@ -740,21 +452,6 @@ class Monitor:
 
     # Small figures
 
-    def leg_tau(self):
-        """Main time constant of the legs, from the idle monitor's legs relaxing to the rails."""
-        middle = self.vdd / 2
-        changes = code_bits("m", 8, 4) | {"chop": 0, "ma0": middle, "fx0": middle, "mb0": middle, "fxn0": middle,
-                                          "tclk": TAU_STOP_S + 1e-9}
-        t, data = self.session.run(changes, TAU_STOP_S)
-        times = (TAU_STOP_S / 2, TAU_STOP_S)
-        fx = [float(np.interp(point, t, data["v(fx)"])) for point in times]
-        fxn = [self.vdd - float(np.interp(point, t, data["v(fxn)"])) for point in times]
-        if min(fx + fxn) <= 0 or fx[1] >= fx[0] or fxn[1] >= fxn[0]:
-            raise BenchError(f"the legs did not relax toward the rails (fx {fx}, vdd - fxn {fxn})")
-        estimates = [(times[1] - times[0]) / math.log(first / last) for first, last in (fx, fxn)]
-        self.tau = float(np.mean(estimates))
-        return self.tau
-
     def duty_gain(self, phase="i", width=1.0):
         """Leg input difference per percent of duty in the duty pair of one phase, chop 0."""
         points = []
@@ -788,265 +485,6 @@ class Monitor:
         if transitions is None:
             transitions = [8] + list(range(16, 2 ** SKEW_BITS, 16))
         return {code: self.delay(pair, code)[0] - self.delay(pair, code - 1)[0] for code in transitions}
-
-
-# MODEL PARAMETERS
-
-SETTLE_ATTEMPTS = 5
-SETTLE_RESIDUAL_V = 3e-3
-CORRECTED_RESIDUAL_V = 12e-3
-GAIN_SKEW_DEG = 2.0
-GAIN_WIDTH_PCT = 1.0
-OFFSET_CLOCK_S = 0.4e-9
-OFFSET_STOP_S = OFFSET_CLOCK_S + 1.2e-9
-OFFSET_STEPS = 6
-MONITOR_COUNTS = {"leg_tau_s": 1, "comp_offset_v": 1, "mon_gain_v_per_deg": 1, "mon_gain_v_per_pct": 1,
-                  "mon_pair_error_deg_chop0": 4, "mon_pair_error_deg_chop1": 4,
-                  "mon_duty_error_pct_chop0": 4, "mon_duty_error_pct_chop1": 4}
-
-
-def reading_error(difference, gain, true_error, chop):
-    """Leg reading less the true error, in the unit of gain (deg or %), for a settled leg difference fx - fxn.
-
-    A high chop swaps the legs, so its difference is negated before it is scaled.
-    """
-    values = [float(difference), float(gain), float(true_error)]
-    if not all(math.isfinite(value) for value in values):
-        raise ValueError(f"a reading input is not finite: {values}")
-    if values[1] <= 0:
-        raise ValueError(f"monitor gain {values[1]:.6g} is not positive")
-    if chop not in (0, 1):
-        raise ValueError(f"chop state {chop!r} is not 0 or 1")
-    sign = -1.0 if chop else 1.0
-    return sign * values[0] / values[1] - values[2]
-
-
-def checked_parameters(parameters):
-    """The monitor's parameter lines as {name: [floats]}, failing on a missing, extra, short or non-finite entry."""
-    missing = [name for name in MONITOR_COUNTS if name not in parameters]
-    extra = [name for name in parameters if name not in MONITOR_COUNTS]
-    if missing or extra:
-        raise BenchError(f"monitor parameters missing {missing}, unknown {extra}")
-    checked = {}
-    for name, count in MONITOR_COUNTS.items():
-        try:
-            values = [float(value) for value in parameters[name]]
-        except (TypeError, ValueError):
-            raise BenchError(f"{name} does not parse: {parameters[name]!r}") from None
-        if len(values) != count or not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{name} needs {count} finite values, got {values}")
-        checked[name] = values
-    for name in ("leg_tau_s", "mon_gain_v_per_deg", "mon_gain_v_per_pct"):
-        if checked[name][0] <= 0:
-            raise BenchError(f"{name} is not positive: {checked[name][0]:.6g}")
-    return checked
-
-
-class Extraction(Monitor):
-    """Settled leg readings and the comparator threshold, measured apart for the model."""
-
-    # The readings start one period later than the decisions, because the first pulse after the
-    # phases start is up to 10 ps short at ss and fell inside Qb's window.
-    settle_s = SETTLE_S + PERIOD
-    clock_s = CLOCK_S + PERIOD
-
-    def __init__(self, env, directory):
-        super().__init__(env, directory)
-        self.start_offsets = {}   # (kind, chop, pair or phase) -> [zero-residual start less the ideal leg input, legs a and b]
-        self.loading = {}         # kind -> [change of la - lb per volt of residual]
-
-    def _ideal(self, kind, chop, amount):
-        """Ideal leg input averages (a, b) for a skew in degrees or a duty change in percent."""
-        share = (90.0 + amount) / 180.0 if kind == "pair" else 0.5 + amount / 100.0
-        high = self.vdd * share
-        return (high, self.vdd - high) if chop == 0 else (self.vdd - high, high)
-
-    def _start(self, kind, chop, subject, amount):
-        """Leg starts from the mean offset of earlier runs of the same pair or phase, else of this kind.
-
-        Runs in this chop state come first, then runs in the other one with the legs swapped.
-        """
-        ideal = self._ideal(kind, chop, amount)
-
-        def same_subject(state):
-            return self.start_offsets.get((kind, state, subject), [])
-
-        def same_kind(state):
-            return [value for key, values in self.start_offsets.items() if key[:2] == (kind, state) for value in values]
-
-        for offsets_in in (same_subject, same_kind):
-            for state, swapped in ((chop, False), (1 - chop, True)):
-                found = offsets_in(state)
-                if found:
-                    offset = np.mean(found, axis=0)
-                    offset = offset[::-1] if swapped else offset
-                    return ideal[0] + offset[0], ideal[1] + offset[1]
-        return ideal
-
-    def settle(self, changes, kind, chop, subject, amount=0.0):
-        """Runs with the comparator unclocked until the legs are near settled at the clock time.
-
-        Returns the last run and the leg input difference la - lb, corrected to no residual.
-        """
-        start_a, start_b = self._start(kind, chop, subject, amount)
-        changes = changes | {"chop": int(chop), "tclk": self.clock_s + 2e-9}
-        tried = []
-        for attempt in range(SETTLE_ATTEMPTS):
-            run = {"ma0": start_a, "fx0": start_a, "mb0": start_b, "fxn0": start_b, "qs": 0}
-            t, data = self.session.run(changes | run, self.clock_s + 20e-12)
-            t0 = self.clock_s - AVERAGE_PERIODS * PERIOD
-            la = mean(t, data["v(xleg.la)"], t0, self.clock_s)
-            lb = mean(t, data["v(xleg.lb)"], t0, self.clock_s)
-            error_a = mean(t, data["v(fx)"], self.clock_s - PERIOD, self.clock_s) - la
-            error_b = mean(t, data["v(fxn)"], self.clock_s - PERIOD, self.clock_s) - lb
-            residual = error_a - error_b
-            tried.append((start_a, start_b, error_a, error_b, la - lb, residual))
-            difference = la - lb
-            if len(tried) >= 2 and abs(tried[-1][5] - tried[-2][5]) > 1e-3:
-                loading = (tried[-1][4] - tried[-2][4]) / (tried[-1][5] - tried[-2][5])
-                self.loading.setdefault(kind, []).append(loading)
-                difference -= loading * residual
-            elif self.loading.get(kind):
-                difference -= float(np.mean(self.loading[kind])) * residual
-            self.session.log.write(f"* settle {kind} chop {chop} {amount:+.2f} run {attempt + 1}: la - lb {la - lb:.6f} V, "
-                                   f"residual {residual:.6f} V, reading {difference:.6f} V\n")
-
-            # The leg inputs move by a steady share of the residual (about 0.17 for a
-            # pair, 0.12 for a duty), measured wherever two runs differ. The reading
-            # is corrected by it, so one run stands once that share is known.
-            if abs(residual) < (CORRECTED_RESIDUAL_V if self.loading.get(kind) else SETTLE_RESIDUAL_V):
-                break
-
-            if len(tried) >= 2 and abs(tried[-1][0] - tried[-2][0]) > 1e-5 and abs(tried[-1][1] - tried[-2][1]) > 1e-5:
-                gains = ((tried[-1][2] - tried[-2][2]) / (tried[-1][0] - tried[-2][0]),
-                         (tried[-1][3] - tried[-2][3]) / (tried[-1][1] - tried[-2][1]))
-                if all(0.3 < gain < 1.2 for gain in gains):
-                    self.gain_a, self.gain_b = gains
-            start_a -= error_a / self.gain_a
-            start_b -= error_b / self.gain_b
-        else:
-            raise BenchError(f"legs not settled after {SETTLE_ATTEMPTS} runs ({kind}, chop {chop}, {amount:+.2f})")
-        ideal = self._ideal(kind, chop, amount)
-        zero = (start_a - error_a / self.gain_a - ideal[0], start_b - error_b / self.gain_b - ideal[1])
-        self.start_offsets.setdefault((kind, chop, subject), []).append(zero)
-        return t, data, difference
-
-    def pair_reading(self, pair, chop, skew=0.0):
-        """Settled leg difference and the true spacing in degrees of a pair at skew code 64.
-
-        The spacing is the mean of the rising and falling spacings, because the XOR averages both edges
-        and the model adds the error to that mean.
-        """
-        changes = self._pair_settings(pair, chop, skew, 0.0)
-        t, data, difference = self.settle(changes, "pair", chop, pair, skew)
-        early, late = PAIR_PHASES[pair]
-        rise_a, fall_a = self._edges(t, data, early)
-        rise_b, fall_b = self._edges(t, data, late)
-        rising, falling = spacing_deg(rise_a, rise_b), spacing_deg(fall_a, fall_b)
-        self.session.log.write(f"* spacing {pair} chop {chop}: rising {rising:.4f} deg, falling {falling:.4f} deg\n")
-        return difference, (rising + falling) / 2
-
-    def duty_reading(self, phase, chop, width=0.0):
-        """Settled leg difference and the true duty in percent of a phase at duty code 32."""
-        changes = self._duty_settings(phase, chop, width)
-        t, data, difference = self.settle(changes, "duty", chop, phase, width)
-        return difference, waves.duty(*self._edges(t, data, phase))
-
-    def gains(self):
-        """Leg difference per degree of mean spacing (I-Q) and per percent of duty (I), chop 0."""
-        spacing = [self.pair_reading("iq", 0, skew) for skew in (-GAIN_SKEW_DEG, GAIN_SKEW_DEG)]
-        duty = [self.duty_reading("i", 0, width) for width in (-GAIN_WIDTH_PCT, GAIN_WIDTH_PCT)]
-        return (slope([p[1] for p in spacing], [p[0] for p in spacing]),
-                slope([p[1] for p in duty], [p[0] for p in duty]))
-
-    def threshold_run(self, difference):
-        """Idle legs started difference volts apart, clocked at OFFSET_CLOCK_S: (input at the clock, out high or None)."""
-        middle = self.vdd / 2
-        start_a, start_b = middle + difference / 2, middle - difference / 2
-        changes = code_bits("m", 8, 4) | {"chop": 0, "tclk": OFFSET_CLOCK_S, "qs": 0,
-                                          "ma0": start_a, "fx0": start_a, "mb0": start_b, "fxn0": start_b}
-        self.session.settings |= changes
-        alters = "\n".join(f"alterparam {name}={value:.9g}" for name, value in changes.items())
-        self.session.runs += 1
-        raw = self.session.directory / "run.raw"
-        if raw.exists():
-            raw.unlink()
-        self.session.command(f"{alters}\nreset\ntran 5p {OFFSET_STOP_S:.6e} 0 {STEP_MAX_S:.3e}\n"
-                             f"write {raw} v(fx) v(fxn) v(cclk) v(xcomp.on) v(xcomp.op)\ndestroy all")
-        t, data = waves.read_raw(raw)
-
-        # The idle legs drift toward the rails, so the input is read where cclk
-        # crosses half supply rather than at the source edge.
-        edges = waves.rising_edges(t, data["v(cclk)"], self.vdd / 2)
-        if edges.size != 1:
-            raise BenchError(f"the comparator clock has {edges.size} rising edges in an offset run")
-        at_clock = float(np.interp(edges[0], t, data["v(fx)"] - data["v(fxn)"]))
-        on, op = float(data["v(xcomp.on)"][-1]), float(data["v(xcomp.op)"][-1])
-        decided = None if abs(on - op) < 0.5 * self.vdd else on < op
-        self.session.log.write(f"* threshold start {difference:.6f} V: at the clock {at_clock:.6f} V, out {decided}\n")
-        return at_clock, decided
-
-    def comparator_threshold(self):
-        """Comparator threshold in fx - fxn, from a bisection of the idle legs' start difference over +-2 OFFSET_BOUND_V."""
-        low, high = -2 * OFFSET_BOUND_V, 2 * OFFSET_BOUND_V
-        inputs, decisions = [], []
-        for start in (low, high):
-            at_clock, decided = self.threshold_run(start)
-            if decided is None:
-                raise BenchError(f"the comparator did not resolve {at_clock * 1e3:.2f} mV")
-            inputs.append(at_clock)
-            decisions.append(decided)
-        if decisions != [False, True]:
-            raise BenchError(f"the offset bracket gave decisions {decisions} at {inputs} V")
-
-        for _ in range(OFFSET_STEPS):
-            start = (low + high) / 2
-            at_clock, decided = self.threshold_run(start)
-
-            # A comparator still balanced 1.2 ns after the clock sits on its own
-            # threshold, so that input ends the bisection.
-            if decided is None:
-                return at_clock
-            inputs.append(at_clock)
-            decisions.append(decided)
-            if decided:
-                high = start
-            else:
-                low = start
-        low_input, high_input = threshold(inputs, decisions)
-        return (low_input + high_input) / 2
-
-
-def model_parameters(env, directory):
-    """The monitor's lines of the model parameter file, measured at the corner: {name: [values]}.
-
-    The pair and duty errors are the legs' own reading errors, with the comparator threshold measured
-    apart as comp_offset_v, because the model adds that threshold on its own.
-    """
-    extraction = Extraction(env, directory)
-    try:
-        tau = extraction.leg_tau()
-        offset = extraction.comparator_threshold()
-        gain_deg, gain_pct = extraction.gains()
-        if gain_deg <= 0 or gain_pct <= 0:
-            raise BenchError(f"monitor gains are not positive: {gain_deg:.6g} V/deg, {gain_pct:.6g} V/%")
-
-        parameters = {"leg_tau_s": [tau], "comp_offset_v": [offset],
-                      "mon_gain_v_per_deg": [gain_deg], "mon_gain_v_per_pct": [gain_pct]}
-        for chop in (0, 1):
-            pairs, duties = [], []
-            for pair in PAIRS:
-                difference, spacing = extraction.pair_reading(pair, chop)
-                pairs.append(reading_error(difference, gain_deg, spacing - 90.0, chop))
-            for phase in PHASES:
-                difference, duty = extraction.duty_reading(phase, chop)
-                duties.append(reading_error(difference, gain_pct, duty - 50.0, chop))
-            parameters[f"mon_pair_error_deg_chop{chop}"] = pairs
-            parameters[f"mon_duty_error_pct_chop{chop}"] = duties
-        extraction.session.log.write(f"* runs {extraction.session.runs}\n")
-        return checked_parameters(parameters)
-    finally:
-        extraction.close()
 
 
 # BENCH
@@ -1135,3 +573,4 @@ if __name__ == "__main__":
     except (BenchError, ValueError, KeyError, OSError) as error:
         print(f"monitor bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+

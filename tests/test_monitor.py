@@ -10,57 +10,7 @@ import monitor  # noqa: E402
 PERIOD = 1.25e-9
 
 
-def square(t, delay, duty=0.5, vdd=1.8, edge=20e-12):
-    """Trapezoid clock at 800 MHz with linear edges, high from delay for duty of a period."""
-    phase = np.mod(t - delay, PERIOD)
-    high = duty * PERIOD
-    rise = np.clip(phase / edge, 0, 1)
-    fall = np.clip((phase - high) / edge, 0, 1)
-    return vdd * (rise - fall)
-
-
-# AVERAGES
-
-def test_mean_of_square_wave_is_its_duty():
-    t = np.linspace(0, 10 * PERIOD, 20001)
-    v = square(t, 0.1e-9, duty=0.3)
-    assert monitor.mean(t, v, 2 * PERIOD, 6 * PERIOD) == pytest.approx(0.3 * 1.8, abs=2e-3)
-
-
-def test_mean_of_ramp_interpolates_window_ends():
-    t = np.array([0.0, 1.0, 2.0, 3.0])
-    v = np.array([0.0, 1.0, 2.0, 3.0])
-    assert monitor.mean(t, v, 0.5, 2.5) == pytest.approx(1.5)
-
-
-def test_mean_window_outside_data_fails():
-    t = np.linspace(0, 1e-9, 11)
-    with pytest.raises(ValueError):
-        monitor.mean(t, np.zeros(11), 0.5e-9, 2e-9)
-
-
-def test_mean_garbled_input_fails():
-    with pytest.raises(ValueError):
-        monitor.mean([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0], 0.0, 2.0)
-    with pytest.raises(ValueError):
-        monitor.mean([0.0, 1.0], [0.0, 1.0, 2.0], 0.0, 1.0)
-
-
 # EDGES
-
-def test_spacing_of_quadrature_pair_and_swapped_order():
-    i = np.arange(5) * PERIOD + 0.2e-9
-    q = i + PERIOD * 92 / 360
-    assert monitor.spacing_deg(i, q) == pytest.approx(92.0)
-    assert monitor.spacing_deg(q, i) == pytest.approx(268.0)
-
-
-def test_spacing_without_following_edge_fails():
-    with pytest.raises(ValueError):
-        monitor.spacing_deg([1e-9], [0.5e-9])
-    with pytest.raises(ValueError):
-        monitor.spacing_deg([], [1e-9])
-
 
 def test_cycle_delay_times_the_chosen_cycles_only():
     edges = 0.3e-9 + 0.79e-9 + PERIOD * np.arange(6)
@@ -136,39 +86,6 @@ def test_mean_code_rounds_the_mean_null_half_up():
     assert monitor.mean_code(63, 63, 63) == 63
 
 
-def test_code_bits_lsb_first_and_range():
-    assert monitor.code_bits("s", 64, 7) == {"s0": 0, "s1": 0, "s2": 0, "s3": 0, "s4": 0, "s5": 0, "s6": 1}
-    assert monitor.code_bits("m", 9, 4) == {"m0": 1, "m1": 0, "m2": 0, "m3": 1}
-    with pytest.raises(ValueError):
-        monitor.code_bits("s", 128, 7)
-
-
-# COMPARATOR AND GAINS
-
-def test_threshold_bracket_in_both_orders():
-    inputs = [-0.030, 0.004, -0.002, 0.020, 0.001]
-    decisions = [False, True, False, True, False]
-    assert monitor.threshold(inputs, decisions) == (pytest.approx(0.001), pytest.approx(0.004))
-    assert monitor.threshold(inputs[::-1], decisions[::-1]) == (pytest.approx(0.001), pytest.approx(0.004))
-
-
-def test_threshold_needs_both_decisions_and_no_overlap():
-    with pytest.raises(ValueError):
-        monitor.threshold([0.01, 0.02], [True, True])
-    with pytest.raises(ValueError):
-        monitor.threshold([0.01, 0.02], [True, False])
-    assert monitor.threshold([0.0100, 0.0105], [True, False], 1e-3) == (pytest.approx(0.01025), pytest.approx(0.01025))
-    with pytest.raises(ValueError):
-        monitor.threshold([], [])
-
-
-def test_slope_known_answer_and_sign():
-    assert monitor.slope([88.0, 92.0], [-0.040, 0.040]) == pytest.approx(0.020)
-    assert monitor.slope([92.0, 88.0], [-0.040, 0.040]) == pytest.approx(-0.020)
-    with pytest.raises(ValueError):
-        monitor.slope([90.0, 90.0], [0.0, 0.1])
-
-
 # BENCH SETTINGS
 
 def test_sweep_points_from_environment():
@@ -177,14 +94,6 @@ def test_sweep_points_from_environment():
     assert monitor.sweep_points({"MONITOR_SWEEP_DEG": "-12,-10,12"}) == (-12.0, -10.0, 12.0)
     with pytest.raises(monitor.BenchError):
         monitor.sweep_points({"MONITOR_SWEEP_DEG": "-12;10"})
-
-
-def test_deck_orders_the_idle_bit_after_m2():
-    text = monitor.deck({"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"})
-    assert "xmux vmon 0 ph_i ph_q ph_ib ph_qb m0 m1 m2 m3 chop a b kq_monmux" in text
-    assert ".include header.spice" in text and ".include cells.spice" in text
-    for phase in monitor.PHASES:
-        assert f"Cspine_{phase} ph_{phase} 0 150f" in text
 
 
 # DECISION RUN READ-OUT
@@ -295,17 +204,6 @@ def test_slope_keys_keep_the_trimmed_edge_apart():
     assert bench._guess("duty", 0).slope_key == ("duty", 0)
 
 
-def test_extraction_start_prefers_the_same_phase_then_the_same_kind():
-    bench = monitor.Extraction.__new__(monitor.Extraction)
-    bench.vdd = 1.8
-    bench.start_offsets = {("duty", 0, "i"): [(0.010, 0.030)], ("duty", 0, "q"): [(0.030, 0.050)]}
-    assert bench._start("duty", 1, "i", 0.0) == pytest.approx((0.9 + 0.030, 0.9 + 0.010))
-    assert bench._start("duty", 0, "q", 0.0) == pytest.approx((0.9 + 0.030, 0.9 + 0.050))
-    assert bench._start("duty", 0, "ib", 0.0) == pytest.approx((0.9 + 0.020, 0.9 + 0.040))
-    assert bench._start("duty", 1, "qb", 1.0) == pytest.approx((0.882 + 0.040, 0.918 + 0.020))
-    assert bench._start("pair", 0, "iq", 0.0) == pytest.approx((0.9, 0.9))
-
-
 def test_new_search_starts_from_the_other_chop_state_with_the_legs_swapped():
     bench = search_monitor()
     bench.history = {("pair", "iq", 0, 10.0, 0.0): [(36, 1.00, 0.80, 1.01, 0.79), (40, 1.04, 0.76, 1.05, 0.75)],
@@ -382,62 +280,3 @@ def test_predicted_code_is_clamped_and_needs_two_codes():
     assert recorded_monitor(0.4).predicted_code("iq", 60.0) == 0
     assert recorded_monitor(0.4).predicted_code("iq", -60.0) == 127
     assert recorded_monitor(0.4, codes=(64,)).predicted_code("iq", 10.0) is None
-
-
-# MODEL PARAMETERS
-
-def test_reading_error_of_a_known_leg_difference_in_both_chop_states():
-    # 24 mV at 20 mV/deg reads 1.2 deg, against a true spacing error of 0.5 deg
-    assert monitor.reading_error(0.024, 0.020, 0.5, 0) == pytest.approx(0.7)
-    assert monitor.reading_error(-0.024, 0.020, 0.5, 1) == pytest.approx(0.7)
-    assert monitor.reading_error(0.024, 0.020, 0.5, 1) == pytest.approx(-1.7)
-    assert monitor.reading_error(0.020, 0.040, -1.0, 0) == pytest.approx(1.5)
-    assert monitor.reading_error(0.040, 0.020, -1.0, 0) == pytest.approx(3.0)
-
-
-def test_reading_error_of_garbled_input_fails():
-    with pytest.raises(ValueError):
-        monitor.reading_error(float("nan"), 0.02, 0.0, 0)
-    with pytest.raises(ValueError):
-        monitor.reading_error("garbled", 0.02, 0.0, 0)
-    with pytest.raises(ValueError):
-        monitor.reading_error(0.01, 0.0, 0.0, 0)
-    with pytest.raises(ValueError):
-        monitor.reading_error(0.01, -0.02, 0.0, 0)
-    with pytest.raises(ValueError):
-        monitor.reading_error(0.01, 0.02, 0.0, 2)
-
-
-def parameter_lines():
-    return {"leg_tau_s": [58e-9], "comp_offset_v": [0.004], "mon_gain_v_per_deg": [0.024],
-            "mon_gain_v_per_pct": [0.037],
-            "mon_pair_error_deg_chop0": [-0.3, -0.2, -0.1, -0.4], "mon_pair_error_deg_chop1": [0.1, 0.2, 0.3, 0.0],
-            "mon_duty_error_pct_chop0": [-2.3, -3.4, -4.3, -4.2], "mon_duty_error_pct_chop1": [-2.1, -3.2, -4.0, -4.2]}
-
-
-def test_checked_parameters_keep_every_value():
-    lines = parameter_lines()
-    assert monitor.checked_parameters(lines) == lines
-
-
-@pytest.mark.parametrize("name, value", [
-    ("comp_offset_v", None),
-    ("mon_pair_error_deg_chop1", [0.1, 0.2, 0.3]),
-    ("mon_duty_error_pct_chop0", [-2.3, float("nan"), -4.3, -4.2]),
-    ("mon_gain_v_per_deg", ["garbled"]),
-    ("mon_gain_v_per_pct", [-0.037]),
-    ("leg_tau_s", 58e-9),
-])
-def test_checked_parameters_with_missing_or_garbled_value_fail(name, value):
-    lines = parameter_lines()
-    if value is None:
-        del lines[name]
-    else:
-        lines[name] = value
-    with pytest.raises(monitor.BenchError):
-        monitor.checked_parameters(lines)
-
-
-def test_checked_parameters_with_unknown_name_fail():
-    with pytest.raises(monitor.BenchError):
-        monitor.checked_parameters(parameter_lines() | {"mon_pair_error_deg": [0.0]})

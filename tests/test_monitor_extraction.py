@@ -1,0 +1,78 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import monitor_extraction  # noqa: E402
+
+# LEG STARTS
+
+def test_extraction_start_prefers_the_same_phase_then_the_same_kind():
+    bench = monitor_extraction.Extraction.__new__(monitor_extraction.Extraction)
+    bench.vdd = 1.8
+    bench.start_offsets = {("duty", 0, "i"): [(0.010, 0.030)], ("duty", 0, "q"): [(0.030, 0.050)]}
+    assert bench._start("duty", 1, "i", 0.0) == pytest.approx((0.9 + 0.030, 0.9 + 0.010))
+    assert bench._start("duty", 0, "q", 0.0) == pytest.approx((0.9 + 0.030, 0.9 + 0.050))
+    assert bench._start("duty", 0, "ib", 0.0) == pytest.approx((0.9 + 0.020, 0.9 + 0.040))
+    assert bench._start("duty", 1, "qb", 1.0) == pytest.approx((0.882 + 0.040, 0.918 + 0.020))
+    assert bench._start("pair", 0, "iq", 0.0) == pytest.approx((0.9, 0.9))
+
+
+# MODEL PARAMETERS
+
+def test_reading_error_of_a_known_leg_difference_in_both_chop_states():
+    # 24 mV at 20 mV/deg reads 1.2 deg, against a true spacing error of 0.5 deg
+    assert monitor_extraction.reading_error(0.024, 0.020, 0.5, 0) == pytest.approx(0.7)
+    assert monitor_extraction.reading_error(-0.024, 0.020, 0.5, 1) == pytest.approx(0.7)
+    assert monitor_extraction.reading_error(0.024, 0.020, 0.5, 1) == pytest.approx(-1.7)
+    assert monitor_extraction.reading_error(0.020, 0.040, -1.0, 0) == pytest.approx(1.5)
+    assert monitor_extraction.reading_error(0.040, 0.020, -1.0, 0) == pytest.approx(3.0)
+
+
+def test_reading_error_of_garbled_input_fails():
+    with pytest.raises(ValueError):
+        monitor_extraction.reading_error(float("nan"), 0.02, 0.0, 0)
+    with pytest.raises(ValueError):
+        monitor_extraction.reading_error("garbled", 0.02, 0.0, 0)
+    with pytest.raises(ValueError):
+        monitor_extraction.reading_error(0.01, 0.0, 0.0, 0)
+    with pytest.raises(ValueError):
+        monitor_extraction.reading_error(0.01, -0.02, 0.0, 0)
+    with pytest.raises(ValueError):
+        monitor_extraction.reading_error(0.01, 0.02, 0.0, 2)
+
+
+def parameter_lines():
+    return {"leg_tau_s": [58e-9], "comp_offset_v": [0.004], "mon_gain_v_per_deg": [0.024],
+            "mon_gain_v_per_pct": [0.037],
+            "mon_pair_error_deg_chop0": [-0.3, -0.2, -0.1, -0.4], "mon_pair_error_deg_chop1": [0.1, 0.2, 0.3, 0.0],
+            "mon_duty_error_pct_chop0": [-2.3, -3.4, -4.3, -4.2], "mon_duty_error_pct_chop1": [-2.1, -3.2, -4.0, -4.2]}
+
+
+def test_checked_parameters_keep_every_value():
+    lines = parameter_lines()
+    assert monitor_extraction.checked_parameters(lines) == lines
+
+
+@pytest.mark.parametrize("name, value", [
+    ("comp_offset_v", None),
+    ("mon_pair_error_deg_chop1", [0.1, 0.2, 0.3]),
+    ("mon_duty_error_pct_chop0", [-2.3, float("nan"), -4.3, -4.2]),
+    ("mon_gain_v_per_deg", ["garbled"]),
+    ("mon_gain_v_per_pct", [-0.037]),
+    ("leg_tau_s", 58e-9),
+])
+def test_checked_parameters_with_missing_or_garbled_value_fail(name, value):
+    lines = parameter_lines()
+    if value is None:
+        del lines[name]
+    else:
+        lines[name] = value
+    with pytest.raises(monitor_extraction.BenchError):
+        monitor_extraction.checked_parameters(lines)
+
+
+def test_checked_parameters_with_unknown_name_fail():
+    with pytest.raises(monitor_extraction.BenchError):
+        monitor_extraction.checked_parameters(parameter_lines() | {"mon_pair_error_deg": [0.0]})
