@@ -233,7 +233,11 @@ def compare(transistor_t, transistor_e, step, simulate, window=WINDOW_S):
 
     def model(factor):
         if factor not in runs:
-            t_model, e_model, _ = _step_response(*simulate(factor), step, f"model response at {factor:.4f}")
+            name = f"model response at a pump factor of {factor:.4f}"
+            answer = simulate(factor)
+            if not (isinstance(answer, tuple) and len(answer) == 2):
+                raise ValueError(f"{name}: simulate gave {type(answer).__name__}, not (t, e)")
+            t_model, e_model, _ = _step_response(*answer, step, name)
             if t_model[-1] < t[-1] - period / 4:
                 raise ValueError(f"the model run ends at {t_model[-1] * 1e6:.3f} us, before the transistor "
                                  f"run's {t[-1] * 1e6:.3f} us")

@@ -234,6 +234,11 @@ def test_a_garbled_model_response_fails(case):
         stepresponse.compare(*loop(), STEP_S, lambda factor: garbled(case))
 
 
+def test_a_missing_model_response_fails():
+    with pytest.raises(ValueError, match="not \\(t, e\\)"):
+        stepresponse.compare(*loop(), STEP_S, lambda factor: None)
+
+
 def test_a_model_run_shorter_than_the_transistor_run_fails():
     with pytest.raises(ValueError, match="model run ends"):
         stepresponse.compare(*loop(cycles=60), STEP_S, loop_model)
