@@ -20,9 +20,12 @@ LOGIC_PRESET_STEP_V = 0.388  # gain presets' spacing that kq_ctrl assumes, hold 
 TRIM_MARGIN_DEG = 3.0     # injected skew beyond the end of the trim
 DUTY_MARGIN_PCT = 2.0     # injected duty error beyond the end of the trim
 LOCK_MARGIN_V = 0.02      # count resolution at the gain presets
+OFFSET_V = 0.016          # comparator offset before the chop in the offset cases
+NULL_INSIDE_CODES = 0.3   # null placed this far inside an end code, so that the end code is the nearest
+CODE_TOLERANCE = 1        # codes of an offset case against the same run without it
 
 # Icarus takes about 20 s for each 35 us of loop, so it runs one cold start of each parameter set and N,
-# a trim beyond code 0 and the lost reference, and Verilator runs every case.
+# a trim beyond code 0, the lost reference and the monitor's fault and end cases, and Verilator runs every case.
 BOTH = ("icarus", "verilator")
 VERILATOR_ONLY = ("verilator",)
 ICARUS_COLD_STARTS = {("tt", 8), ("ss", 6), ("ff", 7)}
@@ -163,6 +166,44 @@ def beyond(end, other_end, margin):
     return end + math.copysign(margin, end - other_end)
 
 
+def at_code(table, code):
+    """Table value at a fractional code, linear between neighbouring codes."""
+    if not 0 <= code <= len(table) - 1:
+        raise BenchError(f"code {code} is outside the table of {len(table)} codes")
+    below = min(int(math.floor(code)), len(table) - 2)
+    return table[below] + (table[below + 1] - table[below]) * (code - below)
+
+
+def chop_mean(params, name, index):
+    return (need(params, f"{name}_chop0", 4)[index] + need(params, f"{name}_chop1", 4)[index]) / 2.0
+
+
+def null_on_end(params, trim, top):
+    """Copy of a parameter set whose monitor null lies NULL_INSIDE_CODES inside an end code: Ib's duty for
+    the duty trim, Q's phase for the skew trim. The skew case gives Q the duty and duty errors of I, so both
+    get the same duty code and Q's falling edges read like its rising edges. The two trims touch separate
+    parameters, so one set can hold a duty null and a skew null."""
+    params = {name: list(values) for name, values in params.items()}
+    if trim == "duty":
+        shifts = need(params, "duty_shift_pct", 64)
+        code = 63 - NULL_INSIDE_CODES if top else NULL_INSIDE_CODES
+        need(params, "duty_untrimmed_pct", 4)[2] = 50.0 - chop_mean(params, "mon_duty_error_pct", 2) - \
+            at_code(shifts, code)
+    elif trim == "skew":
+        degrees = [delay * 800e6 * 360.0 for delay in need(params, "skew_delay_s", 128)]
+        code = 127 - NULL_INSIDE_CODES if top else NULL_INSIDE_CODES
+        offsets = need(params, "phase_offset_deg", 4)
+        offsets[1] = offsets[0] - (at_code(degrees, code) - degrees[64]) - chop_mean(params, "mon_pair_error_deg", 0)
+        duty = need(params, "duty_untrimmed_pct", 4)
+        duty[1] = duty[0]
+        for state in (0, 1):
+            errors = need(params, f"mon_duty_error_pct_chop{state}", 4)
+            errors[1] = errors[0]
+    else:
+        raise BenchError(f"unknown trim {trim}")
+    return params
+
+
 # SIMULATOR LOG
 
 def parse_log(text, reset=False):
@@ -233,22 +274,94 @@ def model_checks(params, tag, results):
     return checks
 
 
+# CHECKS ACROSS RUNS
+
+def trim_codes(results, tag):
+    """Duty codes of I, Q, Ib, Qb and skew codes of Q, Ib, Qb reported by a run, or None."""
+    keys = [f"{tag}_duty_code_{k}" for k in range(4)] + [f"{tag}_skew_code_{k}" for k in range(1, 4)]
+    if not all(key in results for key in keys):
+        return None
+    values = [int(results[key]) for key in keys]
+    return values[:4], values[4:]
+
+
+def same_codes_checks(tag, results, reference_tag, reference):
+    """Codes of an offset case against the run of the same set and N without the offset."""
+    codes, base = trim_codes(results, tag), trim_codes(reference, reference_tag)
+    if codes is None or base is None:
+        return [(f"{tag}_codes_reported", False, f"trim codes of {tag} or {reference_tag} not reported")]
+    checks = []
+    for index, name in ((0, "duty"), (1, "skew")):
+        worst = max(abs(a - b) for a, b in zip(codes[index], base[index]))
+        checks.append((f"{tag}_{name}_codes", worst <= CODE_TOLERANCE,
+                       f"{codes[index]} against {base[index]} without the offset"))
+    return checks
+
+
+def end_code(trim, top):
+    return (63 if trim == "duty" else 127) if top else 0
+
+
+def end_code_checks(tag, results, ends):
+    """Code of each trim whose null sits by an end code (Ib's duty, Q's skew): that end code or its inner
+    neighbour."""
+    codes = trim_codes(results, tag)
+    if codes is None:
+        return [(f"{tag}_codes_reported", False, "trim codes not reported")]
+    checks = []
+    for trim, top in ends:
+        code = codes[0][2] if trim == "duty" else codes[1][0]
+        end = end_code(trim, top)
+        checks.append((f"{tag}_{trim}_code", abs(code - end) <= 1,
+                       f"code {code} for a null {NULL_INSIDE_CODES} codes inside code {end}"))
+    return checks
+
+
 # RUN PLAN
 
 def plan(work):
-    """Every simulation: (tag, bench, plusargs, parameter file or None, cold-start tag, simulators)."""
+    """Every simulation: (tag, bench, plusargs, parameter file or None, cold-start tag, simulators, checks
+    across runs or None)."""
     runs = []
     sets = {corner: os.path.join(CASES_DIR, f"model_params_{corner}.txt") for corner in CORNERS}
     for corner in CORNERS:
         for n in (6, 7, 8):
             tag = f"cold_{corner}_n{n}"
             runs.append((tag, "loop", ["+case=cold", f"+n={n}", f"+tag={tag}"], sets[corner], tag,
-                         BOTH if (corner, n) in ICARUS_COLD_STARTS else VERILATOR_ONLY))
+                         BOTH if (corner, n) in ICARUS_COLD_STARTS else VERILATOR_ONLY, None))
 
     runs.append(("write_n_calibrating", "loop", ["+case=write_n_calibrating", "+n=6"], sets["tt"], None,
-                 VERILATOR_ONLY))
-    runs.append(("write_n_locked", "loop", ["+case=write_n_locked", "+n=8"], sets["tt"], None, VERILATOR_ONLY))
-    runs.append(("reference_stop", "loop", ["+case=reference_stop", "+n=8"], sets["tt"], None, BOTH))
+                 VERILATOR_ONLY, None))
+    runs.append(("write_n_locked", "loop", ["+case=write_n_locked", "+n=8"], sets["tt"], None, VERILATOR_ONLY,
+                 None))
+    runs.append(("reference_stop", "loop", ["+case=reference_stop", "+n=8"], sets["tt"], None, BOTH, None))
+    for during in ("duty", "spacing"):
+        tag = f"reference_stop_{during}"
+        runs.append((tag, "loop", ["+case=stop_calibrating", "+n=8", f"+tag={tag}", f"+during={during}"],
+                     sets["tt"], None, BOTH, None))
+
+    # Monitor faults and cases by the trim ends, all at tt and N = 8
+    for level in (0, 1):
+        tag = f"comparator_stuck_{level}"
+        runs.append((tag, "loop", ["+case=comparator_stuck", "+n=8", f"+tag={tag}", f"+level={level}"], sets["tt"],
+                     None, BOTH, None))
+    # With a positive offset the duty searches' second passes step up and the spacing searches' down
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        tag = f"offset_{name}_{round(OFFSET_V * 1000)}mv"
+        params = parse_params(sets["tt"])
+        need(params, "comp_offset_v", 1)[0] = sign * OFFSET_V
+        path = os.path.join(work, f"params_{tag}.txt")
+        write_params(params, path)
+        runs.append((tag, "loop", ["+case=cold", "+n=8", f"+tag={tag}"], path, None,
+                     BOTH if sign > 0 else VERILATOR_ONLY, ("same_codes", "cold_tt_n8")))
+    for ends in ((("duty", False), ("skew", True)), (("duty", True), ("skew", False))):
+        tag = "nulls_" + "_".join(f"{trim}_{end_code(trim, top)}" for trim, top in ends)
+        params = parse_params(sets["tt"])
+        for trim, top in ends:
+            params = null_on_end(params, trim, top)
+        path = os.path.join(work, f"params_{tag}.txt")
+        write_params(params, path)
+        runs.append((tag, "loop", ["+case=cold", "+n=8", f"+tag={tag}"], path, None, BOTH, ("end_code", ends)))
 
     # Q's skew and Ib's duty are moved so far that the trim would have to correct beyond an end code
     (skew_bottom, skew_top), (duty_bottom, duty_top) = trim_ends(parse_params(sets["tt"]))
@@ -263,10 +376,10 @@ def plan(work):
         path = os.path.join(work, f"params_{tag}.txt")
         write_params(params, path)
         runs.append((tag, "loop", ["+case=trim_fail", "+n=8", f"+tag={tag}", f"+search={search}"], path, None,
-                     BOTH if tag == "skew_beyond_code_0" else VERILATOR_ONLY))
+                     BOTH if tag == "skew_beyond_code_0" else VERILATOR_ONLY, None))
 
     for name in ("count", "aligned", "slip", "gain", "band_step", "watchdog", "registers"):
-        runs.append((name, "count", [f"+case={name}"], None, None, BOTH))
+        runs.append((name, "count", [f"+case={name}"], None, None, BOTH, None))
     return runs
 
 
@@ -327,7 +440,8 @@ def run_simulator(simulator, work, runs):
         "count": build(simulator, work, "kq_count_tb", sources(RTL + COUNT_BENCH)),
     }
     checks = failures = 0
-    for tag, bench, plusargs, params_path, cold_tag, simulators in runs:
+    reported = {}
+    for tag, bench, plusargs, params_path, cold_tag, simulators, across in runs:
         if simulator not in simulators:
             continue
         args = executables[bench] + plusargs + ([f"+params={params_path}"] if params_path else [])
@@ -340,8 +454,15 @@ def run_simulator(simulator, work, runs):
         except BenchError as error:
             raise BenchError(f"{simulator} run {tag}, log {log_path}: {error}") from None
         found = list(parsed["checks"])
+        reported[tag] = parsed["results"]
         if cold_tag:
             found += model_checks(parse_params(params_path), cold_tag, parsed["results"])
+        if across and across[0] == "same_codes":
+            if across[1] not in reported:
+                raise BenchError(f"{simulator} run {tag} needs run {across[1]} before it")
+            found += same_codes_checks(tag, parsed["results"], across[1], reported[across[1]])
+        elif across and across[0] == "end_code":
+            found += end_code_checks(tag, parsed["results"], across[1])
         for name, ok, detail in found:
             checks += 1
             if not ok:

@@ -46,6 +46,7 @@ module kq_ctrl (
   // Monitor waits are the legs' slow-corner time constant (66 ns) times ln(10 x step), rounded up.
   localparam int WAIT_PAIR = 40;            // 6 time constants
   localparam int WAIT_CHOP = 16;            // 2.3 time constants
+  localparam int REACH     = 16;            // the second pass tests up to 15 codes on its side
 
   localparam logic [7:0] BAND_TARGET = 8'd32;
   localparam logic [7:0] GAIN_TARGET = 8'd64;
@@ -255,6 +256,8 @@ module kq_ctrl (
   logic [3:0] band_q, gain_q;
   logic [5:0] duty_code [4];
   logic [6:0] skew_code [4];
+  logic [5:0] duty_kept [4];        // codes of the last completed calibration
+  logic [6:0] skew_kept [4];
   logic [3:0] mon_q;
   logic       chop_q;
   logic       mon_result;
@@ -287,6 +290,7 @@ module kq_ctrl (
   // Calibration
   logic [2:0]        search;
   logic              second_pass;
+  logic              end_check;     // repeated decision at an end code
   logic signed [8:0] low, high;
   logic signed [8:0] first_result;
   logic [7:0]        applied_code;
@@ -342,32 +346,36 @@ module kq_ctrl (
   wire              is_duty      = (search < 3'd4);
   wire [7:0]        code_max     = is_duty ? 8'd63 : 8'd127;
   wire signed [8:0] max_signed   = signed'({1'b0, code_max});
-  wire signed [8:0] window       = is_duty ? 9'sd4 : 9'sd8;
   wire              reading_high = cmp_s2 ^ chop_q;
   wire              raise_code   = (search == 3'd7) ? reading_high : (DUTY_RISES_WITH_CODE || !is_duty) ? ~reading_high : reading_high;
   wire [1:0]        slot         = trim_slot(search);
   wire [7:0]        current_code = is_duty ? {2'b00, duty_code[search[1:0]]} : {1'b0, skew_code[slot]};
 
   // Next trial of the binary search
+  // The second pass starts with bounds a reach either side of its first code, so they are clipped to
+  // the trim range once its first decision has picked the side.
   wire signed [9:0] mid_sum    = 10'(low) + 10'(high) + 10'sd1;
   wire signed [8:0] mid        = 9'(mid_sum >>> 1);
-  wire signed [8:0] next_low   = raise_code ? mid : low;
-  wire signed [8:0] next_high  = raise_code ? high : mid;
+  wire signed [8:0] raw_low    = raise_code ? mid : low;
+  wire signed [8:0] raw_high   = raise_code ? high : mid;
+  wire signed [8:0] next_low   = (raw_low < -9'sd1) ? -9'sd1 : raw_low;
+  wire signed [8:0] next_high  = (raw_high > max_signed + 9'sd1) ? max_signed + 9'sd1 : raw_high;
   wire signed [9:0] next_sum   = 10'(next_low) + 10'(next_high) + 10'sd1;
   wire [7:0]        next_mid   = 8'(next_sum >>> 1);
   wire              search_end = (next_high - next_low) <= 9'sd1;
+  wire              beyond_end = next_low == -9'sd1 || next_low == max_signed;
 
-  // Window of the second chop state around the first result
-  wire signed [8:0] centre      = (next_low < 9'sd0) ? 9'sd0 : next_low;
-  wire signed [8:0] window_low  = (centre - window <= 9'sd0) ? -9'sd1 : centre - window - 9'sd1;
-  wire signed [8:0] window_high = (centre + window >= max_signed) ? max_signed + 9'sd1 : centre + window + 9'sd1;
+  // End code decided once more, with the pass result held in low
+  wire signed [8:0] pass_result = end_check ? low : next_low;
+  wire              outward     = (low < 9'sd0) ? !raise_code : raise_code;
+
+  // The second pass starts on the first pass's result
+  wire signed [8:0] start_code  = (pass_result < 9'sd0) ? 9'sd0 : pass_result;
 
   // Chopped mean, in half codes
-  wire signed [9:0] pair_sum    = 10'(first_result) + 10'(next_low) + 10'sd1;
+  wire signed [9:0] pair_sum    = 10'(first_result) + 10'(pass_result) + 10'sd1;
   wire [6:0]        mean_code   = clamp_code((pair_sum + 10'sd1) >>> 1, code_max);
   wire [6:0]        qb_code     = clamp_code((qb_sum + pair_sum + 10'sd2) >>> 2, code_max);
-  wire              beyond_end  = (first_result == -9'sd1 && next_low == -9'sd1) ||
-                                  (first_result == max_signed && next_low == max_signed);
 
   function automatic logic [1:0] trim_slot(input logic [2:0] s);
     case (s)
@@ -433,6 +441,8 @@ module kq_ctrl (
       for (int k = 0; k < 4; k++) begin
         duty_code[k] <= 6'd32;
         skew_code[k] <= 7'd64;
+        duty_kept[k] <= 6'd32;
+        skew_kept[k] <= 7'd64;
       end
       mon_q          <= 4'b1000;
       chop_q         <= 1'b0;
@@ -471,6 +481,7 @@ module kq_ctrl (
       lock_run       <= 1'b0;
       search         <= 3'd0;
       second_pass    <= 1'b0;
+      end_check      <= 1'b0;
       low            <= -9'sd1;
       high           <= 9'sd64;
       first_result   <= 9'sd0;
@@ -640,6 +651,7 @@ module kq_ctrl (
           mon_q       <= is_duty ? {2'b01, search[1:0]} : {2'b00, search[1:0]};
           chop_q      <= 1'b0;
           second_pass <= 1'b0;
+          end_check   <= 1'b0;
           low         <= -9'sd1;
           high        <= max_signed + 9'sd1;
           state       <= S_CAL_TRIAL;
@@ -668,9 +680,18 @@ module kq_ctrl (
           if (sample_timer == 2'd1)
             cmp_clk_q <= 1'b0;
           if (sample_timer == 2'd0) begin
-            low  <= next_low;
-            high <= next_high;
-            if (!search_end) begin
+            if (!end_check) begin
+              low  <= next_low;
+              high <= next_high;
+            end else begin
+              end_check <= 1'b0;
+              if (outward) begin
+                out_of_range[search] <= 1'b1;
+                cal_fail_q           <= 1'b1;
+              end
+            end
+
+            if (!end_check && !search_end) begin
               if (is_duty)
                 duty_code[search[1:0]] <= 6'(next_mid);
               else
@@ -678,18 +699,18 @@ module kq_ctrl (
               applied_code <= next_mid;
               timer        <= 12'(trial_wait(applied_code, next_mid, 1'b0, 1'b0) - 6'd1);
               state        <= S_CAL_WAIT;
+            end else if (!end_check && beyond_end) begin
+              end_check <= 1'b1;
+              timer     <= 12'(trial_wait(applied_code, applied_code, 1'b0, 1'b0) - 6'd1);
+              state     <= S_CAL_WAIT;
             end else if (!second_pass) begin
-              first_result <= next_low;
+              first_result <= pass_result;
               second_pass  <= 1'b1;
               chop_q       <= 1'b1;
-              low          <= window_low;
-              high         <= window_high;
+              low          <= start_code - 9'(REACH);
+              high         <= start_code + 9'(REACH);
               state        <= S_CAL_TRIAL;
             end else begin
-              if (beyond_end) begin
-                out_of_range[search] <= 1'b1;
-                cal_fail_q           <= 1'b1;
-              end
               if (is_duty)
                 duty_code[search[1:0]] <= 6'(mean_code);
               else if (search == 3'd7)
@@ -710,6 +731,10 @@ module kq_ctrl (
             if (search == 3'd7) begin
               mon_q      <= 4'b1000;
               cal_done_q <= 1'b1;
+              for (int k = 0; k < 4; k++) begin
+                duty_kept[k] <= duty_code[k];
+                skew_kept[k] <= skew_code[k];
+              end
               state      <= S_DONE;
             end else begin
               search <= search + 3'd1;
@@ -809,6 +834,15 @@ module kq_ctrl (
         cmp_clk_q    <= 1'b0;
         chop_q       <= 1'b0;
         mon_q        <= 4'b1000;
+
+        // No trial code of an interrupted search may stay on the outputs. A calibration that completes
+        // in this cycle keeps its own codes.
+        if (!(state == S_CAL_NEXT && search == 3'd7 && !pend_valid)) begin
+          for (int k = 0; k < 4; k++) begin
+            duty_code[k] <= duty_kept[k];
+            skew_code[k] <= skew_kept[k];
+          end
+        end
       end
     end
   end

@@ -175,3 +175,95 @@ def test_model_checks_pass_and_fail(tmp_path):
 def test_model_checks_without_results_fail(tmp_path):
     params = logic.parse_params(small_params(tmp_path))
     assert [ok for _, ok, _ in logic.model_checks(params, "t", {"t_band": 3})] == [False]
+
+
+# MONITOR CASES
+
+MONITOR_LINES = """phase_offset_deg 0.5 -0.2 0.1 0.3
+duty_untrimmed_pct 49.0 51.0 52.0 48.0
+mon_pair_error_deg_chop0 -0.1 -0.3 -0.5 -0.7
+mon_pair_error_deg_chop1 -0.2 -0.4 -0.6 -0.8
+mon_duty_error_pct_chop0 -0.3 -0.4 -0.5 -0.6
+mon_duty_error_pct_chop1 -0.5 -0.6 -0.7 -0.8
+"""
+
+
+def test_table_at_fractional_codes():
+    table = [0.0, 2.0, 3.0, 7.0]
+    assert logic.at_code(table, 0) == pytest.approx(0.0)
+    assert logic.at_code(table, 0.25) == pytest.approx(0.5)
+    assert logic.at_code(table, 2.5) == pytest.approx(5.0)
+    assert logic.at_code(table, 3) == pytest.approx(7.0)
+    for code in (-0.1, 3.1):
+        with pytest.raises(logic.BenchError):
+            logic.at_code(table, code)
+
+
+def test_duty_null_by_each_end(tmp_path):
+    params = logic.parse_params(small_params(tmp_path, MONITOR_LINES))
+    bottom = logic.null_on_end(params, "duty", False)
+    top = logic.null_on_end(params, "duty", True)
+    # Ib reads its duty with -0.6 % of error, and the shift is (code - 32) x 0.25 %
+    assert bottom["duty_untrimmed_pct"] == pytest.approx([49.0, 51.0, 50.6 + 7.925, 48.0])
+    assert top["duty_untrimmed_pct"] == pytest.approx([49.0, 51.0, 50.6 - 7.675, 48.0])
+    assert params["duty_untrimmed_pct"] == [49.0, 51.0, 52.0, 48.0]
+
+
+def test_skew_null_by_each_end(tmp_path):
+    params = logic.parse_params(small_params(tmp_path, MONITOR_LINES))
+    bottom = logic.null_on_end(params, "skew", False)
+    top = logic.null_on_end(params, "skew", True)
+    # 1 ps a code is 0.288 deg at 800 MHz, and the I to Q pair reads -0.15 deg of error
+    assert bottom["phase_offset_deg"] == pytest.approx([0.5, 0.5 + 63.7 * 0.288 + 0.15, 0.1, 0.3])
+    assert top["phase_offset_deg"] == pytest.approx([0.5, 0.5 - 62.7 * 0.288 + 0.15, 0.1, 0.3])
+    assert bottom["duty_untrimmed_pct"] == [49.0, 49.0, 52.0, 48.0]
+    assert bottom["mon_duty_error_pct_chop0"] == [-0.3, -0.3, -0.5, -0.6]
+    assert bottom["mon_duty_error_pct_chop1"] == [-0.5, -0.5, -0.7, -0.8]
+    assert params["phase_offset_deg"] == [0.5, -0.2, 0.1, 0.3]
+
+
+def test_null_needs_its_parameters(tmp_path):
+    params = logic.parse_params(small_params(tmp_path))
+    with pytest.raises(logic.BenchError):
+        logic.null_on_end(params, "duty", False)
+    with pytest.raises(logic.BenchError):
+        logic.null_on_end(logic.parse_params(small_params(tmp_path, MONITOR_LINES)), "spacing", False)
+
+
+def code_results(tag, duty, skew):
+    results = {f"{tag}_duty_code_{k}": value for k, value in enumerate(duty)}
+    results.update({f"{tag}_skew_code_{k + 1}": value for k, value in enumerate(skew)})
+    return results
+
+
+def test_codes_against_the_run_without_offset():
+    base = code_results("cold", [24, 24, 24, 24], [65, 66, 65])
+    near = code_results("offset", [23, 25, 24, 24], [64, 66, 66])
+    assert all(ok for _, ok, _ in logic.same_codes_checks("offset", near, "cold", base))
+
+    for far_duty, far_skew in (([24, 22, 24, 24], [65, 66, 65]), ([24, 24, 24, 24], [65, 66, 67])):
+        far = code_results("offset", far_duty, far_skew)
+        failed = {name for name, ok, _ in logic.same_codes_checks("offset", far, "cold", base) if not ok}
+        assert failed == {"offset_duty_codes" if far_duty[1] == 22 else "offset_skew_codes"}
+        # either run may hold the larger code
+        failed = {name for name, ok, _ in logic.same_codes_checks("cold", base, "offset", far) if not ok}
+        assert len(failed) == 1
+
+
+def test_codes_missing_from_either_run_fail():
+    base = code_results("cold", [24, 24, 24, 24], [65, 66, 65])
+    short = code_results("offset", [24, 24, 24], [65, 66, 65])
+    assert [ok for _, ok, _ in logic.same_codes_checks("offset", short, "cold", base)] == [False]
+    assert [ok for _, ok, _ in logic.same_codes_checks("offset", base, "cold", {})] == [False]
+
+
+def test_end_codes_read_ib_duty_and_q_skew():
+    ends = (("duty", False), ("skew", True))
+    good = code_results("nulls", [30, 30, 1, 30], [126, 60, 60])
+    assert [ok for _, ok, _ in logic.end_code_checks("nulls", good, ends)] == [True, True]
+    # I's duty and Ib's skew at the ends must not stand in for Ib's duty and Q's skew
+    wrong = code_results("nulls", [0, 30, 2, 30], [125, 127, 60])
+    assert [ok for _, ok, _ in logic.end_code_checks("nulls", wrong, ends)] == [False, False]
+    top = code_results("nulls", [30, 30, 62, 30], [1, 60, 60])
+    assert [ok for _, ok, _ in logic.end_code_checks("nulls", top, (("duty", True), ("skew", False)))] == [True, True]
+    assert [ok for _, ok, _ in logic.end_code_checks("nulls", {}, ends)] == [False]

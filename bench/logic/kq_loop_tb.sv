@@ -18,7 +18,7 @@ module kq_loop_tb;
   end
 
   // DEVICE AND MODEL
-  logic fb, cmp, phase_i, phase_q, phase_ib, phase_qb;
+  logic fb, cmp, cmp_monitor, phase_i, phase_q, phase_ib, phase_qb;
   real  vctrl;
 
   `include "kq_ctrl_dut.svh"
@@ -27,7 +27,14 @@ module kq_loop_tb;
     .ref_clk, .bias_en, .pfd_en, .rstb(div_rstb), .n(nsel), .band, .gain, .hold, .p(preset),
     .duty_i, .duty_q, .duty_ib, .duty_qb, .skew_i, .skew_q, .skew_ib, .skew_qb,
     .mon_sel, .chop, .cclk(cmp_clk), .phi(phase_i), .phq(phase_q), .phib(phase_ib), .phqb(phase_qb),
-    .fb, .cmp, .vctrl);
+    .fb, .cmp(cmp_monitor), .vctrl);
+
+  // Comparator output stuck at a level from reset, or the monitor's own
+  int stuck_level = -1;
+
+  initial void'($value$plusargs("level=%d", stuck_level));
+
+  assign cmp = (stuck_level == 0) ? 1'b0 : (stuck_level == 1) ? 1'b1 : cmp_monitor;
 
   // CHECKS AND REGISTERS
   `include "kq_bench_tasks.svh"
@@ -46,6 +53,12 @@ module kq_loop_tb;
     if (rst_n && pfd_en && hold) pump_while_held++;
 
   real first_lock_ns = -1.0;
+
+  // Results of both passes of each search, read as chop falls at the search's end
+  int pass_gap [8];
+
+  always @(negedge chop)
+    if (!hold && mon_sel[3] == 1'b0) pass_gap[dut.search] = int'(dut.low) - int'(dut.first_result);
 
   always @(posedge locked)
     if (first_lock_ns < 0.0) first_lock_ns = $realtime;
@@ -135,6 +148,48 @@ module kq_loop_tb;
     result({tag, "_n"}, 6 + nsel);
     result({tag, "_vctrl_v"}, vctrl);
     result({tag, "_status"}, status);
+    result({tag, "_duty_code_0"}, duty_i);
+    result({tag, "_duty_code_1"}, duty_q);
+    result({tag, "_duty_code_2"}, duty_ib);
+    result({tag, "_duty_code_3"}, duty_qb);
+    result({tag, "_skew_code_1"}, skew_q);
+    result({tag, "_skew_code_2"}, skew_ib);
+    result({tag, "_skew_code_3"}, skew_qb);
+    for (int k = 0; k < 8; k++)
+      result($sformatf("%s_pass_gap_%0d", tag, k), pass_gap[k]);
+  endtask
+
+  // TRIM CODES
+  typedef struct packed {
+    logic [5:0] duty_i, duty_q, duty_ib, duty_qb;
+    logic [6:0] skew_i, skew_q, skew_ib, skew_qb;
+  } codes_t;
+
+  function automatic codes_t codes_now();
+    return '{duty_i, duty_q, duty_ib, duty_qb, skew_i, skew_q, skew_ib, skew_qb};
+  endfunction
+
+  function automatic string codes_text(input codes_t c);
+    return $sformatf("duty %0d %0d %0d %0d, skew %0d %0d %0d %0d", c.duty_i, c.duty_q, c.duty_ib, c.duty_qb,
+                     c.skew_i, c.skew_q, c.skew_ib, c.skew_qb);
+  endfunction
+
+  // Stops the reference for 2 us with vctrl emptied once the PFD is held, as a lost reference leaves it
+  task automatic stop_reference(output real held_ns, output real fb_period_at_stop_ns);
+    real stop_ns;
+    @(negedge ref_clk);
+    ref_run = 1'b0;
+    stop_ns = $realtime;
+    fb_period_at_stop_ns = fb_period_ns;
+    fork
+      wait (pfd_en == 1'b0 && locked == 1'b0);
+      #500.0;
+    join_any
+    disable fork;
+    held_ns = $realtime - stop_ns;
+    core.lf.set_state(0.0, 0.0);
+    #(2000.0 - ($realtime - stop_ns));
+    ref_run = 1'b1;
   endtask
 
   task automatic cold_start(input string tag, input int n_value, input bit expect_pass);
@@ -210,6 +265,69 @@ module kq_loop_tb;
         result({tag, "_status"}, status);
         check({tag, "_calibration_fail"}, taken_ns > 0.0 && cal_fail && status[5] && status[8 + search_index],
               $sformatf("done after %0.2f us, status=%h, search %0d", taken_ns / 1000.0, status, search_index));
+    end else if (case_name == "comparator_stuck") begin
+        real taken_ns;
+        logic [15:0] status;
+        start(n_value);
+        wait_done(SETTLE_LIMIT_NS + 2000.0, taken_ns);
+        read_reg(4'd11, status);
+        result({tag, "_status"}, status);
+        check({tag, "_calibration_fail"}, taken_ns > 0.0 && cal_fail && status[5] && status[15:8] == 8'hff,
+              $sformatf("comparator at %0d, done after %0.2f us, status=%h", stuck_level, taken_ns / 1000.0, status));
+    end else if (case_name == "stop_calibrating") begin
+        // The reference stops 1.5 us into the third search of its kind, duty in the first calibration and
+        // spacing in a rerun after a completed one
+        string during;
+        real taken_ns, held_ns, stop_fb_period_ns, restart_ns;
+        logic [15:0] status;
+        codes_t expected, stopped, seen;
+        int wrong;
+        string first_wrong;
+        if (!$value$plusargs("during=%s", during)) $fatal(1, "no search kind: give +during=duty or spacing");
+        start(n_value);
+        expected = '{6'd32, 6'd32, 6'd32, 6'd32, 7'd64, 7'd64, 7'd64, 7'd64};
+        if (during == "spacing") begin
+          wait_done(SETTLE_LIMIT_NS + 2000.0, taken_ns);
+          check({tag, "_first_calibration"}, taken_ns > 0.0 && !cal_fail,
+                $sformatf("done after %0.2f us, cal_fail=%b", taken_ns / 1000.0, cal_fail));
+          expected = codes_now();
+          write_reg(4'd0, 16'h0014 | 16'(n_value - 6));
+          wait (mon_sel == 4'b0010);
+        end else begin
+          wait (mon_sel == 4'b0110);
+        end
+        #1500.0;
+        stop_reference(held_ns, stop_fb_period_ns);
+        stopped = codes_now();
+        result({tag, "_pfd_held_after_ns"}, held_ns);
+        check({tag, "_trial_code_at_stop"}, stopped != expected,
+              $sformatf("%s at the stop, %s to load", codes_text(stopped), codes_text(expected)));
+
+        // Every code from the restart to lock
+        wait (hold == 1'b1);
+        restart_ns = $realtime;
+        wrong = 0;
+        first_wrong = "none";
+        while (!locked && $realtime - restart_ns < SETTLE_LIMIT_NS) begin
+          @(negedge ref_clk);
+          seen = codes_now();
+          if (seen != expected) begin
+            if (wrong == 0) first_wrong = $sformatf("%s at %0.0f ns", codes_text(seen), $realtime - restart_ns);
+            wrong++;
+          end
+        end
+        check({tag, "_codes_at_restart"}, locked && wrong == 0,
+              $sformatf("%0d cycles with other codes than %s up to lock at %0.2f us, first %s", wrong,
+              codes_text(expected), ($realtime - restart_ns) / 1000.0, first_wrong));
+
+        wait_done(SETTLE_LIMIT_NS, taken_ns);
+        if (taken_ns > 0.0) taken_ns = $realtime - restart_ns;
+        read_reg(4'd11, status);
+        result({tag, "_relock_us"}, taken_ns / 1000.0);
+        check({tag, "_calibrated_after_restart"}, taken_ns > 0.0 && taken_ns <= SETTLE_LIMIT_NS && !cal_fail &&
+              status[15:8] == 8'h00,
+              $sformatf("relock and calibration %0.2f us after the restart, status=%h, %s", taken_ns / 1000.0,
+              status, codes_text(codes_now())));
     end else if (case_name == "write_n_calibrating") begin
         real taken_ns, write_ns, restart_ns;
         logic [15:0] status;
