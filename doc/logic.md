@@ -19,7 +19,7 @@ wait only changes N. A later write restarts the sequence from the band search.
 | Gain code pick | one code a cycle | 16 |
 | Release | hold low, then pfd_en high one cycle later | 2 |
 | Lock | running difference unchanged over four windows of 64 cycles | 256 or more |
-| Calibration | eight searches, see below | about 2450 |
+| Calibration | eight searches, see below | about 2630 |
 
 The PFD enable is gated by hold inside the logic, so the pump never runs while vctrl is parked. The 50-cycle
 park before the band search covers the 0.45 us that vctrl needs to come near the middle preset, which is
@@ -65,6 +65,13 @@ Loss of lock is a departure of two cycles from the kept difference. It sets the 
 and restarts the sequence from the park before the band search. A loop that does not lock within 4096 cycles
 also restarts from there.
 
+Every restart (loss of lock, a returned reference, a write of N, a lock time-out) loads the trim codes of the
+last completed calibration before the band search, or the centre codes (duty 32, skew 64) when no calibration
+has completed since reset. A second register set keeps those codes and is written when the last search of a
+calibration ends, whether or not it failed. A search cut short by a restart therefore leaves no trial code on
+the outputs while the loop locks again, and the searches already finished in that calibration are dropped as
+well. Codes written under manual override are also replaced by the kept set at the next restart.
+
 ## Reference watchdog
 
 A 5-bit Gray counter on the reference is sampled in the fb domain. Four fb cycles in a row without a change
@@ -91,24 +98,43 @@ monitor, with the trim named below.
 
 I keeps its skew code at 64. Qb is set to the mean of searches 6 and 7.
 
-Each search is a binary search for the last code whose reading asks for a higher code. It starts from one
-below code 0 and one above the top code, so the first trial is the centre code and the search tests code 0
-when every decision points down. It runs first with chop low over the whole range, then with chop high and
-the decision inverted over a window of 8 codes (skew) or 4 codes (duty) each way around the first result.
-The loaded code is the rounded mean of the two results. When both chop states point beyond the same end
-code, the search sets its out-of-range bit and calibration fail. After the last search the monitor is
-parked on the idle pair (m3 = 1).
+Each search is a binary search for the last code whose reading asks for a higher code, and it runs in two
+passes. The first pass runs with chop low over the whole range. It starts from one below code 0 and one above
+the top code, so the first trial is the centre code and code 0 is tested when every decision points down.
+
+The second pass runs with chop high and the decision inverted, and it is one-sided. Its first decision is
+taken at the first pass's result (code 0 when that pass ran past code 0) right after the chop toggle's wait,
+and it picks the side. Steps of 8, 4, 2 and 1 codes then search that side, so the second pass reaches up to
+15 codes from its start, for duty and skew alike. The loaded code is the rounded mean of the two results.
+
+The two passes null at minus and plus the comparator offset, so they differ by twice it. The offset before
+the chop stays under 1 deg (about 20 mV), which is 10 skew codes at ff and N = 6 and 6 duty codes, so the
+15-code reach holds it with margin. In the 16 mV offset case below the passes differ by 6 to 7 duty codes and
+3 to 4 skew codes.
+
+A pass whose result lies beyond an end code (code 0 asking for a lower code, or the top code for a higher
+one) takes one more decision at that end code, in the same chop state, after a one-code wait. When that decision
+still points outward, the search sets its out-of-range bit and calibration fail. A pass whose last decision
+at an end code points inward needs no repeat, so a trim whose answer is an end code passes. A comparator
+stuck at either level drives the first pass past one end and points outward again there, so it raises
+calibration fail in every search. A search that fails still loads its mean code and calibration goes on to
+the last search. After the last search the monitor is parked on the idle pair (m3 = 1).
+
+Note that a null closer to an end code than the comparator offset (about 0.1 code at tt) can fall beyond it
+in one chop state and then fails like a trim out of range.
 
 Each decision waits for the legs to absorb the code step made before it. With the slow-corner time
-constant of 66 ns the wait is 6.6 cycles times ln(10 x step), rounded up. A new pair waits 6 time constants
-and the first trial after a chop toggle at least 2.3.
+constant of 66 ns the wait is 6.6 cycles times ln(10 x step), rounded up. A new pair waits 6 time constants,
+the first trial after a chop toggle at least 2.3, and the repeat at an end code 2.3 as after a one-code step.
 
-| Code step before the decision | 1 | 2 | 3, 4 | 5 to 8 | 9 to 16 | 17 to 32 | 33 to 64 | new pair | chop toggle |
+| Code step before the decision | 0 or 1 | 2 | 3, 4 | 5 to 8 | 9 to 16 | 17 to 32 | 33 to 64 | new pair | chop toggle |
 |---|---|---|---|---|---|---|---|---|---|
 | Wait (cycles) | 16 | 20 | 25 | 29 | 34 | 39 | 43 | 40 | 16 |
 
 The comparator is clocked by a two-cycle `cmp_clk` pulse, and its output passes two flops, so every
-decision adds three cycles to its wait.
+decision adds three cycles to its wait. A duty search takes 6 or 7 decisions in its first pass and up to 5
+in its second, a skew search 7 or 8 and up to 5. Calibration takes about 26.3 us from lock, of which the
+waits are about 23 us and the three cycles a decision about 3 us.
 
 ## Registers
 
@@ -133,13 +159,25 @@ STATUS bits 1 and 2 are cleared by writing 1 to them. Other addresses read 0.
 
 `bench/logic.py` runs the logic around the real-number models (model/, wrapper `kq_core_model`) in Icarus
 and Verilator, and a reset test in Icarus. The models read the parameter sets typed into
-`tests/cases/model_params_{tt,ss,ff}.txt`, and the trim cases read a copy of the typical set with one phase
-moved beyond the trim range. The script prints `failures`, `checks` and `reset_unknown_outputs`, and each
-failing check by name. `make model` runs the same script and fails on any failure.
+`tests/cases/model_params_{tt,ss,ff}.txt`. The monitor and trim cases read a copy of the typical set that the
+script writes into its run folder with one change:
+
+- beyond a trim: one phase moved 3 deg (skew) or 2 % (duty) past the trim's reach,
+- offset: the comparator offset `comp_offset_v` set to +16 or -16 mV, which the chop cancels,
+- nulls by the end codes: Ib's duty and Q's phase set so that the monitor's chopped null lies 0.3 code inside
+  an end code, which is then the nearest code. Q gets I's duty and duty-reading errors, so both get the same
+  duty code and Q's falling edges read like its rising edges. One set holds a duty null at code 0 and a skew
+  null at code 127, the other a duty null at code 63 and a skew null at code 0.
+
+The stuck comparator is set in the testbench, which then drives the logic's `cmp` input at a fixed level
+from reset instead of the monitor model's output. The script prints `failures`, `checks` and
+`reset_unknown_outputs`, and each failing check by name. `make model` runs the same script and fails on any
+failure.
 
 Verilator runs every case. Icarus needs about 20 s for each 35 us of loop, so it runs the cold starts at
-tt with N = 8, ss with N = 6 and ff with N = 7, the skew beyond code 0, the lost reference and every case
-of the count bench. Verilator is built with seed 1.
+tt with N = 8, ss with N = 6 and ff with N = 7, the skew beyond code 0, the three lost-reference cases, both
+stuck comparators, the +16 mV offset, both null sets and every case of the count bench. Verilator is built
+with seed 1.
 
 | Case | Bench | What must hold |
 |---|---|---|
@@ -148,6 +186,11 @@ of the count bench. Verilator is built with seed 1.
 | N written during calibration and after lock | loop | write held to the end of the search, restart, lock and calibration at the new N |
 | skew beyond each end of the trim, duty beyond its trim | loop | calibration fail and the search's out-of-range bit |
 | reference stopped for 2 us with vctrl at vss | loop | locked and pfd_en low while stopped, reference-lost flag, relock and calibration within 40 us |
+| reference stopped for 2 us, 1.5 us into the third duty search of the first calibration | loop | a trial code on the outputs at the stop, centre codes on every trim from the restart to lock, calibration done without fail within 40 us |
+| the same, 1.5 us into the third spacing search of a rerun after a completed calibration | loop | the completed calibration's codes on every trim from the restart to lock, otherwise as above |
+| comparator stuck at 0 and at 1 from reset | loop | calibration done with calibration fail and the out-of-range bits of all eight searches |
+| comparator offset of +16 and -16 mV at tt, N = 8 | loop | the cold start's checks, and every duty and skew code within one code of the cold start without the offset |
+| nulls 0.3 code inside each end code of duty and skew | loop | the cold start's checks, and the trim's code at its end code or the next one inside |
 | fb at 0.97, 1.00 and 1.03 of the reference | count | band count 31, 32, 33 |
 | fb 20 ps and 0 ps after the reference | count | count 32, lock held |
 | steady errors of 0.5 % and 1.25 % from three start phases | count | never locked for more than 160 cycles |
@@ -158,39 +201,49 @@ of the count bench. Verilator is built with seed 1.
 
 ## Results
 
-The figures below come from one run of `signoff sim signoff/keaquad.toml logic` on the parameter sets in
-tests/cases, with the models in model/. It made 203 checks (65 in Icarus, 138 in Verilator) with no failure,
-and the reset test found no unknown output. Both simulators gave the same times wherever both ran. The run
-took 255 s on one core.
+The figures below come from one run of `make model` (`bench/logic.py --strict`) at commit 1f413ec, on the
+parameter sets in tests/cases and the models in model/. It made 292 checks (105 in Icarus, 187 in Verilator)
+with no failure, and the reset test found no unknown output. Both simulators gave the same times wherever
+both ran. The run took 12.6 minutes on one core of a shared machine (Icarus 603 s, Verilator 151 s).
 
 | Parameter set, N | Band, gain code | Lock (us) | Lock and calibration (us) | Icp Kvco / N against target |
 |---|---|---|---|---|
-| tt, 6 | 9, 11 | 11.19 | 35.64 | +0.4 % |
-| tt, 7 | 6, 8 | 11.43 | 35.88 | -1.3 % |
-| tt, 8 | 5, 7 | 11.32 | 35.77 | -1.7 % |
-| ss, 6 | 4, 9 | 11.19 | 35.64 | +10.9 % |
-| ss, 7 | 2, 6 | 11.45 | 35.90 | +7.8 % |
-| ss, 8 | 1, 4 | 11.43 | 35.88 | +5.1 % |
-| ff, 6 | 15, 12 | 11.49 | 35.94 | -10.2 % |
-| ff, 7 | 13, 13 | 11.29 | 35.74 | +6.9 % |
-| ff, 8 | 10, 11 | 11.36 | 35.81 | +5.9 % |
+| tt, 6 | 8, 9 | 11.40 | 37.65 | +9.5 % |
+| tt, 7 | 6, 6 | 11.38 | 37.63 | +0.9 % |
+| tt, 8 | 4, 4 | 11.49 | 37.74 | +0.7 % |
+| ss, 6 | 3, 5 | 11.39 | 37.56 | +8.0 % |
+| ss, 7 | 2, 4 | 11.35 | 37.52 | +10.0 % |
+| ss, 8 | 1, 3 | 11.26 | 37.43 | +13.7 % |
+| ff, 6 | 15, 10 | 11.40 | 37.65 | -6.6 % |
+| ff, 7 | 12, 8 | 11.39 | 37.64 | -8.3 % |
+| ff, 8 | 10, 8 | 11.34 | 37.59 | +1.4 % |
 
 The loop constant uses the secant of the chosen band between the two presets and the pump current of the
-chosen code, both from the parameter file. Two runs miss the 10 % that the gain code aims at: ss with N = 6
-(+10.9 %), where the presets are 0.367 V apart against the 0.388 V that the logic assumes, and ff with N = 6
-(-10.2 %), where the count difference is only 12.5 and one count is 8 %. The model bench judges the
-bandwidth that results.
+chosen code, both from the parameter file. The run at ss with N = 8 misses the 10 % that the gain code aims
+at (+13.7 %), because the presets scale with vdd and one count is 6 to 10 % of the count difference. The
+model bench judges the bandwidth that results.
 
-After calibration the four spacings measured on the model's phases lie between 89.79 and 90.18 deg and the
-duties between 49.82 and 49.97 %. The parameter sets give the monitor no reading error and no comparator
-offset yet, so these figures show the search and its step times, not the monitor's accuracy.
+After calibration the spacings measured on the model's phases lie between 89.60 and 90.51 deg and the
+duties between 49.55 and 50.77 % over the nine cold starts. The parameter sets carry the monitor's measured
+reading errors, which the chop does not cancel, so these figures include them.
 
 Other cases:
-- N written during calibration: the write was held (STATUS 0x0049), the restart came 1.69 us later at the
-  end of the search, and N = 6 was locked and calibrated 34.2 us after the restart.
-- N written after lock: hold rose within three cycles, and N = 8 was done 34.1 us after the write.
-- Reference stopped for 2 us: the PFD was held and lock cleared 65 ns after the last reference edge (fb at
-  100 MHz), the reference-lost flag was set, and lock and calibration were done 34.1 us after the reference
+- N written during calibration: the write was held (STATUS 0x0049), the restart came 2.05 us later at the
+  end of the search, and N = 6 was locked and calibrated 36.2 us after the restart.
+- N written after lock: hold rose within three cycles, and N = 8 was done 36.2 us after the write.
+- Reference stopped for 2 us: the PFD was held and lock cleared 64 ns after the last reference edge (fb at
+  100 MHz), the reference-lost flag was set, and lock and calibration were done 36.2 us after the reference
   returned, from vctrl at vss.
+- Reference stopped during a search: the trial codes at the stop were Ib's duty code 22 (third duty search)
+  and Qb's skew code 72 (third spacing search of a rerun). From the restart to lock (10.0 us) every trim
+  held the centre codes and the first calibration's codes (duty 24, skew 64, 65, 66, 65), and calibration
+  was done without fail 36.2 us after the restart.
+- Comparator stuck at 0 and at 1: calibration fail with all eight out-of-range bits (STATUS 0xff39), done
+  40.2 and 39.8 us after reset.
+- Comparator offset of +16 and -16 mV: the two passes of each search lay 6 to 7 duty codes and 3 to 4 skew
+  codes apart, and every code was within one code of the cold start at tt and N = 8 (duty 24, skew 65, 66,
+  65), with no calibration fail.
+- Nulls 0.3 code inside the end codes: duty codes 1 and 63 for the nulls by codes 0 and 63, skew codes 1
+  and 127 for the nulls by codes 0 and 127, with no calibration fail.
 - Skew beyond code 0 and beyond code 127 and duty beyond code 0 each raised calibration fail with the
   out-of-range bit of their search.
