@@ -1,18 +1,22 @@
 #!/usr/bin/env python3
 import csv
 import os
-import subprocess
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
+from spice import BenchError, child_cpu_s, timed_ngspice  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BANDS = range(16)
 GRID = 9              # evenly spaced vctrl points in the bands near the target range
 SKIP_NS = 4.0         # start-up and bias settling left out of the measure
+SETTLE_NS = 2.0       # the sweeps' shorter start-up, at least
+SETTLE_PERIODS = 2    # and at least this many guessed periods
 CYCLES = 6            # measured cycles
 STEPS = 50            # time steps a cycle
 MARGIN = 1.07         # on the frequency guess, for both the step and the stop time
@@ -23,13 +27,14 @@ TARGET_MHZ = 700.0
 GAIN_MHZ = 800.0
 DENSE_MHZ = (600.0, 800.0)
 PUSH = (0.95, 1.0, 1.05)   # supplies for the pushing, as a share of the corner's vdd
+BYPASS_FREQ_TOLERANCE = 1e-3   # share of a frequency that device bypass may move it by
 
 BENCH = """\
 * keaquad oscillator bench
 .include {header}
 .include {netlist}
 {includes}
-.option method=trap
+.option method=trap{options}
 
 * LOADS
 .subckt load_inv vdd vss in out wn=1 wp=2
@@ -77,10 +82,12 @@ Xduty_qb vdd_load 0 cqb dqb load_inv wn=1.5 wp=2
 .ic {ic}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 {runs}
+rusage traniter tranpoints rejected
 quit
 .endc
 .end
@@ -109,32 +116,34 @@ def run_lines(index, point):
     return "\n".join(lines)
 
 
-def simulate(folder, name, points, start, vdd, includes=("kq_vco",)):
-    """Run one ngspice process over points (band, vctrl, stop_ns, step_ps, supply) and return the waveforms."""
+def simulate(folder, name, points, start, vdd, includes=("kq_vco",), bypass=False):
+    """Run one ngspice process over points (band, vctrl, stop_ns, step_ps, supply) and return the waveforms.
+
+    bypass lets ngspice skip the evaluation of a device whose terminal voltages have not moved, which
+    about halves the time of a run. It moved frequencies by up to 0.03 % but the D2S power by up to 1 %
+    and the duty by up to 0.1 %, so it is kept for runs whose frequency alone is used.
+    """
     runs = "\n".join(run_lines(k, point) for k, point in enumerate(points))
     extra = "\n".join(f".include {ROOT}/ip/{cell}.spice" for cell in includes)
     deck = BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                        includes=extra, ic=start_state(start, vdd), runs=runs)
-    work = os.path.join(folder, name)
-    os.makedirs(work, exist_ok=True)
-    with open(os.path.join(work, "osc.sp"), "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(work, "osc.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "osc.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    used = os.times()
-    print(f"{name}: {len(points)} runs, ngspice CPU {used.children_user + used.children_system:.1f} s so far",
+                        includes=extra, options=" bypass=1" if bypass else "", ic=start_state(start, vdd),
+                        runs=runs)
+    work = Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    log, cpu = timed_ngspice(deck, "osc", work)
+    counts = {key: re.search(rf"^Transient {key}\s*=\s*(\d+)", log, re.MULTILINE)
+              for key in ("iterations", "timepoints")}
+    work_done = ""
+    if all(counts.values()):
+        iterations, timepoints = (int(counts[key].group(1)) for key in ("iterations", "timepoints"))
+        work_done = f", {timepoints} time points, {iterations / max(timepoints, 1):.1f} iterations a point"
+    print(f"{name}: {len(points)} runs{work_done}, ngspice CPU {cpu:.1f} s, {child_cpu_s():.1f} s so far",
           file=sys.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {work}, see osc.log")
-    with open(os.path.join(work, "osc.log")) as log:
-        for line in log:
-            if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line:
-                raise RuntimeError(f"ngspice reported '{line.strip()}' in {work}")
     result = []
     for k in range(len(points)):
-        path = os.path.join(work, f"run{k}.txt")
-        if not os.path.exists(path):
-            raise RuntimeError(f"run {k} in {work} wrote no waveform")
+        path = work / f"run{k}.txt"
+        if not path.exists():
+            raise BenchError(f"run {k} in {work} wrote no waveform")
         result.append(np.loadtxt(path, skiprows=1))
     return result
 
@@ -160,11 +169,22 @@ def measure(wave, supply, skip_ns):
     return freq / 1e6, lag, duty, ring, d2s
 
 
-def schedule(band, vctrl, guess, supply):
+def settle_ns(step_ps):
+    """Start-up left out of a sweep run: two periods of the guess that set its step, within SETTLE_NS to SKIP_NS.
+
+    After a kick the period is within 0.03 % of its final value from the second cycle on, so the fast
+    bands need not wait the whole SKIP_NS (frequencies moved by 0.022 % at most over a tt sweep).
+    """
+    period_ns = STEPS * step_ps * MARGIN / 1e3
+    return min(SKIP_NS, max(SETTLE_NS, SETTLE_PERIODS * period_ns))
+
+
+def schedule(band, vctrl, guess, supply, settle=False):
     """Stop time and time step of one run from a frequency guess (MHz) for its point."""
     freq = guess(band, vctrl)
-    stop = SKIP_NS + CYCLES * 1e3 / (freq / MARGIN)
-    return (band, vctrl, stop, 1e6 / (STEPS * freq * MARGIN), supply)
+    step = 1e6 / (STEPS * freq * MARGIN)
+    skip = settle_ns(step) if settle else SKIP_NS
+    return (band, vctrl, skip + CYCLES * 1e3 / (freq / MARGIN), step, supply)
 
 
 def estimator(probe, low, high):
@@ -182,26 +202,30 @@ def estimator(probe, low, high):
     return guess
 
 
-def sweep(folder, name, points, vdd):
-    """Measure every point, and run again with a finer guess where the first run fell short."""
+def sweep(folder, name, points, vdd, bypass=False, settle=False):
+    """Measure every point, and run again with a finer guess where the first run fell short.
+
+    settle marks points scheduled with the shorter start-up of settle_ns.
+    """
     rows = {}
     for attempt in range(2):
-        result = simulate(folder, f"{name}{attempt}", points, "kick", vdd)
+        result = simulate(folder, f"{name}{attempt}", points, "kick", vdd, bypass=bypass)
         retry = []
         for point, wave in zip(points, result):
             band, vctrl, stop, step, supply = point
+            skip = settle_ns(step) if settle else SKIP_NS
             try:
-                row = measure(wave, supply, SKIP_NS)
+                row = measure(wave, supply, skip)
             except ValueError as error:
                 if attempt:
-                    raise SystemExit(f"band {band} at vctrl {vctrl:.3f} V: {error}")
+                    raise BenchError(f"band {band} at vctrl {vctrl:.3f} V: {error}")
                 retry.append((band, vctrl, 2 * stop, step, supply))
                 continue
             period_ps = 1e6 / row[0]
-            if period_ps < STEPS * step * 0.9 or stop - SKIP_NS < CYCLES * period_ps / 1e3:
+            if period_ps < STEPS * step * 0.9 or stop - skip < CYCLES * period_ps / 1e3:
                 if attempt:
-                    raise SystemExit(f"band {band} at vctrl {vctrl:.3f} V: guess missed")
-                retry.append(schedule(band, vctrl, lambda b, v: row[0], supply))
+                    raise BenchError(f"band {band} at vctrl {vctrl:.3f} V: guess missed")
+                retry.append(schedule(band, vctrl, lambda b, v: row[0], supply, settle))
                 continue
             rows[(band, round(vctrl, 6), round(supply, 6))] = row
         if not retry:
@@ -224,7 +248,7 @@ def startup(folder, vdd, guess):
         stop = max(STARTUP_NS, STARTUP_CYCLES * 1e3 * MARGIN / freq)
         points.append((band, 0.0, stop, 1e6 / (STARTUP_STEPS * freq * MARGIN), vdd))
     for state in ("low", "high", "imbalance"):
-        result = simulate(folder, f"start_{state}", points, state, vdd)
+        result = simulate(folder, f"start_{state}", points, state, vdd, bypass=True)
         for (band, vctrl, stop, step, supply), wave in zip(points, result):
             late = wave[:, 0] >= stop * 0.5e-9
             edges = waves.rising_edges(wave[late, 0], wave[late, 1], supply / 2)
@@ -258,13 +282,14 @@ def main():
     # PROBE
     probe_points = [(BANDS[0], 0.0, 12.0, 20.0, vdd), (BANDS[0], high, 12.0, 20.0, vdd),
                     (BANDS[-1], high, 24.0, 40.0, vdd)]
-    probe = [measure(wave, vdd, SKIP_NS)[0] for wave in simulate(folder, "probe", probe_points, "kick", vdd)]
+    probe = [measure(wave, vdd, SKIP_NS)[0]
+             for wave in simulate(folder, "probe", probe_points, "kick", vdd, bypass=True)]
     guess = estimator(probe, low, high)
 
     # COARSE SWEEP AND VSS
-    points = [schedule(b, v, guess, vdd) for b in BANDS for v in coarse]
-    points += [schedule(b, 0.0, guess, vdd) for b in (BANDS[0], BANDS[-1])]
-    measured = sweep(folder, "coarse", points, vdd)
+    points = [schedule(b, v, guess, vdd, settle=True) for b in BANDS for v in coarse]
+    points += [schedule(b, 0.0, guess, vdd, settle=True) for b in (BANDS[0], BANDS[-1])]
+    measured = sweep(folder, "coarse", points, vdd, bypass=True, settle=True)
 
     # DENSE SWEEP
     dense = []
@@ -272,8 +297,8 @@ def main():
         span = [measured[(band, v, round(vdd, 6))][0] for v in coarse]
         if min(span) <= DENSE_MHZ[1] and max(span) >= DENSE_MHZ[0]:
             dense.append(band)
-    points = [schedule(b, v, guess, vdd) for b in dense for v in grid if v not in coarse]
-    measured.update(sweep(folder, "dense", points, vdd))
+    points = [schedule(b, v, guess, vdd, settle=True) for b in dense for v in grid if v not in coarse]
+    measured.update(sweep(folder, "dense", points, vdd, bypass=True, settle=True))
 
     rows = sorted((b, v) + row for (b, v, s), row in measured.items())
     with open(os.path.join(folder, "osc_table.csv"), "w", newline="") as handle:
@@ -312,10 +337,19 @@ def main():
     push = waves.pushing(supplies, [row[0] for row in at_gain])
     nominal = at_gain[PUSH.index(1.0)]
 
+    # BYPASS AGAINST THE FULL EVALUATION
+    # The 800 MHz point is run once more with bypass, and the bench fails if the two frequencies part by
+    # more than the tolerance that the sweeps rely on.
+    check = sweep(folder, "bypass", [push_points[PUSH.index(1.0)]], vdd, bypass=True)
+    bypass_error = check[(band, round(vctrl, 6), round(vdd, 6))][0] / nominal[0] - 1
+    if abs(bypass_error) > BYPASS_FREQ_TOLERANCE:
+        raise BenchError(f"device bypass moves the 800 MHz point by {bypass_error:.2%}, more than "
+                         f"{BYPASS_FREQ_TOLERANCE:.1%}")
+
     # START-UP
     failures = startup(folder, vdd, guess)
     if failures:
-        raise SystemExit("no oscillation: " + "; ".join(failures))
+        raise BenchError("no oscillation: " + "; ".join(failures))
 
     vss_freq = min(row[0] for (b, v, s), row in measured.items() if v == 0.0)
     print(f"covered_low_mhz = {covered_low:.2f}")
@@ -326,6 +360,7 @@ def main():
     print(f"band_800 = {band}")
     print(f"vctrl_800_v = {vctrl:.3f}")
     print(f"freq_800_mhz = {nominal[0]:.2f}")
+    print(f"bypass_error_pct = {100 * bypass_error:.4f}")
     print(f"kvco_mhz_per_v = {gain:.1f}")
     print(f"kvco_low_end_mhz_per_v = {ends['start_gain']:.1f}")
     print(f"kvco_high_end_mhz_per_v = {ends['stop_gain']:.1f}")
@@ -338,4 +373,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, ValueError, KeyError, OSError) as error:
+        print(f"oscillator bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

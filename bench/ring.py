@@ -4,6 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import osc  # noqa: E402
+from spice import BenchError  # noqa: E402
 
 BAND = 0
 CYCLES = 12
@@ -23,10 +24,10 @@ def main():
     try:
         freq, _, duty, ring, d2s = osc.measure(result[0], vdd, osc.SKIP_NS)
     except ValueError as error:
-        raise SystemExit(f"band {BAND} at vctrl {vctrl:.3f} V: {error}")
+        raise BenchError(f"band {BAND} at vctrl {vctrl:.3f} V: {error}")
     period_ps = 1e6 / freq
     if period_ps < osc.STEPS * step_ps * 0.5:
-        raise SystemExit(f"{freq:.0f} MHz is too fast for a {step_ps:.2f} ps step")
+        raise BenchError(f"{freq:.0f} MHz is too fast for a {step_ps:.2f} ps step")
 
     print(f"top_mhz = {freq:.2f}")
     print(f"top_duty_pct = {duty:.2f}")
@@ -34,4 +35,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, ValueError, KeyError, OSError) as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

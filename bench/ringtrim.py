@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
-from spice import BenchError  # noqa: E402
+from spice import FAILED_LINE, BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 800e6
@@ -30,7 +30,7 @@ KVCO_STEP = 0.1              # V between the two gain points
 FREQ_TOLERANCE = 2e-3
 CORRECTIONS = 2
 STEP_S = 25e-12              # 50 steps a cycle
-PROBE_SETTLE_S, PROBE_STOP_S = 4e-9, 10e-9
+PROBE_SETTLE_S, PROBE_STOP_S = 2e-9, 7e-9
 FIRST_SETTLE_S, FIRST_STOP_S = 10e-9, 20e-9
 SKEW_SETTLE_S, DUTY_SETTLE_S, MEASURE_S = 5e-9, 10e-9, 8.75e-9
 EXTRA_WINDOWS = 3
@@ -206,7 +206,9 @@ Cspine_{phase} ph{phase} 0 150f""")
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {ROOT}/ip/kq_vco.spice
-.option method=trap
+* KLU gave the same edges as the default solver to 0.001 deg and 0.001 % (tolerance 0.05 deg of spacing and
+* 0.02 % of duty) in a third less time. Device bypass stopped the ring and the phases, so it is not used.
+.option method=trap klu
 * Bins are chosen by the width of one finger. Without wnflag ngspice picks them by the total width, and
 * the skew trim's 16-finger switches then fail the kit's parameter check.
 .option wnflag=1
@@ -250,7 +252,7 @@ set filetype=binary
 
 # NGSPICE SESSION
 
-FAILURES = ("error", "timestep too small", "aborted", "singular matrix", "no convergence", "fatal")
+FAILURES = ("singular matrix", "no convergence")   # beside the runner's own failed lines
 
 
 class Session:
@@ -269,6 +271,8 @@ class Session:
     def command(self, lines):
         self.count += 1
         marker = f"ringtrim-done-{self.count}"
+        began = time.monotonic()
+        self.log.write("".join(f"> {line}\n" for line in lines))
         self.process.stdin.write("\n".join(list(lines) + [f"echo {marker}", ""]))
         self.process.stdin.flush()
         text = []
@@ -279,10 +283,11 @@ class Session:
             text.append(line)
         else:
             raise BenchError(f"ngspice ended early, see {self.log.name}")
+        self.log.write(f"> wall {time.monotonic() - began:.2f} s\n")
         self.log.flush()
         for line in text:
             lowered = line.lower().replace("reltol", "")
-            if any(word in lowered for word in FAILURES):
+            if FAILED_LINE.search(lowered) or any(word in lowered for word in FAILURES):
                 raise BenchError(f"ngspice: {line.strip()}")
         return "".join(text)
 
@@ -301,7 +306,7 @@ class Session:
         raw = self.directory / f"{name}.raw"
         if raw.exists():
             raw.unlink()
-        self.command(lines + [f"write {raw.name} " + " ".join(vectors)])
+        self.command(lines + [f"write {raw.name} " + " ".join(vectors), "rusage traniter tranpoints trantime"])
         if not raw.exists():
             raise BenchError(f"run {name} wrote no waveform")
         return waves.read_raw(raw)
@@ -462,15 +467,18 @@ def search(session, vdd):
     skew_codes = {p: SKEW_CENTRE for p in PHASES}
     results = [run.measure(duty_codes, skew_codes)]
 
-    # Each trim is first moved alone, so that the fit has a clean step of each.
+    # Each trim is first moved alone, so that the fit has a clean step of each. Codes that do not move
+    # are not measured again.
     last = results[-1]
     skew_codes = {p: int(np.clip(np.rint(SKEW_CENTRE - last["rise_spread"][p] / guess["rise_skew"]), 0, 127))
                   for p in PHASES}
-    results.append(run.measure(duty_codes, skew_codes))
+    if skew_codes != last["skew_codes"]:
+        results.append(run.measure(duty_codes, skew_codes))
     last = results[-1]
     duty_codes = {p: int(np.clip(np.rint(DUTY_CENTRE + (50.0 - last["duty"][p]) / guess["duty_duty"]), 0, 63))
                   for p in PHASES}
-    results.append(run.measure(duty_codes, skew_codes))
+    if duty_codes != last["duty_codes"]:
+        results.append(run.measure(duty_codes, skew_codes))
 
     for _ in range(JOINT_RUNS):
         steps = fit_steps(results, guess)

@@ -205,3 +205,46 @@ def test_solve_codes_stays_in_range():
     assert abs(spread) <= steps["rise_skew"] / 2 + 1e-9
     with pytest.raises(ValueError):
         ringtrim.solve_codes(32, 64, 0.0, 50.0, dict(steps, rise_duty=0.35 * -0.15 / -0.035))
+
+
+# SEARCH ON A LINEAR CHAIN
+
+class LinearChain:
+    """Stands in for the trim run, with the linear steps of linear_trims, and records every setting."""
+
+    steps = {"rise_skew": 0.31, "duty_duty": -0.21, "rise_duty": 0.70, "duty_skew": -0.05}
+
+    def __init__(self, base_spread, base_duty):
+        self.base_spread, self.base_duty = base_spread, base_duty
+        self.settings = []
+
+    def __call__(self, session, vdd):
+        return self
+
+    def measure(self, duty_codes, skew_codes):
+        self.settings.append((dict(duty_codes), dict(skew_codes)))
+        names = ringtrim.PHASES
+        return linear_trims([duty_codes[p] for p in names], [skew_codes[p] for p in names], self.steps,
+                            self.base_spread, self.base_duty, 0.0)
+
+
+def test_search_meets_the_done_limits(monkeypatch):
+    chain = LinearChain((2.0, -1.5, 0.8, -1.3), (48.6, 49.2, 50.9, 49.7))
+    monkeypatch.setattr(ringtrim, "TrimRun", chain)
+    last = ringtrim.search(None, VDD)[-1]
+    for phase in ringtrim.PHASES:
+        assert abs(last["rise_spread"][phase]) <= ringtrim.SPREAD_DONE
+        assert abs(last["duty"][phase] - 50) <= ringtrim.DUTY_DONE
+    assert last["steps"]["duty_duty"] == pytest.approx(chain.steps["duty_duty"], rel=0.05)
+
+
+def test_search_measures_no_setting_twice(monkeypatch):
+    # The untrimmed spread is already nulled, so the skew codes stay at their centre and only the duty
+    # step is measured after the first run.
+    chain = LinearChain((0.05, -0.05, 0.05, -0.05), (49.4, 49.4, 49.4, 49.4))
+    monkeypatch.setattr(ringtrim, "TrimRun", chain)
+    results = ringtrim.search(None, VDD)
+    assert len(chain.settings) == len(results)
+    assert all(before != after for before, after in zip(chain.settings, chain.settings[1:]))
+    assert chain.settings[1][1] == {p: ringtrim.SKEW_CENTRE for p in ringtrim.PHASES}
+    assert chain.settings[1][0] != chain.settings[0][0]
