@@ -7,10 +7,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
-from monitor_chain import (AVERAGE_PERIODS, CLOCK_S, DUTY_BITS, DUTY_CENTRE, EDGE, NOMINAL_DEG,  # noqa: E402
-                           OFFSET_BOUND_V, PAIR_PHASES, PAIRS, PERIOD, SKEW_BITS, SKEW_CENTRE,
-                           START, STEP_MAX_S, STOP_S, TRIMMED, Chain, code_bits, mean, slope, spacing_deg,
-                           threshold)
+from monitor_chain import (DUTY_BITS, DUTY_CENTRE, EDGE, NOMINAL_DEG, PAIR_PHASES, PAIRS, PERIOD,  # noqa: E402
+                           READ_STOP_S, SKEW_BITS, SKEW_CENTRE, START, STEP_MAX_S, TRIMMED, Chain, code_bits,
+                           slope)
 from spice import BenchError  # noqa: E402
 
 SKEW_WINDOW = 8
@@ -18,18 +17,20 @@ DUTY_WINDOW = 4
 SWEEP_DEG = (-10.0, 0.0, 10.0)
 SAMPLE_SWEEP_DEG = (-10.0, 10.0)
 DUTY_KNOWN_PCT = 0.4
-DELAY_STOP_S = START + 3.2 * PERIOD
 # The first edges after the start run up to 1.3 ps early at ss while the duty trim
 # settles, so chain delays are timed on the same later cycles at every code.
 DELAY_CYCLES = (3, 4)
 DELAY_REACH_S = 1.8e-9     # longest chain delay at any corner and code, with margin
-DELAY_STEP_S = 5e-12       # at 20 ps, single steps read up to 1 ps off
-RUNS_PER_DECISION = 4
-RESIDUAL_V = 1e-3          # 0.05 deg at 20 mV/deg
-RESIDUAL_REACH = 1.5
-THRESHOLD_GUARD_V = 2e-3
+DELAY_MARGIN_S = 0.3e-9    # past the delay of the nearest code timed
+# At 20 ps single steps read up to 1 ps off. Against 5 ps, 10 ps moved every step of
+# the table by under 0.02 deg at tt (0.05 deg allowed) and takes 40 % less time.
+DELAY_STEP_S = 10e-12
+THRESHOLD_STEPS = 8        # 0.08 mV, against about 7 mV a code
+CODES_PER_SEARCH = 8
 NOMINAL_STEP_DEG = 0.3
 NOMINAL_DUTY_STEP_PCT = 0.25
+NOMINAL_GAIN_V_PER_DEG = 0.020
+NOMINAL_GAIN_V_PER_PCT = 0.036
 
 
 # ARITHMETIC
@@ -85,23 +86,102 @@ def mean_code(first, second, top=2 ** SKEW_BITS - 1):
     return min((int(first) + int(second) + 2) // 2, int(top))
 
 
+class Unsettled(Exception):
+    """A decision of a search that the codes read so far do not give."""
+
+    def __init__(self, code):
+        super().__init__(f"code {code} is not settled")
+        self.code = code
+
+
+def decision(inputs, threshold, chop, rising, code):
+    """The comparator's decision at a code (True when the spacing or duty is too large).
+
+    inputs maps the codes read to their settled comparator input fx - fxn. A code read is decided by its
+    input against the threshold, inverted in chop 1. The input moves one way with the code, so any other
+    code takes the decision of a read code beyond the null on its side, and raises Unsettled without one.
+    """
+    def large(value):
+        return (float(value) > threshold) != bool(chop)
+
+    if not all(math.isfinite(float(value)) for value in inputs.values()) or not math.isfinite(threshold):
+        raise ValueError(f"a settled input or the threshold is not finite: {inputs}, {threshold}")
+    if code in inputs:
+        return large(inputs[code])
+
+    # past: the code lies beyond the null in the direction of rising codes
+    past = {known: large(value) == bool(rising) for known, value in inputs.items()}
+    if any(beyond and known <= code for known, beyond in past.items()):
+        return bool(rising)
+    if any(not beyond and known >= code for known, beyond in past.items()):
+        return not rising
+    raise Unsettled(code)
+
+
+def null_code(inputs, threshold):
+    """Fractional code at which the settled input crosses the threshold.
+
+    It is interpolated between the read codes on either side of the threshold, or else extrapolated from
+    the two read codes nearest to it. None from fewer than two codes.
+    """
+    codes = sorted(inputs)
+    offsets = [float(inputs[code]) - threshold for code in codes]
+    for code, offset in zip(codes, offsets):
+        if offset == 0:
+            return float(code)
+    for (low, below), (high, above) in zip(zip(codes, offsets), zip(codes[1:], offsets[1:])):
+        if below * above < 0:
+            return low + below / (below - above) * (high - low)
+    if len(codes) < 2:
+        return None
+    low, high = sorted(sorted(codes, key=lambda code: abs(float(inputs[code]) - threshold))[:2])
+    below, above = float(inputs[low]) - threshold, float(inputs[high]) - threshold
+    if below == above:
+        return None
+    return low + below / (below - above) * (high - low)
+
+
+def next_code(inputs, threshold, asked, low, high, per_code):
+    """The code to read next: the unread one of the two codes around the predicted null, nearest first.
+
+    With one code read the null is extrapolated with per_code, the expected input change a code. The
+    code the search asked for is read when both codes around the null are known.
+    """
+    null = null_code(inputs, threshold)
+    if null is None and inputs and per_code:
+        known = min(inputs, key=lambda code: abs(float(inputs[code]) - threshold))
+        null = known + (threshold - float(inputs[known])) / per_code
+    if null is None or not math.isfinite(null):
+        return asked
+    base = math.floor(null)
+    for code in sorted((base, base + 1), key=lambda code: abs(code - null)):
+        code = min(max(code, low), high)
+        if code not in inputs:
+            return code
+    return asked
+
 
 # MONITOR
 
 class Monitor(Chain):
-    """The calibration's searches on the transistor monitor, one corner or sample."""
+    """The calibration's searches on the transistor monitor, one corner or sample.
+
+    Each decision of a search is taken on settled leg readings against the comparator's threshold, which
+    is measured once in each chop state. Only the codes around the null are read, because every other
+    decision follows from them.
+    """
 
     def __init__(self, env, directory):
         super().__init__(env, directory)
-        self.spacings = {}        # (pair, skew, width, code) -> (rising, mean) spacing, deg
+        self.spacings = {}        # (pair, skew, width, code) -> rising and mean spacing, deg; early and late duty, %
         self.delays = {}          # (pair, code) -> trimmed chain's (rise, fall) delay, s
-        self.history = {}         # context -> [(code, la, lb, zero-residual start a, b)]
-        self.decisions = []       # (comparator input at the clock, out high)
-        self.gain_points = []     # (spine spacing in deg, leg input difference) in chop 0
-        self.offsets = {}         # (kind, chop) -> last zero-residual start less average, legs a and b
-        self.guesses = {}
-        self.slopes = {}          # (kind, chop[, sign]) -> [leg input change per code, legs a and b]
-        self.decided = {}         # (pair, code, chop, skew, width) -> spacing found too large
+        self.inputs = {}          # (kind, subject, chop, skew, width) -> {code: settled comparator input, V}
+        self.deviations = {}      # (kind, subject, skew, width) -> {code: mean spacing less 90 deg or duty less 50 %}
+        self.commons = {0: [], 1: []}
+        self.thresholds = {}      # chop -> idle legs' threshold and its bracket's half-width, V
+        self.per_code = {}        # kind -> [size of the input change a code, V]
+        self.nulls = {}           # context -> fractional null code
+        self.gain_points = []     # (mean spacing, deg; settled input, V) of pairs in chop 0
 
     # Runs
 
@@ -116,46 +196,47 @@ class Monitor(Chain):
         return float(edges[0])
 
     def _record(self, t, data, pair, code, skew, width):
-        """Spacing of the pair (rising, mean of rising and falling), for this context."""
-        early, late = PAIR_PHASES[pair]
-        rise_a, fall_a = self._edges(t, data, early)
-        rise_b, fall_b = self._edges(t, data, late)
-        rising = spacing_deg(rise_a, rise_b)
-        both = (rising + spacing_deg(fall_a, fall_b)) / 2
-        key = (pair, float(skew), float(width), int(code))
-        self.spacings.setdefault(key, (rising, both))
-        return rising, both
+        rising, falling = self.pair_spacing(t, data, pair)
+        duties = [waves.duty(*self._edges(t, data, phase)) for phase in PAIR_PHASES[pair]]
+        self.spacings.setdefault((pair, float(skew), float(width), int(code)), (rising, (rising + falling) / 2, *duties))
 
     def spacing(self, pair, code, skew=0.0, width=0.0):
-        """Rising and mean spacing of a pair in degrees at a code of its trimmed phase, from a short run if not yet measured."""
+        """Rising and mean spacing of a pair in degrees, and the duty of its early and late phase in percent, at a
+        code of its trimmed phase. A code not read gets an edge run of a reading's length, so that every spacing
+        is timed on the same cycles."""
         key = (pair, float(skew), float(width), int(code))
         if key not in self.spacings:
             changes = self._pair_settings(pair, 0, skew, width) | code_bits(f"s{TRIMMED[pair]}", code, SKEW_BITS)
-            t, data = self.edge_run(changes, DELAY_STOP_S)
+            t, data = self.edge_run(changes, READ_STOP_S)
             self._record(t, data, pair, code, skew, width)
         return self.spacings[key]
 
-    def predicted_code(self, pair, skew):
-        """Code of the pair's trimmed phase at which the rising spacing with skew injected is expected at 90 deg.
+    def predicted_null(self, pair, skew):
+        """Code at which the chop 0 search of the pair with skew injected is expected to end.
 
-        A line is fitted to the rising spacings measured so far with no duty change, each less its own
-        injected skew. None when fewer than two codes are known.
+        The null of the search at the nearest other skew is moved by the skew difference over the mean
+        spacing's change a code, fitted to every code read on the pair so far, each less its own skew.
+        None before a search of the pair with two codes read.
         """
-        points = [(code, value[0] - known) for (name, known, width, code), value in self.spacings.items()
-                  if name == pair and width == 0.0]
-        if len({code for code, _ in points}) < 2:
+        known = [(other, null) for (kind, name, chop, other, width), null in self.nulls.items()
+                 if (kind, name, chop, width) == ("pair", pair, 0, 0.0) and null is not None]
+        points = [(code, value - other) for (kind, name, other, width), codes in self.deviations.items()
+                  if (kind, name, width) == ("pair", pair, 0.0) for code, value in codes.items()]
+        if not known or len({code for code, _ in points}) < 2:
             return None
-        gain, offset = np.polyfit([p[0] for p in points], [p[1] for p in points], 1)
-        if gain == 0:
+        per_code = np.polyfit([p[0] for p in points], [p[1] for p in points], 1)[0]
+        if per_code == 0:
             return None
-        code = round((90.0 - float(skew) - offset) / gain)
-        return min(max(int(code), 0), 2 ** SKEW_BITS - 1)
+        other, null = min(known, key=lambda entry: abs(entry[0] - skew))
+        code = math.floor(null + (other - float(skew)) / per_code)
+        return min(max(code, 0), 2 ** SKEW_BITS - 1)
 
     def delay(self, pair, code):
         """Rising and falling delay of the pair's trimmed chain at a code, with no skew injected.
 
-        Every code gets a run of its own, so that no delay mixes edges of a decision run with those
-        of a shorter run.
+        Every code gets a run of its own, so that no delay mixes edges of a reading with those of a shorter
+        run. The run ends a margin past the delay of the nearest code timed, since the edges before the end
+        come out the same as in a longer run.
         """
         key = (pair, int(code))
         if key not in self.delays:
@@ -163,7 +244,12 @@ class Monitor(Chain):
             changes = self._pair_settings(pair, 0, 0.0, 0.0) | code_bits(f"s{phase}", code, SKEW_BITS)
             first_rise = START + PERIOD * NOMINAL_DEG[phase] / 360 + EDGE / 2
             first_fall = first_rise + PERIOD / 2
-            t, data = self.edge_run(changes, first_fall + DELAY_CYCLES[-1] * PERIOD + DELAY_REACH_S, DELAY_STEP_S)
+            timed = [known for known in self.delays if known[0] == pair]
+            reach = DELAY_REACH_S
+            if timed:
+                nearest = min(timed, key=lambda known: abs(known[1] - code))
+                reach = min(max(self.delays[nearest]) + DELAY_MARGIN_S, DELAY_REACH_S)
+            t, data = self.edge_run(changes, first_fall + DELAY_CYCLES[-1] * PERIOD + reach, DELAY_STEP_S)
             rough = self._first_rise(t, data, phase) - first_rise
             vector = data[f"v(ph_{phase})"]
             rise = waves.rising_edges(t, vector, self.vdd / 2)
@@ -172,283 +258,147 @@ class Monitor(Chain):
                                 cycle_delay(first_fall, fall, rough, DELAY_CYCLES))
         return self.delays[key]
 
-    def _decision_run(self, changes, context, code, guess, settle=False):
-        """Runs until the legs were within RESIDUAL_V of settled at the clock; returns the last run and its figures."""
-        history = self.history.setdefault(context, [])
-        _, _, start_a, start_b = self._predict(history, code, guess, self._related(context))
-        tried = []
-        for attempt in range(RUNS_PER_DECISION):
-            run = {"ma0": start_a, "fx0": start_a, "mb0": start_b, "fxn0": start_b, "qs": 0}
-            t, data = self.session.run(changes | run | {"tclk": CLOCK_S}, STOP_S)
-            result = self._read(t, data)
-            result["attempts"] = attempt + 1
-            tried.append((start_a, start_b, result["error_a"], result["error_b"]))
+    # Readings
 
-            # A decision stands when the legs were within RESIDUAL_V of settled at the
-            # clock, or so far from the comparator threshold that the residual cannot
-            # change it. A start error moves the input at the clock by about 1.2 times
-            # the residual it leaves, so the margin is RESIDUAL_REACH residuals.
-            residual = abs(result["error_a"] - result["error_b"])
-            centre, bound = self._threshold_band()
-            self.session.log.write(f"* decision {context} code {code} run {attempt + 1}: settled {result['settled']:.6f} V, "
-                                   f"at the clock {result['at_clock']:.6f} V, "
-                                   f"residual {residual:.6f} V, out {int(result['out'])}\n")
-            result["residual"] = residual
-            if residual < RESIDUAL_V or (not settle and abs(result["at_clock"] - centre) > RESIDUAL_REACH * residual + bound):
-                break
+    def _expected(self, kind, subject, code, skew, width):
+        """Deviation that a reading at code should show, to start its legs.
 
-            # The residual is linear in the start, so a secant step finds the start
-            # that leaves none. The slope comes from the last two runs when there are two.
-            if len(tried) >= 2 and abs(tried[-1][0] - tried[-2][0]) > 1e-5 and abs(tried[-1][1] - tried[-2][1]) > 1e-5:
-                gains = ((tried[-1][2] - tried[-2][2]) / (tried[-1][0] - tried[-2][0]),
-                         (tried[-1][3] - tried[-2][3]) / (tried[-1][1] - tried[-2][1]))
-                if all(0.3 < gain < 1.2 for gain in gains):
-                    self.gain_a, self.gain_b = gains
-            start_a -= result["error_a"] / self.gain_a
-            start_b -= result["error_b"] / self.gain_b
-        else:
-            raise BenchError(f"legs not settled after {RUNS_PER_DECISION} runs at code {code} ({context})")
-        last_a, last_b, error_a, error_b = tried[-1]
-        entry = (code, result["la"], result["lb"], last_a - error_a / self.gain_a, last_b - error_b / self.gain_b)
-        others = [known for known in history if known[0] != code]
-        if others:
-            other = min(others, key=lambda known: abs(known[0] - code))
-            self.slopes.setdefault(guess.slope_key, []).append(
-                ((entry[1] - other[1]) / (code - other[0]), (entry[2] - other[2]) / (code - other[0])))
-        history.append(entry)
-        self.offsets[guess.chop_state] = (entry[3] - entry[1], entry[4] - entry[2])
-        self.decisions.append((result["at_clock"], result["out"]))
-        return t, data, result
-
-    def _threshold_band(self):
-        """Centre and half-width of the range that holds the comparator threshold, in volts.
-
-        Any offset up to OFFSET_BOUND_V is allowed for, narrowed by the bracket of the decisions so far.
+        It comes from a line through the deviations read so far for the same pair or phase and duty change,
+        each less its own skew, or the nominal step from the one code read or from the centre code.
         """
-        low, high = -OFFSET_BOUND_V, OFFSET_BOUND_V
-        try:
-            below, above = threshold([d[0] for d in self.decisions], [d[1] for d in self.decisions], RESIDUAL_V)
-        except ValueError:
-            return 0.0, OFFSET_BOUND_V
-
-        # A bracket that lies wholly outside the assumed offset range is taken as it is.
-        if below > high or above < low:
-            low, high = below, above
+        if kind == "pair":
+            step = NOMINAL_STEP_DEG if TRIMMED[subject] == PAIR_PHASES[subject][1] else -NOMINAL_STEP_DEG
+            centre, base = SKEW_CENTRE, 1.8 * width
         else:
-            low, high = max(low, below), min(high, above)
-        return (low + high) / 2, (high - low) / 2 + THRESHOLD_GUARD_V
+            step, centre, base = -NOMINAL_DUTY_STEP_PCT, DUTY_CENTRE, width
+        points = [(known, value - other) for (name, which, other, change), codes in self.deviations.items()
+                  if (name, which, change) == (kind, subject, width) for known, value in codes.items()]
+        if len({known for known, _ in points}) >= 2:
+            gain, offset = np.polyfit([p[0] for p in points], [p[1] for p in points], 1)
+            return float(offset + gain * code + skew)
+        if points:
+            known, value = points[-1]
+            return value + step * (code - known) + skew
+        return base + step * (code - centre) + skew
 
-    def _shift(self, guess, start, code):
-        """Change of the leg input averages (a, b) from code start to code.
+    def read(self, kind, subject, chop, code, skew=0.0, width=0.0):
+        """Settled comparator input at one code of a pair's trimmed phase or of a phase's duty trim."""
+        if kind == "pair":
+            changes = self._pair_settings(subject, chop, skew, width) | code_bits(f"s{TRIMMED[subject]}", code, SKEW_BITS)
+        else:
+            changes = self._duty_settings(subject, chop, width) | code_bits(f"d{subject}", code, DUTY_BITS)
+        reading = self.settle(changes, kind, chop, subject, self._expected(kind, subject, code, skew, width))
+        self.deviations.setdefault((kind, subject, float(skew), float(width)), {})[int(code)] = reading.deviation
+        if kind == "pair":
+            self._record(reading.t, reading.data, subject, code, skew, width)
+            if chop == 0:
+                self.gain_points.append((90.0 + reading.deviation, reading.difference))
+        self.commons[chop].append(reading.common)
+        self.inputs.setdefault((kind, subject, int(chop), float(skew), float(width)), {})[int(code)] = reading.difference
+        self.session.log.write(f"* read {kind} {subject} chop {chop} skew {skew:+.1f} width {width:+.2f} code {code}: "
+                               f"{reading.difference:.6f} V, deviation {reading.deviation:+.4f}\n")
+        return reading.difference
 
-        The slope comes from earlier searches of the same kind and chop state when there are any, else from
-        the nominal step in guess.
+    def comparator_threshold(self):
+        """Threshold of the comparator in fx - fxn, from one bisection in each chop state with the idle legs at
+        the common mode of the readings so far.
+
+        The idle legs relax toward the rails and move the input during the decision, by about 1 mV at tt,
+        one way in chop 0 and the other in chop 1. Settled legs do not move, so they meet the mean of the two.
         """
-        measured = self.slopes.get(guess.slope_key)
+        if not self.thresholds:
+            commons = self.commons[0] + self.commons[1]
+            common = float(np.mean(commons)) if commons else None
+            for chop in (0, 1):
+                self.thresholds[chop] = self.threshold_bracket(THRESHOLD_STEPS, common, chop)
+        return float(np.mean([self.thresholds[chop][0] for chop in (0, 1)]))
+
+    def _per_code(self, kind, chop, rising):
+        """Expected input change a code: the mean size measured in earlier searches of this kind, else the nominal
+        step and gain, with the sign that the chop state and the direction of the trim give."""
+        measured = self.per_code.get(kind)
         if measured:
-            return np.mean(measured, axis=0) * (code - start)
-        return np.subtract(guess(code), guess(start))
+            size = float(np.mean(measured))
+        elif kind == "pair":
+            size = NOMINAL_STEP_DEG * NOMINAL_GAIN_V_PER_DEG
+        else:
+            size = NOMINAL_DUTY_STEP_PCT * NOMINAL_GAIN_V_PER_PCT
+        return size * (1.0 if rising else -1.0) * (1.0 if chop == 0 else -1.0)
 
-    def _related(self, context):
-        """Searches already run that tell a new search where its legs start: [(history, guess, swapped)].
-
-        The same pair or phase in the other chop state comes first, with legs a and b swapped, then the same
-        chop state at another skew or duty change, latest first.
-        """
-        kind = context[0]
-        if kind not in ("pair", "duty"):
-            return []
-        subject, chop = context[1], context[2]
-        found = []
-        for other, history in reversed(list(self.history.items())):
-            if not history or other == context or other[0] != kind or other[1] != subject:
-                continue
-            if other[2] != chop and other[3:] != context[3:]:
-                continue
-            skew = other[3] if kind == "pair" else 0.0
-            guess = self._guess(kind, other[2], skew, subject) if kind == "pair" else self._guess(kind, other[2])
-            found.append((other[2] != chop, (history, guess, other[2] != chop)))
-        return [entry for _, entry in sorted(found, key=lambda item: not item[0])]
-
-    def _predict(self, history, code, guess, related=()):
-        """Leg input averages and zero-residual starts for a code.
-
-        From two runs of the same search they are interpolated in code. With one, it is shifted by the slope
-        of _shift. With none, they come from the first related search, shifted by the change of the ideal
-        averages between the two, or else guess gives the ideal averages at the centre code and the legs'
-        start offsets come from the last run in the same chop state.
-        """
-        known = {entry[0]: entry for entry in history}
-        nearest = sorted(known, key=lambda c: abs(c - code))
-        if len(nearest) >= 2:
-            first, second = known[nearest[0]], known[nearest[1]]
-            share = (code - first[0]) / (second[0] - first[0])
-            return tuple(first[k] + (second[k] - first[k]) * share for k in range(1, 5))
-        if nearest:
-            entry = known[nearest[0]]
-            shift = self._shift(guess, entry[0], code)
-            return entry[1] + shift[0], entry[2] + shift[1], entry[3] + shift[0], entry[4] + shift[1]
-        for other, other_guess, swapped in related:
-            values = self._predict(other, code, other_guess)
-            ideal = other_guess(code)
-            if swapped:
-                values, ideal = (values[1], values[0], values[3], values[2]), ideal[::-1]
-            shift = np.subtract(guess(code), ideal)
-            return values[0] + shift[0], values[1] + shift[1], values[2] + shift[0], values[3] + shift[1]
-        la, lb = np.add(guess(guess.centre), self._shift(guess, guess.centre, code))
-        offset_a, offset_b = self.offsets.get(guess.chop_state, (0.0, 0.0))
-        return la, lb, la + offset_a, lb + offset_b
-
-    def _guess(self, kind, chop, skew=0.0, pair="iq"):
-        """Ideal leg input averages against code, one function for each kind, chop state and skew.
-
-        A spacing code moves the trimmed edge by about NOMINAL_STEP_DEG, and a duty code the duty by about
-        NOMINAL_DUTY_STEP_PCT.
-        """
-        key = (kind, chop, float(skew), pair)
-        if key not in self.guesses:
-            vdd = self.vdd
-            if kind == "pair":
-                sign = 1.0 if TRIMMED[pair] == PAIR_PHASES[pair][1] else -1.0
-
-                def share(code):
-                    return (90.0 + skew + sign * (code - SKEW_CENTRE) * NOMINAL_STEP_DEG) / 180.0
-            else:
-                def share(code):
-                    return 0.5 - (code - DUTY_CENTRE) * NOMINAL_DUTY_STEP_PCT / 100.0
-
-            def guess(code):
-                high = vdd * share(code)
-                return (high, vdd - high) if chop == 0 else (vdd - high, high)
-
-            guess.chop_state = (kind, chop)
-            guess.centre = SKEW_CENTRE if kind == "pair" else DUTY_CENTRE
-            guess.slope_key = (kind, chop, sign) if kind == "pair" else (kind, chop)
-            self.guesses[key] = guess
-        return self.guesses[key]
-
-    def _read(self, t, data):
-        t0 = CLOCK_S - AVERAGE_PERIODS * PERIOD
-        la = mean(t, data["v(xleg.la)"], t0, CLOCK_S)
-        lb = mean(t, data["v(xleg.lb)"], t0, CLOCK_S)
-        fx = mean(t, data["v(fx)"], CLOCK_S - PERIOD, CLOCK_S)
-        fxn = mean(t, data["v(fxn)"], CLOCK_S - PERIOD, CLOCK_S)
-        error_a, error_b = fx - la, fxn - lb
-        at_clock = float(np.interp(CLOCK_S, t, data["v(fx)"] - data["v(fxn)"]))
-        on = float(data["v(xcomp.on)"][-1])
-        op = float(data["v(xcomp.op)"][-1])
-        out = float(data["v(out)"][-1])
-        # The decision is read on the regenerated nodes, because a late decision in
-        # a mismatch sample has not reached the latch output when the run ends. The
-        # logic samples the output a reference period later, and the latch itself is
-        # timed on the block bench.
-        if abs(on - op) < 0.5 * self.vdd:
-            raise BenchError(f"the comparator did not resolve (on {on:.3f} V, op {op:.3f} V, out {out:.3f} V)")
-        decided = on < op
-        return {"la": la, "lb": lb, "error_a": error_a, "error_b": error_b,
-                "settled": la - lb, "at_clock": at_clock, "out": decided}
+    def find(self, kind, subject, chop, low, bits, rising, skew=0.0, width=0.0, start=None):
+        """The code that the calibration's search over low .. low + 2**bits - 1 keeps in one chop state."""
+        context = (kind, subject, int(chop), float(skew), float(width))
+        inputs = self.inputs.setdefault(context, {})
+        high = low + 2 ** bits - 1
+        if not inputs:
+            first = (low + high + 1) // 2 if start is None else min(max(int(start), low), high)
+            self.read(kind, subject, chop, first, skew, width)
+        threshold = self.comparator_threshold()
+        while True:
+            try:
+                code = search(lambda trial: decision(inputs, threshold, chop, rising, trial), low, bits, rising)
+                break
+            except Unsettled as unsettled:
+                if len(inputs) >= CODES_PER_SEARCH:
+                    raise BenchError(f"{context}: the search needs more than {CODES_PER_SEARCH} codes read") from None
+                trial = next_code(inputs, threshold, unsettled.code, low, high, self._per_code(kind, chop, rising))
+                self.read(kind, subject, chop, trial, skew, width)
+        if len(inputs) >= 2:
+            codes = sorted(inputs)
+            self.per_code.setdefault(kind, []).append(abs(slope(codes, [inputs[c] for c in codes])))
+        self.nulls[context] = null_code(inputs, threshold)
+        self.session.log.write(f"* search {context}: code {code}, null {self.nulls[context]}, "
+                               f"{len(inputs)} codes read\n")
+        return code
 
     # Searches
-
-    def decide_pair(self, pair, code, chop, skew=0.0, width=0.0):
-        """True when the monitor finds the pair's spacing too large at this code of the trimmed phase.
-
-        A code decided before in the same context keeps its first decision.
-        """
-        key = (pair, int(code), int(chop), float(skew), float(width))
-        if key in self.decided:
-            return self.decided[key]
-        changes = self._pair_settings(pair, chop, skew, width) | code_bits(f"s{TRIMMED[pair]}", code, SKEW_BITS)
-        t, data, result = self._decision_run(changes, ("pair", pair, chop, skew, width), code,
-                                             self._guess("pair", chop, skew, pair))
-        _, both = self._record(t, data, pair, code, skew, width)
-        if chop == 0 and result["residual"] < RESIDUAL_V:
-            self.gain_points.append((both, result["settled"]))
-        self.decided[key] = result["out"] if chop == 0 else not result["out"]
-        return self.decided[key]
 
     def read_pair(self, pair, skew=0.0, width=0.0, around=None):
         """The calibration's search of one pair: the codes of chop 0 and 1 and the code loaded.
 
-        around gives a code to search a window around in chop 0 instead of the whole range. A result on the
-        window's edge leaves the null outside it or on the edge, so a second window is searched with that
-        code inside it, and the whole range after a second result on an edge.
+        Chop 0 searches the whole range and chop 1 a window around the code of chop 0. around is the code
+        read first in chop 0, and chop 1 starts at the null that chop 0 found.
         """
         rising = TRIMMED[pair] == PAIR_PHASES[pair][1]
-
-        def decide(chop):
-            return lambda code: self.decide_pair(pair, code, chop, skew, width)
-
-        if around is None:
-            first = search(decide(0), 0, SKEW_BITS, rising)
-        else:
-            for _ in range(2):
-                low, bits = chop_window(around, SKEW_WINDOW, SKEW_BITS)
-                first = search(decide(0), low, bits, rising)
-                if first not in (low, low + 2 ** bits - 1):
-                    break
-                around = first + 1 if first == low + 2 ** bits - 1 else first
-            else:
-                first = search(decide(0), 0, SKEW_BITS, rising)
+        first = self.find("pair", pair, 0, 0, SKEW_BITS, rising, skew, width, SKEW_CENTRE if around is None else around)
         low, bits = chop_window(first, SKEW_WINDOW, SKEW_BITS)
-        second = search(decide(1), low, bits, rising)
+        null = self.nulls[("pair", pair, 0, float(skew), float(width))]
+        second = self.find("pair", pair, 1, low, bits, rising, skew, width, first if null is None else math.floor(null))
         return {"code_chop0": first, "code_chop1": second, "code": mean_code(first, second)}
 
     def pair_error(self, pair, skew=0.0, width=0.0, around=None):
-        """Monitor reading less the skew at its inputs, in degrees, for chop 0, chop 1 and the loaded code.
-
-        The reading is the rising-edge spacing that the trim took out against code 64, and the skew at the
-        inputs is the rising-edge spacing at code 64 less 90 deg, both from runs with the same phases, so
-        the error is 90 deg less the rising spacing left at the code.
-        """
+        """Monitor error in degrees for chop 0, chop 1 and the loaded code, 90 deg less the rising spacing left
+        at the code, with the search's codes."""
         result = self.read_pair(pair, skew, width, around)
-        centre = self.spacing(pair, SKEW_CENTRE, skew, width)[0]
         errors = {name: 90.0 - self.spacing(pair, result[f"code{suffix}"], skew, width)[0]
                   for name, suffix in (("chop0", "_chop0"), ("chop1", "_chop1"), ("chopped", ""))}
-        mean_edges = 90.0 - self.spacing(pair, result["code"], skew, width)[1]
-        return result | errors | {"true": centre - 90.0, "reading": centre - 90.0 + errors["chopped"],
-                                  "mean_edges": mean_edges}
+        return result | errors | {"mean_edges": 90.0 - self.spacing(pair, result["code"], skew, width)[1]}
+
+    def reading(self, pair, result, skew=0.0, width=0.0):
+        """The skew at the monitor inputs and the monitor's reading of it, in degrees.
+
+        The reading is the rising-edge spacing that the trim took out against code 64, and the skew at the
+        inputs is the rising-edge spacing at code 64 less 90 deg, both from runs with the same phases.
+        """
+        true = self.spacing(pair, SKEW_CENTRE, skew, width)[0] - 90.0
+        return true, true + result["chopped"]
 
     def duty_shift(self, plain, pair="iq", width=DUTY_KNOWN_PCT):
         """Shift of the chopped reading when the later phase of the pair has width percent more duty at its
         source, against a plain reading at 0 deg. Returns the shift and the spine duty difference (later less earlier)."""
-        early, late = PAIR_PHASES[pair]
         wide = self.pair_error(pair, 0.0, width, plain["code_chop0"])
-        changes = self._pair_settings(pair, 0, 0.0, width) | code_bits(f"s{TRIMMED[pair]}", wide["code"], SKEW_BITS)
-        t, data = self.edge_run(changes, DELAY_STOP_S + PERIOD)
-        duties = [waves.duty(*self._edges(t, data, phase)) for phase in (early, late)]
-        return wide["reading"] - plain["reading"], duties[1] - duties[0]
-
-    # Duty searches
-
-    def decide_duty(self, phase, code, chop, width=0.0):
-        """True when the monitor finds the phase's duty above 50 % at this duty code."""
-        changes = self._duty_settings(phase, chop, width) | code_bits(f"d{phase}", code, DUTY_BITS)
-        _, _, result = self._decision_run(changes, ("duty", phase, chop, width), code, self._guess("duty", chop))
-        return result["out"] if chop == 0 else not result["out"]
+        early, late = self.spacing(pair, wide["code"], 0.0, width)[2:]
+        shift = self.reading(pair, wide, 0.0, width)[1] - self.reading(pair, plain)[1]
+        return shift, late - early
 
     def calibrate_duty(self, phase):
         """The calibration's duty search of one phase in both chop states; the mean code is loaded and returned."""
-        first = search(lambda code: self.decide_duty(phase, code, 0), 0, DUTY_BITS, False)
+        first = self.find("duty", phase, 0, 0, DUTY_BITS, False, start=DUTY_CENTRE)
         low, bits = chop_window(first, DUTY_WINDOW, DUTY_BITS)
-        second = search(lambda code: self.decide_duty(phase, code, 1), low, bits, False)
+        null = self.nulls[("duty", phase, 0, 0.0, 0.0)]
+        second = self.find("duty", phase, 1, low, bits, False, start=first if null is None else math.floor(null))
         self.duty_codes[phase] = mean_code(first, second, 2 ** DUTY_BITS - 1)
         return self.duty_codes[phase]
-
-    def duty_at(self, phase, code, width=0.0):
-        """Duty in percent at the spine output of one phase at a duty code."""
-        changes = self._duty_settings(phase, 0, width) | code_bits(f"d{phase}", code, DUTY_BITS)
-        t, data = self.edge_run(changes, DELAY_STOP_S + PERIOD)
-        rise, fall = self._edges(t, data, phase)
-        return waves.duty(rise, fall)
-
-    def duty_error(self, phase):
-        """Reading less true duty, in percent, of one phase for chop 0 and chop 1 (duty falls as the code rises)."""
-        first = search(lambda code: self.decide_duty(phase, code, 0), 0, DUTY_BITS, False)
-        low, bits = chop_window(first, DUTY_WINDOW, DUTY_BITS)
-        second = search(lambda code: self.decide_duty(phase, code, 1), low, bits, False)
-        return {"chop0": 50.0 - self.duty_at(phase, first), "chop1": 50.0 - self.duty_at(phase, second),
-                "code_chop0": first, "code_chop1": second}
 
     # Small figures
 
@@ -457,27 +407,13 @@ class Monitor(Chain):
         points = []
         for value in (-width, width):
             changes = self._duty_settings(phase, 0, value) | code_bits(f"d{phase}", DUTY_CENTRE, DUTY_BITS)
-            t, data, result = self._decision_run(changes, ("duty gain", phase, value), DUTY_CENTRE,
-                                                 self._guess("duty", 0), settle=True)
-            rise, fall = self._edges(t, data, phase)
-            points.append((waves.duty(rise, fall), result["settled"]))
+            reading = self.settle(changes, "duty", 0, phase, value)
+            points.append((50.0 + reading.deviation, reading.difference))
         return slope([p[0] for p in points], [p[1] for p in points])
 
     def spacing_gain(self):
-        """Leg input difference per degree of spine spacing (mean of rising and falling), from the chop 0 runs."""
+        """Leg input difference per degree of spine spacing (mean of rising and falling), from the chop 0 readings."""
         return slope([p[0] for p in self.gain_points], [p[1] for p in self.gain_points])
-
-    def comparator_offset(self):
-        """Threshold of the comparator from every decision so far, with the half-width of its bracket, in volts.
-
-        The inputs are taken at the clock, so ripple and leg residual are in them. Where decisions of different
-        runs overlap, the half-width is negative and gives how far the threshold moved between runs.
-        """
-        inputs = np.array([d[0] for d in self.decisions])
-        decisions = np.array([d[1] for d in self.decisions], dtype=bool)
-        threshold(inputs, decisions, OFFSET_BOUND_V)
-        low, high = float(inputs[~decisions].max()), float(inputs[decisions].min())
-        return (low + high) / 2, (high - low) / 2
 
     def step_table(self, pair="iq", transitions=None):
         """Rising-edge delay steps in seconds into each code of transitions, by default every carry into bit 4,
@@ -519,13 +455,12 @@ def main():
             for phase in PAIR_PHASES["iq"]:
                 figures.append((f"duty_code_{phase}", monitor.calibrate_duty(phase)))
 
-        # Skew 0 is searched first over the whole range. Each other skew is searched in a
-        # window around the code that the spacings so far predict, and over the whole
-        # range again when its result lands on the window's edge.
+        # Skew 0 is read first from the centre code. Each other skew starts at the
+        # code that the readings so far predict.
         points = sweep_points(env)
         results = {}
         for skew in sorted(points, key=lambda value: value != 0.0):
-            around = monitor.predicted_code("iq", skew) if results else None
+            around = monitor.predicted_null("iq", skew) if results else None
             results[skew] = monitor.pair_error("iq", skew, around=around)
 
         zero = None
@@ -534,7 +469,7 @@ def main():
             figures += [("error_deg", result["chopped"]), ("error_chop0_deg", result["chop0"]),
                         ("error_chop1_deg", result["chop1"]), ("error_mean_edges_deg", result["mean_edges"])]
             print(f"skew {skew:+.1f} deg: codes {result['code_chop0']} and {result['code_chop1']}, loaded {result['code']}, "
-                  f"{result['true']:+.3f} deg at the inputs, reading {result['reading']:+.3f} deg", file=sys.stderr)
+                  f"error {result['chopped']:+.3f} deg", file=sys.stderr)
             if skew == 0.0:
                 zero = result
                 figures += [("pair_error_deg_iq_chop0", result["chop0"]), ("pair_error_deg_iq_chop1", result["chop1"])]
@@ -557,8 +492,10 @@ def main():
             low, high = monitor.delay("iq", 16), monitor.delay("iq", 112)
             figures.append(("trim_fall_rise_ratio", (high[1] - low[1]) / (high[0] - low[0])))
         figures.append(("gain_mv_per_deg", monitor.spacing_gain() * 1e3))
-        offset, resolution = monitor.comparator_offset()
-        figures += [("comp_offset_mv", offset * 1e3), ("comp_offset_resolution_mv", resolution * 1e3)]
+        idle = [monitor.thresholds[chop] for chop in (0, 1)]
+        figures += [("comp_offset_mv", monitor.comparator_threshold() * 1e3),
+                    ("comp_offset_resolution_mv", max(value[1] for value in idle) * 1e3),
+                    ("comp_offset_drift_mv", (idle[0][0] - idle[1][0]) / 2 * 1e3)]
         figures.append(("runs", monitor.session.runs))
     finally:
         monitor.close()

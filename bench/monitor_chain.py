@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 import time
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -25,17 +26,25 @@ DUTY_BITS = 6
 SKEW_CENTRE = 64
 DUTY_CENTRE = 32
 
-# One decision run: the phases start, the leg inputs are averaged over two
-# periods and the comparator is clocked at the end of that window.
-SETTLE_S = START + 2 * PERIOD
+# A reading: the phases start, the leg inputs are averaged over two periods and the
+# legs' residual is read at the end of that window. The window starts three periods
+# after the phases, because the first pulse after the start is up to 10 ps short at
+# ss and fell inside Qb's window one period earlier.
+SETTLE_S = START + 3 * PERIOD
 AVERAGE_PERIODS = 2
 CLOCK_S = SETTLE_S + AVERAGE_PERIODS * PERIOD
-STOP_S = CLOCK_S + 0.9e-9
+READ_STOP_S = CLOCK_S + 20e-12
 TAU_STOP_S = 20e-9
+TAU_HOLD_S = 1.0           # phases held low for the whole run
+TAU_STEP_S = 0.2e-9
 STEP_MAX_S = 20e-12
 OFFSET_BOUND_V = 10e-3
 START_GAIN = 0.8
-
+SETTLE_ATTEMPTS = 5
+SETTLE_RESIDUAL_V = 3e-3
+CORRECTED_RESIDUAL_V = 12e-3
+OFFSET_CLOCK_S = 0.4e-9
+OFFSET_STOP_S = OFFSET_CLOCK_S + 1.2e-9
 
 # ARITHMETIC
 
@@ -126,7 +135,7 @@ SAVED = ["v(ph_i)", "v(ph_q)", "v(ph_ib)", "v(ph_qb)", "v(xleg.la)", "v(xleg.lb)
 
 
 def default_settings():
-    settings = {"chop": 0, "tclk": CLOCK_S, "ma0": 0.9, "fx0": 0.9, "mb0": 0.9, "fxn0": 0.9, "qs": 0}
+    settings = {"tstart": START, "chop": 0, "tclk": CLOCK_S, "ma0": 0.9, "fx0": 0.9, "mb0": 0.9, "fxn0": 0.9, "qs": 0}
     settings |= code_bits("m", 0, 4)
     for phase in PHASES:
         settings[f"skew_{phase}"] = 0.0
@@ -143,7 +152,7 @@ def deck(env):
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
              DRIVER,
-             f".param period={PERIOD} tedge={EDGE} tstart={START}"]
+             f".param period={PERIOD} tedge={EDGE}"]
     names = sorted(settings)
     for k in range(0, len(names), 8):
         lines.append(".param " + " ".join(f"{name}={settings[name]}" for name in names[k:k + 8]))
@@ -238,8 +247,10 @@ class Session:
             raise BenchError(f"ngspice failed on {text.splitlines()[0]!r}: {failed[:3]}")
         return output
 
-    def run(self, changes, stop, step=STEP_MAX_S):
-        """One transient with some settings changed; returns (time, vectors)."""
+    def run(self, changes, stop, step=STEP_MAX_S, vectors=SAVED):
+        """One transient with some settings changed; returns (time, vectors). The phases start at START
+        unless the changes hold them."""
+        changes = {"tstart": START} | changes
         self.settings |= changes
         alters = "\n".join(f"alterparam {name}={value:.9g}" for name, value in changes.items())
         self.runs += 1
@@ -247,7 +258,7 @@ class Session:
         if raw.exists():
             raw.unlink()
         self.command(f"{alters}\nreset\ntran 5p {stop:.6e} 0 {step:.3e}\n"
-                     f"write {raw} {' '.join(SAVED)}\nrusage all\ndestroy all")
+                     f"write {raw} {' '.join(vectors)}\nrusage all\ndestroy all")
         return waves.read_raw(raw)
 
     def close(self):
@@ -265,10 +276,15 @@ class Session:
 
 # CHAIN
 
-class Chain:
-    """The four chains and the monitor in one simulator process, one corner or sample."""
+Reading = namedtuple("Reading", "t data difference common deviation")
 
-    settle_s = SETTLE_S
+
+class Chain:
+    """The four chains and the monitor in one simulator process, one corner or sample.
+
+    A reading is the settled leg input difference of one pair or one phase's duty at one setting of the
+    codes, from runs with the comparator unclocked and the legs started near their settled values.
+    """
 
     def __init__(self, env, directory):
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
@@ -279,6 +295,8 @@ class Chain:
         self.tau = None
         self.gain_a = self.gain_b = START_GAIN
         self.duty_codes = {phase: DUTY_CENTRE for phase in PHASES}
+        self.start_offsets = {}   # (kind, chop, pair or phase) -> [zero-residual start less the ideal leg input, legs a and b]
+        self.loading = {}         # kind -> [change of la - lb per volt of residual]
 
     def close(self):
         self.session.close()
@@ -306,19 +324,172 @@ class Chain:
 
     def _edges(self, t, data, phase):
         threshold = self.vdd / 2
-        later = t > self.settle_s - PERIOD / 2
+        later = t > SETTLE_S - PERIOD / 2
         rise = waves.rising_edges(t[later], data[f"v(ph_{phase})"][later], threshold)
         fall = waves.falling_edges(t[later], data[f"v(ph_{phase})"][later], threshold)
         if rise.size < 1 or fall.size < 1:
-            raise BenchError(f"phase {phase} has no edge after {self.settle_s * 1e9:.2f} ns")
+            raise BenchError(f"phase {phase} has no edge after {SETTLE_S * 1e9:.2f} ns")
         return rise, fall
 
+    def pair_spacing(self, t, data, pair):
+        """Rising and falling spacing of a pair in degrees."""
+        early, late = PAIR_PHASES[pair]
+        rise_a, fall_a = self._edges(t, data, early)
+        rise_b, fall_b = self._edges(t, data, late)
+        return spacing_deg(rise_a, rise_b), spacing_deg(fall_a, fall_b)
+
+    def deviation(self, t, data, kind, subject):
+        """What the XOR reads against its null: mean spacing less 90 deg of a pair, or duty less 50 % of a phase."""
+        if kind == "pair":
+            return sum(self.pair_spacing(t, data, subject)) / 2 - 90.0
+        return waves.duty(*self._edges(t, data, subject)) - 50.0
+
+    # Settled readings
+
+    def _ideal(self, kind, chop, amount):
+        """Ideal leg input averages (a, b) for a spacing deviation in degrees or a duty deviation in percent."""
+        share = (90.0 + amount) / 180.0 if kind == "pair" else 0.5 + amount / 100.0
+        high = self.vdd * share
+        return (high, self.vdd - high) if chop == 0 else (self.vdd - high, high)
+
+    def _start(self, kind, chop, subject, amount):
+        """Leg starts from the mean offset of earlier runs of the same pair or phase, else of this kind.
+
+        Runs in this chop state come first, then runs in the other one with the legs swapped.
+        """
+        ideal = self._ideal(kind, chop, amount)
+
+        def same_subject(state):
+            return self.start_offsets.get((kind, state, subject), [])
+
+        def same_kind(state):
+            return [value for key, values in self.start_offsets.items() if key[:2] == (kind, state) for value in values]
+
+        for offsets_in in (same_subject, same_kind):
+            for state, swapped in ((chop, False), (1 - chop, True)):
+                found = offsets_in(state)
+                if found:
+                    offset = np.mean(found, axis=0)
+                    offset = offset[::-1] if swapped else offset
+                    return ideal[0] + offset[0], ideal[1] + offset[1]
+        return ideal
+
+    def settle(self, changes, kind, chop, subject, expected=0.0):
+        """Runs with the comparator unclocked until the legs are near settled at the clock time.
+
+        expected is the deviation that the run should show, which sets the legs' first start. The reading's
+        difference is la - lb, corrected to no residual, and its deviation is the one measured on the phases.
+        """
+        start_a, start_b = self._start(kind, chop, subject, expected)
+        changes = changes | {"chop": int(chop), "tclk": CLOCK_S + 2e-9}
+        tried = []
+        for attempt in range(SETTLE_ATTEMPTS):
+            run = {"ma0": start_a, "fx0": start_a, "mb0": start_b, "fxn0": start_b, "qs": 0}
+            t, data = self.session.run(changes | run, READ_STOP_S)
+            t0 = CLOCK_S - AVERAGE_PERIODS * PERIOD
+            la = mean(t, data["v(xleg.la)"], t0, CLOCK_S)
+            lb = mean(t, data["v(xleg.lb)"], t0, CLOCK_S)
+            error_a = mean(t, data["v(fx)"], CLOCK_S - PERIOD, CLOCK_S) - la
+            error_b = mean(t, data["v(fxn)"], CLOCK_S - PERIOD, CLOCK_S) - lb
+            residual = error_a - error_b
+            tried.append((start_a, start_b, error_a, error_b, la - lb, residual))
+            difference = la - lb
+            if len(tried) >= 2 and abs(tried[-1][5] - tried[-2][5]) > 1e-3:
+                loading = (tried[-1][4] - tried[-2][4]) / (tried[-1][5] - tried[-2][5])
+                self.loading.setdefault(kind, []).append(loading)
+                difference -= loading * residual
+            elif self.loading.get(kind):
+                difference -= float(np.mean(self.loading[kind])) * residual
+            self.session.log.write(f"* settle {kind} {subject} chop {chop} {expected:+.2f} run {attempt + 1}: "
+                                   f"la - lb {la - lb:.6f} V, residual {residual:.6f} V, reading {difference:.6f} V\n")
+
+            # The leg inputs move by a steady share of the residual (about 0.17 for a
+            # pair, 0.12 for a duty), measured wherever two runs differ. The reading
+            # is corrected by it, so one run stands once that share is known.
+            if abs(residual) < (CORRECTED_RESIDUAL_V if self.loading.get(kind) else SETTLE_RESIDUAL_V):
+                break
+
+            if len(tried) >= 2 and abs(tried[-1][0] - tried[-2][0]) > 1e-5 and abs(tried[-1][1] - tried[-2][1]) > 1e-5:
+                gains = ((tried[-1][2] - tried[-2][2]) / (tried[-1][0] - tried[-2][0]),
+                         (tried[-1][3] - tried[-2][3]) / (tried[-1][1] - tried[-2][1]))
+                if all(0.3 < gain < 1.2 for gain in gains):
+                    self.gain_a, self.gain_b = gains
+            start_a -= error_a / self.gain_a
+            start_b -= error_b / self.gain_b
+        else:
+            raise BenchError(f"legs not settled after {SETTLE_ATTEMPTS} runs ({kind} {subject}, chop {chop})")
+        deviation = self.deviation(t, data, kind, subject)
+        ideal = self._ideal(kind, chop, deviation)
+        zero = (start_a - error_a / self.gain_a - ideal[0], start_b - error_b / self.gain_b - ideal[1])
+        self.start_offsets.setdefault((kind, chop, subject), []).append(zero)
+        return Reading(t, data, difference, (la + lb) / 2, deviation)
+
+    # Comparator threshold
+
+    def threshold_run(self, difference, common=None, chop=0):
+        """Idle legs started difference volts apart about common, clocked at OFFSET_CLOCK_S: (input at the clock, out high or None)."""
+        middle = self.vdd / 2 if common is None else float(common)
+        start_a, start_b = middle + difference / 2, middle - difference / 2
+        changes = code_bits("m", 8, 4) | {"chop": int(chop), "tclk": OFFSET_CLOCK_S, "qs": 0,
+                                          "ma0": start_a, "fx0": start_a, "mb0": start_b, "fxn0": start_b}
+        t, data = self.session.run(changes, OFFSET_STOP_S, vectors=("v(fx)", "v(fxn)", "v(cclk)", "v(xcomp.on)", "v(xcomp.op)"))
+
+        # The idle legs drift toward the rails, so the input is read where cclk
+        # crosses half supply rather than at the source edge.
+        edges = waves.rising_edges(t, data["v(cclk)"], self.vdd / 2)
+        if edges.size != 1:
+            raise BenchError(f"the comparator clock has {edges.size} rising edges in an offset run")
+        at_clock = float(np.interp(edges[0], t, data["v(fx)"] - data["v(fxn)"]))
+        on, op = float(data["v(xcomp.on)"][-1]), float(data["v(xcomp.op)"][-1])
+        decided = None if abs(on - op) < 0.5 * self.vdd else on < op
+        self.session.log.write(f"* threshold start {difference:.6f} V about {middle:.4f} V, chop {chop}: "
+                               f"at the clock {at_clock:.6f} V, out {decided}\n")
+        return at_clock, decided
+
+    def threshold_bracket(self, steps, common=None, chop=0):
+        """Comparator threshold in fx - fxn as (centre, half-width), from a bisection of the idle legs' start
+        difference over +-2 OFFSET_BOUND_V in steps halvings."""
+        low, high = -2 * OFFSET_BOUND_V, 2 * OFFSET_BOUND_V
+        inputs, decisions = [], []
+        for start in (low, high):
+            at_clock, decided = self.threshold_run(start, common, chop)
+            if decided is None:
+                raise BenchError(f"the comparator did not resolve {at_clock * 1e3:.2f} mV")
+            inputs.append(at_clock)
+            decisions.append(decided)
+        if decisions != [False, True]:
+            raise BenchError(f"the offset bracket gave decisions {decisions} at {inputs} V")
+
+        for _ in range(steps):
+            start = (low + high) / 2
+            at_clock, decided = self.threshold_run(start, common, chop)
+
+            # A comparator still balanced 1.2 ns after the clock sits on its own
+            # threshold, so that input ends the bisection.
+            if decided is None:
+                return at_clock, 0.0
+            inputs.append(at_clock)
+            decisions.append(decided)
+            if decided:
+                high = start
+            else:
+                low = start
+        low_input, high_input = threshold(inputs, decisions)
+        return (low_input + high_input) / 2, (high_input - low_input) / 2
+
+    # Small figures
+
     def leg_tau(self):
-        """Main time constant of the legs, from the idle monitor's legs relaxing to the rails."""
+        """Main time constant of the legs, from the idle monitor's legs relaxing to the rails.
+
+        The idle mux holds a and b low whatever the phases do, so the phases are held too and the run takes
+        200 ps steps. Against the phases running and 20 ps steps, tau moved by under 0.01 % at tt.
+        """
         middle = self.vdd / 2
         changes = code_bits("m", 8, 4) | {"chop": 0, "ma0": middle, "fx0": middle, "mb0": middle, "fxn0": middle,
                                           "tclk": TAU_STOP_S + 1e-9}
-        t, data = self.session.run(changes, TAU_STOP_S)
+        changes["tstart"] = TAU_HOLD_S
+        t, data = self.session.run(changes, TAU_STOP_S, TAU_STEP_S)
         times = (TAU_STOP_S / 2, TAU_STOP_S)
         fx = [float(np.interp(point, t, data["v(fx)"])) for point in times]
         fxn = [self.vdd - float(np.interp(point, t, data["v(fxn)"])) for point in times]

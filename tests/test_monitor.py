@@ -1,4 +1,6 @@
+import io
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -96,187 +98,227 @@ def test_sweep_points_from_environment():
         monitor.sweep_points({"MONITOR_SWEEP_DEG": "-12;10"})
 
 
-# DECISION RUN READ-OUT
+# DECISIONS ON SETTLED INPUTS
 
-def decision_data(la, lb, fx, fxn, out, on=0.0, op=1.8):
-    t = np.linspace(0, monitor.STOP_S, 2001)
-    ripple = 0.01 * np.sin(2 * np.pi * t / PERIOD * 2)
-    data = {"v(xleg.la)": la + 0.5 * np.sign(ripple), "v(xleg.lb)": lb - 0.5 * np.sign(ripple),
-            "v(fx)": fx + ripple, "v(fxn)": fxn - ripple, "v(out)": np.full(t.size, out),
-            "v(xcomp.on)": np.full(t.size, on), "v(xcomp.op)": np.full(t.size, op)}
-    return t, data
+def line(null, chop, rising, per_code=0.007, threshold=0.001):
+    """Settled input against code through the threshold at a fractional null code."""
+    sign = (1.0 if chop == 0 else -1.0) * (1.0 if rising else -1.0)
+    return lambda code: threshold + sign * per_code * (code - null)
 
 
-def bare_monitor():
+def settled_search(null, chop, rising, low=0, bits=7, start=64, per_code=0.007, hint=0.006):
+    """The search on settled inputs from a line, reading codes as the bench does: (code, codes read)."""
+    value = line(null, chop, rising, per_code)
+    inputs = {start: value(start)}
+    high = low + 2 ** bits - 1
+    while True:
+        try:
+            code = monitor.search(lambda trial: monitor.decision(inputs, 0.001, chop, rising, trial), low, bits, rising)
+            return code, sorted(inputs)
+        except monitor.Unsettled as unsettled:
+            sign = (1.0 if chop == 0 else -1.0) * (1.0 if rising else -1.0)
+            trial = monitor.next_code(inputs, 0.001, unsettled.code, low, high, sign * hint)
+            assert trial not in inputs and len(inputs) < 12
+            inputs[trial] = value(trial)
+
+
+def test_decision_of_read_codes_and_of_codes_beyond_them():
+    inputs = {64: -0.002, 65: 0.006}
+    assert monitor.decision(inputs, 0.001, 0, True, 64) is False
+    assert monitor.decision(inputs, 0.001, 0, True, 65) is True
+    assert monitor.decision(inputs, 0.001, 0, True, 90) is True
+    assert monitor.decision(inputs, 0.001, 0, True, 3) is False
+    swapped = {65: -0.006, 64: 0.002}
+    assert monitor.decision(swapped, 0.001, 1, True, 64) is False
+    assert monitor.decision(swapped, 0.001, 1, True, 100) is True
+    assert monitor.decision(swapped, 0.001, 1, True, 10) is False
+
+
+def test_decision_of_a_falling_quantity_in_both_chop_states():
+    inputs = {32: 0.010, 33: -0.004}
+    assert [monitor.decision(inputs, 0.0, 0, False, code) for code in (0, 32, 33, 63)] == [True, True, False, False]
+    inverted = {33: 0.004, 32: -0.010}
+    assert [monitor.decision(inverted, 0.0, 1, False, code) for code in (0, 32, 33, 63)] == [True, True, False, False]
+
+
+def test_decision_without_a_read_code_beyond_the_null_is_unsettled():
+    with pytest.raises(monitor.Unsettled) as raised:
+        monitor.decision({64: -0.002}, 0.001, 0, True, 70)
+    assert raised.value.code == 70
+    assert monitor.decision({64: -0.002}, 0.001, 0, True, 40) is False
+    with pytest.raises(monitor.Unsettled):
+        monitor.decision({60: -0.030, 70: 0.040}, 0.001, 0, True, 65)
+
+
+def test_decision_of_garbled_input_fails():
+    with pytest.raises(ValueError):
+        monitor.decision({64: float("nan")}, 0.001, 0, True, 64)
+    with pytest.raises(ValueError):
+        monitor.decision({64: 0.01}, float("nan"), 0, True, 64)
+    with pytest.raises(ValueError):
+        monitor.decision({64: "garbled"}, 0.001, 0, True, 64)
+
+
+def test_null_code_interpolates_between_the_codes_around_the_threshold():
+    assert monitor.null_code({64: -0.002, 65: 0.006}, 0.0) == pytest.approx(64.25)
+    assert monitor.null_code({65: 0.006, 64: -0.002}, 0.0) == pytest.approx(64.25)
+    assert monitor.null_code({64: -0.002, 65: 0.006}, 0.002) == pytest.approx(64.5)
+    assert monitor.null_code({40: 0.010, 44: -0.006, 90: -0.300}, 0.0) == pytest.approx(42.5)
+    assert monitor.null_code({64: 0.005, 70: 0.001, 66: 0.003}, 0.0) == pytest.approx(72.0)
+    assert monitor.null_code({64: 0.002}, 0.0) is None
+    assert monitor.null_code({64: 0.002, 65: 0.002}, 0.0) is None
+
+
+def test_next_code_reads_around_the_predicted_null_inside_the_range():
+    assert monitor.next_code({64: -0.0035}, 0.0, 96, 0, 127, 0.007) == 65
+    assert monitor.next_code({64: -0.0112}, 0.0, 96, 0, 127, 0.007) == 66
+    assert monitor.next_code({64: -0.0105}, 0.0, 96, 0, 127, -0.007) == 62
+    assert monitor.next_code({64: -0.002, 66: 0.012}, 0.0, 65, 0, 127, 0.007) == 64 + 1
+    assert monitor.next_code({64: 0.300}, 0.0, 32, 0, 127, 0.007) == 21
+    assert monitor.next_code({64: 0.900}, 0.0, 32, 56, 71, 0.007) == 56
+    assert monitor.next_code({64: -0.002, 65: 0.006}, 0.0, 100, 0, 127, 0.007) == 100
+    assert monitor.next_code({64: -0.002}, 0.0, 100, 0, 127, 0.0) == 100
+
+
+@pytest.mark.parametrize("null", [0.4, 37.4, 63.6, 64.5, 65.02, 101.7, 126.5])
+@pytest.mark.parametrize("chop", [0, 1])
+@pytest.mark.parametrize("rising", [True, False])
+def test_search_on_settled_inputs_ends_where_the_whole_search_ends(null, chop, rising):
+    code, read = settled_search(null, chop, rising)
+    whole = monitor.search(lambda trial: (trial > null) == rising, 0, 7, rising)
+    assert code == whole == int(np.floor(null))
+    assert len(read) <= 4
+
+
+@pytest.mark.parametrize("hint", [0.0035, 0.014, -0.007])
+def test_search_on_settled_inputs_with_a_wrong_step_still_ends_on_the_null(hint):
+    code, read = settled_search(83.3, 0, True, hint=hint)
+    assert code == 83
+    assert len(read) <= 5
+
+
+def test_search_in_a_window_keeps_the_edge_when_the_null_lies_outside():
+    assert settled_search(60.5, 1, True, low=32, bits=4, start=40)[0] == 47
+    assert settled_search(20.5, 1, True, low=32, bits=4, start=40)[0] == 32
+    assert settled_search(20.5, 0, False, low=32, bits=4, start=40)[0] == 32
+    assert settled_search(40.5, 0, True, low=32, bits=4, start=47)[0] == 40
+
+
+# SEARCHES OF THE BENCH
+
+def scripted_monitor(nulls, rising=True, per_code=0.007, threshold=0.001, drift=0.0):
+    """A monitor whose settled inputs follow a line through the threshold at a null code in each chop state.
+
+    The idle legs' bisection reads the threshold drift volts high in chop 0 and low in chop 1.
+    """
     bench = monitor.Monitor.__new__(monitor.Monitor)
     bench.vdd = 1.8
+    bench.inputs, bench.deviations, bench.per_code, bench.nulls, bench.thresholds = {}, {}, {}, {}, {}
+    bench.commons = {0: [], 1: []}
+    bench.duty_codes = {phase: 32 for phase in ("i", "q", "ib", "qb")}
+    bench.session = types.SimpleNamespace(log=io.StringIO())
+    bench.reads = []
+    bench.brackets = []
+
+    def read(kind, subject, chop, code, skew=0.0, width=0.0):
+        value = line(nulls[chop], chop, rising, per_code, threshold)(code)
+        bench.reads.append((chop, code))
+        bench.commons[chop].append(0.8)
+        bench.inputs.setdefault((kind, subject, chop, float(skew), float(width)), {})[code] = value
+        return value
+
+    def bracket(steps, common, chop):
+        bench.brackets.append((steps, common, chop))
+        return threshold + (drift if chop == 0 else -drift), 4e-5
+
+    bench.read = read
+    bench.threshold_bracket = bracket
     return bench
 
 
-def test_read_gives_settled_input_residual_and_decision():
-    t, data = decision_data(0.95, 0.85, 0.952, 0.849, 1.8)
-    result = bare_monitor()._read(t, data)
-    assert result["settled"] == pytest.approx(0.10, abs=1e-3)
-    assert result["error_a"] == pytest.approx(0.002, abs=5e-4)
-    assert result["error_b"] == pytest.approx(-0.001, abs=5e-4)
-    assert result["out"] is True
-    swapped = bare_monitor()._read(*decision_data(0.85, 0.95, 0.849, 0.952, 0.0, on=1.8, op=0.0))
-    assert swapped["settled"] == pytest.approx(-0.10, abs=1e-3) and swapped["out"] is False
+def test_pair_search_reads_a_few_codes_in_each_chop_state():
+    bench = scripted_monitor({0: 65.3, 1: 64.6})
+    assert bench.read_pair("iq") == {"code_chop0": 65, "code_chop1": 64, "code": 65}
+    assert len([read for read in bench.reads if read[0] == 0]) <= 3
+    assert len([read for read in bench.reads if read[0] == 1]) <= 2
+    assert bench.brackets == [(monitor.THRESHOLD_STEPS, 0.8, 0), (monitor.THRESHOLD_STEPS, 0.8, 1)]
+    assert bench.nulls[("pair", "iq", 0, 0.0, 0.0)] == pytest.approx(65.3)
 
 
-def test_read_takes_a_late_decision_from_the_regenerated_nodes():
-    t, data = decision_data(0.95, 0.85, 0.95, 0.85, 1.31)
-    assert bare_monitor()._read(t, data)["out"] is True
+def test_pair_search_of_the_falling_pair_and_the_chop_window():
+    bench = scripted_monitor({0: 63.4, 1: 62.9}, rising=False)
+    assert bench.read_pair("qbi") == {"code_chop0": 63, "code_chop1": 62, "code": 63}
+    window = scripted_monitor({0: 40.5, 1: 60.5})
+    assert window.read_pair("iq", around=38) == {"code_chop0": 40, "code_chop1": 47, "code": 44}
 
 
-def test_read_of_unresolved_comparator_fails():
-    t, data = decision_data(0.9, 0.9, 0.9, 0.9, 0.9, on=0.9, op=0.95)
-    with pytest.raises(monitor.BenchError):
-        bare_monitor()._read(t, data)
+def test_duty_search_loads_the_mean_code():
+    bench = scripted_monitor({0: 7.6, 1: 9.2}, rising=False)
+    assert bench.calibrate_duty("q") == 9
+    assert bench.duty_codes["q"] == 9 and bench.duty_codes["i"] == 32
 
 
-def test_read_with_missing_vector_fails():
-    t, data = decision_data(0.9, 0.9, 0.9, 0.9, 1.8)
-    del data["v(fxn)"]
-    with pytest.raises(KeyError):
-        bare_monitor()._read(t, data)
+def test_threshold_is_measured_once_in_each_chop_state():
+    bench = scripted_monitor({0: 65.3, 1: 64.6})
+    bench.read_pair("iq")
+    bench.read_pair("iq", 10.0)
+    assert len(bench.brackets) == 2
 
 
-# START PREDICTION
+@pytest.mark.parametrize("drift", [0.001, -0.001])
+def test_searches_take_the_mean_of_the_idle_thresholds(drift):
+    bench = scripted_monitor({0: 64.9, 1: 64.9}, drift=drift)
+    assert bench.read_pair("iq") == {"code_chop0": 64, "code_chop1": 64, "code": 65}
+    assert bench.comparator_threshold() == pytest.approx(0.001)
 
-def search_monitor(decisions=(), slopes=None):
-    bench = bare_monitor()
-    bench.decisions = list(decisions)
-    bench.slopes = slopes or {}
-    bench.offsets = {}
-    bench.guesses = {}
+
+def test_expected_deviation_from_the_readings_so_far():
+    bench = scripted_monitor({0: 64.0, 1: 64.0})
+    assert bench._expected("pair", "iq", 70, 0.0, 0.0) == pytest.approx(6 * monitor.NOMINAL_STEP_DEG)
+    assert bench._expected("pair", "qbi", 70, 0.0, 0.0) == pytest.approx(-6 * monitor.NOMINAL_STEP_DEG)
+    assert bench._expected("pair", "iq", 64, 0.0, 0.4) == pytest.approx(0.72)
+    assert bench._expected("duty", "i", 36, 0.0, 0.0) == pytest.approx(-4 * monitor.NOMINAL_DUTY_STEP_PCT)
+    bench.deviations[("pair", "iq", 0.0, 0.0)] = {64: 0.1, 65: 0.5}
+    assert bench._expected("pair", "iq", 40, 10.0, 0.0) == pytest.approx(0.1 - 24 * 0.4 + 10.0)
+    bench.deviations = {("pair", "iq", -10.0, 0.0): {90: -0.2}}
+    assert bench._expected("pair", "iq", 92, -10.0, 0.0) == pytest.approx(-0.2 + 2 * monitor.NOMINAL_STEP_DEG)
+
+
+# CODE PREDICTION
+
+def read_monitor(per_code_deg=0.45, nulls=None):
+    bench = scripted_monitor({0: 64.0, 1: 64.0})
+    bench.deviations = {("pair", "iq", 0.0, 0.0): {63: -0.4 - per_code_deg * 0.2, 64: -0.4 + per_code_deg * 0.8},
+                        ("pair", "iq", 0.0, 0.4): {70: 3.0}, ("pair", "qib", 0.0, 0.0): {10: 9.0, 11: 8.0}}
+    bench.nulls = nulls if nulls is not None else {("pair", "iq", 0, 0.0, 0.0): 63.2, ("pair", "iq", 1, 0.0, 0.0): 80.0,
+                                                   ("pair", "qib", 0, 0.0, 0.0): 10.0}
     return bench
 
 
-def test_threshold_band_without_a_bracket_is_the_offset_bound():
-    centre, bound = search_monitor([(-0.03, False), (-0.02, False)])._threshold_band()
-    assert (centre, bound) == (0.0, monitor.OFFSET_BOUND_V)
+def test_predicted_null_moves_the_known_null_by_the_skew_both_signs():
+    assert read_monitor().predicted_null("iq", -10.0) == 85
+    assert read_monitor().predicted_null("iq", 10.0) == 40
+    assert read_monitor(-0.45).predicted_null("iq", -10.0) == 40
+    assert read_monitor(0.9).predicted_null("iq", 10.0) == 52
 
 
-def test_threshold_band_is_the_bracket_inside_the_offset_bound_in_both_orders():
-    decisions = [(-0.103, False), (0.0435, True), (0.003, True), (-0.001, False)]
-    for order in (decisions, decisions[::-1]):
-        centre, bound = search_monitor(order)._threshold_band()
-        assert centre == pytest.approx(0.001)
-        assert bound == pytest.approx(0.002 + monitor.THRESHOLD_GUARD_V)
-    centre, bound = search_monitor(decisions[:2])._threshold_band()
-    assert centre == pytest.approx(0.0)
-    assert bound == pytest.approx(monitor.OFFSET_BOUND_V + monitor.THRESHOLD_GUARD_V)
+def test_predicted_null_from_the_nearest_skew_is_clamped_and_needs_a_search():
+    bench = read_monitor()
+    bench.nulls[("pair", "iq", 0, -10.0, 0.0)] = 85.5
+    bench.deviations[("pair", "iq", -10.0, 0.0)] = {85: -0.5, 86: -0.1}
+    assert bench.predicted_null("iq", -12.0) == 85 + 4
+    assert read_monitor().predicted_null("iq", 60.0) == 0
+    assert read_monitor().predicted_null("iq", -60.0) == 127
+    assert read_monitor(nulls={}).predicted_null("iq", 10.0) is None
 
 
-def test_threshold_band_outside_the_offset_bound_keeps_the_bracket():
-    centre, bound = search_monitor([(0.012, False), (0.016, True)])._threshold_band()
-    assert centre == pytest.approx(0.014)
-    assert bound == pytest.approx(0.002 + monitor.THRESHOLD_GUARD_V)
-
-
-def test_prediction_from_one_run_follows_the_measured_slope_both_ways():
-    bench = search_monitor()
-    guess = bench._guess("pair", 0)
-    history = [(64, 0.90, 0.90, 0.91, 0.89)]
-    nominal = bench._predict(history, 96, guess)
-    step = 1.8 * monitor.NOMINAL_STEP_DEG / 180.0
-    assert nominal == pytest.approx((0.90 + 32 * step, 0.90 - 32 * step, 0.91 + 32 * step, 0.89 - 32 * step))
-    bench.slopes[guess.slope_key] = [(0.004, -0.006), (0.006, -0.004)]
-    assert bench._predict(history, 96, guess) == pytest.approx((1.06, 0.74, 1.07, 0.73))
-    assert bench._predict(history, 60, guess) == pytest.approx((0.88, 0.92, 0.89, 0.91))
-
-
-def test_prediction_of_a_new_search_starts_at_the_centre_code_with_the_measured_slope():
-    bench = search_monitor()
-    guess = bench._guess("pair", 1, 10.0)
-    bench.slopes[guess.slope_key] = [(-0.005, 0.005)]
-    bench.offsets[guess.chop_state] = (0.01, -0.02)
-    high = 1.8 * 100.0 / 180.0
-    assert bench._predict([], 68, guess) == pytest.approx(
-        (1.8 - high - 0.02, high + 0.02, 1.8 - high - 0.01, high))
-
-
-def test_slope_keys_keep_the_trimmed_edge_apart():
-    bench = search_monitor()
-    assert bench._guess("pair", 0, 0.0, "iq").slope_key != bench._guess("pair", 0, 0.0, "qbi").slope_key
-    assert bench._guess("pair", 0).slope_key != bench._guess("pair", 1).slope_key
-    assert bench._guess("duty", 0).slope_key == ("duty", 0)
-
-
-def test_new_search_starts_from_the_other_chop_state_with_the_legs_swapped():
-    bench = search_monitor()
-    bench.history = {("pair", "iq", 0, 10.0, 0.0): [(36, 1.00, 0.80, 1.01, 0.79), (40, 1.04, 0.76, 1.05, 0.75)],
-                     ("pair", "iq", 0, 0.0, 0.0): [(64, 0.90, 0.90, 0.91, 0.89), (68, 0.94, 0.86, 0.95, 0.85)],
-                     ("pair", "qib", 1, 10.0, 0.0): [(30, 0.5, 0.5, 0.5, 0.5)]}
-    context = ("pair", "iq", 1, 10.0, 0.0)
-    related = bench._related(context)
-    assert [entry[0] for entry in related] == [bench.history[("pair", "iq", 0, 10.0, 0.0)]]
-    assert related[0][2] is True
-    guess = bench._guess("pair", 1, 10.0)
-    assert bench._predict([], 38, guess, related) == pytest.approx((0.78, 1.02, 0.77, 1.03))
-
-
-def test_new_search_starts_from_another_skew_shifted_by_the_ideal_change():
-    bench = search_monitor()
-    bench.history = {("pair", "iq", 0, 0.0, 0.0): [(64, 0.90, 0.90, 0.91, 0.89), (68, 0.94, 0.86, 0.95, 0.85)]}
-    related = bench._related(("pair", "iq", 0, -10.0, 0.0))
-    assert related[0][2] is False
-    shift = 1.8 * 10.0 / 180.0
-    assert bench._predict([], 66, bench._guess("pair", 0, -10.0), related) == pytest.approx(
-        (0.92 - shift, 0.88 + shift, 0.93 - shift, 0.87 + shift))
-    assert bench._related(("duty gain", "i", 1.0)) == []
-
-
-def scripted_monitor(null, rising=True):
-    """A monitor whose pair decisions come from a fixed null code, counting the codes it runs."""
-    bench = search_monitor()
-    bench.decided = {}
-    bench.runs = []
-
-    def decide(pair, code, chop, skew=0.0, width=0.0):
-        key = (pair, code, chop, skew, width)
-        if key not in bench.decided:
-            bench.runs.append(key)
-            bench.decided[key] = (code > null) == rising
-        return bench.decided[key]
-    bench.decide_pair = decide
-    return bench
-
-
-@pytest.mark.parametrize("null, around", [(92, 92), (101, 92), (83, 92), (5, 20), (120, 100)])
-def test_windowed_search_finds_the_null_of_the_whole_search(null, around):
-    whole = scripted_monitor(null).read_pair("iq")
-    windowed = scripted_monitor(null).read_pair("iq", around=around)
-    assert windowed == whole
-    assert whole["code_chop0"] == null
-
-
-def test_a_second_window_beyond_the_edge_saves_the_whole_search():
-    bench = scripted_monitor(101)
-    bench.read_pair("iq", around=92)
-    chop0 = [key for key in bench.runs if key[2] == 0]
-    assert len(chop0) <= 8
-    assert len(chop0) == len(set(chop0))
-
-
-def recorded_monitor(step, skews=(0.0,), codes=(64, 96, 80)):
-    bench = search_monitor()
-    bench.spacings = {("iq", skew, 0.0, code): (90.0 + skew + step * (code - 64), 0.0)
-                      for skew in skews for code in codes}
-    bench.spacings[("iq", 0.0, 0.4, 70)] = (120.0, 0.0)
-    bench.spacings[("qib", 0.0, 0.0, 10)] = (10.0, 0.0)
-    return bench
-
-
-def test_predicted_code_from_the_spacings_of_another_skew_both_signs():
-    assert recorded_monitor(0.4).predicted_code("iq", -10.0) == 89
-    assert recorded_monitor(0.4).predicted_code("iq", 10.0) == 39
-    assert recorded_monitor(-0.4).predicted_code("iq", -10.0) == 39
-    assert recorded_monitor(0.4, skews=(-10.0,), codes=(64, 96)).predicted_code("iq", 10.0) == 39
-
-
-def test_predicted_code_is_clamped_and_needs_two_codes():
-    assert recorded_monitor(0.4).predicted_code("iq", 60.0) == 0
-    assert recorded_monitor(0.4).predicted_code("iq", -60.0) == 127
-    assert recorded_monitor(0.4, codes=(64,)).predicted_code("iq", 10.0) is None
+def test_expected_input_change_a_code_takes_the_sign_of_chop_and_trim():
+    bench = scripted_monitor({0: 64.0, 1: 64.0})
+    nominal = monitor.NOMINAL_STEP_DEG * monitor.NOMINAL_GAIN_V_PER_DEG
+    assert bench._per_code("pair", 0, True) == pytest.approx(nominal)
+    assert bench._per_code("pair", 1, True) == pytest.approx(-nominal)
+    assert bench._per_code("pair", 0, False) == pytest.approx(-nominal)
+    bench.per_code = {"pair": [0.010, 0.012]}
+    assert bench._per_code("pair", 1, False) == pytest.approx(0.011)
+    assert bench._per_code("duty", 0, False) == pytest.approx(
+        -monitor.NOMINAL_DUTY_STEP_PCT * monitor.NOMINAL_GAIN_V_PER_PCT)

@@ -19,6 +19,18 @@ def test_extraction_start_prefers_the_same_phase_then_the_same_kind():
     assert bench._start("pair", 0, "iq", 0.0) == pytest.approx((0.9, 0.9))
 
 
+def test_extraction_threshold_is_the_mean_of_both_chop_states():
+    bench = monitor_extraction.Extraction.__new__(monitor_extraction.Extraction)
+    calls = []
+
+    def bracket(steps, common, chop):
+        calls.append((steps, common, chop))
+        return (0.0015, 3e-4) if chop == 0 else (-0.0005, 3e-4)
+    bench.threshold_bracket = bracket
+    assert bench.comparator_threshold(0.74) == pytest.approx(0.0005)
+    assert calls == [(monitor_extraction.OFFSET_STEPS, 0.74, 0), (monitor_extraction.OFFSET_STEPS, 0.74, 1)]
+
+
 # MODEL PARAMETERS
 
 def test_reading_error_of_a_known_leg_difference_in_both_chop_states():
