@@ -120,8 +120,9 @@ def simulate(folder, name, points, start, vdd, includes=("kq_vco",), bypass=Fals
     """Run one ngspice process over points (band, vctrl, stop_ns, step_ps, supply) and return the waveforms.
 
     bypass lets ngspice skip the evaluation of a device whose terminal voltages have not moved, which
-    about halves the time of a run. It moved frequencies by up to 0.03 % but the D2S power by up to 1 %
-    and the duty by up to 0.1 %, so it is kept for runs whose frequency alone is used.
+    about halves the time of a run. Against the full evaluation it moved frequencies by 0.03 % (0.07 %
+    with the shorter start of settle_ns), within BYPASS_FREQ_TOLERANCE, but the duty by up to 0.1 % and
+    the D2S power by up to 1 %, so it is kept for runs whose frequency alone is used.
     """
     runs = "\n".join(run_lines(k, point) for k, point in enumerate(points))
     extra = "\n".join(f".include {ROOT}/ip/{cell}.spice" for cell in includes)
