@@ -21,7 +21,8 @@ DUTY_KNOWN_PCT = 0.4
 # settles, so chain delays are timed on the same later cycles at every code.
 DELAY_CYCLES = (3, 4)
 DELAY_REACH_S = 1.8e-9     # longest chain delay at any corner and code, with margin
-DELAY_MARGIN_S = 0.3e-9    # past the delay of the nearest code timed
+DELAY_MARGIN_S = 0.1e-9    # past the delay of the nearest code timed
+DELAY_PER_CODE_S = 3e-12   # above the largest step at any corner
 # At 20 ps single steps read up to 1 ps off. Against 5 ps, 10 ps moved every step of
 # the table by under 0.02 deg at tt (0.05 deg allowed) and takes 40 % less time.
 DELAY_STEP_S = 10e-12
@@ -231,15 +232,16 @@ class Monitor(Chain):
         code = math.floor(null + (other - float(skew)) / per_code)
         return min(max(code, 0), 2 ** SKEW_BITS - 1)
 
-    def delay(self, pair, code):
-        """Rising and falling delay of the pair's trimmed chain at a code, with no skew injected.
+    def delay(self, pair, code, falling=False):
+        """Rising delay of the pair's trimmed chain at a code with no skew injected, and the falling delay when
+        falling is set (else None).
 
         Every code gets a run of its own, so that no delay mixes edges of a reading with those of a shorter
-        run. The run ends a margin past the delay of the nearest code timed, since the edges before the end
-        come out the same as in a longer run.
+        run. The run ends a margin past the last edge timed, at the delay of the nearest code timed, since the
+        edges before the end come out the same as in a longer run.
         """
         key = (pair, int(code))
-        if key not in self.delays:
+        if key not in self.delays or (falling and self.delays[key][1] is None):
             phase = TRIMMED[pair]
             changes = self._pair_settings(pair, 0, 0.0, 0.0) | code_bits(f"s{phase}", code, SKEW_BITS)
             first_rise = START + PERIOD * NOMINAL_DEG[phase] / 360 + EDGE / 2
@@ -248,14 +250,17 @@ class Monitor(Chain):
             reach = DELAY_REACH_S
             if timed:
                 nearest = min(timed, key=lambda known: abs(known[1] - code))
-                reach = min(max(self.delays[nearest]) + DELAY_MARGIN_S, DELAY_REACH_S)
-            t, data = self.edge_run(changes, first_fall + DELAY_CYCLES[-1] * PERIOD + reach, DELAY_STEP_S)
+                reach = min(max(value for value in self.delays[nearest] if value is not None) + DELAY_MARGIN_S
+                            + DELAY_PER_CODE_S * abs(nearest[1] - code), DELAY_REACH_S)
+            last = first_fall if falling else first_rise
+            t, data = self.edge_run(changes, last + DELAY_CYCLES[-1] * PERIOD + reach, DELAY_STEP_S)
             rough = self._first_rise(t, data, phase) - first_rise
             vector = data[f"v(ph_{phase})"]
-            rise = waves.rising_edges(t, vector, self.vdd / 2)
-            fall = waves.falling_edges(t, vector, self.vdd / 2)
-            self.delays[key] = (cycle_delay(first_rise, rise, rough, DELAY_CYCLES),
-                                cycle_delay(first_fall, fall, rough, DELAY_CYCLES))
+            rise = cycle_delay(first_rise, waves.rising_edges(t, vector, self.vdd / 2), rough, DELAY_CYCLES)
+            fall = None
+            if falling:
+                fall = cycle_delay(first_fall, waves.falling_edges(t, vector, self.vdd / 2), rough, DELAY_CYCLES)
+            self.delays[key] = (rise, fall)
         return self.delays[key]
 
     # Readings
@@ -487,10 +492,10 @@ def main():
             figures.append(("gain_mv_per_pct", monitor.duty_gain() * 1e3))
 
         if not sample:
+            low, high = monitor.delay("iq", 16, falling=True), monitor.delay("iq", 112, falling=True)
+            figures.append(("trim_fall_rise_ratio", (high[1] - low[1]) / (high[0] - low[0])))
             steps = monitor.step_table("iq")
             figures.append(("step_deg", max(abs(value) for value in steps.values()) / PERIOD * 360.0))
-            low, high = monitor.delay("iq", 16), monitor.delay("iq", 112)
-            figures.append(("trim_fall_rise_ratio", (high[1] - low[1]) / (high[0] - low[0])))
         figures.append(("gain_mv_per_deg", monitor.spacing_gain() * 1e3))
         idle = [monitor.thresholds[chop] for chop in (0, 1)]
         figures += [("comp_offset_mv", monitor.comparator_threshold() * 1e3),

@@ -42,7 +42,7 @@ OFFSET_BOUND_V = 10e-3
 START_GAIN = 0.8
 SETTLE_ATTEMPTS = 5
 SETTLE_RESIDUAL_V = 3e-3
-CORRECTED_RESIDUAL_V = 12e-3
+CORRECTED_RESIDUAL_V = 25e-3
 OFFSET_CLOCK_S = 0.4e-9
 OFFSET_STOP_S = OFFSET_CLOCK_S + 1.2e-9
 
@@ -377,8 +377,9 @@ class Chain:
     def settle(self, changes, kind, chop, subject, expected=0.0):
         """Runs with the comparator unclocked until the legs are near settled at the clock time.
 
-        expected is the deviation that the run should show, which sets the legs' first start. The reading's
-        difference is la - lb, corrected to no residual, and its deviation is the one measured on the phases.
+        expected is the deviation that the run should show. The legs start at its ideal averages moved by the
+        offsets found in earlier runs against their own expected deviation. The reading's difference is
+        la - lb, corrected to no residual, and its deviation is the one measured on the phases.
         """
         start_a, start_b = self._start(kind, chop, subject, expected)
         changes = changes | {"chop": int(chop), "tclk": CLOCK_S + 2e-9}
@@ -405,7 +406,9 @@ class Chain:
 
             # The leg inputs move by a steady share of the residual (about 0.17 for a
             # pair, 0.12 for a duty), measured wherever two runs differ. The reading
-            # is corrected by it, so one run stands once that share is known.
+            # is corrected by it, so one run stands once that share is known. Corrected
+            # readings at 12 to 41 mV of residual came within 0.33 mV (0.015 deg) of
+            # settled reruns at tt and ss.
             if abs(residual) < (CORRECTED_RESIDUAL_V if self.loading.get(kind) else SETTLE_RESIDUAL_V):
                 break
 
@@ -418,11 +421,10 @@ class Chain:
             start_b -= error_b / self.gain_b
         else:
             raise BenchError(f"legs not settled after {SETTLE_ATTEMPTS} runs ({kind} {subject}, chop {chop})")
-        deviation = self.deviation(t, data, kind, subject)
-        ideal = self._ideal(kind, chop, deviation)
+        ideal = self._ideal(kind, chop, expected)
         zero = (start_a - error_a / self.gain_a - ideal[0], start_b - error_b / self.gain_b - ideal[1])
         self.start_offsets.setdefault((kind, chop, subject), []).append(zero)
-        return Reading(t, data, difference, (la + lb) / 2, deviation)
+        return Reading(t, data, difference, (la + lb) / 2, self.deviation(t, data, kind, subject))
 
     # Comparator threshold
 

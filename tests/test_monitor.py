@@ -322,3 +322,48 @@ def test_expected_input_change_a_code_takes_the_sign_of_chop_and_trim():
     assert bench._per_code("pair", 1, False) == pytest.approx(0.011)
     assert bench._per_code("duty", 0, False) == pytest.approx(
         -monitor.NOMINAL_DUTY_STEP_PCT * monitor.NOMINAL_GAIN_V_PER_PCT)
+
+
+# STEP TABLE RUNS
+
+def delay_monitor(delay_at):
+    """A monitor whose edge runs give Q rising delay_at(code) after its source, with a falling edge 10 ps later."""
+    bench = scripted_monitor({0: 64.0, 1: 64.0})
+    bench.delays, bench.stops = {}, []
+    bench._pair_settings = lambda *args: {}
+
+    def edge_run(changes, stop, step):
+        code = sum(value << int(name[2:]) for name, value in changes.items() if name.startswith("sq"))
+        bench.stops.append((code, stop))
+        t = np.arange(0.0, stop, 1e-12)
+        source = 0.2e-9 + PERIOD / 4 + 37.5e-12 + delay_at(code)
+        position = np.mod(t - source + 10e-12, PERIOD)
+        rise = np.clip(position / 20e-12, 0, 1)
+        fall = np.clip((position - PERIOD / 2 - 10e-12) / 20e-12, 0, 1)
+        return t, {"v(ph_q)": 1.8 * (rise - fall) * (t >= source - 10e-12)}
+    bench.edge_run = edge_run
+    return bench
+
+
+def test_delay_runs_end_a_margin_past_the_nearest_code():
+    bench = delay_monitor(lambda code: 0.9e-9 + code * 2e-12)
+    rise, fall = bench.delay("iq", 16, falling=True)
+    assert rise == pytest.approx(0.932e-9, abs=1.5e-12) and fall == pytest.approx(0.942e-9, abs=1.5e-12)
+    first_rise = 0.2e-9 + PERIOD / 4 + 37.5e-12
+    assert bench.stops[-1] == (16, pytest.approx(first_rise + PERIOD / 2 + 4 * PERIOD + monitor.DELAY_REACH_S))
+    rise, fall = bench.delay("iq", 20)
+    assert rise == pytest.approx(0.940e-9, abs=1.5e-12) and fall is None
+    assert bench.stops[-1] == (20, pytest.approx(first_rise + 4 * PERIOD + 0.942e-9 + monitor.DELAY_MARGIN_S
+                                                 + 4 * monitor.DELAY_PER_CODE_S))
+    assert bench.delay("iq", 20, falling=True)[1] == pytest.approx(0.950e-9, abs=1.5e-12)
+    assert len(bench.stops) == 3
+
+
+def test_step_table_known_steps_and_a_lost_edge_fails():
+    bench = delay_monitor(lambda code: 0.9e-9 + code * 2e-12 + (1e-12 if code >= 64 else 0.0))
+    steps = bench.step_table("iq", [8, 64])
+    assert steps[8] == pytest.approx(2e-12, abs=1e-13) and steps[64] == pytest.approx(3e-12, abs=1e-13)
+    short = delay_monitor(lambda code: 0.9e-9 if code < 100 else 2.5e-9)
+    short.delay("iq", 99)
+    with pytest.raises(ValueError):
+        short.delay("iq", 100)
