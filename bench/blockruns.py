@@ -15,8 +15,10 @@ PHASES = ("i", "q", "ib", "qb")
 EDGE_S = 60e-12
 DUTY_CENTRE = 32
 LOAD_STEP_V = 0.02          # vctrl step that measures the capacitance on vctrl
-LOAD_STEP_AT_S = 26e-9
-LOAD_RUN_S = 24e-9          # ring edges after the step
+LOAD_STEP_AT_S = 26e-9      # without the phase chains
+LOAD_RUN_S = 40e-9          # ring edges after the step, two swings of its charge
+LOAD_SETTLE_S = 12e-9       # step to the first edge the charge may end on
+LOAD_LEAK_S = 10e-9         # ring periods before the step that give the leakage
 
 
 # DECK PIECES
@@ -402,12 +404,14 @@ def trim_tables(env, work, duty_codes=(0, 16, 32, 48, 63), skew_codes=(0, 32, 64
         lines.append(chain(label, f"c_{label}", duty, skew))
     labels = [f"{kind}{duty if kind == 'd' else skew}" for kind, duty, skew in chains]
     saved = " ".join(f"v(ph_{label})" for label in labels)
+    # KLU gave the default solver's duty steps and delays to 0.0001 % and 0.001 ps at tt, inside the 0.01 %
+    # and 0.1 ps kept on them.
     deck = f"""* keaquad duty and skew trims
 {header(env)}
 Vdd vdd 0 {{vdd}}
 {bias}
 {chr(10).join(lines)}
-.option method=trap
+.option method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -454,6 +458,8 @@ def ring_phases(env, work, band, vctrl, stop=30e-9, settled=14e-9):
     divider = instance("xdiv", "kq_div", same_names(ports("kq_div"), vss="0"))
     chains = "\n".join(chain(phase, f"c{phase}", 32, 64) for phase in PHASES)
     saved = " ".join(f"v(ph_{phase})" for phase in PHASES)
+    # KLU gave the default solver's phase offsets, duties and frequency to 0.0001 deg, 0.0001 % and 0.2 ppm
+    # at tt, inside the 0.05 deg, 0.02 % and 10 ppm kept on them.
     deck = f"""* keaquad ring, converters, trims and spine buffers
 {header(env)}
 Vdd vdd 0 {{vdd}}
@@ -467,7 +473,7 @@ Cvctrl vctrl 0 1p
 {divider}
 {chains}
 .ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2} v(vctrl)={vctrl:.4f}
-.option method=trap
+.option method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -490,17 +496,21 @@ wrdata ring.txt {saved}
 
 # CAPACITANCE ON VCTRL
 
-def load_deck(env, band, gain, width, vctrl, raw_prefix, n=8):
-    """Everything the core hangs on vctrl except the filter: the loaded oscillator, the idle pump and the
-    released hold. vctrl comes from a source that steps it by LOAD_STEP_V in the second run."""
+def vctrl_deck(env, band, gain, width, vctrl, raw, n=8):
+    """Everything the core hangs on vctrl except the filter: the oscillator loaded by the duty trims and the
+    divider, the idle pump and the released hold, with vctrl from a source that steps it by LOAD_STEP_V.
+
+    vctrl comes through a kit resistor and holds about 1 pF of kit capacitor behind an ammeter, which stands
+    in for the filter's C3 in the ripple and is taken out of the charge. With vctrl on the source itself the
+    operating point of the deck with the phase chains failed gmin and source stepping at tt.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     pins = {"bias_en": 1, "hold": 0, "p0": 0, "p1": 0, "rstb": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     pins |= bits("b", band, 4) | bits("n", n - 6, 2) | bits("g", gain, width)
-    for phase in ("i", "q", "ib", "qb"):
-        pins |= bits(f"d{phase}", DUTY_CENTRE, 6)
     loads = []
-    for phase, net in (("i", "ci"), ("q", "cq"), ("ib", "cib"), ("qb", "cqb")):
-        nets = {"vdd": "vdd", "vss": "0", "ib": "ib_duty", "in": net, "out": f"u{phase}"}
+    for phase in PHASES:
+        pins |= bits(f"d{phase}", DUTY_CENTRE, 6)
+        nets = {"vdd": "vdd", "vss": "0", "ib": "ib_duty", "in": f"c{phase}", "out": f"u{phase}"}
         nets |= {f"d{bit}": f"d{phase}{bit}" for bit in range(6)}
         loads.append(instance(f"xduty_{phase}", "kq_duty", nets))
     parts = [instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en")),
@@ -510,29 +520,26 @@ def load_deck(env, band, gain, width, vctrl, raw_prefix, n=8):
              instance("xhold", "kq_vhold", same_names(ports("kq_vhold"), vss="0"))] + loads
     parts = "\n".join(parts)
     stop = LOAD_STEP_AT_S + 2e-9 + LOAD_RUN_S
-    runs = []
-    for index, step in enumerate((0.0, LOAD_STEP_V)):
-        runs.append(f"""alterparam step = {step}
-reset
-tran 20p {stop:.3e}
-write {raw_prefix}_{index}.raw v(clk) i(vset)""")
-    runs = "\n".join(runs)
+    vectors = "v(clk) i(vset) i(vdecouple)"
     return f"""* keaquad capacitance on vctrl besides the filter
 {header(env)}
-.param step = 0
 Vdd vdd 0 {{vdd}}
 {code_pins(pins)}
 {parts}
-Vset vctrl 0 pwl(0 {vctrl:.5f} {LOAD_STEP_AT_S:.3e} {vctrl:.5f} {LOAD_STEP_AT_S + 2e-9:.3e} {{{vctrl:.5f} + step}})
-.ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2}
-.option method=trap
+Vset vset 0 pwl(0 {vctrl:.5f} {LOAD_STEP_AT_S:.3e} {vctrl:.5f} {LOAD_STEP_AT_S + 2e-9:.3e} {vctrl + LOAD_STEP_V:.5f})
+XRset vset vctrl 0 sky130_fd_pr__res_high_po w=1 l=2.5
+Vdecouple vctrl decouple 0
+XCdecouple decouple 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+.ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2} v(vctrl)={vctrl:.5f}
+.option method=trap klu
 .control
 set filetype=binary
-save v(clk) i(vset)
-{runs}
+save {vectors}
+tran 1p {stop:.3e} 0 20p
+write {raw} {vectors}
 .endc
 .end
-"""
+""", stop
 
 
 def charge_to_edge(t, current, edges, start):
@@ -565,22 +572,50 @@ def load_capacitance(base, stepped, step_v, start):
     return (charge_to_edge(*stepped, start) - charge_to_edge(*base, start)) / step_v
 
 
+def step_capacitance(t, current, edges, step_at, step_v):
+    """step_capacitance(t, current, edges, step_at, step_v) -> capacitance in F from one run whose source
+    steps the node by step_v at step_at, with current into the node and the ring's rising edges.
+
+    The charge runs from the last ring edge before the step to each ring edge from LOAD_SETTLE_S after the
+    step on, whole ring periods at both ends, so that the ring's own kicks cancel, and the mean over those
+    edges is taken. The mean current over the ring periods of the LOAD_LEAK_S before the step is the
+    leakage, taken out over the same spans.
+
+    The charge after the step swings about its final value with a period of about 17 ns, by a fifth at first
+    (tt), so one end edge alone would read the capacitance up to 0.02 pF off.
+    """
+    if not step_v > 0:
+        raise ValueError(f"step must be positive, got {step_v}")
+    edges = np.asarray(edges, dtype=float)
+    before = edges[(edges >= step_at - LOAD_LEAK_S) & (edges < step_at)]
+    after = edges[edges > step_at + LOAD_SETTLE_S]
+    if before.size < 2 or after.size == 0:
+        raise ValueError(f"{before.size} ring edges before the step and {after.size} after it settled, "
+                         "2 and 1 needed")
+    start = before[-1]
+    leak = charge_to_edge(t, current, before[-1:], before[0]) / (start - before[0])
+    charges = [charge_to_edge(t, current, [end], start) - leak * (end - start) for end in after]
+    return float(np.mean(charges)) / step_v
+
+
 def vctrl_load(env, directory, band, gain, width, vctrl):
-    """Capacitance on vctrl besides the filter, from a vctrl step against a run without it."""
+    """Capacitance on vctrl besides the filter, from one run with a vctrl step."""
     name = "vctrl_load"
-    run_ngspice(load_deck(env, band, gain, width, vctrl, directory / name), name, directory)
+    raw = directory / f"{name}.raw"
+    deck, stop = vctrl_deck(env, band, gain, width, vctrl, raw)
+    run_ngspice(deck, name, directory)
+    t, data = waves.read_raw(raw)
+    missing = [vector for vector in ("v(clk)", "i(vset)", "i(vdecouple)") if vector not in data]
+    if missing:
+        raise BenchError(f"{name}.raw lacks {' '.join(missing)}")
+    if t[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name} ends at {t[-1]:.4g} s, the run was cut short before {stop:.4g} s")
     vdd = float(env["SIGNOFF_VDD"])
-    runs = []
-    for index in range(2):
-        t, data = waves.read_raw(directory / f"{name}_{index}.raw")
-        if "v(clk)" not in data or "i(vset)" not in data:
-            raise BenchError(f"{name}_{index}.raw lacks v(clk) or i(vset)")
-        edges = waves.rising_edges(t, data["v(clk)"], vdd / 2)
-        edges = edges[edges > LOAD_STEP_AT_S + 12e-9]
-        if edges.size == 0:
-            raise BenchError(f"{name}_{index}: the ring stopped after the vctrl step")
-        runs.append((t, -data["i(vset)"], edges))
-    load = load_capacitance(runs[0], runs[1], LOAD_STEP_V, LOAD_STEP_AT_S - 4e-9)
+    edges = waves.rising_edges(t, data["v(clk)"], vdd / 2)
+    try:
+        load = step_capacitance(t, -data["i(vset)"] - data["i(vdecouple)"], edges, LOAD_STEP_AT_S, LOAD_STEP_V)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
     if not 0 < load < 5e-12:
         raise BenchError(f"capacitance on vctrl of {load * 1e12:.3f} pF is out of range")
     return load

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockruns  # noqa: E402
 import loopdesign  # noqa: E402
-import monitor as monitor_bench  # noqa: E402
+import monitor_extraction as monitor_bench  # noqa: E402
 import osc  # noqa: E402
 import pump  # noqa: E402
 from spice import BenchError, child_cpu_s  # noqa: E402
@@ -104,19 +104,25 @@ def window_grid(vdd, presets):
 
 
 def sweep(work, name, pairs, guess, vdd):
-    points = [osc.schedule(band, vctrl, guess, vdd) for band, vctrl in pairs]
-    rows = osc.sweep(str(work), name, points, vdd)
+    """Frequency in Hz of each (band, vctrl), from runs with device bypass and the short start-up."""
+    points = [osc.schedule(band, vctrl, guess, vdd, settle=True) for band, vctrl in pairs]
+    rows = osc.sweep(str(work), name, points, vdd, bypass=True, settle=True)
     found = {(band, vctrl): rows[(band, round(vctrl, 6), round(vdd, 6))][0] * 1e6 for band, vctrl in pairs}
     return found
+
+
+def frequency_guess(work, vdd):
+    low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
+    probe_points = [(0, 0.0, 12.0, 20.0, vdd), (0, high, 12.0, 20.0, vdd), (BANDS - 1, high, 24.0, 40.0, vdd)]
+    probe = [osc.measure(wave, vdd, osc.SKIP_NS)[0] for wave in
+             osc.simulate(str(work / "osc"), "probe", probe_points, "kick", vdd, bypass=True)]
+    return osc.estimator(probe, low, high)
 
 
 def oscillator_table(work, vdd, presets):
     """Every band at vss, the window ends and the presets, and the bands near the targets at every point."""
     low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
-    probe_points = [(0, 0.0, 12.0, 20.0, vdd), (0, high, 12.0, 20.0, vdd), (BANDS - 1, high, 24.0, 40.0, vdd)]
-    probe = [osc.measure(wave, vdd, osc.SKIP_NS)[0] for wave in
-             osc.simulate(str(work / "osc"), "probe", probe_points, "kick", vdd)]
-    guess = osc.estimator(probe, low, high)
+    guess = frequency_guess(work, vdd)
 
     coarse = [0.0, low, *presets, high]
     freq = sweep(work / "osc", "coarse", [(b, v) for b in range(BANDS) for v in coarse], guess, vdd)
@@ -131,6 +137,12 @@ def oscillator_table(work, vdd, presets):
     extra = [(b, v) for b in sorted(fine) for v in grid if (b, v) not in freq]
     freq |= sweep(work / "osc", "fine", extra, guess, vdd)
     return freq, sorted(fine), chosen, [0.0, *grid]
+
+
+def band_table(work, vdd, presets, band):
+    """One band at vss and every window point, for a model that runs in that band alone."""
+    points = [0.0, *window_grid(vdd, presets)]
+    return sweep(work / "osc", "band", [(band, v) for v in points], frequency_guess(work, vdd), vdd), points
 
 
 def band_curve(freq, band, points):
@@ -164,14 +176,15 @@ def loop_params(env, directory, vdd, band, gain, vctrl_lock, n=8):
     """The loop's model parameters from block runs at this corner, with the figures behind the pump and
     filter entries.
 
-    C3 carries everything else that hangs on vctrl (oscillator, pump, hold), which the filter's own run
-    leaves out.
+    The step response runs in one band, so that band alone is measured and its curve stands in every
+    band's line. C3 carries everything else that hangs on vctrl (oscillator, pump, hold), which the
+    filter's own run leaves out.
     """
     work = directory / "model_blocks"
     work.mkdir(exist_ok=True)
     support = blockruns.support(env, work)
     presets = support["presets"]
-    freq, _, _, points = oscillator_table(work, vdd, presets)
+    freq, points = band_table(work, vdd, presets, band)
     currents, _ = blockruns.pump_currents(env, work, presets[1])
     near = pump.transfer(env, work, gain, n, LOOP_PFD_ERRORS_S, vctrl_lock)
     pfd_delay = blockruns.loop_delay(env, work, n - 6, gain, vctrl_lock, near["icp_a"])
@@ -186,8 +199,9 @@ def loop_params(env, directory, vdd, band, gain, vctrl_lock, n=8):
               "hold_r_ohm": [support["hold_r"]], "preset_v": list(presets)}
     for divide in DIVIDES:
         params[f"icp_a_n{divide}"] = [sum(currents[(divide - 6, code)]) / 2 for code in range(16)]
+    curve = list(band_curve(freq, band, points)[2])
     for number in range(16):
-        params[f"band_freq_hz_{number}"] = list(band_curve(freq, number, points)[2])
+        params[f"band_freq_hz_{number}"] = curve
     figures = {"pump_offset_ps": near["offset_s"] * 1e12, "pump_alignment_ps": near["alignment_s"] * 1e12,
                "pump_gain_frac": min(near["gain_above"], near["gain_below"]), "filter_c3_pf": support["c3"] * 1e12,
                "vctrl_load_pf": load * 1e12}
@@ -225,7 +239,7 @@ def main():
     if width < 4:
         notes.append(f"kq_cp has {width} gain bits, so codes {1 << width} to 15 repeat the lower codes")
     icp = {n: {g: sum(currents[(n - 6, g)]) / 2 for g in range(16)} for n in DIVIDES}
-    mark("pump")
+    mark("pump_currents")
 
     # START-UP CHOICES AND LOOP FIGURES
     loop_rows = {}
@@ -247,18 +261,22 @@ def main():
     up, dn, icp_lock = near["icp_up_a"], near["icp_dn_a"], near["icp_a"]
     charges, reset, offset = near["charge_c"], near["reset_s"], near["offset_s"]
     pump_gain = (near["gain_above"] + near["gain_below"]) / 2
+    mark("pfd_pump")
     pfd_delay = blockruns.loop_delay(env, work, 2, row8["code"], row8["v_lock"], icp_lock)
     div_delay = blockruns.divider_delay(env, work)
-    mark("pfd")
+    mark("delays")
 
-    # RING AND TRIMS AT 800 MHZ
+    # TRIMS, AND THE RING WITH ITS LOADS AT 800 MHZ
     duty_shift, skew_delay = blockruns.trim_tables(env, work, DUTY_CODES, SKEW_CODES)
-    offsets, duties, ring_hz = blockruns.ring_phases(env, work, row8["band"], row8["v_lock"])
     mark("trims")
+    offsets, duties, ring_hz = blockruns.ring_phases(env, work, row8["band"], row8["v_lock"])
+    mark("ring")
+    load = blockruns.vctrl_load(env, work, row8["band"], row8["code"], blockruns.gain_bits(), row8["v_lock"])
+    c3 = support["c3"] + load
+    mark("vctrl_load")
 
     # LOOP EQUATIONS
-    filt = {"r": support["r"], "c": support["c"], "c3": support["c3"],
-            "delay": 0.5 / F_REF + pfd_delay + div_delay}
+    filt = {"r": support["r"], "c": support["c"], "c3": c3, "delay": 0.5 / F_REF + pfd_delay + div_delay}
     for n in DIVIDES:
         row = loop_rows[n]
         row["bandwidth"] = [loopdesign.bandwidth(row["icp"], k, n, **filt) for k in row["kvco"]]
@@ -305,7 +323,8 @@ def main():
                 ("pfd_reset_ps", reset * 1e12), ("pfd_pump_delay_ps", pfd_delay * 1e12),
                 ("div_delay_ps", div_delay * 1e12),
                 ("filter_r_kohm", support["r"] / 1e3), ("filter_c_pf", support["c"] * 1e12),
-                ("filter_c3_pf", support["c3"] * 1e12), ("hold_r_kohm", support["hold_r"] / 1e3),
+                ("filter_c3_pf", support["c3"] * 1e12), ("vctrl_load_pf", load * 1e12),
+                ("hold_r_kohm", support["hold_r"] / 1e3),
                 ("preset_low_v", presets[0]), ("preset_middle_v", presets[1]), ("preset_high_v", presets[2]),
                 ("bias_settle_us", settle * 1e6), ("ring_800_mhz", ring_hz / 1e6)]
     figures += [(f"phase_offset_{p}_deg", value) for p, value in zip(blockruns.PHASES, offsets)]
@@ -318,7 +337,7 @@ def main():
               "pump_mismatch": [up / dn - 1], "pump_offset_s": [offset], "pump_gain": [pump_gain],
               "pfd_reset_s": [reset],
               "pfd_delay_s": [pfd_delay], "div_delay_s": [div_delay], "filter_r_ohm": [support["r"]],
-              "filter_c_f": [support["c"]], "filter_c3_f": [support["c3"]], "hold_r_ohm": [support["hold_r"]],
+              "filter_c_f": [support["c"]], "filter_c3_f": [c3], "hold_r_ohm": [support["hold_r"]],
               "preset_v": list(presets), "bias_settle_s": [settle], "phase_offset_deg": list(offsets),
               "duty_untrimmed_pct": list(duties), "duty_shift_pct": blockruns.interpolate_codes(duty_shift, 64),
               "skew_delay_s": blockruns.interpolate_codes(skew_delay, 128)}
@@ -334,7 +353,9 @@ def main():
               + " ".join(map(str, DUTY_CODES)) + ", skew " + " ".join(map(str, SKEW_CODES)),
               "pfd_delay_s runs from the reference edge to half the pump current",
               "pump_offset_s is the phase error at which the net pump charge crosses zero",
-              "pump_gain is the mean charge slope over -10 to +10 ps as a fraction of the static pump current"]
+              "pump_gain is the mean charge slope over -10 to +10 ps as a fraction of the static pump current",
+              "filter_c3_f is the filter's C3 and the rest of the capacitance on vctrl (ring, idle pump, released "
+              "hold) at the 800 MHz lock point"]
 
     # The block figures go out before the monitor runs, so that a failed monitor run still leaves them in
     # the log.
@@ -343,7 +364,7 @@ def main():
     try:
         monitor, reason = monitor_figures(env, work)
     except (RuntimeError, ValueError, KeyError, OSError) as error:
-        monitor, reason = None, f"the monitor runs of bench/monitor.py failed: {error}"
+        monitor, reason = None, f"the monitor extraction of bench/monitor_extraction.py failed: {error}"
     if monitor is None:
         gaps.append(reason)
     else:
@@ -379,7 +400,7 @@ def main():
 
     previous = 0.0
     for step, value in lap.items():
-        figures.append((f"cpu_min_{step.replace(' ', '_')}", (value - previous) / 60))
+        figures.append((f"lap_{step.replace(' ', '_')}_min", (value - previous) / 60))
         previous = value
     figures.append(("cpu_min", previous / 60))
     show(figures)

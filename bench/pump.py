@@ -105,17 +105,23 @@ def edge_offset(ref_edges, fb_edges, t0, t1):
     return float(np.mean(nearest - inside))
 
 
-def reference_shift(ref_edge, fb_edges, period):
-    """reference_shift(ref_edge, fb_edges, period) -> delay in [0, period) that moves the reference's first
-    edge onto an fb edge, so that the reference never finds the divider idle."""
+def divider_start(ref_edge, fb_edges, period, clock):
+    """divider_start(ref_edge, fb_edges, period, clock) -> (reference delay, divider clock delay), both in s.
+
+    Starting the divider's clock a whole number of cycles late moves every fb edge by as much, so the
+    reference's first edge waits less than a clock cycle for the fb sequence instead of up to a period.
+    The sequence is taken from fb's second edge on, because the first edge out of the operating point came
+    4.5 ps early at tt.
+    """
     fb_edges = np.asarray(fb_edges, dtype=float)
-    later = fb_edges[fb_edges >= ref_edge]
-    if later.size == 0:
-        raise ValueError(f"no fb edge at or after the reference's first edge at {ref_edge:g} s")
-    shift = float(later[0] - ref_edge)
-    if shift >= period:
-        raise ValueError(f"fb's first edge after {ref_edge:g} s comes {shift:g} s later, a period or more")
-    return shift
+    if fb_edges.size < 2:
+        raise ValueError(f"{fb_edges.size} fb edges, 2 needed to align the reference")
+    slots = round(period / clock)
+    if slots < 1 or abs(slots * clock - period) > 1e-3 * clock:
+        raise ValueError(f"the reference period is not a whole number of {clock:g} s clock cycles")
+    steps = int(np.ceil((ref_edge - fb_edges[1]) / clock - 1e-9))
+    landing = fb_edges[1] + steps * clock
+    return float(landing - ref_edge), (steps % slots) * clock
 
 
 # DECK
@@ -135,12 +141,14 @@ def code_pins(values):
     return "\n".join(lines)
 
 
-def deck(env, gain, n, errors_s, vctrl, prefix, shift=0.0):
-    """One deck: the DC pump currents first, then one transient of the PFD and pump for each phase error.
+def deck(env, gain, n, errors_s, vctrl, prefix, shift=0.0, clock_delay=0.0, stop=None, static=False):
+    """One deck: one transient of the PFD and pump for each phase error, after the DC pump currents when
+    static is set.
 
     The reference comes through the loop bench's two inverters and fb from the divider, clocked at N fref
     through two more, so that both PFD inputs have the edges they have in the core. A phase error moves the
-    divider's clock. shift delays the reference, its enable and the whole measurement.
+    divider's clock. shift delays the reference, its enable and the whole measurement, clock_delay the
+    divider's clock. stop defaults to the end of the measured cycles.
     """
     vdd = float(env["SIGNOFF_VDD"])
     pins = {"bias_en": 1, "rstb": 1}
@@ -151,7 +159,8 @@ def deck(env, gain, n, errors_s, vctrl, prefix, shift=0.0):
     period = 1 / F_REF
     clock = period / n
     first = FIRST_EDGE_S + shift
-    stop = first + (FIRST_MEASURED + MEASURED_CYCLES - 0.25) * period
+    if stop is None:
+        stop = first + (FIRST_MEASURED + MEASURED_CYCLES - 0.25) * period
     runs = []
     for index, error in enumerate(errors_s):
         runs.append(f"""alterparam err = {error:.6e}
@@ -159,6 +168,38 @@ reset
 tran 1p {stop:.6e} 0 5p
 write {prefix}_{index}.raw i(vhold) v(up) v(dn) v(ref) v(fb)""")
     runs = "\n".join(runs)
+    dc_pump, dc_runs = "", ""
+    if static:
+        dc_pump = f"""
+* DC PUMP
+* A second pump with its own bias gives the static currents, because the PFD can not hold one side on.
+xbias_dc vdd 0 bias_en ib_dc ib_d2s_dc ib_duty_dc ib_vhold_dc kq_bias
+xcp_dc vdd 0 ib_dc up_dc upb_dc dn_dc dnb_dc n0 n1 g0 g1 g2 g3 out_dc kq_cp
+Vup_dc up_src 0 {{vdd}}
+Vupb_dc upb_src 0 0
+Vdn_dc dn_src 0 0
+Vdnb_dc dnb_src 0 {{vdd}}
+Rup_dc up_src up_dc 1k
+Rupb_dc upb_src upb_dc 1k
+Rdn_dc dn_src dn_dc 1k
+Rdnb_dc dnb_src dnb_dc 1k
+Vout_dc out_dc 0 {vctrl:.6f}
+"""
+        dc_runs = f"""op
+let sourced = i(vout_dc)
+echo "pump sourced $&sourced"
+alter vup_dc dc=0
+alter vupb_dc dc={vdd}
+alter vdn_dc dc={vdd}
+alter vdnb_dc dc=0
+op
+let sunk = -i(vout_dc)
+echo "pump sunk $&sunk"
+alter vdn_dc dc=0
+alter vdnb_dc dc={vdd}
+"""
+    # KLU gave the default solver's net charges to 0.0002 fC (0.01 ps of Icp) at tt, inside the 0.1 ps kept
+    # on the offset and 0.5 % on the gain. Device bypass moved the charge by 17 fC, so it stays off.
     return f"""* keaquad PFD and pump transfer near zero
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -171,7 +212,7 @@ Vdd vdd 0 {{vdd}}
 Vref sref 0 PULSE(0 {{vdd}} {first:.6e} 60p 60p {period / 2 - 60e-12:.6e} {period:.6e})
 xref1 vdd 0 sref refm pump_inv wp=2 wn=1
 xref2 vdd 0 refm ref pump_inv wp=4 wn=2
-Vclk sclk 0 PULSE(0 {{vdd}} {{{CLOCK_START_S:.6e} + err}} 40p 40p {clock / 2 - 40e-12:.6e} {clock:.6e})
+Vclk sclk 0 PULSE(0 {{vdd}} {{{CLOCK_START_S + clock_delay:.6e} + err}} 40p 40p {clock / 2 - 40e-12:.6e} {clock:.6e})
 xclk1 vdd 0 sclk clkm pump_inv wp=2 wn=1
 xclk2 vdd 0 clkm clk pump_inv wp=4 wn=2
 xdiv vdd 0 clk n0 n1 rstb fb kq_div
@@ -190,37 +231,11 @@ xcp vdd 0 ib_cp up upb dn dnb n0 n1 g0 g1 g2 g3 vctrl kq_cp
 xlf vctrl 0 kq_lf
 Vhold held 0 {vctrl:.6f}
 XRhold vctrl held 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
-
-* DC PUMP
-* A second pump with its own bias gives the static currents, because the PFD can not hold one side on.
-xbias_dc vdd 0 bias_en ib_dc ib_d2s_dc ib_duty_dc ib_vhold_dc kq_bias
-xcp_dc vdd 0 ib_dc up_dc upb_dc dn_dc dnb_dc n0 n1 g0 g1 g2 g3 out_dc kq_cp
-Vup_dc up_src 0 {{vdd}}
-Vupb_dc upb_src 0 0
-Vdn_dc dn_src 0 0
-Vdnb_dc dnb_src 0 {{vdd}}
-Rup_dc up_src up_dc 1k
-Rupb_dc upb_src upb_dc 1k
-Rdn_dc dn_src dn_dc 1k
-Rdnb_dc dnb_src dnb_dc 1k
-Vout_dc out_dc 0 {vctrl:.6f}
-
-.option method=trap
+{dc_pump}
+.option method=trap klu
 .control
 set filetype=binary
-op
-let sourced = i(vout_dc)
-echo "pump sourced $&sourced"
-alter vup_dc dc=0
-alter vupb_dc dc={vdd}
-alter vdn_dc dc={vdd}
-alter vdnb_dc dc=0
-op
-let sunk = -i(vout_dc)
-echo "pump sunk $&sunk"
-alter vdn_dc dc=0
-alter vdnb_dc dc={vdd}
-{runs}
+{dc_runs}{runs}
 .endc
 .end
 """
@@ -258,23 +273,26 @@ def transfer(env, directory, gain, n, errors_s=ERRORS_S, vctrl=None):
     prefix = f"pump_g{gain}_n{n}_v{round(vctrl * 1000)}"
     period = 1 / F_REF
 
-    # ALIGNMENT
-    # The divider starts from its operating point, so where its edges fall is found by a first run.
+    # ALIGNMENT AND STATIC CURRENTS
+    # The divider starts from its operating point, so where its edges fall is found by a first run of two
+    # fb periods, which also holds the DC pump, kept out of the longer runs where it only costs time.
     probe = f"{prefix}_probe"
-    run_ngspice(deck(env, gain, n, (0.0,), vctrl, probe), probe, directory)
+    probe_stop = CLOCK_START_S + 2 * period + 0.5e-9
+    output = run_ngspice(deck(env, gain, n, (0.0,), vctrl, probe, stop=probe_stop, static=True), probe, directory)
+    up, down = echoed(output, "pump sourced"), echoed(output, "pump sunk")
+    if min(up, down) <= 0:
+        raise BenchError(f"pump current has the wrong sign: up {up}, down {down}")
     t, data = waves.read_raw(directory / f"{probe}_0.raw")
     if "v(ref)" not in data or "v(fb)" not in data:
         raise BenchError(f"{probe}_0.raw lacks v(ref) or v(fb)")
     ref_edges = waves.rising_edges(t, data["v(ref)"], vdd / 2)
     if ref_edges.size == 0:
         raise BenchError(f"{probe}: the reference never rises")
-    shift = reference_shift(ref_edges[0], waves.rising_edges(t, data["v(fb)"], vdd / 2), period)
+    shift, clock_delay = divider_start(ref_edges[0], waves.rising_edges(t, data["v(fb)"], vdd / 2), period,
+                                       period / n)
 
     # TRANSFER
-    output = run_ngspice(deck(env, gain, n, errors_s, vctrl, prefix, shift), prefix, directory)
-    up, down = echoed(output, "pump sourced"), echoed(output, "pump sunk")
-    if min(up, down) <= 0:
-        raise BenchError(f"pump current has the wrong sign: up {up}, down {down}")
+    run_ngspice(deck(env, gain, n, errors_s, vctrl, prefix, shift, clock_delay), prefix, directory)
 
     event = FIRST_EDGE_S + shift + FIRST_MEASURED * period
     t0, t1 = event - 0.3 * period, event + (MEASURED_CYCLES - 0.3) * period

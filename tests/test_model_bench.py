@@ -146,3 +146,47 @@ def test_table_refuses_a_short_run(tmp_path):
         blockruns.table(path, 2, 1.9e-9)
     with pytest.raises(blockruns.BenchError):
         blockruns.table(tmp_path / "none.txt", 1, 1e-9)
+
+
+# CAPACITANCE ON VCTRL FROM ONE STEPPED RUN
+
+def stepped_run(capacitance, step_v, leak=0.0, ripple=100e-6, step_at=30e-9, ramp=2e-9, stop=56e-9):
+    """Current into vctrl: a leak, the ring's kicks (a sine locked to its edges, 1.25 ns before the step and
+    1.22 ns after it) and the charge of the vctrl ramp, with the ring's rising edges."""
+    t = np.arange(0, stop, 1e-12)
+    phase = np.where(t < step_at, t / 1.25e-9, step_at / 1.25e-9 + (t - step_at) / 1.22e-9)
+    current = leak + ripple * np.sin(2 * np.pi * phase)
+    current += np.where((t >= step_at) & (t < step_at + ramp), capacitance * step_v / ramp, 0.0)
+    edges = np.interp(np.arange(1, np.floor(phase[-1]) + 1), phase, t)
+    return t, current, edges
+
+
+def test_step_capacitance_known_answer_under_ring_kicks():
+    t, current, edges = stepped_run(0.2e-12, 0.02)
+    assert blockruns.step_capacitance(t, current, edges, 30e-9, 0.02) == pytest.approx(0.2e-12, rel=0.02)
+
+
+def test_step_capacitance_takes_the_leak_out():
+    # 50 nA over the 26 ns after the last edge before the step is 1.3 fC, a third of the step's 4 fC
+    t, current, edges = stepped_run(0.2e-12, 0.02, leak=50e-9)
+    assert blockruns.step_capacitance(t, current, edges, 30e-9, 0.02) == pytest.approx(0.2e-12, rel=0.02)
+    t, current, edges = stepped_run(0.2e-12, 0.02, leak=-50e-9)
+    assert blockruns.step_capacitance(t, current, edges, 30e-9, 0.02) == pytest.approx(0.2e-12, rel=0.02)
+
+
+def test_step_capacitance_scales_with_the_step():
+    t, current, edges = stepped_run(0.4e-12, 0.01)
+    assert blockruns.step_capacitance(t, current, edges, 30e-9, 0.01) == pytest.approx(0.4e-12, rel=0.02)
+    assert blockruns.step_capacitance(t, current, edges, 30e-9, 0.02) == pytest.approx(0.2e-12, rel=0.02)
+
+
+def test_step_capacitance_without_edges_or_step_fails():
+    t, current, edges = stepped_run(0.2e-12, 0.02)
+    with pytest.raises(ValueError):
+        blockruns.step_capacitance(t, current, edges, 30e-9, 0.0)
+    with pytest.raises(ValueError):
+        blockruns.step_capacitance(t, current, edges[edges > 30e-9], 30e-9, 0.02)
+    with pytest.raises(ValueError):
+        blockruns.step_capacitance(t, current, edges[edges < 40e-9], 30e-9, 0.02)
+    with pytest.raises(ValueError):
+        blockruns.step_capacitance(t, np.full(t.size, np.nan), edges, 30e-9, 0.02)

@@ -203,16 +203,50 @@ def test_edge_offset_without_edges_fails():
         pump.edge_offset(ref, np.array([]), 0, 30e-9)
 
 
-def test_reference_shift_lands_on_the_next_fb_edge():
-    fb = np.array([1.3e-9, 11.3e-9, 21.3e-9])
-    assert pump.reference_shift(3.1e-9, fb, 10e-9) == pytest.approx(8.2e-9, abs=1e-18)
-    assert pump.reference_shift(1.3e-9, fb, 10e-9) == pytest.approx(0.0, abs=1e-18)
+def test_divider_start_follows_the_regular_fb_sequence():
+    # First edge out of the operating point 4.5 ps early, as at tt; the sequence from the second edge rules.
+    fb = np.array([0.8475e-9, 10.852e-9, 20.852e-9])
+    shift, delay = pump.divider_start(3.0867e-9, fb, 10e-9, 1.25e-9)
+    assert shift == pytest.approx(0.2653e-9, abs=1e-15)
+    assert delay == pytest.approx(2.5e-9, abs=1e-15)
 
 
-@pytest.mark.parametrize("fb", [np.array([1.3e-9, 2.3e-9]), np.array([]), np.array([1e-9, 15e-9])])
-def test_reference_shift_without_a_near_fb_edge_fails(fb):
+def test_divider_start_on_an_fb_edge_needs_no_delay():
+    assert pump.divider_start(10.852e-9, [0.85e-9, 10.852e-9], 10e-9, 1.25e-9) == pytest.approx((0.0, 0.0),
+                                                                                                abs=1e-15)
+
+
+def test_divider_start_at_n7_uses_its_own_clock():
+    shift, delay = pump.divider_start(12e-9, [0.85e-9, 10.852e-9], 10e-9, 10e-9 / 7)
+    assert shift == pytest.approx(10.852e-9 + 10e-9 / 7 - 12e-9, abs=1e-15)
+    assert delay == pytest.approx(10e-9 / 7, abs=1e-15)
+
+
+def test_divider_start_later_reference_wraps_the_clock_delay():
+    shift, delay = pump.divider_start(19.9e-9, [0.85e-9, 10.852e-9], 10e-9, 1.25e-9)
+    assert shift == pytest.approx(10.852e-9 + 8 * 1.25e-9 - 19.9e-9, abs=1e-15)
+    assert delay == 0.0
+
+
+@pytest.mark.parametrize("fb, period, clock", [(np.array([1.3e-9]), 10e-9, 1.25e-9), (np.array([]), 10e-9, 1.25e-9),
+                                               (np.array([1.3e-9, 11.3e-9]), 10e-9, 1.3e-9)])
+def test_divider_start_without_two_fb_edges_or_a_whole_clock_fails(fb, period, clock):
     with pytest.raises(ValueError):
-        pump.reference_shift(3.1e-9, fb, 10e-9)
+        pump.divider_start(3.1e-9, fb, period, clock)
+
+
+def test_deck_holds_the_dc_pump_only_when_asked():
+    plain = pump.deck(ENV, 6, 8, (0.0,), 0.99, "run")
+    static = pump.deck(ENV, 6, 8, (0.0,), 0.99, "run", stop=21e-9, static=True)
+    assert "xcp_dc" not in plain and "pump sourced" not in plain
+    assert "xcp_dc" in static and 'echo "pump sourced $&sourced"' in static and 'echo "pump sunk $&sunk"' in static
+    assert "tran 1p 2.100000e-08 0 5p" in static
+
+
+def test_deck_clock_delay_moves_the_divider_clock_alone():
+    delayed = pump.deck(ENV, 6, 8, (0.0,), 0.99, "run", shift=0.3e-9, clock_delay=2.5e-9)
+    assert "Vclk sclk 0 PULSE(0 {vdd} {3.000000e-09 + err} 40p 40p" in delayed
+    assert "Vref sref 0 PULSE(0 {vdd} 3.300000e-09 " in delayed
 
 
 @pytest.mark.parametrize("gain, n", [(16, 8), (-1, 8), (6, 5), (6, 9)])
