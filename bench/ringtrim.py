@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import json
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -12,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
-from spice import FAILED_LINE, BenchError, run_ngspice  # noqa: E402
+from spice import FAILED_LINE, BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 800e6
@@ -184,7 +183,7 @@ def bits(name, value, width):
 
 # DECK
 
-def deck(env, band, vctrl, nodesets="", commands=""):
+def deck(env, band, vctrl):
     vdd = float(env["SIGNOFF_VDD"])
     codes = {"bias_en": 1, "rstb": 1, "m0": 0, "m1": 0, "m2": 0, "m3": 1, "chop": 0}
     codes |= bits("n", 2, 2) | bits("b", band, 4)
@@ -243,32 +242,12 @@ Cma ma 0 4f $ XOR input and wire
 Cmb mb 0 4f $ XOR input and wire
 
 .ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2}
-{nodesets}
 .control
 set num_threads=1
 set filetype=binary
-{commands}
 .endc
 .end
 """
-
-
-def start_state(env, directory, band, vctrl):
-    """Every node of the deck's plain operating point, as .nodeset lines for the session's deck.
-
-    Without them each transient's operating point fails Newton and dynamic gmin stepping and needs about
-    3400 iterations of true gmin stepping, as long as a 7 ns probe. With them it takes about 26, at other
-    bands and control voltages too.
-    """
-    text = run_ngspice(deck(env, band, vctrl, commands="op\nprint all"), "start_state", directory)
-    entries = []
-    for line in text.splitlines():
-        found = re.match(r"^([a-z_][\w.]*) = (\S+)$", line.strip(), re.IGNORECASE)
-        if found:
-            entries.append(f"v({found.group(1).lower()})={float(found.group(2)):.6g}")
-    if len(entries) < 100 or not any(entry.startswith("v(xbias.") for entry in entries):
-        raise BenchError(f"the start state has {len(entries)} nodes")
-    return "\n".join(".nodeset " + " ".join(entries[k:k + 6]) for k in range(0, len(entries), 6))
 
 
 # NGSPICE SESSION
@@ -527,7 +506,7 @@ def main():
     started = time.monotonic()
 
     middle = (WINDOW_LOW + vdd - WINDOW_HEADROOM) / 2
-    session = Session(deck(env, 0, middle, nodesets=start_state(env, directory, 0, middle)), directory)
+    session = Session(deck(env, 0, middle), directory)
     band, vctrl, kvco = tune(session, vdd)
     session.command([f"alter vctl dc={vctrl:.5f}"])
     results = search(session, vdd)

@@ -248,33 +248,3 @@ def test_search_measures_no_setting_twice(monkeypatch):
     assert all(before != after for before, after in zip(chain.settings, chain.settings[1:]))
     assert chain.settings[1][1] == {p: ringtrim.SKEW_CENTRE for p in ringtrim.PHASES}
     assert chain.settings[1][0] != chain.settings[0][0]
-
-
-# START STATE
-
-ENV = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
-
-
-def test_start_state_takes_every_node_and_no_current(monkeypatch):
-    nodes = [f"xbias.n{k} = {0.01 * k:.6e}" for k in range(60)] + [f"xvco.xring.t{k} = 1.2e-01" for k in range(60)]
-    log = "\n".join(["Doing analysis at TEMP = 27.000000", *nodes, "vdd#branch = -1.5e-03", "ib_duty = 6.1e-01"])
-    seen = {}
-
-    def fake(deck_text, name, directory):
-        seen["deck"] = deck_text
-        return log
-
-    monkeypatch.setattr(ringtrim, "run_ngspice", fake)
-    lines = ringtrim.start_state(ENV, Path("."), 4, 0.95).splitlines()
-    entries = [entry for line in lines for entry in line.split()[1:]]
-    assert all(line.startswith(".nodeset ") for line in lines)
-    assert len(entries) == 121
-    assert "v(xbias.n7)=0.07" in entries and "v(ib_duty)=0.61" in entries
-    assert not any("#" in entry for entry in entries)
-    assert "op\nprint all" in seen["deck"] and "Vc_b2 src_b2 0 1.8" in seen["deck"]
-
-
-def test_start_state_fails_on_a_short_or_garbled_listing(monkeypatch):
-    monkeypatch.setattr(ringtrim, "run_ngspice", lambda deck_text, name, directory: "xbias.n1 = 0.5\nno values")
-    with pytest.raises(ringtrim.BenchError):
-        ringtrim.start_state(ENV, Path("."), 4, 0.95)
