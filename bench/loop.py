@@ -1,8 +1,11 @@
 import json
+import math
 import os
 import re
 import resource
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -10,13 +13,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopdesign  # noqa: E402
 import model as model_bench  # noqa: E402
+import stepresponse  # noqa: E402
 import waves  # noqa: E402
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import run as model_run  # noqa: E402
-from spice import (LEVELS, BenchError, bits, child_cpu_s, code_pins, gain_bits, header, instance,  # noqa: E402
-                   level_path, ports, run_ngspice, same_names, side_by_side, timed_ngspice)
+from spice import (FAILED_LINE, LEVELS, BenchError, bits, child_cpu_s, code_pins, gain_bits, header,  # noqa: E402
+                   instance, level_path, ports, run_ngspice, same_names)
 
 ROOT = Path(__file__).resolve().parent.parent
+BEGAN = time.perf_counter()
 F_REF = 100e6
 N_DIV = 8
 DUTY_CODE = 32
@@ -31,8 +34,25 @@ REF_PROBE_S = 2e-9                    # reference start in the pre-runs, which m
 OFFSET_LIMIT = 1e-4                   # divided clock against the reference
 PRESET_RUNS = 5                       # whole-core pre-runs at most
 SLOPE_STEP_V = 0.03                   # half span of the local slope runs
-SETTLE_CYCLES = 60
 LOCK_WINDOW = 20
+LOCK_TOLERANCE_S = 20e-12
+RUN_CAP_S = 0.8e-6                    # longest loop run
+LOCK_MARGIN = 1 / 3                   # on the model's lock time, for the first look at the transistors
+EXTEND_CYCLES = 5
+COMPARED_S = 0.3e-6                   # the model comparison's window after the step
+PAUSE_POINTS = 200                    # accepted points between two looks at the loop deck's time
+
+# KLU and device bypass were each run against Sparse without bypass on the tt loop deck, and each would be
+# used only where these figures of the two runs agree within the tolerance beside them. Neither is used.
+# With KLU the whole core's operating point failed gmin and source stepping and had not ended its transient
+# operating point after 7.5 minutes, where Sparse takes 75 s, and with bypass the loop was 1.26 ns off at 0.4 us.
+SOLVER_TOLERANCES = {"residual_ps": 0.3, "power_pct": 0.1, "spacing_deg": 0.05}
+LOOP_SOLVER = ""
+
+# A time point that lands this close ahead of a corner of a source drops the corner as a breakpoint. Without
+# it ngspice stepped 49 fs to reach a corner of the reference in the tt loop run, restarted its step pattern
+# from there, and the shifted grid moved the PFD's pulses enough to kick vctrl by 0.15 mV in one cycle.
+MIN_BREAK_S = 1e-12
 STEP_MAX_S = 25e-12
 ENABLE_NEVER_S = 1.0                  # enable edge of a pre-run, far past its stop
 OSC_STOP_S = 44e-9
@@ -273,8 +293,10 @@ def core_pins(band, gain, width):
     return pins
 
 
-def loop_deck(env, band, gain, width, vctrl0, start, ref_delay, enable_at, stop, raw, saved):
-    """The core with every code preset; the PFD is enabled at enable_at (never when None)."""
+def loop_deck(env, band, gain, width, vctrl0, start, ref_delay, enable_at, stop=None, raw=None, saved=(),
+              solver=""):
+    """The core with every code preset; the PFD is enabled at enable_at (never when None). Without a stop
+    the deck has no analysis, for a run in pipe mode."""
     vdd = float(env["SIGNOFF_VDD"])
     pins = core_pins(band, gain, width)
     core = instance("xcore", "kq_core", same_names(list(pins) + list(CORE_OUTPUTS), vss="0") | {"vdd": "vdd"})
@@ -286,7 +308,19 @@ def loop_deck(env, band, gain, width, vctrl0, start, ref_delay, enable_at, stop,
     rise = ENABLE_NEVER_S if enable_at is None else enable_at
     enable = (f"Vensrc ensrc 0 pwl(0 0 {rise:.6e} 0 {rise + 60e-12:.6e} {vdd})\n"
               "Ren pfd_en ensrc 1k")
+    # vctrl and the filter's main capacitor start at one voltage. With the capacitor at four decimals and vctrl
+    # at five they differed by up to 50 uV, and vctrl took the capacitor's value within about 10 ns (R C3),
+    # which moved the ring by up to 40 ppm at tt.
     vectors = " ".join(saved)
+    analysis = "" if stop is None else f""".tran {STEP_MAX_S:.3e} {stop:.6e} 0 {STEP_MAX_S:.3e}
+.control
+set num_threads=1
+set filetype=binary
+save {vectors}
+run
+rusage all
+write {raw} {vectors}
+.endc"""
     return f"""* keaquad closed loop, N = 8
 {header(env)}
 Vdd vdd 0 {{vdd}}
@@ -298,18 +332,11 @@ xref2 bench_vdd 0 refb ref bench_inv wp=4 wn=2
 {enable}
 {core}
 .ic v(xcore.xvco.ip)={vdd} v(xcore.xvco.in)=0 v(xcore.xvco.qp)={vdd / 2} v(xcore.xvco.qn)={vdd / 2}
-+ v(vctrl)={vctrl0:.5f} {loopdesign.filter_ic_nodes(vctrl0)}
++ v(vctrl)={vctrl0:.6f} v({loopdesign.FILTER_NODE})={vctrl0:.6f}
 .nodeset
 {start}
-.option method=trap
-.tran {STEP_MAX_S:.3e} {stop:.6e} 0 {STEP_MAX_S:.3e}
-.control
-set filetype=binary
-save {vectors}
-run
-rusage all
-write {raw} {vectors}
-.endc
+.option method=trap minbreak={MIN_BREAK_S:.3e} {solver}
+{analysis}
 .end
 """
 
@@ -373,30 +400,205 @@ def corrected_preset(env, directory, band, gain, width, vctrl0, slope, start):
                      f"{PRESET_RUNS} pre-runs (limit {OFFSET_LIMIT * 1e6:.0f} ppm)")
 
 
-# MODEL COMPARISON
+# LOOP RUN
 
-def step_figures(times, error):
-    """10 % settling time and output overshoot from the first sample on, both against the mean of the
-    last 20 samples."""
-    final = waves.final_value(error, LOCK_WINDOW)
-    return (waves.settling_time(times, error, times[0], final), waves.overshoot(times, error, times[0], final),
-            final)
+class LoopRun:
+    """The loop deck in one ngspice process in pipe mode, paused every PAUSE_POINTS accepted points so that
+    the bench can look at the waveform and let the run go on.
+
+    A pause set by a count of points leaves the time steps as they are, so the waveform is the one that an
+    uninterrupted run gives. `stop when time > t` is not used, because ngspice puts a breakpoint at t and
+    restarts the step there.
+    """
+
+    def __init__(self, deck_text, name, directory, saved):
+        self.directory = Path(directory)
+        self.vectors = " ".join(saved)
+        self.count = 0
+        self.points = 0
+        self.time = 0.0
+        self.started = False
+        self.finished = False
+        self.profile = []
+        deck = self.directory / f"{name}.sp"
+        deck.write_text(deck_text)
+        self.log = open(self.directory / f"{name}.log", "w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=self.directory,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1)
+        self.command(f"set num_threads=1\nset filetype=binary\nsave {self.vectors}")
+
+    def command(self, text):
+        """Send commands and return their output, failing on any line that fails a batch run."""
+        self.count += 1
+        marker = f"@@loop{self.count}@@"
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise BenchError(f"ngspice ended during: {text.splitlines()[0]}")
+            if line.strip() == marker:
+                break
+            output.append(line.rstrip("\n"))
+        self.log.write("\n".join(output) + "\n")
+        self.log.flush()
+        failed = [line for line in output if FAILED_LINE.search(line.lower().replace("reltol", ""))]
+        if failed:
+            raise BenchError(f"ngspice failed on the loop run: {failed[:3]}")
+        return output
+
+    def advance(self, until, cap):
+        """Run on to the first pause at or after until; the transient itself ends at cap."""
+        while self.time < until and not self.finished:
+            spacing = self.time / self.points if self.points else STEP_MAX_S
+            self.points += max(10, min(PAUSE_POINTS, math.ceil((until - self.time) / spacing)))
+            if self.started:
+                output = self.command(f"delete all\nstop after {self.points}\nresume")
+            else:
+                output = self.command(f"stop after {self.points}\n"
+                                      f"tran {STEP_MAX_S:.3e} {cap:.6e} 0 {STEP_MAX_S:.3e}")
+                self.started = True
+            self.finished = not any("interrupted" in line for line in output)
+            reply = self.command("let kq_now = time[length(time) - 1]\necho loop time $&kq_now")
+            found = [line for line in reply if line.startswith("loop time ")]
+            if not found:
+                raise BenchError("the loop run did not report its time")
+            self.time = float(found[-1].split()[2])
+        return self.time
+
+    def write(self, raw):
+        if raw.exists():
+            raw.unlink()
+        self.command(f"write {raw} {self.vectors}")
+        return waves.read_raw(raw)
+
+    def close(self):
+        """End the process -> its own CPU seconds; the profile lines are kept in self.profile."""
+        self.profile = rusage_lines("\n".join(self.command("rusage all")))
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.log.close()
+        if os.waitstatus_to_exitcode(status) != 0:
+            raise BenchError(f"ngspice ended the loop run with {os.waitstatus_to_exitcode(status)}")
+        return usage.ru_utime + usage.ru_stime
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
 
 
-def model_comparison(directory, blocks, band, gain, vctrl0, offset, step, cycles, transistor):
-    """Largest relative difference of settling and overshoot, with both responses and the block figures."""
-    params, figures = blocks
-    path = directory / "loop_model_params.txt"
-    model_run.write_params(params, path)
-    work = directory / "model_step"
-    work.mkdir(exist_ok=True)
-    t_model, e_model = model_run.step_response(path, N_DIV, band, gain, vctrl0, offset, step, cycles, work)
-    t_model = np.asarray(t_model, dtype=float)
-    e_model = np.asarray(e_model, dtype=float)
-    measured = step_figures(*transistor)
-    modelled = step_figures(t_model, e_model)
-    error = max(waves.relative_difference(a, b) for a, b in zip(measured[:2], modelled[:2]))
-    return error, measured, modelled, (t_model, e_model), figures
+def first_stop(ref_start, step_time, model_lock_s, least_s=COMPARED_S):
+    """Transient time of the first look at the transistors: the middle of the reference cycle after the edge
+    that lies the model's lock time with LOCK_MARGIN, and least_s at the least, after the step. A model that
+    never holds lock (None) sends the run to RUN_CAP_S."""
+    if model_lock_s is None:
+        return RUN_CAP_S
+    if not (math.isfinite(model_lock_s) and model_lock_s > 0):
+        raise ValueError(f"the model's lock time {model_lock_s} is not a positive time")
+    if not 0 <= step_time - ref_start < 0.25 / F_REF:
+        raise ValueError("the step must come within a quarter period after the reference source starts")
+    cycles = math.ceil(max(model_lock_s * (1 + LOCK_MARGIN), least_s) * F_REF - 1e-6)
+    return min(ref_start + (cycles + 0.5) / F_REF, RUN_CAP_S)
+
+
+def next_stop(stop):
+    """The next look, EXTEND_CYCLES reference cycles on, or None once the run has reached RUN_CAP_S."""
+    if stop >= RUN_CAP_S:
+        return None
+    return min(stop + EXTEND_CYCLES / F_REF, RUN_CAP_S)
+
+
+def whole_cycles(ref_edges, end):
+    """Reference edges with at least a quarter of a reference period of run after them, so each has its fb
+    edge."""
+    return ref_edges[ref_edges <= end - 0.25 / F_REF]
+
+
+def lock_figures(t, data, vdd):
+    """(locked, lock time, residual, f_out, ref edges, fb edges) over the run so far, by waves.locked."""
+    threshold = vdd / 2
+    ref_edges = whole_cycles(waves.rising_edges(t, data["v(ref)"], threshold), t[-1])
+    fb_edges = waves.rising_edges(t, data["v(fb)"], threshold)
+    out_edges = waves.rising_edges(t, data["v(phi)"], threshold)
+    figures = waves.locked(ref_edges, fb_edges, out_edges, N_DIV, F_REF, window=LOCK_WINDOW,
+                           tol=LOCK_TOLERANCE_S)
+    return (*figures, ref_edges, fb_edges)
+
+
+def run_figures(t, data, vdd):
+    """Lock, residual, output frequency, spacing, duty, power and vctrl over the last LOCK_WINDOW reference
+    cycles of a loop run, with the reference edges and the phase error at each."""
+    threshold = vdd / 2
+    is_locked, lock_time, residual, f_out, ref_edges, fb_edges = lock_figures(t, data, vdd)
+    window_start, window_end = ref_edges[-LOCK_WINDOW - 1], ref_edges[-1]
+    rises, falls = {}, {}
+    for phase in ("phi", "phq", "phib", "phqb"):
+        edges = waves.rising_edges(t, data[f"v({phase})"], threshold)
+        rises[phase] = edges[(edges >= window_start) & (edges <= window_end)]
+        edges = waves.falling_edges(t, data[f"v({phase})"], threshold)
+        falls[phase] = edges[edges >= window_start]
+    inside = (t >= window_start) & (t <= window_end)
+    return {"locked": is_locked, "lock_time": lock_time, "residual": residual, "f_out": f_out,
+            "spacing": waves.spacings(rises["phi"], rises["phq"], rises["phib"], rises["phqb"]),
+            "duty": [waves.duty(rises[phase], falls[phase]) for phase in ("phi", "phq", "phib", "phqb")],
+            "power": waves.power(t, data["i(vdd)"], vdd, window_start, window_end),
+            "vctrl_lock": float(np.mean(data["v(vctrl)"][inside])),
+            "ref_edges": ref_edges, "error": waves.phase_error(ref_edges, fb_edges)}
+
+
+def solver_differences(reference, trial):
+    """Differences of two run_figures results in the units of SOLVER_TOLERANCES, and whether both lock."""
+    if reference["locked"] != trial["locked"]:
+        raise BenchError("one run locks and the other does not")
+    spacing = np.subtract(trial["spacing"], reference["spacing"])
+    return {"residual_ps": abs(trial["residual"] - reference["residual"]) * 1e12,
+            "power_pct": abs(trial["power"] / reference["power"] - 1) * 100,
+            "spacing_deg": float(np.max(np.abs(spacing)))}
+
+
+def compare_solvers(reference_raw, trial_raw, vdd):
+    """Figures of two runs of one deck, each cut at the earlier end -> (differences, whether they agree)."""
+    reference_t, reference = waves.read_raw(reference_raw)
+    trial_t, trial = waves.read_raw(trial_raw)
+    end = min(reference_t[-1], trial_t[-1])
+    figures = []
+    for t, data in ((reference_t, reference), (trial_t, trial)):
+        kept = t <= end
+        figures.append(run_figures(t[kept], {name: values[kept] for name, values in data.items()}, vdd))
+    differences = solver_differences(*figures)
+    return differences, solver_agrees(differences)
+
+
+def solver_agrees(differences):
+    return all(differences[name] <= limit for name, limit in SOLVER_TOLERANCES.items())
+
+
+def loop_run(deck_text, directory, saved, vdd, stop):
+    """Transistor loop from its first look at stop, on EXTEND_CYCLES at a time until the last LOCK_WINDOW
+    edges hold lock or the run reaches RUN_CAP_S -> (time, vectors, looks, CPU seconds, profile)."""
+    raw = directory / "loop.raw"
+    run = LoopRun(deck_text, "loop", directory, saved)
+    looks = []
+    try:
+        while True:
+            run.advance(stop, RUN_CAP_S)
+            t, data = run.write(raw)
+            held = lock_figures(t, data, vdd)[0]
+            looks.append((float(t[-1]), held))
+            print(f"loop run at {t[-1] * 1e9:.1f} ns: {'locked' if held else 'not yet locked'}", file=sys.stderr)
+            stop = next_stop(stop)
+            if held or stop is None or run.finished:
+                break
+        cpu_s = run.close()
+    finally:
+        run.kill()
+    return t, data, looks, cpu_s, run.profile
 
 
 def rusage_lines(text):
@@ -415,64 +617,70 @@ def main():
     target = N_DIV * F_REF
     for cell in LEVELS:
         level_path(env, cell)
+    laps = []
+
+    def lap(step):
+        laps.append((step, time.perf_counter() - BEGAN - sum(seconds for _, seconds in laps)))
 
     # BAND, GAIN AND PRESET
+    # Every run of the bench goes one after another in one process, because sign-off counts a bench as one
+    # core and starts the three loop benches together.
     band, f_middle, v_middle = band_search(env, directory)
     width = gain_bits()
-    calls = [(oscillator, env, directory, band, PRESET_LOW), (oscillator, env, directory, band, PRESET_HIGH)]
-    calls += [(pump_current, env, directory, code, width) for code in range(1 << width)]
-    (f_low, v_low), (f_high, v_high), *pumped = side_by_side(calls)
+    f_low, v_low = oscillator(env, directory, band, PRESET_LOW)
+    f_high, v_high = oscillator(env, directory, band, PRESET_HIGH)
     kvco = (f_high - f_low) / (v_high - v_low)
     if kvco <= 0:
         raise BenchError(f"oscillator gain is not positive: {kvco}")
 
-    currents = dict(enumerate(pumped))
+    currents = {code: pump_current(env, directory, code, width) for code in range(1 << width)}
     gain = loopdesign.gain_code(currents, kvco, N_DIV)
 
     # The tuning curve bends by up to 1.5 GHz/V^2 near the lock point at ss, which put a chord's estimate
     # 870 ppm off there, so a parabola through three points takes its place.
     estimate = float(np.clip(v_middle + (target - f_middle) / kvco, v_low, v_high))
     voltages = [estimate - SLOPE_STEP_V, estimate, estimate + SLOPE_STEP_V]
-    tuning = [run[0] for run in side_by_side([(oscillator, env, directory, band, v) for v in voltages])]
+    tuning = [oscillator(env, directory, band, v)[0] for v in voltages]
     estimate, slope = tuning_point(voltages, tuning, target)
+    lap("band, gain and preset")
 
     # CORRECTED PRESET
     start = start_state(env, directory, band, gain, width, estimate)
     vctrl0, offset, fb_edges, ref_driver, history = corrected_preset(env, directory, band, gain, width, estimate,
                                                                      slope, start)
+    lap("pre-runs")
 
-    # CLOSED LOOP AND MODEL BLOCK RUNS
+    # MODEL BLOCK RUNS
+    params, block_figures = model_bench.loop_params(env, directory, vdd, band, gain, vctrl0)
+    work = directory / "model_step"
+    lap("model block runs")
+
+    # FIRST STOP FROM THE MODEL
     ref_delay = fb_edges[1] - STEP_S - ref_driver
     enable_at = (fb_edges[0] + ref_delay) / 2
-    stop = ref_delay + SETTLE_CYCLES / F_REF
-    raw = directory / "loop.raw"
-    saved = ("v(ref)", "v(fb)", "v(vctrl)", "v(phi)", "v(phq)", "v(phib)", "v(phqb)", "i(vdd)")
-    deck = loop_deck(env, band, gain, width, vctrl0, start, ref_delay, enable_at, stop, raw, saved)
+    step_time = fb_edges[1] - STEP_S
+    cycles = math.ceil((RUN_CAP_S - step_time) * F_REF) + 1
+    t_model, e_model = stepresponse.model_step(params, N_DIV, band, gain, vctrl0, offset, STEP_S, cycles, work)
+    try:
+        model_lock = stepresponse.lock_time(t_model, e_model)
+    except ValueError as error:
+        print(f"the model does not hold lock before the cap, so the run goes there: {error}", file=sys.stderr)
+        model_lock = None
+    stop = first_stop(ref_delay, step_time, model_lock)
+    lap("model step")
 
-    # The block runs take the lock point from the corrected preset, which puts the divided clock within
-    # 0.01 % of the reference, so they run in a second ngspice process beside the loop deck instead of after it.
-    calls = [(timed_ngspice, deck, "loop", directory), (model_bench.loop_params, env, directory, vdd, band, gain, vctrl0)]
-    (text, loop_run_s), blocks = side_by_side(calls)
-    profile = rusage_lines(text)
+    # CLOSED LOOP
+    saved = ("v(ref)", "v(fb)", "v(vctrl)", "v(phi)", "v(phq)", "v(phib)", "v(phqb)", "i(vdd)")
+    deck = loop_deck(env, band, gain, width, vctrl0, start, ref_delay, enable_at, solver=LOOP_SOLVER)
+    t, data, looks, loop_run_s, profile = loop_run(deck, directory, saved, vdd, stop)
+    lap("loop run")
     (directory / "loop_profile.txt").write_text("\n".join(profile) + "\n")
     for line in profile:
         print(f"loop profile: {line}", file=sys.stderr)
 
-    t, data = waves.read_raw(raw)
-    threshold = vdd / 2
-    ref_edges = waves.rising_edges(t, data["v(ref)"], threshold)
-    fb_loop = waves.rising_edges(t, data["v(fb)"], threshold)
-    rises = {p: waves.rising_edges(t, data[f"v({p})"], threshold) for p in ("phi", "phq", "phib", "phqb")}
-    falls = {p: waves.falling_edges(t, data[f"v({p})"], threshold) for p in ("phi", "phq", "phib", "phqb")}
-    is_locked, lock_time, residual, f_out = waves.locked(ref_edges, fb_loop, rises["phi"], N_DIV, F_REF,
-                                                         window=LOCK_WINDOW)
-    window_start = ref_edges[-LOCK_WINDOW - 1]
-    last = {p: e[e >= window_start] for p, e in rises.items()}
-    spacing = waves.spacings(last["phi"], last["phq"], last["phib"], last["phqb"])
-    duties = [waves.duty(last[p], falls[p][falls[p] >= window_start]) for p in ("phi", "phq", "phib", "phqb")]
-    power = waves.power(t, data["i(vdd)"], vdd, window_start, t[-1])
-    vctrl_lock = float(np.mean(data["v(vctrl)"][t >= window_start]))
-    error = waves.phase_error(ref_edges, fb_loop)
+    run = run_figures(t, data, vdd)
+    ref_edges = run["ref_edges"]
+    error = run["error"]
     initial_error = float(error[0])
     if abs(initial_error / STEP_S - 1) > 0.1:
         raise BenchError(f"the first reference edge sees {initial_error * 1e9:.3f} ns, not about "
@@ -487,49 +695,66 @@ def main():
         for time_value, error_value in zip(ref_edges, error):
             stream.write(f"{time_value:.6e},{error_value:.6e}\n")
 
-    # MODEL
-    step_time = ref_edges[0]
-    transistor = (ref_edges - step_time, error)
-    comparison = model_comparison(directory, blocks, band, gain, vctrl0, offset, initial_error, ref_edges.size,
-                                  transistor)
-    with open(directory / "lock.csv", "a") as stream:
-        stream.write("\ntime_s,model_phase_error_s\n")
-        for time_value, error_value in zip(*comparison[3]):
-            stream.write(f"{step_time + time_value:.6e},{error_value:.6e}\n")
-
-    summary = {"corner": env["SIGNOFF_CORNER"], "band": band, "gain_code": gain, "kvco_mhz_per_v": kvco / 1e6,
-               "local_kvco_mhz_per_v": slope / 1e6, "icp_ua": currents[gain] * 1e6, "vctrl_preset_v": vctrl0,
-               "preset_runs": [[v, o * 1e6] for v, o in history], "ref_delay_s": ref_delay,
-               "ref_driver_s": ref_driver, "enable_s": enable_at, "profile": profile}
-    (directory / "loop_summary.json").write_text(json.dumps(summary, indent=1))
-
+    # LOOP FIGURES
+    # They print ahead of the comparison, so that lock and power are judged even when the comparison fails.
     figures = [
         ("band", band), ("gain_code", gain), ("kvco_mhz_per_v", kvco / 1e6),
         ("icp_ua", currents[gain] * 1e6), ("vctrl_preset_v", vctrl0), ("preset_offset_ppm", offset * 1e6),
         ("initial_error_ns", initial_error * 1e9),
-        ("locked", int(is_locked)),
-        ("phase_error_ps", residual * 1e12), ("fout_mhz", f_out / 1e6), ("vctrl_lock_v", vctrl_lock),
-        ("power_mw", power),
+        ("locked", int(run["locked"])),
+        ("phase_error_ps", run["residual"] * 1e12), ("fout_mhz", run["f_out"] / 1e6),
+        ("vctrl_lock_v", run["vctrl_lock"]), ("power_mw", run["power"]),
     ]
-    if lock_time is not None:
-        figures.append(("lock_time_us", (lock_time - ref_delay) * 1e6))
-    model_error, measured, modelled, _, block_figures = comparison
+    if run["lock_time"] is not None:
+        figures.append(("lock_time_us", (run["lock_time"] - ref_delay) * 1e6))
+    if model_lock is not None:
+        figures.append(("model_lock_us", model_lock * 1e6))
+    figures += [("first_stop_us", looks[0][0] * 1e6), ("run_us", t[-1] * 1e6), ("run_cap_us", RUN_CAP_S * 1e6),
+                ("loop_run_min", loop_run_s / 60)]
+    figures += [("spacing_deg", value) for value in run["spacing"]]
+    figures += [("duty_pct", value) for value in run["duty"]]
     figures += list(block_figures.items())
-    figures += [("model_error_pct", model_error * 100),
-                ("settling_10pct_us", measured[0] * 1e6), ("model_settling_10pct_us", modelled[0] * 1e6),
-                ("overshoot_pct", measured[1] * 100), ("model_overshoot_pct", modelled[1] * 100),
-                ("final_error_ps", measured[2] * 1e12), ("model_final_error_ps", modelled[2] * 1e12)]
-    figures += [("spacing_deg", value) for value in spacing]
-    figures += [("duty_pct", value) for value in duties]
+    show(figures)
+
+    # MODEL COMPARISON
+    step_time = ref_edges[0]
+    simulate = stepresponse.simulation(params, N_DIV, band, gain, vctrl0, offset, initial_error, ref_edges.size,
+                                       work)
+    comparison = stepresponse.compare(ref_edges - step_time, error, initial_error, simulate)
+    with open(directory / "lock.csv", "a") as stream:
+        stream.write("\ntime_s,model_phase_error_s\n")
+        for time_value, error_value in zip(*comparison["model"]):
+            stream.write(f"{step_time + time_value:.6e},{error_value:.6e}\n")
+    lap("comparison")
+
+    summary = {"corner": env["SIGNOFF_CORNER"], "band": band, "gain_code": gain, "kvco_mhz_per_v": kvco / 1e6,
+               "local_kvco_mhz_per_v": slope / 1e6, "icp_ua": currents[gain] * 1e6, "vctrl_preset_v": vctrl0,
+               "preset_runs": [[v, o * 1e6] for v, o in history], "ref_delay_s": ref_delay,
+               "ref_driver_s": ref_driver, "enable_s": enable_at, "looks": looks,
+               "model_error_worst": comparison["worst"],
+               "model_fit_runs": [[k, v] for k, v in comparison["fit_runs"].items()],
+               "wall_s": dict(laps), "profile": profile}
+    (directory / "loop_summary.json").write_text(json.dumps(summary, indent=1))
+    for step, seconds in laps:
+        print(f"wall time of {step}: {seconds / 60:.2f} min", file=sys.stderr)
+
     own = resource.getrusage(resource.RUSAGE_SELF)
-    figures.append(("cpu_min", (child_cpu_s() + own.ru_utime + own.ru_stime) / 60))
-    figures.append(("loop_run_min", loop_run_s / 60))
+    show(stepresponse.figures(comparison) + [("cpu_min", (child_cpu_s() + own.ru_utime + own.ru_stime) / 60),
+                                             ("wall_min", (time.perf_counter() - BEGAN) / 60)])
+
+
+def show(figures):
     for name, value in figures:
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 if __name__ == "__main__":
     try:
+        if sys.argv[1:2] == ["--solvers"]:
+            found, agree = compare_solvers(Path(sys.argv[2]), Path(sys.argv[3]), float(sys.argv[4]))
+            for name, value in found.items():
+                print(f"{name} = {value:.4g} (tolerance {SOLVER_TOLERANCES[name]})")
+            sys.exit(0 if agree else 1)
         main()
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

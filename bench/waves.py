@@ -342,17 +342,6 @@ def _step(times, error, start, final):
     return times[first:], error, error[0]
 
 
-def final_value(error, count):
-    """final_value(error, count) -> mean of the last count samples of a response."""
-    error = np.asarray(error, dtype=float)
-    count = int(count)
-    if error.ndim != 1 or count < 1 or error.size < count + 1:
-        raise ValueError(f"need more than {count} samples for the final value, got {error.size}")
-    if not np.all(np.isfinite(error[-count:])):
-        raise ValueError("the final samples hold NaN or infinity")
-    return float(np.mean(error[-count:]))
-
-
 def settling_time(times, error, start, final=0.0, fraction=0.1):
     """settling_time(times, error, start, final=0, fraction=0.1) -> time from start until the error stays
     within fraction of the step of its final value, interpolated between samples."""
@@ -377,15 +366,6 @@ def overshoot(times, error, start, final=0.0):
     """
     times, error, step = _step(times, error, start, final)
     return float(max(0.0, np.max(-error / step)))
-
-
-def relative_difference(reference, other):
-    """relative_difference(reference, other) -> |other - reference| / |reference|."""
-    reference = float(reference)
-    other = float(other)
-    if not (np.isfinite(reference) and np.isfinite(other)) or reference == 0:
-        raise ValueError(f"cannot compare {other} with {reference}")
-    return abs(other - reference) / abs(reference)
 
 
 # TUNING CURVES

@@ -103,26 +103,6 @@ def test_figures_are_taken_against_the_final_value():
     assert waves.overshoot(times, error, 0) == pytest.approx((0.3 * 0.22e-9 + 20e-12) / 0.2e-9, rel=1e-6)
 
 
-def test_final_value_is_the_mean_of_the_last_samples():
-    error = np.concatenate((np.linspace(0.2e-9, 0, 30), np.full(10, 2e-12), np.full(20, 4e-12)))
-    assert waves.final_value(error, 20) == pytest.approx(4e-12)
-    assert waves.final_value(error, 30) == pytest.approx((10 * 2e-12 + 20 * 4e-12) / 30)
-    with pytest.raises(ValueError):
-        waves.final_value(error[:20], 20)
-    with pytest.raises(ValueError):
-        waves.final_value(np.append(error, np.nan), 20)
-
-
-def test_relative_difference_in_both_orders():
-    assert waves.relative_difference(100e-9, 120e-9) == pytest.approx(0.2)
-    assert waves.relative_difference(120e-9, 100e-9) == pytest.approx(1 / 6)
-    assert waves.relative_difference(0.25, 0.125) == pytest.approx(0.5)
-    with pytest.raises(ValueError):
-        waves.relative_difference(0, 1)
-    with pytest.raises(ValueError):
-        waves.relative_difference(1, float("nan"))
-
-
 # PRESET ESTIMATE
 
 def test_tuning_point_on_a_bent_curve():
@@ -246,3 +226,121 @@ def test_lock_plot_rejects_a_wrong_or_extra_section(tmp_path):
     four = "\ntime_s,model_phase_error_s\n1e-8,2e-10\n2e-8,1e-10\n\ntime_s,vctrl_v\n0,1\n1,1\n"
     with pytest.raises(ValueError):
         plot_lock.read_sections(lock_csv(tmp_path, four))
+
+
+# RUN LENGTH
+
+def test_first_stop_takes_a_third_of_margin_on_the_middle_of_a_cycle():
+    # reference source at 12 ns, step at 12.1 ns, model locked 285 ns after it: the edge 380 ns after the
+    # step, and the middle of the cycle after it
+    assert loop.first_stop(12e-9, 12.1e-9, 285e-9) == pytest.approx(12e-9 + 38.5e-8)
+    assert loop.first_stop(12e-9, 12.1e-9, 450e-9) == pytest.approx(12e-9 + 60.5e-8)
+    assert loop.first_stop(12e-9, 12.1e-9, 286e-9) == pytest.approx(12e-9 + 39.5e-8)
+
+
+def test_first_stop_covers_the_compared_window_and_the_cap():
+    assert loop.first_stop(12e-9, 12.1e-9, 90e-9) == pytest.approx(12e-9 + 30.5e-8)
+    assert loop.first_stop(12e-9, 12.1e-9, 700e-9) == pytest.approx(loop.RUN_CAP_S)
+    assert loop.first_stop(12e-9, 12.1e-9, None) == pytest.approx(loop.RUN_CAP_S)
+
+
+def test_first_stop_keeps_the_edge_it_was_set_for():
+    stop = loop.first_stop(12e-9, 12.1e-9, 285e-9)
+    edges = 12.1e-9 + T_REF * np.arange(50)
+    kept = loop.whole_cycles(edges, stop)
+    assert kept[-1] - 12.1e-9 == pytest.approx(380e-9)
+
+
+@pytest.mark.parametrize("model_lock", [0.0, -1e-7, float("nan")])
+def test_first_stop_rejects_a_garbled_lock_time(model_lock):
+    with pytest.raises(ValueError):
+        loop.first_stop(12e-9, 12.1e-9, model_lock)
+    with pytest.raises(ValueError):
+        loop.first_stop(12e-9, 15e-9, 285e-9)
+
+
+def test_next_stop_goes_five_cycles_on_up_to_the_cap():
+    assert loop.next_stop(0.4e-6) == pytest.approx(0.45e-6)
+    assert loop.next_stop(0.78e-6) == pytest.approx(loop.RUN_CAP_S)
+    assert loop.next_stop(loop.RUN_CAP_S) is None
+
+
+def test_whole_cycles_drop_an_edge_without_its_fb_edge():
+    edges = np.array([10e-9, 20e-9, 30e-9])
+    assert loop.whole_cycles(edges, 32.5e-9).size == 3
+    assert loop.whole_cycles(edges, 32.4e-9).size == 2
+
+
+def pwl_clock(edges, width=4.9e-9, ramp=60e-12):
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - ramp / 2:.6e} 0", f"{edge + ramp / 2:.6e} 1.8",
+                   f"{edge + width - ramp / 2:.6e} 1.8", f"{edge + width + ramp / 2:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def fake_loop(errors):
+    """Deck of sources only: ref from 10 ns, fb late by errors[k] at reference edge k, phi at 800 MHz."""
+    ref = 10e-9 + T_REF * np.arange(errors.size)
+    return f"""* fake loop
+Vref ref 0 {pwl_clock(ref)}
+Vfb fb 0 {pwl_clock(ref + errors)}
+Vphi phi 0 pulse(0 1.8 1n 60p 60p 0.565n 1.25n)
+.option method=trap
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("inside_from, looks", [(5, 1), (40, 7), (70, 11)])
+def test_loop_run_goes_on_until_the_window_holds(tmp_path, inside_from, looks):
+    # 30 ps out until reference edge inside_from, 5 ps in after it: the window is held from edge
+    # inside_from + 19 on, and the looks fall at 30.5 cycles and every 5 cycles after it, up to the cap
+    errors = np.where(np.arange(90) < inside_from, 30e-12, 5e-12)
+    stop = loop.first_stop(10e-9, 10e-9, 100e-9)
+    t, data, seen, cpu_s, profile = loop.loop_run(fake_loop(errors), tmp_path, ("v(ref)", "v(fb)", "v(phi)"),
+                                                  1.8, stop)
+    assert len(seen) == looks
+    assert [held for _, held in seen] == [False] * (looks - 1) + [inside_from < 60]
+    assert seen[0][0] == pytest.approx(10e-9 + 30.5 * T_REF, abs=1e-9)
+    assert t[-1] == pytest.approx(min(10e-9 + (30.5 + 5 * (looks - 1)) * T_REF, loop.RUN_CAP_S), abs=1e-9)
+    assert cpu_s > 0 and any(line.startswith("Accepted timepoints") for line in profile)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_loop_run_fails_on_a_garbled_deck(tmp_path):
+    deck = fake_loop(np.zeros(40)).replace("Vphi phi 0", "Rbad phi 0\nVphi phi 0")
+    with pytest.raises(loop.BenchError):
+        loop.loop_run(deck, tmp_path, ("v(ref)", "v(fb)", "v(phi)"), 1.8, 0.3e-6)
+
+
+# SOLVER CHECK
+
+def figures(residual_ps=5.66, power_mw=9.3, spacing=(90.0, 90.0, 90.0, 90.0), locked=True):
+    return {"locked": locked, "residual": residual_ps * 1e-12, "power": power_mw, "spacing": spacing}
+
+
+def test_solver_differences_known_answer_in_both_orders():
+    reference = figures()
+    trial = figures(residual_ps=5.86, power_mw=9.309, spacing=(90.03, 89.96, 90.0, 90.01))
+    for a, b in ((reference, trial), (trial, reference)):
+        found = loop.solver_differences(a, b)
+        assert found["residual_ps"] == pytest.approx(0.2)
+        assert found["power_pct"] == pytest.approx(0.0968, rel=0.01)
+        assert found["spacing_deg"] == pytest.approx(0.04)
+        assert loop.solver_agrees(found)
+
+
+@pytest.mark.parametrize("trial", [
+    figures(residual_ps=5.36 - 0.01),
+    figures(power_mw=9.3 * 1.0011),
+    figures(power_mw=9.3 / 1.0011),
+    figures(spacing=(90.0, 90.0, 89.94, 90.0)),
+])
+def test_solver_disagrees_past_one_tolerance(trial):
+    assert not loop.solver_agrees(loop.solver_differences(figures(), trial))
+
+
+def test_solver_check_fails_when_only_one_run_locks():
+    with pytest.raises(loop.BenchError):
+        loop.solver_differences(figures(), figures(locked=False))

@@ -188,31 +188,50 @@ allows five pre-runs and fails if the last is still outside. The pre-runs also r
 delay of its driver is measured and the loop run can place the first reference edge exactly 0.2 ns ahead of
 an fb edge.
 
-The loop run repeats the last pre-run with the PFD enabled between an fb edge and the first reference edge,
-and runs 56 reference cycles after the step. The reference comes from a pulse source with 60 ps edges through
-two kit inverters. Every code pin is tied to a rail through 1 kOhm. The monitor's mux is parked on its idle
-code (m3 high), so the XOR, legs and comparator are still.
+The loop run repeats the last pre-run with the PFD enabled between an fb edge and the first reference edge.
+The reference comes from a pulse source with 60 ps edges through two kit inverters. Every code pin is tied to
+a rail through 1 kOhm. The monitor's mux is parked on its idle code (m3 high), so the XOR, legs and
+comparator are still.
+
+The run's length follows the loop. Before the loop deck starts, the bench runs the model's block runs at the
+corrected preset and then the real-number model on the same 0.2 ns step, which takes seconds. The model's
+lock time (the reference edge that completes 20 edges within 20 ps, which it then holds) with a third of
+margin, and at least the 0.3 us that the comparison reads, sets the first look at the transistors. The run
+then goes on five reference cycles at a time until the transistors' own last 20 edges hold lock, up to a cap
+of 0.8 us. The model only sets the first look, because the time at which a response enters the 20 ps band
+jumps by over 150 ns when its undershoot crosses 20 ps. Every look is taken in the middle of a reference
+cycle, and only reference edges with a quarter of a period of run after them count, so each has its fb edge.
+The bench prints `first_stop_us`, `run_us` and `run_cap_us`.
+
+The loop deck runs in one ngspice process in pipe mode. The bench pauses it by a count of accepted points,
+reads its time, and writes the waveform at each look. A pause set by a count of points leaves the time steps
+as they are, so the saved waveform is the one that an uninterrupted run of the same length gives, point for
+point (checked on a small deck). `stop when time > t` would put a breakpoint at t and restart the time step
+there, so it is not used.
 
 Lock follows the plan's definition: the divided output within 20 ps of the reference for the last 20
 reference cycles, and the output frequency within 0.1 % of 800 MHz over the same cycles.
 
 ### Model comparison
 
-While the loop deck runs, the bench measures the loop's model parameters the way the model bench does
-(presets, hold and filter, the oscillator table, pump currents, the PFD and pump near lock, the divider
-delay), with the lock point taken as the corrected preset's vctrl and with two differences:
-- C3 is the filter's own capacitor plus everything else on vctrl (the loaded oscillator's tail gates, the
-  idle pump and the released hold), measured as the extra charge that a 20 mV step of vctrl draws against a
-  run without the step, each integrated to a ring edge
-- the PFD and pump transfer is taken at 0, +-10 and +-20 ps only
+After the pre-runs the bench takes the loop's model parameters from the model bench's own block runs
+(`loop_params` in `bench/model.py`) at the band, gain code and corrected preset of the loop. C3 there carries
+the other capacitance on vctrl as well (the loaded oscillator's tail gates, the idle pump and the released
+hold).
 
-The PFD and pump run (`pump.transfer`) drives fb from `kq_div` and the reference through the loop bench's
-inverters, so that both PFD inputs have their edges in the core, and reads the offset against the error
-between the mid-level crossings of both inputs. The bench then runs
-the real-number model's step response with the same band, gain code, vctrl, phase step, frequency offset and
-number of reference cycles. On both responses the 10 % settling time and the output's overshoot are taken
-against the final value, the mean of the last 20 cycles. `model_error_pct` is the larger of the two relative
-differences, with the transistor response as the reference.
+The comparison is `bench/stepresponse.py`. The model runs with the same band, gain code, vctrl, phase step,
+frequency offset and number of reference cycles as the transistor run. Each response is taken about its own
+settled phase (the mean over the transistor run's last 20 edges) over the edges from the step to 0.3 us.
+`model_error_pct` is the largest of three figures:
+- `model_rms_pct`, the rms difference of the two responses over the rms of the transistor response
+- `model_crossing_pct`, the relative difference of the times at which each first falls below 10 % of the
+  step
+- `model_gain_pct`, max(g, 1/g) - 1, where g (`model_gain_fit`) is the factor on the model's pump currents
+  whose response fits the transistors best, found by rerunning the model
+
+Overshoot, 10 % settling time and the settled phase of each response are printed beside them and hold
+nothing. `lock.csv` in the run folder holds vctrl, the transistor phase error and the model's response at the
+measured pump currents, for `bench/plot_lock.py`.
 
 ### Figures
 
@@ -225,11 +244,13 @@ differences, with the transistor response as the reference.
 | locked, phase_error_ps, lock_time_us | lock, largest error over the last 20 cycles, time from the step |
 | fout_mhz, vctrl_lock_v, power_mw | over the last 20 cycles |
 | spacing_deg, duty_pct | untrimmed, four values each, I first |
-| settling_10pct_us, overshoot_pct, final_error_ps | transistor step response, with model_ twins |
-| model_error_pct | larger relative difference of settling and overshoot |
+| model_lock_us, first_stop_us, run_us, run_cap_us | model's lock time after the step, first look, length of the transient and its cap |
+| model_error_pct | largest of model_rms_pct, model_crossing_pct and model_gain_pct |
+| model_gain_fit | fitted factor on the model's pump currents |
+| settled_phase_ps, crossing_10pct_us, settling_10pct_us, overshoot_pct | transistor step response, with model_ twins |
 | pump_offset_ps, pump_alignment_ps, pump_gain_frac | offset in lock from the PFD and pump run, fb less reference at its zero error, smaller charge slope over Icp |
 | filter_c3_pf, vctrl_load_pf | the filter's C3 and the other capacitance on vctrl, summed in the model |
-| loop_run_min, cpu_min | CPU of the loop deck alone and of the whole bench |
+| loop_run_min, cpu_min, wall_min | CPU of the loop deck alone, CPU and wall time of the whole bench |
 
 ### CPU time
 
