@@ -217,18 +217,20 @@ class Monitor(Chain):
 
         The null of the search at the nearest other skew is moved by the skew difference over the mean
         spacing's change a code, fitted to every code read on the pair so far, each less its own skew.
-        None before a search of the pair with two codes read.
+        Before any search of the pair, the centre code is moved by the nominal step.
         """
         known = [(other, null) for (kind, name, chop, other, width), null in self.nulls.items()
                  if (kind, name, chop, width) == ("pair", pair, 0, 0.0) and null is not None]
         points = [(code, value - other) for (kind, name, other, width), codes in self.deviations.items()
                   if (kind, name, width) == ("pair", pair, 0.0) for code, value in codes.items()]
-        if not known or len({code for code, _ in points}) < 2:
-            return None
-        per_code = np.polyfit([p[0] for p in points], [p[1] for p in points], 1)[0]
+        if known and len({code for code, _ in points}) >= 2:
+            per_code = np.polyfit([p[0] for p in points], [p[1] for p in points], 1)[0]
+            other, null = min(known, key=lambda entry: abs(entry[0] - skew))
+        else:
+            per_code = NOMINAL_STEP_DEG if TRIMMED[pair] == PAIR_PHASES[pair][1] else -NOMINAL_STEP_DEG
+            other, null = 0.0, float(SKEW_CENTRE)
         if per_code == 0:
             return None
-        other, null = min(known, key=lambda entry: abs(entry[0] - skew))
         code = math.floor(null + (other - float(skew)) / per_code)
         return min(max(code, 0), 2 ** SKEW_BITS - 1)
 
@@ -465,7 +467,7 @@ def main():
         points = sweep_points(env)
         results = {}
         for skew in sorted(points, key=lambda value: value != 0.0):
-            around = monitor.predicted_null("iq", skew) if results else None
+            around = monitor.predicted_null("iq", skew)
             results[skew] = monitor.pair_error("iq", skew, around=around)
 
         zero = None

@@ -309,7 +309,9 @@ def test_predicted_null_from_the_nearest_skew_is_clamped_and_needs_a_search():
     assert bench.predicted_null("iq", -12.0) == 85 + 4
     assert read_monitor().predicted_null("iq", 60.0) == 0
     assert read_monitor().predicted_null("iq", -60.0) == 127
-    assert read_monitor(nulls={}).predicted_null("iq", 10.0) is None
+    assert read_monitor(nulls={}).predicted_null("iq", 10.0) == 64 - 34
+    assert read_monitor(nulls={}).predicted_null("qbi", 0.0) == 64
+    assert read_monitor(nulls={}).predicted_null("qbi", -3.0) == 54
 
 
 def test_expected_input_change_a_code_takes_the_sign_of_chop_and_trim():
