@@ -1,6 +1,8 @@
 """Charge-pump loop equations: open-loop gain, crossover, margin, bandwidth, and the pump gain code."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -182,25 +184,84 @@ def lock_point(vctrl, freq, target):
 
 # START-UP CHOICES
 
-def search_band(f_middle, f_low, f_high, target, first=8, bands=16):
-    """The band that the sequencer settles on, and whether it took the extra band step.
+LOGIC = Path(__file__).resolve().parent.parent / "rtl" / "kq_ctrl.sv"
+LOGIC_NAMES = ("BAND_TARGET", "GAIN_TARGET", "BAND_COUNT_CYCLES", "GAIN_COUNT_CYCLES", "LOOP_TARGET")
 
-    A binary search from band 8 at the middle preset keeps a trial that reads at or above target (higher
-    codes are slower). The target must then lie between the counts at the low and high presets, else the
-    band is stepped once toward it.
+
+def logic_constants(path=LOGIC):
+    """The counts, targets and pump table that kq_ctrl chooses its band and gain code with, read from the RTL.
+
+    Read from the RTL so that the bench follows a change of the logic; a name or table entry not found is
+    an error.
+    """
+    text = Path(path).read_text()
+    found = {}
+    for name in LOGIC_NAMES:
+        match = re.search(rf"localparam\s+(?:int|logic\s*\[[^\]]*\])\s+{name}\s*=\s*(?:\d+'d)?(\d+)\s*;", text)
+        if not match:
+            raise ValueError(f"{path}: no localparam {name}")
+        found[name] = int(match.group(1))
+    body = re.search(r"function automatic logic \[\d+:0\] pump_units_x64\b(.*?)endfunction", text, re.DOTALL)
+    if not body:
+        raise ValueError(f"{path}: no function pump_units_x64")
+    units = {int(code): int(value) for code, value in re.findall(r"4'd(\d+):\s*return\s+\d+'d(\d+);", body.group(1))}
+    default = re.search(r"default:\s*return\s+\d+'d(\d+);", body.group(1))
+    if default:
+        units.update({code: int(default.group(1)) for code in range(16) if code not in units})
+    if sorted(units) != list(range(16)):
+        raise ValueError(f"{path}: pump_units_x64 gives codes {sorted(units)}, not 0 to 15")
+    found["units"] = [units[code] for code in range(16)]
+    return found
+
+
+def fb_count(freq, n, cycles, f_ref=F_REF):
+    """fb edges in a gate of cycles reference periods, as whole fb periods."""
+    return math.floor(cycles * freq / (n * f_ref) + 1e-9)
+
+
+def logic_start(f_middle, f_low, f_high, n, logic, first=8, bands=16):
+    """(band, stepped, slope): the band that kq_ctrl settles on, whether it took the extra band step, and its
+    gain count slope.
+
+    A binary search from band 8 at the middle preset keeps a trial's bit when its count reads above the
+    target (higher codes are slower), and the band of the four trials whose count lies nearest the target is
+    kept, the earliest on a tie. When the low preset's count is above the target or the high preset's below
+    it, the band is stepped once toward it and counted again. The slope is the count difference between the
+    presets times N. Counts are whole fb periods, so a frequency within one count of a boundary may land
+    either way in the logic.
     """
     for table in (f_middle, f_low, f_high):
         if len(table) != bands or not all(math.isfinite(value) and value > 0 for value in table):
             raise ValueError(f"need {bands} positive frequencies a preset")
-    band = 0
-    bit = first
-    while bit:
-        trial = band | bit
-        if f_middle[trial] >= target:
-            band = trial
+    target = logic["BAND_TARGET"]
+    band, bit = first, first
+    best_error, best_band = math.inf, first
+    while True:
+        count = fb_count(f_middle[band], n, logic["BAND_COUNT_CYCLES"])
+        error = abs(count - target)
+        if bit == 1:
+            band = band if error < best_error else best_band
+            break
+        if error < best_error:
+            best_error, best_band = error, band
+        band = (band if count > target else band & ~bit) | (bit >> 1)
         bit >>= 1
-    if target < f_low[band] and band < bands - 1:
-        return band + 1, True
-    if target > f_high[band] and band > 0:
-        return band - 1, True
-    return band, False
+
+    stepped = False
+    while True:
+        low = fb_count(f_low[band], n, logic["GAIN_COUNT_CYCLES"])
+        high = fb_count(f_high[band], n, logic["GAIN_COUNT_CYCLES"])
+        fast = low > logic["GAIN_TARGET"] and band < bands - 1
+        slow = high < logic["GAIN_TARGET"] and band > 0
+        if stepped or not (fast or slow):
+            break
+        band += 1 if fast else -1
+        stepped = True
+    return band, stepped, (high - low) * n if high > low else 0
+
+
+def logic_gain_code(slope, logic):
+    """The code whose pump table entry times the count slope lies nearest the logic's loop target, the
+    lowest code on a tie."""
+    errors = [abs(units * slope - logic["LOOP_TARGET"]) for units in logic["units"]]
+    return errors.index(min(errors))

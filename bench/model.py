@@ -104,7 +104,11 @@ def window_grid(vdd, presets):
 
 
 def sweep(work, name, pairs, guess, vdd):
-    """Frequency in Hz of each (band, vctrl), from runs with device bypass and the short start-up."""
+    """Frequency in Hz of each (band, vctrl), from runs with device bypass and the short start-up.
+
+    Against full runs at tt these moved band frequencies by up to 0.021 %, window ends and lock points by
+    0.22 mV and local gains by 0.055 %, inside the 0.05 %, 1 mV and 1 % kept on them.
+    """
     points = [osc.schedule(band, vctrl, guess, vdd, settle=True) for band, vctrl in pairs]
     rows = osc.sweep(str(work), name, points, vdd, bypass=True, settle=True)
     found = {(band, vctrl): rows[(band, round(vctrl, 6), round(vdd, 6))][0] * 1e6 for band, vctrl in pairs}
@@ -128,8 +132,9 @@ def oscillator_table(work, vdd, presets):
     freq = sweep(work / "osc", "coarse", [(b, v) for b in range(BANDS) for v in coarse], guess, vdd)
     f_low, f_mid, f_high = ([freq[(b, p)] for b in range(BANDS)] for p in presets)
 
-    chosen = {n: loopdesign.search_band(f_mid, f_low, f_high, n * F_REF) for n in DIVIDES}
-    fine = {band for band, _ in chosen.values()}
+    logic = loopdesign.logic_constants()
+    chosen = {n: loopdesign.logic_start(f_mid, f_low, f_high, n, logic) for n in DIVIDES}
+    fine = {band for band, _, _ in chosen.values()}
     for band in range(BANDS):
         if any(freq[(band, low)] <= target <= freq[(band, high)] for target in TARGETS_HZ):
             fine.add(band)
@@ -242,18 +247,22 @@ def main():
     mark("pump_currents")
 
     # START-UP CHOICES AND LOOP FIGURES
+    # The logic's counts are whole fb periods, and each can land one count either side of the frequency's
+    # own share, so the loop figures are taken at every code that a count difference one off gives.
+    logic = loopdesign.logic_constants()
     loop_rows = {}
     for n in DIVIDES:
-        band, stepped = chosen[n]
+        band, stepped, slope = chosen[n]
         vctrl, f, _ = band_curve(freq, band, points)
         inside = vctrl >= low - 1e-9
         v_start, v_end, k_start, k_end, chord = loopdesign.credited_window(
             vctrl[inside], f[inside], presets[0], presets[2], (low, high))
-        code = loopdesign.gain_code(icp[n], chord, n)
+        code = loopdesign.logic_gain_code(slope, logic)
+        codes = sorted({loopdesign.logic_gain_code(slope + step * n, logic) for step in (-1, 0, 1)})
         v_lock, k_lock = loopdesign.lock_point(vctrl[inside], f[inside], n * F_REF)
         loop_rows[n] = dict(band=band, stepped=stepped, window=(v_start, v_end), kvco=(k_start, k_end),
-                            secant=chord, code=code, icp=icp[n][code], v_lock=v_lock, k_lock=k_lock,
-                            floor=float(f[0]))
+                            secant=chord, code=code, codes=codes, icp=icp[n][code], v_lock=v_lock,
+                            k_lock=k_lock, floor=float(f[0]))
 
     # PFD AND PUMP AT THE 800 MHZ LOCK POINT
     row8 = loop_rows[8]
@@ -279,12 +288,13 @@ def main():
     filt = {"r": support["r"], "c": support["c"], "c3": c3, "delay": 0.5 / F_REF + pfd_delay + div_delay}
     for n in DIVIDES:
         row = loop_rows[n]
-        row["bandwidth"] = [loopdesign.bandwidth(row["icp"], k, n, **filt) for k in row["kvco"]]
-        row["margin"] = [loopdesign.phase_margin(row["icp"], k, n, **filt) for k in row["kvco"]]
+        currents = [icp[n][code] for code in row["codes"]]
+        row["bandwidth"] = [loopdesign.bandwidth(i, k, n, **filt) for i in currents for k in row["kvco"]]
+        row["margin"] = [loopdesign.phase_margin(i, k, n, **filt) for i in currents for k in row["kvco"]]
         row["bandwidth_lock"] = loopdesign.bandwidth(row["icp"], row["k_lock"], n, **filt)
         row["margin_lock"] = loopdesign.phase_margin(row["icp"], row["k_lock"], n, **filt)
-        charge = charges[0.0] * row["icp"] / icp_lock
-        row["spur"] = loopdesign.spur_dbc(charge, row["k_lock"], F_REF, filt["r"], filt["c"], filt["c3"])
+        row["spur"] = [loopdesign.spur_dbc(charges[0.0] * i / icp_lock, row["k_lock"], F_REF, filt["r"], filt["c"],
+                                           filt["c3"]) for i in currents]
 
     # FIGURES
     for n in DIVIDES:
@@ -294,11 +304,12 @@ def main():
         for value in loop_rows[n]["margin"]:
             figures.append(("phase_margin_deg", value))
     for n in DIVIDES:
-        figures.append(("spur_dbc", loop_rows[n]["spur"]))
+        figures += [("spur_dbc", value) for value in loop_rows[n]["spur"]]
     for n in DIVIDES:
         row = loop_rows[n]
         figures += [(f"band_n{n}", row["band"]), (f"band_step_n{n}", int(row["stepped"])),
-                    (f"gain_code_n{n}", row["code"]), (f"icp_ua_n{n}", row["icp"] * 1e6),
+                    (f"gain_code_n{n}", row["code"]), (f"gain_code_low_n{n}", row["codes"][0]),
+                    (f"gain_code_high_n{n}", row["codes"][-1]), (f"icp_ua_n{n}", row["icp"] * 1e6),
                     (f"kvco_secant_mhz_per_v_n{n}", row["secant"] / 1e6),
                     (f"window_start_v_n{n}", row["window"][0]), (f"window_end_v_n{n}", row["window"][1]),
                     (f"kvco_start_mhz_per_v_n{n}", row["kvco"][0] / 1e6),

@@ -175,32 +175,95 @@ def test_lock_point_and_its_gain():
         loopdesign.lock_point(VCTRL, curve(500e6, -300e6), 950e6)
 
 
-# BAND SEARCH
+# START-UP CHOICES OF THE LOGIC
+
+LOGIC = loopdesign.logic_constants()
+
 
 def tables(spread):
     middle = [1200e6 - 40e6 * band for band in range(16)]
     return middle, [f - spread for f in middle], [f + spread for f in middle]
 
 
+def test_logic_constants_from_the_rtl():
+    assert LOGIC["BAND_TARGET"] == LOGIC["BAND_COUNT_CYCLES"]
+    assert LOGIC["GAIN_TARGET"] == LOGIC["GAIN_COUNT_CYCLES"]
+    assert LOGIC["LOOP_TARGET"] > 0
+    assert len(LOGIC["units"]) == 16 and LOGIC["units"] == sorted(LOGIC["units"])
+
+
+def test_logic_constants_refuse_garbled_rtl(tmp_path):
+    text = loopdesign.LOGIC.read_text()
+    for old, new in (("LOOP_TARGET", "LOOP_GOAL"), ("4'd7:", "4'd77:")):
+        path = tmp_path / "kq_ctrl.sv"
+        path.write_text(text.replace(old, new).replace("default:", "4'd15:") if "4'd7" in old else
+                        text.replace(old, new))
+        with pytest.raises(ValueError):
+            loopdesign.logic_constants(path)
+
+
+def test_fb_count_is_whole_fb_periods():
+    assert loopdesign.fb_count(800e6, 8, 32) == 32
+    assert loopdesign.fb_count(799e6, 8, 32) == 31
+    assert loopdesign.fb_count(915.6e6, 8, 32) == 36
+    assert loopdesign.fb_count(700e6, 7, 64) == 64
+
+
 def test_search_keeps_the_slowest_band_that_reads_fast():
-    assert loopdesign.search_band(*tables(80e6), 800e6) == (10, False)
+    # Band 10 reads 32 counts at 800 MHz, exactly the target, and is the nearest of the trials 8, 12, 10, 11.
+    assert loopdesign.logic_start(*tables(80e6), 8, LOGIC)[:2] == (10, False)
 
 
-def test_search_steps_slower_when_target_is_below_the_low_count():
-    # Band 10 reads 800 MHz at the middle and 790 MHz at the low preset, so 785 MHz needs band 11.
-    assert loopdesign.search_band(*tables(10e6), 785e6) == (11, True)
+def test_search_keeps_the_nearest_trial_not_the_last():
+    # Slow corner at N = 8: band 0 reads 36 counts and band 1 reads 31, so the logic stays on band 1.
+    middle = [915.6e6, 779.6e6] + [700e6 - 20e6 * band for band in range(14)]
+    low = [f - 170e6 for f in middle]
+    high = [f + 130e6 for f in middle]
+    assert loopdesign.logic_start(middle, low, high, 8, LOGIC)[:2] == (1, False)
+
+
+def test_search_steps_once_toward_the_target():
+    # Band 10 wins the search at 800 MHz. Its low preset reading 820 MHz (65 counts) steps it to the slower
+    # band 11, its high preset reading 790 MHz (63 counts) to the faster band 9, and only once.
+    middle, low, high = tables(200e6)
+    low[10] = 820e6
+    assert loopdesign.logic_start(middle, low, high, 8, LOGIC)[:2] == (11, True)
+    middle, low, high = tables(200e6)
+    high[10] = 790e6
+    assert loopdesign.logic_start(middle, low, high, 8, LOGIC)[:2] == (9, True)
+    low[9] = 820e6
+    assert loopdesign.logic_start(middle, low, high, 8, LOGIC)[:2] == (9, True)
 
 
 def test_search_starts_at_band_eight():
     middle, low, high = tables(200e6)
     middle[8] = 700e6
-    # Band 8 reads slow, so the search never tries 9 to 15 and ends on 7.
-    assert loopdesign.search_band(middle, low, high, 800e6) == (7, False)
+    # Band 8 reads slow (28 counts), so the search tries 4, 6 and 7 and never 9 to 15. Band 7 reads 36,
+    # as far from 32 as band 8, and the earlier trial is kept.
+    assert loopdesign.logic_start(middle, low, high, 8, LOGIC)[:2] == (8, False)
+    middle[7] = 810e6
+    assert loopdesign.logic_start(middle, low, high, 8, LOGIC)[:2] == (7, False)
+
+
+def test_gain_slope_is_the_count_difference_times_n():
+    middle, low, high = tables(120e6)
+    # Band 10 at N = 8: 680 and 920 MHz read 54 and 73 counts over 64 cycles.
+    assert loopdesign.logic_start(middle, low, high, 8, LOGIC) == (10, False, (73 - 54) * 8)
+
+
+def test_gain_code_nearest_the_loop_target_both_ways():
+    units = [40, 44, 47, 50, 55, 59, 63, 68, 73, 79, 85, 91, 99, 107, 115, 123]
+    logic = {"LOOP_TARGET": 7941, "units": units}
+    assert loopdesign.logic_gain_code(160, logic) == 3     # 8000 against 7520 and 8800
+    assert loopdesign.logic_gain_code(144, logic) == 4     # 7920
+    assert loopdesign.logic_gain_code(50, logic) == 15     # every product below the target
+    assert loopdesign.logic_gain_code(0, logic) == 0       # no slope, every code equally far
+    assert loopdesign.logic_gain_code(400, logic) == 0     # every product above the target
 
 
 def test_search_refuses_short_tables():
     middle, low, high = tables(80e6)
     with pytest.raises(ValueError):
-        loopdesign.search_band(middle[:15], low, high, 800e6)
+        loopdesign.logic_start(middle[:15], low, high, 8, LOGIC)
     with pytest.raises(ValueError):
-        loopdesign.search_band(middle, low, [float("nan")] + high[1:], 800e6)
+        loopdesign.logic_start(middle, low, [float("nan")] + high[1:], 8, LOGIC)
