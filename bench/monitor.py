@@ -172,6 +172,8 @@ class Monitor(Chain):
     decision follows from them.
     """
 
+    offsets_measured = True
+
     def __init__(self, env, directory):
         super().__init__(env, directory)
         self.spacings = {}        # (pair, skew, width, code) -> rising and mean spacing, deg; early and late duty, %

@@ -286,6 +286,11 @@ class Chain:
     codes, from runs with the comparator unclocked and the legs started near their settled values.
     """
 
+    # Readings at fixed codes miss their expected deviation by the same amount every time,
+    # which offsets against the expected deviation absorb. Searches predict it from a line
+    # instead, and keep their offsets against the deviation measured.
+    offsets_measured = False
+
     def __init__(self, env, directory):
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
             if not env.get(key):
@@ -378,8 +383,9 @@ class Chain:
         """Runs with the comparator unclocked until the legs are near settled at the clock time.
 
         expected is the deviation that the run should show. The legs start at its ideal averages moved by the
-        offsets found in earlier runs against their own expected deviation. The reading's difference is
-        la - lb, corrected to no residual, and its deviation is the one measured on the phases.
+        offsets found in earlier runs, against the deviation measured in them when offsets_measured is set,
+        else against the one expected. The reading's difference is la - lb, corrected to no residual, and
+        its deviation is the one measured on the phases.
         """
         start_a, start_b = self._start(kind, chop, subject, expected)
         changes = changes | {"chop": int(chop), "tclk": CLOCK_S + 2e-9}
@@ -421,10 +427,11 @@ class Chain:
             start_b -= error_b / self.gain_b
         else:
             raise BenchError(f"legs not settled after {SETTLE_ATTEMPTS} runs ({kind} {subject}, chop {chop})")
-        ideal = self._ideal(kind, chop, expected)
+        deviation = self.deviation(t, data, kind, subject)
+        ideal = self._ideal(kind, chop, deviation if self.offsets_measured else expected)
         zero = (start_a - error_a / self.gain_a - ideal[0], start_b - error_b / self.gain_b - ideal[1])
         self.start_offsets.setdefault((kind, chop, subject), []).append(zero)
-        return Reading(t, data, difference, (la + lb) / 2, self.deviation(t, data, kind, subject))
+        return Reading(t, data, difference, (la + lb) / 2, deviation)
 
     # Comparator threshold
 
