@@ -180,8 +180,8 @@ class Monitor(Chain):
         self.delays = {}          # (pair, code) -> trimmed chain's (rise, fall) delay, s
         self.inputs = {}          # (kind, subject, chop, skew, width) -> {code: settled comparator input, V}
         self.deviations = {}      # (kind, subject, skew, width) -> {code: mean spacing less 90 deg or duty less 50 %}
-        self.commons = {}         # kind -> legs' common mode of every reading, V
-        self.thresholds = {}      # kind -> idle legs' threshold and its bracket's half-width in chop 0 and 1, V
+        self.commons = []         # legs' common mode of every reading, V
+        self.thresholds = []      # idle legs' threshold and its bracket's half-width in chop 0 and 1, V
         self.per_code = {}        # kind -> [size of the input change a code, V]
         self.nulls = {}           # context -> fractional null code
         self.gain_points = []     # (mean spacing, deg; settled input, V) of pairs in chop 0
@@ -302,24 +302,25 @@ class Monitor(Chain):
             self._record(reading.t, reading.data, subject, code, skew, width)
             if chop == 0:
                 self.gain_points.append((90.0 + reading.deviation, reading.difference))
-        self.commons.setdefault(kind, []).append(reading.common)
+        self.commons.append(reading.common)
         self.inputs.setdefault((kind, subject, int(chop), float(skew), float(width)), {})[int(code)] = reading.difference
         self.session.log.write(f"* read {kind} {subject} chop {chop} skew {skew:+.1f} width {width:+.2f} code {code}: "
                                f"{reading.difference:.6f} V, deviation {reading.deviation:+.4f}\n")
         return reading.difference
 
-    def comparator_threshold(self, kind):
-        """Threshold of the comparator in fx - fxn for searches of a kind, from one bisection in each chop state
-        with the idle legs at the common mode of that kind's readings so far.
+    def comparator_threshold(self):
+        """Threshold of the comparator in fx - fxn, from one bisection in each chop state with the idle legs at
+        the common mode of the readings so far.
 
         The idle legs relax toward the rails and move the input during the decision, by about 1 mV at tt,
         one way in chop 0 and the other in chop 1. Settled legs do not move, so they meet the mean of the two.
-        A duty reading sits about 70 mV above a pair reading in common mode, so each kind has its own.
+        In two mismatch samples at tt the mean moved by 0.08 and 0.15 mV between the common modes of duty
+        and pair readings (0.80 and 0.74 V), which the chop removes like an offset, so one threshold serves both.
         """
-        if kind not in self.thresholds:
-            common = float(np.mean(self.commons[kind])) if self.commons.get(kind) else None
-            self.thresholds[kind] = [self.threshold_bracket(THRESHOLD_STEPS, common, chop) for chop in (0, 1)]
-        return float(np.mean([value[0] for value in self.thresholds[kind]]))
+        if not self.thresholds:
+            common = float(np.mean(self.commons)) if self.commons else None
+            self.thresholds = [self.threshold_bracket(THRESHOLD_STEPS, common, chop) for chop in (0, 1)]
+        return float(np.mean([value[0] for value in self.thresholds]))
 
     def _per_code(self, kind, chop, rising):
         """Expected input change a code: the mean size measured in earlier searches of this kind, else the nominal
@@ -341,7 +342,7 @@ class Monitor(Chain):
         if not inputs:
             first = (low + high + 1) // 2 if start is None else min(max(int(start), low), high)
             self.read(kind, subject, chop, first, skew, width)
-        threshold = self.comparator_threshold(kind)
+        threshold = self.comparator_threshold()
         while True:
             try:
                 code = search(lambda trial: decision(inputs, threshold, chop, rising, trial), low, bits, rising)
@@ -500,10 +501,10 @@ def main():
             steps = monitor.step_table("iq")
             figures.append(("step_deg", max(abs(value) for value in steps.values()) / PERIOD * 360.0))
         figures.append(("gain_mv_per_deg", monitor.spacing_gain() * 1e3))
-        for kind, idle in sorted(monitor.thresholds.items()):
-            figures += [(f"comp_offset_{kind}_mv", monitor.comparator_threshold(kind) * 1e3),
-                        ("comp_offset_resolution_mv", max(value[1] for value in idle) * 1e3),
-                        ("comp_offset_drift_mv", (idle[0][0] - idle[1][0]) / 2 * 1e3)]
+        idle = monitor.thresholds
+        figures += [("comp_offset_mv", monitor.comparator_threshold() * 1e3),
+                    ("comp_offset_resolution_mv", max(value[1] for value in idle) * 1e3),
+                    ("comp_offset_drift_mv", (idle[0][0] - idle[1][0]) / 2 * 1e3)]
         figures.append(("runs", monitor.session.runs))
     finally:
         monitor.close()

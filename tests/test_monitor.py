@@ -213,8 +213,8 @@ def scripted_monitor(nulls, rising=True, per_code=0.007, threshold=0.001, drift=
     """
     bench = monitor.Monitor.__new__(monitor.Monitor)
     bench.vdd = 1.8
-    bench.inputs, bench.deviations, bench.per_code, bench.nulls, bench.thresholds = {}, {}, {}, {}, {}
-    bench.commons = {}
+    bench.inputs, bench.deviations, bench.per_code, bench.nulls = {}, {}, {}, {}
+    bench.commons, bench.thresholds = [], []
     bench.duty_codes = {phase: 32 for phase in ("i", "q", "ib", "qb")}
     bench.session = types.SimpleNamespace(log=io.StringIO())
     bench.reads = []
@@ -223,7 +223,7 @@ def scripted_monitor(nulls, rising=True, per_code=0.007, threshold=0.001, drift=
     def read(kind, subject, chop, code, skew=0.0, width=0.0):
         value = line(nulls[chop], chop, rising, per_code, threshold)(code)
         bench.reads.append((chop, code))
-        bench.commons.setdefault(kind, []).append(0.8 if kind == "pair" else 0.87)
+        bench.commons.append(0.8 if kind == "pair" else 0.86)
         bench.inputs.setdefault((kind, subject, chop, float(skew), float(width)), {})[code] = value
         return value
 
@@ -258,12 +258,11 @@ def test_duty_search_loads_the_mean_code():
     assert bench.duty_codes["q"] == 9 and bench.duty_codes["i"] == 32
 
 
-def test_duty_and_pair_searches_take_thresholds_at_their_own_common_mode():
+def test_threshold_is_taken_at_the_common_mode_of_the_first_readings():
     bench = scripted_monitor({0: 7.6, 1: 9.2}, rising=False)
     bench.calibrate_duty("i")
     bench.read_pair("qbi")
-    bench.calibrate_duty("q")
-    assert [bracket[1:] for bracket in bench.brackets] == [(0.87, 0), (0.87, 1), (0.8, 0), (0.8, 1)]
+    assert [bracket[1:] for bracket in bench.brackets] == [(pytest.approx(0.86), 0), (pytest.approx(0.86), 1)]
 
 
 def test_threshold_is_measured_once_in_each_chop_state():
@@ -277,7 +276,7 @@ def test_threshold_is_measured_once_in_each_chop_state():
 def test_searches_take_the_mean_of_the_idle_thresholds(drift):
     bench = scripted_monitor({0: 64.9, 1: 64.9}, drift=drift)
     assert bench.read_pair("iq") == {"code_chop0": 64, "code_chop1": 64, "code": 65}
-    assert bench.comparator_threshold("pair") == pytest.approx(0.001)
+    assert bench.comparator_threshold() == pytest.approx(0.001)
 
 
 def test_expected_deviation_from_the_readings_so_far():
