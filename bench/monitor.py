@@ -26,9 +26,7 @@ DELAY_PER_CODE_S = 3e-12   # above the largest step at any corner
 # At 20 ps single steps read up to 1 ps off. Against 5 ps, 10 ps moved every step of
 # the table by under 0.02 deg at tt (0.05 deg allowed) and takes 40 % less time.
 DELAY_STEP_S = 10e-12
-# 0.3 mV, against 6 to 12 mV a code. The chop removes an error of the threshold that
-# both states share, so it moves no chopped code.
-THRESHOLD_STEPS = 6
+THRESHOLD_STEPS = 8        # 0.08 mV, against 6 to 12 mV a code
 CODES_PER_SEARCH = 8
 NOMINAL_STEP_DEG = 0.3
 NOMINAL_DUTY_STEP_PCT = 0.2
