@@ -56,3 +56,19 @@ from CI.
 ## Run
 `signoff sim signoff/keaquad.toml model --corner ff` before and after, and `--corner tt` after. The trim windows were compared on the
 trims run of an earlier development run at ss.
+
+## Second round
+The bench took 17.6 minutes of CPU at tt before this round (commit 69de90b), against 12. Its laps were
+the oscillator sweep 2.79, the PFD and pump transfer with its delays 5.65, the trims and ring 2.65 and
+the monitor extraction 5.69 minutes. The PFD and pump deck carried a second bias and pump through every
+transient for two operating points, ran the reference up to a reference period late to meet fb, and the
+loop figures left out the capacitance on vctrl, whose run had to be added.
+
+The PFD and pump runs now hold the DC pump only in their short first run, run on KLU, and start the
+divider's clock late instead of the reference. The trims and the ring run on KLU, and the oscillator sweep
+uses device bypass and the short start-up of `osc.sweep`, each within the tolerances in `doc/model.md`.
+A shorter ring run, a 10 ps step or one cycle less of the PFD and pump runs each moved a figure past its
+tolerance and were not taken. At the same load the transfer costs about 40 % less and the sweep about a
+third less, but the one-run capacitance measurement adds 1.5 minutes, and on a machine loaded to 5 to 8
+the bench took 25.0 and 23.5 minutes at tt and ss, of which 13.0 and 12.7 outside the monitor extraction
+and the cold start. The bench is still over its time.
