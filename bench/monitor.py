@@ -24,7 +24,7 @@ DELAY_REACH_S = 1.8e-9     # longest chain delay at any corner and code, with ma
 DELAY_MARGIN_S = 0.1e-9    # past the delay of the nearest code timed
 DELAY_PER_CODE_S = 3e-12   # above the largest step at any corner
 # At 20 ps single steps read up to 1 ps off. Against 5 ps, 10 ps moved every step of
-# the table by under 0.02 deg at tt (0.05 deg allowed) and takes 40 % less time.
+# the table by under 0.02 deg at tt and ss (0.05 deg allowed) and takes 40 % less time.
 DELAY_STEP_S = 10e-12
 THRESHOLD_STEPS = 8        # 0.08 mV, against 6 to 12 mV a code
 CODES_PER_SEARCH = 8
