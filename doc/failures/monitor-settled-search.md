@@ -39,7 +39,7 @@ The after runs are commit 587a9c3 at tt, 3d4256a at ss, and at ff 8285df6 with t
 | Largest trim step (deg) | 0.381 | 0.371 | 0.519 | 0.263 |
 | Fall-to-rise ratio | 1.020 | 1.018 | 1.092 | 1.003 |
 
-Every search at tt ended one code lower than before, the unsettled second section above. The earlier largest steps at 5 ps were 0.526 deg at ss (development run) and 0.270 deg at ff (CI run of 80bc745), 0.007 deg above the 10 ps figures. A search reads 2 codes in each chop state except the first one at a new skew, which reads 3 or 4 when the step at the centre differs from the mean step (ff, -10 deg). The bench stays above the 10 minutes a corner aimed at. At tt the readings take 53 % of the time, the step table 35 % and the thresholds 11 %.
+Every search at tt ended one code lower than before, the unsettled second section above. A last tt run at commit 63ab5fc gave every figure the same in 73 runs (139421 Newton iterations, 14.4 minutes under a heavier load). The earlier largest steps at 5 ps were 0.526 deg at ss (development run) and 0.270 deg at ff (CI run of 80bc745), 0.007 deg above the 10 ps figures. A search reads 2 codes in each chop state except the first one at a new skew, which reads 3 or 4 when the step at the centre differs from the mean step (ff, -10 deg). The bench stays above the 10 minutes a corner aimed at. At tt the readings take 53 % of the time, the step table 35 % and the thresholds 11 %.
 
 Two mismatch samples were run at tt through the bench's own environment, with the run folder's header switched to the kit's mismatch and seeds 1 and 7 (SIGNOFF_SEED set, so the bench reads +-10 deg after the duty searches of I and Q). They ran with a threshold for duty and one for pair readings, each at its own common mode, which moved the mean threshold by 0.15 and 0.08 mV. The bench now takes one threshold at the common mode of the first readings. No pair reading of either run lies within 0.58 mV of either threshold, so every decision, and with it every figure below, is the same for the present bench. That was read from the logs and not rerun.
 
