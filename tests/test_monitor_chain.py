@@ -101,3 +101,77 @@ def test_deck_orders_the_idle_bit_after_m2():
     assert ".include header.spice" in text and ".include cells.spice" in text
     for phase in monitor_chain.PHASES:
         assert f"Cspine_{phase} ph_{phase} 0 150f" in text
+
+
+# READINGS
+
+def phase_data(delays, duties=None, stop=None):
+    """Phase waveforms at 800 MHz with 20 ps edges, each phase delayed and at its own duty."""
+    stop = monitor_chain.READ_STOP_S if stop is None else stop
+    t = np.linspace(0, stop, 40001)
+    duties = duties or {}
+    return t, {f"v(ph_{phase})": square(t, delay, duties.get(phase, 0.5)) for phase, delay in delays.items()}
+
+
+def bare_chain():
+    bench = monitor_chain.Chain.__new__(monitor_chain.Chain)
+    bench.vdd = 1.8
+    return bench
+
+
+def test_deviation_of_a_pair_is_its_mean_spacing_less_90_deg_in_both_orders():
+    t, data = phase_data({"i": 0.2e-9, "q": 0.2e-9 + PERIOD * 92 / 360})
+    assert bare_chain().deviation(t, data, "pair", "iq") == pytest.approx(2.0, abs=0.02)
+    late = phase_data({"i": 0.2e-9, "q": 0.2e-9 + PERIOD * 92 / 360}, {"q": 0.51})
+    assert bare_chain().deviation(*late, "pair", "iq") == pytest.approx(2.0 + 1.8, abs=0.02)
+    assert bare_chain().pair_spacing(*late, "iq") == (pytest.approx(92.0, abs=0.02), pytest.approx(95.6, abs=0.02))
+    t, data = phase_data({"qb": 0.2e-9 + PERIOD * 3 / 4, "i": 0.2e-9 + PERIOD * 0.99})
+    assert bare_chain().deviation(t, data, "pair", "qbi") == pytest.approx(-3.6, abs=0.02)
+
+
+def test_deviation_of_a_duty_and_missing_edges_fail():
+    t, data = phase_data({"ib": 0.8e-9}, {"ib": 0.52})
+    assert bare_chain().deviation(t, data, "duty", "ib") == pytest.approx(2.0, abs=0.02)
+    with pytest.raises(KeyError):
+        bare_chain().deviation(t, data, "duty", "qb")
+    t, data = phase_data({"ib": 0.8e-9}, stop=monitor_chain.SETTLE_S)
+    with pytest.raises(monitor_chain.BenchError):
+        bare_chain().deviation(t, data, "duty", "ib")
+
+
+def test_ideal_leg_inputs_swap_with_chop():
+    assert bare_chain()._ideal("pair", 0, 9.0) == pytest.approx((0.99, 0.81))
+    assert bare_chain()._ideal("pair", 1, 9.0) == pytest.approx((0.81, 0.99))
+    assert bare_chain()._ideal("duty", 0, -1.0) == pytest.approx((0.882, 0.918))
+
+
+# THRESHOLD
+
+def scripted_threshold(threshold, drift=-0.0017, unresolved=None):
+    bench = bare_chain()
+    bench.runs = []
+
+    def run(difference, common, chop):
+        bench.runs.append((difference, common, chop))
+        at_clock = difference + drift
+        if unresolved is not None and abs(at_clock - unresolved) < 1e-4:
+            return at_clock, None
+        return at_clock, at_clock > threshold
+    bench.threshold_run = run
+    return bench
+
+
+@pytest.mark.parametrize("threshold", [0.0009, -0.0025, 0.0121])
+def test_threshold_bracket_finds_a_known_threshold_in_the_input_at_the_clock(threshold):
+    bench = scripted_threshold(threshold)
+    centre, half = bench.threshold_bracket(8, 0.74, 1)
+    assert centre == pytest.approx(threshold, abs=1e-4) and 0 < half <= 0.08e-3
+    assert len(bench.runs) == 10 and all(run[1:] == (0.74, 1) for run in bench.runs)
+
+
+def test_threshold_bracket_fails_outside_its_range_and_stops_on_a_balanced_comparator():
+    with pytest.raises(monitor_chain.BenchError):
+        scripted_threshold(0.030).threshold_bracket(8)
+    bench = scripted_threshold(0.0, drift=0.0, unresolved=0.0)
+    assert bench.threshold_bracket(8) == (pytest.approx(0.0), 0.0)
+    assert len(bench.runs) == 3
