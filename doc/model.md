@@ -145,3 +145,157 @@ with calibration fail.
 |---|---|---|
 | `tb_step`, 100 reference cycles | 0.6 s | 0.01 s, after a 42 s build |
 | `tb_coldstart`, reset to settled and 64 cycles measured | 22 to 29 s | 1.2 s, after a 37 s build |
+## Model bench
+
+`bench/model.py` measures every parameter of the file at one corner from block runs, computes the loop
+figures, and runs the cold start. The block runs are in `bench/blockruns.py`, except for the oscillator
+sweep (`bench/osc.py`), the PFD and pump transfer (`bench/pump.py`) and the monitor extraction
+(`bench/monitor_extraction.py`).
+
+| Run | What it measures | Parameters |
+|---|---|---|
+| Support | presets and hold path by operating points, the filter alone by AC, the bias start by a transient | preset_v, hold_r_ohm, filter_r_ohm, filter_c_f, bias_settle_s |
+| Oscillator | every band at vss, the window ends and the three presets, and the bands near 600 to 800 MHz at every window point | vctrl_points_v, band_freq_hz_0 to 15 |
+| Pump currents | up and down currents by operating points at the middle preset, every N and gain code | icp_a_n6, icp_a_n7, icp_a_n8 |
+| PFD and pump | net charge over two reference cycles at 0, +-5, +-10 and +-20 ps, at the 800 MHz lock point and the gain code chosen for N = 8 | pump_mismatch, pump_offset_s, pump_gain, pfd_reset_s |
+| Loop delay | reference edge to half the pump current, fb 1 ns late | pfd_delay_s |
+| Divider | clock through a tap at 800 MHz, N = 8, PFD as load | div_delay_s |
+| Trims | duty and skew chains side by side at 800 MHz, each with spine buffer and 150 fF | duty_shift_pct, skew_delay_s |
+| Ring with trims | ring, converters, taps, divider and four chains at the 800 MHz lock point | phase_offset_deg, duty_untrimmed_pct |
+| Capacitance on vctrl | the loaded ring, the idle pump and the released hold, vctrl stepped by 20 mV | filter_c3_f, with the filter's own C3 |
+| Monitor | leg and comparator runs of the monitor extraction | leg_tau_s, comp_offset_v, mon_* |
+
+### Start-up choices
+
+For each N the bench takes the band and gain code as `kq_ctrl` picks them, with the counts, targets and
+pump table read from `rtl/kq_ctrl.sv`:
+- a binary search from band 8 at the middle preset, counting fb over 32 reference cycles, which keeps a
+  trial's bit when it counts above 32, and then takes the trial whose count lies nearest 32
+- one band step when the low preset counts above 64 or the high preset below 64 over 64 cycles
+- the gain code whose table entry times the count difference between the presets (times N) lies nearest
+  the logic's loop target
+
+The counts are whole fb periods, and in the logic each can land one count either side, so the loop figures
+are taken at every code that a count difference one off gives. The bench used to follow the binary
+search to its end and to set the code from the measured currents, which at ss picked band 0 and code 0 at
+N = 8 where the model's cold start settled on band 1 and code 3.
+
+The credited window of the chosen band is the stretch around the presets where the local gain stays within
+0.7 to 1.4 of the secant between the presets. `bandwidth_mhz` and `phase_margin_deg` are printed at both of
+its ends for every such code, with the measured filter, C3 with the rest of the load on vctrl, and a loop
+delay of half a reference period plus the measured loop and divider delays.
+
+### PFD and pump as the loop drives them
+
+The PFD and pump transfer gives the model its pump offset, so it is driven as in the core. The reference
+comes through the loop bench's two inverters and fb from `kq_div`, whose clock runs at N fref through two
+more. A phase error moves the divider's clock, and every run checks that fb lands where its error puts it.
+The offset is the phase error, read between the mid-level crossings of both PFD inputs as the loop bench
+reads its own, at which the net charge crosses zero. The run takes the band's 800 MHz lock point from the
+oscillator table and the gain code that the start-up would choose. In the loop bench, `loop_params` runs the
+same transfer at the loop's own corrected preset and gain code.
+
+A first run of two fb periods finds the divider's edges and gives the static up and down currents from a
+second pump beside it. The divider's first edge out of its operating point comes 4.5 ps early (tt), so the
+reference is aligned to the sequence from the second edge on. The divider's clock then starts a whole
+number of cycles late, so that the reference's first edge waits less than a clock cycle for fb, where it
+waited up to a reference period before.
+
+### Capacitance on vctrl
+
+C3 in the parameter file and in the loop equations is the filter's own C3 plus the rest of the
+capacitance on vctrl: the ring's tail gates, the idle pump's output and buffer input, and the released hold.
+One run holds the ring with its duty trims and divider, the idle pump and the released hold, with vctrl
+from a source through a kit resistor and about 1 pF of kit capacitor behind an ammeter, which stands in for
+the filter's C3 in the ripple. vctrl is stepped by 20 mV at 26 ns. The charge into vctrl runs from the last
+ring edge before the step to each ring edge from 12 ns after it, so whole ring periods cancel the ring's
+own kicks. The mean current over the ring periods of the 10 ns before the step is taken out as leakage.
+
+The charge after the step swings about its final value with a period of about 17 ns, by a fifth at first
+(tt), so the bench takes the mean over the edges of the 40 ns after the step, where one end edge would read
+up to 0.02 pF off. The two runs that the loop bench used before (with and without the step) took 85 to 89 s
+a corner. With vctrl on the source itself the deck with the phase chains did not find its operating point
+at tt, which is why the resistor is there.
+
+### Solver settings and tolerances
+
+Each setting that saves time was kept only where the printed figures agree with the default solver within
+the tolerance below (tt unless stated).
+
+| Run | Setting | Difference | Tolerance kept |
+|---|---|---|---|
+| PFD and pump | KLU | charge 0.0002 fC (0.01 ps of Icp) | 0.1 ps of offset, 0.5 % of gain |
+| PFD and pump | DC pump moved to the first run, reference aligned by the divider's clock | offset 0.02 ps, gain 0.02 %, net charge 0.02 ps of Icp | as above |
+| PFD and pump | device bypass | charge 17 fC | not kept |
+| PFD and pump | 10 ps time step in place of 5 ps | offset 0.55 ps | not kept |
+| PFD and pump | one reference cycle less before the measured two | offset 0.07 ps, gain 0.3 % (tt), 0.6 % (ss) | not kept |
+| Trims | KLU | 0.0001 % of duty, 0.001 ps of delay | 0.01 %, 0.1 ps |
+| Ring with trims | KLU | 0.0001 deg, 0.0001 %, 0.2 ppm | 0.05 deg, 0.02 %, 10 ppm |
+| Oscillator | device bypass and the short start-up of `osc.sweep` | band frequency 0.021 %, window end and lock point 0.22 mV, local gain 0.055 % | 0.05 %, 1 mV, 1 % |
+
+The ring's phases are still moving at the end of its 30 ns run (Q at -0.030 deg over 18 to 30 ns against
+-0.081 over 14 to 22 ns), so the run is not shortened.
+
+### loop_params
+
+`loop_params(env, directory, vdd, band, gain, vctrl_lock, n=8)` gives the loop bench the model's parameters
+for its step comparison. It runs the support, pump currents, PFD and pump transfer at five errors, loop delay,
+divider and capacitance runs at the loop's band, gain code and corrected preset. `tb_step` reads one band, so
+only that band is swept, at vss and every window point, and its curve stands in every band's line.
+
+### Results
+
+The table gives the figures of `signoff sim signoff/keaquad.toml model --corner C` at commit 4f63ede, each
+run in a clone of its own (build/signoff/keaquad.sim.model/spec/model/C/ there). Bandwidth, margin and spur
+give the range over N = 6, 7 and 8, both window ends and every candidate gain code.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, N = 6, 7, 8 | 8, 6, 4 | 3, 2, 1 | 15, 12, 10 |
+| Gain codes, N = 6, 7, 8 | 7 to 8, 5 to 7, 3 to 4 | 4 to 5, 3 to 4, 1 to 3 | 10 to 11, 8 to 9, 7 to 9 |
+| Model cold start, N = 8: band, code | 4, 4 | 1, 1 | 10, 8 |
+| Bandwidth at the window ends (MHz) | 2.94 to 3.46 | 3.83 to 4.49 | 2.54 to 3.01 |
+| Phase margin at the window ends (deg) | 64.05 to 64.26 | 63.14 to 64.24 | 59.67 to 61.34 |
+| Spur (dBc) | -76.4 to -73.1 | -74.1 to -71.1 | -76.7 to -73.4 |
+| Pump offset at the N = 8 lock point (ps) | +7.69 | +10.50 | +6.69 |
+| pump_gain | 1.086 | 1.089 | 1.101 |
+| C3 of the filter, rest on vctrl (pF) | 1.222, 0.182 | 1.373, 0.188 | 1.080, 0.182 |
+| Settle from cold start (us) | 37.77 | 37.53 | 37.61 |
+| Spacing after calibration (deg) | 89.60 to 90.42 | 89.85 to 90.21 | 89.70 to 90.29 |
+| Duty after calibration (%) | 50.28 to 50.33 | 50.63 to 50.73 | 49.55 to 49.67 |
+
+Every row that the bench holds is met at the three corners. The model's cold start picked a code inside
+the bench's candidates at every corner. The lowest bandwidth is 2.54 MHz at ff, N = 7, with code 8 at the
+low end of its candidates and the local gain at 0.7 of the secant, 1.6 % above the limit.
+
+The settle time was 35.9 us at tt before these changes and 37.8 us after them. The logic's calibration
+changed between the two runs (a one-sided second chop pass and a repeated decision at an end code), and
+40 us is the limit.
+
+### Bench time
+
+The laps are CPU minutes of the bench and its ngspice processes (`lap_<step>_min`), with the wall minutes of
+the whole run. The machine carried a load of 5 to 8 on its 8 cores during these runs, against about 4 for
+the first tt run (commit 69de90b, before these changes), so the laps of different runs compare only
+roughly.
+
+| Lap (CPU minutes) | tt before | tt | ss | ff |
+|---|---|---|---|---|
+| support | 0.05 | 0.07 | 0.08 | 0.06 |
+| oscillator | 2.79 | 3.10 | 2.34 | 5.00 |
+| pump_currents | 0.19 | 0.19 | 0.30 | 0.25 |
+| pfd_pump, delays | 5.65 | 3.59, 0.70 | 4.96, 0.43 | 2.81, 0.44 |
+| trims, ring | 2.65 | 1.33, 2.47 | 1.17, 1.71 | 0.92, 1.61 |
+| vctrl_load | not run | 1.50 | 1.70 | 1.02 |
+| monitor | 5.69 | 11.30 | 9.94 | 10.29 |
+| cold_start | 0.59 | 0.76 | 0.86 | 0.73 |
+| Whole bench, CPU | 17.6 | 25.0 | 23.5 | 23.1 |
+| Whole bench, wall | 18.2 | 25.3 | 23.7 | 23.2 |
+
+Runs side by side at the same load give the savings of each change:
+- the PFD and pump runs without the DC pump took 28 % less CPU a run, and KLU about 15 % less again
+- the reference aligned by the divider's clock cut each run from 48 to about 41 ns at tt
+- device bypass and the short start-up cut the oscillator sweep from 3.11 to 2.11 minutes at tt
+
+The bench is still over its 12 minutes at every corner. Without the monitor extraction and the cold start
+it took 12.9 (tt), 12.7 (ss) and 12.1 (ff) minutes in these runs.

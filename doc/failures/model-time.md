@@ -70,5 +70,5 @@ uses device bypass and the short start-up of `osc.sweep`, each within the tolera
 A shorter ring run, a 10 ps step or one cycle less of the PFD and pump runs each moved a figure past its
 tolerance and were not taken. At the same load the transfer costs about 40 % less and the sweep about a
 third less, but the one-run capacitance measurement adds 1.5 minutes, and on a machine loaded to 5 to 8
-the bench took 25.0 and 23.5 minutes at tt and ss, of which 13.0 and 12.7 outside the monitor extraction
-and the cold start. The bench is still over its time.
+the bench took 25.0, 23.5 and 23.1 minutes at tt, ss and ff, of which 12.9, 12.7 and 12.1 outside the
+monitor extraction and the cold start. The bench is still over its time.
