@@ -553,7 +553,8 @@ def run_figures(t, data, vdd):
 
 
 def solver_differences(reference, trial):
-    """Differences of two run_figures results in the units of SOLVER_TOLERANCES, and whether both lock."""
+    """Differences of two run_figures results in the units of SOLVER_TOLERANCES. Runs that differ in lock
+    fail."""
     if reference["locked"] != trial["locked"]:
         raise BenchError("one run locks and the other does not")
     spacing = np.subtract(trial["spacing"], reference["spacing"])
