@@ -20,7 +20,7 @@ Two faults came to light on the way. A decision was read on fx - fxn at the cloc
 - Each search reads the settled leg difference (the model extraction's runs, started near settled and corrected for the residual) only at the codes around its null. A code read is decided by its difference against the threshold. A code not read takes the decision of a read code beyond the null on its side, because the difference moves one way with the code. The next code read is the unread one of the two codes around the null interpolated from the codes so far. The search itself is the calibration's, so windows and clamping are as the logic has them. It reads 2 codes in most chop states and at most 4.
 - The threshold is bisected once in each chop state with the idle legs at the common mode of the readings, and the mean of the two is used in both states.
 - Codes that no reading visited get an edge run of a reading's length, so every spacing is timed on the same cycles.
-- The step table's runs stop 0.1 ns (plus 3 ps a code) past the delay of the nearest code timed, and after the rising edge when the falling one is not needed. They run at 10 ps instead of 5 ps. Against 5 ps in the same run, that moved every step of the table by under 0.02 deg at tt and ss, the largest step from 0.3806 to 0.3706 deg at tt and from 0.5215 to 0.5203 deg at ss, and the fall-to-rise ratio from 1.0204 to 1.0178 and from 1.0921 to 1.0923.
+- The step table's runs stop 0.1 ns (plus 3 ps a code) past the delay of the nearest code timed, and after the rising edge when the falling one is not needed. They run at 10 ps instead of 5 ps. Against 5 ps in the same run, that moved every step of the table by under 0.02 deg at tt and ss, the largest step from 0.3806 to 0.3706 deg at tt and from 0.5215 to 0.5203 deg at ss, and the fall-to-rise ratio from 1.0204 to 1.0178 and from 1.0921 to 1.0923. The ss comparison timed its edges at 0.9 V rather than at half of the 1.71 V supply, the same in both tables.
 - The leg time constant is read with the phases held and 200 ps steps (49.949 against 49.950 ns at tt), since the idle mux holds a and b whatever the phases do.
 - A corrected reading stands at up to 25 mV of residual, where corrected readings at 12 to 41 mV came within 0.33 mV of settled reruns at tt and ss.
 - Device bypass was tried on four settled readings at tt. It cut the device load time by a third but moved a settled difference by up to 1.1 mV and a rising spacing by up to 0.07 deg, beyond the 0.05 deg allowed, so it is not used. KLU stays.
