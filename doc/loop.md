@@ -254,51 +254,51 @@ measured pump currents, for `bench/plot_lock.py`.
 
 ### CPU time
 
-The loop deck keeps its 0.2 ns step, its 60 reference cycles and its 25 ps step cap. At ff it takes 36129
-time points (30692 accepted, 5437 rejected) and 178457 Newton iterations. In the CI run that was 1838 s of
-analysis, of which device load took 68 %, matrix factor 18 % and matrix solve 8 % (`rusage all`), and the
-deck's own CPU (`loop_run_min`) was 26.2, 22.4 and 30.6 minutes at tt, ss and ff.
+Every run of the bench goes one after another in one process. Sign-off counts a bench as one core and starts
+the three loop benches together, and with the paired oscillator and pump runs and the block runs beside the
+loop deck, 9 to 10 processes had shared the 8 cores. The bench prints `wall_min` and `cpu_min` for the whole
+bench and `loop_run_min` for the loop deck's process alone, and it writes the wall time of each part to its
+log and to `loop_summary.json`.
 
-KLU in place of Sparse was run on the first 30 ns of the CI run's ff loop deck. It cut the analysis from 156
-to 89 s, but it moved the rising edges of the four phases by up to 3.6 ps and vctrl by up to 36 uV. The
-edge differences change sign from edge to edge without a drift, yet they are enough to change the printed
-lock figures, so the deck stays on Sparse.
+The table compares two tt runs in scratch clones with other runs loading the machine to 7 or 8: the bench of
+commit 69de90b (60 reference cycles, two processes at a time), and the bench with its run length set by the
+model and every run in turn (the bench of commit 37806e2 before `minbreak` was added).
 
-The bench runs two ngspice processes at a time wherever the runs do not depend on each other, because the
-loop rows start last in a sign-off and then run with most cores idle:
-- the two outer presets of the chosen band, together with the 16 pump codes
-- the three runs of the local slope
-- the model's block runs, beside the loop deck
+| Part (wall minutes) | tt, 60 cycles | tt, length from the model |
+|---|---|---|
+| Band search, presets, pump codes, local slope | 3.9 | 5.2 |
+| Pre-runs (two) | 8.0 | 6.8 |
+| Model block runs | 10.1 beside the deck | 10.4 |
+| Model step and first stop | | 0.02 |
+| Loop deck | 25.7 (0.631 us) | 19.4 (0.396 us) |
+| Comparison | | 0.14 |
+| Whole bench (wall, CPU) | 37.7, 46.8 | 41.9, 41.5 |
 
-The block runs need only the band, the gain code and the lock point. The corrected preset already puts the
-divided clock within 0.01 % of the reference, so the block runs take the preset's vctrl as the lock point
-and no longer wait for the loop deck. At ff that vctrl is 0.15 mV above the one the loop settles to, which
-moved `vctrl_load_pf` from 0.1618 to 0.1606 and `pump_offset_ps` from 6.3860 to 6.3864. A run that fails in
-either process fails the bench once the other has ended. `loop_run_min` is the CPU of the loop deck's own
-process, and `cpu_min` covers every process of the bench.
+The deck of the second run took 18168 accepted and 2463 rejected time points and 1158 s of analysis, of
+which device load took 65 %, matrix factor 20 % and matrix solve 9 % (`rusage all`), or 58 ms an accepted
+point on the loaded machine (53 ms in the first run). The pauses of the pipe mode cost nothing that shows.
+The bench is still well over its 25 minutes at tt. The deck is 19 of the 42 minutes, the model's block runs
+10 (`loop_params` sweeps every band for the model's oscillator table), the two pre-runs 7 and the oscillator
+and pump runs of the band search 5.
 
-The oscillator runs keep their 24 ns window after the 20 ns start. We cut the windows of the CI run's stored
-oscillator runs to end at 40, 36 and 32 ns, and the frequencies moved by up to 107, 203 and 439 ppm (at
-ss), which is more than the 100 ppm that the preset is held to.
+KLU and device bypass (off by default in this ngspice) were each run on the first 0.406 us of the first tt
+run's loop deck, against that run's own waveform cut at the same time:
+- KLU: the whole core's operating point failed dynamic gmin, true gmin and source stepping and had not
+  finished its transient operating point after 7.5 minutes of CPU, when the run was stopped. With Sparse the
+  same deck converges by true gmin stepping in about 75 s. The transient itself was not reached.
+- bypass: 865 s of analysis for 18320 accepted points (47 ms a point), but the ring left its preset. At
+  0.406 us the loop was 1.26 ns behind, at 797.84 MHz and 0.9466 V, where Sparse gives 5.9 ps, 799.998 MHz
+  and 0.9500 V. Lock, residual and power (9.316 against 9.363 mW, 0.5 %) all disagree.
 
-The table gives the wall minutes of each part, read from the times of the run folder's files. The CI run
-had eight runs sharing the machine, and the runs after the change had a load of 4 to 8.
-
-| Part (minutes) | tt, CI | tt | ff, CI | ff |
-|---|---|---|---|---|
-| Oscillator runs and pump codes | 7.2 | 5.3 | 6.4 | 4.5 |
-| Pre-runs (two) | 8.2 | 7.7 | 8.5 | 8.7 |
-| Loop deck | 26.4 | 23.2 | 30.7 | 33.0 |
-| Model block runs | 10.2 after the deck | 8.9 beside it | 14.5 after the deck | 15.6 beside it |
-| Whole bench | 52.0 | 36.3 | 60.1 | 46.3 |
-
-At both corners every figure outside the model block runs is the CI run's to the last printed digit. The
-loop deck's own CPU was 23.2 minutes at tt and 32.8 at ff, so at ff it still does not keep under 30 minutes
-on a loaded machine.
+Neither is kept, since each is held to 0.3 ps of residual, 0.1 % of power and 0.05 deg of spacing
+(`SOLVER_TOLERANCES` in `bench/loop.py`, checked with `python3 bench/loop.py --solvers REFERENCE.raw
+TRIAL.raw VDD`).
 
 The short runs were cut earlier as follows:
 - the band search runs each band once
-- each oscillator run stops at 44 ns, which leaves 24 ns (19 periods at 800 MHz) after the 20 ns start
+- each oscillator run stops at 44 ns, which leaves 24 ns (19 periods at 800 MHz) after the 20 ns start.
+  Cutting the CI run's stored oscillator runs to 40, 36 and 32 ns moved their frequencies by up to 107, 203
+  and 439 ppm (at ss), more than the 100 ppm that the preset is held to
 - each pre-run measures the ring from 48 ns on and stops at 72 ns (see the note on the pre-run window)
 - the PFD and pump transfer of the model part runs at five errors, since its charge is straight within
   0.002 fC over +-20 ps
@@ -306,31 +306,51 @@ The short runs were cut earlier as follows:
 ### Results
 
 The table gives the loop bench's figures from `signoff sim signoff/keaquad.toml loop --corner C` on the
-schematic, after the fixes in the notes on the pump offset and the pre-run window. The ss run was made
-before the parabola took the chord's place in the preset estimate, so it needed two pre-runs.
+schematic, in scratch clones while other runs loaded the machine to 7 or 8. The tt run is the bench of
+commit 37806e2 before `minbreak` was added to the loop decks, and the ss and ff runs are that commit.
 
-| Figure | ss | ff |
-|---|---|---|
-| band, gain_code | 1, 1 | 10, 8 |
-| vctrl_preset_v, preset_offset_ppm | 0.96932, -35.8 (two pre-runs, the first at 884.1 ppm) | 1.0525, -25.0 (two pre-runs, the first at -664.1 ppm) |
-| initial_error_ns | 0.204 | 0.199 |
-| locked, phase_error_ps, lock_time_us | 1, 9.02, 0.080 | 1, 11.49, 0.100 |
-| fout_mhz, vctrl_lock_v, power_mw | 799.99, 0.96932, 7.14 | 799.95, 1.0524, 9.91 |
-| pump_offset_ps, pump_gain_frac | 10.79, 1.088 | 6.39, 1.098 |
-| filter_c3_pf, vctrl_load_pf | 1.373, 0.202 | 1.080, 0.166 |
-| settling_10pct_us, model_settling_10pct_us | 0.0689, 0.0721 | 0.2298, 0.2526 |
-| overshoot_pct, model_overshoot_pct | 6.18, 5.42 | 10.82, 10.51 |
-| final_error_ps, model_final_error_ps | +8.20, +3.88 | +5.03, -2.97 |
-| model_error_pct | 12.4 | 9.9 |
-| loop_run_min, cpu_min | 14.0, 28.5 | 20.0, 42.2 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, gain_code | 4, 4 | 1, 1 | 10, 8 |
+| vctrl_preset_v, preset_offset_ppm | 0.94999, -1.1 (two pre-runs, the first at -418.3 ppm) | 0.97116, +44.2 (two pre-runs, the first at -839.2 ppm) | 1.05274, -19.9 (two pre-runs, the first at -354.3 ppm) |
+| initial_error_ns | 0.2012 | 0.2039 | 0.1996 |
+| locked, phase_error_ps, lock_time_us | 1, 7.42, 0.080 | 1, 8.48, 0.080 | 1, 5.78, 0.190 |
+| fout_mhz, vctrl_lock_v, power_mw | 799.994, 0.95003, 9.363 | 799.979, 0.97104, 8.131 | 799.999, 1.05264, 11.04 |
+| model_lock_us, first_stop_us, run_us | 0.269, 0.396, 0.396 | 0.269, 0.397, 0.397 | 0.449, 0.636, 0.636 |
+| pump_offset_ps, pump_gain_frac | 7.64, 1.083 | 10.76, 1.088 | 6.72, 1.099 |
+| filter_c3_pf, vctrl_load_pf | 1.222, 0.196 | 1.373, 0.190 | 1.080, 0.184 |
+| model_error_pct | 4.39 | 4.95 | 7.67 |
+| model_rms_pct, model_crossing_pct, model_gain_pct | 4.39, 1.98, 3.41 | 4.50, 4.54, 4.95 | 7.67, 1.59, 2.94 |
+| model_gain_fit | 1.034 | 0.953 | 0.971 |
+| settled_phase_ps, model_settled_phase_ps | -6.41, -7.87 | -4.93, -3.13 | -2.95, -0.79 |
+| crossing_10pct_us, model_crossing_10pct_us | 0.0767, 0.0782 | 0.0780, 0.0744 | 0.0945, 0.0930 |
+| overshoot_pct, model_overshoot_pct | 2.62, 2.43 | 2.72, 2.79 | 8.66, 10.62 |
+| spacing_deg | 89.95 to 90.08 | 89.87 to 90.09 | 89.93 to 90.08 |
+| duty_pct | 49.29 to 49.35 | 53.54 to 53.57 | 47.97 to 48.08 |
+| loop_run_min, cpu_min, wall_min | 19.2, 41.5, 41.9 | 25.0, 50.6, 51.1 | 43.8, 70.7, 71.2 |
 
-The model error comes from the overshoot at ss (5.42 against 6.18 %) and from the settling at ff (253
-against 230 ns). Over the last 20 cycles the model's error is still 3 to 9 ps below the lock point that the
-pump run gives it (+10.8 ps at ss, +6.4 ps at ff), because both responses carry a slow tail after the step.
-At ff the core's ring ran 664 ppm slower than the loaded oscillator runs at the same vctrl, so ff took two
-pre-runs. tt was not run with these changes. These runs took the pump's charge slope as Icp.
+Every corner held lock at its first look. At tt and ss that look came at 0.396 us, against 0.63 us before.
+At ff the model's undershoot reaches 21.9 ps, past the 20 ps band, so the model holds lock only from 0.449 us
+and the first look came at 0.636 us, while the transistors, which reach 21.1 ps on one edge 0.18 us after
+the step, were inside from 0.19 us and held the window from 0.38 us after the step. The model thus cost ff about 0.24 us of deck, the reverse of the case in
+which a model that locks early would have cut the run short. The 10 % settling time equals the crossing time
+at tt and ss because neither response comes back past 10 % of the step there. At ff the model's undershoot
+(10.62 %) crosses that band and the transistors' (8.66 %) does not, so the settling times read 0.246 and
+0.094 us, which holds nothing. The model settles 1.5 ps below the transistors at tt and 1.8 ps above them at ss. The comparison over
+0.3 us does not grow with the run length, while the same figure read over a whole 0.63 us run would: on the
+first tt run (60 cycles, commit 69de90b) it gives 4.2 % with the run cut at 0.38 us and 12.3 % over all of it,
+where the model's settled phase has moved from -9.1 to +1.1 ps through its R C tail.
+
+The runs needed 42, 51 and 71 minutes at tt, ss and ff, against the 25, 25 and 30 of the budget, with the
+machine loaded by other runs. The pre-runs took 6.8, 11.5 and 13.1 minutes, since the first pre-run was 418,
+839 and 354 ppm off at each corner, and the loop decks 19.4, 25.2 and 44.0 (18168, 17343 and 30455 accepted
+points, 58, 87 and 86 ms a point). The model's block runs took 10.4 minutes at tt and 6.5 and 6.7 at ss and
+ff, after the model bench cut them to the loop's own band.
 
 ### Model against the CI run's transistor loop
+
+This part uses the earlier model error, the larger relative difference of overshoot and of 10 % settling
+time, each against the mean of the last 20 cycles.
 
 The model's step response was rerun against the transistor responses of the CI run of commit c3efade, from
 the loop bench's own parameter files, with pump_gain added from the transfer run of the same bench run.
