@@ -50,7 +50,7 @@ Two mismatch samples were run at tt through the bench's own environment, with th
 
 The two samples ran side by side with other benches, at about 1.7 times the wall time per Newton iteration of the tt run, and stay far above the 6 minutes a sample aimed at. With one threshold a sample runs 20 threshold runs fewer.
 
-The model bench's extraction uses the same readings and took the threshold from chop 0 alone, at half supply. It now takes the mean of both chop states at the common mode of its gain readings. At tt it ran 40 runs (23 readings, 16 threshold runs of 1.6 ns, tau) against 35, with 58543 Newton iterations against 63477, in 8.1 minutes against 5.5 under a heavier load. It is not faster, because the readings, at one run each for 20 of them, were already most of its time, and the second bisection takes what the shorter leg time constant run saves. comp_offset_v went from +0.476 mV to 0.0005 uV, mon_gain_v_per_deg from 24.150 to 24.217 mV/deg (the +2 deg reading now stands at 21 mV of residual), and every pair and duty error moved by under 0.01 deg and 0.001 %.
+The model bench's extraction uses the same readings and took the threshold from chop 0 alone, at half supply. It now takes the mean of both chop states at the common mode of its gain readings. At tt it ran 40 runs (23 readings, 16 threshold runs of 1.6 ns, tau) against 35, with 58543 Newton iterations against 63477, in 8.1 minutes against 5.5 under a heavier load. At ff it ran 39 runs (62014 Newton iterations) in 10.6 minutes, against 12.6 minutes inside the model bench in the CI run of 80bc745. It is not faster, because the readings, at one run each for 20 of them, were already most of its time, and the second bisection takes what the shorter leg time constant run saves. comp_offset_v went from +0.476 mV to 0.0005 uV, mon_gain_v_per_deg from 24.150 to 24.217 mV/deg (the +2 deg reading now stands at 21 mV of residual), and every pair and duty error moved by under 0.01 deg and 0.001 %.
 
 ## Run
 `signoff sim signoff/keaquad.toml monitor --corner tt --samples 0 -j 1` on commit 7352e7a (before) and on the commits above (after), and the same at ss and ff in clones of the tree. The samples ran `bench/monitor.py` with the tt run folder's netlist and a copy of its header with `MC_MM_SWITCH=1` and the seed. The bypass trial, the 5 ps against 10 ps step tables, the tau runs and the extraction ran from scripts with the tt run folder's header and netlist.
