@@ -50,8 +50,8 @@ SOLVER_TOLERANCES = {"residual_ps": 0.3, "power_pct": 0.1, "spacing_deg": 0.05}
 LOOP_SOLVER = ""
 
 # A time point that lands this close ahead of a corner of a source drops the corner as a breakpoint. Without
-# it ngspice stepped 49 fs to reach a corner of the reference in the tt loop run, restarted its step pattern
-# from there, and the shifted grid moved the PFD's pulses enough to kick vctrl by 0.15 mV in one cycle.
+# it ngspice stepped 49 fs to reach a corner of the reference in a tt loop run and restarted its step pattern
+# there, which deepened a vctrl dip already under way (0.29 against 0.23 mV with the same deck).
 MIN_BREAK_S = 1e-12
 STEP_MAX_S = 25e-12
 ENABLE_NEVER_S = 1.0                  # enable edge of a pre-run, far past its stop

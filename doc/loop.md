@@ -207,7 +207,9 @@ The loop deck runs in one ngspice process in pipe mode. The bench pauses it by a
 reads its time, and writes the waveform at each look. A pause set by a count of points leaves the time steps
 as they are, so the saved waveform is the one that an uninterrupted run of the same length gives, point for
 point (checked on a small deck). `stop when time > t` would put a breakpoint at t and restart the time step
-there, so it is not used.
+there, so it is not used. Every loop deck sets `minbreak` to 1 ps, so that a time point landing just ahead
+of a corner of the reference source drops the corner instead of stepping a few fs onto it (see the note on
+the event at the end of the tt loop run).
 
 Lock follows the plan's definition: the divided output within 20 ps of the reference for the last 20
 reference cycles, and the output frequency within 0.1 % of 800 MHz over the same cycles.
