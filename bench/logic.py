@@ -7,6 +7,9 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spice import BenchError  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES_DIR = os.path.join(ROOT, "tests", "cases")
 CORNERS = ("tt", "ss", "ff")
@@ -50,9 +53,6 @@ SIMULATOR_CHATTER = (
     re.compile(r"^- Process time .*$"),
 )
 
-
-class BenchError(Exception):
-    pass
 
 
 # PARAMETER FILE

@@ -12,7 +12,7 @@ import loopdesign  # noqa: E402
 import monitor_extraction as monitor_bench  # noqa: E402
 import osc  # noqa: E402
 import pump  # noqa: E402
-from spice import BenchError, child_cpu_s  # noqa: E402
+from spice import BenchError, child_cpu_s, run_bench  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import run as model_run  # noqa: E402
 
@@ -427,8 +427,4 @@ def show(figures):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, KeyError, OSError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "model")

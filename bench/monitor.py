@@ -10,7 +10,7 @@ import waves  # noqa: E402
 from monitor_chain import (DUTY_BITS, DUTY_CENTRE, EDGE, NOMINAL_DEG, PAIR_PHASES, PAIRS, PERIOD,  # noqa: E402
                            READ_STOP_S, SKEW_BITS, SKEW_CENTRE, START, STEP_MAX_S, TRIMMED, Chain, code_bits,
                            slope)
-from spice import BenchError  # noqa: E402
+from spice import BenchError, run_bench  # noqa: E402
 
 SKEW_WINDOW = 8
 DUTY_WINDOW = 4
@@ -514,9 +514,5 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, KeyError, OSError) as error:
-        print(f"monitor bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "monitor")
 

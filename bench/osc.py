@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
-from spice import BenchError, child_cpu_s, timed_ngspice  # noqa: E402
+from spice import BenchError, child_cpu_s, run_bench, timed_ngspice  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BANDS = range(16)
@@ -374,8 +374,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, KeyError, OSError) as error:
-        print(f"oscillator bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "oscillator")

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import osc  # noqa: E402
-from spice import BenchError  # noqa: E402
+from spice import BenchError, run_bench  # noqa: E402
 
 BAND = 0
 CYCLES = 12
@@ -35,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, KeyError, OSError) as error:
-        print(f"ring bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "ring")

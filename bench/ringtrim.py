@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
-from spice import FAILED_LINE, BenchError  # noqa: E402
+from spice import BenchError, FAILED_LINE, run_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 800e6
@@ -532,8 +532,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, KeyError, OSError) as error:
-        print(f"ringtrim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "ringtrim")

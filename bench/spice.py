@@ -2,6 +2,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
@@ -142,3 +143,13 @@ def side_by_side(calls, workers=2):
         futures = [pool.submit(*call) for call in calls]
         wait(futures)
     return [future.result() for future in futures]
+
+
+def run_bench(main, name):
+    """A bench's main, ending with status 1 and one line on stderr on a bench error, a bad value or a
+    missing file."""
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
