@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault
 below was shown with a failing case, and the plan was changed for it without easing any limit. A second
 reading of the plan added five more cases (S1 to S5). The first closed loop was then read as a review (F1 to
-F7), and the revised plan once more (P1 to P5). A test marked *not built* does not exist yet and stands in
+F7), and the revised plan once more (P1 to P5). The logic, models and corners were read next (T1 to T9), and
+the plan revised for them once more (V1 to V4). A test marked *not built* does not exist yet and stands in
 ``signoff/pending``. Where a row is still missed, its figures are in ``signoff/pending`` and the README.
 
 .. list-table::
@@ -208,4 +209,106 @@ F7), and the revised plan once more (P1 to P5). A test marked *not built* does n
      - Lock when the running fb-minus-reference count has not changed for 256 reference cycles, loss of lock
        at a departure of two.
      - Logic bench cases at 0.5 % and 1.25 %, each from three start phases.
-
+   * - T1
+     - signoff starts runs in the order of the rows, and the loop rows stood last, so the three loop benches
+       began 36 to 42 minutes into the sign-off with most cores idle at the end. With the rows reordered the
+       loop benches took 44 to 52 minutes, because each ran block runs beside its deck on one counted core.
+     - high
+     - The locked rows list the closed loop first. The loop bench runs every ngspice process one after
+       another, so it never takes more than one core.
+     - Bench times and core minutes in the CI log (``bench/bench_times.py``), ``loop.wall_min`` and
+       ``loop.cpu_min``. The loop bench is still over its budget (``loop_cpu`` in ``signoff/pending``).
+   * - T2
+     - The loop deck ran 60 reference cycles (0.63 us) while the lock window was met from 80 to 260 ns.
+     - medium
+     - The model runs the same step first. The transistor run's first look is at the model's lock time and a
+       third, no earlier than 0.3 us, and the run goes on five reference cycles at a time in pipe mode until
+       the transistors' last 20 edges are within 20 ps, up to 0.8 us. KLU and device bypass were measured on
+       the loop deck and left off (``solver_settings`` in ``signoff/pending``).
+     - Loop bench ``run_us``, ``first_stop_us``, ``model_lock_us``, ``loop_run_min`` at every corner. Tests of
+       the look schedule and of pipe-mode runs on small decks.
+   * - T3
+     - Overshoot and 10 % settling of a 0.2 ns step read the static phase offset and the residual wobble, so
+       the comparison read 104, 23 and 154 % while the two responses differed by 3 to 5 % of the step.
+     - high
+     - The model error is the largest of the rms share, the crossing-time difference and the fitted pump
+       factor (V1), each response about its own settled phase over the first 0.3 us
+       (``bench/stepresponse.py``).
+     - Known answers in ``tests/test_stepresponse.py``. Row ``model_agreement`` at every corner.
+   * - T4
+     - The transistor loop settled at -5.6 ps at tt while the model headed for about +3 ps.
+     - medium
+     - The model's pump offset comes from the PFD and pump driven as the loop drives them: fb from the
+       divider, the reference through the loop's driver, at the lock point. Both settled phases are printed.
+     - Loop bench ``settled_phase_ps`` and ``model_settled_phase_ps`` (-6.41 and -7.87 ps at tt in a
+       development run). The lone transfer still crosses zero at +6.7 to +10.5 ps (``pump_static_offset`` in
+       ``signoff/pending``).
+   * - T5
+     - With the comparator stuck at 1, calibration ended with cal_done and no cal_fail, leaving spacings of 66
+       to 114 deg at tt.
+     - high
+     - A pass that ends beyond an end code decides that code once more in the same chop state, and cal_fail
+       with the search's status bit stands only if it still points outward.
+     - Logic bench ``comparator_stuck_0`` and ``comparator_stuck_1`` in Icarus and Verilator, every search's
+       status bit set.
+   * - T6
+     - The reference stopped during the third spacing search left a trial code (skew_ib = 72) on the outputs
+       for 24 us, through lock.
+     - medium
+     - A kept register set holds the last completed calibration's codes (centre codes after reset), and every
+       restart loads it before the band search.
+     - Logic bench ``reference_stop_duty`` and ``reference_stop_spacing``, every trim code checked each cycle
+       from the restart to lock.
+   * - T7
+     - The loop bench loaded the model bench's modules through importlib, and each of them imported the loop
+       bench for its ngspice runner. The monitor bench and the model's monitor extraction shared one file.
+     - low
+     - ``bench/spice.py`` holds the ngspice runner, the deck helpers, the bench error and the bench's exit,
+       and every bench imports it. The loop bench imports the model bench, never the reverse. The monitor
+       chain, the monitor bench and the model's monitor extraction are three modules.
+     - ``grep import bench/*.py`` (no import of ``loop`` outside the loop bench and its tests), ``duplicates``
+       on the tree.
+   * - T8
+     - At 580 to 610 ns of the tt loop run vctrl dipped 0.3 mV and fb moved from -5.0 to +2.4 ps.
+     - low
+     - Not found. No source or idle monitor node moves there, and a 1 ps ``minbreak`` took out a 49 fs step at
+       a reference corner but not the dip. The loop runs now end at 0.40 us at tt and ss, before it
+       (``loop_tt_end_event`` in ``signoff/pending``, ``doc/failures/loop-tt-end-event.md``).
+     - The tt loop waveform, vctrl in 10 ns windows over the lock window (development runs).
+   * - T9
+     - The extracted ring, the planted faults, the jitter budget and the flow would take CI to 80 to 95
+       minutes.
+     - high
+     - Shorter runs in every bench: the loop's run length (T2), the monitor's readings at the codes around
+       each null, KLU and shorter runs in the ring-and-trim bench, device bypass and a shorter start in the
+       oscillator sweeps, shorter PFD and pump runs and one band in the loop's model runs.
+     - Bench times and core minutes in the CI log. The loop, model, monitor and logic benches are still over
+       the plan's table (``loop_cpu``, ``model_cpu``, ``monitor_cpu``, ``logic_cpu``, ``ci_time``).
+   * - V1
+     - A model 20 % off in loop gain passed T3's two figures, and the rms share grew with the run length.
+     - high
+     - A fixed window from the step to 0.3 us, each response about its own settled phase, and a third figure
+       max(g, 1/g) - 1 for the pump factor g that best fits the transistor response in 17 model runs.
+     - ``tests/test_stepresponse.py``: gain 0.75 and 1.25 with +-3 ps of offset read 31 to 35 %, 0.9 and 1.1
+       read 12 % at most, identical responses read 0, a response that never falls below 10 % fails.
+   * - V2
+     - A run sized from the model's lock time alone cut ff short, because the transistors' undershoot
+       crossed the 20 ps band and the model's did not.
+     - high
+     - The model sets the first look only, and the run goes on five reference cycles at a time until the
+       transistors hold lock, up to 0.8 us.
+     - Loop bench at ff: ``run_us`` 0.636, locked with a residual of 5.78 ps (development run).
+   * - V3
+     - Two chop passes null twice the offset before the chop apart, so a 16 mV offset needed 4.4 duty codes
+       in a 4-code window, and a null on an end code failed under the first calibration-fail rule.
+     - high
+     - A one-sided second pass (side decision at the first pass's code, then 8, 4, 2 and 1 codes) and the
+       end-code decision of T5.
+     - Logic bench ``offset_plus_16mv`` and ``offset_minus_16mv`` (codes within one of the run without
+       offset), ``nulls_duty_0_skew_127`` and ``nulls_duty_63_skew_0``. Settle 37.4 to 37.8 us.
+   * - V4
+     - The CPU table summed to 319 core minutes, a floor of 40 minutes on 8 cores.
+     - medium
+     - The budget gives the loop at ff 30 minutes and the faults 50, and CI is held under 45 minutes before the
+       ring is drawn. No CI check is gated on a time.
+     - Bench times and core minutes in the CI log, read against the table. Missed (``ci_time``).
