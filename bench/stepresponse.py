@@ -71,16 +71,10 @@ def lock_time(t, e, window=SETTLED_EDGES, tol=LOCK_TOL_S):
 # INPUT CHECKS
 
 def _edges_and_errors(t, e, name):
-    t = np.asarray(t, dtype=float)
-    e = np.asarray(e, dtype=float)
-    if t.ndim != 1 or e.ndim != 1:
-        raise ValueError(f"{name}: times and errors must be one-dimensional")
-    if t.size != e.size:
-        raise ValueError(f"{name}: {t.size} times but {e.size} errors")
-    if t.size < 2:
-        raise ValueError(f"{name}: {t.size} edges, too few")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(e))):
-        raise ValueError(f"{name} holds NaN or infinity")
+    try:
+        t, e = waves._signal(t, e, "errors")
+    except ValueError as error:
+        raise ValueError(f"{name}: {error}") from None
     if np.any(np.diff(t) <= 0):
         raise ValueError(f"{name}: times are not strictly increasing")
     return t, e
