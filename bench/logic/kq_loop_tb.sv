@@ -174,8 +174,9 @@ module kq_loop_tb;
                      c.skew_i, c.skew_q, c.skew_ib, c.skew_qb);
   endfunction
 
-  // Stops the reference for 2 us with vctrl emptied once the PFD is held, as a lost reference leaves it
-  task automatic stop_reference(output real held_ns, output real fb_period_at_stop_ns);
+  // Stops the reference for 2 us with vctrl emptied once the PFD is held, as a lost reference leaves it.
+  // cleared tells whether lock and the PFD stayed off at 1 us after that and at the end of the stop.
+  task automatic stop_reference(output real held_ns, output real fb_period_at_stop_ns, output bit cleared);
     real stop_ns;
     @(negedge ref_clk);
     ref_run = 1'b0;
@@ -188,7 +189,10 @@ module kq_loop_tb;
     disable fork;
     held_ns = $realtime - stop_ns;
     core.lf.set_state(0.0, 0.0);
+    #1000.0;
+    cleared = !locked && !pfd_en;
     #(2000.0 - ($realtime - stop_ns));
+    cleared = cleared && !locked && !pfd_en;
     ref_run = 1'b1;
   endtask
 
@@ -283,6 +287,7 @@ module kq_loop_tb;
         codes_t expected, stopped, seen;
         int wrong;
         string first_wrong;
+        bit cleared;
         if (!$value$plusargs("during=%s", during)) $fatal(1, "no search kind: give +during=duty or spacing");
         start(n_value);
         expected = '{6'd32, 6'd32, 6'd32, 6'd32, 7'd64, 7'd64, 7'd64, 7'd64};
@@ -297,7 +302,7 @@ module kq_loop_tb;
           wait (mon_sel == 4'b0110);
         end
         #1500.0;
-        stop_reference(held_ns, stop_fb_period_ns);
+        stop_reference(held_ns, stop_fb_period_ns, cleared);
         stopped = codes_now();
         result({tag, "_pfd_held_after_ns"}, held_ns);
         check({tag, "_trial_code_at_stop"}, stopped != expected,
@@ -357,33 +362,17 @@ module kq_loop_tb;
         check({tag, "_relock"}, taken_ns > 0.0 && nsel == 2'(n_value - 6) && !cal_fail,
               $sformatf("N=%0d done %0.2f us after the write", 6 + nsel, taken_ns / 1000.0));
     end else if (case_name == "reference_stop") begin
-        real taken_ns, stop_ns, held_ns, stop_fb_period_ns;
+        real taken_ns, held_ns, stop_fb_period_ns;
         logic [15:0] status;
         bit cleared;
         start(n_value);
         wait_done(SETTLE_LIMIT_NS + 2000.0, taken_ns);
-        @(negedge ref_clk);
-        ref_run = 1'b0;
-        stop_ns = $realtime;
-        stop_fb_period_ns = fb_period_ns;
-        fork
-          wait (pfd_en == 1'b0 && locked == 1'b0);
-          #500.0;
-        join_any
-        disable fork;
-        held_ns = $realtime - stop_ns;
+        stop_reference(held_ns, stop_fb_period_ns, cleared);
         result({tag, "_pfd_held_after_ns"}, held_ns);
-        // Once the PFD is held, the filter is emptied so that the ring runs at its vss frequency
-        core.lf.set_state(0.0, 0.0);
-        #1000.0;
-        cleared = !locked && !pfd_en;
-        #(2000.0 - ($realtime - stop_ns));
-        cleared = cleared && !locked && !pfd_en;
         // Four quiet fb cycles, the two-flop synchroniser and the last edge itself
         check({tag, "_lock_cleared"}, cleared && held_ns < 8.0 * stop_fb_period_ns,
               $sformatf("PFD held and lock cleared %0.1f ns after the stop (fb period %0.2f ns), locked=%b pfd_en=%b at 2 us",
               held_ns, stop_fb_period_ns, locked, pfd_en));
-        ref_run = 1'b1;
         repeat (8) @(posedge ref_clk);
         read_reg(4'd11, status);
         check({tag, "_reference_lost_flag"}, status[2] && !status[0], $sformatf("status=%h", status));
