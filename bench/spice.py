@@ -3,6 +3,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
@@ -132,6 +133,77 @@ def timed_ngspice(deck_text, name, directory):
 
 def run_ngspice(deck_text, name, directory):
     return timed_ngspice(deck_text, name, directory)[0]
+
+
+class Session:
+    """One ngspice process in pipe mode (ngspice -p) on one deck, for benches that run many analyses on one
+    circuit, so that a mismatch sample or a paused transient stays the same between commands.
+
+    Each command ends with an echoed marker, and its output is read up to the marker. Every command, its
+    output and its wall time go to the session's log. A line that matches failed (FAILED_LINE unless the
+    bench gives its own) fails the command.
+    """
+
+    def __init__(self, deck_text, name, directory, failed=FAILED_LINE):
+        self.directory = Path(directory)
+        self.failed = failed
+        self.count = 0
+        self.usage = None
+        deck = self.directory / f"{name}.sp"
+        deck.write_text(deck_text)
+        self.log = open(self.directory / f"{name}.log", "w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=self.directory,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1)
+        self.command("set num_threads=1\nset filetype=binary")
+
+    def command(self, text):
+        """Send one or more command lines -> their output lines; a failed line raises BenchError."""
+        if not isinstance(text, str):
+            text = "\n".join(text)
+        self.count += 1
+        marker = f"@@session{self.count}@@"
+        began = time.perf_counter()
+        self.log.write("".join(f"> {line}\n" for line in text.splitlines()))
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("\n".join(output) + "\n")
+                self.log.flush()
+                first = text.splitlines()[0] if text else "start"
+                raise BenchError(f"ngspice ended during {first!r}, see {self.log.name}")
+            if line.strip() == marker:
+                break
+            output.append(line.rstrip("\n"))
+        self.log.write("\n".join(output) + f"\n> wall {time.perf_counter() - began:.3f} s\n")
+        self.log.flush()
+        bad = [line for line in output if self.failed.search(line.lower().replace("reltol", ""))]
+        if bad:
+            first = text.splitlines()[0] if text else "start"
+            raise BenchError(f"ngspice failed on {first!r}: {bad[:3]}")
+        return output
+
+    def close(self):
+        """Quit ngspice -> the CPU seconds of that process alone; a non-zero exit raises BenchError."""
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.log.close()
+        if self.process.returncode != 0:
+            raise BenchError(f"ngspice exited with {self.process.returncode}, see {self.log.name}")
+        return usage.ru_utime + usage.ru_stime
+
+    def kill(self):
+        """End the process if it still runs (after a failure), and close the log."""
+        if self.process.poll() is None and self.process.returncode is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
 
 
 def side_by_side(calls, workers=2):

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import needs  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent.parent / "bench"
 sys.path.insert(0, str(BENCH))
@@ -178,7 +179,7 @@ def test_load_capacitance_without_edges_or_step_fails():
 STEP_PARAMS = BENCH.parent / "tests" / "cases" / "model_step_params.txt"
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+@needs("iverilog")
 @pytest.mark.parametrize("offset_s", [12e-12, -12e-12])
 def test_model_locks_at_the_pump_offset(tmp_path, offset_s):
     # The mismatch makes the up and down currents differ, so the side that pulses alone must scale the overlap.
@@ -291,7 +292,7 @@ Vphi phi 0 pulse(0 1.8 1n 60p 60p 0.565n 1.25n)
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@needs("ngspice")
 @pytest.mark.parametrize("inside_from, looks", [(5, 1), (40, 7), (70, 11)])
 def test_loop_run_goes_on_until_the_window_holds(tmp_path, inside_from, looks):
     # 30 ps out until reference edge inside_from, 5 ps in after it: the window is held from edge
@@ -307,7 +308,7 @@ def test_loop_run_goes_on_until_the_window_holds(tmp_path, inside_from, looks):
     assert cpu_s > 0 and any(line.startswith("Accepted timepoints") for line in profile)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@needs("ngspice")
 def test_loop_run_fails_on_a_garbled_deck(tmp_path):
     deck = fake_loop(np.zeros(40)).replace("Vphi phi 0", "Rbad phi 0\nVphi phi 0")
     with pytest.raises(loop.BenchError):

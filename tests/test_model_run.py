@@ -5,14 +5,15 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import needs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import run  # noqa: E402
 
 STEP_PARAMS = ROOT / "tests" / "cases" / "model_step_params.txt"
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-needs_verilator = pytest.mark.skipif(shutil.which("verilator") is None, reason="Verilator is not installed")
+needs_icarus = needs("iverilog")
+needs_verilator = needs("verilator")
 
 
 # PARAMETER FILES

@@ -4,6 +4,7 @@ import threading
 from pathlib import Path
 
 import pytest
+from conftest import needs  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import spice  # noqa: E402
@@ -83,7 +84,7 @@ echo "out last $&last"
 .end
 """
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+needs_ngspice = needs("ngspice")
 
 
 @needs_ngspice
@@ -106,6 +107,58 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(OSError):
         spice.timed_ngspice(RC_DECK, "rc", tmp_path)
+
+
+# PIPE-MODE SESSION
+
+RC_SESSION = """* rc step, driven from a 50 Ohm source with 10 ps edges
+V1 src 0 pulse(0 1 1n 10p 10p 5n 10n)
+Rs src in 50
+R1 in out 1k
+C1 out 0 1p
+.end
+"""
+
+
+@needs_ngspice
+def test_session_pauses_and_resumes_one_transient(tmp_path):
+    session = spice.Session(RC_SESSION, "rc", tmp_path)
+    try:
+        session.command("stop after 50\ntran 10p 40n 0 10p")
+        first = session.command("let now = time[length(time) - 1]\necho now $&now")
+        session.command(["delete all", "stop after 200", "resume"])
+        second = session.command("let now = time[length(time) - 1]\necho now $&now")
+    finally:
+        cpu = session.close()
+    early = float([line for line in first if line.startswith("now ")][-1].split()[1])
+    later = float([line for line in second if line.startswith("now ")][-1].split()[1])
+    assert 0 < early < later <= 40e-9
+    assert 0 <= cpu < 60
+    log = (tmp_path / "rc.log").read_text()
+    assert "> stop after 200" in log and "> wall" in log
+
+
+@needs_ngspice
+def test_session_fails_on_a_failed_line_and_can_be_killed(tmp_path):
+    session = spice.Session(RC_SESSION, "rc", tmp_path)
+    try:
+        with pytest.raises(spice.BenchError, match="ngspice failed on 'nosuchcommand 1 2'"):
+            session.command("nosuchcommand 1 2")
+    finally:
+        session.kill()
+    assert session.log.closed
+
+
+@needs_ngspice
+def test_session_takes_its_own_failure_pattern(tmp_path):
+    import re
+    session = spice.Session(RC_SESSION, "rc", tmp_path, failed=re.compile("marker seen"))
+    try:
+        assert "error_deg = 1" in session.command("echo error_deg = 1")
+        with pytest.raises(spice.BenchError, match="marker seen"):
+            session.command("echo marker seen")
+    finally:
+        session.kill()
 
 
 # PORT LISTS

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import needs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
@@ -13,7 +14,7 @@ import stepresponse  # noqa: E402
 sys.path.insert(0, str(ROOT / "model"))
 import run  # noqa: E402
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+needs_icarus = needs("iverilog")
 
 F_REF = 100e6
 T_REF = 1 / F_REF

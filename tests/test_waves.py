@@ -580,7 +580,6 @@ def test_complex_and_missing_raw_raise(tmp_path):
 # LOCK PLOT
 
 def test_plot_lock_writes_png(tmp_path):
-    pytest.importorskip("matplotlib")
     png = tmp_path / "lock.png"
     subprocess.run([sys.executable, str(BENCH / "plot_lock.py"), str(CASES / "lock_small.csv"), str(png),
                     "lock tt N=8"], check=True)
