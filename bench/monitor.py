@@ -506,8 +506,10 @@ def main():
                     ("comp_offset_resolution_mv", max(value[1] for value in idle) * 1e3),
                     ("comp_offset_drift_mv", (idle[0][0] - idle[1][0]) / 2 * 1e3)]
         figures.append(("runs", monitor.session.runs))
-    finally:
-        monitor.close()
+    except BaseException:
+        monitor.session.kill()
+        raise
+    monitor.close()
     figures.append(("cpu_min", monitor.session.cpu_s() / 60))
     for name, value in figures:
         print(f"{name} = {value:.6g}")

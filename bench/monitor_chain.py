@@ -1,15 +1,14 @@
 import math
 import os
 import re
-import subprocess
 import sys
-import time
 from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
 import waves  # noqa: E402
 from spice import BenchError  # noqa: E402
 
@@ -202,50 +201,22 @@ def deck(env):
 
 # SESSION
 
+# A stop condition that is met prints a doAnalyses line of its own, so only the lines of
+# a transient that gave up count as failures.
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
-                   r"no such command|Undefined parameter|Unable to open|singular matrix|doAnalyses:", re.I)
+                   r"no such command|Undefined parameter|Unable to open|singular matrix|is not a valid .* line, ignored",
+                   re.I)
 
 
-class Session:
+class Session(spice.Session):
     """One ngspice process in pipe mode, so that every run of a corner shares one mismatch sample."""
 
     def __init__(self, env, directory):
-        self.env = env
-        self.directory = Path(directory)
         self.vdd = float(env["SIGNOFF_VDD"])
         self.settings = default_settings()
-        self.count = 0
         self.runs = 0
-        deck_path = self.directory / "monitor.sp"
-        deck_path.write_text(deck(env))
-        self.log = open(self.directory / "monitor.log", "w")
-        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck_path)], cwd=self.directory,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        text=True, bufsize=1)
-        self.command("set num_threads=1\nset filetype=binary")
-
-    def command(self, text):
-        """Send commands and return their output, failing on any ngspice error."""
-        self.count += 1
-        marker = f"@@done{self.count}@@"
-        self.log.write(text + "\n")
-        began = time.perf_counter()
-        self.process.stdin.write(text + f"\necho {marker}\n")
-        self.process.stdin.flush()
-        output = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise BenchError(f"ngspice ended during: {text.splitlines()[0]}")
-            if line.strip() == marker:
-                break
-            output.append(line.rstrip("\n"))
-        self.log.write("\n".join(output) + f"\n* wall {time.perf_counter() - began:.3f} s\n")
-        self.log.flush()
-        failed = [line for line in output if ERROR.search(line)]
-        if failed:
-            raise BenchError(f"ngspice failed on {text.splitlines()[0]!r}: {failed[:3]}")
-        return output
+        self.cpu = None
+        super().__init__(deck(env), "monitor", directory, failed=ERROR)
 
     def run(self, changes, stop, step=STEP_MAX_S, vectors=SAVED):
         """One transient with some settings changed; returns (time, vectors). The phases start at START
@@ -262,11 +233,12 @@ class Session:
         return waves.read_raw(raw)
 
     def close(self):
+        """Quit ngspice, or end it when it no longer runs; its CPU seconds are kept in cpu."""
         if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait(timeout=60)
-        self.log.close()
+            self.cpu = super().close()
+        else:
+            self.kill()
+            raise BenchError(f"ngspice ended early, see {self.log.name}")
 
     def cpu_s(self):
         """CPU time of this process and its finished children."""

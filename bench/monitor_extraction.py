@@ -120,6 +120,8 @@ def model_parameters(env, directory):
             parameters[f"mon_pair_error_deg_chop{chop}"] = pairs
             parameters[f"mon_duty_error_pct_chop{chop}"] = duties
         extraction.session.log.write(f"* runs {extraction.session.runs}\n")
-        return checked_parameters(parameters)
-    finally:
-        extraction.close()
+    except BaseException:
+        extraction.session.kill()
+        raise
+    extraction.close()
+    return checked_parameters(parameters)

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 import json
 import os
+import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
-from spice import BenchError, FAILED_LINE, run_bench  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError, run_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 800e6
@@ -252,44 +253,15 @@ set filetype=binary
 
 # NGSPICE SESSION
 
-FAILURES = ("singular matrix", "no convergence")   # beside the runner's own failed lines
+# The runner's own failed lines and these two
+FAILED = re.compile(spice.FAILED_LINE.pattern + "|singular matrix|no convergence", re.IGNORECASE)
 
 
-class Session:
+class Session(spice.Session):
     """One ngspice process in pipe mode, so that a mismatch sample stays the same through the search."""
 
     def __init__(self, deck_text, directory):
-        self.directory = directory
-        self.count = 0
-        path = directory / "ringtrim.sp"
-        path.write_text(deck_text)
-        self.log = open(directory / "ringtrim.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=directory, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.command([])
-
-    def command(self, lines):
-        self.count += 1
-        marker = f"ringtrim-done-{self.count}"
-        began = time.monotonic()
-        self.log.write("".join(f"> {line}\n" for line in lines))
-        self.process.stdin.write("\n".join(list(lines) + [f"echo {marker}", ""]))
-        self.process.stdin.flush()
-        text = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            text.append(line)
-        else:
-            raise BenchError(f"ngspice ended early, see {self.log.name}")
-        self.log.write(f"> wall {time.monotonic() - began:.2f} s\n")
-        self.log.flush()
-        for line in text:
-            lowered = line.lower().replace("reltol", "")
-            if FAILED_LINE.search(lowered) or any(word in lowered for word in FAILURES):
-                raise BenchError(f"ngspice: {line.strip()}")
-        return "".join(text)
+        super().__init__(deck_text, "ringtrim", directory, failed=FAILED)
 
     def simulate(self, name, stop, vectors, alters, pause=None):
         """A fresh transient to stop, or one that pauses at pause and is carried on by resume."""
@@ -310,14 +282,6 @@ class Session:
         if not raw.exists():
             raise BenchError(f"run {name} wrote no waveform")
         return waves.read_raw(raw)
-
-    def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        code = self.process.wait()
-        self.log.close()
-        if code != 0:
-            raise BenchError(f"ngspice exited with {code}")
 
 
 def code_alters(vdd, name, value, width):
@@ -507,9 +471,13 @@ def main():
 
     middle = (WINDOW_LOW + vdd - WINDOW_HEADROOM) / 2
     session = Session(deck(env, 0, middle), directory)
-    band, vctrl, kvco = tune(session, vdd)
-    session.command([f"alter vctl dc={vctrl:.5f}"])
-    results = search(session, vdd)
+    try:
+        band, vctrl, kvco = tune(session, vdd)
+        session.command([f"alter vctl dc={vctrl:.5f}"])
+        results = search(session, vdd)
+    except BaseException:
+        session.kill()
+        raise
     session.close()
     (directory / "ringtrim.json").write_text(json.dumps(
         {"band": band, "vctrl_v": vctrl, "kvco_hz_per_v": kvco, "runs": results}, indent=1))
