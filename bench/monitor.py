@@ -26,6 +26,10 @@ DELAY_PER_CODE_S = 3e-12   # above the largest step at any corner
 # At 20 ps single steps read up to 1 ps off. Against 5 ps, 10 ps moved every step of
 # the table by under 0.02 deg at tt and ss (0.05 deg allowed) and takes 40 % less time.
 DELAY_STEP_S = 10e-12
+# Every carry into bit 4, 5 or 6 and the first carry into bit 3. The four chains are alike
+# at the nominal corners, so one run times a code on each of them. Q takes 16 and 112,
+# whose falling delays give the fall-to-rise ratio.
+STEP_GROUPS = ({"q": 16, "i": 8, "ib": 32, "qb": 48}, {"q": 112, "i": 64, "ib": 80, "qb": 96})
 THRESHOLD_STEPS = 8        # 0.08 mV, against 6 to 12 mV a code
 CODES_PER_SEARCH = 8
 NOMINAL_STEP_DEG = 0.3
@@ -177,7 +181,7 @@ class Monitor(Chain):
     def __init__(self, env, directory):
         super().__init__(env, directory)
         self.spacings = {}        # (pair, skew, width, code) -> rising and mean spacing, deg; early and late duty, %
-        self.delays = {}          # (pair, code) -> trimmed chain's (rise, fall) delay, s
+        self.delays = {}          # (phase, code) -> that chain's (rise, fall) delay, s
         self.inputs = {}          # (kind, subject, chop, skew, width) -> {code: settled comparator input, V}
         self.deviations = {}      # (kind, subject, skew, width) -> {code: mean spacing less 90 deg or duty less 50 %}
         self.commons = []         # legs' common mode of every reading, V
@@ -236,36 +240,48 @@ class Monitor(Chain):
         code = math.floor(null + (other - float(skew)) / per_code)
         return min(max(code, 0), 2 ** SKEW_BITS - 1)
 
-    def delay(self, pair, code, falling=False):
-        """Rising delay of the pair's trimmed chain at a code with no skew injected, and the falling delay when
-        falling is set (else None).
+    def _reach(self, code):
+        """Longest delay a run for a code must wait for: a margin past the nearest code timed on any chain."""
+        if not self.delays:
+            return DELAY_REACH_S
+        nearest = min(self.delays, key=lambda known: abs(known[1] - code))
+        return min(max(value for value in self.delays[nearest] if value is not None) + DELAY_MARGIN_S
+                   + DELAY_PER_CODE_S * abs(nearest[1] - code), DELAY_REACH_S)
 
-        Every code gets a run of its own, so that no delay mixes edges of a reading with those of a shorter
-        run. The run ends a margin past the last edge timed, at the delay of the nearest code timed, since the
-        edges before the end come out the same as in a longer run.
+    def delays_at(self, codes, falling=False):
+        """Rising delay of each phase's own chain at its skew code ({phase: code}) with no skew injected, and the
+        falling delay when falling is set (else None), all from one run.
+
+        The run ends a margin past the last edge timed, at the delay of the nearest code timed, since the
+        edges before the end come out the same as in a longer run. No delay mixes edges of a reading with
+        those of a shorter run.
         """
-        key = (pair, int(code))
-        if key not in self.delays or (falling and self.delays[key][1] is None):
-            phase = TRIMMED[pair]
-            changes = self._pair_settings(pair, 0, 0.0, 0.0) | code_bits(f"s{phase}", code, SKEW_BITS)
-            first_rise = START + PERIOD * NOMINAL_DEG[phase] / 360 + EDGE / 2
-            first_fall = first_rise + PERIOD / 2
-            timed = [known for known in self.delays if known[0] == pair]
-            reach = DELAY_REACH_S
-            if timed:
-                nearest = min(timed, key=lambda known: abs(known[1] - code))
-                reach = min(max(value for value in self.delays[nearest] if value is not None) + DELAY_MARGIN_S
-                            + DELAY_PER_CODE_S * abs(nearest[1] - code), DELAY_REACH_S)
-            last = first_fall if falling else first_rise
-            t, data = self.edge_run(changes, last + DELAY_CYCLES[-1] * PERIOD + reach, DELAY_STEP_S)
-            rough = self._first_rise(t, data, phase) - first_rise
+        keys = {phase: (phase, int(code)) for phase, code in codes.items()}
+        if all(key in self.delays and (not falling or self.delays[key][1] is not None) for key in keys.values()):
+            return {phase: self.delays[key] for phase, key in keys.items()}
+
+        changes = self._pair_settings("iq", 0, 0.0, 0.0)
+        first_rises = {}
+        stop = 0.0
+        for phase, code in codes.items():
+            changes |= code_bits(f"s{phase}", code, SKEW_BITS)
+            first_rises[phase] = START + PERIOD * NOMINAL_DEG[phase] / 360 + EDGE / 2
+            last = first_rises[phase] + (PERIOD / 2 if falling else 0.0)
+            stop = max(stop, last + DELAY_CYCLES[-1] * PERIOD + self._reach(code))
+        t, data = self.edge_run(changes, stop, DELAY_STEP_S)
+
+        for phase, key in keys.items():
+            rough = self._first_rise(t, data, phase) - first_rises[phase]
             vector = data[f"v(ph_{phase})"]
-            rise = cycle_delay(first_rise, waves.rising_edges(t, vector, self.vdd / 2), rough, DELAY_CYCLES)
+            rise = cycle_delay(first_rises[phase], waves.rising_edges(t, vector, self.vdd / 2), rough, DELAY_CYCLES)
             fall = None
             if falling:
-                fall = cycle_delay(first_fall, waves.falling_edges(t, vector, self.vdd / 2), rough, DELAY_CYCLES)
+                fall = cycle_delay(first_rises[phase] + PERIOD / 2, waves.falling_edges(t, vector, self.vdd / 2),
+                                   rough, DELAY_CYCLES)
             self.delays[key] = (rise, fall)
-        return self.delays[key]
+            self.session.log.write(f"* delay {phase} code {key[1]}: rise {rise * 1e12:.3f} ps, fall "
+                                   f"{'-' if fall is None else f'{fall * 1e12:.3f} ps'}\n")
+        return {phase: self.delays[key] for phase, key in keys.items()}
 
     # Readings
 
@@ -424,12 +440,15 @@ class Monitor(Chain):
         """Leg input difference per degree of spine spacing (mean of rising and falling), from the chop 0 readings."""
         return slope([p[0] for p in self.gain_points], [p[1] for p in self.gain_points])
 
-    def step_table(self, pair="iq", transitions=None):
-        """Rising-edge delay steps in seconds into each code of transitions, by default every carry into bit 4,
-        5 or 6 and the first carry into bit 3 (codes 8, 16, 32, 48, 64, 80, 96 and 112)."""
-        if transitions is None:
-            transitions = [8] + list(range(16, 2 ** SKEW_BITS, 16))
-        return {code: self.delay(pair, code)[0] - self.delay(pair, code - 1)[0] for code in transitions}
+    def step_table(self, groups=STEP_GROUPS):
+        """Rising-edge delay steps in seconds into each code of the groups ({phase: code}), each group timed
+        on its codes less one and on its codes, one run each. The runs of the codes take falling edges too."""
+        steps = {}
+        for group in groups:
+            below = self.delays_at({phase: code - 1 for phase, code in group.items()})
+            at = self.delays_at(group, falling=True)
+            steps |= {code: at[phase][0] - below[phase][0] for phase, code in group.items()}
+        return steps
 
 
 # BENCH
@@ -496,9 +515,9 @@ def main():
             figures.append(("gain_mv_per_pct", monitor.duty_gain() * 1e3))
 
         if not sample:
-            low, high = monitor.delay("iq", 16, falling=True), monitor.delay("iq", 112, falling=True)
+            steps = monitor.step_table()
+            low, high = monitor.delays[("q", 16)], monitor.delays[("q", 112)]
             figures.append(("trim_fall_rise_ratio", (high[1] - low[1]) / (high[0] - low[0])))
-            steps = monitor.step_table("iq")
             figures.append(("step_deg", max(abs(value) for value in steps.values()) / PERIOD * 360.0))
         figures.append(("gain_mv_per_deg", monitor.spacing_gain() * 1e3))
         idle = monitor.thresholds

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import monitor  # noqa: E402
+import monitor_chain  # noqa: E402
 
 PERIOD = 1.25e-9
 
@@ -336,43 +337,72 @@ def test_expected_input_change_a_code_takes_the_sign_of_chop_and_trim():
 # STEP TABLE RUNS
 
 def delay_monitor(delay_at):
-    """A monitor whose edge runs give Q rising delay_at(code) after its source, with a falling edge 10 ps later."""
+    """A monitor whose edge runs give each phase's chain a rising delay of delay_at(phase, code) after its own
+    source, with a falling edge 10 ps later."""
     bench = scripted_monitor({0: 64.0, 1: 64.0})
     bench.delays, bench.stops = {}, []
     bench._pair_settings = lambda *args: {}
 
     def edge_run(changes, stop, step):
-        code = sum(value << int(name[2:]) for name, value in changes.items() if name.startswith("sq"))
-        bench.stops.append((code, stop))
+        codes = {phase: sum(value << int(name[len(phase) + 1:]) for name, value in changes.items()
+                            if name[:len(phase) + 1] == f"s{phase}" and name[len(phase) + 1:].isdigit())
+                 for phase in monitor_chain.PHASES}
+        bench.stops.append((codes, stop))
         t = np.arange(0.0, stop, 1e-12)
-        source = 0.2e-9 + PERIOD / 4 + 37.5e-12 + delay_at(code)
-        position = np.mod(t - source + 10e-12, PERIOD)
-        rise = np.clip(position / 20e-12, 0, 1)
-        fall = np.clip((position - PERIOD / 2 - 10e-12) / 20e-12, 0, 1)
-        return t, {"v(ph_q)": 1.8 * (rise - fall) * (t >= source - 10e-12)}
+        data = {}
+        for phase, code in codes.items():
+            source = 0.2e-9 + PERIOD * monitor_chain.NOMINAL_DEG[phase] / 360 + 37.5e-12 + delay_at(phase, code)
+            position = np.mod(t - source + 10e-12, PERIOD)
+            rise = np.clip(position / 20e-12, 0, 1)
+            fall = np.clip((position - PERIOD / 2 - 10e-12) / 20e-12, 0, 1)
+            data[f"v(ph_{phase})"] = 1.8 * (rise - fall) * (t >= source - 10e-12)
+        return t, data
     bench.edge_run = edge_run
     return bench
 
 
 def test_delay_runs_end_a_margin_past_the_nearest_code():
-    bench = delay_monitor(lambda code: 0.9e-9 + code * 2e-12)
-    rise, fall = bench.delay("iq", 16, falling=True)
+    bench = delay_monitor(lambda phase, code: 0.9e-9 + code * 2e-12)
+    rise, fall = bench.delays_at({"q": 16}, falling=True)["q"]
     assert rise == pytest.approx(0.932e-9, abs=1.5e-12) and fall == pytest.approx(0.942e-9, abs=1.5e-12)
     first_rise = 0.2e-9 + PERIOD / 4 + 37.5e-12
-    assert bench.stops[-1] == (16, pytest.approx(first_rise + PERIOD / 2 + 4 * PERIOD + monitor.DELAY_REACH_S))
-    rise, fall = bench.delay("iq", 20)
+    assert bench.stops[-1][1] == pytest.approx(first_rise + PERIOD / 2 + 4 * PERIOD + monitor.DELAY_REACH_S)
+    rise, fall = bench.delays_at({"q": 20})["q"]
     assert rise == pytest.approx(0.940e-9, abs=1.5e-12) and fall is None
-    assert bench.stops[-1] == (20, pytest.approx(first_rise + 4 * PERIOD + 0.942e-9 + monitor.DELAY_MARGIN_S
-                                                 + 4 * monitor.DELAY_PER_CODE_S))
-    assert bench.delay("iq", 20, falling=True)[1] == pytest.approx(0.950e-9, abs=1.5e-12)
+    assert bench.stops[-1][1] == pytest.approx(first_rise + 4 * PERIOD + 0.942e-9 + monitor.DELAY_MARGIN_S
+                                               + 4 * monitor.DELAY_PER_CODE_S)
+    assert bench.delays_at({"q": 20}, falling=True)["q"][1] == pytest.approx(0.950e-9, abs=1.5e-12)
+    assert len(bench.stops) == 3
+    bench.delays_at({"q": 20})
     assert len(bench.stops) == 3
 
 
-def test_step_table_known_steps_and_a_lost_edge_fails():
-    bench = delay_monitor(lambda code: 0.9e-9 + code * 2e-12 + (1e-12 if code >= 64 else 0.0))
-    steps = bench.step_table("iq", [8, 64])
+def test_delays_of_four_chains_in_one_run_end_after_the_latest_phase():
+    bench = delay_monitor(lambda phase, code: 0.9e-9 + code * 2e-12 + (5e-12 if phase == "ib" else 0.0))
+    found = bench.delays_at({"i": 7, "q": 15, "ib": 31, "qb": 47})
+    assert len(bench.stops) == 1
+    assert found["i"][0] == pytest.approx(0.914e-9, abs=1.5e-12)
+    assert found["ib"][0] == pytest.approx(0.967e-9, abs=1.5e-12)
+    assert found["qb"][0] == pytest.approx(0.994e-9, abs=1.5e-12)
+    first_qb = 0.2e-9 + PERIOD * 3 / 4 + 37.5e-12
+    assert bench.stops[-1][1] == pytest.approx(first_qb + 4 * PERIOD + monitor.DELAY_REACH_S)
+    assert bench.stops[-1][0] == {"i": 7, "q": 15, "ib": 31, "qb": 47}
+
+
+def test_step_table_known_steps_on_each_chain_and_a_lost_edge_fails():
+    def delay_at(phase, code):
+        return 0.9e-9 + code * 2e-12 + (1e-12 if code >= 64 else 0.0) + (3e-12 if phase == "qb" else 0.0)
+    bench = delay_monitor(delay_at)
+    steps = bench.step_table()
+    assert len(bench.stops) == 4
+    assert sorted(steps) == [8, 16, 32, 48, 64, 80, 96, 112]
     assert steps[8] == pytest.approx(2e-12, abs=1e-13) and steps[64] == pytest.approx(3e-12, abs=1e-13)
-    short = delay_monitor(lambda code: 0.9e-9 if code < 100 else 2.5e-9)
-    short.delay("iq", 99)
+    assert steps[48] == pytest.approx(2e-12, abs=1e-13) and steps[96] == pytest.approx(2e-12, abs=1e-13)
+    assert bench.delays[("q", 16)][1] is not None and bench.delays[("q", 112)][1] is not None
+    # A step of the other sign keeps its sign, so the bench's largest magnitude sees it.
+    falling = delay_monitor(lambda phase, code: 0.9e-9 + code * 2e-12 - (4e-12 if code == 80 else 0.0))
+    assert falling.step_table()[80] == pytest.approx(-2e-12, abs=1e-13)
+    short = delay_monitor(lambda phase, code: 0.9e-9 if code < 100 else 2.5e-9)
+    short.delays_at({"q": 99})
     with pytest.raises(ValueError):
-        short.delay("iq", 100)
+        short.delays_at({"q": 100})
