@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
 from monitor_chain import (DUTY_BITS, DUTY_CENTRE, EDGE, NOMINAL_DEG, PAIR_PHASES, PAIRS, PERIOD,  # noqa: E402
-                           READ_STOP_S, SKEW_BITS, SKEW_CENTRE, START, STEP_MAX_S, TRIMMED, Chain, code_bits,
+                           SKEW_BITS, SKEW_CENTRE, START, STEP_MAX_S, TRIMMED, Chain, code_bits,
                            slope)
 from spice import BenchError, run_bench  # noqa: E402
 
@@ -30,7 +30,7 @@ DELAY_STEP_S = 10e-12
 # at the nominal corners, so one run times a code on each of them. Q takes 16 and 112,
 # whose falling delays give the fall-to-rise ratio.
 STEP_GROUPS = ({"q": 16, "i": 8, "ib": 32, "qb": 48}, {"q": 112, "i": 64, "ib": 80, "qb": 96})
-THRESHOLD_STEPS = 8        # 0.08 mV, against 6 to 12 mV a code
+THRESHOLD_RESOLUTION_V = 0.15625e-3  # half of it against 6 to 12 mV a code
 CODES_PER_SEARCH = 8
 NOMINAL_STEP_DEG = 0.3
 NOMINAL_DUTY_STEP_PCT = 0.2
@@ -214,7 +214,7 @@ class Monitor(Chain):
         key = (pair, float(skew), float(width), int(code))
         if key not in self.spacings:
             changes = self._pair_settings(pair, 0, skew, width) | code_bits(f"s{TRIMMED[pair]}", code, SKEW_BITS)
-            t, data = self.edge_run(changes, READ_STOP_S)
+            t, data = self.edge_run(changes, self.read_stop_s)
             self._record(t, data, pair, code, skew, width)
         return self.spacings[key]
 
@@ -335,7 +335,7 @@ class Monitor(Chain):
         """
         if not self.thresholds:
             common = float(np.mean(self.commons)) if self.commons else None
-            self.thresholds = [self.threshold_bracket(THRESHOLD_STEPS, common, chop) for chop in (0, 1)]
+            self.thresholds = self.idle_thresholds(THRESHOLD_RESOLUTION_V, common)
         return float(np.mean([value[0] for value in self.thresholds]))
 
     def _per_code(self, kind, chop, rising):

@@ -38,6 +38,11 @@ TAU_HOLD_S = 1.0           # phases held low for the whole run
 TAU_STEP_S = 0.2e-9
 STEP_MAX_S = 20e-12
 OFFSET_BOUND_V = 10e-3
+# Threshold bisection brackets. The idle legs move the threshold at the clock by 0.6 to
+# 1.1 mV each way at the nominal corners and in the CI run's mismatch samples.
+FIRST_HALF_V = 10e-3
+SECOND_HALF_V = 1.25e-3
+IDLE_DRIFT_V = 0.85e-3
 START_GAIN = 0.8
 SETTLE_ATTEMPTS = 5
 SETTLE_RESIDUAL_V = 3e-3
@@ -262,6 +267,16 @@ class Chain:
     # which offsets against the expected deviation absorb. Searches predict it from a line
     # instead, and keep their offsets against the deviation measured.
     offsets_measured = False
+    settle_s = SETTLE_S
+    average_periods = AVERAGE_PERIODS
+
+    @property
+    def clock_s(self):
+        return self.settle_s + self.average_periods * PERIOD
+
+    @property
+    def read_stop_s(self):
+        return self.clock_s + 20e-12
 
     def __init__(self, env, directory):
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
@@ -301,11 +316,11 @@ class Chain:
 
     def _edges(self, t, data, phase):
         threshold = self.vdd / 2
-        later = t > SETTLE_S - PERIOD / 2
+        later = t > self.settle_s - PERIOD / 2
         rise = waves.rising_edges(t[later], data[f"v(ph_{phase})"][later], threshold)
         fall = waves.falling_edges(t[later], data[f"v(ph_{phase})"][later], threshold)
         if rise.size < 1 or fall.size < 1:
-            raise BenchError(f"phase {phase} has no edge after {SETTLE_S * 1e9:.2f} ns")
+            raise BenchError(f"phase {phase} has no edge after {self.settle_s * 1e9:.2f} ns")
         return rise, fall
 
     def pair_spacing(self, t, data, pair):
@@ -360,16 +375,16 @@ class Chain:
         its deviation is the one measured on the phases.
         """
         start_a, start_b = self._start(kind, chop, subject, expected)
-        changes = changes | {"chop": int(chop), "tclk": CLOCK_S + 2e-9}
+        clock = self.clock_s
+        changes = changes | {"chop": int(chop), "tclk": clock + 2e-9}
         tried = []
         for attempt in range(SETTLE_ATTEMPTS):
             run = {"ma0": start_a, "fx0": start_a, "mb0": start_b, "fxn0": start_b, "qs": 0}
-            t, data = self.session.run(changes | run, READ_STOP_S)
-            t0 = CLOCK_S - AVERAGE_PERIODS * PERIOD
-            la = mean(t, data["v(xleg.la)"], t0, CLOCK_S)
-            lb = mean(t, data["v(xleg.lb)"], t0, CLOCK_S)
-            error_a = mean(t, data["v(fx)"], CLOCK_S - PERIOD, CLOCK_S) - la
-            error_b = mean(t, data["v(fxn)"], CLOCK_S - PERIOD, CLOCK_S) - lb
+            t, data = self.session.run(changes | run, self.read_stop_s)
+            la = mean(t, data["v(xleg.la)"], self.settle_s, clock)
+            lb = mean(t, data["v(xleg.lb)"], self.settle_s, clock)
+            error_a = mean(t, data["v(fx)"], clock - PERIOD, clock) - la
+            error_b = mean(t, data["v(fxn)"], clock - PERIOD, clock) - lb
             residual = error_a - error_b
             tried.append((start_a, start_b, error_a, error_b, la - lb, residual))
             difference = la - lb
@@ -427,23 +442,50 @@ class Chain:
                                f"at the clock {at_clock:.6f} V, out {decided}\n")
         return at_clock, decided
 
-    def threshold_bracket(self, steps, common=None, chop=0):
+    def threshold_bracket(self, resolution, common=None, chop=0, centre=0.0, half=2 * OFFSET_BOUND_V):
         """Comparator threshold in fx - fxn as (centre, half-width), from a bisection of the idle legs' start
-        difference over +-2 OFFSET_BOUND_V in steps halvings."""
-        low, high = -2 * OFFSET_BOUND_V, 2 * OFFSET_BOUND_V
-        inputs, decisions = [], []
-        for start in (low, high):
+        difference until its bracket is resolution wide.
+
+        The bisection starts about half each way of centre, with its ends on a grid of resolution and a
+        power of two of it apart, so that it ends on a step of the same grid from any start. A threshold
+        outside that bracket moves its near end to the far end of the +-2 OFFSET_BOUND_V range. The mean
+        change from the start difference to the input at the clock is kept in idle_shift.
+        """
+        bound = 2 * OFFSET_BOUND_V
+        width = resolution * 2 ** math.ceil(math.log2(round(2 * half / resolution, 6)))
+        low = round((centre - width / 2) / resolution) * resolution
+        low, high = max(low, -bound), min(low + width, bound)
+        inputs, decisions, shifts = [], [], []
+
+        def decide(start):
             at_clock, decided = self.threshold_run(start, common, chop)
+            shifts.append(at_clock - start)
+            self.idle_shift = float(np.mean(shifts))
+            return at_clock, decided
+
+        for end in (low, high):
+            at_clock, decided = decide(end)
             if decided is None:
                 raise BenchError(f"the comparator did not resolve {at_clock * 1e3:.2f} mV")
             inputs.append(at_clock)
             decisions.append(decided)
-        if decisions != [False, True]:
+        if decisions == [True, True] and low > -bound:
+            low, high = -bound, low
+        elif decisions == [False, False] and high < bound:
+            low, high = high, bound
+        if decisions[0] == decisions[1]:
+            end = low if decisions[0] else high
+            at_clock, decided = decide(end)
+            inputs.append(at_clock)
+            decisions.append(decided)
+            if decided is None or decided == decisions[0]:
+                raise BenchError(f"the offset bracket gave decisions {decisions} at {inputs} V")
+        elif decisions != [False, True]:
             raise BenchError(f"the offset bracket gave decisions {decisions} at {inputs} V")
 
-        for _ in range(steps):
+        while high - low > resolution * (1 + 1e-9):
             start = (low + high) / 2
-            at_clock, decided = self.threshold_run(start, common, chop)
+            at_clock, decided = decide(start)
 
             # A comparator still balanced 1.2 ns after the clock sits on its own
             # threshold, so that input ends the bisection.
@@ -457,6 +499,17 @@ class Chain:
                 low = start
         low_input, high_input = threshold(inputs, decisions)
         return (low_input + high_input) / 2, (high_input - low_input) / 2
+
+    def idle_thresholds(self, resolution, common=None):
+        """Threshold brackets (centre, half-width) in chop 0 and chop 1, each bisected to resolution.
+
+        Chop 1 starts from a narrow bracket around the start difference that chop 0 predicts. The idle legs
+        drift the other way in chop 1, which moves the start difference by the opposite change and the
+        threshold at the clock by twice IDLE_DRIFT_V, and a mismatch sample moves both by its offset.
+        """
+        first = self.threshold_bracket(resolution, common, 0, 0.0, FIRST_HALF_V)
+        guess = first[0] - 2 * IDLE_DRIFT_V + self.idle_shift
+        return [first, self.threshold_bracket(resolution, common, 1, guess, SECOND_HALF_V)]
 
     # Small figures
 

@@ -8,7 +8,7 @@ from spice import BenchError  # noqa: E402
 
 GAIN_SKEW_DEG = 2.0
 GAIN_WIDTH_PCT = 1.0
-OFFSET_STEPS = 6
+OFFSET_RESOLUTION_V = 0.625e-3
 MONITOR_COUNTS = {"leg_tau_s": 1, "comp_offset_v": 1, "mon_gain_v_per_deg": 1, "mon_gain_v_per_pct": 1,
                   "mon_pair_error_deg_chop0": 4, "mon_pair_error_deg_chop1": 4,
                   "mon_duty_error_pct_chop0": 4, "mon_duty_error_pct_chop1": 4}
@@ -89,7 +89,7 @@ class Extraction(Chain):
         The idle legs relax toward the rails and move the input during the decision, one way in each chop
         state, so one state alone reads the threshold about 1 mV off at tt.
         """
-        return sum(self.threshold_bracket(OFFSET_STEPS, common, chop)[0] for chop in (0, 1)) / 2
+        return sum(value[0] for value in self.idle_thresholds(OFFSET_RESOLUTION_V, common)) / 2
 
 
 def model_parameters(env, directory):

@@ -228,8 +228,9 @@ def scripted_monitor(nulls, rising=True, per_code=0.007, threshold=0.001, drift=
         bench.inputs.setdefault((kind, subject, chop, float(skew), float(width)), {})[code] = value
         return value
 
-    def bracket(steps, common, chop):
-        bench.brackets.append((steps, common, chop))
+    def bracket(resolution, common, chop, centre=0.0, half=0.02):
+        bench.brackets.append((resolution, common, chop))
+        bench.idle_shift = -0.0017
         return threshold + (drift if chop == 0 else -drift), 4e-5
 
     bench.read = read
@@ -242,7 +243,7 @@ def test_pair_search_reads_a_few_codes_in_each_chop_state():
     assert bench.read_pair("iq") == {"code_chop0": 65, "code_chop1": 64, "code": 65}
     assert len([read for read in bench.reads if read[0] == 0]) <= 3
     assert len([read for read in bench.reads if read[0] == 1]) <= 2
-    assert bench.brackets == [(monitor.THRESHOLD_STEPS, 0.8, 0), (monitor.THRESHOLD_STEPS, 0.8, 1)]
+    assert bench.brackets == [(monitor.THRESHOLD_RESOLUTION_V, 0.8, 0), (monitor.THRESHOLD_RESOLUTION_V, 0.8, 1)]
     assert bench.nulls[("pair", "iq", 0, 0.0, 0.0)] == pytest.approx(65.3)
 
 

@@ -164,14 +164,56 @@ def scripted_threshold(threshold, drift=-0.0017, unresolved=None):
 @pytest.mark.parametrize("threshold", [0.0009, -0.0025, 0.0121])
 def test_threshold_bracket_finds_a_known_threshold_in_the_input_at_the_clock(threshold):
     bench = scripted_threshold(threshold)
-    centre, half = bench.threshold_bracket(8, 0.74, 1)
+    centre, half = bench.threshold_bracket(40e-3 / 256, 0.74, 1)
     assert centre == pytest.approx(threshold, abs=1e-4) and 0 < half <= 0.08e-3
     assert len(bench.runs) == 10 and all(run[1:] == (0.74, 1) for run in bench.runs)
+    assert bench.idle_shift == pytest.approx(-0.0017)
+
+
+@pytest.mark.parametrize("threshold", [0.0009, -0.0025])
+def test_threshold_bracket_from_a_narrow_start_ends_on_the_same_step(threshold):
+    wide = scripted_threshold(threshold)
+    narrow = scripted_threshold(threshold)
+    resolution = 40e-3 / 256
+    assert narrow.threshold_bracket(resolution, 0.74, 0, threshold + 0.0017 + 0.0004, 1.25e-3) == \
+        pytest.approx(wide.threshold_bracket(resolution, 0.74, 0))
+    assert len(narrow.runs) == 6
+
+
+@pytest.mark.parametrize("threshold", [0.0121, -0.0121])
+def test_threshold_outside_a_narrow_start_moves_an_end_out_to_the_range(threshold):
+    bench = scripted_threshold(threshold)
+    centre, half = bench.threshold_bracket(40e-3 / 256, 0.74, 0, 0.0, 1.25e-3)
+    assert centre == pytest.approx(threshold, abs=1e-4) and 0 < half <= 0.08e-3
+    assert sorted(run[0] for run in bench.runs[:3])[0 if threshold < 0 else 2] == pytest.approx(
+        -0.02 if threshold < 0 else 0.02)
 
 
 def test_threshold_bracket_fails_outside_its_range_and_stops_on_a_balanced_comparator():
+    resolution = 40e-3 / 256
     with pytest.raises(monitor_chain.BenchError):
-        scripted_threshold(0.030).threshold_bracket(8)
+        scripted_threshold(0.030).threshold_bracket(resolution)
+    with pytest.raises(monitor_chain.BenchError):
+        scripted_threshold(-0.030).threshold_bracket(resolution, None, 0, 0.0, 1.25e-3)
     bench = scripted_threshold(0.0, drift=0.0, unresolved=0.0)
-    assert bench.threshold_bracket(8) == (pytest.approx(0.0), 0.0)
+    assert bench.threshold_bracket(resolution) == (pytest.approx(0.0), 0.0)
     assert len(bench.runs) == 3
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.002, -0.001])
+def test_idle_thresholds_of_both_chop_states_with_drift_and_offset(offset):
+    # The idle legs read the threshold 0.9 mV high in chop 0 and low in chop 1, and move
+    # the input by -1.7 mV before the clock in chop 0 and +1.7 mV in chop 1.
+    bench = bare_chain()
+    bench.runs = []
+
+    def run(difference, common, chop):
+        bench.runs.append((difference, chop))
+        drift = -0.0017 if chop == 0 else 0.0017
+        at_clock = difference + drift
+        return at_clock, at_clock > offset + (0.0009 if chop == 0 else -0.0009)
+    bench.threshold_run = run
+    first, second = bench.idle_thresholds(40e-3 / 256, 0.74)
+    assert first[0] == pytest.approx(offset + 0.0009, abs=1e-4)
+    assert second[0] == pytest.approx(offset - 0.0009, abs=1e-4)
+    assert [chop for _, chop in bench.runs] == [0] * 9 + [1] * 6

@@ -23,12 +23,14 @@ def test_extraction_threshold_is_the_mean_of_both_chop_states():
     bench = monitor_extraction.Extraction.__new__(monitor_extraction.Extraction)
     calls = []
 
-    def bracket(steps, common, chop):
-        calls.append((steps, common, chop))
+    def bracket(resolution, common, chop, centre=0.0, half=0.02):
+        calls.append((resolution, common, chop))
+        bench.idle_shift = -0.0017
         return (0.0015, 3e-4) if chop == 0 else (-0.0005, 3e-4)
     bench.threshold_bracket = bracket
     assert bench.comparator_threshold(0.74) == pytest.approx(0.0005)
-    assert calls == [(monitor_extraction.OFFSET_STEPS, 0.74, 0), (monitor_extraction.OFFSET_STEPS, 0.74, 1)]
+    resolution = monitor_extraction.OFFSET_RESOLUTION_V
+    assert calls == [(resolution, 0.74, 0), (resolution, 0.74, 1)]
 
 
 # MODEL PARAMETERS
