@@ -19,6 +19,8 @@ LOAD_STEP_AT_S = 26e-9      # without the phase chains
 LOAD_RUN_S = 40e-9          # ring edges after the step, two swings of its charge
 LOAD_SETTLE_S = 12e-9       # step to the first edge the charge may end on
 LOAD_LEAK_S = 10e-9         # ring periods before the step that give the leakage
+LOOP_DELAY_AFTER_S = 2e-9   # run on after the measured reference edge
+DIVIDER_STOP_S = 24e-9      # fb edges at 11.5 and 21.5 ns (tt) are measured
 
 
 # DECK PIECES
@@ -298,13 +300,14 @@ wrdata {name}.txt v(ref) v(fb) v(up) v(dn) i(vout)
 def loop_delay(env, work, n_code, gain, vout, icp, error=1e-9):
     """Time from the reference edge to half the pump current, with fb late enough for the up current to settle.
 
-    A run that stops with a time step too small is run once more with half the step, because ngspice did
-    so at 2 and 4 ps on some phase errors and not on others.
+    The second reference edge is measured, because the first one out of the operating point gave twice the
+    delay at tt. A run that stops with a time step too small is run once more with half the step, because
+    ngspice did so at 2 and 4 ps on some phase errors and not on others.
     """
     vdd = float(env["SIGNOFF_VDD"])
     period = 1 / F_REF
-    stop = REF_DELAY_S + 1.6 * period
     edge = REF_DELAY_S + period
+    stop = edge + LOOP_DELAY_AFTER_S
     for step in (2e-12, 1e-12):
         try:
             deck = pfd_pump_deck(env, n_code, gain, vout, error, stop, "loop_delay", step)
@@ -325,7 +328,7 @@ def loop_delay(env, work, n_code, gain, vout, icp, error=1e-9):
 
 # DIVIDER
 
-def divider_delay(env, work, n_code=2, f_clk=800e6, stop=40e-9):
+def divider_delay(env, work, n_code=2, f_clk=800e6, stop=DIVIDER_STOP_S):
     """Delay from the divider's clock edge to fb, clocked through a tap as in the core, loaded by the PFD."""
     vdd = float(env["SIGNOFF_VDD"])
     pins = {"rstb": 1, "pfd_en": 0, "ref": 0} | bits("n", n_code, 2)
@@ -386,11 +389,12 @@ def chain(label, clock_net, duty, skew):
 
 
 def trim_tables(env, work, duty_codes=(0, 16, 32, 48, 63), skew_codes=(0, 32, 64, 96, 127), f_clk=800e6,
-                cycles=3):
+                cycles=2):
     """Duty change against code 32 and delay against code 64 from chains side by side in one run.
 
     Every chain has its own clock driver, so the chains do not load one another. The chains settle within
-    the two periods left out, so three measured cycles give the duty and delay of six to 0.005 % and 0.05 ps.
+    the two periods left out, so two measured cycles give the duty steps and delays of three to 0.0025 % and
+    0.005 ps (tt, ss, ff), inside the 0.01 % and 0.1 ps kept on them.
     """
     vdd = float(env["SIGNOFF_VDD"])
     period = 1 / f_clk

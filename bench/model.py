@@ -25,7 +25,8 @@ WINDOW_HEADROOM = 0.4
 WINDOW_POINTS = 8
 TARGETS_HZ = (600e6, 700e6, 800e6)
 NEAR_V = 0.03                     # a window point this close to a preset is dropped
-PFD_ERRORS_S = (0.0, -5e-12, 5e-12, -10e-12, 10e-12, -20e-12, 20e-12)
+PFD_ERRORS_S = (0.0, -10e-12, 10e-12)
+PFD_BRACKET_S = (-20e-12, -5e-12, 5e-12, 20e-12)   # one of these, next to the zero crossing, is run too
 LOOP_PFD_ERRORS_S = (0.0, -10e-12, 10e-12, -20e-12, 20e-12)
 DUTY_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 SKEW_CODES = (0, 32, 64, 96, 127)
@@ -124,7 +125,12 @@ def frequency_guess(work, vdd):
 
 
 def oscillator_table(work, vdd, presets):
-    """Every band at vss, the window ends and the presets, and the bands near the targets at every point."""
+    """Every band at vss, the window ends and the presets, and the bands that the start-up picks for N = 6, 7
+    and 8 at every window point.
+
+    The logic's band search and gain counts read the presets alone, and the loop figures and the cold start
+    read the picked bands, so no other band is run at the other window points.
+    """
     low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
     guess = frequency_guess(work, vdd)
 
@@ -135,13 +141,17 @@ def oscillator_table(work, vdd, presets):
     logic = loopdesign.logic_constants()
     chosen = {n: loopdesign.logic_start(f_mid, f_low, f_high, n, logic) for n in DIVIDES}
     fine = {band for band, _, _ in chosen.values()}
-    for band in range(BANDS):
-        if any(freq[(band, low)] <= target <= freq[(band, high)] for target in TARGETS_HZ):
-            fine.add(band)
     grid = window_grid(vdd, presets)
     extra = [(b, v) for b in sorted(fine) for v in grid if (b, v) not in freq]
     freq |= sweep(work / "osc", "fine", extra, guess, vdd)
     return freq, sorted(fine), chosen, [0.0, *grid]
+
+
+def target_bands(freq, vdd):
+    """Bands whose window ends span one of the target frequencies."""
+    low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
+    return [band for band in range(BANDS)
+            if any(freq[(band, low)] <= target <= freq[(band, high)] for target in TARGETS_HZ)]
 
 
 def band_table(work, vdd, presets, band):
@@ -266,7 +276,7 @@ def main():
 
     # PFD AND PUMP AT THE 800 MHZ LOCK POINT
     row8 = loop_rows[8]
-    near = pump.transfer(env, work, row8["code"], 8, PFD_ERRORS_S, row8["v_lock"])
+    near = pump.transfer(env, work, row8["code"], 8, PFD_ERRORS_S, row8["v_lock"], PFD_BRACKET_S)
     up, dn, icp_lock = near["icp_up_a"], near["icp_dn_a"], near["icp_a"]
     charges, reset, offset = near["charge_c"], near["reset_s"], near["offset_s"]
     pump_gain = (near["gain_above"] + near["gain_below"]) / 2
@@ -319,7 +329,7 @@ def main():
                     (f"phase_margin_lock_deg_n{n}", row["margin_lock"]),
                     (f"vss_floor_mhz_n{n}", row["floor"] / 1e6)]
     figures.append(("bands_swept", len(fine)))
-    for band in fine:
+    for band in sorted(set(fine) | set(target_bands(freq, vdd))):
         figures += [(f"band_vss_mhz_b{band}", freq[(band, 0.0)] / 1e6),
                     (f"band_low_mhz_b{band}", freq[(band, low)] / 1e6),
                     (f"band_high_mhz_b{band}", freq[(band, high)] / 1e6)]

@@ -93,6 +93,34 @@ def zero_crossing(charges):
     raise ValueError("the net charge does not rise through zero over the phase errors given")
 
 
+def bracket_error(charges, candidates):
+    """bracket_error(charges, candidates) -> the candidate phase error in s to run as well, or None.
+
+    charges maps phase error in s to net charge in C. When two errors bracket zero, the candidate between
+    them nearest the straight-line crossing is taken. Without a bracket, the nearest candidate beyond the
+    end whose charge still has the wrong sign is taken. With one candidate between each pair of errors, the
+    crossing is then read between the same two errors as with every candidate run.
+    """
+    if len(charges) < 2:
+        raise ValueError("at least 2 phase errors are needed")
+    errors = sorted(charges)
+    values = [charges[error] for error in errors]
+    if not all(np.isfinite(values)):
+        raise ValueError("NaN or infinity in the charges")
+    if any(value == 0 for value in values):
+        return None
+    for low, high, below, above in zip(errors, errors[1:], values, values[1:]):
+        if below < 0 < above:
+            crossing = low + (high - low) * -below / (above - below)
+            inside = [c for c in candidates if low < c < high]
+            return min(inside, key=lambda c: abs(c - crossing)) if inside else None
+    if values[-1] < 0:
+        beyond = [c for c in candidates if c > errors[-1]]
+        return min(beyond) if beyond else None
+    beyond = [c for c in candidates if c < errors[0]]
+    return max(beyond) if beyond else None
+
+
 def edge_offset(ref_edges, fb_edges, t0, t1):
     """edge_offset(ref_edges, fb_edges, t0, t1) -> mean of fb less the nearest ref edge, over the ref edges
     inside [t0, t1]. Positive when fb is late."""
@@ -253,8 +281,9 @@ def echoed(output, label):
 
 # TRANSFER
 
-def transfer(env, directory, gain, n, errors_s=ERRORS_S, vctrl=None):
-    """transfer(env, directory, gain, n, errors_s, vctrl) -> dict of the PFD and pump transfer near zero.
+def transfer(env, directory, gain, n, errors_s=ERRORS_S, vctrl=None, bracket_s=()):
+    """transfer(env, directory, gain, n, errors_s, vctrl, bracket_s) -> dict of the PFD and pump transfer
+    near zero.
 
     Keys: charge_c (phase error asked for, in s, to net charge in C into vctrl over one reference cycle),
     alignment_s (fb less ref at their mid-level crossings, less the error asked for), icp_up_a, icp_dn_a,
@@ -262,12 +291,15 @@ def transfer(env, directory, gain, n, errors_s=ERRORS_S, vctrl=None):
     at the mid-level crossings at which the charge crosses zero, given two errors or more) and, when 0 and
     +-10 ps are among the errors, gain_above and gain_below (charge slope as a fraction of icp). vctrl
     defaults to 0.55 vdd.
+
+    bracket_s holds further errors, of which the one that bracket_error picks from the charges of errors_s
+    is run in a second deck, so that the offset comes from the same pair as with every error run.
     """
     directory = Path(directory)
     vdd = float(env["SIGNOFF_VDD"])
     if not 6 <= n <= 8 or not 0 <= gain <= 15:
         raise ValueError(f"N {n} or gain code {gain} out of range")
-    if len(set(errors_s)) != len(errors_s) or not errors_s:
+    if len(set(errors_s) | set(bracket_s)) != len(errors_s) + len(bracket_s) or not errors_s:
         raise ValueError("phase errors must be given once each")
     vctrl = 0.55 * vdd if vctrl is None else vctrl
     prefix = f"pump_g{gain}_n{n}_v{round(vctrl * 1000)}"
@@ -292,21 +324,29 @@ def transfer(env, directory, gain, n, errors_s=ERRORS_S, vctrl=None):
                                        period / n)
 
     # TRANSFER
-    run_ngspice(deck(env, gain, n, errors_s, vctrl, prefix, shift, clock_delay), prefix, directory)
-
     event = FIRST_EDGE_S + shift + FIRST_MEASURED * period
     t0, t1 = event - 0.3 * period, event + (MEASURED_CYCLES - 0.3) * period
     charges, widths, measured = {}, {}, {}
-    for index, error in enumerate(errors_s):
-        t, data = waves.read_raw(directory / f"{prefix}_{index}.raw")
-        current = data.get("i(vhold)")
-        if current is None or any(name not in data for name in ("v(up)", "v(dn)", "v(ref)", "v(fb)")):
-            raise BenchError(f"{prefix}_{index}.raw lacks i(vhold), v(up), v(dn), v(ref) or v(fb)")
-        charges[error] = net_charge(t, current, t0, t1) / MEASURED_CYCLES
-        widths[error] = min(pulse_width(t, data["v(up)"], vdd / 2, t0, t0 + period),
-                            pulse_width(t, data["v(dn)"], vdd / 2, t0, t0 + period))
-        measured[error] = edge_offset(waves.rising_edges(t, data["v(ref)"], vdd / 2),
-                                      waves.rising_edges(t, data["v(fb)"], vdd / 2), t0, t1)
+
+    def measure(errors, name):
+        run_ngspice(deck(env, gain, n, errors, vctrl, name, shift, clock_delay), name, directory)
+        for index, error in enumerate(errors):
+            t, data = waves.read_raw(directory / f"{name}_{index}.raw")
+            current = data.get("i(vhold)")
+            if current is None or any(key not in data for key in ("v(up)", "v(dn)", "v(ref)", "v(fb)")):
+                raise BenchError(f"{name}_{index}.raw lacks i(vhold), v(up), v(dn), v(ref) or v(fb)")
+            charges[error] = net_charge(t, current, t0, t1) / MEASURED_CYCLES
+            widths[error] = min(pulse_width(t, data["v(up)"], vdd / 2, t0, t0 + period),
+                                pulse_width(t, data["v(dn)"], vdd / 2, t0, t0 + period))
+            measured[error] = edge_offset(waves.rising_edges(t, data["v(ref)"], vdd / 2),
+                                          waves.rising_edges(t, data["v(fb)"], vdd / 2), t0, t1)
+
+    measure(errors_s, prefix)
+    if bracket_s and len(errors_s) > 1:
+        extra = bracket_error({error: charges[error] for error in errors_s}, bracket_s)
+        if extra is not None:
+            measure((extra,), f"{prefix}_bracket")
+    errors_s = tuple(charges)
 
     # Every run must land where its error says, since the errors move the divider's clock.
     alignment = {error: measured[error] - error for error in errors_s}

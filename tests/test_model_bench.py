@@ -73,6 +73,21 @@ def test_window_grid_holds_the_presets():
     assert min(np.diff(grid)) > model.NEAR_V
 
 
+def test_target_bands_span_a_target():
+    # band b runs from 1000 - 60 b MHz at the low window end to 1.4 times that at the high end
+    freq = {}
+    for band in range(model.BANDS):
+        freq[(band, model.WINDOW_LOW)] = (1000 - 60 * band) * 1e6
+        freq[(band, 1.8 - model.WINDOW_HEADROOM)] = 1.4 * (1000 - 60 * band) * 1e6
+    assert model.target_bands(freq, 1.8) == [4, 5, 6, 7, 8, 9]
+    swapped = {(band, 1.8 - model.WINDOW_HEADROOM if v == model.WINDOW_LOW else model.WINDOW_LOW): f
+               for (band, v), f in freq.items()}
+    assert model.target_bands(swapped, 1.8) == []
+    del freq[(3, model.WINDOW_LOW)]
+    with pytest.raises(KeyError):
+        model.target_bands(freq, 1.8)
+
+
 # WAVEFORM FIGURES
 
 def test_settle_time_of_an_exponential():

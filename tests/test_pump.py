@@ -141,6 +141,60 @@ def test_offset_outside_the_errors_fails():
         pump.zero_crossing({0.0: 1e-16})
 
 
+# BRACKET RUN
+
+FIRST = (0.0, -10e-12, 10e-12)
+CANDIDATES = (-20e-12, -5e-12, 5e-12, 20e-12)
+
+
+def curved_charges(crossing, errors):
+    """Charge with a bend, so that the pair of errors around the crossing matters to the offset."""
+    return {error: ICP * ((error - crossing) + 3e9 * (error - crossing) ** 2) for error in errors}
+
+
+@pytest.mark.parametrize("crossing, picked", [(7.7e-12, 5e-12), (2e-12, 5e-12), (-3e-12, -5e-12),
+                                              (-8e-12, -5e-12), (10.5e-12, 20e-12), (-12e-12, -20e-12)])
+def test_bracket_picks_the_candidate_next_to_the_crossing(crossing, picked):
+    charges = curved_charges(crossing, FIRST)
+    assert pump.bracket_error(charges, CANDIDATES) == picked
+    assert pump.bracket_error(dict(reversed(list(charges.items()))), CANDIDATES[::-1]) == picked
+
+
+@pytest.mark.parametrize("crossing", [7.7e-12, 2e-12, -3e-12, 10.5e-12, -12e-12])
+def test_bracket_offset_matches_every_error_run(crossing):
+    everything = curved_charges(crossing, FIRST + CANDIDATES)
+    first = curved_charges(crossing, FIRST)
+    picked = pump.bracket_error(first, CANDIDATES)
+    first[picked] = everything[picked]
+    assert pump.zero_crossing(first) == pytest.approx(pump.zero_crossing(everything), abs=1e-18)
+    assert abs(pump.zero_crossing(first) - crossing) < 1e-12
+
+
+def test_bracket_needs_nothing_on_an_exact_zero_or_without_candidates():
+    assert pump.bracket_error({0.0: 0.0, 10e-12: 4e-16, -10e-12: -4e-16}, CANDIDATES) is None
+    assert pump.bracket_error(curved_charges(7.7e-12, FIRST), (-5e-12, -20e-12)) is None
+    assert pump.bracket_error(curved_charges(30e-12, FIRST + (20e-12,)), (5e-12,)) is None
+
+
+def test_bracket_on_a_swapped_sign_leaves_the_offset_failing():
+    charges = {error: -value for error, value in curved_charges(7.7e-12, FIRST).items()}
+    picked = pump.bracket_error(charges, CANDIDATES)
+    charges[picked] = -curved_charges(7.7e-12, (picked,))[picked]
+    with pytest.raises(ValueError):
+        pump.zero_crossing(charges)
+
+
+@pytest.mark.parametrize("charges", [{0.0: 1e-16}, {0.0: 1e-16, 10e-12: float("nan")}])
+def test_bracket_without_two_good_charges_fails(charges):
+    with pytest.raises(ValueError):
+        pump.bracket_error(charges, CANDIDATES)
+
+
+def test_transfer_refuses_a_candidate_among_the_errors(tmp_path):
+    with pytest.raises(ValueError):
+        pump.transfer(ENV, tmp_path, 6, 8, FIRST, 0.99, (10e-12, 20e-12))
+
+
 # LOG PARSING
 
 def test_echoed_value_read_once():
