@@ -3,7 +3,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -11,11 +10,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockruns  # noqa: E402
 import loopdesign  # noqa: E402
 import model as model_bench  # noqa: E402
 import stepresponse  # noqa: E402
 import waves  # noqa: E402
-from spice import (FAILED_LINE, LEVELS, BenchError, bits, child_cpu_s, code_pins, gain_bits, header,  # noqa: E402
+from spice import (LEVELS, BenchError, Session, bits, child_cpu_s, code_pins, gain_bits, header,  # noqa: E402
                    instance, level_path, ports, run_ngspice, same_names)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,7 +37,10 @@ SLOPE_STEP_V = 0.03                   # half span of the local slope runs
 LOCK_WINDOW = 20
 LOCK_TOLERANCE_S = 20e-12
 RUN_CAP_S = 0.8e-6                    # longest loop run
-LOCK_MARGIN = 1 / 3                   # on the model's lock time, for the first look at the transistors
+MODEL_AGREEMENT = 0.2                 # model_error_pct limit, as a share
+# The model's lock time for the first look is read in the lock band widened by the model's agreement limit.
+# At ff the model's undershoot peaked at 22 ps, which put its 20 ps lock 0.17 us after the transistors'.
+MODEL_LOCK_TOL_S = LOCK_TOLERANCE_S * (1 + MODEL_AGREEMENT)
 EXTEND_CYCLES = 5
 COMPARED_S = 0.3e-6                   # the model comparison's window after the step
 PAUSE_POINTS = 200                    # accepted points between two looks at the loop deck's time
@@ -60,8 +63,10 @@ OSC_STOP_S = 44e-9
 
 # OSCILLATOR RUNS
 
-def oscillator_deck(env, band, vctrl, raw):
-    """Oscillator with its core loads (four duty trims, the divider), vctrl from a preset (p0, p1) or a voltage."""
+def oscillator_deck(env, band, vctrl, raw, loaded=False):
+    """Oscillator with its core loads (four duty trims, the divider), vctrl from a preset (p0, p1) or a voltage.
+    A loaded deck adds everything else that the core hangs on the four phases: the skew trims, the spine
+    buffers into 150 fF and the parked monitor."""
     vdd = float(env["SIGNOFF_VDD"])
     pins = {"bias_en": 1, "hold": 1, "rstb": 1} | bits("b", band, 4) | bits("n", N_DIV - 6, 2)
     for phase in ("i", "q", "ib", "qb"):
@@ -78,10 +83,30 @@ def oscillator_deck(env, band, vctrl, raw):
         nets = {"vdd": "vdd", "vss": "0", "ib": "ib_duty", "in": net, "out": f"u{phase}"}
         nets |= {f"d{bit}": f"d{phase}{bit}" for bit in range(6)}
         loads.append(instance(f"xduty_{phase}", "kq_duty", nets))
+    if loaded:
+        pins |= {"m0": 0, "m1": 0, "m2": 0, "m3": 1, "chop": 0, "cclk": 0}
+        for phase in ("i", "q", "ib", "qb"):
+            pins |= bits(f"s{phase}", SKEW_CODE, 7)
+            nets = {"vdd": "vdd", "vss": "0", "in": f"u{phase}", "out": f"w{phase}"}
+            nets |= {f"s{bit}": f"s{phase}{bit}" for bit in range(7)}
+            loads.append(instance(f"xskew_{phase}", "kq_skew", nets))
+            loads.append(instance(f"xspine_{phase}", "kq_spine",
+                                  {"vdd": "vdd", "vss": "0", "in": f"w{phase}", "out": f"ph{phase}"}))
+            loads.append(f"Cspine_{phase} ph{phase} 0 150f")
+        loads.append(instance("xmux", "kq_monmux", same_names(ports("kq_monmux"), vss="0", i="phi", q="phq",
+                                                                ib="phib", qb="phqb", a="ma", b="mb")))
+        loads.append(instance("xxor", "kq_xor", same_names(ports("kq_xor"), vss="0", a="ma", b="mb", x="mx",
+                                                             xn="mxn")))
+        loads.append(instance("xleg", "kq_rcleg", same_names(ports("kq_rcleg"), vss="0", x="mx", xn="mxn")))
+        loads.append(instance("xcomp", "kq_comp", same_names(ports("kq_comp"), vss="0", clk="cclk", inp="fx",
+                                                               inn="fxn", out="cmp")))
     bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
     vco = instance("xvco", "kq_vco", same_names(ports("kq_vco"), vring="vdd", vss="0", ib="ib_d2s"))
     divider = instance("xdiv", "kq_div", same_names(ports("kq_div"), vss="0"))
     loads_text = "\n".join(loads)
+
+    # The time step is capped as in the loop deck, because the ring's frequency follows the cap: at 20 ps
+    # against 25 ps the same deck read 409, 260 and 583 ppm faster at tt, ss and ff.
     return f"""* keaquad oscillator at one band, loaded as in the core
 {header(env)}
 Vdd vdd 0 {{vdd}}
@@ -92,10 +117,11 @@ Vdd vdd 0 {{vdd}}
 {divider}
 {loads_text}
 Cvctrl vctrl 0 1p
-.ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2} v(vctrl)={start:.4f}
-.option method=trap
-.tran 20p {OSC_STOP_S:.3e}
+.ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2} v(vctrl)={start:.5f}
+.option method=trap minbreak={MIN_BREAK_S:.3e}
+.tran {STEP_MAX_S:.3e} {OSC_STOP_S:.3e} 0 {STEP_MAX_S:.3e}
 .control
+set num_threads=1
 set filetype=binary
 save v(clk) v(vctrl)
 run
@@ -105,17 +131,17 @@ write {raw} v(clk) v(vctrl)
 """
 
 
-def oscillator(env, directory, band, vctrl):
+def oscillator(env, directory, band, vctrl, loaded=False):
     """Ring frequency and mean vctrl after the start-up."""
     label = f"p{vctrl[0]}{vctrl[1]}" if isinstance(vctrl, tuple) else f"v{vctrl * 1e3:.0f}"
-    name = f"osc_b{band}_{label}"
+    name = f"osc_b{band}_{label}" + ("_loaded" if loaded else "")
     raw = directory / f"{name}.raw"
-    run_ngspice(oscillator_deck(env, band, vctrl, raw), name, directory)
+    run_ngspice(oscillator_deck(env, band, vctrl, raw, loaded), name, directory)
     t, data = waves.read_raw(raw)
     vdd = float(env["SIGNOFF_VDD"])
     later = t > SETTLED_S
     edges = waves.rising_edges(t[later], data["v(clk)"][later], vdd / 2)
-    return waves.frequency(edges), float(np.mean(data["v(vctrl)"][later]))
+    return waves.fitted_frequency(edges), float(np.mean(data["v(vctrl)"][later]))
 
 
 def band_search(env, directory):
@@ -140,57 +166,6 @@ def band_search(env, directory):
             band, frequency = band + 1, slower
             vctrl = middle(band)[1]
     return band, frequency, vctrl
-
-
-# PUMP RUN
-
-def pump_deck(env, gain, width):
-    vdd = float(env["SIGNOFF_VDD"])
-    pins = {"bias_en": 1} | bits("n", N_DIV - 6, 2) | bits("g", gain, width)
-    bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
-    pump = instance("xcp", "kq_cp", same_names(ports("kq_cp"), vss="0", ib="ib_cp", vctrl="vout"))
-    return f"""* keaquad pump current at the middle of the window
-{header(env)}
-Vdd vdd 0 {{vdd}}
-{code_pins(pins)}
-{bias}
-Vupc upc 0 {{vdd}}
-Vupbc upbc 0 0
-Vdnc dnc 0 0
-Vdnbc dnbc 0 {{vdd}}
-Rup upc up 1k
-Rupb upbc upb 1k
-Rdn dnc dn 1k
-Rdnb dnbc dnb 1k
-{pump}
-Vout vout 0 {{vdd * 0.55}}
-.control
-op
-let sourced = i(vout)
-echo "pump sourced $&sourced"
-alter vupc dc=0
-alter vupbc dc={vdd}
-alter vdnc dc={vdd}
-alter vdnbc dc=0
-op
-let sunk = -i(vout)
-echo "pump sunk $&sunk"
-.endc
-.end
-"""
-
-
-def pump_current(env, directory, gain, width):
-    """Mean of the up and down currents at vctrl = 0.55 vdd, from two operating points."""
-    text = run_ngspice(pump_deck(env, gain, width), f"pump_g{gain}", directory)
-    sourced = re.search(r"pump sourced (\S+)", text)
-    sunk = re.search(r"pump sunk (\S+)", text)
-    if not (sourced and sunk):
-        raise BenchError(f"pump currents missing for gain code {gain}")
-    sourced, sunk = float(sourced.group(1)), float(sunk.group(1))
-    if min(sourced, sunk) <= 0:
-        raise BenchError(f"pump current has the wrong sign at code {gain}: {sourced}, {sunk}")
-    return (sourced + sunk) / 2
 
 
 def tuning_point(voltages, frequencies, target):
@@ -403,8 +378,8 @@ def corrected_preset(env, directory, band, gain, width, vctrl0, slope, start):
 # LOOP RUN
 
 class LoopRun:
-    """The loop deck in one ngspice process in pipe mode, paused every PAUSE_POINTS accepted points so that
-    the bench can look at the waveform and let the run go on.
+    """The loop deck in one ngspice session, paused every PAUSE_POINTS accepted points so that the bench can
+    look at the waveform and let the run go on.
 
     A pause set by a count of points leaves the time steps as they are, so the waveform is the one that an
     uninterrupted run gives. `stop when time > t` is not used, because ngspice puts a breakpoint at t and
@@ -412,42 +387,21 @@ class LoopRun:
     """
 
     def __init__(self, deck_text, name, directory, saved):
-        self.directory = Path(directory)
         self.vectors = " ".join(saved)
-        self.count = 0
         self.points = 0
         self.time = 0.0
         self.started = False
         self.finished = False
         self.profile = []
-        deck = self.directory / f"{name}.sp"
-        deck.write_text(deck_text)
-        self.log = open(self.directory / f"{name}.log", "w")
-        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=self.directory,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        text=True, bufsize=1)
-        self.command(f"set num_threads=1\nset filetype=binary\nsave {self.vectors}")
+        self.session = Session(deck_text, name, directory)
+        try:
+            self.session.command(f"save {self.vectors}")
+        except BaseException:
+            self.session.kill()
+            raise
 
     def command(self, text):
-        """Send commands and return their output, failing on any line that fails a batch run."""
-        self.count += 1
-        marker = f"@@loop{self.count}@@"
-        self.process.stdin.write(f"{text}\necho {marker}\n")
-        self.process.stdin.flush()
-        output = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise BenchError(f"ngspice ended during: {text.splitlines()[0]}")
-            if line.strip() == marker:
-                break
-            output.append(line.rstrip("\n"))
-        self.log.write("\n".join(output) + "\n")
-        self.log.flush()
-        failed = [line for line in output if FAILED_LINE.search(line.lower().replace("reltol", ""))]
-        if failed:
-            raise BenchError(f"ngspice failed on the loop run: {failed[:3]}")
-        return output
+        return self.session.command(text)
 
     def advance(self, until, cap):
         """Run on to the first pause at or after until; the transient itself ends at cap."""
@@ -477,33 +431,26 @@ class LoopRun:
     def close(self):
         """End the process -> its own CPU seconds; the profile lines are kept in self.profile."""
         self.profile = rusage_lines("\n".join(self.command("rusage all")))
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.log.close()
-        if os.waitstatus_to_exitcode(status) != 0:
-            raise BenchError(f"ngspice ended the loop run with {os.waitstatus_to_exitcode(status)}")
-        return usage.ru_utime + usage.ru_stime
+        return self.session.close()
 
     def kill(self):
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
-        if not self.log.closed:
-            self.log.close()
+        self.session.kill()
 
 
 def first_stop(ref_start, step_time, model_lock_s, least_s=COMPARED_S):
     """Transient time of the first look at the transistors: the middle of the reference cycle after the edge
-    that lies the model's lock time with LOCK_MARGIN, and least_s at the least, after the step. A model that
-    never holds lock (None) sends the run to RUN_CAP_S."""
+    that lies the model's lock time, and least_s at the least, after the step. A model that never holds lock
+    (None) sends the run to RUN_CAP_S.
+
+    No margin is added, because a look costs a write and a read of the waveform (under 0.1 s) and a late
+    look costs deck time (2.3 minutes each five cycles at ff)."""
     if model_lock_s is None:
         return RUN_CAP_S
     if not (math.isfinite(model_lock_s) and model_lock_s > 0):
         raise ValueError(f"the model's lock time {model_lock_s} is not a positive time")
     if not 0 <= step_time - ref_start < 0.25 / F_REF:
         raise ValueError("the step must come within a quarter period after the reference source starts")
-    cycles = math.ceil(max(model_lock_s * (1 + LOCK_MARGIN), least_s) * F_REF - 1e-6)
+    cycles = math.ceil(max(model_lock_s, least_s) * F_REF - 1e-6)
     return min(ref_start + (cycles + 0.5) / F_REF, RUN_CAP_S)
 
 
@@ -602,6 +549,18 @@ def loop_run(deck_text, directory, saved, vdd, stop):
     return t, data, looks, cpu_s, run.profile
 
 
+def model_time(t, e, tolerance):
+    """The model's lock time in a band of tolerance, or None when it does not hold the band before its end."""
+    t, e = np.asarray(t, dtype=float), np.asarray(e, dtype=float)
+    if t.ndim != 1 or t.shape != e.shape or t.size < LOCK_WINDOW or not np.all(np.isfinite(t) & np.isfinite(e)) \
+            or np.any(np.diff(t) <= 0):
+        raise BenchError(f"the model's step response is garbled ({t.size} edges)")
+    try:
+        return stepresponse.lock_time(t, e, tol=tolerance)
+    except ValueError:
+        return None
+
+
 def rusage_lines(text):
     keys = ("Total iterations", "Total analysis time", "Transient", "Accepted timepoints", "Rejected timepoints",
             "Matrix", "Circuit Equations")
@@ -634,7 +593,11 @@ def main():
     if kvco <= 0:
         raise BenchError(f"oscillator gain is not positive: {kvco}")
 
-    currents = {code: pump_current(env, directory, code, width) for code in range(1 << width)}
+    blocks = directory / "model_blocks"
+    blocks.mkdir(exist_ok=True)
+    support = blockruns.support(env, blocks)
+    pump_table, _ = blockruns.pump_currents(env, blocks, support["presets"][1])
+    currents = {code: sum(pump_table[(N_DIV - 6, code)]) / 2 for code in range(1 << width)}
     gain = loopdesign.gain_code(currents, kvco, N_DIV)
 
     # The tuning curve bends by up to 1.5 GHz/V^2 near the lock point at ss, which put a chord's estimate
@@ -643,6 +606,17 @@ def main():
     voltages = [estimate - SLOPE_STEP_V, estimate, estimate + SLOPE_STEP_V]
     tuning = [oscillator(env, directory, band, v)[0] for v in voltages]
     estimate, slope = tuning_point(voltages, tuning, target)
+
+    # The core's phases drive the skew trims, spine buffers and monitor, which moved the ring by -98, -529
+    # and +189 ppm against these runs at tt, ss and ff and by -28, -16 and -56 ppm against a run with them.
+    # One run with them at the estimate moves it, since each such run costs four of the others.
+    loaded, _ = oscillator(env, directory, band, estimate, loaded=True)
+    unloaded = estimate
+    estimate -= (loaded - target) / slope
+    if abs(estimate - unloaded) > SLOPE_STEP_V:
+        raise BenchError(f"the loaded oscillator is {(loaded / target - 1) * 1e6:+.0f} ppm off at {unloaded:.4f} V")
+    print(f"loaded oscillator at {unloaded:.5f} V: {(loaded / target - 1) * 1e6:+.1f} ppm, preset "
+          f"{estimate:.5f} V", file=sys.stderr)
     lap("band, gain and preset")
 
     # CORRECTED PRESET
@@ -652,7 +626,8 @@ def main():
     lap("pre-runs")
 
     # MODEL BLOCK RUNS
-    params, block_figures = model_bench.loop_params(env, directory, vdd, band, gain, vctrl0)
+    params, block_figures = model_bench.loop_params(env, directory, vdd, band, gain, vctrl0, support=support,
+                                                    currents=pump_table)
     work = directory / "model_step"
     lap("model block runs")
 
@@ -662,12 +637,11 @@ def main():
     step_time = fb_edges[1] - STEP_S
     cycles = math.ceil((RUN_CAP_S - step_time) * F_REF) + 1
     t_model, e_model = stepresponse.model_step(params, N_DIV, band, gain, vctrl0, offset, STEP_S, cycles, work)
-    try:
-        model_lock = stepresponse.lock_time(t_model, e_model)
-    except ValueError as error:
-        print(f"the model does not hold lock before the cap, so the run goes there: {error}", file=sys.stderr)
-        model_lock = None
-    stop = first_stop(ref_delay, step_time, model_lock)
+    model_lock = model_time(t_model, e_model, LOCK_TOLERANCE_S)
+    model_band_lock = model_time(t_model, e_model, MODEL_LOCK_TOL_S)
+    if model_band_lock is None:
+        print("the model does not hold the widened band before the cap, so the run goes there", file=sys.stderr)
+    stop = first_stop(ref_delay, step_time, model_band_lock)
     lap("model step")
 
     # CLOSED LOOP
@@ -710,6 +684,8 @@ def main():
         figures.append(("lock_time_us", (run["lock_time"] - ref_delay) * 1e6))
     if model_lock is not None:
         figures.append(("model_lock_us", model_lock * 1e6))
+    if model_band_lock is not None:
+        figures.append(("model_band_lock_us", model_band_lock * 1e6))
     figures += [("first_stop_us", looks[0][0] * 1e6), ("run_us", t[-1] * 1e6), ("run_cap_us", RUN_CAP_S * 1e6),
                 ("loop_run_min", loop_run_s / 60)]
     figures += [("spacing_deg", value) for value in run["spacing"]]

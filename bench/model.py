@@ -187,20 +187,26 @@ def cold_start(params_path):
 
 # LOOP BENCH'S MODEL
 
-def loop_params(env, directory, vdd, band, gain, vctrl_lock, n=8):
+def loop_params(env, directory, vdd, band, gain, vctrl_lock, n=8, support=None, currents=None):
     """The loop's model parameters from block runs at this corner, with the figures behind the pump and
     filter entries.
 
     The step response runs in one band, so that band alone is measured and its curve stands in every
     band's line. C3 carries everything else that hangs on vctrl (oscillator, pump, hold), which the
-    filter's own run leaves out.
+    filter's own run leaves out. A caller that has run blockruns.support, or blockruns.pump_currents at the
+    middle preset, passes the result, so neither runs twice.
     """
     work = directory / "model_blocks"
     work.mkdir(exist_ok=True)
-    support = blockruns.support(env, work)
+    if support is None:
+        support = blockruns.support(env, work)
     presets = support["presets"]
     freq, points = band_table(work, vdd, presets, band)
-    currents, _ = blockruns.pump_currents(env, work, presets[1])
+    if currents is None:
+        currents, _ = blockruns.pump_currents(env, work, presets[1])
+    missing = [(divide - 6, code) for divide in DIVIDES for code in range(16) if (divide - 6, code) not in currents]
+    if missing:
+        raise BenchError(f"pump currents missing at N and gain codes {missing[:3]}")
     near = pump.transfer(env, work, gain, n, LOOP_PFD_ERRORS_S, vctrl_lock)
     pfd_delay = blockruns.loop_delay(env, work, n - 6, gain, vctrl_lock, near["icp_a"])
     div_delay = blockruns.divider_delay(env, work)

@@ -201,6 +201,26 @@ def test_core_pins_park_the_monitor_and_carry_four_gain_bits():
     assert [pins[f"si{bit}"] for bit in range(7)] == [0, 0, 0, 0, 0, 0, 1]
 
 
+# OSCILLATOR DECK
+
+def test_loaded_oscillator_deck_adds_the_phase_loads_and_keeps_the_loop_step(tmp_path):
+    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+           "SIGNOFF_NETLIST": "cells.spice"}
+    plain = loop.oscillator_deck(env, 4, 0.95, tmp_path / "plain.raw")
+    loaded = loop.oscillator_deck(env, 4, 0.95, tmp_path / "loaded.raw", loaded=True)
+    for deck in (plain, loaded):
+        assert ".tran 2.500e-11 4.400e-08 0 2.500e-11" in deck and "set num_threads=1" in deck
+        assert deck.count(" kq_duty\n") == 4
+    assert not any(cell in plain for cell in ("kq_skew", "kq_spine", "kq_monmux", "150f"))
+    for cell, count in (("kq_skew", 4), ("kq_spine", 4), ("kq_monmux", 1), ("kq_xor", 1), ("kq_rcleg", 1),
+                        ("kq_comp", 1)):
+        assert loaded.count(f" {cell}\n") == count, cell
+    assert loaded.count(" 0 150f") == 4
+    assert "xspine_qb vdd 0 wqb phqb kq_spine" in loaded
+    assert "Rcode_sq6 sq6 bench_hi 1k" in loaded and "Rcode_sq5 sq5 bench_lo 1k" in loaded
+    assert "Rcode_m3 m3 bench_hi 1k" in loaded and "Rcode_cclk cclk bench_lo 1k" in loaded
+
+
 # LOCK PLOT INPUT
 
 def lock_csv(tmp_path, extra):
@@ -231,25 +251,59 @@ def test_lock_plot_rejects_a_wrong_or_extra_section(tmp_path):
 
 # RUN LENGTH
 
-def test_first_stop_takes_a_third_of_margin_on_the_middle_of_a_cycle():
-    # reference source at 12 ns, step at 12.1 ns, model locked 285 ns after it: the edge 380 ns after the
+def test_first_stop_takes_the_middle_of_the_cycle_after_the_model_lock():
+    # reference source at 12 ns, step at 12.1 ns, model locked 335 ns after it: the edge 340 ns after the
     # step, and the middle of the cycle after it
-    assert loop.first_stop(12e-9, 12.1e-9, 285e-9) == pytest.approx(12e-9 + 38.5e-8)
-    assert loop.first_stop(12e-9, 12.1e-9, 450e-9) == pytest.approx(12e-9 + 60.5e-8)
-    assert loop.first_stop(12e-9, 12.1e-9, 286e-9) == pytest.approx(12e-9 + 39.5e-8)
+    assert loop.first_stop(12e-9, 12.1e-9, 335e-9) == pytest.approx(12e-9 + 34.5e-8)
+    assert loop.first_stop(12e-9, 12.1e-9, 450e-9) == pytest.approx(12e-9 + 45.5e-8)
+    assert loop.first_stop(12e-9, 12.1e-9, 341e-9) == pytest.approx(12e-9 + 35.5e-8)
 
 
 def test_first_stop_covers_the_compared_window_and_the_cap():
     assert loop.first_stop(12e-9, 12.1e-9, 90e-9) == pytest.approx(12e-9 + 30.5e-8)
-    assert loop.first_stop(12e-9, 12.1e-9, 700e-9) == pytest.approx(loop.RUN_CAP_S)
+    assert loop.first_stop(12e-9, 12.1e-9, 790e-9) == pytest.approx(loop.RUN_CAP_S)
     assert loop.first_stop(12e-9, 12.1e-9, None) == pytest.approx(loop.RUN_CAP_S)
 
 
 def test_first_stop_keeps_the_edge_it_was_set_for():
-    stop = loop.first_stop(12e-9, 12.1e-9, 285e-9)
+    stop = loop.first_stop(12e-9, 12.1e-9, 375e-9)
     edges = 12.1e-9 + T_REF * np.arange(50)
     kept = loop.whole_cycles(edges, stop)
     assert kept[-1] - 12.1e-9 == pytest.approx(380e-9)
+
+
+def undershoot(peak, edges=80, at=15):
+    """Model response: the step until edge 10, 5 ps after it, and peak on edge at alone."""
+    times = 12.1e-9 + T_REF * np.arange(edges)
+    errors = np.where(np.arange(edges) < 10, 0.2e-9, 5e-12)
+    errors[at] = peak
+    return times, errors
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_model_lock_in_the_widened_band_passes_a_shallow_undershoot(sign):
+    times, errors = undershoot(sign * 22e-12)
+    # in the 20 ps band the window starts after edge 15, in the 24 ps band after edge 9
+    assert loop.model_time(times, errors, loop.LOCK_TOLERANCE_S) == pytest.approx(times[16 + 19])
+    assert loop.model_time(times, errors, loop.MODEL_LOCK_TOL_S) == pytest.approx(times[10 + 19])
+    times, errors = undershoot(sign * 25e-12)
+    assert loop.model_time(times, errors, loop.MODEL_LOCK_TOL_S) == pytest.approx(times[16 + 19])
+
+
+def test_model_lock_is_none_when_the_band_is_not_held():
+    times, errors = undershoot(22e-12, edges=30)
+    assert loop.model_time(times, errors, loop.LOCK_TOLERANCE_S) is None
+    assert loop.model_time(times, errors, loop.MODEL_LOCK_TOL_S) == pytest.approx(times[29])
+
+
+def test_model_lock_of_a_garbled_response_fails():
+    times, errors = undershoot(22e-12)
+    with pytest.raises(loop.BenchError):
+        loop.model_time(times, np.where(times > 0.3e-6, np.nan, errors), loop.MODEL_LOCK_TOL_S)
+    with pytest.raises(loop.BenchError):
+        loop.model_time(times[:-1], errors, loop.MODEL_LOCK_TOL_S)
+    with pytest.raises(loop.BenchError):
+        loop.model_time(times[::-1], errors, loop.MODEL_LOCK_TOL_S)
 
 
 @pytest.mark.parametrize("model_lock", [0.0, -1e-7, float("nan")])
