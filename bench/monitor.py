@@ -376,6 +376,18 @@ class Monitor(Chain):
                                f"{len(inputs)} codes read\n")
         return code
 
+    def chop_shift(self, kind, subject):
+        """Mean move of the null from chop 0 to chop 1 in the finished searches of the same pair or phase, else
+        of the same kind, else 0. Offsets of a mismatch sample move it by up to 9 codes, by about as much in
+        every search of a kind."""
+        moves = {}
+        for (name, which, chop, skew, width), null in self.nulls.items():
+            other = self.nulls.get((name, which, 1, skew, width))
+            if name == kind and chop == 0 and null is not None and other is not None:
+                moves.setdefault(which, []).append(other - null)
+        found = moves.get(subject) or [move for values in moves.values() for move in values]
+        return float(np.mean(found)) if found else 0.0
+
     # Searches
 
     def read_pair(self, pair, skew=0.0, width=0.0, around=None):
@@ -388,7 +400,8 @@ class Monitor(Chain):
         first = self.find("pair", pair, 0, 0, SKEW_BITS, rising, skew, width, SKEW_CENTRE if around is None else around)
         low, bits = chop_window(first, SKEW_WINDOW, SKEW_BITS)
         null = self.nulls[("pair", pair, 0, float(skew), float(width))]
-        second = self.find("pair", pair, 1, low, bits, rising, skew, width, first if null is None else math.floor(null))
+        second = self.find("pair", pair, 1, low, bits, rising, skew, width,
+                           first if null is None else math.floor(null + self.chop_shift("pair", pair)))
         return {"code_chop0": first, "code_chop1": second, "code": mean_code(first, second)}
 
     def pair_error(self, pair, skew=0.0, width=0.0, around=None):
@@ -421,7 +434,8 @@ class Monitor(Chain):
         first = self.find("duty", phase, 0, 0, DUTY_BITS, False, start=DUTY_CENTRE)
         low, bits = chop_window(first, DUTY_WINDOW, DUTY_BITS)
         null = self.nulls[("duty", phase, 0, 0.0, 0.0)]
-        second = self.find("duty", phase, 1, low, bits, False, start=first if null is None else math.floor(null))
+        second = self.find("duty", phase, 1, low, bits, False,
+                           start=first if null is None else math.floor(null + self.chop_shift("duty", phase)))
         self.duty_codes[phase] = mean_code(first, second, 2 ** DUTY_BITS - 1)
         return self.duty_codes[phase]
 

@@ -199,7 +199,9 @@ def deck(env):
               "* The legs start near their settled values so that a decision needs no 50 ns settling.",
               ".ic v(xleg.ma)={ma0} v(fx)={fx0} v(xleg.mb)={mb0} v(fxn)={fxn0}",
               ".ic v(xcomp.q)={qs*vdd} v(xcomp.qb)={vdd-qs*vdd}",
-              ".option method=trap klu",
+              "* Nearly every operating point gives up plain Newton after 100 iterations and",
+              "* goes on to gmin stepping, so noopiter starts there. A tt reading came out the same.",
+              ".option method=trap klu noopiter",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -345,7 +347,8 @@ class Chain:
         return (high, self.vdd - high) if chop == 0 else (self.vdd - high, high)
 
     def _start(self, kind, chop, subject, amount):
-        """Leg starts from the mean offset of earlier runs of the same pair or phase, else of this kind.
+        """Leg starts from the mean offset of earlier runs of the same pair or phase, else of this kind, else of
+        the other kind.
 
         Runs in this chop state come first, then runs in the other one with the legs swapped.
         """
@@ -357,7 +360,13 @@ class Chain:
         def same_kind(state):
             return [value for key, values in self.start_offsets.items() if key[:2] == (kind, state) for value in values]
 
-        for offsets_in in (same_subject, same_kind):
+        def other_kind(state):
+            return [value for key, values in self.start_offsets.items() if key[:2] == (other, state) for value in values]
+
+        # The first run of a kind starts from the other kind's offsets. From the ideal averages
+        # the first pair and duty runs at tt both came 39 mV from settled, so a second run was needed.
+        other = "duty" if kind == "pair" else "pair"
+        for offsets_in in (same_subject, same_kind, other_kind):
             for state, swapped in ((chop, False), (1 - chop, True)):
                 found = offsets_in(state)
                 if found:
@@ -426,7 +435,9 @@ class Chain:
         """Idle legs started difference volts apart about common, clocked at OFFSET_CLOCK_S: (input at the clock, out high or None)."""
         middle = self.vdd / 2 if common is None else float(common)
         start_a, start_b = middle + difference / 2, middle - difference / 2
-        changes = code_bits("m", 8, 4) | {"chop": int(chop), "tclk": OFFSET_CLOCK_S, "qs": 0,
+        # The idle mux holds a and b low, so the phases are held too. That takes a quarter off
+        # a run, and the input at the clock came out the same to 1 uV at tt.
+        changes = code_bits("m", 8, 4) | {"chop": int(chop), "tclk": OFFSET_CLOCK_S, "qs": 0, "tstart": TAU_HOLD_S,
                                           "ma0": start_a, "fx0": start_a, "mb0": start_b, "fxn0": start_b}
         t, data = self.session.run(changes, OFFSET_STOP_S, vectors=("v(fx)", "v(fxn)", "v(cclk)", "v(xcomp.on)", "v(xcomp.op)"))
 

@@ -407,3 +407,25 @@ def test_step_table_known_steps_on_each_chain_and_a_lost_edge_fails():
     short.delays_at({"q": 99})
     with pytest.raises(ValueError):
         short.delays_at({"q": 100})
+
+
+def test_chop_shift_from_the_same_subject_else_the_same_kind():
+    bench = scripted_monitor({0: 64.0, 1: 64.0})
+    assert bench.chop_shift("pair", "iq") == 0.0
+    bench.nulls = {("pair", "iq", 0, -10.0, 0.0): 113.9, ("pair", "iq", 1, -10.0, 0.0): 104.6,
+                   ("duty", "i", 0, 0.0, 0.0): 52.6, ("duty", "i", 1, 0.0, 0.0): 49.9,
+                   ("pair", "qib", 0, 0.0, 0.0): 64.2, ("pair", "qib", 1, 0.0, 0.0): 66.2,
+                   ("pair", "ibqb", 0, 0.0, 0.0): 60.0}
+    assert bench.chop_shift("pair", "iq") == pytest.approx(-9.3)
+    assert bench.chop_shift("pair", "qib") == pytest.approx(2.0)
+    assert bench.chop_shift("pair", "qbi") == pytest.approx((-9.3 + 2.0) / 2)
+    assert bench.chop_shift("duty", "q") == pytest.approx(-2.7)
+
+
+def test_chop_1_search_starts_at_the_null_moved_by_the_earlier_searches():
+    bench = scripted_monitor({0: 59.6, 1: 51.2})
+    bench.nulls = {("pair", "iq", 0, -10.0, 0.0): 113.9, ("pair", "iq", 1, -10.0, 0.0): 105.5}
+    result = bench.read_pair("iq", 10.0, around=59)
+    assert result["code_chop0"] == 59 and result["code_chop1"] == 51
+    chop1 = [code for chop, code in bench.reads if chop == 1]
+    assert chop1[0] == 51 and len(chop1) == 2

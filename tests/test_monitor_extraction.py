@@ -8,7 +8,7 @@ import monitor_extraction  # noqa: E402
 
 # LEG STARTS
 
-def test_extraction_start_prefers_the_same_phase_then_the_same_kind():
+def test_extraction_start_prefers_the_same_phase_then_the_same_kind_then_the_other_kind():
     bench = monitor_extraction.Extraction.__new__(monitor_extraction.Extraction)
     bench.vdd = 1.8
     bench.start_offsets = {("duty", 0, "i"): [(0.010, 0.030)], ("duty", 0, "q"): [(0.030, 0.050)]}
@@ -16,6 +16,9 @@ def test_extraction_start_prefers_the_same_phase_then_the_same_kind():
     assert bench._start("duty", 0, "q", 0.0) == pytest.approx((0.9 + 0.030, 0.9 + 0.050))
     assert bench._start("duty", 0, "ib", 0.0) == pytest.approx((0.9 + 0.020, 0.9 + 0.040))
     assert bench._start("duty", 1, "qb", 1.0) == pytest.approx((0.882 + 0.040, 0.918 + 0.020))
+    assert bench._start("pair", 0, "iq", 0.0) == pytest.approx((0.9 + 0.020, 0.9 + 0.040))
+    assert bench._start("pair", 1, "iq", 0.0) == pytest.approx((0.9 + 0.040, 0.9 + 0.020))
+    bench.start_offsets = {}
     assert bench._start("pair", 0, "iq", 0.0) == pytest.approx((0.9, 0.9))
 
 
