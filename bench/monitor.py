@@ -423,8 +423,12 @@ class Monitor(Chain):
 
     def duty_shift(self, plain, pair="iq", width=DUTY_KNOWN_PCT):
         """Shift of the chopped reading when the later phase of the pair has width percent more duty at its
-        source, against a plain reading at 0 deg. Returns the shift and the spine duty difference (later less earlier)."""
-        wide = self.pair_error(pair, 0.0, width, plain["code_chop0"])
+        source, against a plain reading at 0 deg. Returns the shift and the spine duty difference (later less earlier).
+
+        The search starts where a skew of 1.8 deg a percent would put the null, since the XOR reads the mean
+        of the rising and falling spacing."""
+        around = self.predicted_null(pair, 1.8 * width)
+        wide = self.pair_error(pair, 0.0, width, plain["code_chop0"] if around is None else around)
         early, late = self.spacing(pair, wide["code"], 0.0, width)[2:]
         shift = self.reading(pair, wide, 0.0, width)[1] - self.reading(pair, plain)[1]
         return shift, late - early

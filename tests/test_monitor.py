@@ -429,3 +429,15 @@ def test_chop_1_search_starts_at_the_null_moved_by_the_earlier_searches():
     assert result["code_chop0"] == 59 and result["code_chop1"] == 51
     chop1 = [code for chop, code in bench.reads if chop == 1]
     assert chop1[0] == 51 and len(chop1) == 2
+
+
+def test_duty_shift_search_starts_where_the_equal_skew_would_put_the_null():
+    bench = scripted_monitor({0: 62.3, 1: 62.3})
+    bench.nulls = {("pair", "iq", 0, 0.0, 0.0): 64.24}
+    bench.deviations = {("pair", "iq", 0.0, 0.0): {64: -0.09, 65: 0.29}}
+    bench.spacing = lambda pair, code, skew=0.0, width=0.0: (90.0 - 0.38 * (code - 64.24) + 1.8 * width, 90.0, 50.0, 50.4)
+    bench.reading = lambda pair, result, skew=0.0, width=0.0: (0.0, result["chopped"])
+    plain = {"code_chop0": 64, "code_chop1": 64, "code": 65, "chopped": 0.0}
+    bench.duty_shift(plain, "iq", 0.4)
+    assert bench.reads[0] == (0, 62)
+    assert len([read for read in bench.reads if read[0] == 0]) == 2
