@@ -33,9 +33,11 @@ STEP_GROUPS = ({"q": 16, "i": 8, "ib": 32, "qb": 48}, {"q": 112, "i": 64, "ib": 
 THRESHOLD_RESOLUTION_V = 0.15625e-3  # half of it against 6 to 12 mV a code
 CODES_PER_SEARCH = 8
 NOMINAL_STEP_DEG = 0.3
-NOMINAL_DUTY_STEP_PCT = 0.2
+# The duty trim moved 0.11 to 0.14 % a code near the null in the first searches of
+# mismatch samples, and the duty gain was 39 to 44 mV a percent at the corners.
+NOMINAL_DUTY_STEP_PCT = 0.13
 NOMINAL_GAIN_V_PER_DEG = 0.020
-NOMINAL_GAIN_V_PER_PCT = 0.036
+NOMINAL_GAIN_V_PER_PCT = 0.041
 
 
 # ARITHMETIC
