@@ -225,12 +225,17 @@ class Monitor(Chain):
 
         The null of the search at the nearest other skew is moved by the skew difference over the mean
         spacing's change a code, fitted to every code read on the pair so far, each less its own skew.
-        Before any search of the pair, the centre code is moved by the nominal step.
+        Before any search of the pair, the centre code is moved by the nominal step. Once the step table has
+        timed the chains, the null moves along their delays instead, which follow the trim's uneven steps.
         """
         known = [(other, null) for (kind, name, chop, other, width), null in self.nulls.items()
                  if (kind, name, chop, width) == ("pair", pair, 0, 0.0) and null is not None]
         points = [(code, value - other) for (kind, name, other, width), codes in self.deviations.items()
                   if (kind, name, width) == ("pair", pair, 0.0) for code, value in codes.items()]
+        line = self.delay_line()
+        if known and line is not None:
+            other, null = min(known, key=lambda entry: abs(entry[0] - skew))
+            return self._null_on_delays(pair, line, null, float(skew) - other)
         if known and len({code for code, _ in points}) >= 2:
             per_code = np.polyfit([p[0] for p in points], [p[1] for p in points], 1)[0]
             other, null = min(known, key=lambda entry: abs(entry[0] - skew))
@@ -240,6 +245,29 @@ class Monitor(Chain):
         if per_code == 0:
             return None
         code = math.floor(null + (other - float(skew)) / per_code)
+        return min(max(code, 0), 2 ** SKEW_BITS - 1)
+
+    def delay_line(self):
+        """Codes timed on the chains and the mean of their rising and falling delays, in code order, or None
+        before four codes have both."""
+        timed = sorted((code, (rise + fall) / 2) for (phase, code), (rise, fall) in self.delays.items()
+                       if fall is not None)
+        if len({code for code, _ in timed}) < 4:
+            return None
+        codes = sorted({code for code, _ in timed})
+        return np.array(codes, dtype=float), np.array([np.mean([d for c, d in timed if c == code]) for code in codes])
+
+    def _null_on_delays(self, pair, line, null, skew):
+        """The code below which the null moves when skew is added, along the delay line (codes, delays)."""
+        codes, delays = line
+        late = TRIMMED[pair] == PAIR_PHASES[pair][1]
+        target = float(np.interp(null, codes, delays)) - (1.0 if late else -1.0) * skew * PERIOD / 360.0
+        grid = np.linspace(0.0, 2 ** SKEW_BITS - 1, 100 * (2 ** SKEW_BITS - 1) + 1)
+        along = np.interp(grid, codes, delays, left=np.nan, right=np.nan)
+        inside = np.isfinite(along)
+        if not inside.any():
+            return None
+        code = math.floor(grid[inside][np.argmin(np.abs(along[inside] - target))])
         return min(max(code, 0), 2 ** SKEW_BITS - 1)
 
     def _reach(self, code):
@@ -462,10 +490,10 @@ class Monitor(Chain):
 
     def step_table(self, groups=STEP_GROUPS):
         """Rising-edge delay steps in seconds into each code of the groups ({phase: code}), each group timed
-        on its codes less one and on its codes, one run each. The runs of the codes take falling edges too."""
+        on its codes less one and on its codes, one run each, with falling edges too."""
         steps = {}
         for group in groups:
-            below = self.delays_at({phase: code - 1 for phase, code in group.items()})
+            below = self.delays_at({phase: code - 1 for phase, code in group.items()}, falling=True)
             at = self.delays_at(group, falling=True)
             steps |= {code: at[phase][0] - below[phase][0] for phase, code in group.items()}
         return steps
@@ -503,6 +531,11 @@ def main():
             for phase in PAIR_PHASES["iq"]:
                 figures.append((f"duty_code_{phase}", monitor.calibrate_duty(phase)))
 
+        # The step table comes first at the nominal corners, because its delays place
+        # the nulls of the other skews.
+        if not sample:
+            steps = monitor.step_table()
+
         # Skew 0 is read first from the centre code. Each other skew starts at the
         # code that the readings so far predict.
         points = sweep_points(env)
@@ -525,8 +558,11 @@ def main():
         if not sample:
             if zero is None:
                 zero = monitor.pair_error("iq", 0.0)
+            # The other pairs start at the code nearest to the null of I-Q.
+            null = monitor.nulls.get(("pair", "iq", 0, 0.0, 0.0))
+            around = zero["code_chop0"] if null is None else int(round(null))
             for pair in PAIRS[1:]:
-                result = monitor.pair_error(pair, 0.0, around=zero["code_chop0"])
+                result = monitor.pair_error(pair, 0.0, around=around)
                 figures += [(f"pair_error_deg_{pair}_chop0", result["chop0"]),
                             (f"pair_error_deg_{pair}_chop1", result["chop1"])]
             shift, difference = monitor.duty_shift(zero, "iq", DUTY_KNOWN_PCT)
@@ -535,7 +571,6 @@ def main():
             figures.append(("gain_mv_per_pct", monitor.duty_gain() * 1e3))
 
         if not sample:
-            steps = monitor.step_table()
             low, high = monitor.delays[("q", 16)], monitor.delays[("q", 112)]
             figures.append(("trim_fall_rise_ratio", (high[1] - low[1]) / (high[0] - low[0])))
             figures.append(("step_deg", max(abs(value) for value in steps.values()) / PERIOD * 360.0))

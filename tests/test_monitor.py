@@ -1,4 +1,5 @@
 import io
+import math
 import sys
 import types
 from pathlib import Path
@@ -214,7 +215,7 @@ def scripted_monitor(nulls, rising=True, per_code=0.007, threshold=0.001, drift=
     """
     bench = monitor.Monitor.__new__(monitor.Monitor)
     bench.vdd = 1.8
-    bench.inputs, bench.deviations, bench.per_code, bench.nulls = {}, {}, {}, {}
+    bench.inputs, bench.deviations, bench.per_code, bench.nulls, bench.delays = {}, {}, {}, {}, {}
     bench.commons, bench.thresholds = [], []
     bench.duty_codes = {phase: 32 for phase in ("i", "q", "ib", "qb")}
     bench.session = types.SimpleNamespace(log=io.StringIO())
@@ -309,6 +310,24 @@ def test_predicted_null_moves_the_known_null_by_the_skew_both_signs():
     assert read_monitor().predicted_null("iq", 10.0) == 40
     assert read_monitor(-0.45).predicted_null("iq", -10.0) == 40
     assert read_monitor(0.9).predicted_null("iq", 10.0) == 52
+
+
+def test_predicted_null_follows_the_chain_delays_once_timed():
+    # Q's chain: 3 ps a code below 64 and 2 ps a code from 64 up, so 10 deg (34.7 ps) moves
+    # the null 11.6 codes down but 17.4 codes up; with falling edges 1 ps later.
+    bench = read_monitor()
+    def delay(code):
+        return 0.9e-9 + (3e-12 * (code - 64) if code < 64 else 2e-12 * (code - 64))
+    for phase, code in (("i", 7), ("i", 8), ("q", 31), ("q", 32), ("ib", 63), ("ib", 64), ("qb", 95), ("qb", 96)):
+        bench.delays[(phase, code)] = (delay(code), delay(code) + 1e-12)
+    step = 10.0 / 360 * PERIOD
+    assert bench.predicted_null("iq", 10.0) == math.floor(63.2 - step / 3e-12)
+    assert bench.predicted_null("iq", -10.0) == math.floor(64 + (step - 0.8 * 3e-12) / 2e-12)
+    # Qb-I trims Qb, the early phase of that pair, so the null moves the other way.
+    bench.nulls[("pair", "qbi", 0, 0.0, 0.0)] = 64.5
+    assert bench.predicted_null("qbi", 10.0) == math.floor(64 + (step + 0.5 * 2e-12) / 2e-12)
+    bench.delays = {key: (value[0], None) for key, value in bench.delays.items()}
+    assert bench.predicted_null("iq", -10.0) == 85
 
 
 def test_predicted_null_from_the_nearest_skew_is_clamped_and_needs_a_search():
