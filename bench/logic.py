@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -27,8 +28,9 @@ OFFSET_V = 0.016          # comparator offset before the chop in the offset case
 NULL_INSIDE_CODES = 0.3   # null placed this far inside an end code, so that the end code is the nearest
 CODE_TOLERANCE = 1        # codes of an offset case against the same run without it
 
-# Icarus takes about 20 s for each 35 us of loop, so it runs one cold start of each parameter set and N,
-# a trim beyond code 0, the lost reference and the monitor's fault and end cases, and Verilator runs every case.
+# Icarus takes about 10 s for each 40 us of loop even with its longer filter steps, so it runs one cold start
+# of each parameter set and N, a trim beyond code 0, the lost reference and the monitor's fault and end cases,
+# and Verilator runs every case.
 BOTH = ("icarus", "verilator")
 VERILATOR_ONLY = ("verilator",)
 ICARUS_COLD_STARTS = {("tt", 8), ("ss", 6), ("ff", 7)}
@@ -478,6 +480,11 @@ def run_simulator(simulator, work, runs):
     return checks, failures
 
 
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def reset_test(work):
     simulation = build("icarus", work, "kq_reset_tb", sources(RTL + RESET_BENCH))
     code, text = command(simulation, work, os.path.join(work, "icarus_reset.log"))
@@ -502,8 +509,10 @@ def main(argv):
     total_checks = total_failures = 0
     for simulator in ("icarus", "verilator"):
         wall = time.time()
+        cpu = children_cpu_s()
         checks, failures = run_simulator(simulator, work, runs)
-        print(f"{simulator}: {checks} checks, {failures} failures, {time.time() - wall:.0f} s")
+        print(f"{simulator}: {checks} checks, {failures} failures, {children_cpu_s() - cpu:.0f} s CPU, "
+              f"{time.time() - wall:.0f} s")
         total_checks += checks
         total_failures += failures
 

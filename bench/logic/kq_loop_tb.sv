@@ -29,6 +29,14 @@ module kq_loop_tb;
     .mon_sel, .chop, .cclk(cmp_clk), .phi(phase_i), .phq(phase_q), .phib(phase_ib), .phqb(phase_qb),
     .fb, .cmp(cmp_monitor), .vctrl);
 
+  // Icarus steps the filter every 1 ns with the pump off and every 100 ps while it drives, against the
+  // model's 100 ps and 10 ps, because its run time follows the number of steps. Verilator keeps the model's
+  // steps, since a longer step leaves several delayed edges on one assignment, which it does not hold.
+`ifdef __ICARUS__
+  defparam core.lf.COARSE_S = 1e-9;
+  defparam core.lf.FINE_S = 100e-12;
+`endif
+
   // Comparator output stuck at a level from reset, or the monitor's own
   int stuck_level = -1;
 
@@ -94,14 +102,16 @@ module kq_loop_tb;
   real last_rise [4];
   real high_ns [4];
 
-  always @(posedge phase_i) last_rise[0] = $realtime;
-  always @(posedge phase_q) last_rise[1] = $realtime;
-  always @(posedge phase_ib) last_rise[2] = $realtime;
-  always @(posedge phase_qb) last_rise[3] = $realtime;
-  always @(negedge phase_i) high_ns[0] = $realtime - last_rise[0];
-  always @(negedge phase_q) high_ns[1] = $realtime - last_rise[1];
-  always @(negedge phase_ib) high_ns[2] = $realtime - last_rise[2];
-  always @(negedge phase_qb) high_ns[3] = $realtime - last_rise[3];
+  // The watchers sleep until calibration is done, so that they do not wake on every output edge of a run.
+  // measure_phases starts at least one reference cycle later, so both edges of every phase have been seen.
+  always begin wait (cal_done); @(posedge phase_i) last_rise[0] = $realtime; end
+  always begin wait (cal_done); @(posedge phase_q) last_rise[1] = $realtime; end
+  always begin wait (cal_done); @(posedge phase_ib) last_rise[2] = $realtime; end
+  always begin wait (cal_done); @(posedge phase_qb) last_rise[3] = $realtime; end
+  always begin wait (cal_done); @(negedge phase_i) high_ns[0] = $realtime - last_rise[0]; end
+  always begin wait (cal_done); @(negedge phase_q) high_ns[1] = $realtime - last_rise[1]; end
+  always begin wait (cal_done); @(negedge phase_ib) high_ns[2] = $realtime - last_rise[2]; end
+  always begin wait (cal_done); @(negedge phase_qb) high_ns[3] = $realtime - last_rise[3]; end
 
   // Spacing between rising edges and duty, averaged over 64 output cycles
   real spacing [4];
