@@ -32,11 +32,13 @@ DELAY_STEP_S = 10e-12
 STEP_GROUPS = ({"q": 16, "i": 8, "ib": 32, "qb": 48}, {"q": 112, "i": 64, "ib": 80, "qb": 96})
 THRESHOLD_RESOLUTION_V = 0.15625e-3  # half of it against 6 to 12 mV a code
 CODES_PER_SEARCH = 8
-NOMINAL_STEP_DEG = 0.3
+# The skew trim moved 0.36 to 0.39 deg a code and the spacing gain was 22 to 25 mV a
+# degree at tt, in the samples as well.
+NOMINAL_STEP_DEG = 0.37
 # The duty trim moved 0.11 to 0.14 % a code near the null in the first searches of
 # mismatch samples, and the duty gain was 39 to 44 mV a percent at the corners.
 NOMINAL_DUTY_STEP_PCT = 0.13
-NOMINAL_GAIN_V_PER_DEG = 0.020
+NOMINAL_GAIN_V_PER_DEG = 0.024
 NOMINAL_GAIN_V_PER_PCT = 0.041
 
 
@@ -191,6 +193,7 @@ class Monitor(Chain):
         self.per_code = {}        # kind -> [size of the input change a code, V]
         self.nulls = {}           # context -> fractional null code
         self.gain_points = []     # (mean spacing, deg; settled input, V) of pairs in chop 0
+        self.plain_spacings = {}  # pair -> mean spacing at the centre codes in the last duty reading, deg
 
     # Runs
 
@@ -225,7 +228,8 @@ class Monitor(Chain):
 
         The null of the search at the nearest other skew is moved by the skew difference over the mean
         spacing's change a code, fitted to every code read on the pair so far, each less its own skew.
-        Before any search of the pair, the centre code is moved by the nominal step. Once the step table has
+        Before any search of the pair, the centre code is moved by the nominal step, with the pair's spacing
+        in the last duty reading (a mismatch sample's untrimmed skew) added to the skew. Once the step table has
         timed the chains, the null moves along their delays instead, which follow the trim's uneven steps.
         """
         known = [(other, null) for (kind, name, chop, other, width), null in self.nulls.items()
@@ -241,7 +245,7 @@ class Monitor(Chain):
             other, null = min(known, key=lambda entry: abs(entry[0] - skew))
         else:
             per_code = NOMINAL_STEP_DEG if TRIMMED[pair] == PAIR_PHASES[pair][1] else -NOMINAL_STEP_DEG
-            other, null = 0.0, float(SKEW_CENTRE)
+            other, null = 90.0 - self.plain_spacings.get(pair, 90.0), float(SKEW_CENTRE)
         if per_code == 0:
             return None
         code = math.floor(null + (other - float(skew)) / per_code)
@@ -348,6 +352,8 @@ class Monitor(Chain):
             self._record(reading.t, reading.data, subject, code, skew, width)
             if chop == 0:
                 self.gain_points.append((90.0 + reading.deviation, reading.difference))
+        elif width == 0.0:
+            self.plain_spacings = {pair: sum(self.pair_spacing(reading.t, reading.data, pair)) / 2 for pair in PAIRS}
         self.commons.append(reading.common)
         self.inputs.setdefault((kind, subject, int(chop), float(skew), float(width)), {})[int(code)] = reading.difference
         self.session.log.write(f"* read {kind} {subject} chop {chop} skew {skew:+.1f} width {width:+.2f} code {code}: "

@@ -216,6 +216,7 @@ def scripted_monitor(nulls, rising=True, per_code=0.007, threshold=0.001, drift=
     bench = monitor.Monitor.__new__(monitor.Monitor)
     bench.vdd = 1.8
     bench.inputs, bench.deviations, bench.per_code, bench.nulls, bench.delays = {}, {}, {}, {}, {}
+    bench.plain_spacings = {}
     bench.commons, bench.thresholds = [], []
     bench.duty_codes = {phase: 32 for phase in ("i", "q", "ib", "qb")}
     bench.session = types.SimpleNamespace(log=io.StringIO())
@@ -337,9 +338,20 @@ def test_predicted_null_from_the_nearest_skew_is_clamped_and_needs_a_search():
     assert bench.predicted_null("iq", -12.0) == 85 + 4
     assert read_monitor().predicted_null("iq", 60.0) == 0
     assert read_monitor().predicted_null("iq", -60.0) == 127
-    assert read_monitor(nulls={}).predicted_null("iq", 10.0) == 64 - 34
+    step = monitor.NOMINAL_STEP_DEG
+    assert read_monitor(nulls={}).predicted_null("iq", 10.0) == math.floor(64 - 10.0 / step)
     assert read_monitor(nulls={}).predicted_null("qbi", 0.0) == 64
-    assert read_monitor(nulls={}).predicted_null("qbi", -3.0) == 54
+    assert read_monitor(nulls={}).predicted_null("qbi", -3.0) == math.floor(64 - 3.0 / step)
+
+
+def test_predicted_null_before_any_search_adds_the_spacing_of_the_duty_readings():
+    # A sample 8.5 deg short on I-Q at the centre codes needs 18.5 deg of trim at -10 deg.
+    step = monitor.NOMINAL_STEP_DEG
+    bench = read_monitor(nulls={})
+    bench.plain_spacings = {"iq": 81.5, "qbi": 92.0}
+    assert bench.predicted_null("iq", -10.0) == math.floor(64 + 18.5 / step)
+    assert bench.predicted_null("iq", 10.0) == math.floor(64 - 1.5 / step)
+    assert bench.predicted_null("qbi", 0.0) == math.floor(64 + 2.0 / step)
 
 
 def test_expected_input_change_a_code_takes_the_sign_of_chop_and_trim():
