@@ -192,7 +192,7 @@ class Monitor(Chain):
         self.thresholds = []      # idle legs' threshold and its bracket's half-width in chop 0 and 1, V
         self.per_code = {}        # kind -> [size of the input change a code, V]
         self.nulls = {}           # context -> fractional null code
-        self.gain_points = []     # (mean spacing, deg; settled input, V) of pairs in chop 0
+        self.gain_points = []     # (mean spacing, deg; settled input, V) of I-Q in chop 0 with no duty change
         self.plain_spacings = {}  # pair -> mean spacing at the centre codes in the last duty reading, deg
 
     # Runs
@@ -350,7 +350,7 @@ class Monitor(Chain):
         self.deviations.setdefault((kind, subject, float(skew), float(width)), {})[int(code)] = reading.deviation
         if kind == "pair":
             self._record(reading.t, reading.data, subject, code, skew, width)
-            if chop == 0:
+            if chop == 0 and subject == PAIRS[0] and width == 0.0:
                 self.gain_points.append((90.0 + reading.deviation, reading.difference))
         elif width == 0.0:
             self.plain_spacings = {pair: sum(self.pair_spacing(reading.t, reading.data, pair)) / 2 for pair in PAIRS}
@@ -491,7 +491,9 @@ class Monitor(Chain):
         return slope([p[0] for p in points], [p[1] for p in points])
 
     def spacing_gain(self):
-        """Leg input difference per degree of spine spacing (mean of rising and falling), from the chop 0 readings."""
+        """Leg input difference per degree of spine spacing (mean of rising and falling), from the chop 0 readings
+        of I-Q with no duty change. The other pairs each read with their own offset, and with them the fit moved
+        with the codes that the searches read."""
         return slope([p[0] for p in self.gain_points], [p[1] for p in self.gain_points])
 
     def step_table(self, groups=STEP_GROUPS):

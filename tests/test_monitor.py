@@ -472,3 +472,27 @@ def test_duty_shift_search_starts_where_the_equal_skew_would_put_the_null():
     bench.duty_shift(plain, "iq", 0.4)
     assert bench.reads[0] == (0, 62)
     assert len([read for read in bench.reads if read[0] == 0]) == 2
+
+
+def test_spacing_gain_fits_the_plain_i_q_readings_of_chop_0_only():
+    bench = monitor.Monitor.__new__(monitor.Monitor)
+    bench.vdd = 1.8
+    bench.deviations, bench.inputs, bench.spacings, bench.commons = {}, {}, {}, []
+    bench.gain_points, bench.plain_spacings, bench.duty_codes = [], {}, {p: 32 for p in monitor_chain.PHASES}
+    bench.session = types.SimpleNamespace(log=io.StringIO())
+    bench._expected = lambda *args: 0.0
+    bench._record = lambda *args: None
+    readings = iter([(0.5, 0.012), (-0.5, -0.012), (0.2, 0.030), (0.3, -0.050), (1.0, 0.100)])
+
+    def settle(changes, kind, chop, subject, expected):
+        deviation, difference = next(readings)
+        return monitor_chain.Reading(None, None, difference, 0.8, deviation)
+    bench.settle = settle
+    bench.read("pair", "iq", 0, 65)
+    bench.read("pair", "iq", 0, 64, skew=-10.0)
+    bench.read("pair", "qib", 0, 64)
+    bench.read("pair", "iq", 1, 64)
+    bench.read("pair", "iq", 0, 62, width=0.4)
+    assert bench.spacing_gain() == pytest.approx(0.024)
+    with pytest.raises(ValueError):
+        monitor.Monitor.spacing_gain(types.SimpleNamespace(gain_points=[(90.5, 0.012)]))
