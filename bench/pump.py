@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockruns  # noqa: E402
 import waves  # noqa: E402
 from spice import BenchError, run_ngspice  # noqa: E402
 
@@ -169,9 +170,8 @@ def code_pins(values):
     return "\n".join(lines)
 
 
-def deck(env, gain, n, errors_s, vctrl, prefix, shift=0.0, clock_delay=0.0, stop=None, static=False):
-    """One deck: one transient of the PFD and pump for each phase error, after the DC pump currents when
-    static is set.
+def deck(env, gain, n, errors_s, vctrl, prefix, shift=0.0, clock_delay=0.0, stop=None):
+    """One deck: one transient of the PFD and pump for each phase error.
 
     The reference comes through the loop bench's two inverters and fb from the divider, clocked at N fref
     through two more, so that both PFD inputs have the edges they have in the core. A phase error moves the
@@ -196,36 +196,6 @@ reset
 tran 1p {stop:.6e} 0 5p
 write {prefix}_{index}.raw i(vhold) v(up) v(dn) v(ref) v(fb)""")
     runs = "\n".join(runs)
-    dc_pump, dc_runs = "", ""
-    if static:
-        dc_pump = f"""
-* DC PUMP
-* A second pump with its own bias gives the static currents, because the PFD can not hold one side on.
-xbias_dc vdd 0 bias_en ib_dc ib_d2s_dc ib_duty_dc ib_vhold_dc kq_bias
-xcp_dc vdd 0 ib_dc up_dc upb_dc dn_dc dnb_dc n0 n1 g0 g1 g2 g3 out_dc kq_cp
-Vup_dc up_src 0 {{vdd}}
-Vupb_dc upb_src 0 0
-Vdn_dc dn_src 0 0
-Vdnb_dc dnb_src 0 {{vdd}}
-Rup_dc up_src up_dc 1k
-Rupb_dc upb_src upb_dc 1k
-Rdn_dc dn_src dn_dc 1k
-Rdnb_dc dnb_src dnb_dc 1k
-Vout_dc out_dc 0 {vctrl:.6f}
-"""
-        dc_runs = f"""op
-let sourced = i(vout_dc)
-echo "pump sourced $&sourced"
-alter vup_dc dc=0
-alter vupb_dc dc={vdd}
-alter vdn_dc dc={vdd}
-alter vdnb_dc dc=0
-op
-let sunk = -i(vout_dc)
-echo "pump sunk $&sunk"
-alter vdn_dc dc=0
-alter vdnb_dc dc={vdd}
-"""
     # KLU gave the default solver's net charges to 0.0002 fC (0.01 ps of Icp) at tt, inside the 0.1 ps kept
     # on the offset and 0.5 % on the gain. Device bypass moved the charge by 17 fC, so it stays off.
     return f"""* keaquad PFD and pump transfer near zero
@@ -259,24 +229,13 @@ xcp vdd 0 ib_cp up upb dn dnb n0 n1 g0 g1 g2 g3 vctrl kq_cp
 xlf vctrl 0 kq_lf
 Vhold held 0 {vctrl:.6f}
 XRhold vctrl held 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
-{dc_pump}
 .option method=trap klu
 .control
 set filetype=binary
-{dc_runs}{runs}
+{runs}
 .endc
 .end
 """
-
-
-def echoed(output, label):
-    values = [line.split(label, 1)[1].split() for line in output.splitlines() if line.startswith(label)]
-    if len(values) != 1 or len(values[0]) != 1:
-        raise BenchError(f"'{label}' missing or repeated in the log")
-    try:
-        return float(values[0][0])
-    except ValueError:
-        raise BenchError(f"'{label}' is not a number: {values[0][0]}") from None
 
 
 # TRANSFER
@@ -305,15 +264,19 @@ def transfer(env, directory, gain, n, errors_s=ERRORS_S, vctrl=None, bracket_s=(
     prefix = f"pump_g{gain}_n{n}_v{round(vctrl * 1000)}"
     period = 1 / F_REF
 
-    # ALIGNMENT AND STATIC CURRENTS
+    # STATIC CURRENTS
+    # The PFD can not hold one side on, so the static currents come from the pump alone at vctrl.
+    static = directory / f"{prefix}_dc"
+    static.mkdir(exist_ok=True)
+    currents, _ = blockruns.pump_currents(env, static, vctrl, n_codes=(n - 6,), gains=(gain,))
+    up, down = currents[(n - 6, gain)]
+
+    # ALIGNMENT
     # The divider starts from its operating point, so where its edges fall is found by a first run of two
-    # fb periods, which also holds the DC pump, kept out of the longer runs where it only costs time.
+    # fb periods.
     probe = f"{prefix}_probe"
     probe_stop = CLOCK_START_S + 2 * period + 0.5e-9
-    output = run_ngspice(deck(env, gain, n, (0.0,), vctrl, probe, stop=probe_stop, static=True), probe, directory)
-    up, down = echoed(output, "pump sourced"), echoed(output, "pump sunk")
-    if min(up, down) <= 0:
-        raise BenchError(f"pump current has the wrong sign: up {up}, down {down}")
+    run_ngspice(deck(env, gain, n, (0.0,), vctrl, probe, stop=probe_stop), probe, directory)
     t, data = waves.read_raw(directory / f"{probe}_0.raw")
     if "v(ref)" not in data or "v(fb)" not in data:
         raise BenchError(f"{probe}_0.raw lacks v(ref) or v(fb)")

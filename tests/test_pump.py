@@ -195,19 +195,6 @@ def test_transfer_refuses_a_candidate_among_the_errors(tmp_path):
         pump.transfer(ENV, tmp_path, 6, 8, FIRST, 0.99, (10e-12, 20e-12))
 
 
-# LOG PARSING
-
-def test_echoed_value_read_once():
-    assert pump.echoed("x\npump sourced 3.97451E-05\n", "pump sourced") == pytest.approx(3.97451e-5)
-
-
-@pytest.mark.parametrize("log", ["", "pump sourced\n", "pump sourced abc\n",
-                                 "pump sourced 1e-5\npump sourced 2e-5\n"])
-def test_missing_or_garbled_value_fails(log):
-    with pytest.raises(pump.BenchError):
-        pump.echoed(log, "pump sourced")
-
-
 # DECK
 
 ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8"}
@@ -289,12 +276,10 @@ def test_divider_start_without_two_fb_edges_or_a_whole_clock_fails(fb, period, c
         pump.divider_start(3.1e-9, fb, period, clock)
 
 
-def test_deck_holds_the_dc_pump_only_when_asked():
-    plain = pump.deck(ENV, 6, 8, (0.0,), 0.99, "run")
-    static = pump.deck(ENV, 6, 8, (0.0,), 0.99, "run", stop=21e-9, static=True)
-    assert "xcp_dc" not in plain and "pump sourced" not in plain
-    assert "xcp_dc" in static and 'echo "pump sourced $&sourced"' in static and 'echo "pump sunk $&sunk"' in static
-    assert "tran 1p 2.100000e-08 0 5p" in static
+def test_deck_holds_no_dc_pump():
+    text = pump.deck(ENV, 6, 8, (0.0,), 0.99, "run", stop=21e-9)
+    assert "xcp_dc" not in text and "xbias_dc" not in text and "\nop\n" not in text
+    assert "tran 1p 2.100000e-08 0 5p" in text
 
 
 def test_deck_clock_delay_moves_the_divider_clock_alone():
