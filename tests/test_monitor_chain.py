@@ -217,3 +217,12 @@ def test_idle_thresholds_of_both_chop_states_with_drift_and_offset(offset):
     assert first[0] == pytest.approx(offset + 0.0009, abs=1e-4)
     assert second[0] == pytest.approx(offset - 0.0009, abs=1e-4)
     assert [chop for _, chop in bench.runs] == [0] * 9 + [1] * 6
+
+
+def test_session_failure_pattern_takes_a_failed_transient_and_not_a_met_stop():
+    for line in ("Error: there aren't any circuits loaded.", "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+                 "tran simulation(s) aborted", "Warning: singular matrix", "Undefined parameter [sq7]"):
+        assert monitor_chain.ERROR.search(line.lower())
+    for line in ("doAnalyses: Too many iterations without convergence", "1 : condition met: stop  when time = 6.47e-09",
+                 "Total iterations = 2367", "No. of Data Rows : 479"):
+        assert not monitor_chain.ERROR.search(line.lower())

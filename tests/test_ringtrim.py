@@ -248,3 +248,11 @@ def test_search_measures_no_setting_twice(monkeypatch):
     assert all(before != after for before, after in zip(chain.settings, chain.settings[1:]))
     assert chain.settings[1][1] == {p: ringtrim.SKEW_CENTRE for p in ringtrim.PHASES}
     assert chain.settings[1][0] != chain.settings[0][0]
+
+
+def test_session_failure_words_beside_the_runners_own():
+    for line in ("Warning: singular matrix:  check nodes", "Note: No convergence in transient", "Error: unknown node",
+                 "doAnalyses: TRAN:  Timestep too small"):
+        assert ringtrim.FAILED.search(line.lower())
+    assert not ringtrim.FAILED.search("reltol = 0.001 converged".replace("reltol", ""))
+    assert not ringtrim.FAILED.search("no. of data rows : 479")
