@@ -25,8 +25,10 @@ WINDOW_HEADROOM = 0.4
 WINDOW_POINTS = 8
 TARGETS_HZ = (600e6, 700e6, 800e6)
 NEAR_V = 0.03                     # a window point this close to a preset is dropped
+# The offset read between 0 and 10 ps rather than 5 and 10 ps, as with seven errors, moved by 0.006 ps at tt
+# and 0.025 ps at ff, inside the 0.1 ps kept on it.
 PFD_ERRORS_S = (0.0, -10e-12, 10e-12)
-PFD_BRACKET_S = (-20e-12, -5e-12, 5e-12, 20e-12)   # one of these, next to the zero crossing, is run too
+PFD_BRACKET_S = (-20e-12, 20e-12)   # run too when 0 and +-10 ps do not bracket the zero crossing
 LOOP_PFD_ERRORS_S = (0.0, -10e-12, 10e-12, -20e-12, 20e-12)
 DUTY_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 SKEW_CODES = (0, 32, 64, 96, 127)
