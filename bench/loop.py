@@ -59,11 +59,14 @@ MIN_BREAK_S = 1e-12
 STEP_MAX_S = 25e-12
 ENABLE_NEVER_S = 1.0                  # enable edge of a pre-run, far past its stop
 OSC_STOP_S = 44e-9
+# Band trials only compare the ring with the target. Cut to 32 ns, the CI run's band runs read within 40 ppm
+# of their 44 ns figures, where neighbouring bands lie 6 to 17 % apart.
+TRIAL_STOP_S = 32e-9
 
 
 # OSCILLATOR RUNS
 
-def oscillator_deck(env, band, vctrl, raw, loaded=False):
+def oscillator_deck(env, band, vctrl, raw, loaded=False, stop=OSC_STOP_S):
     """Oscillator with its core loads (four duty trims, the divider), vctrl from a preset (p0, p1) or a voltage.
     A loaded deck adds everything else that the core hangs on the four phases: the skew trims, the spine
     buffers into 150 fF and the parked monitor."""
@@ -119,7 +122,7 @@ Vdd vdd 0 {{vdd}}
 Cvctrl vctrl 0 1p
 .ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2} v(vctrl)={start:.5f}
 .option method=trap minbreak={MIN_BREAK_S:.3e}
-.tran {STEP_MAX_S:.3e} {OSC_STOP_S:.3e} 0 {STEP_MAX_S:.3e}
+.tran {STEP_MAX_S:.3e} {stop:.3e} 0 {STEP_MAX_S:.3e}
 .control
 set num_threads=1
 set filetype=binary
@@ -131,12 +134,12 @@ write {raw} v(clk) v(vctrl)
 """
 
 
-def oscillator(env, directory, band, vctrl, loaded=False):
+def oscillator(env, directory, band, vctrl, loaded=False, stop=OSC_STOP_S):
     """Ring frequency and mean vctrl after the start-up."""
     label = f"p{vctrl[0]}{vctrl[1]}" if isinstance(vctrl, tuple) else f"v{vctrl * 1e3:.0f}"
     name = f"osc_b{band}_{label}" + ("_loaded" if loaded else "")
     raw = directory / f"{name}.raw"
-    run_ngspice(oscillator_deck(env, band, vctrl, raw, loaded), name, directory)
+    run_ngspice(oscillator_deck(env, band, vctrl, raw, loaded, stop), name, directory)
     t, data = waves.read_raw(raw)
     vdd = float(env["SIGNOFF_VDD"])
     later = t > SETTLED_S
@@ -151,7 +154,7 @@ def band_search(env, directory):
 
     def middle(number):
         if number not in runs:
-            runs[number] = oscillator(env, directory, number, PRESET_MIDDLE)
+            runs[number] = oscillator(env, directory, number, PRESET_MIDDLE, stop=TRIAL_STOP_S)
         return runs[number]
 
     band = 0

@@ -212,6 +212,8 @@ def test_loaded_oscillator_deck_adds_the_phase_loads_and_keeps_the_loop_step(tmp
         assert ".tran 2.500e-11 4.400e-08 0 2.500e-11" in deck and "set num_threads=1" in deck
         assert deck.count(" kq_duty\n") == 4
     assert not any(cell in plain for cell in ("kq_skew", "kq_spine", "kq_monmux", "150f"))
+    trial = loop.oscillator_deck(env, 4, (0, 0), tmp_path / "trial.raw", stop=loop.TRIAL_STOP_S)
+    assert ".tran 2.500e-11 3.200e-08 0 2.500e-11" in trial and "Rcode_p0 p0 bench_lo 1k" in trial
     for cell, count in (("kq_skew", 4), ("kq_spine", 4), ("kq_monmux", 1), ("kq_xor", 1), ("kq_rcleg", 1),
                         ("kq_comp", 1)):
         assert loaded.count(f" {cell}\n") == count, cell
