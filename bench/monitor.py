@@ -192,7 +192,6 @@ class Monitor(Chain):
         self.thresholds = []      # idle legs' threshold and its bracket's half-width in chop 0 and 1, V
         self.per_code = {}        # kind -> [size of the input change a code, V]
         self.nulls = {}           # context -> fractional null code
-        self.gain_points = []     # (mean spacing, deg; settled input, V) of I-Q in chop 0 with no duty change
         self.plain_spacings = {}  # pair -> mean spacing at the centre codes in the last duty reading, deg
 
     # Runs
@@ -350,8 +349,6 @@ class Monitor(Chain):
         self.deviations.setdefault((kind, subject, float(skew), float(width)), {})[int(code)] = reading.deviation
         if kind == "pair":
             self._record(reading.t, reading.data, subject, code, skew, width)
-            if chop == 0 and subject == PAIRS[0] and width == 0.0:
-                self.gain_points.append((90.0 + reading.deviation, reading.difference))
         elif width == 0.0:
             self.plain_spacings = {pair: sum(self.pair_spacing(reading.t, reading.data, pair)) / 2 for pair in PAIRS}
         self.commons.append(reading.common)
@@ -491,10 +488,26 @@ class Monitor(Chain):
         return slope([p[0] for p in points], [p[1] for p in points])
 
     def spacing_gain(self):
-        """Leg input difference per degree of spine spacing (mean of rising and falling), from the chop 0 readings
-        of I-Q with no duty change. The other pairs each read with their own offset, and with them the fit moved
-        with the codes that the searches read."""
-        return slope([p[0] for p in self.gain_points], [p[1] for p in self.gain_points])
+        """Leg input difference per degree of spine spacing (mean of rising and falling): the mean over the chop 0
+        searches of I-Q with no duty change of the slope between the two codes around each null.
+
+        Every search reads those two codes, whichever others it reads on the way, so the figure does not move
+        with the search's path. The other pairs each read with an offset of their own.
+        """
+        slopes = []
+        for (kind, subject, chop, skew, width), null in self.nulls.items():
+            if (kind, subject, chop, width) != ("pair", PAIRS[0], 0, 0.0) or null is None:
+                continue
+            read = self.inputs[(kind, subject, chop, skew, width)]
+            below = [code for code in read if code <= null]
+            above = [code for code in read if code > null]
+            if below and above:
+                codes = (max(below), min(above))
+                spacings = [90.0 + self.deviations[(kind, subject, skew, width)][code] for code in codes]
+                slopes.append(slope(spacings, [read[code] for code in codes]))
+        if not slopes:
+            raise ValueError("no I-Q search of chop 0 has read codes on both sides of its null")
+        return float(np.mean(slopes))
 
     def step_table(self, groups=STEP_GROUPS):
         """Rising-edge delay steps in seconds into each code of the groups ({phase: code}), each group timed

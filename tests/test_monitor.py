@@ -474,25 +474,29 @@ def test_duty_shift_search_starts_where_the_equal_skew_would_put_the_null():
     assert len([read for read in bench.reads if read[0] == 0]) == 2
 
 
-def test_spacing_gain_fits_the_plain_i_q_readings_of_chop_0_only():
-    bench = monitor.Monitor.__new__(monitor.Monitor)
-    bench.vdd = 1.8
-    bench.deviations, bench.inputs, bench.spacings, bench.commons = {}, {}, {}, []
-    bench.gain_points, bench.plain_spacings, bench.duty_codes = [], {}, {p: 32 for p in monitor_chain.PHASES}
-    bench.session = types.SimpleNamespace(log=io.StringIO())
-    bench._expected = lambda *args: 0.0
-    bench._record = lambda *args: None
-    readings = iter([(0.5, 0.012), (-0.5, -0.012), (0.2, 0.030), (0.3, -0.050), (1.0, 0.100)])
-
-    def settle(changes, kind, chop, subject, expected):
-        deviation, difference = next(readings)
-        return monitor_chain.Reading(None, None, difference, 0.8, deviation)
-    bench.settle = settle
-    bench.read("pair", "iq", 0, 65)
-    bench.read("pair", "iq", 0, 64, skew=-10.0)
-    bench.read("pair", "qib", 0, 64)
-    bench.read("pair", "iq", 1, 64)
-    bench.read("pair", "iq", 0, 62, width=0.4)
+def test_spacing_gain_fits_the_codes_around_each_plain_i_q_null_of_chop_0():
+    bench = scripted_monitor({0: 64.0, 1: 64.0})
+    # I-Q at skew 0 and -10: a far code on the way, then the two codes around the null.
+    bench.inputs = {("pair", "iq", 0, 0.0, 0.0): {64: -0.0024, 65: 0.0096, 70: 0.090},
+                    ("pair", "iq", 0, -10.0, 0.0): {89: -0.006, 90: 0.006},
+                    ("pair", "iq", 1, 0.0, 0.0): {64: 0.5, 65: -0.5},
+                    ("pair", "qib", 0, 0.0, 0.0): {63: 0.3, 64: 0.4},
+                    ("pair", "iq", 0, 0.0, 0.4): {61: 0.2, 62: 0.3}}
+    bench.deviations = {("pair", "iq", 0.0, 0.0): {64: -0.1, 65: 0.4, 70: 2.0},
+                        ("pair", "iq", -10.0, 0.0): {89: -0.25, 90: 0.25},
+                        ("pair", "qib", 0.0, 0.0): {63: 0.0, 64: 1.0}, ("pair", "iq", 0.0, 0.4): {61: 0.0, 62: 0.4}}
+    bench.nulls = {("pair", "iq", 0, 0.0, 0.0): 64.2, ("pair", "iq", 0, -10.0, 0.0): 89.5,
+                   ("pair", "iq", 1, 0.0, 0.0): 64.5, ("pair", "qib", 0, 0.0, 0.0): 63.5,
+                   ("pair", "iq", 0, 0.0, 0.4): 61.5}
     assert bench.spacing_gain() == pytest.approx(0.024)
+    bench.nulls = {("pair", "iq", 0, 0.0, 0.0): 64.2}
+    assert bench.spacing_gain() == pytest.approx(0.024)
+    # Unequal slopes of two searches are averaged, in either order.
+    bench.inputs[("pair", "iq", 0, -10.0, 0.0)] = {89: -0.008, 90: 0.008}
+    bench.nulls = {("pair", "iq", 0, 0.0, 0.0): 64.2, ("pair", "iq", 0, -10.0, 0.0): 89.5}
+    assert bench.spacing_gain() == pytest.approx(0.028)
+    bench.nulls = dict(reversed(list(bench.nulls.items())))
+    assert bench.spacing_gain() == pytest.approx(0.028)
+    bench.nulls = {("pair", "iq", 1, 0.0, 0.0): 64.5}
     with pytest.raises(ValueError):
-        monitor.Monitor.spacing_gain(types.SimpleNamespace(gain_points=[(90.5, 0.012)]))
+        bench.spacing_gain()
