@@ -1,7 +1,10 @@
 // Real-number model of kq_core with its digital interface.
 `timescale 1fs/1fs
 
-module kq_core_model (
+module kq_core_model #(
+  parameter real FILTER_COARSE_S = 100e-12,   // filter step with the pump off
+  parameter real FILTER_FINE_S = 10e-12       // filter step while it drives
+) (
   input  logic       ref_clk,
   input  logic       bias_en,
   input  logic       pfd_en,
@@ -44,8 +47,9 @@ module kq_core_model (
   kq_pfd_model pfd (.en(pfd_en), .ref_clk(ref_clk), .fb(fb), .up(up), .dn(dn));
   kq_cp_model cp (.enable(ready), .up(up), .dn(dn), .n(n), .gain(gain), .current(current));
   kq_vhold_model vhold (.hold(hold), .p(p), .conductance(conductance), .preset(preset));
-  kq_lf_model lf (.current(current), .conductance(conductance), .preset(preset), .vctrl(vctrl),
-                  .vctrl_mean(vctrl_mean), .horizon_s(horizon_s), .updates(updates));
+  kq_lf_model #(.COARSE_S(FILTER_COARSE_S), .FINE_S(FILTER_FINE_S)) lf (
+    .current(current), .conductance(conductance), .preset(preset), .vctrl(vctrl), .vctrl_mean(vctrl_mean),
+    .horizon_s(horizon_s), .updates(updates));
 
   // OSCILLATOR, CONVERTERS AND TAP
   kq_vco_model vco (.enable(ready), .band(band), .vctrl(vctrl), .vctrl_mean(vctrl_mean),

@@ -23,19 +23,20 @@ module kq_loop_tb;
 
   `include "kq_ctrl_dut.svh"
 
-  kq_core_model core (
+  // The filter steps every 1 ns with the pump off in Icarus and every 200 ps in Verilator, and every 100 ps
+  // while the pump drives, against the model's own 100 ps and 10 ps, because the run time follows the number
+  // of steps. Verilator with a 1 ns step ran vctrl out of the supply range in a cold start at N = 6.
+`ifdef __ICARUS__
+  localparam real FILTER_COARSE_S = 1e-9;
+`else
+  localparam real FILTER_COARSE_S = 200e-12;
+`endif
+
+  kq_core_model #(.FILTER_COARSE_S(FILTER_COARSE_S), .FILTER_FINE_S(100e-12)) core (
     .ref_clk, .bias_en, .pfd_en, .rstb(div_rstb), .n(nsel), .band, .gain, .hold, .p(preset),
     .duty_i, .duty_q, .duty_ib, .duty_qb, .skew_i, .skew_q, .skew_ib, .skew_qb,
     .mon_sel, .chop, .cclk(cmp_clk), .phi(phase_i), .phq(phase_q), .phib(phase_ib), .phqb(phase_qb),
     .fb, .cmp(cmp_monitor), .vctrl);
-
-  // Icarus steps the filter every 1 ns with the pump off and every 100 ps while it drives, against the
-  // model's 100 ps and 10 ps, because its run time follows the number of steps. Verilator keeps the model's
-  // steps, since a longer step leaves several delayed edges on one assignment, which it does not hold.
-`ifdef __ICARUS__
-  defparam core.lf.COARSE_S = 1e-9;
-  defparam core.lf.FINE_S = 100e-12;
-`endif
 
   // Comparator output stuck at a level from reset, or the monitor's own
   int stuck_level = -1;
