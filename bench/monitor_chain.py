@@ -149,8 +149,9 @@ def default_settings():
     return settings
 
 
-def deck(env):
-    """Four phases through duty trim, skew trim and spine, into the monitor; every setting is a parameter."""
+def deck(env, nodesets=None):
+    """Four phases through duty trim, skew trim and spine, into the monitor; every setting is a parameter.
+    nodesets maps node names to the voltages that start each operating point."""
     settings = default_settings()
     lines = ["* keaquad skew monitor at 800 MHz",
              f".include {env['SIGNOFF_HEADER']}",
@@ -199,11 +200,43 @@ def deck(env):
               "* The legs start near their settled values so that a decision needs no 50 ns settling.",
               ".ic v(xleg.ma)={ma0} v(fx)={fx0} v(xleg.mb)={mb0} v(fxn)={fxn0}",
               ".ic v(xcomp.q)={qs*vdd} v(xcomp.qb)={vdd-qs*vdd}",
-              "* Nearly every operating point gives up plain Newton after 100 iterations and",
-              "* goes on to gmin stepping, so noopiter starts there. A tt reading came out the same.",
-              ".option method=trap klu noopiter",
-              ".end"]
-    return "\n".join(lines) + "\n"
+              ".option method=trap klu"]
+    if nodesets:
+        names = sorted(nodesets)
+        lines += ["", "* OPERATING POINT"]
+        for k in range(0, len(names), 6):
+            lines.append(".nodeset " + " ".join(f"v({name})={nodesets[name]:.6g}" for name in names[k:k + 6]))
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+STARTED = {"xleg.ma", "fx", "xleg.mb", "fxn", "xcomp.q", "xcomp.qb"}   # nodes with an .ic
+
+
+def initial_solution(output):
+    """Node voltages of the first Initial Transient Solution table in ngspice output lines, without branch
+    currents and the nodes that have an .ic."""
+    lines = iter(output)
+    for line in lines:
+        if line.strip() == "Initial Transient Solution":
+            break
+    else:
+        raise BenchError("the run printed no initial transient solution")
+    nodes = {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            if nodes:
+                break
+            continue
+        if words[0] in ("Node", "----") or set(words[0]) == {"-"}:
+            continue
+        if len(words) != 2:
+            raise BenchError(f"unexpected line in the initial transient solution: {line!r}")
+        if "#" not in words[0] and words[0] not in STARTED:
+            nodes[words[0]] = float(words[1])
+    if not nodes:
+        raise BenchError("the initial transient solution has no node voltage")
+    return nodes
 
 
 # SESSION
@@ -218,12 +251,13 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
 class Session(spice.Session):
     """One ngspice process in pipe mode, so that every run of a corner shares one mismatch sample."""
 
-    def __init__(self, env, directory):
+    def __init__(self, env, directory, nodesets=None, name="monitor"):
         self.vdd = float(env["SIGNOFF_VDD"])
         self.settings = default_settings()
         self.runs = 0
         self.cpu = None
-        super().__init__(deck(env), "monitor", directory, failed=ERROR)
+        self.output = []
+        super().__init__(deck(env, nodesets), name, directory, failed=ERROR)
 
     def run(self, changes, stop, step=STEP_MAX_S, vectors=SAVED):
         """One transient with some settings changed; returns (time, vectors). The phases start at START
@@ -235,8 +269,8 @@ class Session(spice.Session):
         raw = self.directory / "run.raw"
         if raw.exists():
             raw.unlink()
-        self.command(f"{alters}\nreset\ntran 5p {stop:.6e} 0 {step:.3e}\n"
-                     f"write {raw} {' '.join(vectors)}\nrusage all\ndestroy all")
+        self.output = self.command(f"{alters}\nreset\ntran 5p {stop:.6e} 0 {step:.3e}\n"
+                                   f"write {raw} {' '.join(vectors)}\nrusage all\ndestroy all")
         return waves.read_raw(raw)
 
     def close(self):
@@ -284,7 +318,7 @@ class Chain:
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
             if not env.get(key):
                 raise BenchError(f"{key} is not set")
-        self.session = Session(env, directory)
+        self.session = self.start_session(env, directory)
         self.vdd = self.session.vdd
         self.tau = None
         self.gain_a = self.gain_b = START_GAIN
@@ -294,6 +328,25 @@ class Chain:
 
     def close(self):
         self.session.close()
+
+    @staticmethod
+    def start_session(env, directory):
+        """The session of the bench, started from the node voltages of one operating point.
+
+        Without them the operating point of every run gave up plain Newton and took 200 (tt) to 1700 (ff)
+        iterations of gmin stepping, 40 % of a reading's at ff. With them it takes about 10, and the readings
+        came out the same to every digit. The nodes are those of a first process on the same deck and
+        seed, with the phases held and the monitor idle.
+        """
+        first = Session(env, directory, name="monitor_start")
+        try:
+            first.run(code_bits("m", 8, 4) | {"tstart": TAU_HOLD_S, "tclk": 1.0}, 20e-12)
+            nodes = initial_solution(first.output)
+        except BaseException:
+            first.kill()
+            raise
+        first.close()
+        return Session(env, directory, nodesets=nodes)
 
     # Settings
 

@@ -226,3 +226,42 @@ def test_session_failure_pattern_takes_a_failed_transient_and_not_a_met_stop():
     for line in ("doAnalyses: Too many iterations without convergence", "1 : condition met: stop  when time = 6.47e-09",
                  "Total iterations = 2367", "No. of Data Rows : 479"):
         assert not monitor_chain.ERROR.search(line.lower())
+
+
+SOLUTION = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xbias.nb                              0.755881
+fx                                        0.76
+xcomp.q                                      0
+vdd#branch                        -0.000299767
+
+No. of Data Rows : 2""".splitlines()
+
+
+def test_initial_solution_reads_node_voltages_without_branches_or_started_nodes():
+    assert monitor_chain.initial_solution(SOLUTION) == {"vdd": 1.8, "xbias.nb": 0.755881}
+
+
+def test_initial_solution_missing_or_garbled_fails():
+    with pytest.raises(monitor_chain.BenchError):
+        monitor_chain.initial_solution(SOLUTION[:2])
+    with pytest.raises(monitor_chain.BenchError):
+        monitor_chain.initial_solution(SOLUTION[:7] + ["xbias.nb 0.75 extra"])
+    with pytest.raises(monitor_chain.BenchError):
+        monitor_chain.initial_solution(SOLUTION[:7])
+
+
+def test_deck_sets_the_nodes_given_before_its_end():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    plain = monitor_chain.deck(env)
+    assert ".nodeset" not in plain and plain.rstrip().endswith(".end")
+    text = monitor_chain.deck(env, {f"n{k}": k / 10 for k in range(8)})
+    lines = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert lines[0] == ".nodeset v(n0)=0 v(n1)=0.1 v(n2)=0.2 v(n3)=0.3 v(n4)=0.4 v(n5)=0.5"
+    assert lines[1] == ".nodeset v(n6)=0.6 v(n7)=0.7" and text.rstrip().endswith(".end")
