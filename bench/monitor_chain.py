@@ -203,13 +203,21 @@ def deck(env, nodesets=None):
               ".option method=trap klu"]
     if nodesets:
         names = sorted(nodesets)
-        lines += ["", "* OPERATING POINT"]
+        lines += ["", "* OPERATING POINT", "* Each node starts at a parameter, which the session moves to the last run's solution."]
         for k in range(0, len(names), 6):
-            lines.append(".nodeset " + " ".join(f"v({name})={nodesets[name]:.6g}" for name in names[k:k + 6]))
+            lines.append(".param " + " ".join(f"{nodeset_parameter(index)}={nodesets[name]:.6g}"
+                                              for index, name in enumerate(names[k:k + 6], k)))
+            lines.append(".nodeset " + " ".join(f"v({name})={{{nodeset_parameter(index)}}}"
+                                                for index, name in enumerate(names[k:k + 6], k)))
     return "\n".join(lines + [".end"]) + "\n"
 
 
+def nodeset_parameter(index):
+    return f"kq_nodeset{index}"
+
+
 STARTED = {"xleg.ma", "fx", "xleg.mb", "fxn", "xcomp.q", "xcomp.qb"}   # nodes with an .ic
+NODESET_MOVE_V = 1e-4      # smallest change of a node that moves its nodeset
 
 
 def initial_solution(output):
@@ -257,6 +265,9 @@ class Session(spice.Session):
         self.runs = 0
         self.cpu = None
         self.output = []
+        self.nodesets = dict(nodesets or {})
+        self.nodeset_names = {name: nodeset_parameter(index) for index, name in enumerate(sorted(self.nodesets))}
+        self.moved = {}
         super().__init__(deck(env, nodesets), name, directory, failed=ERROR)
 
     def run(self, changes, stop, step=STEP_MAX_S, vectors=SAVED):
@@ -264,13 +275,19 @@ class Session(spice.Session):
         unless the changes hold them."""
         changes = {"tstart": START} | changes
         self.settings |= changes
-        alters = "\n".join(f"alterparam {name}={value:.9g}" for name, value in changes.items())
+        alters = "\n".join(f"alterparam {name}={value:.9g}" for name, value in (changes | self.moved).items())
         self.runs += 1
         raw = self.directory / "run.raw"
         if raw.exists():
             raw.unlink()
         self.output = self.command(f"{alters}\nreset\ntran 5p {stop:.6e} 0 {step:.3e}\n"
                                    f"write {raw} {' '.join(vectors)}\nrusage all\ndestroy all")
+        self.moved = {}
+        if self.nodesets:
+            for name, value in initial_solution(self.output).items():
+                if name in self.nodesets and abs(value - self.nodesets[name]) > NODESET_MOVE_V:
+                    self.nodesets[name] = value
+                    self.moved[self.nodeset_names[name]] = value
         return waves.read_raw(raw)
 
     def close(self):
@@ -336,7 +353,9 @@ class Chain:
         Without them the operating point of every run gave up plain Newton and took 200 (tt) to 1700 (ff)
         iterations of gmin stepping, 40 % of a reading's at ff. With them it takes about 10, and the readings
         came out the same to every digit. The nodes are those of a first process on the same deck and
-        seed, with the phases held and the monitor idle.
+        seed, with the phases held and the monitor idle. Each run then starts from the solution of the run
+        before, because nodes left free or set to the levels of codes far away sent the step table's runs
+        back to gmin stepping.
         """
         first = Session(env, directory, name="monitor_start")
         try:

@@ -262,6 +262,29 @@ def test_deck_sets_the_nodes_given_before_its_end():
     plain = monitor_chain.deck(env)
     assert ".nodeset" not in plain and plain.rstrip().endswith(".end")
     text = monitor_chain.deck(env, {f"n{k}": k / 10 for k in range(8)})
-    lines = [line for line in text.splitlines() if line.startswith(".nodeset")]
-    assert lines[0] == ".nodeset v(n0)=0 v(n1)=0.1 v(n2)=0.2 v(n3)=0.3 v(n4)=0.4 v(n5)=0.5"
-    assert lines[1] == ".nodeset v(n6)=0.6 v(n7)=0.7" and text.rstrip().endswith(".end")
+    lines = [line for line in text.splitlines() if line.startswith((".nodeset", ".param kq_"))]
+    assert lines[0] == ".param kq_nodeset0=0 kq_nodeset1=0.1 kq_nodeset2=0.2 kq_nodeset3=0.3 kq_nodeset4=0.4 kq_nodeset5=0.5"
+    assert lines[1].startswith(".nodeset v(n0)={kq_nodeset0} v(n1)={kq_nodeset1} ")
+    assert lines[2] == ".param kq_nodeset6=0.6 kq_nodeset7=0.7"
+    assert lines[3] == ".nodeset v(n6)={kq_nodeset6} v(n7)={kq_nodeset7}" and text.rstrip().endswith(".end")
+
+
+def test_session_moves_the_nodesets_to_the_last_solution(tmp_path, monkeypatch):
+    commands = []
+
+    def command(self, text):
+        commands.append(text)
+        return SOLUTION if "tran" in text else []
+    monkeypatch.setattr(monitor_chain.spice.Session, "__init__", lambda self, *args, **kwargs: None)
+    monkeypatch.setattr(monitor_chain.Session, "command", command)
+    monkeypatch.setattr(monitor_chain.waves, "read_raw", lambda path: (None, None))
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8"}
+    session = monitor_chain.Session(env, tmp_path, nodesets={"vdd": 1.8, "xbias.nb": 0.70, "ib_duty": 0.78})
+    session.directory = tmp_path
+    session.run({"chop": 1}, 1e-9)
+    assert "kq_nodeset" not in commands[-1]
+    session.run({"chop": 0}, 1e-9)
+    assert "alterparam kq_nodeset2=0.755881" in commands[-1] and "kq_nodeset1" not in commands[-1]
+    assert "kq_nodeset0" not in commands[-1]
+    session.run({"chop": 0}, 1e-9)
+    assert "kq_nodeset" not in commands[-1]
