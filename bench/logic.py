@@ -425,18 +425,34 @@ def build(simulator, work, top, files):
         if code != 0:
             raise BenchError(f"Icarus compile of {top} failed:\n{text}")
         return ["vvp", "-n", output]
-    folder = os.path.join(work, f"verilator_{top}")
-    code, text = command(["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint",
-                          "-Wno-style", "--top-module", top, "-Mdir", folder, "-o", "simulation"]
-                         + [f"-I{os.path.join(ROOT, name)}" for name in INCLUDE_DIRS] + files, work,
-                         os.path.join(work, f"verilator_{top}_build.log"))
+    # Both benches build in one folder, and the second reuses the first's runtime objects (verilated.o and
+    # the timing and thread parts). Their make rule depends on the makefile, so the second makefile is dated
+    # just before them.
+    folder = os.path.join(work, "verilator")
+    runtime = os.path.join(folder, "verilated.o")
+    reuse = os.path.isfile(runtime)
+    log_path = os.path.join(work, f"verilator_{top}_build.log")
+    code, text = command(["verilator"] + (["--cc", "--exe", "--main"] if reuse else ["--binary"])
+                         + ["--timing", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                            "--top-module", top, "-Mdir", folder, "-o", f"simulation_{top}"]
+                         + [f"-I{os.path.join(ROOT, name)}" for name in INCLUDE_DIRS] + files, work, log_path)
+    if code == 0 and reuse:
+        makefile = os.path.join(folder, f"V{top}.mk")
+        if not os.path.isfile(makefile):
+            raise BenchError(f"Verilator wrote no {makefile}")
+        stamp = os.stat(runtime).st_mtime - 1.0
+        os.utime(makefile, (stamp, stamp))
+        code, more = command(["make", "-C", folder, "-f", f"V{top}.mk"], work,
+                             os.path.join(work, f"verilator_{top}_make.log"))
+        text += more
     if code != 0:
         raise BenchError(f"Verilator build of {top} failed:\n{text}")
-    return [os.path.join(folder, "simulation"), f"+verilator+seed+{SEED}", "+verilator+rand+reset+0"]
+    return [os.path.join(folder, f"simulation_{top}"), f"+verilator+seed+{SEED}", "+verilator+rand+reset+0"]
 
 
 def run_simulator(simulator, work, runs):
     """Every run of the plan in one simulator, each failing check printed with its name."""
+    shutil.rmtree(os.path.join(work, "verilator"), ignore_errors=True)
     executables = {
         "loop": build(simulator, work, "kq_loop_tb", sources(RTL + model_sources() + LOOP_BENCH)),
         "count": build(simulator, work, "kq_count_tb", sources(RTL + COUNT_BENCH)),
