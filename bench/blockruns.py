@@ -465,8 +465,7 @@ def ring_phases(env, work, band, vctrl, stop=30e-9, settled=14e-9):
     # KLU gave the default solver's phase offsets, duties and frequency to 0.0001 deg, 0.0001 % and 0.2 ppm
     # at tt, inside the 0.05 deg and 0.02 % kept on them. A 10 ps step in place of 6 ps moved the offsets by
     # up to 0.011 deg and the duties by up to 0.018 % (tt, ss, ff). It moved the frequency by up to 163 ppm,
-    # which no parameter takes. Fixed gmin steps (gminsteps=10) halve the operating point's iterations,
-    # because the dynamic stepping fails first here, and moved no figure by more than 0.0002.
+    # which no parameter takes.
     deck = f"""* keaquad ring, converters, trims and spine buffers
 {header(env)}
 Vdd vdd 0 {{vdd}}
@@ -480,7 +479,7 @@ Cvctrl vctrl 0 1p
 {divider}
 {chains}
 .ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2} v(vctrl)={vctrl:.4f}
-.option method=trap klu gminsteps=10
+.option method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -509,8 +508,7 @@ def vctrl_deck(env, band, gain, width, vctrl, raw, n=8):
 
     vctrl comes through a kit resistor and holds about 1 pF of kit capacitor behind an ammeter, which stands
     in for the filter's C3 in the ripple and is taken out of the charge. With vctrl on the source itself the
-    operating point of the deck with the phase chains failed gmin and source stepping at tt. Fixed gmin steps
-    (gminsteps=10) save a tenth of the run's iterations and gave the same capacitance to 0.00001 pF (tt).
+    operating point of the deck with the phase chains failed gmin and source stepping at tt.
     """
     vdd = float(env["SIGNOFF_VDD"])
     pins = {"bias_en": 1, "hold": 0, "p0": 0, "p1": 0, "rstb": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
@@ -539,7 +537,7 @@ XRset vset vctrl 0 sky130_fd_pr__res_high_po w=1 l=2.5
 Vdecouple vctrl decouple 0
 XCdecouple decouple 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2} v(vctrl)={vctrl:.5f}
-.option method=trap klu gminsteps=10
+.option method=trap klu
 .control
 set filetype=binary
 save {vectors}
