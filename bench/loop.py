@@ -610,9 +610,9 @@ def main():
     tuning = [oscillator(env, directory, band, v)[0] for v in voltages]
     estimate, slope = tuning_point(voltages, tuning, target)
 
-    # The core's phases drive the skew trims, spine buffers and monitor, which moved the ring by -98, -529
-    # and +189 ppm against these runs at tt, ss and ff and by -28, -16 and -56 ppm against a run with them.
-    # One run with them at the estimate moves it, since each such run costs four of the others.
+    # Without the skew trims, spine buffers and monitor that the core hangs on the phases, these runs read
+    # the ring 98, 529 and -189 ppm above the core at tt, ss and ff, and with them 28, 16 and 56 ppm above.
+    # A run with them costs four of the others, so only the one at the estimate carries them.
     loaded, _ = oscillator(env, directory, band, estimate, loaded=True)
     unloaded = estimate
     estimate -= (loaded - target) / slope

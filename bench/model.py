@@ -203,12 +203,12 @@ def loop_params(env, directory, vdd, band, gain, vctrl_lock, n=8, support=None, 
     if support is None:
         support = blockruns.support(env, work)
     presets = support["presets"]
-    freq, points = band_table(work, vdd, presets, band)
     if currents is None:
         currents, _ = blockruns.pump_currents(env, work, presets[1])
     missing = [(divide - 6, code) for divide in DIVIDES for code in range(16) if (divide - 6, code) not in currents]
     if missing:
         raise BenchError(f"pump currents missing at N and gain codes {missing[:3]}")
+    freq, points = band_table(work, vdd, presets, band)
     near = pump.transfer(env, work, gain, n, LOOP_PFD_ERRORS_S, vctrl_lock)
     pfd_delay = blockruns.loop_delay(env, work, n - 6, gain, vctrl_lock, near["icp_a"])
     div_delay = blockruns.divider_delay(env, work)

@@ -223,6 +223,16 @@ def test_loaded_oscillator_deck_adds_the_phase_loads_and_keeps_the_loop_step(tmp
     assert "Rcode_m3 m3 bench_hi 1k" in loaded and "Rcode_cclk cclk bench_lo 1k" in loaded
 
 
+def test_model_parameters_fail_on_a_pump_table_without_every_code(tmp_path):
+    import model
+    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+           "SIGNOFF_NETLIST": "cells.spice"}
+    table = {(n, code): (40e-6, 41e-6) for n in range(3) for code in range(16)}
+    del table[(2, 9)]
+    with pytest.raises(loop.BenchError, match=r"\(2, 9\)"):
+        model.loop_params(env, tmp_path, 1.8, 4, 4, 0.95, support={"presets": (0.8, 0.99, 1.18)}, currents=table)
+
+
 # LOCK PLOT INPUT
 
 def lock_csv(tmp_path, extra):
