@@ -20,13 +20,14 @@ its null and rarely more. The search itself is the calibration's, with the windo
 loaded code as the logic has them.
 
 The threshold is bisected once in each chop state with the idle legs at the common mode of the first
-readings, down to a bracket of 0.156 mV, and the two are averaged. The idle mux holds a and b low, so these
-runs hold the phases too.
+readings, down to a bracket of 0.156 mV, and the two are averaged. Chop 0 starts at +-10 mV and chop 1 at
++-1.25 mV around the start that chop 0 predicts, both on the same grid, and a threshold outside a bracket
+widens it to +-20 mV. The idle mux holds a and b low, so these runs hold the phases too.
 
 The step table times the rising and falling delay of the chains at every carry into bit 4, 5 or 6 and the
-first carry into bit 3, on the cycles 3 and 4 after the start and at a 10 ps step. At the nominal corners the
-four chains are alike, so each run sets one code on each chain (Q takes 16 and 112 for the fall-to-rise ratio),
-and the table takes four runs.
+first carry into bit 3, on cycles 3 and 4 after the start and at a 10 ps step. At the nominal corners the four
+chains are alike, so each run sets one code on each chain (Q takes 16 and 112 for the fall-to-rise ratio),
+and the table takes four runs. It runs first, because its delays place the nulls of the other skews.
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -34,61 +35,87 @@ and the table takes four runs.
 | monitor_mismatch | error_deg at -10 and +10 deg, 8 samples at tt | within +-1.5 deg |
 | trim_step | step_deg, largest step of the table | at most 0.6 deg |
 
+The spacing gain gain_mv_per_deg is the mean slope between the two codes around each null of the plain I-Q
+searches in chop 0, which every search reads whatever its path (`doc/failures/monitor_spacing_gain_fit.md`).
+
+## Operating points
+
+A first process (`monitor_start.log`) solves one operating point with the phases held and the monitor idle.
+The session proper starts every node from a nodeset parameter with that value, and after each run moves the
+parameters of the nodes that changed to that run's initial solution. Without nodesets every operating point
+gave up plain Newton after 100 iterations and took 200 (tt) to 1700 (ff) iterations of gmin stepping. With
+them one takes 10 to 40, except after a jump of many code bits. Nodes left free, or set to the logic levels
+of codes far away, sent the step table's runs back to gmin stepping. A second process on the same deck and
+seed is the same mismatch sample: sample 1 gave the same codes and errors as the CI run.
+
 ## Where the searches start
 
-Each run costs about the same, so the time is the number of runs. The searches start as follows:
+Each reading costs about the same, so the time is the number of runs. The searches start as follows:
 - skew 0 at the centre code, and each other skew where the step table's delays put its null, moved from the
   null at skew 0 by the skew over the mean of the rising and falling delay
 - a mismatch sample's first pair search where the I-Q spacing of its last duty reading puts the null, since
-  a sample's untrimmed skew reached 8.5 deg
+  a sample's own skew put the -10 deg null of sample 1 at code 114, where the nominal step alone gives 91
 - the other pairs at the code nearest to the I-Q null, and the duty shift search where a skew of 1.8 deg a
   percent would put the null
 - chop 1 at the chop 0 null moved by the mean chop shift of the earlier searches of the same pair or phase,
   else of the same kind, which a sample's offsets make up to 9 codes
 - the first run of a kind from the other kind's leg offsets
 
-The spacing gain is fitted to the plain I-Q readings of chop 0. Fitted to every chop 0 reading, as before, it
-read 25.20 mV/deg in the CI run of ef2370f and 23.73 mV/deg in run 2 below with the same I-Q readings, because
-the other pairs read with their own offsets and the duty shift readings moved with their codes. The I-Q fit
-gives 24.67 mV/deg from the readings of either run.
+## Settings tried
 
-## Settings tried and not kept
+Each was run at tt on the CI run's netlist against the same reading with the kept settings, except the
+one-period average, which was compared with the CI run's extraction readings.
 
-Each was run at tt on the CI run's netlist against the same reading with the kept settings.
-
-| Setting | Change of a pair reading | Time saved | Kept |
+| Setting | Change of a pair reading | Time | Kept |
 |---|---|---|---|
-| Device bypass | la - lb 0.74 mV, mean spacing 0.034 deg | 20 % a run | no |
-| 40 ps time step in place of 20 ps | mean spacing 0.16 deg | 35 % a run | no |
-| Average over one period | up to 2.9 mV (Ib-Qb) | 12 % a run | no |
-| Reading after a code change in a paused run | 1.5 mV after correction | 35 % a run | no |
-| Reading after a mux change in a paused run | 2.3 mV, the mux change kicks the legs | 30 % a run | no |
-| Operating point from gmin stepping (noopiter) | none, to every digit | 100 iterations a run | yes |
-| Threshold runs with the phases held | none, 1 uV at the clock | a quarter of a threshold run | yes |
+| Device bypass | la - lb 0.74 mV, mean spacing 0.034 deg | 20 % less a run | no |
+| 40 ps time step in place of 20 ps | mean spacing 0.16 deg | 36 % less a run | no |
+| Average over one period | 1.0 to 2.9 mV | 13 % less a run | no |
+| Reading after a code change in a paused run | 1.5 mV after correction | 34 % less a run | no |
+| Reading after a mux change in a paused run | 2.3 mV, the mux change kicks the legs | 24 % less a run | no |
+| Operating point from gmin stepping (noopiter) | none, to every digit | 100 iterations less | replaced by nodesets |
+| Nodesets from the run before | none, to every digit (ff) | 1700 iterations less at ff | yes |
+| Threshold runs with the phases held | 1 uV at the clock | a quarter less a run | yes |
 
-Tolerances kept for any setting are 0.3 mV of reading (0.012 deg) and 0.05 deg of spacing. KLU stays, as in
-the earlier comparison with Sparse. A met `stop when` condition prints a doAnalyses line of its own, so that
-line is not taken as a failure, and a transient that gives up still fails on its timestep and aborted lines.
+The tolerances are 0.3 mV of reading (0.012 deg) and 0.05 deg of spacing, and 0.02 deg for a step of the
+table. KLU stays, as in the earlier comparison with Sparse. A met `stop when` condition prints a doAnalyses
+line of its own, so that line is not taken as a failure, while a transient that gives up still fails on its
+timestep and aborted lines.
 
 ## Model extraction
 
 The model bench's monitor extraction (`bench/monitor_extraction.py`) takes the same readings at code 64: I-Q
 at +-2 deg and I at +-1 % in chop 0 for the gains, every pair and phase in both chop states, and the threshold
-at the common mode of the gain readings. Its threshold bracket is 0.625 mV. It shares the chain's threshold
-bisection, held phases, gmin start and leg starts.
+at the common mode of the gain readings with a 0.625 mV bracket. It shares the chain's session, nodesets,
+threshold bisection and leg starts. The tolerance kept against the CI run's parameters is 0.01 % of duty and
+0.01 deg for the errors, 0.5 % for the gains, 0.1 mV for the offset and 0.1 % for the leg time constant.
 
 ## Runs
 
-Every run below is `signoff sim signoff/keaquad.toml monitor --corner C --samples 0` in the main tree, or for a
-sample `bench/monitor.py` run alone with a sample run's environment and header (seed 1, the CI run's netlist).
-The machine was shared with other benches, at a load of 5 to 7. CPU is the bench's own figure cpu_min.
+The monitor runs are `signoff sim signoff/keaquad.toml monitor --corner C --samples 0`, and a sample is
+`bench/monitor.py` run alone with the environment of a sample run and the CI run's sample header and netlist
+(seed 1). The extraction runs call `model_parameters` alone on the CI run's monitor netlist and header. The
+machine was shared with other benches at a load of 5 to 7, so CPU minutes moved by about 10 % between runs of
+the same work, and the Newton iterations compare better.
 
-| Run | Commit | Corner | Runs | CPU (min) | Wall (s) | Errors (deg) | Step (deg) |
+| Run | Commit | Corner | Runs | Newton iterations | CPU (min) | Errors (deg) | Step (deg) |
 |---|---|---|---|---|---|---|---|
-| CI run | ef2370f | tt | 73 | 14.98 | | -0.208, -0.391, -0.565 | 0.3707 |
-| CI run | ef2370f | ss | 73 | 14.09 | | +0.274, +0.013, -0.270 | 0.519 |
-| CI run | ef2370f | ff | 72 | 21.28 | | +0.214, -0.313, -0.053 | 0.263 |
-| CI run | ef2370f | sample 1 | 53 | 8.24 | | +0.348, +1.026 | |
-| 1 | 86873fa | tt | 61 | 10.19 | 618 | -0.208, -0.391, -0.565 | 0.3707 |
-| 2 | 97fc071 | tt | 56 | 8.94 | 540 | -0.208, -0.391, -0.565 | 0.3707 |
-| 3 | 97fc071 | sample 1 | 46 | 6.46 | 389 | +0.348, +1.026 | |
+| CI run | ef2370f | tt | 73 | 153734 | 14.98 | -0.208, -0.391, -0.565 | 0.3707 |
+| CI run | ef2370f | ss | 73 | 138090 | 14.09 | +0.274, +0.013, -0.270 | 0.519 |
+| CI run | ef2370f | ff | 72 | 249621 | 21.28 | +0.214, -0.313, -0.053 | 0.263 |
+| CI run | ef2370f | sample 1 | 53 | 92101 | 8.24 | +0.348, +1.026 | |
+| 1 | 86873fa | tt | 61 | | 10.19 | -0.208, -0.391, -0.565 | 0.3707 |
+| 2 | 97fc071 | tt | 56 | | 8.94 | -0.208, -0.391, -0.565 | 0.3707 |
+| 3 | 97fc071 | sample 1 | 46 | | 6.46 | +0.348, +1.026 | |
+| 4 | 24380a1 | ff | 54 | | 12.36 | +0.214, -0.313, -0.053 | 0.2562 |
+| 5 | 24380a1 | sample 1 | 43 | | 6.05 | +0.348, +1.026 | |
+| 6 | de2b7d3 | sample 1 | 43 | 66167 | 6.69 | +0.348, +1.026 | |
+| 7 | f5e6d22 | ff | 54 | 117375 | 9.81 | +0.214, -0.313, -0.053 | 0.2562 |
+
+| Extraction | Commit | Corner | Runs | Newton iterations | CPU (min) | Largest change against the CI run |
+|---|---|---|---|---|---|---|
+| CI run, in the model bench | ef2370f | tt | 40 | 66205 | 6.80 | |
+| CI run, in the model bench | ef2370f | ff | 39 | 104480 | 9.15 | |
+| A | 74d1d9a | tt | 35 | 57200 | 4.67 | duty error 0.0014 %, gains 0.001 % |
+| B | 74d1d9a | ss | 35 | | 4.37 | duty error 0.0006 % |
+| C | f5e6d22 | ff | 34 | 70834 | 5.41 | duty error 0.0022 %, duty gain 0.03 % |
