@@ -200,7 +200,7 @@ def deck(env, nodesets=None):
               "* The legs start near their settled values so that a decision needs no 50 ns settling.",
               ".ic v(xleg.ma)={ma0} v(fx)={fx0} v(xleg.mb)={mb0} v(fxn)={fxn0}",
               ".ic v(xcomp.q)={qs*vdd} v(xcomp.qb)={vdd-qs*vdd}",
-              "* KLU gave the waveforms of Sparse to six digits on a reading, against 0.3 mV and",
+              "* KLU gave the waveforms of Sparse to six digits on a decision run, against 0.3 mV and",
               "* 0.05 deg allowed. Device bypass moved a reading by 0.74 mV and is not used.",
               ".option method=trap klu"]
     if nodesets:
