@@ -174,10 +174,25 @@ from reset instead of the monitor model's output. The script prints `failures`, 
 `reset_unknown_outputs`, and each failing check by name. `make model` runs the same script and fails on any
 failure.
 
-Verilator runs every case. Icarus needs about 20 s for each 35 us of loop, so it runs the cold starts at
-tt with N = 8, ss with N = 6 and ff with N = 7, the skew beyond code 0, the three lost-reference cases, both
-stuck comparators, the +16 mV offset, both null sets and every case of the count bench. Verilator is built
-with seed 1.
+Verilator runs every case. A loop case costs Icarus about 10 to 30 s of CPU against 2 to 10 s in Verilator,
+so Icarus runs the cold starts at tt with N = 8, ss with N = 6 and ff with N = 7, the skew beyond code 0, the
+three lost-reference cases, both stuck comparators, the +16 mV offset, both null sets and every case of the
+count bench. Verilator is built with seed 1. Both of its testbenches are built in one folder, so that the
+count bench reuses the runtime objects of the loop bench.
+
+The loop testbench sets the filter model's two steps through parameters of `kq_core_model`. With the pump
+off the filter steps every 1 ns in Icarus and every 200 ps in Verilator, and while the pump drives every
+100 ps in both. The model's own steps are 100 ps and 10 ps, and the model and loop benches keep them. Each
+step wakes the oscillator model, so with the model's steps a cold start made over 100 filter steps in each
+reference cycle and took 49 s in Icarus. With a 1 ns step Verilator ran vctrl out of the supply range in the
+cold start at tt and N = 6, so it takes 200 ps. The testbench's phase watchers wait for `cal_done`, so they
+do not wake on every output edge before the phases are measured.
+
+We compared the shorter runs with runs at the model's own steps on the former parameter sets (commit 4af20e5
+against the bench of e246370, every case in both simulators). Every check and every code came out the same.
+Spacings moved by at most 0.0023 deg, duties by 0.0007 % and vctrl at lock by 10 uV. In Icarus the relock
+after a stopped reference came one reference cycle earlier (36.179 against 36.189 us), because the
+oscillator follows the emptied vctrl at the next filter step, which is now up to 1 ns later.
 
 | Case | Bench | What must hold |
 |---|---|---|
@@ -201,45 +216,46 @@ with seed 1.
 
 ## Results
 
-The figures below come from one run of `make model` (`bench/logic.py --strict`) at commit 1f413ec, on the
-parameter sets in tests/cases and the models in model/. It made 292 checks (105 in Icarus, 187 in Verilator)
-with no failure, and the reset test found no unknown output. Both simulators gave the same times wherever
-both ran. The run took 12.6 minutes on one core of a shared machine (Icarus 603 s, Verilator 151 s).
+The figures below come from `signoff sim signoff/keaquad.toml logic` at commit 465cd70, on the parameter
+sets in tests/cases, which are the model bench files of the CI run of ef2370f. It made 292 checks (105 in
+Icarus, 187 in Verilator) with no failure, and the reset test found no unknown output. With these sets both
+simulators gave the same times wherever both ran.
 
 | Parameter set, N | Band, gain code | Lock (us) | Lock and calibration (us) | Icp Kvco / N against target |
 |---|---|---|---|---|
-| tt, 6 | 8, 9 | 11.40 | 37.65 | +9.5 % |
+| tt, 6 | 8, 8 | 11.43 | 37.68 | +1.3 % |
 | tt, 7 | 6, 6 | 11.38 | 37.63 | +0.9 % |
-| tt, 8 | 4, 4 | 11.49 | 37.74 | +0.7 % |
-| ss, 6 | 3, 5 | 11.39 | 37.56 | +8.0 % |
-| ss, 7 | 2, 4 | 11.35 | 37.52 | +10.0 % |
-| ss, 8 | 1, 3 | 11.26 | 37.43 | +13.7 % |
+| tt, 8 | 4, 4 | 11.51 | 37.76 | +0.6 % |
+| ss, 6 | 3, 5 | 11.40 | 37.53 | +8.0 % |
+| ss, 7 | 2, 4 | 11.34 | 37.47 | +10.1 % |
+| ss, 8 | 1, 1 | 11.39 | 37.52 | -0.8 % |
 | ff, 6 | 15, 10 | 11.40 | 37.65 | -6.6 % |
 | ff, 7 | 12, 8 | 11.39 | 37.64 | -8.3 % |
-| ff, 8 | 10, 8 | 11.34 | 37.59 | +1.4 % |
+| ff, 8 | 10, 8 | 11.35 | 37.60 | +1.4 % |
 
 The loop constant uses the secant of the chosen band between the two presets and the pump current of the
-chosen code, both from the parameter file. The run at ss with N = 8 misses the 10 % that the gain code aims
-at (+13.7 %), because the presets scale with vdd and one count is 6 to 10 % of the count difference. The
-model bench judges the bandwidth that results.
+chosen code, both from the parameter file. Every chosen code lies within one count of the exact gain. The
+run at ss with N = 7 misses the 10 % that the gain code aims at (+10.1 %), because the presets scale with vdd
+and one count is 6 to 10 % of the count difference. With the former sets the worst was ss with N = 8
+(band 1, code 3, +13.7 %). The model bench judges the bandwidth that results.
 
-After calibration the spacings measured on the model's phases lie between 89.60 and 90.51 deg and the
-duties between 49.55 and 50.77 % over the nine cold starts. The parameter sets carry the monitor's measured
-reading errors, which the chop does not cancel, so these figures include them.
+After calibration the spacings measured on the model's phases lie between 89.56 and 90.42 deg and the duties
+between 49.55 and 50.73 % over the twelve cold starts. The parameter sets carry the monitor's measured reading
+errors, which the chop does not cancel, so these figures include them.
 
 Other cases:
 - N written during calibration: the write was held (STATUS 0x0049), the restart came 2.05 us later at the
-  end of the search, and N = 6 was locked and calibrated 36.2 us after the restart.
-- N written after lock: hold rose within three cycles, and N = 8 was done 36.2 us after the write.
+  end of the search, and N = 6 was locked and calibrated 36.15 us after the restart.
+- N written after lock: hold rose within three cycles, and N = 8 was done 36.17 us after the write.
 - Reference stopped for 2 us: the PFD was held and lock cleared 64 ns after the last reference edge (fb at
-  100 MHz), the reference-lost flag was set, and lock and calibration were done 36.2 us after the reference
-  returned, from vctrl at vss.
+  100 MHz), the reference-lost flag was set, and lock and calibration were done 36.179 us after the
+  reference returned, from vctrl at vss.
 - Reference stopped during a search: the trial codes at the stop were Ib's duty code 22 (third duty search)
-  and Qb's skew code 72 (third spacing search of a rerun). From the restart to lock (10.0 us) every trim
+  and Qb's skew code 72 (third spacing search of a rerun). From the restart to lock (9.98 us) every trim
   held the centre codes and the first calibration's codes (duty 24, skew 64, 65, 66, 65), and calibration
-  was done without fail 36.2 us after the restart.
+  was done without fail 36.235 us after the restart.
 - Comparator stuck at 0 and at 1: calibration fail with all eight out-of-range bits (STATUS 0xff39), done
-  40.2 and 39.8 us after reset.
+  40.24 and 39.86 us after reset.
 - Comparator offset of +16 and -16 mV: the two passes of each search lay 6 to 7 duty codes and 3 to 4 skew
   codes apart, and every code was within one code of the cold start at tt and N = 8 (duty 24, skew 65, 66,
   65), with no calibration fail.
@@ -247,3 +263,23 @@ Other cases:
   and 127 for the nulls by codes 0 and 127, with no calibration fail.
 - Skew beyond code 0 and beyond code 127 and duty beyond code 0 each raised calibration fail with the
   out-of-range bit of their search.
+
+## Bench time
+
+The architecture gives the bench 6 minutes of CPU. The planted logic fault (the first pass of every search
+starts at code 0) reruns it, and each run below with the fault applied failed the two stuck-comparator checks
+in both simulators, 4 failures in 292 checks. CPU is user and system time of the whole `signoff sim` command,
+with Icarus and Verilator as the bench prints them. The machine carried 6 to 8 other simulations during our
+runs.
+
+| Run | Commit | Parameter sets | CPU (min) | Icarus (s) | Verilator (s) | Checks, failures |
+|---|---|---|---|---|---|---|
+| CI run | ef2370f | 80bc745 | 12.8 | 593, wall | 172, wall | 292, 0 |
+| signoff sim | c8083d1 | 80bc745 | 6.1 | 199 | 164 | 292, 0 |
+| make model | e246370 | 80bc745 | 4.6 | 167 | 109 | 292, 0 |
+| signoff sim, beside a second bench run | e246370 | 80bc745 | 6.4 | 202 | 181 | 292, 0 |
+| signoff sim | 465cd70 | ef2370f | 4.8 | 146 | 137 | 292, 0 |
+| signoff sim with the fault | 3093fc7 with the bench of c8083d1 | 80bc745 | 5.8 | 159 | 188 | 292, 4 |
+| signoff sim with the fault | 465cd70 | ef2370f | 4.8 | 152 | 132 | 292, 4 |
+
+At c8083d1 only Icarus had the longer filter steps. The same runs differ by up to a third with the load.
