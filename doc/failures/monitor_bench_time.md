@@ -28,8 +28,8 @@ Searches also read a third or fourth code where they started away from the null:
 
 ## Fix
 - One step table run sets one code on each of the four chains, which are alike at the nominal corners: four
-  runs. The largest step came out 0.3707 deg at tt as before and 0.2562 deg at ff against 0.263, within the
-  0.02 deg that the 10 ps step was held to.
+  runs. The largest step came out 0.3707 deg at tt as before, 0.5202 against 0.5189 deg at ss and 0.2562
+  against 0.263 deg at ff, within the 0.02 deg that the 10 ps step was held to.
 - A first process solves one operating point, and the session starts every node from a nodeset parameter,
   moved after each run to that run's solution. An operating point then takes about 10 to 40 iterations, and
   gmin stepping only after a jump of many code bits (the first step table run, a duty search's first step).
@@ -44,8 +44,11 @@ Runs on a machine shared with other benches, CPU from the bench's own figure.
 | Run | Commit | Runs | Newton iterations | CPU (min) |
 |---|---|---|---|---|
 | tt, CI run | ef2370f | 73 | 153734 | 14.98 |
+| ss, CI run | ef2370f | 73 | 138090 | 14.09 |
 | ff, CI run | ef2370f | 72 | 249621 | 21.28 |
 | sample 1, CI run | ef2370f | 53 | 92101 | 8.24 |
+| tt | f5e6d22 | 56 | 100878 | 8.75 |
+| ss | f5e6d22 | 54 | 82771 | 6.84 |
 | ff | f5e6d22 | 54 | 117375 | 9.81 |
 | sample 1 | de2b7d3 | 43 | 66167 | 6.69 |
 
