@@ -30,10 +30,11 @@ vctrl at lock by 10 uV, and in Icarus the relock after a stopped reference came 
 ## Result
 `signoff sim signoff/keaquad.toml logic` at commit 465cd70 took 4.8 minutes of CPU (Icarus 146 s, Verilator
 137 s) with 292 checks and no failure, and 4.8 minutes with the fault applied, which failed 4 checks. The
-same bench varied by up to a third with the machine's load: e246370 took 4.6 minutes under `make model` and
-6.4 minutes in `signoff sim` beside another run of this bench, so the margin to 6 minutes is small.
+same bench files took 6.0 minutes (Icarus 187 s, Verilator 172 s) in a later run at 09ea71e, and e246370
+took 4.6 minutes under `make model` and 6.4 minutes beside another run of this bench. The time thus moves by
+a quarter or more with the machine's load, and the margin to 6 minutes is small.
 
 ## Run
-`signoff sim signoff/keaquad.toml logic` at c8083d1, e246370 and 465cd70, and with the fault patch applied
+`signoff sim signoff/keaquad.toml logic` at c8083d1, e246370, 465cd70 and 09ea71e, and with the fault patch applied
 to a clone of 465cd70. The step comparison ran every case of `bench/logic.py` in both simulators at
 4af20e5 and with the new steps, in clones of the project.
