@@ -278,9 +278,9 @@ runs.
 | signoff sim | c8083d1 | 80bc745 | 6.1 | 199 | 164 | 292, 0 |
 | make model | e246370 | 80bc745 | 4.6 | 167 | 109 | 292, 0 |
 | signoff sim, beside a second bench run | e246370 | 80bc745 | 6.4 | 202 | 181 | 292, 0 |
-| signoff sim | 465cd70 | ef2370f | 4.8 | 146 | 137 | 292, 0 |
-| signoff sim | 09ea71e | ef2370f | 6.0 | 187 | 172 | 292, 0 |
-| signoff sim with the fault | 3093fc7 with the bench of c8083d1 | 80bc745 | 5.8 | 159 | 188 | 292, 4 |
+| signoff sim, beside the fault run below | 465cd70 | ef2370f | 4.8 | 146 | 137 | 292, 0 |
+| signoff sim, alone | 09ea71e | ef2370f | 6.0 | 187 | 172 | 292, 0 |
+| signoff sim with the fault, beside make model | 3093fc7 with the bench of c8083d1 | 80bc745 | 5.8 | 159 | 188 | 292, 4 |
 | signoff sim with the fault | 465cd70 | ef2370f | 4.8 | 152 | 132 | 292, 4 |
 
 At c8083d1 only Icarus had the longer filter steps. The bench files of 465cd70 and 09ea71e are the same, so
