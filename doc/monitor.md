@@ -90,6 +90,14 @@ at the common mode of the gain readings with a 0.625 mV bracket. It shares the c
 threshold bisection and leg starts. The tolerance kept against the CI run's parameters is 0.01 % of duty and
 0.01 deg for the errors, 0.5 % for the gains, 0.1 mV for the offset and 0.1 % for the leg time constant.
 
+## Ring trim session
+
+The ring trim bench (`bench/ringtrim.py`) keeps its simulate, resume and write steps on `spice.Session`, with
+singular matrix and no convergence as failed lines beside the runner's own. Run at tt on a2f5ab2
+(`signoff sim signoff/keaquad.toml ringtrim --corner tt --samples 0`), it printed every figure of the CI
+run: spacing 89.869 to 90.114 deg, duty 49.755 to 49.812 %, duty codes 28 and skew codes 64, untrimmed
+spacing 89.906 to 90.148 deg, in 3.90 CPU minutes (4.01 wall) against 3.3 in the CI run.
+
 ## Runs
 
 The monitor runs are `signoff sim signoff/keaquad.toml monitor --corner C --samples 0`, and a sample is
