@@ -129,7 +129,15 @@ deg at ff, and the fall-to-rise ratio from 1.003 to 1.0009 at ff.
 | Extraction | Commit | Corner | Runs | Newton iterations | CPU (min) | Largest change against the CI run |
 |---|---|---|---|---|---|---|
 | CI run, in the model bench | ef2370f | tt | 40 | 66205 | 6.80 | |
-| CI run, in the model bench | ef2370f | ff | 39 | 104480 | 9.15 | |
+| CI run, in the model bench | ef2370f | ss | 41 | 60233 | 6.44 | |
+| CI run, in the model bench | ef2370f | ff | 39 | 104480 | 9.14 | |
 | A | 74d1d9a | tt | 35 | 57200 | 4.67 | duty error 0.0014 %, gains 0.001 % |
-| B | 74d1d9a | ss | 35 | | 4.37 | duty error 0.0006 % |
+| B | 74d1d9a | ss | 36 | 51262 | 4.37 | duty error 0.0006 % |
 | C | f5e6d22 | ff | 34 | 70834 | 5.41 | duty error 0.0022 %, duty gain 0.03 % |
+| D | f5e6d22 | tt | 35 | 54521 | 5.46 | duty error 0.0014 % |
+| E | f5e6d22 | ss | 36 | 48124 | 5.21 | duty error 0.0006 %, pair error 0.000005 deg |
+
+Runs D and E ran side by side with each other and other benches. The pair errors, gains, offset and leg time
+constant of every extraction run are within 0.00001 deg, 0.03 %, 0.00005 uV and 0.001 % of the CI run's.
+The first process's run (about 230 iterations) is left out of the counts. The extraction stays above the 3
+minutes aimed at, since its 20 readings of about 10 s each remain.

@@ -54,7 +54,7 @@ Runs on a machine shared with other benches, CPU from the bench's own figure.
 
 Every row figure is the same as in the CI run except the largest step at ff. The extraction keeps every
 parameter within 0.003 % of duty, 1e-6 deg and 0.05 % of gain of the CI run's, in 35 runs against 40 and
-5.4 minutes against 9.1 at ff. Its 20 readings of about 10 s each remain, so it stays above 3 minutes.
+5.4 minutes against 9.1 at ff (4.4 to 5.5 at every corner). Its 20 readings of about 10 s each remain, so it stays above 3 minutes.
 
 ## Run
 `signoff sim signoff/keaquad.toml monitor --corner C --samples 0` and the sample and extraction runs listed
