@@ -30,15 +30,15 @@ DELAY_STEP_S = 10e-12
 # at the nominal corners, so one run times a code on each of them. Q takes 16 and 112,
 # whose falling delays give the fall-to-rise ratio.
 STEP_GROUPS = ({"q": 16, "i": 8, "ib": 32, "qb": 48}, {"q": 112, "i": 64, "ib": 80, "qb": 96})
-THRESHOLD_RESOLUTION_V = 0.15625e-3  # half of it against 6 to 12 mV a code
+THRESHOLD_RESOLUTION_V = 0.15625e-3  # bracket width, against 6 to 12 mV a code
 CODES_PER_SEARCH = 8
 # The skew trim moved 0.36 to 0.39 deg a code and the spacing gain was 22 to 25 mV a
 # degree at tt, in the samples as well.
 NOMINAL_STEP_DEG = 0.37
+NOMINAL_GAIN_V_PER_DEG = 0.024
 # The duty trim moved 0.11 to 0.14 % a code near the null in the first searches of
 # mismatch samples, and the duty gain was 39 to 44 mV a percent at the corners.
 NOMINAL_DUTY_STEP_PCT = 0.13
-NOMINAL_GAIN_V_PER_DEG = 0.024
 NOMINAL_GAIN_V_PER_PCT = 0.041
 
 

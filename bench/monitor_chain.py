@@ -265,7 +265,6 @@ class Session(spice.Session):
         self.vdd = float(env["SIGNOFF_VDD"])
         self.settings = default_settings()
         self.runs = 0
-        self.cpu = None
         self.output = []
         self.nodesets = dict(nodesets or {})
         self.nodeset_names = {name: nodeset_parameter(index) for index, name in enumerate(sorted(self.nodesets))}
@@ -293,9 +292,9 @@ class Session(spice.Session):
         return waves.read_raw(raw)
 
     def close(self):
-        """Quit ngspice, or end it when it no longer runs; its CPU seconds are kept in cpu."""
+        """Quit ngspice, or end it and fail when it no longer runs."""
         if self.process.poll() is None:
-            self.cpu = super().close()
+            super().close()
         else:
             self.kill()
             raise BenchError(f"ngspice ended early, see {self.log.name}")
