@@ -104,8 +104,9 @@ The monitor runs are `signoff sim signoff/keaquad.toml monitor --corner C --samp
 `bench/monitor.py` run alone with the environment of a sample run and the CI run's sample header and netlist
 (seed 1). The extraction runs call `model_parameters` alone on the CI run's monitor netlist and header. The
 machine was shared with other benches at a load of 5 to 7, so CPU minutes moved by about 10 % between runs of
-the same work, and the Newton iterations compare better. Runs 7 to 9 hold the monitor code of f5e6d22 (be55c57
-adds other parts' changes), and their counts leave out the first process's run of about 230 iterations.
+the same work, and the Newton iterations compare better. Runs 7 to 10 hold the monitor code of f5e6d22 (be55c57
+and 4a35726 add notes and other parts' changes), and their counts leave out the first process's run of about
+230 iterations. Sample 1 kept duty codes 51 and 26 and the codes 113, 105 and 59, 51 of the CI run.
 Every figure of runs 8 and 9 is the CI run's except gain_mv_per_deg (22.86 and 27.38 mV/deg by the new fit)
 and the step table's, where the largest step moved from 0.5189 to 0.5202 deg at ss and from 0.263 to 0.2562
 deg at ff, and the fall-to-rise ratio from 1.003 to 1.0009 at ff.
@@ -125,6 +126,7 @@ deg at ff, and the fall-to-rise ratio from 1.003 to 1.0009 at ff.
 | 7 | f5e6d22 | ff | 54 | 117375 | 9.81 | +0.214, -0.313, -0.053 | 0.2562 |
 | 8 | be55c57 | tt | 56 | 100878 | 8.75 | -0.208, -0.391, -0.565 | 0.3707 |
 | 9 | be55c57 | ss | 54 | 82771 | 6.84 | +0.274, +0.013, -0.270 | 0.5202 |
+| 10 | 4a35726 | sample 1 | 43 | 65736 | 5.44 | +0.348, +1.026 | |
 
 | Extraction | Commit | Corner | Runs | Newton iterations | CPU (min) | Largest change against the CI run |
 |---|---|---|---|---|---|---|

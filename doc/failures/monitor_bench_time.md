@@ -51,6 +51,7 @@ Runs on a machine shared with other benches, CPU from the bench's own figure.
 | ss | f5e6d22 | 54 | 82771 | 6.84 |
 | ff | f5e6d22 | 54 | 117375 | 9.81 |
 | sample 1 | de2b7d3 | 43 | 66167 | 6.69 |
+| sample 1 | f5e6d22 | 43 | 65736 | 5.44 |
 
 Every row figure is the same as in the CI run except the largest step at ff. The extraction keeps every
 parameter within 0.003 % of duty, 1e-6 deg and 0.05 % of gain of the CI run's, in 35 runs against 40 and
