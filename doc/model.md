@@ -155,9 +155,9 @@ sweep (`bench/osc.py`), the PFD and pump transfer (`bench/pump.py`) and the moni
 | Run | What it measures | Parameters |
 |---|---|---|
 | Support | presets and hold path by operating points, the filter alone by AC, the bias start by a transient | preset_v, hold_r_ohm, filter_r_ohm, filter_c_f, bias_settle_s |
-| Oscillator | every band at vss, the window ends and the three presets, and the bands near 600 to 800 MHz at every window point | vctrl_points_v, band_freq_hz_0 to 15 |
+| Oscillator | every band at vss, the window ends and the three presets, and the bands that the start-up picks for N = 6, 7 and 8 at every window point | vctrl_points_v, band_freq_hz_0 to 15 |
 | Pump currents | up and down currents by operating points at the middle preset, every N and gain code | icp_a_n6, icp_a_n7, icp_a_n8 |
-| PFD and pump | net charge over two reference cycles at 0, +-5, +-10 and +-20 ps, at the 800 MHz lock point and the gain code chosen for N = 8 | pump_mismatch, pump_offset_s, pump_gain, pfd_reset_s |
+| PFD and pump | net charge over two reference cycles at 0 and +-10 ps, and at +20 or -20 ps when the zero crossing lies beyond, at the 800 MHz lock point and the gain code chosen for N = 8 | pump_mismatch, pump_offset_s, pump_gain, pfd_reset_s |
 | Loop delay | reference edge to half the pump current, fb 1 ns late | pfd_delay_s |
 | Divider | clock through a tap at 800 MHz, N = 8, PFD as load | div_delay_s |
 | Trims | duty and skew chains side by side at 800 MHz, each with spine buffer and 150 fF | duty_shift_pct, skew_delay_s |
@@ -180,6 +180,12 @@ are taken at every code that a count difference one off gives. The bench used to
 search to its end and to set the code from the measured currents, which at ss picked band 0 and code 0 at
 N = 8 where the model's cold start settled on band 1 and code 3.
 
+Only the picked bands are run at every window point. The logic's band search and gain counts read the
+presets alone, and the loop figures and the cold start stay in the picked bands. The other bands are run at
+vss, the window ends and the presets, and their lines in the parameter file are linear between those
+points. Between them such a line lies up to 2.2 % off the swept curve (bands swept in the CI run of ef2370f
+at tt, ss and ff).
+
 The credited window of the chosen band is the stretch around the presets where the local gain stays within
 0.7 to 1.4 of the secant between the presets. `bandwidth_mhz` and `phase_margin_deg` are printed at both of
 its ends for every such code, with the measured filter, C3 with the rest of the load on vctrl, and a loop
@@ -195,9 +201,13 @@ reads its own, at which the net charge crosses zero. The run takes the band's 80
 oscillator table and the gain code that the start-up would choose. In the loop bench, `loop_params` runs the
 same transfer at the loop's own corrected preset and gain code.
 
-A first run of two fb periods finds the divider's edges and gives the static up and down currents from a
-second pump beside it. The divider's first edge out of its operating point comes 4.5 ps early (tt), so the
-reference is aligned to the sequence from the second edge on. The divider's clock then starts a whole
+The gain needs 0 and +-10 ps. The offset is read between the two errors on either side of the zero
+crossing, so +20 or -20 ps is run in a second deck only when the crossing lies beyond +-10 ps (at ss).
+
+The static up and down currents come from the pump-currents deck at the transfer's vctrl and gain code, run
+in a folder of its own. A first run of two fb periods finds the divider's edges. The divider's first edge
+out of its operating point comes 4.5 ps early (tt), so the reference is aligned to the sequence from the
+second edge on. The divider's clock then starts a whole
 number of cycles late, so that the reference's first edge waits less than a clock cycle for fb, where it
 waited up to a reference period before.
 
@@ -232,6 +242,17 @@ the tolerance below (tt unless stated).
 | Trims | KLU | 0.0001 % of duty, 0.001 ps of delay | 0.01 %, 0.1 ps |
 | Ring with trims | KLU | 0.0001 deg, 0.0001 %, 0.2 ppm | 0.05 deg, 0.02 %, 10 ppm |
 | Oscillator | device bypass and the short start-up of `osc.sweep` | band frequency 0.021 %, window end and lock point 0.22 mV, local gain 0.055 % | 0.05 %, 1 mV, 1 % |
+| PFD and pump | 0 and +-10 ps, +-20 ps only when the crossing lies beyond, in place of seven errors | offset 0.006 ps (tt), 0.025 ps (ff), none at ss; gain none | 0.1 ps of offset, 0.5 % of gain |
+| PFD and pump | static currents from the pump-currents deck in place of a second pump in the first run | none in six digits (tt, ss, ff) | 0.2 % of Icp |
+| Loop delay | run ends 2 ns after the measured edge, not 6 ns | 0.0004 ps | 0.1 ps |
+| Divider | 24 ns, two fb edges measured, in place of 40 ns and three | 0.0005 ps | 0.1 ps |
+| Trims | two measured cycles in place of three | 0.0025 % of duty, 0.005 ps of delay (tt, ss, ff) | 0.01 %, 0.1 ps |
+| Ring with trims | 10 ps time step in place of 6 ps | 0.011 deg, 0.018 % (tt, ss, ff); frequency 163 ppm | 0.05 deg, 0.02 %; the frequency is printed only |
+| Ring with trims, capacitance on vctrl | fixed gmin steps (gminsteps=10) for the operating point | 0.0002 deg, 0.0002 %, 0.00001 pF at tt; both gmin and source stepping failed at ff (ring) and ss (capacitance), and the transient operating point did not end within 17 minutes | not kept |
+| PFD and pump | 10 ps time step, with trtol=1 | charge 19 aC (0.6 ps of Icp) | not kept |
+| Capacitance on vctrl | 40 ps time step in place of 20 ps | 0.008 pF | not kept |
+| Trims | 100 time steps a period in place of 200 | 0.045 % of duty, 0.38 ps of delay | not kept |
+| Oscillator | four or five measured cycles in place of six | band frequency 0.047 % (four) or 0.041 % (five) at ss, on top of the 0.021 % above | not kept |
 
 The ring's phases are still moving at the end of its 30 ns run (Q at -0.030 deg over 18 to 30 ns against
 -0.081 over 14 to 22 ns), so the run is not shortened.
@@ -299,3 +320,55 @@ Runs side by side at the same load give the savings of each change:
 
 The bench is still over its 12 minutes at every corner. Without the monitor extraction and the cold start
 it took 12.9 (tt), 12.7 (ss) and 12.1 (ff) minutes in these runs.
+
+### Bench time after the block-run cuts
+
+The CI run of ef2370f took 18.2, 17.2 and 22.4 minutes of CPU at tt, ss and ff, of which 11.3, 10.7 and
+13.1 outside the monitor extraction. The block runs were then cut as listed under solver settings, and the
+bench was run with `signoff sim signoff/keaquad.toml model --corner C`, tt and ss in the working tree and ff
+in a clone of its own, two runs at a time on a machine loaded to 6 to 8. The columns name the commit of the
+model bench's own files. The trees of the runs also held other parts' later commits (the clone of the last
+ff run was at be55c57), and the monitor extraction changed between the runs on its own account.
+
+| Lap (CPU minutes) | CI tt | CI ff | c575d14 tt | c575d14 ff | 3093fc7 tt | 0668d8d tt | 0668d8d ss | 0668d8d ff |
+|---|---|---|---|---|---|---|---|---|
+| support | 0.03 | 0.06 | 0.06 | 0.06 | 0.06 | 0.04 | 0.04 | 0.06 |
+| oscillator | 2.06 | 3.59 | 1.93 | 3.27 | 1.85 | 1.68 | 1.99 | 3.03 |
+| pump_currents | 0.26 | 0.26 | 0.16 | 0.26 | 0.27 | 0.14 | 0.14 | 0.23 |
+| pfd_pump | 3.97 | 4.20 | 2.15 | 2.33 | 1.60 | 1.23 | 1.67 | 1.39 |
+| delays | 0.60 | 0.55 | 0.34 | 0.39 | 0.44 | 0.33 | 0.29 | 0.28 |
+| trims | 1.07 | 1.03 | 0.73 | 0.89 | 0.84 | 0.77 | 0.62 | 0.67 |
+| ring | 1.72 | 1.66 | 1.55 | 1.33 | 0.96 | 1.07 | 0.77 | 0.93 |
+| vctrl_load | 1.02 | 1.18 | 0.92 | 0.83 | 0.55 | 0.69 | 0.65 | 1.00 |
+| monitor | 6.80 | 9.14 | 5.37 | 7.86 | 4.99 | 4.32 | 5.47 | 7.48 |
+| cold_start | 0.57 | 0.61 | 0.62 | 0.57 | 0.80 | 0.62 | 0.74 | 0.50 |
+| Whole bench, CPU | 18.10 | 22.27 | 13.83 | 17.78 | 12.35 | 10.89 | 12.38 | 15.56 |
+| Outside the monitor extraction | 11.30 | 13.13 | 8.46 | 9.92 | 7.36 | 6.57 | 6.91 | 8.08 |
+| Whole bench, wall | | | 14.0 | 18.0 | 12.5 | 10.9 | 12.6 | 15.8 |
+
+Commit c575d14 holds the first cuts (0 and +-10 ps and one more error of +-5 or +-20 ps next to the
+crossing, the picked bands only, two trim cycles, the shorter divider and loop delay runs). 3093fc7 adds
+the 10 ps ring step, +-20 ps only beyond the crossing, and fixed gmin steps on the ring and capacitance
+runs. Those gmin steps failed the operating point at ff and ss, so the ff and ss runs of 3093fc7 were
+stopped (the ff ring run had searched its operating point for 17.5 minutes) and 0668d8d takes them out
+again. The ring and capacitance laps of 3093fc7 at tt include the gmin steps' saving, which the load on the
+machine leaves within its noise (0.96 and 0.55 minutes against 1.07 and 0.69 at 0668d8d).
+
+The figures of the rows are those of the CI run or within a few hundredths of them.
+
+| Figure | tt, 0668d8d | ss, 0668d8d | ff, 0668d8d | CI run of ef2370f, tt, ss, ff |
+|---|---|---|---|---|
+| Bandwidth (MHz) | 2.94 to 3.46 | 3.83 to 4.49 | 2.54 to 3.01 | 2.94 to 3.46, 3.83 to 4.49, 2.54 to 3.01 |
+| Phase margin (deg) | 64.05 to 64.26 | 63.14 to 64.24 | 59.67 to 61.34 | 64.05 to 64.26, 63.14 to 64.24, 59.67 to 61.34 |
+| Spur, worst (dBc) | -73.1 | -71.1 | -73.4 | -73.1, -71.1, -73.4 |
+| Settle from cold start (us) | 37.77 | 37.52 | 37.61 | 37.77, 37.53, 37.61 |
+| Spacing after calibration (deg) | 89.60 to 90.42 | 89.85 to 90.21 | 89.70 to 90.30 | 89.60 to 90.42, 89.85 to 90.21, 89.70 to 90.29 |
+| Duty after calibration (%) | 50.28 to 50.32 | 50.62 to 50.72 | 49.55 to 49.66 | 50.28 to 50.33, 50.63 to 50.73, 49.55 to 49.67 |
+| Pump offset (ps) | +7.70 | +10.50 | +6.72 | +7.69, +10.50, +6.69 |
+| pump_gain | 1.086 | 1.089 | 1.101 | 1.086, 1.089, 1.101 |
+
+Every row that the bench holds was met in these runs, apart from jitter, which the bench does not print
+yet, and the parameter file was complete. With the
+monitor extraction at about 3 minutes, the laps above give about 9.6, 9.9 and 11.1 minutes at tt, ss
+and ff. The oscillator table is now the longest block step at ff (3.0 minutes), where its coarse sweep
+takes 8.4 Newton iterations a time point.
