@@ -106,7 +106,9 @@ The monitor runs are `signoff sim signoff/keaquad.toml monitor --corner C --samp
 machine was shared with other benches at a load of 5 to 7, so CPU minutes moved by about 10 % between runs of
 the same work, and the Newton iterations compare better. Runs 7 to 10 hold the monitor code of f5e6d22 (be55c57
 and 4a35726 add notes and other parts' changes), and their counts leave out the first process's run of about
-230 iterations. Sample 1 kept duty codes 51 and 26 and the codes 113, 105 and 59, 51 of the CI run.
+230 iterations. Sample 1 kept duty codes 51 and 26 and the codes 113, 105 and 59, 51 of the CI run, and sample 6
+(the slowest sample of the CI run, run 11 on 771b0ea with the same monitor code) kept 28 and 60 and 76, 75
+and 25, 24, with every figure the same but the gain (19.22 mV/deg by the new fit).
 Every figure of runs 8 and 9 is the CI run's except gain_mv_per_deg (22.86 and 27.38 mV/deg by the new fit)
 and the step table's, where the largest step moved from 0.5189 to 0.5202 deg at ss and from 0.263 to 0.2562
 deg at ff, and the fall-to-rise ratio from 1.003 to 1.0009 at ff.
@@ -127,6 +129,8 @@ deg at ff, and the fall-to-rise ratio from 1.003 to 1.0009 at ff.
 | 8 | be55c57 | tt | 56 | 100878 | 8.75 | -0.208, -0.391, -0.565 | 0.3707 |
 | 9 | be55c57 | ss | 54 | 82771 | 6.84 | +0.274, +0.013, -0.270 | 0.5202 |
 | 10 | 4a35726 | sample 1 | 43 | 65736 | 5.44 | +0.348, +1.026 | |
+| CI run | ef2370f | sample 6 | 53 | 96212 | 9.01 | +0.775, +0.672 | |
+| 11 | 771b0ea | sample 6 | 45 | 69905 | 5.77 | +0.775, +0.672 | |
 
 | Extraction | Commit | Corner | Runs | Newton iterations | CPU (min) | Largest change against the CI run |
 |---|---|---|---|---|---|---|
@@ -139,7 +143,13 @@ deg at ff, and the fall-to-rise ratio from 1.003 to 1.0009 at ff.
 | D | f5e6d22 | tt | 35 | 54521 | 5.46 | duty error 0.0014 % |
 | E | f5e6d22 | ss | 36 | 48124 | 5.21 | duty error 0.0006 %, pair error 0.000005 deg |
 
-Runs D and E ran side by side with each other and other benches. The pair errors, gains, offset and leg time
+| F, in the model bench | 4a67b74 | tt | 35 | 54521 | 4.43 | as D |
+
+Run F is `signoff sim signoff/keaquad.toml model --corner tt --samples 0` in a clone of 4a67b74, with
+lap_monitor_min = 4.43 and cpu_min = 10.86 for the whole bench (18.2 in the CI run). Its spacing_calibrated
+(89.601 to 90.419 deg) and duty_calibrated (50.278 to 50.323 %) rows held as in the CI run, and the bench
+exited 1 on the jitter row, which has no figure yet. Runs D and E ran side by side with each other and other
+benches. The pair errors, gains, offset and leg time
 constant of every extraction run are within 0.00001 deg, 0.03 %, 0.00005 uV and 0.001 % of the CI run's.
 The first process's run (about 230 iterations) is left out of the counts. The extraction stays above the 3
 minutes aimed at, since its 20 readings of about 10 s each remain.
