@@ -63,8 +63,8 @@ Each reading costs about the same, so the time is the number of runs. The search
 
 ## Settings tried
 
-Each was run at tt on the CI run's netlist against the same reading with the kept settings, except the
-one-period average, which was compared with the CI run's extraction readings.
+Each was run at tt (the nodesets at ff) on the CI run's netlist against the same reading with the kept
+settings, except the one-period average, which was compared with the CI run's extraction readings.
 
 | Setting | Change of a pair reading | Time | Kept |
 |---|---|---|---|
@@ -100,18 +100,13 @@ spacing 89.906 to 90.148 deg, in 3.90 CPU minutes (4.01 wall) against 3.3 in the
 
 ## Runs
 
-The monitor runs are `signoff sim signoff/keaquad.toml monitor --corner C --samples 0`, and a sample is
-`bench/monitor.py` run alone with the environment of a sample run and the CI run's sample header and netlist
-(seed 1). The extraction runs call `model_parameters` alone on the CI run's monitor netlist and header. The
+The monitor runs are `signoff sim signoff/keaquad.toml monitor --corner C --samples 0`. A sample is
+`bench/monitor.py` run alone with the environment of a sample run and the CI run's header and netlist of that
+sample. The extraction runs call `model_parameters` alone on the CI run's monitor netlist and header. The
 machine was shared with other benches at a load of 5 to 7, so CPU minutes moved by about 10 % between runs of
-the same work, and the Newton iterations compare better. Runs 7 to 10 hold the monitor code of f5e6d22 (be55c57
-and 4a35726 add notes and other parts' changes), and their counts leave out the first process's run of about
-230 iterations. Sample 1 kept duty codes 51 and 26 and the codes 113, 105 and 59, 51 of the CI run, and sample 6
-(the slowest sample of the CI run, run 11 on 771b0ea with the same monitor code) kept 28 and 60 and 76, 75
-and 25, 24, with every figure the same but the gain (19.22 mV/deg by the new fit).
-Every figure of runs 8 and 9 is the CI run's except gain_mv_per_deg (22.86 and 27.38 mV/deg by the new fit)
-and the step table's, where the largest step moved from 0.5189 to 0.5202 deg at ss and from 0.263 to 0.2562
-deg at ff, and the fall-to-rise ratio from 1.003 to 1.0009 at ff.
+the same work, and the Newton iterations compare better. Runs 7 to 11 hold the monitor code of f5e6d22 (the
+later commits add notes and other parts' changes), and their counts leave out the first process's run of
+about 230 iterations.
 
 | Run | Commit | Corner | Runs | Newton iterations | CPU (min) | Errors (deg) | Step (deg) |
 |---|---|---|---|---|---|---|---|
@@ -119,6 +114,7 @@ deg at ff, and the fall-to-rise ratio from 1.003 to 1.0009 at ff.
 | CI run | ef2370f | ss | 73 | 138090 | 14.09 | +0.274, +0.013, -0.270 | 0.519 |
 | CI run | ef2370f | ff | 72 | 249621 | 21.28 | +0.214, -0.313, -0.053 | 0.263 |
 | CI run | ef2370f | sample 1 | 53 | 92101 | 8.24 | +0.348, +1.026 | |
+| CI run | ef2370f | sample 6 | 53 | 96212 | 9.01 | +0.775, +0.672 | |
 | 1 | 86873fa | tt | 61 | | 10.19 | -0.208, -0.391, -0.565 | 0.3707 |
 | 2 | 97fc071 | tt | 56 | | 8.94 | -0.208, -0.391, -0.565 | 0.3707 |
 | 3 | 97fc071 | sample 1 | 46 | | 6.46 | +0.348, +1.026 | |
@@ -129,8 +125,17 @@ deg at ff, and the fall-to-rise ratio from 1.003 to 1.0009 at ff.
 | 8 | be55c57 | tt | 56 | 100878 | 8.75 | -0.208, -0.391, -0.565 | 0.3707 |
 | 9 | be55c57 | ss | 54 | 82771 | 6.84 | +0.274, +0.013, -0.270 | 0.5202 |
 | 10 | 4a35726 | sample 1 | 43 | 65736 | 5.44 | +0.348, +1.026 | |
-| CI run | ef2370f | sample 6 | 53 | 96212 | 9.01 | +0.775, +0.672 | |
 | 11 | 771b0ea | sample 6 | 45 | 69905 | 5.77 | +0.775, +0.672 | |
+
+Every figure of runs 7 to 11 is the CI run's except these:
+- gain_mv_per_deg, by the new fit: 22.86, 27.38 and 15.62 mV/deg at tt, ss and ff, 23.10 and 19.22 in
+  samples 1 and 6
+- the step table: the largest step 0.5202 against 0.5189 deg at ss and 0.2562 against 0.263 deg at ff, and
+  the fall-to-rise ratio 1.0009 against 1.003 at ff
+- comp_offset_drift_mv, by up to 0.0001 mV
+
+Sample 1 kept duty codes 51 and 26 and the codes 113, 105 and 59, 51 of the CI run, and sample 6 kept 28 and
+60 and 76, 75 and 25, 24.
 
 | Extraction | Commit | Corner | Runs | Newton iterations | CPU (min) | Largest change against the CI run |
 |---|---|---|---|---|---|---|
@@ -142,14 +147,12 @@ deg at ff, and the fall-to-rise ratio from 1.003 to 1.0009 at ff.
 | C | f5e6d22 | ff | 34 | 70834 | 5.41 | duty error 0.0022 %, duty gain 0.03 % |
 | D | f5e6d22 | tt | 35 | 54521 | 5.46 | duty error 0.0014 % |
 | E | f5e6d22 | ss | 36 | 48124 | 5.21 | duty error 0.0006 %, pair error 0.000005 deg |
-
 | F, in the model bench | 4a67b74 | tt | 35 | 54521 | 4.43 | as D |
 
+The pair errors, gains, offset and leg time constant of every extraction run are within 0.00001 deg, 0.03 %,
+0.00005 uV and 0.001 % of the CI run's. Runs D and E ran side by side with each other and other benches.
 Run F is `signoff sim signoff/keaquad.toml model --corner tt --samples 0` in a clone of 4a67b74, with
 lap_monitor_min = 4.43 and cpu_min = 10.86 for the whole bench (18.2 in the CI run). Its spacing_calibrated
 (89.601 to 90.419 deg) and duty_calibrated (50.278 to 50.323 %) rows held as in the CI run, and the bench
-exited 1 on the jitter row, which has no figure yet. Runs D and E ran side by side with each other and other
-benches. The pair errors, gains, offset and leg time
-constant of every extraction run are within 0.00001 deg, 0.03 %, 0.00005 uV and 0.001 % of the CI run's.
-The first process's run (about 230 iterations) is left out of the counts. The extraction stays above the 3
-minutes aimed at, since its 20 readings of about 10 s each remain.
+exited 1 on the jitter row, which has no figure yet. The extraction stays above the 3 minutes aimed at,
+because its 20 readings of about 10 s each remain.
