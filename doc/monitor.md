@@ -132,7 +132,8 @@ Every figure of runs 7 to 11 is the CI run's except these:
   samples 1 and 6
 - the step table: the largest step 0.5202 against 0.5189 deg at ss and 0.2562 against 0.263 deg at ff, and
   the fall-to-rise ratio 1.0009 against 1.003 at ff
-- comp_offset_drift_mv, by up to 0.0001 mV
+- comp_offset_drift_mv, by up to 0.002 mV (ff), inside the bracket's 0.078 mV
+- gain_mv_per_pct at ff, 39.24 against 39.23 mV/%, from the first duty reading's new start
 
 Sample 1 kept duty codes 51 and 26 and the codes 113, 105 and 59, 51 of the CI run, and sample 6 kept 28 and
 60 and 76, 75 and 25, 24.
