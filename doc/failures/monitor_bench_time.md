@@ -55,9 +55,12 @@ Runs on a machine shared with other benches, CPU from the bench's own figure.
 | sample 6, CI run | ef2370f | 53 | 96212 | 9.01 |
 | sample 6 | f5e6d22 | 45 | 69905 | 5.77 |
 
-Every row figure is the same as in the CI run except the largest step at ff. The extraction keeps every
-parameter within 0.003 % of duty, 1e-5 deg and 0.05 % of gain of the CI run's, in 35 runs against 40 and
-5.4 minutes against 9.1 at ff (4.4 to 5.5 at every corner, 4.43 inside the model bench at tt against 6.80). Its 20 readings of about 10 s each remain, so it stays above 3 minutes.
+Every row figure is the same as in the CI run except the largest step at ss and ff. On this machine every
+corner came under its 10 minutes and both samples under 6, at ff and in sample 6 by only 0.2 minutes, so a
+more heavily loaded CI run can still go over. The extraction keeps every parameter within 0.003 % of duty,
+1e-5 deg and 0.05 % of gain of the CI run's, in 35 runs against 40 and 5.4 minutes against 9.1 at ff (4.4 to
+5.5 at every corner, 4.43 inside the model bench at tt against 6.80). Its 20 readings of about 10 s each
+remain, so it stays above 3 minutes.
 
 ## Run
 `signoff sim signoff/keaquad.toml monitor --corner C --samples 0` and the sample and extraction runs listed
