@@ -135,6 +135,10 @@ def run_ngspice(deck_text, name, directory):
     return timed_ngspice(deck_text, name, directory)[0]
 
 
+# ngspice -p goes on to its prompt when it cannot read the deck
+NOT_LOADED = re.compile(r"no such file or directory|can't open|cannot open", re.IGNORECASE)
+
+
 class Session:
     """One ngspice process in pipe mode (ngspice -p) on one deck, for benches that run many analyses on one
     circuit, so that a mismatch sample or a paused transient stays the same between commands.
@@ -155,7 +159,11 @@ class Session:
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=self.directory,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, bufsize=1)
-        self.command("set num_threads=1\nset filetype=binary")
+        loaded = self.command("set num_threads=1\nset filetype=binary")
+        missing = [line for line in loaded if NOT_LOADED.search(line)]
+        if missing:
+            self.kill()
+            raise BenchError(f"ngspice did not load {deck}: {missing[:2]}")
 
     def command(self, text):
         """Send one or more command lines -> their output lines; a failed line raises BenchError."""

@@ -191,3 +191,12 @@ def test_parameters_on_the_port_line_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "ROOT", root)
     with pytest.raises(spice.BenchError):
         spice.ports("kq_demo")
+
+
+@needs_ngspice
+def test_session_fails_when_its_deck_cannot_be_read(tmp_path, monkeypatch):
+    # a relative folder: ngspice starts inside it and looks for the folder again below it
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "runs").mkdir()
+    with pytest.raises(spice.BenchError, match="did not load"):
+        spice.Session(RC_SESSION, "rc", Path("runs"))
