@@ -134,7 +134,7 @@ the plan revised for them once more (V1 to V4). A test marked *not built* does n
        deck once ran past 77 minutes in a pseudo-transient operating point, so the pre-runs and the loop run
        now solve one identical operating point.
      - CPU time of every loop run (``loop_run_min``, ``cpu_min``) and the CI log's bench times and core
-       minutes. The profile is in ``doc/loop.md``.
+       minutes. The profile is in the notes “Loop design and bring-up”.
    * - F2
      - Lock at ss missed by 2.1 ps after 100 cycles, still settling from a 2.6 % preset frequency error.
      - high
@@ -154,7 +154,7 @@ the plan revised for them once more (V1 to V4). A test marked *not built* does n
      - The ring moved 633 to 845 MHz per volt of vdd against a Kvco of 414 to 464 MHz/V.
      - medium
      - A supply-independent gate bias for the always-on tail was tried and taken out again, because it lost
-       the band overlap (``doc/failures/ring-supply-pushing.md``). The pushing is printed beside Kvco.
+       the band overlap (the failure note “Ring frequency follows the supply”). The pushing is printed beside Kvco.
      - Oscillator bench ``pushing_mhz_per_v`` at every corner. Still above Kvco at tt and ff, listed in
        ``signoff/pending``.
    * - F5
@@ -273,7 +273,7 @@ the plan revised for them once more (V1 to V4). A test marked *not built* does n
      - low
      - Not found. No source or idle monitor node moves there, and a 1 ps ``minbreak`` took out a 49 fs step at
        a reference corner but not the dip. The loop runs now end at 0.40 us at tt and ss, before it
-       (``loop_tt_end_event`` in ``signoff/pending``, ``doc/failures/loop-tt-end-event.md``).
+       (``loop_tt_end_event`` in ``signoff/pending``, the failure note “Event at the end of the tt loop run”).
      - The tt loop waveform, vctrl in 10 ns windows over the lock window (development runs).
    * - T9
      - The extracted ring, the planted faults, the jitter budget and the flow would take CI to 80 to 95

@@ -72,7 +72,7 @@ are missed are in bold and stand in `signoff/pending`.
 
 The supply pushing is larger than the oscillator gain at tt and ff, so a supply step moves the ring harder
 than its control. A supply-independent bias for the always-on tail was tried and lost the band overlap, so it
-was taken out (`doc/failures/ring-supply-pushing.md`).
+was taken out (the failure note “Ring frequency follows the supply”).
 
 The logic bench's parameter sets in `tests/cases/` are still the model bench files of the CI run of commit
 80bc745. The model bench of this CI run adds the capacitance on vctrl to C3 (0.18 to 0.19 pF more) and reads
@@ -84,7 +84,7 @@ files differ from those sets in these two entries and in the pump figures of the
 - The loop bench runs the model on the same step first. The transistor run stops first at the model's lock
   time and a third, never before the 0.3 us that the comparison reads, and then goes on five reference cycles
   at a time in ngspice's pipe mode until the last 20 fb edges are within 20 ps, up to 0.8 us. Every ngspice
-  run of the bench runs one after another, so the bench takes one core (`doc/loop.md`).
+  run of the bench runs one after another, so the bench takes one core (the notes “Loop design and bring-up”).
 - The model error is the largest of three figures over the first 0.3 us, each response taken about its own
   settled phase: the rms difference as a share of the transistor response's rms, the difference in the time at
   which each first falls below 10 % of the step, and max(g, 1/g) - 1 for the factor g on the model's pump
@@ -92,9 +92,9 @@ files differ from those sets in these two entries and in the pump figures of the
   overshoot comparison read 104, 23 and 154 % at the last review.
 - `kq_ctrl`'s second chop pass is one-sided, a pass that ends beyond an end code decides that code again
   before calibration fail is raised, and a restart loads the codes of the last completed calibration
-  (`doc/logic.md`). A comparator stuck at either level now ends in calibration fail.
+  (the notes “Control logic”). A comparator stuck at either level now ends in calibration fail.
 - The monitor bench reads the settled leg difference at the codes around each null in place of a binary
-  search of whole-chain decisions, and the old readings turned out one code low (`doc/failures/monitor-settled-search.md`).
+  search of whole-chain decisions, and the old readings turned out one code low (the failure note “Monitor bench time spent deciding every code of a search”).
 - The model bench's C3 carries the measured capacitance on vctrl, and its start-up choices follow
   `kq_ctrl`'s own count rules and pump table.
 - The benches stand on one ground-floor module (`bench/spice.py`), the loop bench on the model bench, and the

@@ -36,7 +36,7 @@ and the table takes four runs. It runs first, because its delays place the nulls
 | trim_step | step_deg, largest step of the table | at most 0.6 deg |
 
 The spacing gain gain_mv_per_deg is the mean slope between the two codes around each null of the plain I-Q
-searches in chop 0, which every search reads whatever its path (`doc/failures/monitor_spacing_gain_fit.md`).
+searches in chop 0, which every search reads whatever its path (the failure note “Spacing gain fitted to whichever codes were read”).
 
 ## Operating points
 

@@ -66,7 +66,7 @@ loop figures left out the capacitance on vctrl, whose run had to be added.
 
 The PFD and pump runs now hold the DC pump only in their short first run, run on KLU, and start the
 divider's clock late instead of the reference. The trims and the ring run on KLU, and the oscillator sweep
-uses device bypass and the short start-up of `osc.sweep`, each within the tolerances in `doc/model.md`.
+uses device bypass and the short start-up of `osc.sweep`, each within the tolerances in the notes “Block models”.
 A shorter ring run, a 10 ps step or one cycle less of the PFD and pump runs each moved a figure past its
 tolerance and were not taken. At the same load the transfer costs about 40 % less and the sweep about a
 third less, but the one-run capacitance measurement adds 1.5 minutes, and on a machine loaded to 5 to 8
