@@ -30,14 +30,24 @@ of the blocks:
 - a binary search of the band with vctrl parked at the middle preset by `kq_vhold`, on `kq_vco` loaded as in
   the core by the four duty trims and the divider, with each band run once however often the search reads it
 - the oscillator gain as the chord between the low and high presets, and from it the pump gain code, using the
-  measured current of all 16 codes
+  measured current of all 16 codes at the middle preset (`blockruns.pump_currents`, one ngspice run whose
+  table the model's block runs take over)
 - three oscillator runs at the chord's estimate of the 800 MHz point and 30 mV either side of it. The
   parabola through them gives a second estimate and the local slope there. The tuning bends by about
   1.5 GHz/V^2 near the ss lock point, where the chord of the two outer runs had put the estimate 870 ppm off
+- one oscillator run at that estimate with everything else that the core hangs on the phases (skew trims,
+  spine buffers into 150 fF, the parked monitor), whose offset over the local slope moves the estimate
 - the operating point of the bias, pump, hold and filter at that estimate, whose bias voltages become the node
   sets of the whole core's operating point
 
-Each oscillator run lasts 44 ns and measures from 20 ns on. The whole core then runs with the PFD disabled.
+Each oscillator run lasts 44 ns and measures the ring from 20 ns on by a line through its edges. The band
+search's runs stop at 32 ns, since they only compare the ring with 800 MHz. Cut there, the CI run's band
+runs read within 40 ppm of their 44 ns figures, and neighbouring bands lie 6 to 17 % apart. It caps its
+time step at 25 ps and sets `minbreak` as the loop deck does, because with trap the ring's frequency follows
+the step cap (409, 260 and 583 ppm faster at tt, ss and ff with a 20 ps cap). Without the phase loads the
+deck still read +98, +529 and -189 ppm against the core at one vctrl, and with them +28, +16 and +56 ppm.
+A run with those loads costs about four times one without, so the band search, presets and tuning run
+without them (see the note on the first pre-run). The whole core then runs with the PFD disabled.
 Each pre-run lasts 72 ns and measures the ring from 48 ns on by a least-squares line through its 19 or so
 rising edges, and vctrl is moved by the local slope until the divided clock is within 0.01 % of the
 reference. Edges read from the run's 25 ps points scatter by 0.5 to 0.8 ps a period, so the two end edges
@@ -57,15 +67,21 @@ comparator are still.
 
 The run's length follows the loop. Before the loop deck starts, the bench runs the model's block runs at the
 corrected preset and then the real-number model on the same 0.2 ns step, which takes seconds. The model's
-lock time (the reference edge that completes 20 edges within 20 ps, which it then holds) with a third of
-margin, and at least the 0.3 us that the comparison reads, sets the first look at the transistors. The run
-then goes on five reference cycles at a time until the transistors' own last 20 edges hold lock, up to a cap
-of 0.8 us. The model only sets the first look, because the time at which a response enters the 20 ps band
-jumps by over 150 ns when its undershoot crosses 20 ps. Every look is taken in the middle of a reference
+lock time is the reference edge that completes 20 edges within a band, which the response then holds. For
+the first look it is read in a band of 24 ps, the 20 ps of lock widened by the model's own agreement limit
+of 20 %, and the look comes at that edge, or 0.3 us after the step (the comparison's window) if that is
+later. The run then goes on five reference cycles at a time until the transistors' own last 20 edges hold
+lock, up to a cap of 0.8 us. The model only sets the first look, because the time at which a response
+enters the 20 ps band jumps by over 150 ns when its undershoot crosses 20 ps. The widened band keeps an
+undershoot that peaks just past 20 ps (22.1 ps in the model at ff) from moving the first look, and no
+margin is added, because a look costs a write and a read of the waveform (under 0.1 s) while each five
+cycles of deck cost 1 to 2.3 minutes. The bench prints the 20 ps lock as `model_lock_us` and the 24 ps lock
+as `model_band_lock_us`. Every look is taken in the middle of a reference
 cycle, and only reference edges with a quarter of a period of run after them count, so each has its fb edge.
 The bench prints `first_stop_us`, `run_us` and `run_cap_us`.
 
-The loop deck runs in one ngspice process in pipe mode. The bench pauses it by a count of accepted points,
+The loop deck runs in one ngspice process in pipe mode (`spice.Session`, whose log gives each command's
+wall time). The bench pauses it by a count of accepted points,
 reads its time, and writes the waveform at each look. A pause set by a count of points leaves the time steps
 as they are, so the saved waveform is the one that an uninterrupted run of the same length gives, point for
 point (checked on a small deck). `stop when time > t` would put a breakpoint at t and restart the time step
@@ -79,7 +95,9 @@ reference cycles, and the output frequency within 0.1 % of 800 MHz over the same
 ### Model comparison
 
 After the pre-runs the bench takes the loop's model parameters from the model bench's own block runs
-(`loop_params` in `bench/model.py`) at the band, gain code and corrected preset of the loop. C3 there carries
+(`loop_params` in `bench/model.py`) at the band, gain code and corrected preset of the loop. The presets,
+filter values and pump table that the loop bench has already measured with the same decks are passed in,
+so they are not run twice. C3 there carries
 the other capacitance on vctrl as well (the loaded oscillator's tail gates, the idle pump and the released
 hold).
 
@@ -109,6 +127,7 @@ measured pump currents, for `bench/plot_lock.py`.
 | fout_mhz, vctrl_lock_v, power_mw | over the last 20 cycles |
 | spacing_deg, duty_pct | untrimmed, four values each, I first |
 | model_lock_us, first_stop_us, run_us, run_cap_us | model's lock time after the step, first look, length of the transient and its cap |
+| model_band_lock_us | model's lock time in the 24 ps band, which sets the first look |
 | model_error_pct | largest of model_rms_pct, model_crossing_pct and model_gain_pct |
 | model_gain_fit | fitted factor on the model's pump currents |
 | settled_phase_ps, crossing_10pct_us, settling_10pct_us, overshoot_pct | transistor step response, with model_ twins |
@@ -124,26 +143,49 @@ loop deck, 9 to 10 processes had shared the 8 cores. The bench prints `wall_min`
 bench and `loop_run_min` for the loop deck's process alone, and it writes the wall time of each part to its
 log and to `loop_summary.json`.
 
-The table compares two tt runs in scratch clones with other runs loading the machine to 7 or 8: the bench of
-commit 69de90b (60 reference cycles, two processes at a time), and the bench with its run length set by the
-model and every run in turn (the bench of commit 37806e2 before `minbreak` was added).
+The table gives the laps in wall minutes of the CI run of ef2370f (fresh clone, the whole sign-off on 8
+cores) and of the runs of this step, each `signoff sim signoff/keaquad.toml loop --corner C` in a scratch
+clone while other helpers' runs loaded the machine to 6 or 7. Commit 304d62a has the new first look, the
+oscillator runs at the loop deck's step cap, the loaded run and the shared pump table. Commit 0c24ace adds
+the band search's runs at 32 ns, and the later commits listed change only other benches' files besides
+the check of the pump table in `loop_params`.
 
-| Part (wall minutes) | tt, 60 cycles | tt, length from the model |
-|---|---|---|
-| Band search, presets, pump codes, local slope | 3.9 | 5.2 |
-| Pre-runs (two) | 8.0 | 6.8 |
-| Model block runs | 10.1 beside the deck | 10.4 |
-| Model step and first stop | | 0.02 |
-| Loop deck | 25.7 (0.631 us) | 19.4 (0.396 us) |
-| Comparison | | 0.14 |
-| Whole bench (wall, CPU) | 37.7, 46.8 | 41.9, 41.5 |
+| Run | Band, gain, preset | Pre-runs | Model block runs | Loop deck (length) | Comparison | Wall, CPU |
+|---|---|---|---|---|---|---|
+| tt, CI | 6.40 | 10.81 (two) | 4.16 | 18.17 (0.396 us) | 0.12 | 39.67, 39.43 |
+| tt, 304d62a | 7.31 | 4.09 (one) | 3.58 | 14.74 (0.336 us) | 0.16 | 29.89, 29.79 |
+| ss, CI | 6.72 | 9.42 (two) | 4.41 | 16.25 (0.397 us) | 0.12 | 36.97, 36.79 |
+| ss, d2c1754 | 6.83 | 3.78 (one) | 3.18 | 12.29 (0.337 us) | 0.09 | 26.18, 26.00 |
+| ff, CI | 5.35 | 10.85 (two) | 4.48 | 28.75 (0.636 us) | 0.24 | 49.69, 49.45 |
+| ff, 304d62a | 6.08 | 4.15 (one) | 4.33 | 20.20 (0.436 us) | 0.18 | 34.96, 34.82 |
+| ff, f5e6d22 | 4.98 | 3.77 (one) | 3.59 | 24.73 (0.536 us) | 0.12 | 37.19, 36.98 |
 
-The deck of the second run took 18168 accepted and 2463 rejected time points and 1158 s of analysis, of
-which device load took 65 %, matrix factor 20 % and matrix solve 9 % (`rusage all`), or 58 ms an accepted
-point on the loaded machine (53 ms in the first run). The pauses of the pipe mode cost nothing that shows.
-The bench is still well over its 25 minutes at tt. The deck is 19 of the 42 minutes, the model's block runs
-10 (`loop_params` sweeps every band for the model's oscillator table), the two pre-runs 7 and the oscillator
-and pump runs of the band search 5.
+Where the time went, and what was cut:
+- The loop deck is half the bench or more. Its 15423 (tt) and 20885 (ff) accepted points took 57 and 58 ms
+  each, and the operating point at its start took about 63 s. The first look now comes at the model's
+  lock in the widened band, so tt and ss end at the 0.3 us floor (0.336 us from the run's start) in one
+  look. At ff the transistors' undershoot lies within a few ps of the 20 ps band. In the run of 304d62a
+  it peaked at 20.5 ps and the window held from 0.411 us, so the look at 0.436 us held. In the run of
+  f5e6d22, whose preset was 0.01 mV lower and whose step 2 ps smaller, it reached 23.5 ps and stayed past
+  20 ps until 0.30 us after the step, so the run went on to 0.536 us. A look took 13 ms to write and about
+  15 ms to read and judge.
+- One pre-run in place of two, since the first now lands at -25.7 ppm (tt), -40.8 ppm (ss) and
+  -19.9 ppm (ff). The pre-run takes about 4 minutes, of which 68 s is its operating point.
+- The loaded oscillator run costs about 2 minutes of the first lap, and the band search's runs at 32 ns
+  save about a quarter of each of its 4 or 5 runs.
+- The pump table is one run of `blockruns.pump_currents` (15 s) that the model's block runs take over, in
+  place of 16 pump decks and the block runs' own pump table.
+- Of the model's block runs, the PFD and pump transfer (a probe and four or five errors) takes 2 to 2.5 minutes
+  and the capacitance on vctrl about 0.6. Neither has a figure in the loop bench to reuse.
+
+Node sets of every node from the pre-run's initial transient solution were tried on the tt loop deck (569
+nodes, without those that have an `.ic`), to spare the deck's own operating point. Plain Newton, dynamic
+gmin and true gmin stepping all failed from them and ngspice went on to source stepping, so the run was
+stopped after 3 minutes and the deck keeps the bias, ring and mux node sets of the start state.
+
+The bench is still over its budget on a loaded machine: 29.9 and 26.2 against 25 minutes at tt and ss, and
+35.0 and 37.2 against 30 at ff. The deck at the 0.3 us floor is 12 to 15 minutes at tt and ss, so the parts
+ahead of it would have to fit in about 10, where they take 14.7 and 13.8 now.
 
 KLU and device bypass (off by default in this ngspice) were each run on the first 0.406 us of the first tt
 run's loop deck, against that run's own waveform cut at the same time:
@@ -160,9 +202,10 @@ TRIAL.raw VDD`).
 
 The short runs were cut earlier as follows:
 - the band search runs each band once
-- each oscillator run stops at 44 ns, which leaves 24 ns (19 periods at 800 MHz) after the 20 ns start.
-  Cutting the CI run's stored oscillator runs to 40, 36 and 32 ns moved their frequencies by up to 107, 203
-  and 439 ppm (at ss), more than the 100 ppm that the preset is held to
+- each oscillator run that places the preset stops at 44 ns, which leaves 24 ns (19 periods at 800 MHz)
+  after the 20 ns start. Cutting the CI run's stored oscillator runs to 40, 36 and 32 ns moved their
+  frequencies read from the two end edges by up to 107, 203 and 439 ppm (at ss), more than the 100 ppm that
+  the preset is held to. The band search's runs, which are read by a line through their edges, stop at 32 ns
 - each pre-run measures the ring from 48 ns on and stops at 72 ns (see the note on the pre-run window)
 - the PFD and pump transfer of the model part runs at five errors, since its charge is straight within
   0.002 fC over +-20 ps
@@ -170,46 +213,42 @@ The short runs were cut earlier as follows:
 ### Results
 
 The table gives the loop bench's figures from `signoff sim signoff/keaquad.toml loop --corner C` on the
-schematic, in scratch clones while other runs loaded the machine to 7 or 8. The tt run is the bench of
-commit 37806e2 before `minbreak` was added to the loop decks, and the ss and ff runs are that commit.
+schematic, in scratch clones while other runs loaded the machine to 6 or 7, with the commit of each run.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| band, gain_code | 4, 4 | 1, 1 | 10, 8 |
-| vctrl_preset_v, preset_offset_ppm | 0.94999, -1.1 (two pre-runs, the first at -418.3 ppm) | 0.97116, +44.2 (two pre-runs, the first at -839.2 ppm) | 1.05274, -19.9 (two pre-runs, the first at -354.3 ppm) |
-| initial_error_ns | 0.2012 | 0.2039 | 0.1996 |
-| locked, phase_error_ps, lock_time_us | 1, 7.42, 0.080 | 1, 8.48, 0.080 | 1, 5.78, 0.190 |
-| fout_mhz, vctrl_lock_v, power_mw | 799.994, 0.95003, 9.363 | 799.979, 0.97104, 8.131 | 799.999, 1.05264, 11.04 |
-| model_lock_us, first_stop_us, run_us | 0.269, 0.396, 0.396 | 0.269, 0.397, 0.397 | 0.449, 0.636, 0.636 |
-| pump_offset_ps, pump_gain_frac | 7.64, 1.083 | 10.76, 1.088 | 6.72, 1.099 |
-| filter_c3_pf, vctrl_load_pf | 1.222, 0.196 | 1.373, 0.190 | 1.080, 0.184 |
-| model_error_pct | 4.39 | 4.95 | 7.67 |
-| model_rms_pct, model_crossing_pct, model_gain_pct | 4.39, 1.98, 3.41 | 4.50, 4.54, 4.95 | 7.67, 1.59, 2.94 |
-| model_gain_fit | 1.034 | 0.953 | 0.971 |
-| settled_phase_ps, model_settled_phase_ps | -6.41, -7.87 | -4.93, -3.13 | -2.95, -0.79 |
-| crossing_10pct_us, model_crossing_10pct_us | 0.0767, 0.0782 | 0.0780, 0.0744 | 0.0945, 0.0930 |
-| overshoot_pct, model_overshoot_pct | 2.62, 2.43 | 2.72, 2.79 | 8.66, 10.62 |
-| spacing_deg | 89.95 to 90.08 | 89.87 to 90.09 | 89.93 to 90.08 |
-| duty_pct | 49.29 to 49.35 | 53.54 to 53.57 | 47.97 to 48.08 |
-| loop_run_min, cpu_min, wall_min | 19.2, 41.5, 41.9 | 25.0, 50.6, 51.1 | 43.8, 70.7, 71.2 |
+| Figure | tt, 304d62a | ss, d2c1754 | ff, 304d62a | ff, f5e6d22 |
+|---|---|---|---|---|
+| band, gain_code | 4, 4 | 1, 1 | 10, 8 | 10, 8 |
+| vctrl_preset_v, preset_offset_ppm | 0.94995, -25.7 | 0.97107, -40.8 | 1.05274, -19.9 | 1.05273, -21.8 |
+| initial_error_ns | 0.2024 | 0.2038 | 0.1996 | 0.1975 |
+| locked, phase_error_ps, lock_time_us | 1, 8.63, 0.080 | 1, 8.48, 0.080 | 1, 18.56, 0.190 | 1, 15.98, 0.300 |
+| fout_mhz, vctrl_lock_v, power_mw | 800.032, 0.95008, 9.363 | 800.013, 0.97108, 8.131 | 799.943, 1.05252, 11.040 | 799.939, 1.05252, 11.040 |
+| model_lock_us, model_band_lock_us | 0.269, 0.259 | 0.269, 0.269 | 0.449, 0.279 | 0.449, 0.279 |
+| first_stop_us, run_us | 0.336, 0.336 | 0.337, 0.337 | 0.336, 0.436 | 0.336, 0.536 |
+| pump_offset_ps, pump_gain_frac | 7.63, 1.083 | 10.76, 1.088 | 6.72, 1.099 | 6.72, 1.099 |
+| filter_c3_pf, vctrl_load_pf | 1.222, 0.180 | 1.373, 0.189 | 1.080, 0.184 | 1.080, 0.184 |
+| model_error_pct | 4.29 | 5.43 | 5.21 | 4.49 |
+| model_rms_pct, model_crossing_pct, model_gain_pct | 4.29, 2.87, 3.70 | 4.81, 3.76, 5.43 | 5.21, 5.05, 4.95 | 4.49, 4.00, 0.97 |
+| model_gain_fit | 1.037 | 0.949 | 1.049 | 0.990 |
+| settled_phase_ps, model_settled_phase_ps | -6.57, -9.35 | -5.11, -2.97 | -10.12, -15.29 | -5.50, -6.82 |
+| crossing_10pct_us, model_crossing_10pct_us | 0.0780, 0.0803 | 0.0803, 0.0773 | 0.1027, 0.1079 | 0.1030, 0.0988 |
+| overshoot_pct, model_overshoot_pct | 0.99, 1.38 | 1.61, 1.45 | 4.95, 3.15 | 8.87, 7.27 |
+| spacing_deg | 89.96 to 90.08 | 89.86 to 90.10 | 89.82 to 90.14 | 89.88 to 90.14 |
+| duty_pct | 49.30 to 49.35 | 53.53 to 53.57 | 48.01 to 48.11 | 48.00 to 48.11 |
+| loop_run_min, cpu_min, wall_min | 14.7, 29.8, 29.9 | 12.3, 26.0, 26.2 | 20.1, 34.8, 35.0 | 24.5, 37.0, 37.2 |
 
-Every corner held lock at its first look. At tt and ss that look came at 0.396 us, against 0.63 us before.
-At ff the model's undershoot reaches 21.9 ps, past the 20 ps band, so the model holds lock only from 0.449 us
-and the first look came at 0.636 us, while the transistors, which reach 21.1 ps on one edge 0.18 us after
-the step, were inside from 0.19 us and held the window from 0.38 us after the step. The model thus cost ff about 0.24 us of deck, the reverse of the case in
-which a model that locks early would have cut the run short. The 10 % settling time equals the crossing time
-at tt and ss because neither response comes back past 10 % of the step there. At ff the model's undershoot
-(10.62 %) crosses that band and the transistors' (8.66 %) does not, so the settling times read 0.246 and
-0.094 us, which holds nothing. The model settles 1.5 ps below the transistors at tt and 1.8 ps above them at ss. The comparison over
-0.3 us does not grow with the run length, while the same figure read over a whole 0.63 us run would: on the
-first tt run (60 cycles, commit 69de90b) it gives 4.2 % with the run cut at 0.38 us and 12.3 % over all of it,
-where the model's settled phase has moved from -9.1 to +1.1 ps through its R C tail.
+Every corner locked. At tt and ss the first look at 0.336 us held. At ff the looks at 0.336 and 0.386 us
+missed, and the one at 0.436 us held in the run of 304d62a and the one at 0.536 us in the run of f5e6d22
+(see the deck's part above). The CI run had ended at 0.396, 0.397 and 0.636 us.
 
-The runs needed 42, 51 and 71 minutes at tt, ss and ff, against the 25, 25 and 30 of the budget, with the
-machine loaded by other runs. The pre-runs took 6.8, 11.5 and 13.1 minutes, since the first pre-run was 418,
-839 and 354 ppm off at each corner, and the loop decks 19.4, 25.2 and 44.0 (18168, 17343 and 30455 accepted
-points, 58, 87 and 86 ms a point). The model's block runs took 10.4 minutes at tt and 6.5 and 6.7 at ss and
-ff, after the model bench cut them to the loop's own band.
+The earlier end moves the figures that are read over the last 20 reference cycles, because the loop is
+still settling there. At ff in the run of 304d62a those cycles begin 0.19 us after the step, where the undershoot
+has just come back inside 20 ps, so phase_error_ps reads 18.56 ps against 5.78 ps in the CI run, the
+settled phase -10.12 ps against -2.95 ps and the overshoot, which is taken about it, 4.95 % against
+8.66 %. Spacing there spans 89.82 to 90.14 deg against 89.93 to 90.08 deg. At tt phase_error_ps reads 8.63
+against 7.59 ps and the output frequency 800.032 MHz, and ss reads 8.48 ps as the CI run did.
+These figures are printed and hold nothing, and lock, power and model_error_pct are met at every corner.
+The model comparison reads the same 0.3 us window as before, and its figure moved from 4.22, 4.95 and
+7.67 % in the CI run to 4.29, 5.43 and 5.21 % (4.49 % in the second ff run).
 
 ### Model against the CI run's transistor loop
 
@@ -261,7 +300,7 @@ the pre-run's offset.
 
 The loop was first closed with every block behavioural (an XSPICE PFD and divider, a current-source pump, a
 phase-integrator oscillator) to check the filter, the start sequence and the lock measurement. The PFD
-enable fault in `doc/failures/loop-pfd-enable.md` was found there. The transistor PFD, pump, filter and bias
+enable fault in the failure note “Pump pulling vctrl before the first reference edge” was found there. The transistor PFD, pump, filter and bias
 then replaced their stand-ins with the oscillator and divider still behavioural, and that loop settled from
 0.58 ns in about 0.2 us at tt. The ring, converters, taps, divider, trims, spine buffers and monitor then went
 in together, because each had passed its own block bench. No behavioural block is kept, since no bench uses
