@@ -40,14 +40,15 @@ of the blocks:
 - the operating point of the bias, pump, hold and filter at that estimate, whose bias voltages become the node
   sets of the whole core's operating point
 
-Each oscillator run lasts 44 ns and measures the ring from 20 ns on by a line through its edges. The band
-search's runs stop at 32 ns, since they only compare the ring with 800 MHz. Cut there, the CI run's band
-runs read within 40 ppm of their 44 ns figures, and neighbouring bands lie 6 to 17 % apart. It caps its
-time step at 25 ps and sets `minbreak` as the loop deck does, because with trap the ring's frequency follows
-the step cap (409, 260 and 583 ppm faster at tt, ss and ff with a 20 ps cap). Without the phase loads the
-deck still read +98, +529 and -189 ppm against the core at one vctrl, and with them +28, +16 and +56 ppm.
-A run with those loads costs about four times one without, so the band search, presets and tuning run
-without them (see the note on the first pre-run). The whole core then runs with the PFD disabled.
+Each oscillator run lasts 44 ns, caps its time step at 25 ps and sets `minbreak` as the loop deck does, and
+measures the ring from 20 ns on by a line through its edges. The step cap matters, because with trap the
+ring's frequency follows it (409, 260 and 583 ppm faster at tt, ss and ff with a 20 ps cap). Without the
+phase loads the deck still read +98, +529 and -189 ppm against the core at one vctrl, and with them +28,
++16 and +56 ppm. A run with those loads costs about four times one without, so the band search, presets
+and tuning run without them (see the note on the first pre-run). The band search's runs stop at 32 ns,
+since they only compare the ring with 800 MHz. Cut there, the CI run's band runs read within 40 ppm of
+their 44 ns figures, and neighbouring bands lie 6 to 17 % apart. The whole core then runs with the PFD
+disabled.
 Each pre-run lasts 72 ns and measures the ring from 48 ns on by a least-squares line through its 19 or so
 rising edges, and vctrl is moved by the local slope until the divided clock is within 0.01 % of the
 reference. Edges read from the run's 25 ps points scatter by 0.5 to 0.8 ps a period, so the two end edges
