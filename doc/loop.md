@@ -155,6 +155,7 @@ the check of the pump table in `loop_params`.
 |---|---|---|---|---|---|---|
 | tt, CI | 6.40 | 10.81 (two) | 4.16 | 18.17 (0.396 us) | 0.12 | 39.67, 39.43 |
 | tt, 304d62a | 7.31 | 4.09 (one) | 3.58 | 14.74 (0.336 us) | 0.16 | 29.89, 29.79 |
+| tt, 900ae59 | 5.51 | 3.63 (one) | 3.09 | 14.15 (0.336 us) | 0.14 | 26.52, 26.50 |
 | ss, CI | 6.72 | 9.42 (two) | 4.41 | 16.25 (0.397 us) | 0.12 | 36.97, 36.79 |
 | ss, d2c1754 | 6.83 | 3.78 (one) | 3.18 | 12.29 (0.337 us) | 0.09 | 26.18, 26.00 |
 | ff, CI | 5.35 | 10.85 (two) | 4.48 | 28.75 (0.636 us) | 0.24 | 49.69, 49.45 |
@@ -184,9 +185,11 @@ nodes, without those that have an `.ic`), to spare the deck's own operating poin
 gmin and true gmin stepping all failed from them and ngspice went on to source stepping, so the run was
 stopped after 3 minutes and the deck keeps the bias, ring and mux node sets of the start state.
 
-The bench is still over its budget on a loaded machine: 29.9 and 26.2 against 25 minutes at tt and ss, and
-35.0 and 37.2 against 30 at ff. The deck at the 0.3 us floor is 12 to 15 minutes at tt and ss, so the parts
-ahead of it would have to fit in about 10, where they take 14.7 and 13.8 now.
+The bench is still over its budget on a loaded machine: 26.5 and 26.2 against 25 minutes at tt and ss in
+the runs of the last commits, and 35.0 and 37.2 against 30 at ff. The deck at the 0.3 us floor is 12 to 15
+minutes at tt and ss, so the parts ahead of it would have to fit in about 10, where they take 12.2 and 13.8
+now. The tt run of 900ae59 read the same preset as that of 304d62a (0.94995 V, -28.4 ppm) and gave the
+same lock, power and spacing, with model_error_pct 4.19 % and phase_error_ps 8.60 ps.
 
 KLU and device bypass (off by default in this ngspice) were each run on the first 0.406 us of the first tt
 run's loop deck, against that run's own waveform cut at the same time:
