@@ -188,8 +188,8 @@ stopped after 3 minutes and the deck keeps the bias, ring and mux node sets of t
 The bench is still over its budget on a loaded machine: 26.5 and 26.2 against 25 minutes at tt and ss in
 the runs of the last commits, and 35.0 and 37.2 against 30 at ff. The deck at the 0.3 us floor is 12 to 15
 minutes at tt and ss, so the parts ahead of it would have to fit in about 10, where they take 12.2 and 13.8
-now. The tt run of 900ae59 read the same preset as that of 304d62a (0.94995 V, -28.4 ppm) and gave the
-same lock, power and spacing, with model_error_pct 4.19 % and phase_error_ps 8.60 ps.
+now. The tt run of 900ae59 placed the same preset as that of 304d62a (0.94995 V), read it at -28.4 against
+-25.7 ppm, and gave the same lock, power and spacing, with model_error_pct 4.19 % and phase_error_ps 8.60 ps.
 
 KLU and device bypass (off by default in this ngspice) were each run on the first 0.406 us of the first tt
 run's loop deck, against that run's own waveform cut at the same time:
