@@ -159,11 +159,14 @@ class Session:
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=self.directory,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, bufsize=1)
-        loaded = self.command("set num_threads=1\nset filetype=binary")
-        missing = [line for line in loaded if NOT_LOADED.search(line)]
-        if missing:
+        try:
+            loaded = self.command("set num_threads=1\nset filetype=binary")
+            missing = [line for line in loaded if NOT_LOADED.search(line)]
+            if missing:
+                raise BenchError(f"ngspice did not load {deck}: {missing[:2]}")
+        except BaseException:
             self.kill()
-            raise BenchError(f"ngspice did not load {deck}: {missing[:2]}")
+            raise
 
     def command(self, text):
         """Send one or more command lines -> their output lines; a failed line raises BenchError."""

@@ -200,3 +200,18 @@ def test_session_fails_when_its_deck_cannot_be_read(tmp_path, monkeypatch):
     (tmp_path / "runs").mkdir()
     with pytest.raises(spice.BenchError, match="did not load"):
         spice.Session(RC_SESSION, "rc", Path("runs"))
+
+
+@needs_ngspice
+def test_session_on_a_garbled_deck_fails_and_leaves_no_process(tmp_path, monkeypatch):
+    started = []
+    popen = spice.subprocess.Popen
+
+    def keep(*args, **kwargs):
+        started.append(popen(*args, **kwargs))
+        return started[-1]
+
+    monkeypatch.setattr(spice.subprocess, "Popen", keep)
+    with pytest.raises(spice.BenchError):
+        spice.Session(RC_SESSION.replace("R1 in out 1k", "R1 in out"), "bad", tmp_path)
+    assert started and started[0].poll() is not None
