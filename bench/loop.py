@@ -16,7 +16,7 @@ import model as model_bench  # noqa: E402
 import stepresponse  # noqa: E402
 import waves  # noqa: E402
 from spice import (LEVELS, BenchError, Session, bits, child_cpu_s, code_pins, gain_bits, header,  # noqa: E402
-                   instance, level_path, ports, run_ngspice, same_names)
+                   instance, level_path, ports, run_ngspice, same_names, side_by_side)
 
 ROOT = Path(__file__).resolve().parent.parent
 BEGAN = time.perf_counter()
@@ -586,8 +586,8 @@ def main():
         laps.append((step, time.perf_counter() - BEGAN - sum(seconds for _, seconds in laps)))
 
     # BAND, GAIN AND PRESET
-    # Every run of the bench goes one after another in one process, because sign-off counts a bench as one
-    # core and starts the three loop benches together.
+    # Sign-off counts a bench as one core and starts the three loop benches together, so the bench's runs go
+    # one after another, but for the model block runs beside the pre-runs.
     band, f_middle, v_middle = band_search(env, directory)
     width = gain_bits()
     f_low, v_low = oscillator(env, directory, band, PRESET_LOW)
@@ -622,17 +622,22 @@ def main():
           f"{estimate:.5f} V", file=sys.stderr)
     lap("band, gain and preset")
 
-    # CORRECTED PRESET
+    # CORRECTED PRESET, WITH THE MODEL BLOCK RUNS BESIDE IT
+    # The loop at ff is the longest run of the sign-off, so its block runs go beside the pre-runs at the
+    # estimate, which the first pre-run keeps whenever it lands inside the limit. Only a second pre-run moves
+    # the preset, and then the block runs are repeated at the new one.
     start = start_state(env, directory, band, gain, width, estimate)
-    vctrl0, offset, fb_edges, ref_driver, history = corrected_preset(env, directory, band, gain, width, estimate,
-                                                                     slope, start)
-    lap("pre-runs")
-
-    # MODEL BLOCK RUNS
-    params, block_figures = model_bench.loop_params(env, directory, vdd, band, gain, vctrl0, support=support,
-                                                    currents=pump_table)
+    preset, blocks_run = side_by_side([
+        (corrected_preset, env, directory, band, gain, width, estimate, slope, start),
+        (model_bench.loop_params, env, directory, vdd, band, gain, estimate, 8, support, pump_table)])
+    vctrl0, offset, fb_edges, ref_driver, history = preset
+    lap("pre-runs and model block runs")
+    params, block_figures = blocks_run
+    if vctrl0 != estimate:
+        params, block_figures = model_bench.loop_params(env, directory, vdd, band, gain, vctrl0, support=support,
+                                                        currents=pump_table)
     work = directory / "model_step"
-    lap("model block runs")
+    lap("model block runs after the preset moved")
 
     # FIRST STOP FROM THE MODEL
     ref_delay = fb_edges[1] - STEP_S - ref_driver

@@ -29,7 +29,6 @@ NEAR_V = 0.03                     # a window point this close to a preset is dro
 # and 0.025 ps at ff, inside the 0.1 ps kept on it.
 PFD_ERRORS_S = (0.0, -10e-12, 10e-12)
 PFD_BRACKET_S = (-20e-12, 20e-12)   # run too when 0 and +-10 ps do not bracket the zero crossing
-LOOP_PFD_ERRORS_S = (0.0, -10e-12, 10e-12, -20e-12, 20e-12)
 DUTY_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 SKEW_CODES = (0, 32, 64, 96, 127)
 
@@ -209,7 +208,7 @@ def loop_params(env, directory, vdd, band, gain, vctrl_lock, n=8, support=None, 
     if missing:
         raise BenchError(f"pump currents missing at N and gain codes {missing[:3]}")
     freq, points = band_table(work, vdd, presets, band)
-    near = pump.transfer(env, work, gain, n, LOOP_PFD_ERRORS_S, vctrl_lock)
+    near = pump.transfer(env, work, gain, n, PFD_ERRORS_S, vctrl_lock, PFD_BRACKET_S)
     pfd_delay = blockruns.loop_delay(env, work, n - 6, gain, vctrl_lock, near["icp_a"])
     div_delay = blockruns.divider_delay(env, work)
     load = blockruns.vctrl_load(env, work, band, gain, blockruns.gain_bits(), vctrl_lock)

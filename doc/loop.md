@@ -156,11 +156,13 @@ the check of the pump table in `loop_params`.
 | tt, CI | 6.40 | 10.81 (two) | 4.16 | 18.17 (0.396 us) | 0.12 | 39.67, 39.43 |
 | tt, 304d62a | 7.31 | 4.09 (one) | 3.58 | 14.74 (0.336 us) | 0.16 | 29.89, 29.79 |
 | tt, 900ae59 | 5.51 | 3.63 (one) | 3.09 | 14.15 (0.336 us) | 0.14 | 26.52, 26.50 |
+| tt, block runs beside | 6.68 | 4.22 (one, with the block runs) | 0.00 | 14.04 (0.336 us) | 0.13 | 25.08, 27.84 |
 | ss, CI | 6.72 | 9.42 (two) | 4.41 | 16.25 (0.397 us) | 0.12 | 36.97, 36.79 |
 | ss, d2c1754 | 6.83 | 3.78 (one) | 3.18 | 12.29 (0.337 us) | 0.09 | 26.18, 26.00 |
 | ff, CI | 5.35 | 10.85 (two) | 4.48 | 28.75 (0.636 us) | 0.24 | 49.69, 49.45 |
 | ff, 304d62a | 6.08 | 4.15 (one) | 4.33 | 20.20 (0.436 us) | 0.18 | 34.96, 34.82 |
 | ff, f5e6d22 | 4.98 | 3.77 (one) | 3.59 | 24.73 (0.536 us) | 0.12 | 37.19, 36.98 |
+| ff, block runs beside | 5.73 | 4.09 (one, with the block runs) | 0.00 | 22.92 (0.536 us) | 0.17 | 32.93, 36.15 |
 
 Where the time went, and what was cut:
 - The loop deck is half the bench or more. Its 15423 (tt) and 20885 (ff) accepted points took 57 and 58 ms
@@ -190,6 +192,15 @@ the runs of the last commits, and 35.0 and 37.2 against 30 at ff. The deck at th
 minutes at tt and ss, so the parts ahead of it would have to fit in about 10, where they take 12.2 and 13.8
 now. The tt run of 900ae59 placed the same preset as that of 304d62a (0.94995 V), read it at -28.4 against
 -25.7 ppm, and gave the same lock, power and spacing, with model_error_pct 4.19 % and phase_error_ps 8.60 ps.
+
+The loop at ff is the longest run of the sign-off, so the model's block runs now go beside the pre-run, at
+the estimate that the pre-run keeps whenever it lands inside 100 ppm. Only a second pre-run moves the preset,
+and the block runs are then repeated at the new one. The PFD and pump transfer of those block runs now runs
+0 and +-10 ps and adds +-20 ps only where those leave the zero crossing outside, as the model bench does. In
+the two runs marked "block runs beside" (scratch clones of 41de4c6 with this change, the machine loaded to 2
+to 3), the bench took 25.1 minutes at tt and 32.9 at ff, with the same preset, lock, power and spacing as the
+runs above. model_error_pct read 4.19 % at tt and 4.49 % at ff, and pump_offset_ps 7.63 and 6.72 ps. The
+bench's CPU stays as it was (27.8 and 36.2 minutes), and for about 4 minutes it holds two cores.
 
 KLU and device bypass (off by default in this ngspice) were each run on the first 0.406 us of the first tt
 run's loop deck, against that run's own waveform cut at the same time:
