@@ -196,11 +196,12 @@ now. The tt run of 900ae59 placed the same preset as that of 304d62a (0.94995 V)
 The loop at ff is the longest run of the sign-off, so the model's block runs now go beside the pre-run, at
 the estimate that the pre-run keeps whenever it lands inside 100 ppm. Only a second pre-run moves the preset,
 and the block runs are then repeated at the new one. The PFD and pump transfer of those block runs now runs
-0 and +-10 ps and adds +-20 ps only where those leave the zero crossing outside, as the model bench does. In
-the two runs marked "block runs beside" (scratch clones of 41de4c6 with this change, the machine loaded to 2
-to 3), the bench took 25.1 minutes at tt and 32.9 at ff, with the same preset, lock, power and spacing as the
-runs above. model_error_pct read 4.19 % at tt and 4.49 % at ff, and pump_offset_ps 7.63 and 6.72 ps. The
-bench's CPU stays as it was (27.8 and 36.2 minutes), and for about 4 minutes it holds two cores.
+0 and +-10 ps and adds +-20 ps only where those leave the zero crossing outside, as the model bench does.
+The two runs marked "block runs beside" ran in scratch clones of 4ffbbc3 with this change, on a machine
+loaded to 2 or 3. Their bench code differs from 37a99fe only in how `spice.Session` treats a deck that fails
+to load. The bench took 25.1 minutes at tt and 32.9 at ff, with the same preset, lock, power and spacing as
+the runs above. model_error_pct read 4.19 % at tt and 4.49 % at ff, and pump_offset_ps 7.63 and 6.72 ps.
+The bench's CPU stays as it was (27.8 and 36.2 minutes), and for about 4 minutes it holds two cores.
 
 KLU and device bypass (off by default in this ngspice) were each run on the first 0.406 us of the first tt
 run's loop deck, against that run's own waveform cut at the same time:
