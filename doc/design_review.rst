@@ -214,19 +214,22 @@ the plan revised for them once more (V1 to V4). A test marked *not built* does n
        began 36 to 42 minutes into the sign-off with most cores idle at the end. With the rows reordered the
        loop benches took 44 to 52 minutes, because each ran block runs beside its deck on one counted core.
      - high
-     - The locked rows list the closed loop first. The loop bench runs every ngspice process one after
-       another, so it never takes more than one core.
+     - The locked rows list the closed loop first. The loop bench runs its ngspice processes one after
+       another, but for the model's block runs, which go beside its one pre-run for about 4 minutes.
      - Bench times and core minutes in the CI log (``bench/bench_times.py``), ``loop.wall_min`` and
-       ``loop.cpu_min``. The loop bench is still over its budget (``loop_cpu`` in ``signoff/pending``).
+       ``loop.cpu_min``. The loop bench is still over its budget at tt and ff (``loop_cpu`` in
+       ``signoff/pending``).
    * - T2
      - The loop deck ran 60 reference cycles (0.63 us) while the lock window was met from 80 to 260 ns.
      - medium
-     - The model runs the same step first. The transistor run's first look is at the model's lock time and a
-       third, no earlier than 0.3 us, and the run goes on five reference cycles at a time in pipe mode until
-       the transistors' last 20 edges are within 20 ps, up to 0.8 us. KLU and device bypass were measured on
+     - The model runs the same step first. The transistor run's first look is at the model's lock time read
+       in a band widened by the model's 20 % agreement limit, no earlier than 0.3 us, and the run goes on
+       five reference cycles at a time in pipe mode until the transistors' last 20 edges are within 20 ps, up
+       to 0.8 us. A look costs about 30 ms, so no margin is added. KLU and device bypass were measured on
        the loop deck and left off (``solver_settings`` in ``signoff/pending``).
-     - Loop bench ``run_us``, ``first_stop_us``, ``model_lock_us``, ``loop_run_min`` at every corner. Tests of
-       the look schedule and of pipe-mode runs on small decks.
+     - Loop bench ``run_us``, ``first_stop_us``, ``model_lock_us``, ``loop_run_min`` at every corner (0.336,
+       0.337 and 0.536 us in the CI run of f5c6e36). Tests of the look schedule and of pipe-mode runs on
+       small decks.
    * - T3
      - Overshoot and 10 % settling of a 0.2 ns step read the static phase offset and the residual wobble, so
        the comparison read 104, 23 and 154 % while the two responses differed by 3 to 5 % of the step.
@@ -272,18 +275,20 @@ the plan revised for them once more (V1 to V4). A test marked *not built* does n
      - At 580 to 610 ns of the tt loop run vctrl dipped 0.3 mV and fb moved from -5.0 to +2.4 ps.
      - low
      - Not found. No source or idle monitor node moves there, and a 1 ps ``minbreak`` took out a 49 fs step at
-       a reference corner but not the dip. The loop runs now end at 0.40 us at tt and ss, before it
+       a reference corner but not the dip. The loop runs now end at 0.336 us at tt and ss, before it
        (``loop_tt_end_event`` in ``signoff/pending``, the failure note “Event at the end of the tt loop run”).
      - The tt loop waveform, vctrl in 10 ns windows over the lock window (development runs).
    * - T9
      - The extracted ring, the planted faults, the jitter budget and the flow would take CI to 80 to 95
        minutes.
      - high
-     - Shorter runs in every bench: the loop's run length (T2), the monitor's readings at the codes around
-       each null, KLU and shorter runs in the ring-and-trim bench, device bypass and a shorter start in the
-       oscillator sweeps, shorter PFD and pump runs and one band in the loop's model runs.
-     - Bench times and core minutes in the CI log. The loop, model, monitor and logic benches are still over
-       the plan's table (``loop_cpu``, ``model_cpu``, ``monitor_cpu``, ``logic_cpu``, ``ci_time``).
+     - Shorter runs in every bench: the loop's run length (T2) and one pre-run placed by a loaded oscillator
+       run, the monitor's readings at the codes around each null from solved node sets, KLU and shorter runs
+       in the ring-and-trim bench, device bypass and a shorter start in the oscillator sweeps, fewer PFD and
+       pump errors and bands in the model bench, and a coarser filter step in the logic bench.
+     - Bench times and core minutes in the CI log: 43.3 minutes and 272.5 core minutes in the CI run of
+       f5c6e36, against 68.2 and 363.2 in that of ef2370f. The loop at tt and ff, the model and the monitor
+       at tt and ff are still over the plan's table (``loop_cpu``, ``model_cpu``, ``monitor_cpu``).
    * - V1
      - A model 20 % off in loop gain passed T3's two figures, and the rms share grew with the run length.
      - high
@@ -297,7 +302,8 @@ the plan revised for them once more (V1 to V4). A test marked *not built* does n
      - high
      - The model sets the first look only, and the run goes on five reference cycles at a time until the
        transistors hold lock, up to 0.8 us.
-     - Loop bench at ff: ``run_us`` 0.636, locked with a residual of 5.78 ps (development run).
+     - Loop bench at ff: the looks at 0.336 to 0.486 us miss and the run locks at 0.536 us, with the
+       transistors inside the band from 0.300 us after the step (CI run of f5c6e36).
    * - V3
      - Two chop passes null twice the offset before the chop apart, so a 16 mV offset needed 4.4 duty codes
        in a 4-code window, and a null on an end code failed under the first calibration-fail rule.
@@ -311,4 +317,5 @@ the plan revised for them once more (V1 to V4). A test marked *not built* does n
      - medium
      - The budget gives the loop at ff 30 minutes and the faults 50, and CI is held under 45 minutes before the
        ring is drawn. No CI check is gated on a time.
-     - Bench times and core minutes in the CI log, read against the table. Missed (``ci_time``).
+     - Bench times and core minutes in the CI log, read against the table. CI took 43.3 minutes in the CI
+       run of f5c6e36.

@@ -22,7 +22,7 @@ ref --> PFD (en) --> pump (N x gain code) --> R-C-C3 --> vctrl --> ring, 2 stage
 ## Results
 
 Every figure below comes from the `signoff run` of `signoff/keaquad.toml` and `signoff/kq_ring.toml` that
-`.ci/run` made in a fresh clone of commit ef2370f with an empty HOME (the CI run), unless the row says
+`.ci/run` made in a fresh clone of commit f5c6e36 with an empty HOME (the CI run), unless the row says
 otherwise. The source is the schematic (transistors with junction areas and estimated wire loads, no layout
 yet) or the model (real-number SystemVerilog models and the loop equations, with parameters from block runs
 on the schematic at the same corner). The bench is named in the last column. Rows of the specification that
@@ -31,17 +31,17 @@ are missed are in bold and stand in `signoff/pending`.
 | Figure | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|
 | Lock from preset codes after a 0.2 ns step | yes | yes | yes | schematic | loop |
-| Residual phase error, last 20 reference cycles (ps) | 7.59 | 8.48 | 5.78 | schematic | loop |
-| Run length, and the model's lock time (us) | 0.396, 0.269 | 0.397, 0.269 | 0.636, 0.449 | model and schematic | loop |
-| Output frequency (MHz) | 799.994 | 799.979 | 799.999 | schematic | loop |
+| Phase error, worst of the last 20 reference cycles of the run (ps) | 8.60 | 8.48 | 15.98 | schematic | loop |
+| Run length, and the model's lock time (us) | 0.336, 0.269 | 0.337, 0.269 | 0.536, 0.449 | model and schematic | loop |
+| Output frequency (MHz) | 800.032 | 800.013 | 799.939 | schematic | loop |
 | Band, gain code, vctrl in lock (V) | 4, 4, 0.950 | 1, 1, 0.971 | 10, 8, 1.053 | schematic | loop |
 | Power in lock, four phases into 150 fF (mW) | 9.36 | 8.13 | 11.04 | schematic | loop |
-| Model against transistors on the step (%) | 4.22 | 4.95 | 7.67 | model and schematic | loop |
-| Its rms share, crossing time and fitted pump factor (%) | 4.22, 3.31, 3.41 | 4.50, 4.54, 4.95 | 7.67, 1.59, 2.94 | model and schematic | loop |
-| Fitted factor on the model's pump current | 1.034 | 0.953 | 0.971 | model and schematic | loop |
-| Settled phase, transistors and model (ps) | -6.47, -7.12 | -4.93, -3.13 | -2.95, -0.79 | model and schematic | loop |
-| Spacing in lock (deg) | 89.94 to 90.09 | 89.87 to 90.09 | 89.93 to 90.08 | schematic | loop |
-| Duty in lock, untrimmed (%) | 49.29 to 49.35 | 53.54 to 53.57 | 47.97 to 48.08 | schematic | loop |
+| Model against transistors on the step (%) | 4.19 | 5.43 | 4.49 | model and schematic | loop |
+| Its rms share, crossing time and fitted pump factor (%) | 4.19, 3.10, 3.70 | 4.81, 3.76, 5.43 | 4.49, 4.00, 0.97 | model and schematic | loop |
+| Fitted factor on the model's pump current | 1.037 | 0.949 | 0.990 | model and schematic | loop |
+| Settled phase, transistors and model (ps) | -6.52, -9.34 | -5.11, -2.97 | -5.50, -6.82 | model and schematic | loop |
+| Spacing in lock (deg) | 89.96 to 90.09 | 89.86 to 90.10 | 89.88 to 90.14 | schematic | loop |
+| Duty in lock, untrimmed (%) | 49.30 to 49.35 | 53.53 to 53.57 | 48.00 to 48.11 | schematic | loop |
 | Covered range (MHz) | 333 to 1451 | 202 to 1052 | 524 to 1964 | schematic | osc |
 | Smallest band overlap on the credited window (%) | 12.78 | 26.03 | 10.42 | schematic | osc |
 | Slowest band with vctrl at vss (MHz) | 305.8 | 180.4 | 495.5 | schematic | osc |
@@ -52,7 +52,7 @@ are missed are in bold and stand in `signoff/pending`.
 | Bandwidth at the credited window's ends, N = 6, 7, 8 (MHz) | 2.94 to 3.46 | 3.83 to 4.49 | 2.54 to 3.01 | model | model |
 | Phase margin there (deg) | 64.1 to 64.3 | 63.1 to 64.2 | 59.7 to 61.3 | model | model |
 | Band and gain code picked, N = 6, 7, 8 | 8/7, 6/6, 4/3 | 3/5, 2/3, 1/2 | 15/11, 12/8, 10/8 | model | model |
-| PFD and pump zero crossing at the lock point (ps) | +7.69 | +10.50 | +6.69 | schematic | model |
+| PFD and pump zero crossing at the lock point (ps) | +7.70 | +10.50 | +6.72 | schematic | model |
 | PFD and pump gain near lock, share of Icp times the error | 1.086 | 1.089 | 1.101 | schematic | model |
 | Capacitance on vctrl besides the filter (pF) | 0.182 | 0.188 | 0.182 | schematic | model |
 | Reference spur, worst N (dBc, stretch) | -73.1 | -71.1 | -73.4 | model | model |
@@ -67,62 +67,68 @@ are missed are in bold and stand in `signoff/pending`.
 | Trim codes, duty (I) and skew I, Q, Ib, Qb | 28; 64, 64, 64, 64 | 58; 61, 61, 61, 61 | 14; 73, 78, 75, 75 | schematic | ringtrim |
 | Monitor error at -10, 0, +10 deg (deg) | -0.21, -0.39, -0.56 | +0.27, +0.01, -0.27 | +0.21, -0.31, -0.05 | schematic | monitor |
 | Monitor error, 8 mismatch samples at +-10 deg (deg) | -1.10 to +1.03 | | | schematic | monitor |
-| Largest skew trim step at 800 MHz (deg) | 0.371 | 0.519 | 0.263 | schematic | monitor |
+| Largest skew trim step at 800 MHz (deg) | 0.371 | 0.520 | 0.256 | schematic | monitor |
 | Logic bench: failed checks, checks, unknown outputs after reset | 0, 292, 0 | | | model and RTL | logic |
 
 The supply pushing is larger than the oscillator gain at tt and ff, so a supply step moves the ring harder
 than its control. A supply-independent bias for the always-on tail was tried and lost the band overlap, so it
 was taken out (the failure note “Ring frequency follows the supply”).
 
-The logic bench's parameter sets in `tests/cases/` are still the model bench files of the CI run of commit
-80bc745. The model bench of this CI run adds the capacitance on vctrl to C3 (0.18 to 0.19 pF more) and reads
-the comparator threshold at the legs' common mode in both chop states (about 0 mV against 0.5 mV), so its
-files differ from those sets in these two entries and in the pump figures of the logic's own gain codes.
+The loop run now ends at the first look at which the last 20 reference cycles hold within 20 ps, so its
+phase error is the worst of a window that has only just settled (15.98 ps at ff, where the run of ef2370f
+went on to 0.636 us and read 5.78 ps). The logic bench's parameter sets in `tests/cases/` are the model bench
+files of the CI run of ef2370f. With them the gain code lands +10.1 % from its target at ss with N = 7 (logic
+bench, CI run).
 
 ### This step
 
-- The loop bench runs the model on the same step first. The transistor run stops first at the model's lock
-  time and a third, never before the 0.3 us that the comparison reads, and then goes on five reference cycles
-  at a time in ngspice's pipe mode until the last 20 fb edges are within 20 ps, up to 0.8 us. Every ngspice
-  run of the bench runs one after another, so the bench takes one core (the notes “Loop design and bring-up”).
-- The model error is the largest of three figures over the first 0.3 us, each response taken about its own
-  settled phase: the rms difference as a share of the transistor response's rms, the difference in the time at
-  which each first falls below 10 % of the step, and max(g, 1/g) - 1 for the factor g on the model's pump
-  current that fits the transistor response best (`bench/stepresponse.py`). It reads 4 to 8 % where the
-  overshoot comparison read 104, 23 and 154 % at the last review.
-- `kq_ctrl`'s second chop pass is one-sided, a pass that ends beyond an end code decides that code again
-  before calibration fail is raised, and a restart loads the codes of the last completed calibration
-  (the notes “Control logic”). A comparator stuck at either level now ends in calibration fail.
-- The monitor bench reads the settled leg difference at the codes around each null in place of a binary
-  search of whole-chain decisions, and the old readings turned out one code low (the failure note “Monitor bench time spent deciding every code of a search”).
-- The model bench's C3 carries the measured capacitance on vctrl, and its start-up choices follow
-  `kq_ctrl`'s own count rules and pump table.
-- The benches stand on one ground-floor module (`bench/spice.py`), the loop bench on the model bench, and the
-  monitor's chain, bench and model extraction are three modules.
+- The loop bench reads the model's lock time in a band widened by the model's 20 % agreement limit, with no
+  margin, and its first look comes at that time or at 0.3 us, whichever is later. A look costs about 30 ms,
+  so the run then goes on five reference cycles at a time until the last 20 cycles hold within 20 ps, up to
+  0.8 us. tt and ss end at the first look (0.336 us). At ff the transistors' undershoot lies within a few ps
+  of the band, so the run went on to 0.536 us.
+- The oscillator runs that place the preset use the loop deck's step cap, and one of them carries the skew
+  trims, spine buffers and parked monitor that the core hangs on the ring. The first whole-core pre-run now
+  lands within 41 ppm, so one pre-run is enough at every corner (the failure note “First pre-run off by
+  350 to 840 ppm”). The model's block runs go beside that pre-run, and the pump table is one
+  run shared with them.
+- The model bench runs its PFD and pump transfer at 0 and +-10 ps, adding +-20 ps only where the zero crossing
+  lies outside, sweeps every window point only in the bands it picks, and runs shorter trim, divider and
+  delay runs, each within a tolerance stated beside it (the notes “Block models”).
+- The monitor bench starts each operating point from node sets that a first process solves, reads the step
+  table with one code on each of the four chains a run, and starts each search where the earlier readings put
+  its null (the notes “Monitor bench”). Its readings are the same as before at every corner.
+- The logic bench steps the model's loop filter every 1 ns in Icarus and every 200 ps in Verilator while the
+  pump is off, and every 100 ps while it drives. Every check and code came out the same as with the model's
+  own steps (the notes “Control logic”). Its parameter sets are the model bench files of the CI run of
+  ef2370f.
+- Every bench that keeps one ngspice process for many analyses runs it through `spice.Session`, and a test
+  that needs a tool fails when the tool is missing.
 
 ### CPU time
 
 Wall time of each run on one core, with up to eight runs sharing the 8 cores, in the CI run, in minutes. The
-plan's budget is in brackets. The sign-off of keaquad took 67.0 minutes (4021 s, 363.2 core minutes) and the whole CI
-run 68.2 minutes (4091 s), against the 45 aimed at. The loop, model, monitor and logic benches are over their budgets,
-which stands in `signoff/pending`.
+plan's budget is in brackets. The sign-off of keaquad took 41.8 minutes (2506 s, 272.5 core minutes) and the
+whole CI run 43.3 minutes (2597 s), against the 45 aimed at before the ring is drawn. The CI run of ef2370f
+took 68.2 minutes (363.2 core minutes). The loop bench at tt and ff, the model bench and the monitor bench at
+tt and ff and in three of its samples are still over their budgets, which stands in `signoff/pending`.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
-| loop (25, 25, 30) | 39.7 | 37.0 | 49.7 | |
-| model (12) | 18.2 | 17.2 | 22.4 | |
-| monitor (10, samples 6) | 15.0 | 14.1 | 21.4 | 7.3 to 9.1 |
-| ringtrim (6) | 3.3 | 3.7 | 4.0 | 3.7 to 4.6 |
-| osc (5) | 2.0 | 2.0 | 3.4 | |
-| logic, no corners (6) | 12.8 | | | |
-| logic fault, rerun of the logic bench | 12.2 | | | |
-| ring, kq_ring alone (1) | 0.05 | 0.03 | 0.05 | |
+| loop (25, 25, 30) | 27.9 | 25.3 | 37.0 | |
+| model (12) | 14.2 | 14.5 | 16.5 | |
+| monitor (10, samples 6) | 10.2 | 8.2 | 11.0 | 5.5 to 6.5 |
+| ringtrim (6) | 3.1 | 4.0 | 4.1 | 4.1 to 4.7 |
+| osc (5) | 2.3 | 2.2 | 4.4 | |
+| logic, no corners (6) | 5.3 | | | |
+| logic fault, rerun of the logic bench | 4.7 | | | |
+| ring, kq_ring alone (1) | 0.07 | 0.07 | 0.05 | |
 
-The loop bench's own transistor run (`loop_run_min`) took 18.0, 16.2 and 28.6 minutes at tt, ss and ff, and
-its two pre-runs 9.4 to 10.9 minutes, because the first pre-run missed the 0.01 % by 354 to 839 ppm at every
-corner. At ff the model's undershoot crosses the 20 ps band, so the first stop comes at 0.636 us while the
-transistors hold lock from about 0.38 us. The model bench's monitor extraction took 6.4 to 9.1 of its minutes. The planted
-logic fault reruns the logic bench after the sign-off's other runs, so its 12.2 minutes add to the whole run.
+The loop bench's own transistor run (`loop_run_min`) took 14.6, 12.9 and 24.8 minutes at tt, ss and ff. Its
+pre-run and the model's block runs beside it took 5.9 to 6.3 minutes, and the band, gain and preset runs 5.6
+to 6.8. The loop at ff is the sign-off's longest run, and the other runs ended about when it did (the spec
+part took 37.0 minutes). The model bench's monitor extraction took 5.6, 5.2 and 6.3 of its CPU minutes at tt, ss
+and ff, and its oscillator table 3.2 at ff.
 
 ## Tools
 
@@ -143,7 +149,7 @@ make test              # the project's own tests
 ```
 
 `make loop` exits 0 when the loop's rows (lock_typical, lock, power and model_agreement) hold at that
-corner, and 1 when one of them misses or the bench fails. It took 40, 37 and 50 minutes at tt, ss and ff on
+corner, and 1 when one of them misses or the bench fails. It took 28, 25 and 37 minutes at tt, ss and ff on
 one core in the CI run.
 
 | Target | What it runs |
