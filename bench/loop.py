@@ -554,14 +554,14 @@ def loop_run(deck_text, directory, saved, vdd, stop):
 
 def model_time(t, e, tolerance):
     """The model's lock time in a band of tolerance, or None when it does not hold the band before its end."""
-    t, e = np.asarray(t, dtype=float), np.asarray(e, dtype=float)
-    if t.ndim != 1 or t.shape != e.shape or t.size < LOCK_WINDOW or not np.all(np.isfinite(t) & np.isfinite(e)) \
-            or np.any(np.diff(t) <= 0):
-        raise BenchError(f"the model's step response is garbled ({t.size} edges)")
+    if np.size(t) < LOCK_WINDOW:
+        raise BenchError(f"the model's step response has {np.size(t)} edges")
     try:
         return stepresponse.lock_time(t, e, tol=tolerance)
-    except ValueError:
+    except stepresponse.NotHeld:
         return None
+    except ValueError as error:
+        raise BenchError(f"the model's step response is garbled: {error}") from None
 
 
 def rusage_lines(text):

@@ -49,6 +49,10 @@ def simulation(params, n, band, gain, vctrl0, offset, step, cycles, work):
     return lambda factor: model_step(params, n, band, gain, vctrl0, offset, step, cycles, work, factor)
 
 
+class NotHeld(ValueError):
+    """A response that does not hold the lock window up to its end."""
+
+
 def lock_time(t, e, window=SETTLED_EDGES, tol=LOCK_TOL_S):
     """Time of the edge that completes the first run of window edges within tol of the reference that the
     response then keeps to its end.
@@ -63,7 +67,7 @@ def lock_time(t, e, window=SETTLED_EDGES, tol=LOCK_TOL_S):
     outside = np.flatnonzero(np.abs(e) > float(tol))
     first = 0 if outside.size == 0 else int(outside[-1]) + 1
     if first + window > e.size:
-        raise ValueError(f"the response holds {e.size - first} edges within {tol * 1e12:.0f} ps at its end, "
+        raise NotHeld(f"the response holds {e.size - first} edges within {tol * 1e12:.0f} ps at its end, "
                          f"fewer than {window}")
     return float(t[first + window - 1])
 
