@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import needs
 
 BENCH = Path(__file__).resolve().parent.parent / "bench"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -515,9 +516,20 @@ def test_minimum_input_is_accepted(name):
 
 # RAW FILES
 
-def test_binary_and_ascii_raw_agree():
-    t, data = waves.read_raw(CASES / "rc_tran_binary.raw")
-    t_ascii, data_ascii = waves.read_raw(CASES / "rc_tran_ascii.raw")
+@pytest.fixture(scope="module")
+def raws(tmp_path_factory):
+    """The folder of the raw files that ngspice writes from the RC case deck."""
+    folder = tmp_path_factory.mktemp("raws")
+    deck = folder / "rc_raw.cir"
+    deck.write_text((CASES / "rc_raw.cir").read_text())
+    subprocess.run(["ngspice", "-b", deck.name], cwd=folder, check=True, capture_output=True, timeout=60)
+    return folder
+
+
+@needs("ngspice")
+def test_binary_and_ascii_raw_agree(raws):
+    t, data = waves.read_raw(raws / "rc_tran_binary.raw")
+    t_ascii, data_ascii = waves.read_raw(raws / "rc_tran_ascii.raw")
     assert list(data) == ["time", "v(in)", "v(out)", "i(v1)"]
     assert t.size == 234 and t[-1] == pytest.approx(20e-9)
     assert t_ascii == pytest.approx(t, rel=1e-12)
@@ -525,8 +537,9 @@ def test_binary_and_ascii_raw_agree():
         assert data_ascii[name] == pytest.approx(data[name], abs=1e-12)
 
 
-def test_raw_values_match_the_circuit():
-    t, data = waves.read_raw(CASES / "rc_tran_binary.raw")
+@needs("ngspice")
+def test_raw_values_match_the_circuit(raws):
+    t, data = waves.read_raw(raws / "rc_tran_binary.raw")
     assert waves.rising_edges(t, data["v(in)"], 0.5) == pytest.approx([1.05e-9, 11.05e-9], abs=1e-15)
     assert waves.falling_edges(t, data["v(in)"], 0.5) == pytest.approx([6.05e-9, 16.05e-9], abs=1e-15)
     # The source delivers current into the resistor, which ngspice reads as negative
@@ -535,8 +548,8 @@ def test_raw_values_match_the_circuit():
     assert data["i(v1)"].min() < -0.5e-3
 
 
-def binary_case(tmp_path, edit):
-    data = (CASES / "rc_tran_binary.raw").read_bytes()
+def binary_case(tmp_path, raws, edit):
+    data = (raws / "rc_tran_binary.raw").read_bytes()
     path = tmp_path / "case.raw"
     path.write_bytes(edit(data))
     return path
@@ -553,9 +566,10 @@ def binary_case(tmp_path, edit):
     lambda data: b"",
     lambda data: bytes(range(256)) * 4,
 ])
-def test_bad_binary_raw_raises(tmp_path, edit):
+@needs("ngspice")
+def test_bad_binary_raw_raises(tmp_path, raws, edit):
     with pytest.raises(ValueError):
-        waves.read_raw(binary_case(tmp_path, edit))
+        waves.read_raw(binary_case(tmp_path, raws, edit))
 
 
 @pytest.mark.parametrize("edit", [
@@ -563,16 +577,18 @@ def test_bad_binary_raw_raises(tmp_path, edit):
     lambda text: text.replace("1.000000000000000e-12", "1.0000000000x0000e-12", 1),
     lambda text: text.replace("No. Points: 234", "No. Points: 235"),
 ])
-def test_bad_ascii_raw_raises(tmp_path, edit):
+@needs("ngspice")
+def test_bad_ascii_raw_raises(tmp_path, raws, edit):
     path = tmp_path / "case.raw"
-    path.write_text(edit((CASES / "rc_tran_ascii.raw").read_text()))
+    path.write_text(edit((raws / "rc_tran_ascii.raw").read_text()))
     with pytest.raises(ValueError):
         waves.read_raw(path)
 
 
-def test_complex_and_missing_raw_raise(tmp_path):
+@needs("ngspice")
+def test_complex_and_missing_raw_raise(tmp_path, raws):
     with pytest.raises(ValueError, match="complex"):
-        waves.read_raw(CASES / "rc_ac.raw")
+        waves.read_raw(raws / "rc_ac.raw")
     with pytest.raises(ValueError, match="no such"):
         waves.read_raw(tmp_path / "absent.raw")
 
