@@ -110,7 +110,7 @@ bench, CI run).
 Wall time of each run on one core, with up to eight runs sharing the 8 cores, in the CI run, in minutes. The
 plan's budget is in brackets. The sign-off of keaquad took 41.8 minutes (2506 s, 272.5 core minutes) and the
 whole CI run 43.3 minutes (2597 s), against the 45 aimed at before the ring is drawn. The CI run of ef2370f
-took 68.2 minutes (363.2 core minutes). A second CI run, of 0be5a1d, made the same runs with the same figures but
+took 68.2 minutes (363.2 core minutes). A second CI run, of 0be5a1d, made the same runs, with the same loop figures and rows, but
 took 49.2 minutes (2952 s, 299.8 core minutes), with the loop at ff at 42.8 minutes, so CI is not yet held
 inside 45 minutes (`ci_time` in `signoff/pending`). The loop bench at tt and ff, the model bench and the monitor bench at
 tt and ff and in three of its samples are still over their budgets, which stands in `signoff/pending`.
