@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
+import collections
+import functools
 import math
 import os
+import queue
 import re
-import resource
 import shutil
+import signal
 import subprocess
 import sys
+import threading
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -16,6 +20,7 @@ CASES_DIR = os.path.join(ROOT, "tests", "cases")
 CORNERS = ("tt", "ss", "ff")
 SEED = 1
 RUN_TIMEOUT_S = 600       # one compile or one simulation
+MAX_PROCESSES = 4         # builds and runs at once, since the sign-off counts the bench as one core
 
 FREF_HZ = 100e6
 GAIN_WINDOW = 64          # reference cycles of a gain count
@@ -34,6 +39,7 @@ CODE_TOLERANCE = 1        # codes of an offset case against the same run without
 BOTH = ("icarus", "verilator")
 VERILATOR_ONLY = ("verilator",)
 ICARUS_COLD_STARTS = {("tt", 8), ("ss", 6), ("ff", 7)}
+LOCKING_TWICE = ("reference_stop", "stop_calibrating", "write_n_calibrating", "write_n_locked")
 
 RTL = ["rtl/kq_ctrl.sv"]
 MODEL_PACKAGE = "model/kq_params.sv"
@@ -41,6 +47,11 @@ LOOP_BENCH = ["bench/logic/kq_loop_tb.sv"]
 COUNT_BENCH = ["bench/logic/kq_count_tb.sv"]
 RESET_BENCH = ["bench/logic/kq_reset_tb.sv"]
 INCLUDE_DIRS = ["model", "bench/logic"]
+
+# C++ optimisation of each Verilator bench's own code, in place of make's -Os. -O2 takes the loop bench's
+# build about 6 s longer and its runs a fifth shorter. The count bench's runs take under a second in all, so
+# its code is not optimised, which saves a quarter of its build.
+VERILATOR_OPT_FAST = {"kq_loop_tb": "-O2", "kq_count_tb": "-O0"}
 
 CHECK_LINE = re.compile(r"^CHECK (PASS|FAIL) (\w+) ?(.*)$")
 RESULT_LINE = re.compile(r"^RESULT (\w+) (\S+)$")
@@ -385,18 +396,143 @@ def plan(work):
     return runs
 
 
-# SIMULATORS
+# PROCESSES
 
-def command(args, cwd, log_path):
+class Processes:
+    """Builds and simulations started by the bench, with the CPU time of each simulator's own processes.
+
+    Each process is reaped with wait4, so its CPU time is its own and its children's. They stay in the
+    bench's process group, which the sign-off kills when it stops the bench, and a time-out or a failure
+    elsewhere kills a process with everything it started, such as the make and compilers of a Verilator
+    build."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.live = set()
+        self.stopped = False
+        self.cpu_s = collections.defaultdict(float)
+
+    def command(self, simulator, args, cwd, log_path):
+        with open(log_path, "w") as log:
+            with self.lock:
+                if self.stopped:
+                    raise BenchError(f"{args[0]} not started after an earlier error")
+                try:
+                    process = subprocess.Popen(args, cwd=cwd, stdout=log, stderr=subprocess.STDOUT,
+                                               stdin=subprocess.DEVNULL)
+                except OSError as error:
+                    raise BenchError(f"{args[0]} can't be started: {error}") from None
+                process.timed_out = False
+                self.live.add(process)
+            timer = threading.Timer(RUN_TIMEOUT_S, self.time_out, (process,))
+            timer.start()
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            finally:
+                timer.cancel()
+                with self.lock:
+                    self.live.discard(process)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        with self.lock:
+            self.cpu_s[simulator] += usage.ru_utime + usage.ru_stime
+        if process.timed_out:
+            raise BenchError(f"{args[0]} ran past {RUN_TIMEOUT_S} s, log {log_path}")
+        with open(log_path, errors="replace") as log:
+            return process.returncode, log.read()
+
+    def time_out(self, process):
+        with self.lock:
+            if process in self.live:
+                process.timed_out = True
+                self.kill(process)
+
+    def kill(self, process):
+        children = collections.defaultdict(list)
+        for entry in filter(str.isdigit, os.listdir("/proc")):
+            try:
+                with open(f"/proc/{entry}/stat") as stat:
+                    fields = stat.read().rsplit(")", 1)[1].split()
+            except (OSError, IndexError):
+                continue
+            children[int(fields[1])].append(int(entry))
+        tree = [process.pid]
+        for pid in tree:
+            tree += children[pid]
+        for pid in tree:
+            try:
+                os.kill(pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.live:
+                self.kill(process)
+
+
+class Job:
+    """A build or a simulation, started once every job in after has ended."""
+
+    def __init__(self, name, simulator, action, after=()):
+        self.name = name
+        self.simulator = simulator
+        self.action = action
+        self.after = tuple(after)
+        self.result = None
+        self.started = self.ended = None
+
+
+def run_jobs(jobs, processes, limit=MAX_PROCESSES):
+    """Starts the jobs in list order as soon as they may run, at most limit at once. The first error
+    stops the rest, since no queued job is started and running ones are killed, and it is raised once
+    every started job has ended."""
+    finished = queue.Queue()
+    waiting = list(jobs)
+    running = {}
+    done = set()
+    error = None
+
+    def work(job):
+        try:
+            job.result = job.action()
+            finished.put((job, None))
+        except BaseException as failure:
+            finished.put((job, failure))
+
     try:
-        done = subprocess.run(args, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                              timeout=RUN_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{args[0]} ran past {RUN_TIMEOUT_S} s, log {log_path}") from None
-    with open(log_path, "w") as log:
-        log.write(done.stdout)
-    return done.returncode, done.stdout
+        while waiting or running:
+            if error is None:
+                for job in [job for job in waiting if all(before in done for before in job.after)]:
+                    if len(running) == limit:
+                        break
+                    waiting.remove(job)
+                    job.started = time.time()
+                    running[job] = threading.Thread(target=work, args=(job,), daemon=True)
+                    running[job].start()
+                if waiting and not running:
+                    raise BenchError("jobs wait for jobs that never run: "
+                                     + ", ".join(job.name for job in waiting))
+            else:
+                waiting.clear()
+                if not running:
+                    break
+            job, failure = finished.get()
+            job.ended = time.time()
+            running.pop(job).join()
+            if failure is None:
+                done.add(job)
+            elif error is None:
+                error = failure
+                processes.stop()
+    except BaseException:
+        processes.stop()
+        raise
+    if error is not None:
+        raise error
 
+
+# SIMULATORS
 
 def model_sources():
     """The parameter package first, then every block model and the core wrapper."""
@@ -416,12 +552,12 @@ def sources(names):
     return paths
 
 
-def build(simulator, work, top, files):
+def build(processes, simulator, work, top, files):
     if simulator == "icarus":
         output = os.path.join(work, f"{top}.vvp")
         includes = [flag for name in INCLUDE_DIRS for flag in ("-I", os.path.join(ROOT, name))]
-        code, text = command(["iverilog", "-g2012", "-o", output, "-s", top] + includes + files, work,
-                             os.path.join(work, f"icarus_{top}_build.log"))
+        code, text = processes.command(simulator, ["iverilog", "-g2012", "-o", output, "-s", top] + includes
+                                       + files, work, os.path.join(work, f"icarus_{top}_build.log"))
         if code != 0:
             raise BenchError(f"Icarus compile of {top} failed:\n{text}")
         return ["vvp", "-n", output]
@@ -431,46 +567,84 @@ def build(simulator, work, top, files):
     folder = os.path.join(work, "verilator")
     runtime = os.path.join(folder, "verilated.o")
     reuse = os.path.isfile(runtime)
+    optimisation = f"OPT_FAST={VERILATOR_OPT_FAST[top]}"
+    args = ["verilator", "--cc", "--exe", "--main"] if reuse else ["verilator", "--binary", "-MAKEFLAGS", optimisation]
+    args += ["--timing", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", top,
+             "-Mdir", folder, "-o", f"simulation_{top}"] + [f"-I{os.path.join(ROOT, name)}" for name in INCLUDE_DIRS]
     log_path = os.path.join(work, f"verilator_{top}_build.log")
-    code, text = command(["verilator"] + (["--cc", "--exe", "--main"] if reuse else ["--binary"])
-                         + ["--timing", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                            "--top-module", top, "-Mdir", folder, "-o", f"simulation_{top}"]
-                         + [f"-I{os.path.join(ROOT, name)}" for name in INCLUDE_DIRS] + files, work, log_path)
+    code, text = processes.command(simulator, args + files, work, log_path)
     if code == 0 and reuse:
         makefile = os.path.join(folder, f"V{top}.mk")
         if not os.path.isfile(makefile):
             raise BenchError(f"Verilator wrote no {makefile}")
         stamp = os.stat(runtime).st_mtime - 1.0
         os.utime(makefile, (stamp, stamp))
-        code, more = command(["make", "-C", folder, "-f", f"V{top}.mk"], work,
-                             os.path.join(work, f"verilator_{top}_make.log"))
+        code, more = processes.command(simulator, ["make", "-C", folder, "-f", f"V{top}.mk", optimisation], work,
+                                       os.path.join(work, f"verilator_{top}_make.log"))
         text += more
     if code != 0:
         raise BenchError(f"Verilator build of {top} failed:\n{text}")
     return [os.path.join(folder, f"simulation_{top}"), f"+verilator+seed+{SEED}", "+verilator+rand+reset+0"]
 
 
-def run_simulator(simulator, work, runs):
-    """Every run of the plan in one simulator, each failing check printed with its name."""
+def simulate(processes, simulator, work, executable, tag, plusargs, params_path):
+    args = executable.result + plusargs + ([f"+params={params_path}"] if params_path else [])
+    log_path = os.path.join(work, f"{simulator}_{tag}.log")
+    code, text = processes.command(simulator, args, work, log_path)
+    if code != 0:
+        raise BenchError(f"{simulator} run {tag} exited with {code}, log {log_path}:\n{text[-2000:]}")
+    try:
+        return parse_log(text)
+    except BenchError as error:
+        raise BenchError(f"{simulator} run {tag}, log {log_path}: {error}") from None
+
+
+def reset_test(processes, work, executable):
+    code, text = processes.command("icarus", executable.result, work, os.path.join(work, "icarus_reset.log"))
+    if code != 0:
+        raise BenchError(f"reset test exited with {code}:\n{text}")
+    return text, parse_log(text, reset=True)["unknown"]
+
+
+def schedule(processes, work, runs):
+    """Every build and simulation of both simulators and the reset test, builds first and the runs that
+    lock twice ahead of the others, so that the longest jobs start early."""
     shutil.rmtree(os.path.join(work, "verilator"), ignore_errors=True)
-    executables = {
-        "loop": build(simulator, work, "kq_loop_tb", sources(RTL + model_sources() + LOOP_BENCH)),
-        "count": build(simulator, work, "kq_count_tb", sources(RTL + COUNT_BENCH)),
-    }
+    builds = {}
+    for simulator in BOTH:
+        for bench, top, names in (("loop", "kq_loop_tb", RTL + model_sources() + LOOP_BENCH),
+                                  ("count", "kq_count_tb", RTL + COUNT_BENCH)):
+            files = sources(names)
+            after = [builds[simulator, "loop"]] if simulator == "verilator" and bench == "count" else []
+            builds[simulator, bench] = Job(f"{simulator} build of {top}", simulator,
+                                           functools.partial(build, processes, simulator, work, top, files), after)
+    reset_build = Job("icarus build of kq_reset_tb", "icarus",
+                      functools.partial(build, processes, "icarus", work, "kq_reset_tb", sources(RTL + RESET_BENCH)))
+    reset = Job("reset test", "icarus", functools.partial(reset_test, processes, work, reset_build), [reset_build])
+
+    simulations = {}
+    twice, once = [], []
+    for simulator in BOTH:
+        for tag, bench, plusargs, params_path, _, simulators, _ in runs:
+            if simulator not in simulators:
+                continue
+            executable = builds[simulator, bench]
+            job = Job(f"{simulator} run {tag}", simulator,
+                      functools.partial(simulate, processes, simulator, work, executable, tag, plusargs, params_path),
+                      [executable])
+            simulations[simulator, tag] = job
+            (twice if plusargs[0].removeprefix("+case=") in LOCKING_TWICE else once).append(job)
+    return list(builds.values()) + [reset_build, reset] + twice + once, simulations, reset
+
+
+def judge(simulator, runs, simulations):
+    """Checks of one simulator's runs in the order of the plan, each failing check printed with its name."""
     checks = failures = 0
     reported = {}
     for tag, bench, plusargs, params_path, cold_tag, simulators, across in runs:
         if simulator not in simulators:
             continue
-        args = executables[bench] + plusargs + ([f"+params={params_path}"] if params_path else [])
-        log_path = os.path.join(work, f"{simulator}_{tag}.log")
-        code, text = command(args, work, log_path)
-        if code != 0:
-            raise BenchError(f"{simulator} run {tag} exited with {code}, log {log_path}:\n{text[-2000:]}")
-        try:
-            parsed = parse_log(text)
-        except BenchError as error:
-            raise BenchError(f"{simulator} run {tag}, log {log_path}: {error}") from None
+        parsed = simulations[simulator, tag].result
         found = list(parsed["checks"])
         reported[tag] = parsed["results"]
         if cold_tag:
@@ -496,43 +670,41 @@ def run_simulator(simulator, work, runs):
     return checks, failures
 
 
-def children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def reset_test(work):
-    simulation = build("icarus", work, "kq_reset_tb", sources(RTL + RESET_BENCH))
-    code, text = command(simulation, work, os.path.join(work, "icarus_reset.log"))
-    if code != 0:
-        raise BenchError(f"reset test exited with {code}:\n{text}")
-    parsed = parse_log(text, reset=True)
-    for line in text.splitlines():
-        if line.startswith("UNKNOWN"):
-            print(f"FAILED reset {line[8:]}")
-    return parsed["unknown"]
+def stop_on_signal(number, frame):
+    raise SystemExit(f"logic bench stopped by signal {number}")
 
 
 def main(argv):
     strict = "--strict" in argv
     work = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic", "run")
     os.makedirs(work, exist_ok=True)
-    for tool in ("iverilog", "vvp", "verilator"):
+    for tool in ("iverilog", "vvp", "verilator", "make"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on the PATH")
+    signal.signal(signal.SIGTERM, stop_on_signal)
 
     runs = plan(work)
+    processes = Processes()
+    jobs, simulations, reset = schedule(processes, work, runs)
+    wall = time.time()
+    run_jobs(jobs, processes)
+    wall = time.time() - wall
+
     total_checks = total_failures = 0
-    for simulator in ("icarus", "verilator"):
-        wall = time.time()
-        cpu = children_cpu_s()
-        checks, failures = run_simulator(simulator, work, runs)
-        print(f"{simulator}: {checks} checks, {failures} failures, {children_cpu_s() - cpu:.0f} s CPU, "
-              f"{time.time() - wall:.0f} s")
+    for simulator in BOTH:
+        checks, failures = judge(simulator, runs, simulations)
+        own = [job for job in jobs if job.simulator == simulator]
+        span = max(job.ended for job in own) - min(job.started for job in own)
+        print(f"{simulator}: {checks} checks, {failures} failures, {processes.cpu_s[simulator]:.0f} s CPU, "
+              f"{span:.0f} s")
         total_checks += checks
         total_failures += failures
+    print(f"both simulators side by side: {wall:.0f} s, at most {MAX_PROCESSES} processes at once")
 
-    unknown = reset_test(work)
+    text, unknown = reset.result
+    for line in text.splitlines():
+        if line.startswith("UNKNOWN"):
+            print(f"FAILED reset {line[8:]}")
     print(f"failures = {total_failures}")
     print(f"checks = {total_checks}")
     print(f"reset_unknown_outputs = {unknown}")

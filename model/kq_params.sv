@@ -132,34 +132,43 @@ package kq_params;
   endfunction
 
   // LOOK-UP
-  function automatic int size(string name);
+  // Every look-up calls the reader once, because Verilator inlines it at each call.
+  function automatic int entry_of(string name);
     int entry;
     load();
     entry = find(name);
     if (entry < 0) $fatal(1, "%s: parameter %s is missing", source, name);
-    return count[entry];
+    return entry;
   endfunction
 
-  function automatic real item(string name, int index);
-    int entry;
-    load();
-    entry = find(name);
-    if (entry < 0) $fatal(1, "%s: parameter %s is missing", source, name);
+  function automatic real value_at(int entry, string name, int index);
     if (index < 0 || index >= count[entry])
       $fatal(1, "%s: %s has %0d values, value %0d was asked for", source, name, count[entry], index);
     return values[first[entry] + index];
   endfunction
 
+  function automatic int size(string name);
+    return count[entry_of(name)];
+  endfunction
+
+  function automatic real item(string name, int index);
+    return value_at(entry_of(name), name, index);
+  endfunction
+
   function automatic real scalar(string name);
-    if (size(name) != 1) $fatal(1, "%s: %s must have one value", source, name);
-    return item(name, 0);
+    int entry;
+    entry = entry_of(name);
+    if (count[entry] != 1) $fatal(1, "%s: %s must have one value", source, name);
+    return value_at(entry, name, 0);
   endfunction
 
   // Exactly the given number of values, so a short table is caught at start.
   function automatic real element(string name, int length, int index);
-    if (size(name) != length)
-      $fatal(1, "%s: %s has %0d values, %0d expected", source, name, size(name), length);
-    return item(name, index);
+    int entry;
+    entry = entry_of(name);
+    if (count[entry] != length)
+      $fatal(1, "%s: %s has %0d values, %0d expected", source, name, count[entry], length);
+    return value_at(entry, name, index);
   endfunction
 
 endpackage

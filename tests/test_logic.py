@@ -1,5 +1,6 @@
 import os
 import sys
+import time
 
 import pytest
 
@@ -267,3 +268,109 @@ def test_end_codes_read_ib_duty_and_q_skew():
     top = code_results("nulls", [30, 30, 62, 30], [1, 60, 60])
     assert [ok for _, ok, _ in logic.end_code_checks("nulls", top, (("duty", True), ("skew", False)))] == [True, True]
     assert [ok for _, ok, _ in logic.end_code_checks("nulls", {}, ends)] == [False]
+
+
+# JOBS AND PROCESSES
+
+def python_job(processes, tmp_path, name, code, after=()):
+    """A job that runs a short Python program as the bench runs a simulator."""
+    return logic.Job(name, "icarus", lambda: processes.command("icarus", [sys.executable, "-c", code], tmp_path,
+                                                               tmp_path / f"{name}.log"), after)
+
+
+def test_jobs_keep_their_order_and_limit(tmp_path):
+    processes = logic.Processes()
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    # Each job leaves a mark while it runs and counts the marks of the others
+    code = ("import os, sys, time; mark = os.path.join(sys.argv[1], str(os.getpid())); open(mark, 'w').close(); "
+            "time.sleep(0.3); print(len(os.listdir(sys.argv[1]))); os.remove(mark)")
+    jobs = [logic.Job(f"job{k}", "icarus",
+                      lambda k=k: processes.command("icarus", [sys.executable, "-c", code, str(marks)], tmp_path,
+                                                    tmp_path / f"job{k}.log"))
+            for k in range(6)]
+    last = logic.Job("last", "verilator", lambda: processes.command("verilator", [sys.executable, "-c", "print(1)"],
+                                                                     tmp_path, tmp_path / "last.log"), jobs)
+    logic.run_jobs([last] + jobs, processes, limit=3)
+    assert max(int(job.result[1]) for job in jobs) <= 3
+    assert all(job.result[0] == 0 for job in jobs)
+    assert last.started >= max(job.ended for job in jobs)
+    assert processes.cpu_s["icarus"] > 0.0
+
+
+def test_a_failed_job_stops_the_others(tmp_path):
+    processes = logic.Processes()
+    sleeper = python_job(processes, tmp_path, "sleeper", "import time; time.sleep(60)")
+
+    def fail():
+        time.sleep(0.5)
+        raise logic.BenchError("run crashed")
+
+    queued = python_job(processes, tmp_path, "queued", "print(1)", [sleeper])
+    start = time.time()
+    with pytest.raises(logic.BenchError, match="run crashed"):
+        logic.run_jobs([sleeper, logic.Job("crash", "icarus", fail), queued], processes)
+    assert time.time() - start < 30
+    assert queued.started is None
+
+
+def test_a_run_past_its_time_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "RUN_TIMEOUT_S", 0.5)
+    processes = logic.Processes()
+    with pytest.raises(logic.BenchError, match="ran past"):
+        processes.command("icarus", [sys.executable, "-c", "import time; time.sleep(60)"], tmp_path,
+                          tmp_path / "slow.log")
+
+
+def test_a_run_past_its_time_ends_with_its_children(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "RUN_TIMEOUT_S", 1.0)
+    code = ("import subprocess, sys, time; child = subprocess.Popen([sys.executable, '-c', 'import time; "
+            "time.sleep(60)']); open(sys.argv[1], 'w').write(str(child.pid)); time.sleep(60)")
+    with pytest.raises(logic.BenchError, match="ran past"):
+        logic.Processes().command("icarus", [sys.executable, "-c", code, str(tmp_path / "pid")], tmp_path,
+                                  tmp_path / "slow.log")
+    time.sleep(0.2)
+    stat = f"/proc/{(tmp_path / 'pid').read_text()}/stat"
+    assert not os.path.exists(stat) or open(stat).read().rsplit(")", 1)[1].split()[0] == "Z"
+
+
+def test_a_missing_program_fails(tmp_path):
+    with pytest.raises(logic.BenchError, match="can't be started"):
+        logic.Processes().command("icarus", [str(tmp_path / "no_simulator")], tmp_path, tmp_path / "none.log")
+
+
+def test_jobs_that_wait_for_each_other_fail(tmp_path):
+    first = logic.Job("first", "icarus", lambda: None)
+    second = logic.Job("second", "icarus", lambda: None, [first])
+    first.after = (second,)
+    with pytest.raises(logic.BenchError, match="never run"):
+        logic.run_jobs([first, second], logic.Processes())
+
+
+def fake_simulation(tmp_path, text, status=0):
+    """An executable job whose program prints text and ends with status, in place of a simulator."""
+    program = tmp_path / "simulation.py"
+    program.write_text(f"import sys\nsys.stdout.write({text!r})\nsys.exit({status})\n")
+    executable = logic.Job("build", "verilator", None)
+    executable.result = [sys.executable, str(program)]
+    return executable
+
+
+def test_simulation_log_is_judged(tmp_path):
+    executable = fake_simulation(tmp_path, GOOD_LOG)
+    parsed = logic.simulate(logic.Processes(), "verilator", tmp_path, executable, "cold", [], None)
+    assert parsed["results"] == {"cold_band": 6.0}
+
+
+@pytest.mark.parametrize("text, status", [(GOOD_LOG + "Segmentation fault\n", 0), (GOOD_LOG, 139), ("", 0)])
+def test_crashed_or_unparsed_simulation_fails(tmp_path, text, status):
+    executable = fake_simulation(tmp_path, text, status)
+    with pytest.raises(logic.BenchError):
+        logic.simulate(logic.Processes(), "verilator", tmp_path, executable, "cold", [], None)
+
+
+def test_missing_simulator_fails_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic.shutil, "which", lambda tool: None if tool == "verilator" else "/usr/bin/" + tool)
+    with pytest.raises(logic.BenchError, match="verilator is not on the PATH"):
+        logic.main([])
