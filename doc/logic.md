@@ -178,7 +178,16 @@ Verilator runs every case. A loop case costs Icarus about 10 to 30 s of CPU agai
 so Icarus runs the cold starts at tt with N = 8, ss with N = 6 and ff with N = 7, the skew beyond code 0, the
 three lost-reference cases, both stuck comparators, the +16 mV offset, both null sets and every case of the
 count bench. Verilator is built with seed 1. Both of its testbenches are built in one folder, so that the
-count bench reuses the runtime objects of the loop bench.
+count bench reuses the runtime objects of the loop bench. The loop testbench's own C++ is compiled at -O2,
+which runs its cases about a fifth faster than make's -Os, and the count testbench's at -O0, because its
+cases take well under a second in all.
+
+The script runs the builds and simulations of both simulators side by side, at most four processes at once,
+because the sign-off counts the bench as one core. The builds start first, then the cases that lock twice
+(stopped reference, N written), then the others. The checks are judged once every run has ended, in the
+order of the case list, so the printed failures and figures do not depend on which run ended first. Any
+error (a missing tool, a build or run that fails, crashes, runs past 600 s or prints a line that cannot be
+parsed) kills the running processes with everything they started and fails the bench.
 
 The loop testbench sets the filter model's two steps through parameters of `kq_core_model`. With the pump
 off the filter steps every 1 ns in Icarus and every 200 ps in Verilator, and while the pump drives every
@@ -286,3 +295,23 @@ runs.
 At c8083d1 only Icarus had the longer filter steps. The bench files of 465cd70 and 09ea71e are the same, so
 the two runs differ by the load alone, by a quarter. The bench therefore keeps little margin to 6 minutes on
 a loaded machine.
+
+Up to 7a6fb6d the bench ran one build or simulation at a time, so its wall time was its CPU time: 5.3
+minutes in the CI run of f5c6e36, and 4.7 minutes for the fault's rerun, which the sign-off makes alone
+after the spec part. Since 956f119 both simulators run side by side in up to four processes, with the
+Verilator builds cut as the note “Logic bench wall time” describes. The runs below were made with the
+parameter sets of ef2370f. Load is the machine's one-minute load average at the start and the end of a run,
+and CPU is that of the whole command, or of the bench alone where the sign-off ran it on the patched copy.
+
+| Run | Commit | Load | Wall (min) | CPU (min) | Icarus CPU (s) | Verilator CPU (s) | Checks, failures |
+|---|---|---|---|---|---|---|---|
+| signoff sim | 7a6fb6d | 2 to 4 | 4.7 | 4.7 | 137 | 144 | 292, 0 |
+| signoff sim | 7a6fb6d | 9 to 5 | 5.3 | 5.3 | 183 | 130 | 292, 0 |
+| signoff sim | 956f119 | 5 to 8 | 1.5 | 4.9 | 172 | 117 | 292, 0 |
+| signoff run, only faults, with the fault | 956f119 | 6 to 9 | 1.3 | 4.9 | 175 | 120 | 292, 4 |
+| make model | 956f119 | 8 | 1.3 | 5.2 | 169 | 140 | 292, 0 |
+
+The runs without the fault printed the same figures as the run at 465cd70 (Results above), and the run with
+the fault failed the two stuck-comparator checks in both simulators. A development run of the side-by-side bench before the
+loop bench's -O2 build took 6.7 minutes of CPU at a load of 5 rising to 10, so the CPU time still moves by
+up to a half with the machine's load.
