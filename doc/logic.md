@@ -174,13 +174,13 @@ from reset instead of the monitor model's output. The script prints `failures`, 
 `reset_unknown_outputs`, and each failing check by name. `make model` runs the same script and fails on any
 failure.
 
-Verilator runs every case. A loop case costs Icarus about 10 to 30 s of CPU against 2 to 10 s in Verilator,
-so Icarus runs the cold starts at tt with N = 8, ss with N = 6 and ff with N = 7, the skew beyond code 0, the
-three lost-reference cases, both stuck comparators, the +16 mV offset, both null sets and every case of the
-count bench. Verilator is built with seed 1. Both of its testbenches are built in one folder, so that the
-count bench reuses the runtime objects of the loop bench. The loop testbench's own C++ is compiled at -O2,
-which runs its cases about a fifth faster than make's -Os, and the count testbench's at -O0, because its
-cases take well under a second in all.
+Verilator runs every case. A loop case costs Icarus about 10 to 30 s of CPU against 1.4 to 4.4 s in
+Verilator (`signoff sim` at 956f119), so Icarus runs the cold starts at tt with N = 8, ss with N = 6 and ff
+with N = 7, the skew beyond code 0, the three lost-reference cases, both stuck comparators, the +16 mV
+offset, both null sets and every case of the count bench. Verilator is built with seed 1. Both of its
+testbenches are built in one folder, so that the count bench reuses the runtime objects of the loop bench.
+The loop testbench's own C++ is compiled at -O2, which runs its cases about a fifth faster than make's -Os,
+and the count testbench's at -O0, because its cases take well under a second in all.
 
 The script runs the builds and simulations of both simulators side by side, at most four processes at once,
 because the sign-off counts the bench as one core. The builds start first, then the cases that lock twice
