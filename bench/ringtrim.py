@@ -17,6 +17,8 @@ from spice import BenchError, run_bench  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 800e6
 PHASES = ("i", "q", "ib", "qb")
+NODES = ["v(clk)"] + [f"v(ph{phase})" for phase in PHASES]
+HELD = ("xvco.ip", "xvco.in", "xvco.qp", "xvco.qn")   # nodes with an .ic
 IDEAL_DEG = (0.0, 90.0, 180.0, 270.0)
 DUTY_BITS, SKEW_BITS = 6, 7
 DUTY_CENTRE, SKEW_CENTRE = 32, 64
@@ -184,7 +186,7 @@ def bits(name, value, width):
 
 # DECK
 
-def deck(env, band, vctrl):
+def deck(env, band, vctrl, nodesets=None):
     vdd = float(env["SIGNOFF_VDD"])
     codes = {"bias_en": 1, "rstb": 1, "m0": 0, "m1": 0, "m2": 0, "m3": 1, "chop": 0}
     codes |= bits("n", 2, 2) | bits("b", band, 4)
@@ -202,6 +204,13 @@ xskew_{phase} vdd 0 u{phase} {skew_pins} w{phase} kq_skew
 xspine_{phase} vdd 0 w{phase} ph{phase} kq_spine
 Cspine_{phase} ph{phase} 0 150f""")
     chains = "\n\n".join(chains)
+
+    start = ""
+    if nodesets:
+        names = sorted(nodesets)
+        start = "\n* OPERATING POINT\n" + "\n".join(
+            ".nodeset " + " ".join(f"v({name})={nodesets[name]:.6g}" for name in names[k:k + 6])
+            for k in range(0, len(names), 6)) + "\n"
 
     return f"""* keaquad ring and trims at 800 MHz
 .include {env['SIGNOFF_HEADER']}
@@ -243,7 +252,7 @@ Cma ma 0 4f $ XOR input and wire
 Cmb mb 0 4f $ XOR input and wire
 
 .ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2}
-.control
+{start}.control
 set num_threads=1
 set filetype=binary
 .endc
@@ -258,27 +267,36 @@ FAILED = re.compile(spice.FAILED_LINE.pattern + "|singular matrix|no convergence
 
 
 class Session(spice.Session):
-    """One ngspice process in pipe mode, so that a mismatch sample stays the same through the search."""
+    """One ngspice process in pipe mode, so that a mismatch sample stays the same through the search.
 
-    def __init__(self, deck_text, directory):
-        super().__init__(deck_text, "ringtrim", directory, failed=FAILED)
+    paused holds the band and control voltage of a probe that waits at its end to be carried on.
+    """
+
+    def __init__(self, deck_text, directory, name="ringtrim"):
+        super().__init__(deck_text, name, directory, failed=FAILED)
+        self.output = []
+        self.paused = None
 
     def simulate(self, name, stop, vectors, alters, pause=None):
         """A fresh transient to stop, or one that pauses at pause and is carried on by resume."""
-        lines = alters + ["destroy all", "save " + " ".join(vectors)]
+        # The stops of earlier runs are deleted, since a fresh run would halt at them too.
+        self.paused = None
+        lines = alters + ["destroy all", "delete all", "save " + " ".join(vectors)]
         if pause is not None:
             lines.append(f"stop when time={pause:.6g}")
         lines.append(f"tran {STEP_S:.3g} {stop:.4g} 0 {STEP_S:.3g}")
         return self.write(name, vectors, lines)
 
     def resume(self, name, pause, vectors, alters):
+        self.paused = None
         return self.write(name, vectors, alters + [f"stop when time={pause:.6g}", "resume"])
 
     def write(self, name, vectors, lines):
         raw = self.directory / f"{name}.raw"
         if raw.exists():
             raw.unlink()
-        self.command(lines + [f"write {raw.name} " + " ".join(vectors), "rusage traniter tranpoints trantime"])
+        self.output = self.command(lines + [f"write {raw.name} " + " ".join(vectors),
+                                            "rusage traniter tranpoints trantime"])
         if not raw.exists():
             raise BenchError(f"run {name} wrote no waveform")
         return waves.read_raw(raw)
@@ -288,21 +306,87 @@ def code_alters(vdd, name, value, width):
     return [f"alter vc_{pin} dc={vdd * level:g}" for pin, level in bits(name, value, width).items()]
 
 
+def initial_solution(output):
+    """initial_solution(output) -> node voltages of the first Initial Transient Solution table in ngspice
+    output lines, without branch currents, device nodes and the nodes that have an .ic."""
+    lines = iter(output)
+    for line in lines:
+        if line.strip() == "Initial Transient Solution":
+            break
+    else:
+        raise BenchError("the run printed no initial transient solution")
+    nodes = {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            if nodes:
+                break
+            continue
+        if words[0] == "Node" or set(words[0]) == {"-"}:
+            continue
+        if len(words) != 2:
+            raise BenchError(f"unexpected line in the initial transient solution: {line!r}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise BenchError(f"unexpected line in the initial transient solution: {line!r}") from None
+        if not np.isfinite(value):
+            raise BenchError(f"node {words[0]} starts at {value}")
+        if "#" not in words[0] and words[0] not in HELD:
+            nodes[words[0]] = value
+    if not nodes:
+        raise BenchError("the initial transient solution has no node voltage")
+    return nodes
+
+
+def start_session(env, directory, vdd, middle):
+    """(session, frequency): the first band probe in a process of its own, and the session for every later
+    run, whose operating points start from that probe's node voltages.
+
+    Without them every operating point gave up plain Newton and took about 3400 iterations of gmin stepping
+    at tt, two thirds of a probe's time. With them it takes 10 to 70, and the divider's dynamic nodes came
+    out up to 0.4 mV apart, the other nodes by microvolts. At ff plain Newton still fails, and gmin
+    stepping takes as long as before.
+    """
+    band = FIRST_BANDS[0]
+    first = Session(deck(env, 0, middle), directory, "ringtrim_start")
+    try:
+        frequency = probe(first, vdd, band, middle, f"probe_b{band}")
+        nodes = initial_solution(first.output)
+    except BaseException:
+        first.kill()
+        raise
+    first.close()
+    return Session(deck(env, 0, middle, nodes), directory), frequency
+
+
 # FREQUENCY
 
 def probe(session, vdd, band, vctrl, name):
-    """Ring frequency at one band and control voltage, from the divider clock."""
+    """Ring frequency at one band and control voltage, from the divider clock.
+
+    The run pauses at its end with the trim nodes saved, so that the trim run can go on from it.
+    """
     alters = code_alters(vdd, "b", band, 4) + [f"alter vctl dc={vctrl:.5f}"]
-    t, data = session.simulate(name, PROBE_STOP_S, ["v(clk)"], alters)
+    t, data = session.simulate(name, TRIM_LIMIT_S, NODES, alters, pause=PROBE_STOP_S)
+    if abs(t[-1] - PROBE_STOP_S) > STEP_S:
+        raise BenchError(f"probe {name} stopped at {t[-1] * 1e9:.3f} ns, not at {PROBE_STOP_S * 1e9:.3f} ns")
+    session.paused = (band, f"{vctrl:.5f}")
     later = t >= PROBE_SETTLE_S
     return waves.frequency(waves.rising_edges(t[later], data["v(clk)"][later], vdd / 2))
 
 
-def tune(session, vdd):
-    """Band and vctrl for 800 MHz, from probes at the middle of the window, a gain point and corrections."""
+def tune(session, vdd, period=None):
+    """Band and vctrl for 800 MHz, from probes at the middle of the window, a gain point and corrections.
+
+    period holds the periods of bands already probed at the middle.
+    """
     low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
     middle = (low + high) / 2
-    period = {band: 1 / probe(session, vdd, band, middle, f"probe_b{band}") for band in FIRST_BANDS}
+    period = dict(period or {})
+    for band in FIRST_BANDS:
+        if band not in period:
+            period[band] = 1 / probe(session, vdd, band, middle, f"probe_b{band}")
 
     # The period is close to linear in the band code, since each code adds the same capacitance.
     for _ in range(3):
@@ -379,10 +463,11 @@ def toggling(t, data, vdd):
 class TrimRun:
     """One transient that pauses after each code setting, so the ring and the bias never restart."""
 
-    def __init__(self, session, vdd):
+    def __init__(self, session, vdd, resume=False):
         self.session = session
         self.vdd = vdd
-        self.nodes = ["v(clk)"] + [f"v(ph{phase})" for phase in PHASES]
+        self.nodes = NODES
+        self.resume = resume
         self.pause = None
         self.duty_codes = None
 
@@ -394,7 +479,10 @@ class TrimRun:
             alters += code_alters(self.vdd, f"s{phase}", skew_codes[phase], SKEW_BITS)
         if self.pause is None:
             start, self.pause = FIRST_SETTLE_S, FIRST_STOP_S
-            t, data = self.session.simulate("trim", TRIM_LIMIT_S, self.nodes, alters, pause=self.pause)
+            if self.resume:
+                t, data = self.session.resume("trim", self.pause, self.nodes, alters)
+            else:
+                t, data = self.session.simulate("trim", TRIM_LIMIT_S, self.nodes, alters, pause=self.pause)
         else:
             # A duty code step stopped the four outputs for about 5 ns at tt, so it waits longer than a
             # skew step.
@@ -422,9 +510,10 @@ class TrimRun:
         return figures | {"duty_codes": dict(duty_codes), "skew_codes": dict(skew_codes)}
 
 
-def search(session, vdd):
-    """Skew codes alone, duty codes alone, then both together from the fitted steps."""
-    run = TrimRun(session, vdd)
+def search(session, vdd, resume=False):
+    """Skew codes alone, duty codes alone, then both together from the fitted steps. With resume the first
+    setting carries on the paused probe."""
+    run = TrimRun(session, vdd, resume)
     guess = {"rise_skew": SKEW_STEP_GUESS * TARGET_HZ * 360, "duty_duty": DUTY_STEP_GUESS,
              "rise_duty": -3.6 * DUTY_STEP_GUESS, "duty_skew": DUTY_SKEW_GUESS}
     duty_codes = {p: DUTY_CENTRE for p in PHASES}
@@ -470,11 +559,19 @@ def main():
     started = time.monotonic()
 
     middle = (WINDOW_LOW + vdd - WINDOW_HEADROOM) / 2
-    session = Session(deck(env, 0, middle), directory)
+    session, frequency = start_session(env, directory, vdd, middle)
     try:
-        band, vctrl, kvco = tune(session, vdd)
-        session.command([f"alter vctl dc={vctrl:.5f}"])
-        results = search(session, vdd)
+        band, vctrl, kvco = tune(session, vdd, {FIRST_BANDS[0]: 1 / frequency})
+
+        # The trim run goes on from the last probe where that probe ran at the chosen point. With the
+        # seeded operating points this moved each reading by up to 0.17 deg and 0.05 % at tt, ss and in
+        # a sample, and by 0.37 deg and 0.22 % at ff, about what moving its window by 1 ns does. The
+        # tolerance is 0.3 deg and 0.1 % (0.4 deg and 0.25 % at ff), and a search may end one code
+        # apart (three at ff).
+        resume = session.paused == (band, f"{vctrl:.5f}")
+        if not resume:
+            session.command([f"alter vctl dc={vctrl:.5f}"])
+        results = search(session, vdd, resume)
     except BaseException:
         session.kill()
         raise

@@ -218,7 +218,7 @@ class LinearChain:
         self.base_spread, self.base_duty = base_spread, base_duty
         self.settings = []
 
-    def __call__(self, session, vdd):
+    def __call__(self, session, vdd, resume=False):
         return self
 
     def measure(self, duty_codes, skew_codes):
@@ -256,3 +256,84 @@ def test_session_failure_words_beside_the_runners_own():
         assert ringtrim.FAILED.search(line.lower())
     assert not ringtrim.FAILED.search("reltol = 0.001 converged".replace("reltol", ""))
     assert not ringtrim.FAILED.search("no. of data rows : 479")
+
+
+# OPERATING POINT AND PAUSED PROBE
+
+SOLUTION = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xvco.ip                                    1.8
+xvco.in                                      0
+xdiv.qb2                              0.412345
+vctrl                                 0.951650
+xduty_q.xm1#dbody                        1e-06
+vctl#branch                        1.49973e-12
+
+
+No. of Data Rows : 318
+"""
+
+
+def test_initial_solution_known_answer():
+    nodes = ringtrim.initial_solution(SOLUTION.splitlines())
+    # Branch currents, device nodes and the ring nodes held by the .ic are left out.
+    assert nodes == {"vdd": 1.8, "xdiv.qb2": 0.412345, "vctrl": 0.95165}
+    twice = SOLUTION.replace("0.412345", "0.5") + SOLUTION
+    assert ringtrim.initial_solution(twice.splitlines())["xdiv.qb2"] == 0.5
+
+
+def test_initial_solution_rejects_missing_or_garbled_table():
+    with pytest.raises(ringtrim.BenchError):
+        ringtrim.initial_solution(SOLUTION.replace("Initial Transient Solution", "Operating point").splitlines())
+    with pytest.raises(ringtrim.BenchError):
+        ringtrim.initial_solution(SOLUTION.replace("0.412345", "0.41 2345").splitlines())
+    with pytest.raises(ringtrim.BenchError):
+        ringtrim.initial_solution(SOLUTION.replace("0.412345", "nan").splitlines())
+    with pytest.raises(ringtrim.BenchError):
+        ringtrim.initial_solution(SOLUTION.replace("0.412345", "0.4x").splitlines())
+    # A table of branch currents and held nodes alone gives nothing to start from.
+    held = "Initial Transient Solution\n\nNode Voltage\n---- -------\nxvco.ip 1.8\nvdd#branch -0.001\n\n"
+    with pytest.raises(ringtrim.BenchError):
+        ringtrim.initial_solution(held.splitlines())
+
+
+def test_deck_sets_every_node_given():
+    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    nodes = {f"node{k}": k / 10 for k in range(8)}
+    text = ringtrim.deck(env, 4, 0.95, nodes)
+    lines = [line.split() for line in text.splitlines() if line.startswith(".nodeset")]
+    assert [len(line) for line in lines] == [7, 3]
+    assert [word for line in lines for word in line[1:]] == [f"v({name})={nodes[name]:g}" for name in sorted(nodes)]
+    assert ".nodeset" not in ringtrim.deck(env, 4, 0.95)
+
+
+class PausedSession:
+    """Stands in for the session and records whether the first trim setting starts afresh or carries on."""
+
+    def __init__(self):
+        self.calls = []
+
+    def run(self, kind, stop):
+        self.calls.append((kind, stop))
+        return phases((30.0, 120.0, 210.0, 300.0), (0.5, 0.5, 0.5, 0.5), stop=stop)
+
+    def simulate(self, name, stop, vectors, alters, pause=None):
+        return self.run("simulate", pause)
+
+    def resume(self, name, pause, vectors, alters):
+        return self.run("resume", pause)
+
+
+@pytest.mark.parametrize("resume", [False, True])
+def test_first_trim_setting_carries_on_the_probe_only_when_asked(resume):
+    session = PausedSession()
+    codes = ({p: ringtrim.DUTY_CENTRE for p in ringtrim.PHASES}, {p: ringtrim.SKEW_CENTRE for p in ringtrim.PHASES})
+    figures = ringtrim.TrimRun(session, VDD, resume).measure(*codes)
+    assert session.calls == [("resume" if resume else "simulate", ringtrim.FIRST_STOP_S)]
+    assert figures["spacing"] == pytest.approx((90.0, 90.0, 90.0, 90.0), abs=0.01)
