@@ -38,8 +38,8 @@ FIRST_SETTLE_S, FIRST_STOP_S = 10e-9, 20e-9
 # A duty step waits as long as a skew step. Since the duty DAC fix no output of the runs of 7a6fb6d paused
 # after a duty step (no rising-edge gap above 1.03 periods), and their duty settings read 5 ns earlier moved
 # by up to 0.19 deg and 0.08 % at tt, ss and in sample 1, and by up to 0.63 deg and 0.16 % at ff, where the
-# edges scatter by about 1 deg from cycle to cycle. The tolerance is 0.3 deg and 0.1 % (0.6 deg and 0.25 %
-# at ff).
+# edges scatter by about 1 deg from cycle to cycle. The tolerance is 0.3 deg and 0.1 % a reading at the same
+# codes (0.6 deg and 0.25 % at ff), and a search may end one code apart (three at ff).
 SETTLE_S, MEASURE_S = 5e-9, 8.75e-9
 EXTRA_WINDOWS = 3
 TRIM_LIMIT_S = 400e-9
@@ -567,8 +567,8 @@ def main():
         # The trim run goes on from the last probe where that probe ran at the chosen point. With the
         # seeded operating points this moved each reading by up to 0.17 deg and 0.05 % at tt, ss and in
         # a sample, and by 0.37 deg and 0.22 % at ff, about what moving its window by 1 ns does. The
-        # tolerance is 0.3 deg and 0.1 % (0.6 deg and 0.25 % at ff), and a search may end one code
-        # apart (three at ff).
+        # tolerance is 0.3 deg and 0.1 % a reading at the same codes (0.6 deg and 0.25 % at ff). A search
+        # may end one code apart (three at ff), which moves its trimmed readings by up to a code's step.
         resume = session.paused == (band, f"{vctrl:.5f}")
         if not resume:
             session.command([f"alter vctl dc={vctrl:.5f}"])

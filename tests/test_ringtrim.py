@@ -337,3 +337,17 @@ def test_first_trim_setting_carries_on_the_probe_only_when_asked(resume):
     figures = ringtrim.TrimRun(session, VDD, resume).measure(*codes)
     assert session.calls == [("resume" if resume else "simulate", ringtrim.FIRST_STOP_S)]
     assert figures["spacing"] == pytest.approx((90.0, 90.0, 90.0, 90.0), abs=0.01)
+
+
+def test_duty_and_skew_steps_wait_alike():
+    session = PausedSession()
+    run = ringtrim.TrimRun(session, VDD, True)
+    duty = {p: ringtrim.DUTY_CENTRE for p in ringtrim.PHASES}
+    skew = {p: ringtrim.SKEW_CENTRE for p in ringtrim.PHASES}
+    run.measure(duty, skew)
+    run.measure(duty, dict(skew, q=70))
+    run.measure(dict(duty, ib=20), dict(skew, q=70))
+    window = ringtrim.SETTLE_S + ringtrim.MEASURE_S
+    stops = [stop for _, stop in session.calls]
+    assert stops == pytest.approx([ringtrim.FIRST_STOP_S, ringtrim.FIRST_STOP_S + window,
+                                   ringtrim.FIRST_STOP_S + 2 * window], abs=1e-15)

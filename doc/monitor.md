@@ -98,6 +98,11 @@ singular matrix and no convergence as failed lines beside the runner's own. Run 
 run: spacing 89.869 to 90.114 deg, duty 49.755 to 49.812 %, duty codes 28 and skew codes 64, untrimmed
 spacing 89.906 to 90.148 deg, in 3.90 CPU minutes (4.01 wall) against 3.3 in the CI run.
 
+The bench now runs its first band probe in a session of its own (`ringtrim_start`), and the main session
+starts every operating point from that probe's node voltages. The probes pause at their end, and the trim run
+carries on the last one where it ran at the chosen band and vctrl. The runs, times and tolerances are in the
+note “Ring-and-trim bench”.
+
 ## Runs
 
 The monitor runs are `signoff sim signoff/keaquad.toml monitor --corner C --samples 0`. A sample is
