@@ -21,6 +21,8 @@ LOAD_SETTLE_S = 12e-9       # step to the first edge the charge may end on
 LOAD_LEAK_S = 10e-9         # ring periods before the step that give the leakage
 LOOP_DELAY_AFTER_S = 2e-9   # run on after the measured reference edge
 DIVIDER_STOP_S = 24e-9      # fb edges at 11.5 and 21.5 ns (tt) are measured
+RING_STARTED = ("xvco.ip", "xvco.in", "xvco.qp", "xvco.qn", "vctrl")   # nodes with an .ic
+RING_SHARED = ("xbias.", "xvco.", "xdiv.")   # instances whose operating point ring_start gives
 
 
 # DECK PIECES
@@ -59,6 +61,51 @@ def clock_source(name, net, delay, period, vdd, stop):
 
 def echo_line(label, name, vector):
     return f'echo "{label} {name} $&{vector}" >> {label}_values.txt'
+
+
+def initial_solution(log, prefixes=None, skip=()):
+    """Node voltages of the first Initial Transient Solution table in an ngspice log, without branch currents,
+    kept to the nodes that start with one of prefixes (every node when None) and not in skip."""
+    path = Path(log)
+    return solution_table(path.read_text(errors="replace").splitlines(), path.name, prefixes, skip)
+
+
+def solution_table(output, source, prefixes=None, skip=()):
+    """Node voltages of the first Initial Transient Solution table in ngspice output lines (see
+    initial_solution); source names the output in errors."""
+    lines = iter(output)
+    for line in lines:
+        if line.strip() == "Initial Transient Solution":
+            break
+    else:
+        raise BenchError(f"{source} holds no initial transient solution")
+    nodes = {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            if nodes:
+                break
+            continue
+        if words[0] in ("Node", "----") or set(words[0]) == {"-"}:
+            continue
+        if len(words) != 2:
+            raise BenchError(f"unexpected line in the initial transient solution of {source}: {line!r}")
+        name = words[0]
+        if "#" in name or name in skip or (prefixes is not None and not name.startswith(tuple(prefixes))):
+            continue
+        try:
+            nodes[name] = float(words[1])
+        except ValueError:
+            raise BenchError(f"unparsed voltage {words[1]!r} of {name} in {source}") from None
+    if not nodes:
+        raise BenchError(f"the initial transient solution of {source} has no node voltage")
+    return nodes
+
+
+def nodeset_lines(nodes):
+    names = sorted(nodes)
+    return "\n".join(".nodeset " + " ".join(f"v({name})={nodes[name]:.9g}" for name in names[k:k + 6])
+                     for k in range(0, len(names), 6))
 
 
 def echoed(work, label):
@@ -453,8 +500,11 @@ def interpolate_codes(measured, count):
 
 # RING WITH TRIMS
 
-def ring_phases(env, work, band, vctrl, stop=30e-9, settled=14e-9):
-    """Untrimmed phase offsets and duties at the spine outputs, from the ring with every core load."""
+def ring_phases(env, work, band, vctrl, stop=30e-9, settled=14e-9, nodesets=None):
+    """Untrimmed phase offsets and duties at the spine outputs, from the ring with every core load.
+
+    nodesets (node to volts) start the operating point, as ring_start gives them.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     pins = {"rstb": 1, "bias_en": 1} | bits("b", band, 4) | bits("n", 2, 2)
     bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
@@ -479,6 +529,7 @@ Cvctrl vctrl 0 1p
 {divider}
 {chains}
 .ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2} v(vctrl)={vctrl:.4f}
+{nodeset_lines(nodesets) if nodesets else ""}
 .option method=trap klu
 .control
 set wr_singlescale
@@ -500,15 +551,50 @@ wrdata ring.txt {saved}
     return phase_offsets(rises), tuple(duties), waves.frequency(rises["i"])
 
 
+def ring_start(env, work, band, vctrl):
+    """Operating point of the bias, oscillator and divider with the ring's .ic, as node sets for the ring with
+    trims and for the capacitance run (node to volts).
+
+    Both of those decks leave the divider's flops half-way between their states, which only true gmin
+    stepping finds, and that took a third of the ring run (16 of 51 s at tt) and of the capacitance run. This
+    deck finds the same point with far fewer devices. Started from it, the ring's operating point took plain
+    Newton and came within 1 uV of its own, with the same phases and duties in six digits (tt).
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    pins = {"rstb": 1, "bias_en": 1} | bits("b", band, 4) | bits("n", 2, 2)
+    bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
+    vco = instance("xvco", "kq_vco", same_names(ports("kq_vco"), vring="vdd", vss="0", ib="ib_d2s"))
+    divider = instance("xdiv", "kq_div", same_names(ports("kq_div"), vss="0"))
+    deck = f"""* keaquad bias, oscillator and divider operating point
+{header(env)}
+Vdd vdd 0 {{vdd}}
+{code_sources(pins)}
+{bias}
+Vset vset 0 {vctrl:.5f}
+XRset vset vctrl 0 sky130_fd_pr__res_high_po w=1 l=2.5
+{vco}
+{divider}
+.ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2} v(vctrl)={vctrl:.4f}
+.option method=trap klu
+.control
+tran 1p 2e-11 0 1p
+.endc
+.end
+"""
+    run_ngspice(deck, "ring_start", work)
+    return initial_solution(Path(work) / "ring_start.log", RING_SHARED, RING_STARTED)
+
+
 # CAPACITANCE ON VCTRL
 
-def vctrl_deck(env, band, gain, width, vctrl, raw, n=8):
+def vctrl_deck(env, band, gain, width, vctrl, raw, n=8, nodesets=None):
     """Everything the core hangs on vctrl except the filter: the oscillator loaded by the duty trims and the
     divider, the idle pump and the released hold, with vctrl from a source that steps it by LOAD_STEP_V.
 
     vctrl comes through a kit resistor and holds about 1 pF of kit capacitor behind an ammeter, which stands
     in for the filter's C3 in the ripple and is taken out of the charge. With vctrl on the source itself the
-    operating point of the deck with the phase chains failed gmin and source stepping at tt.
+    operating point of the deck with the phase chains failed gmin and source stepping at tt. nodesets (node to
+    volts) start the operating point.
     """
     vdd = float(env["SIGNOFF_VDD"])
     pins = {"bias_en": 1, "hold": 0, "p0": 0, "p1": 0, "rstb": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
@@ -537,6 +623,7 @@ XRset vset vctrl 0 sky130_fd_pr__res_high_po w=1 l=2.5
 Vdecouple vctrl decouple 0
 XCdecouple decouple 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2} v(vctrl)={vctrl:.5f}
+{nodeset_lines(nodesets) if nodesets else ""}
 .option method=trap klu
 .control
 set filetype=binary
@@ -604,11 +691,15 @@ def step_capacitance(t, current, edges, step_at, step_v):
     return float(np.mean(charges)) / step_v
 
 
-def vctrl_load(env, directory, band, gain, width, vctrl):
-    """Capacitance on vctrl besides the filter, from one run with a vctrl step."""
+def vctrl_load(env, directory, band, gain, width, vctrl, nodesets=None):
+    """Capacitance on vctrl besides the filter, from one run with a vctrl step.
+
+    nodesets (node to volts) start the operating point: those of ring_start with the idle pump's nodes from
+    the PFD and pump transfer at the same vctrl and gain code gave the run's own operating point to 1 pV (tt).
+    """
     name = "vctrl_load"
     raw = directory / f"{name}.raw"
-    deck, stop = vctrl_deck(env, band, gain, width, vctrl, raw)
+    deck, stop = vctrl_deck(env, band, gain, width, vctrl, raw, nodesets=nodesets)
     run_ngspice(deck, name, directory)
     t, data = waves.read_raw(raw)
     missing = [vector for vector in ("v(clk)", "i(vset)", "i(vdecouple)") if vector not in data]

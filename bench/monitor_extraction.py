@@ -9,6 +9,8 @@ from spice import BenchError  # noqa: E402
 GAIN_SKEW_DEG = 2.0
 GAIN_WIDTH_PCT = 1.0
 OFFSET_RESOLUTION_V = 0.625e-3
+SELECTS = ("m0", "m1", "m2", "m3", "chop")   # settings that change the operating point
+MOVE_V = 1e-4           # smallest change of a node that moves its node set
 MONITOR_COUNTS = {"leg_tau_s": 1, "comp_offset_v": 1, "mon_gain_v_per_deg": 1, "mon_gain_v_per_pct": 1,
                   "mon_pair_error_deg_chop0": 4, "mon_pair_error_deg_chop1": 4,
                   "mon_duty_error_pct_chop0": 4, "mon_duty_error_pct_chop1": 4}
@@ -57,6 +59,37 @@ class Extraction(Chain):
     def __init__(self, env, directory):
         super().__init__(env, directory)
         self.commons = []         # legs' common mode of every reading, V
+        self.solutions = {}       # mux select and chop -> node sets after the latest run there
+        self.select = None
+        self.plain_run = self.session.run
+        self.session.run = self.run_from_nearest
+
+    def run_from_nearest(self, changes, stop, *args, **kwargs):
+        """A session run whose operating point starts from the latest run at the nearest mux select and chop.
+
+        The session starts each operating point from the run before. At ff, after a reading of another pair or
+        phase, that failed plain Newton at eight of the 34 runs and took 1250 to 2240 iterations of gmin
+        stepping, about two thirds of a reading's transient. From a run one select bit or the chop away it took
+        plain Newton, except from Ib-Qb to Qb-I in chop 1, so a change of chop alone counts half a bit.
+        """
+        session = self.session
+        nodesets = getattr(session, "nodesets", None)
+        select = tuple(int((session.settings | changes)[name]) for name in SELECTS)
+        if nodesets and self.solutions and self.select is not None:
+            def distance(other):
+                return sum(a != b for a, b in zip(other[:-1], select[:-1])) + 0.5 * (other[-1] != select[-1])
+            nearest = min(reversed(list(self.solutions)), key=distance)
+            if distance(nearest) < distance(self.select):
+                for name, value in self.solutions[nearest].items():
+                    if name in nodesets and abs(value - nodesets[name]) > MOVE_V:
+                        nodesets[name] = value
+                        session.moved[session.nodeset_names[name]] = value
+        result = self.plain_run(changes, stop, *args, **kwargs)
+        if nodesets:
+            self.solutions.pop(select, None)
+            self.solutions[select] = dict(nodesets)
+        self.select = select
+        return result
 
     def pair_reading(self, pair, chop, skew=0.0):
         """Settled leg difference and the true spacing in degrees of a pair at skew code 64.

@@ -21,6 +21,7 @@ NOMINAL_N = 8
 GAIN_FLOOR = 0.5
 CLOCK_START_S = 0.5e-9
 ALIGN_TOLERANCE_S = 0.5e-12
+PROBE_AFTER_S = 2e-9       # run of the alignment probe into the second fb period
 
 
 # ARITHMETIC
@@ -170,13 +171,14 @@ def code_pins(values):
     return "\n".join(lines)
 
 
-def deck(env, gain, n, errors_s, vctrl, prefix, shift=0.0, clock_delay=0.0, stop=None):
+def deck(env, gain, n, errors_s, vctrl, prefix, shift=0.0, clock_delay=0.0, stop=None, nodesets=None):
     """One deck: one transient of the PFD and pump for each phase error.
 
     The reference comes through the loop bench's two inverters and fb from the divider, clocked at N fref
     through two more, so that both PFD inputs have the edges they have in the core. A phase error moves the
     divider's clock. shift delays the reference, its enable and the whole measurement, clock_delay the
-    divider's clock. stop defaults to the end of the measured cycles.
+    divider's clock. stop defaults to the end of the measured cycles. nodesets (node to volts) start each
+    operating point.
     """
     vdd = float(env["SIGNOFF_VDD"])
     pins = {"bias_en": 1, "rstb": 1}
@@ -229,6 +231,7 @@ xcp vdd 0 ib_cp up upb dn dnb n0 n1 g0 g1 g2 g3 vctrl kq_cp
 xlf vctrl 0 kq_lf
 Vhold held 0 {vctrl:.6f}
 XRhold vctrl held 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
+{blockruns.nodeset_lines(nodesets) if nodesets else ""}
 .option method=trap klu
 .control
 set filetype=binary
@@ -247,9 +250,9 @@ def transfer(env, directory, gain, n, errors_s=ERRORS_S, vctrl=None, bracket_s=(
     Keys: charge_c (phase error asked for, in s, to net charge in C into vctrl over one reference cycle),
     alignment_s (fb less ref at their mid-level crossings, less the error asked for), icp_up_a, icp_dn_a,
     icp_a (their mean, static), reset_s (overlap of up and dn at the smallest error), offset_s (phase error
-    at the mid-level crossings at which the charge crosses zero, given two errors or more) and, when 0 and
-    +-10 ps are among the errors, gain_above and gain_below (charge slope as a fraction of icp). vctrl
-    defaults to 0.55 vdd.
+    at the mid-level crossings at which the charge crosses zero, given two errors or more), pump_nodes (the
+    operating point of the idle pump's nodes, node to volts) and, when 0 and +-10 ps are among the errors,
+    gain_above and gain_below (charge slope as a fraction of icp). vctrl defaults to 0.55 vdd.
 
     bracket_s holds further errors, of which the one that bracket_error picks from the charges of errors_s
     is run in a second deck, so that the offset comes from the same pair as with every error run.
@@ -272,19 +275,27 @@ def transfer(env, directory, gain, n, errors_s=ERRORS_S, vctrl=None, bracket_s=(
     up, down = currents[(n - 6, gain)]
 
     # ALIGNMENT
-    # The divider starts from its operating point, so where its edges fall is found by a first run of two
-    # fb periods.
+    # The divider starts from its operating point, so where its edges fall is found by a first run up to fb's
+    # second edge. The first edge came 0.3 ns after the clock's start (tt, ff), so the run ends PROBE_AFTER_S
+    # into the second period, and it runs two whole periods only when that leaves fewer than two edges.
     probe = f"{prefix}_probe"
-    probe_stop = CLOCK_START_S + 2 * period + 0.5e-9
-    run_ngspice(deck(env, gain, n, (0.0,), vctrl, probe, stop=probe_stop), probe, directory)
-    t, data = waves.read_raw(directory / f"{probe}_0.raw")
-    if "v(ref)" not in data or "v(fb)" not in data:
-        raise BenchError(f"{probe}_0.raw lacks v(ref) or v(fb)")
+    for probe_stop in (CLOCK_START_S + period + PROBE_AFTER_S, CLOCK_START_S + 2 * period + 0.5e-9):
+        run_ngspice(deck(env, gain, n, (0.0,), vctrl, probe, stop=probe_stop), probe, directory)
+        t, data = waves.read_raw(directory / f"{probe}_0.raw")
+        if "v(ref)" not in data or "v(fb)" not in data:
+            raise BenchError(f"{probe}_0.raw lacks v(ref) or v(fb)")
+        fb_edges = waves.rising_edges(t, data["v(fb)"], vdd / 2)
+        if fb_edges.size >= 2:
+            break
     ref_edges = waves.rising_edges(t, data["v(ref)"], vdd / 2)
     if ref_edges.size == 0:
         raise BenchError(f"{probe}: the reference never rises")
-    shift, clock_delay = divider_start(ref_edges[0], waves.rising_edges(t, data["v(fb)"], vdd / 2), period,
-                                       period / n)
+    shift, clock_delay = divider_start(ref_edges[0], fb_edges, period, period / n)
+
+    # Every source sits at its level of time zero through the operating point, so each run of the transfer
+    # has the probe's. Started from its nodes, an operating point takes plain Newton in place of gmin stepping,
+    # and the net charges came out within 3e-23 C of their own (tt).
+    start = blockruns.initial_solution(directory / f"{probe}.log")
 
     # TRANSFER
     event = FIRST_EDGE_S + shift + FIRST_MEASURED * period
@@ -292,7 +303,7 @@ def transfer(env, directory, gain, n, errors_s=ERRORS_S, vctrl=None, bracket_s=(
     charges, widths, measured = {}, {}, {}
 
     def measure(errors, name):
-        run_ngspice(deck(env, gain, n, errors, vctrl, name, shift, clock_delay), name, directory)
+        run_ngspice(deck(env, gain, n, errors, vctrl, name, shift, clock_delay, nodesets=start), name, directory)
         for index, error in enumerate(errors):
             t, data = waves.read_raw(directory / f"{name}_{index}.raw")
             current = data.get("i(vhold)")
@@ -320,7 +331,8 @@ def transfer(env, directory, gain, n, errors_s=ERRORS_S, vctrl=None, bracket_s=(
 
     icp = (up + down) / 2
     result = {"charge_c": charges, "alignment_s": float(np.mean(list(alignment.values()))),
-              "icp_up_a": up, "icp_dn_a": down, "icp_a": icp, "reset_s": widths[min(errors_s, key=abs)]}
+              "icp_up_a": up, "icp_dn_a": down, "icp_a": icp, "reset_s": widths[min(errors_s, key=abs)],
+              "pump_nodes": {name: value for name, value in start.items() if name.startswith("xcp.")}}
     if len(errors_s) > 1:
         result["offset_s"] = zero_crossing({measured[error]: charges[error] for error in errors_s})
     if all(any(abs(error - point) < 1e-15 for error in errors_s) for point in (0, GAIN_ERROR_S, -GAIN_ERROR_S)):

@@ -205,3 +205,57 @@ def test_step_capacitance_without_edges_or_step_fails():
         blockruns.step_capacitance(t, current, edges[edges < 40e-9], 30e-9, 0.02)
     with pytest.raises(ValueError):
         blockruns.step_capacitance(t, np.full(t.size, np.nan), edges, 30e-9, 0.02)
+
+
+# OPERATING POINTS
+
+SOLUTION_LOG = """Note: True gmin stepping completed
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xdiv.q0                               0.367302
+xvco.ip                                    1.8
+xvco.xring.t1                        0.0316494
+vdd#branch                        -0.000643727
+
+Initial Transient Solution
+--------------------------
+
+xdiv.q0                                    1.8
+"""
+
+
+def test_initial_solution_keeps_the_first_table_by_prefix(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(SOLUTION_LOG)
+    assert blockruns.initial_solution(log) == {"vdd": 1.8, "xdiv.q0": 0.367302, "xvco.ip": 1.8,
+                                               "xvco.xring.t1": 0.0316494}
+    assert blockruns.initial_solution(log, ("xdiv.", "xvco."), ("xvco.ip",)) == {"xdiv.q0": 0.367302,
+                                                                                "xvco.xring.t1": 0.0316494}
+
+
+@pytest.mark.parametrize("text", ["Circuit: * no analysis\n", SOLUTION_LOG.replace("0.367302", "0.36x"),
+                                  SOLUTION_LOG.replace("xdiv.q0                               0.367302",
+                                                       "xdiv.q0 0.367302 extra")])
+def test_initial_solution_missing_or_garbled_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(blockruns.BenchError):
+        blockruns.initial_solution(log)
+
+
+def test_initial_solution_without_a_kept_node_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(SOLUTION_LOG)
+    with pytest.raises(blockruns.BenchError):
+        blockruns.initial_solution(log, ("xcp.",))
+
+
+def test_nodeset_lines_hold_every_node_six_a_line():
+    nodes = {f"xdiv.n{k}": k / 10 for k in range(8)}
+    lines = blockruns.nodeset_lines(nodes).splitlines()
+    assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
+    assert "v(xdiv.n7)=0.7" in lines[1] and lines[0].count("v(") == 6

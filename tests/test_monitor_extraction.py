@@ -93,3 +93,45 @@ def test_checked_parameters_with_missing_or_garbled_value_fail(name, value):
 def test_checked_parameters_with_unknown_name_fail():
     with pytest.raises(monitor_extraction.BenchError):
         monitor_extraction.checked_parameters(parameter_lines() | {"mon_pair_error_deg": [0.0]})
+
+
+# OPERATING POINT STARTS
+
+class StubSession:
+    """Records the node sets that each run would start from and ends at the solution given for its select."""
+
+    def __init__(self, ends):
+        self.settings = {"m0": 0, "m1": 0, "m2": 0, "m3": 1, "chop": 0}
+        self.nodesets = {"xmux.a": 0.0}
+        self.nodeset_names = {"xmux.a": "kq_nodeset0"}
+        self.moved = {}
+        self.ends = ends
+        self.starts = []
+
+    def run(self, changes, stop):
+        self.settings |= changes
+        self.starts.append(dict(self.moved))
+        self.moved = {}
+        end = self.ends[tuple(self.settings[name] for name in monitor_extraction.SELECTS)]
+        if abs(end - self.nodesets["xmux.a"]) > monitor_extraction.MOVE_V:
+            self.nodesets["xmux.a"] = end
+            self.moved["kq_nodeset0"] = end
+        return end
+
+
+def select(m, chop):
+    return {f"m{bit}": (m >> bit) & 1 for bit in range(4)} | {"chop": chop}
+
+
+def test_runs_start_from_the_nearest_select_and_chop_run():
+    ends = {(0, 0, 0, 1, 0): 0.1, (0, 0, 0, 0, 0): 0.2, (1, 0, 0, 0, 0): 0.3, (0, 1, 0, 0, 0): 0.4,
+            (0, 1, 0, 0, 1): 0.5, (1, 1, 0, 0, 1): 0.6, (1, 1, 0, 0, 0): 0.7}
+    bench = monitor_extraction.Extraction.__new__(monitor_extraction.Extraction)
+    bench.session = StubSession(ends)
+    bench.solutions, bench.select = {}, None
+    bench.plain_run = bench.session.run
+    for m, chop in ((8, 0), (0, 0), (1, 0), (2, 0), (3, 0), (2, 1), (3, 1)):
+        bench.run_from_nearest(select(m, chop), 1e-9)
+    starts = [start.get("kq_nodeset0") for start in bench.session.starts]
+    # I-Q for Ib-Qb (one bit against two), Ib-Qb in chop 0 for it in chop 1, Qb-I in chop 0 for it in chop 1
+    assert starts == [None, 0.1, 0.2, 0.2, 0.4, 0.4, 0.7]

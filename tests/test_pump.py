@@ -292,3 +292,11 @@ def test_deck_clock_delay_moves_the_divider_clock_alone():
 def test_transfer_rejects_codes_out_of_range(tmp_path, gain, n):
     with pytest.raises(ValueError):
         pump.transfer(ENV, tmp_path, gain, n)
+
+
+def test_deck_starts_each_operating_point_from_the_node_sets():
+    plain = pump.deck(ENV, 6, 8, (0.0, 10e-12), 0.99, "run")
+    started = pump.deck(ENV, 6, 8, (0.0, 10e-12), 0.99, "run", nodesets={"xcp.om": 0.95, "xdiv.q0": 0.0})
+    assert ".nodeset" not in plain
+    assert started.count(".nodeset v(xcp.om)=0.95 v(xdiv.q0)=0\n") == 1
+    assert started.index(".nodeset") < started.index(".control")
