@@ -23,6 +23,8 @@ LOOP_DELAY_AFTER_S = 2e-9   # run on after the measured reference edge
 DIVIDER_STOP_S = 24e-9      # fb edges at 11.5 and 21.5 ns (tt) are measured
 RING_STARTED = ("xvco.ip", "xvco.in", "xvco.qp", "xvco.qn", "vctrl")   # nodes with an .ic
 RING_SHARED = ("xbias.", "xvco.", "xdiv.")   # instances whose operating point ring_start gives
+CHAIN_NODES = ("xduty_", "xskew_", "xspine_", "u_", "w_", "ph_", "d0_", "d1_", "d2_", "d3_", "d4_", "d5_",
+               "s0_", "s1_", "s2_", "s3_", "s4_", "s5_", "s6_")   # trim chain nodes that ring_start gives
 
 
 # DECK PIECES
@@ -552,12 +554,14 @@ wrdata ring.txt {saved}
 
 
 def ring_start(env, work, band, vctrl):
-    """Operating point of the bias, oscillator and divider with the ring's .ic, as node sets for the ring with
-    trims and for the capacitance run (node to volts).
+    """Node sets (node to volts) for the ring with trims: the operating point of the bias, oscillator and
+    divider with the ring's .ic, and that of the four trim chains with their inputs held where the
+    oscillator's outputs sit.
 
-    Both of those decks leave the divider's flops half-way between their states, which only true gmin
-    stepping finds, and that took a third of the ring run (16 of 51 s at tt) and of the capacitance run. This
-    deck finds the same point with far fewer devices. Started from it, the ring's operating point took plain
+    The ring's own operating point leaves the divider's flops half-way between their states, which only true
+    gmin stepping finds, and that took a third of the ring run (16 of 51 s at tt). The first deck finds the
+    same point with far fewer devices. At ff the chains failed plain Newton from no start as well, so their
+    nodes come from a second deck of chains alone. Started from both, the ring's operating point took plain
     Newton and came within 1 uV of its own, with the same phases and duties in six digits (tt).
     """
     vdd = float(env["SIGNOFF_VDD"])
@@ -582,7 +586,28 @@ tran 1p 2e-11 0 1p
 .end
 """
     run_ngspice(deck, "ring_start", work)
-    return initial_solution(Path(work) / "ring_start.log", RING_SHARED, RING_STARTED)
+    core = initial_solution(Path(work) / "ring_start.log", skip=RING_STARTED)
+
+    # CHAINS AT THE OSCILLATOR'S LEVELS
+    lines = [RAILS, "Rc_bias_en bias_en bench_hi 1k", bias]
+    for phase in PHASES:
+        level = vdd if core.get(f"c{phase}", 0.0) > vdd / 2 else 0.0
+        lines += [f"Vlevel_{phase} level_{phase} 0 {level}",
+                  f"xlevel_{phase}_a vdd 0 level_{phase} level_{phase}_b bench_inv wp=2 wn=1",
+                  f"xlevel_{phase}_b vdd 0 level_{phase}_b c{phase} bench_inv wp=4 wn=2",
+                  chain(phase, f"c{phase}", 32, 64)]
+    deck = f"""* keaquad trim chains operating point
+{header(env)}
+Vdd vdd 0 {{vdd}}
+{chr(10).join(lines)}
+.option method=trap klu
+.control
+tran 1p 2e-11 0 1p
+.endc
+.end
+"""
+    run_ngspice(deck, "chain_start", work)
+    return core, initial_solution(Path(work) / "chain_start.log", CHAIN_NODES)
 
 
 # CAPACITANCE ON VCTRL

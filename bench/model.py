@@ -295,11 +295,13 @@ def main():
     # TRIMS, AND THE RING WITH ITS LOADS AT 800 MHZ
     duty_shift, skew_delay = blockruns.trim_tables(env, work, DUTY_CODES, SKEW_CODES)
     mark("trims")
-    start = blockruns.ring_start(env, work, row8["band"], row8["v_lock"])
-    offsets, duties, ring_hz = blockruns.ring_phases(env, work, row8["band"], row8["v_lock"], nodesets=start)
+    core, chains = blockruns.ring_start(env, work, row8["band"], row8["v_lock"])
+    offsets, duties, ring_hz = blockruns.ring_phases(env, work, row8["band"], row8["v_lock"],
+                                                     nodesets=core | chains)
     mark("ring")
+    shared = {name: value for name, value in core.items() if name.startswith(blockruns.RING_SHARED)}
     load = blockruns.vctrl_load(env, work, row8["band"], row8["code"], blockruns.gain_bits(), row8["v_lock"],
-                                nodesets=start | near["pump_nodes"])
+                                nodesets=shared | near["pump_nodes"])
     c3 = support["c3"] + load
     mark("vctrl_load")
 

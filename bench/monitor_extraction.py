@@ -69,15 +69,16 @@ class Extraction(Chain):
 
         The session starts each operating point from the run before. At ff, after a reading of another pair or
         phase, that failed plain Newton at eight of the 34 runs and took 1250 to 2240 iterations of gmin
-        stepping, about two thirds of a reading's transient. From a run one select bit or the chop away it took
-        plain Newton, except from Ib-Qb to Qb-I in chop 1, so a change of chop alone counts half a bit.
+        stepping, about two thirds of a reading's transient. Started from the latest run that differs in the
+        fewest select and chop bits, six of them took plain Newton. Counting a change of chop as half a bit
+        made five others fail, because a change of chop alone mostly failed where one select bit did not.
         """
         session = self.session
         nodesets = getattr(session, "nodesets", None)
         select = tuple(int((session.settings | changes)[name]) for name in SELECTS)
         if nodesets and self.solutions and self.select is not None:
             def distance(other):
-                return sum(a != b for a, b in zip(other[:-1], select[:-1])) + 0.5 * (other[-1] != select[-1])
+                return sum(a != b for a, b in zip(other, select))
             nearest = min(reversed(list(self.solutions)), key=distance)
             if distance(nearest) < distance(self.select):
                 for name, value in self.solutions[nearest].items():

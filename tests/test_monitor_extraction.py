@@ -133,5 +133,6 @@ def test_runs_start_from_the_nearest_select_and_chop_run():
     for m, chop in ((8, 0), (0, 0), (1, 0), (2, 0), (3, 0), (2, 1), (3, 1)):
         bench.run_from_nearest(select(m, chop), 1e-9)
     starts = [start.get("kq_nodeset0") for start in bench.session.starts]
-    # I-Q for Ib-Qb (one bit against two), Ib-Qb in chop 0 for it in chop 1, Qb-I in chop 0 for it in chop 1
-    assert starts == [None, 0.1, 0.2, 0.2, 0.4, 0.4, 0.7]
+    # I-Q for Ib-Qb (one bit against two), Ib-Qb in chop 0 for it in chop 1 (one bit against two), and the
+    # run before for Qb-I in chop 1, as it is no farther than Qb-I in chop 0
+    assert starts == [None, 0.1, 0.2, 0.2, 0.4, 0.4, 0.5]
