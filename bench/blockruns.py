@@ -562,7 +562,7 @@ def ring_start(env, work, band, vctrl):
     gmin stepping finds, and that took a third of the ring run (16 of 51 s at tt). The first deck finds the
     same point with far fewer devices. At ff the chains failed plain Newton from no start as well, so their
     nodes come from a second deck of chains alone. Started from both, the ring's operating point took plain
-    Newton and came within 1 uV of its own, with the same phases and duties in six digits (tt).
+    Newton and came within 10 uV of its own (tt, ss, ff), with the same phases and duties in six digits (tt).
     """
     vdd = float(env["SIGNOFF_VDD"])
     pins = {"rstb": 1, "bias_en": 1} | bits("b", band, 4) | bits("n", 2, 2)

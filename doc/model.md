@@ -205,7 +205,8 @@ The gain needs 0 and +-10 ps. The offset is read between the two errors on eithe
 crossing, so +20 or -20 ps is run in a second deck only when the crossing lies beyond +-10 ps (at ss).
 
 The static up and down currents come from the pump-currents deck at the transfer's vctrl and gain code, run
-in a folder of its own. A first run of two fb periods finds the divider's edges. The divider's first edge
+in a folder of its own. A first run up to 2 ns into the second fb period finds the divider's edges, and it
+is run to two whole periods only when that leaves fewer than two. The divider's first edge
 out of its operating point comes 4.5 ps early (tt), so the reference is aligned to the sequence from the
 second edge on. The divider's clock then starts a whole
 number of cycles late, so that the reference's first edge waits less than a clock cycle for fb, where it
@@ -226,6 +227,23 @@ The charge after the step swings about its final value with a period of about 17
 up to 0.02 pF off. The two runs that the loop bench used before (with and without the step) took 85 to 89 s
 a corner. With vctrl on the source itself the deck with the phase chains did not find its operating point
 at tt, which is why the resistor is there.
+
+### Operating points
+
+Several block decks start their operating point from node sets of an earlier or smaller run, because ngspice
+otherwise finds it by gmin stepping after plain Newton has failed. A node set only starts the search, so the
+point found is the deck's own.
+- `ring_start` solves the bias, oscillator and divider with the ring's `.ic`, which leaves the divider's
+  flops half-way between their states, and the four trim chains alone with their inputs held at the
+  oscillator's output levels. The ring with trims starts from both. The capacitance run starts from the
+  first with the idle pump's nodes of the transfer probe.
+- Every source of the PFD and pump transfer sits at its level of time zero through the operating point, so
+  the transfer runs start from the probe's.
+- The monitor extraction starts each run from the latest run whose mux select and chop differ from its own
+  in the fewest bits.
+
+At ff the capacitance run leaves the released hold's nodes free, and its operating point still steps gmin.
+The failure note “Model bench time in operating points” gives the cost of each before.
 
 ### Solver settings and tolerances
 
@@ -253,6 +271,12 @@ the tolerance below (tt unless stated).
 | Capacitance on vctrl | 40 ps time step in place of 20 ps | 0.008 pF | not kept |
 | Trims | 100 time steps a period in place of 200 | 0.045 % of duty, 0.38 ps of delay | not kept |
 | Oscillator | four or five measured cycles in place of six | band frequency 0.047 % (four) or 0.041 % (five) at ss, on top of the 0.021 % above | not kept |
+| Ring with trims | operating point started from the node sets of `ring_start` | within 10 uV of the gmin-stepped point; phases, duties and frequency the same in six digits (tt, ss), phases within 1.6e-7 deg (ff) | 0.05 deg, 0.02 %, 10 ppm |
+| Capacitance on vctrl | operating point started from `ring_start` and the probe's idle pump | within 1 pV (tt), the same capacitance in six digits (tt, ss, ff) | 0.001 pF |
+| Capacitance on vctrl | node sets of `ring_start` alone, the pump's nodes left free | 0.15 mV on the pump's output node, 0.0006 pF | not kept |
+| PFD and pump | operating points started from the probe's | net charge within 3e-23 C, printed figures the same in six digits (tt, ss, ff) | 0.1 ps of offset, 0.5 % of gain |
+| PFD and pump | probe ends 2 ns into the second fb period in place of 21 ns | the same fb and reference edges | 0.5 ps of alignment |
+| Monitor extraction | each run started from the latest run nearest in select and chop bits | one duty error 1e-6 % (ff), pair errors up to 8.6e-6 deg and duty errors up to 6e-6 % (ss), the rest the same in six digits | 0.01 deg, 0.01 % |
 
 The ring's phases are still moving at the end of its 30 ns run (Q at -0.030 deg over 18 to 30 ns against
 -0.081 over 14 to 22 ns), so the run is not shortened.
@@ -372,3 +396,50 @@ yet, and the parameter file was complete. With the
 monitor extraction at about 3 minutes, the laps above give about 9.6, 9.9 and 11.1 minutes at tt, ss
 and ff. The oscillator table is now the longest block step at ff (3.0 minutes), where its coarse sweep
 takes 8.4 Newton iterations a time point.
+
+### Bench time after the operating-point starts
+
+The CI run of f5c6e36 took 14.2, 14.5 and 16.5 minutes at tt, ss and ff, of which 5.6, 5.2 and 6.3 in
+the monitor extraction. We ran the bench before the operating-point starts (commit 7a6fb6d) and after them
+(commit 159ceef) with `signoff sim signoff/keaquad.toml model --corner C -j 1`, one run at a time, under
+build/signoff/ (base_tt, base_ff, base_ss, new3_tt, new3_ff, new3_ss). Other runs shared the
+machine, at a load of about 3 during the tt and ss runs and 5 to 8 during the others, so the laps of two
+runs compare only roughly. The unchanged oscillator sweep took 44 % more CPU at tt after than before, for the
+same work, and at ss the savings lie within the noise of the unchanged laps.
+
+| Lap (CPU minutes) | tt before | tt after | ff before | ff after | ss before | ss after |
+|---|---|---|---|---|---|---|
+| support | 0.03 | 0.04 | 0.03 | 0.04 | 0.04 | 0.06 |
+| oscillator | 1.51 | 2.18 | 2.71 | 3.38 | 1.55 | 1.66 |
+| pump_currents | 0.19 | 0.23 | 0.22 | 0.40 | 0.14 | 0.15 |
+| pfd_pump | 1.12 | 1.53 | 1.62 | 1.93 | 1.64 | 1.63 |
+| delays | 0.23 | 0.35 | 0.25 | 0.36 | 0.24 | 0.25 |
+| trims | 0.58 | 0.72 | 0.71 | 0.86 | 0.61 | 0.54 |
+| ring | 0.85 | 1.14 | 1.11 | 1.00 | 0.83 | 0.59 |
+| vctrl_load | 0.79 | 0.75 | 0.71 | 0.96 | 0.73 | 0.62 |
+| monitor | 4.12 | 4.93 | 6.98 | 5.18 | 4.09 | 4.31 |
+| cold_start | 0.48 | 0.58 | 0.67 | 0.63 | 0.53 | 0.62 |
+| Whole bench, CPU | 9.91 | 12.45 | 15.00 | 14.74 | 10.38 | 10.43 |
+| Whole bench, wall | 9.9 | 12.5 | 15.3 | 14.8 | 10.4 | 10.5 |
+
+The changed decks were also run back to back from the tt runs' folders, at a load of about 6:
+- the transfer probe took 8.7 s of CPU in place of 15.7 s
+- the three transfer runs took 1.8 s in place of 3.0 s for their operating points alone
+- the ring with trims and the capacitance run took 112.7 s and the two start decks 7.8 s, in place of
+  136.2 s
+- the monitor extraction took 54400 Newton iterations at tt and 48000 at ss, as before, and 61300 in place
+  of 70800 at ff
+
+Together that is about half a minute of CPU at tt and ss and about a minute at ff, a few percent of the
+bench, against the two and more minutes that the 12 minutes need. What is left is the work of the
+runs themselves. The monitor extraction (4 to 7 minutes) is 23 reading runs of 6.5 ns each at tt,
+the threshold's 11 short runs and the leg time constant, and its operating points now take under 60 Newton
+iterations except at two runs at ff. The oscillator table (1.5 to 2.7 minutes) is 96 runs at vss, the
+window ends and the presets of every band, and the picked bands' other window points, whose measured cycles
+failed their tolerance when cut (solver table above). No figure and no check was dropped.
+
+Every printed figure came out the same in six digits at tt. At ff the phase offsets moved by up to
+1.6e-7 deg and one duty error of the monitor by 1e-6 %. At ss the monitor's pair errors moved by up to
+8.6e-6 deg and its duty errors by up to 6e-6 %, and every other figure was the same. Every row that the bench
+holds was met at every corner with the figures of the runs before, apart from jitter, which the bench does
+not print yet.
