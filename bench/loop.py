@@ -5,6 +5,7 @@ import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -406,24 +407,41 @@ class LoopRun:
     def command(self, text):
         return self.session.command(text)
 
+    def points_to(self, until):
+        """Accepted points still to run up to until, at the run's mean spacing so far."""
+        spacing = self.time / self.points if self.points else STEP_MAX_S
+        return math.ceil((until - self.time) / spacing)
+
     def advance(self, until, cap):
         """Run on to the first pause at or after until; the transient itself ends at cap."""
         while self.time < until and not self.finished:
-            spacing = self.time / self.points if self.points else STEP_MAX_S
-            self.points += max(10, min(PAUSE_POINTS, math.ceil((until - self.time) / spacing)))
-            if self.started:
-                output = self.command(f"delete all\nstop after {self.points}\nresume")
-            else:
-                output = self.command(f"stop after {self.points}\n"
-                                      f"tran {STEP_MAX_S:.3e} {cap:.6e} 0 {STEP_MAX_S:.3e}")
-                self.started = True
-            self.finished = not any("interrupted" in line for line in output)
-            reply = self.command("let kq_now = time[length(time) - 1]\necho loop time $&kq_now")
-            found = [line for line in reply if line.startswith("loop time ")]
-            if not found:
-                raise BenchError("the loop run did not report its time")
-            self.time = float(found[-1].split()[2])
+            self.pause_after(max(10, min(PAUSE_POINTS, self.points_to(until))), cap)
         return self.time
+
+    def approach(self, until, cap):
+        """Run on by whole PAUSE_POINTS while more than that many points remain to until.
+
+        These pauses are the first ones that advance gives for until or any later time, so a run that
+        approaches one time and then advances to a later one pauses where a single advance would have.
+        """
+        while not self.finished and self.points_to(until) >= PAUSE_POINTS:
+            self.pause_after(PAUSE_POINTS, cap)
+        return self.time
+
+    def pause_after(self, points, cap):
+        self.points += points
+        if self.started:
+            output = self.command(f"delete all\nstop after {self.points}\nresume")
+        else:
+            output = self.command(f"stop after {self.points}\n"
+                                  f"tran {STEP_MAX_S:.3e} {cap:.6e} 0 {STEP_MAX_S:.3e}")
+            self.started = True
+        self.finished = not any("interrupted" in line for line in output)
+        reply = self.command("let kq_now = time[length(time) - 1]\necho loop time $&kq_now")
+        found = [line for line in reply if line.startswith("loop time ")]
+        if not found:
+            raise BenchError("the loop run did not report its time")
+        self.time = float(found[-1].split()[2])
 
     def write(self, raw):
         if raw.exists():
@@ -462,6 +480,39 @@ def next_stop(stop):
     if stop >= RUN_CAP_S:
         return None
     return min(stop + EXTEND_CYCLES / F_REF, RUN_CAP_S)
+
+
+def support_and_pump(env, blocks):
+    """blockruns.support and the pump table of every code at the middle preset."""
+    support = blockruns.support(env, blocks)
+    table, _ = blockruns.pump_currents(env, blocks, support["presets"][1])
+    return support, table
+
+
+def timed(function, *args):
+    began = time.perf_counter()
+    return function(*args), time.perf_counter() - began
+
+
+def model_part(blocks_run, env, directory, vdd, band, gain, estimate, vctrl0, offset, support, pump_table,
+               ref_delay, step_time):
+    """Model parameters at the loop's preset, the model's step response and the first look it sets.
+
+    blocks_run holds the block runs at the estimate. They are run again when the pre-runs moved the preset.
+    """
+    params, figures = blocks_run.result()[0]
+    if vctrl0 != estimate:
+        params, figures = model_bench.loop_params(env, directory, vdd, band, gain, vctrl0, support=support,
+                                                  currents=pump_table)
+    cycles = math.ceil((RUN_CAP_S - step_time) * F_REF) + 1
+    t_model, e_model = stepresponse.model_step(params, N_DIV, band, gain, vctrl0, offset, STEP_S, cycles,
+                                               directory / "model_step")
+    lock = model_time(t_model, e_model, LOCK_TOLERANCE_S)
+    band_lock = model_time(t_model, e_model, MODEL_LOCK_TOL_S)
+    if band_lock is None:
+        print("the model does not hold the widened band before the cap, so the run goes there", file=sys.stderr)
+    return {"params": params, "figures": figures, "lock": lock, "band_lock": band_lock,
+            "stop": first_stop(ref_delay, step_time, band_lock)}
 
 
 def whole_cycles(ref_edges, end):
@@ -530,13 +581,22 @@ def solver_agrees(differences):
     return all(differences[name] <= limit for name, limit in SOLVER_TOLERANCES.items())
 
 
-def loop_run(deck_text, directory, saved, vdd, stop):
+def loop_run(deck_text, directory, saved, vdd, stop, floor=None):
     """Transistor loop from its first look at stop, on EXTEND_CYCLES at a time until the last LOCK_WINDOW
-    edges hold lock or the run reaches RUN_CAP_S -> (time, vectors, looks, CPU seconds, profile)."""
+    edges hold lock or the run reaches RUN_CAP_S -> (time, vectors, looks, CPU seconds, profile).
+
+    stop can be a function that gives the first look, no earlier than floor, while the deck runs. It is
+    called once the deck has come within PAUSE_POINTS points of floor.
+    """
     raw = directory / "loop.raw"
     run = LoopRun(deck_text, "loop", directory, saved)
     looks = []
     try:
+        if callable(stop):
+            run.approach(floor, RUN_CAP_S)
+            stop = stop()
+            if stop < floor:
+                raise ValueError(f"the first look at {stop * 1e9:.1f} ns comes before {floor * 1e9:.1f} ns")
         while True:
             run.advance(stop, RUN_CAP_S)
             t, data = run.write(raw)
@@ -586,29 +646,29 @@ def main():
         laps.append((step, time.perf_counter() - BEGAN - sum(seconds for _, seconds in laps)))
 
     # BAND, GAIN AND PRESET
-    # Sign-off counts a bench as one core and starts the three loop benches together, so the bench's runs go
-    # one after another, but for the model block runs beside the pre-runs.
-    band, f_middle, v_middle = band_search(env, directory)
+    # Sign-off counts a bench as one core and starts the three loop benches together, so the bench never
+    # has more than two ngspice processes running.
+    blocks = directory / "model_blocks"
+    blocks.mkdir(exist_ok=True)
+    (band, f_middle, v_middle), (support, pump_table) = side_by_side([
+        (band_search, env, directory), (support_and_pump, env, blocks)])
     width = gain_bits()
-    f_low, v_low = oscillator(env, directory, band, PRESET_LOW)
-    f_high, v_high = oscillator(env, directory, band, PRESET_HIGH)
+    (f_low, v_low), (f_high, v_high) = side_by_side([
+        (oscillator, env, directory, band, PRESET_LOW), (oscillator, env, directory, band, PRESET_HIGH)])
     kvco = (f_high - f_low) / (v_high - v_low)
     if kvco <= 0:
         raise BenchError(f"oscillator gain is not positive: {kvco}")
-
-    blocks = directory / "model_blocks"
-    blocks.mkdir(exist_ok=True)
-    support = blockruns.support(env, blocks)
-    pump_table, _ = blockruns.pump_currents(env, blocks, support["presets"][1])
     currents = {code: sum(pump_table[(N_DIV - 6, code)]) / 2 for code in range(1 << width)}
     gain = loopdesign.gain_code(currents, kvco, N_DIV)
+    lap("band search, presets and pump table")
 
     # The tuning curve bends by up to 1.5 GHz/V^2 near the lock point at ss, which put a chord's estimate
     # 870 ppm off there, so a parabola through three points takes its place.
     estimate = float(np.clip(v_middle + (target - f_middle) / kvco, v_low, v_high))
     voltages = [estimate - SLOPE_STEP_V, estimate, estimate + SLOPE_STEP_V]
-    tuning = [oscillator(env, directory, band, v)[0] for v in voltages]
+    tuning = [frequency for frequency, _ in side_by_side([(oscillator, env, directory, band, v) for v in voltages])]
     estimate, slope = tuning_point(voltages, tuning, target)
+    lap("tuning runs")
 
     # Without the skew trims, spine buffers and monitor that the core hangs on the phases, these runs read
     # the ring 98, 529 and -189 ppm above the core at tt, ss and ff, and with them 28, 16 and 56 ppm above.
@@ -620,43 +680,57 @@ def main():
         raise BenchError(f"the loaded oscillator is {(loaded / target - 1) * 1e6:+.0f} ppm off at {unloaded:.4f} V")
     print(f"loaded oscillator at {unloaded:.5f} V: {(loaded / target - 1) * 1e6:+.1f} ppm, preset "
           f"{estimate:.5f} V", file=sys.stderr)
-    lap("band, gain and preset")
+    lap("loaded oscillator")
 
-    # CORRECTED PRESET, WITH THE MODEL BLOCK RUNS BESIDE IT
-    # The loop at ff is the longest run of the sign-off, so its block runs go beside the pre-runs at the
-    # estimate, which the first pre-run keeps whenever it lands inside the limit. Only a second pre-run moves
-    # the preset, and then the block runs are repeated at the new one.
+    # PRE-RUNS, WITH THE MODEL BESIDE THEM AND THE LOOP DECK
+    # The model's block runs start at the estimate, which the first pre-run keeps whenever it lands inside
+    # the limit, and are repeated at the new preset only after a second pre-run. They and the model step
+    # run in one side process, beside the pre-runs and then the loop deck, whose first look can come no
+    # earlier than COMPARED_S after the step.
     start = start_state(env, directory, band, gain, width, estimate)
-    preset, blocks_run = side_by_side([
-        (corrected_preset, env, directory, band, gain, width, estimate, slope, start),
-        (model_bench.loop_params, env, directory, vdd, band, gain, estimate, 8, support, pump_table)])
-    vctrl0, offset, fb_edges, ref_driver, history = preset
-    lap("pre-runs and model block runs")
-    params, block_figures = blocks_run
-    if vctrl0 != estimate:
-        params, block_figures = model_bench.loop_params(env, directory, vdd, band, gain, vctrl0, support=support,
-                                                        currents=pump_table)
+    with ThreadPoolExecutor(max_workers=1) as side:
+        blocks_run = side.submit(timed, model_bench.loop_params, env, directory, vdd, band, gain, estimate, 8,
+                                 support, pump_table)
+        try:
+            vctrl0, offset, fb_edges, ref_driver, history = corrected_preset(env, directory, band, gain, width,
+                                                                             estimate, slope, start)
+        except BaseException:
+            blocks_run.cancel()
+            raise
+        lap("pre-runs")
+
+        ref_delay = fb_edges[1] - STEP_S - ref_driver
+        enable_at = (fb_edges[0] + ref_delay) / 2
+        step_time = fb_edges[1] - STEP_S
+        floor = first_stop(ref_delay, step_time, COMPARED_S)
+        modelled = side.submit(timed, model_part, blocks_run, env, directory, vdd, band, gain, estimate, vctrl0,
+                               offset, support, pump_table, ref_delay, step_time)
+        waited = []
+
+        def model_stop():
+            began = time.perf_counter()
+            try:
+                stop = modelled.result()[0]["stop"]
+            finally:
+                waited.append(time.perf_counter() - began)
+            return stop
+
+        # CLOSED LOOP
+        saved = ("v(ref)", "v(fb)", "v(vctrl)", "v(phi)", "v(phq)", "v(phib)", "v(phqb)", "i(vdd)")
+        deck = loop_deck(env, band, gain, width, vctrl0, start, ref_delay, enable_at, solver=LOOP_SOLVER)
+        try:
+            t, data, looks, loop_run_s, profile = loop_run(deck, directory, saved, vdd, model_stop, floor)
+        except BaseException:
+            modelled.cancel()
+            raise
+        lap("loop run")
+    model, model_s = modelled.result()
+    params, block_figures = model["params"], model["figures"]
+    model_lock, model_band_lock = model["lock"], model["band_lock"]
     work = directory / "model_step"
-    lap("model block runs after the preset moved")
-
-    # FIRST STOP FROM THE MODEL
-    ref_delay = fb_edges[1] - STEP_S - ref_driver
-    enable_at = (fb_edges[0] + ref_delay) / 2
-    step_time = fb_edges[1] - STEP_S
-    cycles = math.ceil((RUN_CAP_S - step_time) * F_REF) + 1
-    t_model, e_model = stepresponse.model_step(params, N_DIV, band, gain, vctrl0, offset, STEP_S, cycles, work)
-    model_lock = model_time(t_model, e_model, LOCK_TOLERANCE_S)
-    model_band_lock = model_time(t_model, e_model, MODEL_LOCK_TOL_S)
-    if model_band_lock is None:
-        print("the model does not hold the widened band before the cap, so the run goes there", file=sys.stderr)
-    stop = first_stop(ref_delay, step_time, model_band_lock)
-    lap("model step")
-
-    # CLOSED LOOP
-    saved = ("v(ref)", "v(fb)", "v(vctrl)", "v(phi)", "v(phq)", "v(phib)", "v(phqb)", "i(vdd)")
-    deck = loop_deck(env, band, gain, width, vctrl0, start, ref_delay, enable_at, solver=LOOP_SOLVER)
-    t, data, looks, loop_run_s, profile = loop_run(deck, directory, saved, vdd, stop)
-    lap("loop run")
+    beside = [("model block runs at the estimate", blocks_run.result()[1]),
+              ("model block runs at the moved preset and model step", model_s),
+              ("loop run waiting for the model", sum(waited))]
     (directory / "loop_profile.txt").write_text("\n".join(profile) + "\n")
     for line in profile:
         print(f"loop profile: {line}", file=sys.stderr)
@@ -718,10 +792,12 @@ def main():
                "ref_driver_s": ref_driver, "enable_s": enable_at, "looks": looks,
                "model_error_worst": comparison["worst"],
                "model_fit_runs": [[k, v] for k, v in comparison["fit_runs"].items()],
-               "wall_s": dict(laps), "profile": profile}
+               "wall_s": dict(laps), "beside_wall_s": dict(beside), "profile": profile}
     (directory / "loop_summary.json").write_text(json.dumps(summary, indent=1))
     for step, seconds in laps:
         print(f"wall time of {step}: {seconds / 60:.2f} min", file=sys.stderr)
+    for step, seconds in beside:
+        print(f"wall time of {step} (side process): {seconds / 60:.2f} min", file=sys.stderr)
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     show(stepresponse.figures(comparison) + [("cpu_min", (child_cpu_s() + own.ru_utime + own.ru_stime) / 60),

@@ -375,6 +375,32 @@ def test_loop_run_goes_on_until_the_window_holds(tmp_path, inside_from, looks):
 
 
 @needs("ngspice")
+@pytest.mark.parametrize("later_cycles", [0, 12])
+def test_loop_run_with_a_later_first_look_pauses_as_one_run(tmp_path, later_cycles):
+    # the first look is given while the deck runs, at the floor or 12 cycles past it
+    errors = np.where(np.arange(90) < 40, 30e-12, 5e-12)
+    floor = loop.first_stop(10e-9, 10e-9, 100e-9)
+    stop = floor + later_cycles * T_REF
+    saved = ("v(ref)", "v(fb)", "v(phi)")
+    for folder in ("one", "two"):
+        (tmp_path / folder).mkdir()
+    t, _, seen, _, _ = loop.loop_run(fake_loop(errors), tmp_path / "one", saved, 1.8, stop)
+    given = []
+    later = loop.loop_run(fake_loop(errors), tmp_path / "two", saved, 1.8, lambda: given.append(1) or stop, floor)
+    assert given == [1]
+    assert later[2] == seen
+    assert np.array_equal(later[0], t)
+
+
+@needs("ngspice")
+def test_loop_run_rejects_a_first_look_before_the_floor(tmp_path):
+    floor = loop.first_stop(10e-9, 10e-9, 100e-9)
+    with pytest.raises(ValueError):
+        loop.loop_run(fake_loop(np.zeros(60)), tmp_path, ("v(ref)", "v(fb)", "v(phi)"), 1.8,
+                      lambda: floor - T_REF, floor)
+
+
+@needs("ngspice")
 def test_loop_run_fails_on_a_garbled_deck(tmp_path):
     deck = fake_loop(np.zeros(40)).replace("Vphi phi 0", "Rbad phi 0\nVphi phi 0")
     with pytest.raises(loop.BenchError):
