@@ -63,6 +63,7 @@ OSC_STOP_S = 44e-9
 # Band trials only compare the ring with the target. Cut to 32 ns, the CI run's band runs read within 40 ppm
 # of their 44 ns figures, where neighbouring bands lie 6 to 17 % apart.
 TRIAL_STOP_S = 32e-9
+BAND_RATIO = 0.9                      # guessed frequency ratio of neighbouring bands, slower with the number
 
 
 # OSCILLATOR RUNS
@@ -150,25 +151,60 @@ def oscillator(env, directory, band, vctrl, loaded=False, stop=OSC_STOP_S):
 
 def band_search(env, directory):
     """Binary search of the band, as the sequencer does, with vctrl at the middle preset."""
-    target = N_DIV * F_REF
-    runs = {}
+    def measure(numbers):
+        return side_by_side([(oscillator, env, directory, number, PRESET_MIDDLE, False, TRIAL_STOP_S)
+                             for number in numbers])
 
-    def middle(number):
-        if number not in runs:
-            runs[number] = oscillator(env, directory, number, PRESET_MIDDLE, stop=TRIAL_STOP_S)
-        return runs[number]
+    return searched_band(measure, N_DIV * F_REF)
 
+
+def search_path(frequencies, target, guess):
+    """Bands that the sequencer's binary search and its check of the next slower band read, given the
+    frequencies measured so far (band -> Hz) and guess(band) for the others -> (band, bands not measured)."""
     band = 0
+    unknown = []
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
-        if middle(trial)[0] >= target:
+        if trial not in frequencies:
+            unknown.append(trial)
+        if frequencies.get(trial, guess(trial)) >= target:
             band = trial
-    frequency, vctrl = middle(band)
-    if band < 15:
-        slower, _ = middle(band + 1)
-        if abs(slower - target) < abs(frequency - target):
-            band, frequency = band + 1, slower
-            vctrl = middle(band)[1]
+    for number in (band, band + 1) if band < 15 else (band,):
+        if number not in frequencies and number not in unknown:
+            unknown.append(number)
+    return band, unknown
+
+
+def searched_band(measure, target, lanes=2):
+    """searched_band(measure, target) -> (band, frequency, vctrl) of the sequencer's binary search, where
+    measure(bands) runs the middle preset of each band, lanes at a time.
+
+    The first band that the search still lacks is run with the next ones that it would read if the bands
+    not yet run lay on the line of log frequency through those that were. A wrong guess costs one run and
+    never the answer, because only measured frequencies decide.
+    """
+    runs = {}
+
+    def guess(number):
+        known = sorted(runs)
+        if not known:
+            return 0.0
+        if len(known) == 1:
+            return runs[known[0]][0] * BAND_RATIO ** (number - known[0])
+        slope, level = np.polyfit(known, [math.log(runs[k][0]) for k in known], 1)
+        return math.exp(level + slope * number)
+
+    while True:
+        _, unknown = search_path({number: run[0] for number, run in runs.items()}, target, guess)
+        if not unknown:
+            break
+        numbers = unknown[:lanes]
+        runs |= dict(zip(numbers, measure(numbers)))
+    band, _ = search_path({number: run[0] for number, run in runs.items()}, target, guess)
+    frequency, vctrl = runs[band]
+    if band < 15 and abs(runs[band + 1][0] - target) < abs(frequency - target):
+        band += 1
+        frequency, vctrl = runs[band]
     return band, frequency, vctrl
 
 
@@ -648,27 +684,28 @@ def main():
     # BAND, GAIN AND PRESET
     # Sign-off counts a bench as one core and starts the three loop benches together, so the bench never
     # has more than two ngspice processes running.
-    blocks = directory / "model_blocks"
-    blocks.mkdir(exist_ok=True)
-    (band, f_middle, v_middle), (support, pump_table) = side_by_side([
-        (band_search, env, directory), (support_and_pump, env, blocks)])
+    band, f_middle, v_middle = band_search(env, directory)
+    lap("band search")
     width = gain_bits()
     (f_low, v_low), (f_high, v_high) = side_by_side([
         (oscillator, env, directory, band, PRESET_LOW), (oscillator, env, directory, band, PRESET_HIGH)])
     kvco = (f_high - f_low) / (v_high - v_low)
     if kvco <= 0:
         raise BenchError(f"oscillator gain is not positive: {kvco}")
-    currents = {code: sum(pump_table[(N_DIV - 6, code)]) / 2 for code in range(1 << width)}
-    gain = loopdesign.gain_code(currents, kvco, N_DIV)
-    lap("band search, presets and pump table")
 
     # The tuning curve bends by up to 1.5 GHz/V^2 near the lock point at ss, which put a chord's estimate
-    # 870 ppm off there, so a parabola through three points takes its place.
+    # 870 ppm off there, so a parabola through three points takes its place. The third run shares its turn
+    # with the support and pump table runs.
     estimate = float(np.clip(v_middle + (target - f_middle) / kvco, v_low, v_high))
     voltages = [estimate - SLOPE_STEP_V, estimate, estimate + SLOPE_STEP_V]
-    tuning = [frequency for frequency, _ in side_by_side([(oscillator, env, directory, band, v) for v in voltages])]
-    estimate, slope = tuning_point(voltages, tuning, target)
-    lap("tuning runs")
+    blocks = directory / "model_blocks"
+    blocks.mkdir(exist_ok=True)
+    *tuning, (support, pump_table) = side_by_side([(oscillator, env, directory, band, v) for v in voltages]
+                                                  + [(support_and_pump, env, blocks)])
+    estimate, slope = tuning_point(voltages, [frequency for frequency, _ in tuning], target)
+    currents = {code: sum(pump_table[(N_DIV - 6, code)]) / 2 for code in range(1 << width)}
+    gain = loopdesign.gain_code(currents, kvco, N_DIV)
+    lap("presets, tuning runs and pump table")
 
     # Without the skew trims, spine buffers and monitor that the core hangs on the phases, these runs read
     # the ring 98, 529 and -189 ppm above the core at tt, ss and ff, and with them 28, 16 and 56 ppm above.
@@ -728,9 +765,9 @@ def main():
     params, block_figures = model["params"], model["figures"]
     model_lock, model_band_lock = model["lock"], model["band_lock"]
     work = directory / "model_step"
-    beside = [("model block runs at the estimate", blocks_run.result()[1]),
-              ("model block runs at the moved preset and model step", model_s),
-              ("loop run waiting for the model", sum(waited))]
+    beside = [("model block runs at the estimate, beside", blocks_run.result()[1]),
+              ("model block runs at a moved preset and model step, beside", model_s),
+              ("the loop run's wait for the model", sum(waited))]
     (directory / "loop_profile.txt").write_text("\n".join(profile) + "\n")
     for line in profile:
         print(f"loop profile: {line}", file=sys.stderr)
@@ -797,7 +834,7 @@ def main():
     for step, seconds in laps:
         print(f"wall time of {step}: {seconds / 60:.2f} min", file=sys.stderr)
     for step, seconds in beside:
-        print(f"wall time of {step} (side process): {seconds / 60:.2f} min", file=sys.stderr)
+        print(f"wall time of {step}: {seconds / 60:.2f} min", file=sys.stderr)
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     show(stepresponse.figures(comparison) + [("cpu_min", (child_cpu_s() + own.ru_utime + own.ru_stime) / 60),

@@ -137,6 +137,52 @@ def test_tuning_point_without_a_rising_crossing_fails(voltages, frequencies, tar
         loop.tuning_point(voltages, frequencies, target)
 
 
+# BAND SEARCH
+
+def sequential_band(frequency, target):
+    """The sequencer's binary search one run at a time, with its check of the next slower band."""
+    band = 0
+    for bit in (3, 2, 1, 0):
+        if frequency(band | (1 << bit)) >= target:
+            band |= 1 << bit
+    if band < 15 and abs(frequency(band + 1) - target) < abs(frequency(band) - target):
+        band += 1
+    return band
+
+
+def band_table(ratio=0.9, top=1.6e9, bumps=()):
+    table = {number: top * ratio ** number for number in range(16)}
+    for number, factor in bumps:
+        table[number] *= factor
+    return table
+
+
+@pytest.mark.parametrize("table", [band_table(), band_table(0.84), band_table(0.95, 1.0e9),
+                                   band_table(bumps=((6, 1.3), (9, 0.8), (12, 1.25)))])
+def test_band_search_two_at_a_time_finds_the_sequential_band(table):
+    for target in [0.5e9, 0.7e9, 0.8e9, 0.95e9, 1.2e9, 1.7e9, *(0.999 * f for f in table.values())]:
+        rounds = []
+
+        def measure(numbers):
+            assert 1 <= len(numbers) <= 2 and len(set(numbers)) == len(numbers)
+            rounds.append(numbers)
+            return [(table[number], 0.5 + number / 100) for number in numbers]
+
+        band, frequency, vctrl = loop.searched_band(measure, target)
+        assert band == sequential_band(table.get, target)
+        assert (frequency, vctrl) == (table[band], 0.5 + band / 100)
+        measured = [number for numbers in rounds for number in numbers]
+        assert len(measured) == len(set(measured)) and len(rounds) <= 5
+
+
+def test_band_search_on_a_geometric_table_takes_two_or_three_turns():
+    table = band_table(0.9, 1.6e9)
+    for target, turns in ((0.8e9, 2), (1.4e9, 2), (0.5e9, 3)):
+        count = []
+        loop.searched_band(lambda numbers: count.append(1) or [(table[n], 0.0) for n in numbers], target)
+        assert len(count) <= turns
+
+
 # CAPACITANCE ON VCTRL
 
 def ring_run(period_after, step_v, capacitance, ripple=100e-6, step_at=26e-9, ramp=2e-9, stop=46e-9):
