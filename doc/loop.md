@@ -28,7 +28,12 @@ notes (Block models, section Model bench).
 `bench/loop.py` runs at each corner. It first makes the choices the sequencer will make, from transistor runs
 of the blocks:
 - a binary search of the band with vctrl parked at the middle preset by `kq_vhold`, on `kq_vco` loaded as in
-  the core by the four duty trims and the divider, with each band run once however often the search reads it
+  the core by the four duty trims and the divider, with each band run once however often the search reads it.
+  The search runs two bands at a time: the first band that it still lacks and the next one that it would read
+  if the bands not yet run lay on the line of log frequency through those that were. Only measured
+  frequencies decide, so a wrong guess costs one run and never changes the band. The tt search took two
+  turns in place of four runs, the ss search three in place of five and the ff search three in place of
+  four
 - the oscillator gain as the chord between the low and high presets, and from it the pump gain code, using the
   measured current of all 16 codes at the middle preset (`blockruns.pump_currents`, one ngspice run whose
   table the model's block runs take over)
@@ -66,20 +71,22 @@ The reference comes from a pulse source with 60 ps edges through two kit inverte
 a rail through 1 kOhm. The monitor's mux is parked on its idle code (m3 high), so the XOR, legs and
 comparator are still.
 
-The run's length follows the loop. Before the loop deck starts, the bench runs the model's block runs at the
-corrected preset and then the real-number model on the same 0.2 ns step, which takes seconds. The model's
-lock time is the reference edge that completes 20 edges within a band, which the response then holds. For
-the first look it is read in a band of 24 ps, the 20 ps of lock widened by the model's own agreement limit
-of 20 %, and the look comes at that edge, or 0.3 us after the step (the comparison's window) if that is
-later. The run then goes on five reference cycles at a time until the transistors' own last 20 edges hold
-lock, up to a cap of 0.8 us. The model only sets the first look, because the time at which a response
-enters the 20 ps band jumps by over 150 ns when its undershoot crosses 20 ps. The widened band keeps an
-undershoot that peaks just past 20 ps (22.1 ps in the model at ff) from moving the first look, and no
-margin is added, because a look costs a write and a read of the waveform (under 0.1 s) while each five
-cycles of deck cost 1 to 2.3 minutes. The bench prints the 20 ps lock as `model_lock_us` and the 24 ps lock
-as `model_band_lock_us`. Every look is taken in the middle of a reference
-cycle, and only reference edges with a quarter of a period of run after them count, so each has its fb edge.
-The bench prints `first_stop_us`, `run_us` and `run_cap_us`.
+The run's length follows the loop. The loop deck starts as soon as the pre-runs have fixed the preset. The
+model's block runs start beside the first pre-run, and they and the real-number model on the same 0.2 ns step
+go on beside the deck's first stretch, which the first look never precedes. Up to that floor the deck pauses
+every 200 points, where a run straight to the first look pauses too, and it waits within 200 points of the
+floor for the model's first look. The model's lock time is the reference edge that completes 20 edges within a
+band, which the response then holds. For the first look it is read in a band of 24 ps, the 20 ps of lock
+widened by the model's own agreement limit of 20 %, and the look comes at that edge, or 0.3 us after the step
+(the comparison's window) if that is later. The run then goes on five reference cycles at a time until the
+transistors' own last 20 edges hold lock, up to a cap of 0.8 us. The model only sets the first look, because
+the time at which a response enters the 20 ps band jumps by over 150 ns when its undershoot crosses 20 ps. The
+widened band keeps an undershoot that peaks just past 20 ps (22.1 ps in the model at ff) from moving the first
+look, and no margin is added, because a look costs a write and a read of the waveform (under 0.1 s) while each
+five cycles of deck cost 1 to 2.3 minutes. The bench prints the 20 ps lock as `model_lock_us` and the 24 ps
+lock as `model_band_lock_us`. Every look is taken in the middle of a reference cycle, and only reference edges
+with a quarter of a period of run after them count, so each has its fb edge. The bench prints `first_stop_us`,
+`run_us` and `run_cap_us`.
 
 The loop deck runs in one ngspice process in pipe mode (`spice.Session`, whose log gives each command's
 wall time). The bench pauses it by a count of accepted points,
@@ -138,11 +145,14 @@ measured pump currents, for `bench/plot_lock.py`.
 
 ### CPU time
 
-Every run of the bench goes one after another in one process. Sign-off counts a bench as one core and starts
-the three loop benches together, and with the paired oscillator and pump runs and the block runs beside the
-loop deck, 9 to 10 processes had shared the 8 cores. The bench prints `wall_min` and `cpu_min` for the whole
-bench and `loop_run_min` for the loop deck's process alone, and it writes the wall time of each part to its
-log and to `loop_summary.json`.
+Sign-off counts a bench as one core and starts the three loop benches together with five other benches, so
+the bench never runs more than two ngspice processes at a time. The band search runs two bands at a time,
+the low and high presets run together, and the three tuning runs share two turns with the support and pump
+table runs. The loaded oscillator run, the start state and the pre-runs each need the result before them
+and run alone. The model's block runs start beside the first pre-run and go on, with the model step, beside
+the loop deck's first stretch. The bench prints `wall_min` and `cpu_min` for the whole bench and
+`loop_run_min` for the loop deck's process alone, and it writes the wall time of each part to its log and
+to `loop_summary.json`, with the parts that ran beside the deck's path listed apart.
 
 The table gives the laps in wall minutes of the CI run of ef2370f (fresh clone, the whole sign-off on 8
 cores) and of the runs of this step, each `signoff sim signoff/keaquad.toml loop --corner C` in a scratch
@@ -157,12 +167,16 @@ the check of the pump table in `loop_params`.
 | tt, 304d62a | 7.31 | 4.09 (one) | 3.58 | 14.74 (0.336 us) | 0.16 | 29.89, 29.79 |
 | tt, 900ae59 | 5.51 | 3.63 (one) | 3.09 | 14.15 (0.336 us) | 0.14 | 26.52, 26.50 |
 | tt, block runs beside | 6.68 | 4.22 (one, with the block runs) | 0.00 | 14.04 (0.336 us) | 0.13 | 25.08, 27.84 |
+| tt, 99caca8 | 5.43 | 4.37 (one, block runs beside) | 0.00 | 14.78 (0.336 us) | 0.12 | 24.70, 29.10 |
 | ss, CI | 6.72 | 9.42 (two) | 4.41 | 16.25 (0.397 us) | 0.12 | 36.97, 36.79 |
 | ss, d2c1754 | 6.83 | 3.78 (one) | 3.18 | 12.29 (0.337 us) | 0.09 | 26.18, 26.00 |
+| ss, 72aa173 | 5.18 | 4.09 (one, block runs beside) | 0.00 | 10.70 (0.337 us) | 0.10 | 20.07, 26.15 |
 | ff, CI | 5.35 | 10.85 (two) | 4.48 | 28.75 (0.636 us) | 0.24 | 49.69, 49.45 |
 | ff, 304d62a | 6.08 | 4.15 (one) | 4.33 | 20.20 (0.436 us) | 0.18 | 34.96, 34.82 |
 | ff, f5e6d22 | 4.98 | 3.77 (one) | 3.59 | 24.73 (0.536 us) | 0.12 | 37.19, 36.98 |
 | ff, block runs beside | 5.73 | 4.09 (one, with the block runs) | 0.00 | 22.92 (0.536 us) | 0.17 | 32.93, 36.15 |
+| ff, 99caca8 | 4.61 | 3.96 (one, block runs beside) | 0.00 | 23.16 (0.536 us) | 0.19 | 31.92, 36.11 |
+| ff, 72aa173 | 3.63 | 3.81 (one, block runs beside) | 0.00 | 17.88 (0.536 us) | 0.11 | 25.44, 30.58 |
 
 Where the time went, and what was cut:
 - The loop deck is half the bench or more. Its 15423 (tt) and 20885 (ff) accepted points took 57 and 58 ms
@@ -202,6 +216,32 @@ loaded to 2 or 3. Their bench code differs from 37a99fe only in how `spice.Sessi
 to load. The bench took 25.1 minutes at tt and 32.9 at ff, with the same preset, lock, power and spacing as
 the runs above. model_error_pct read 4.19 % at tt and 4.49 % at ff, and pump_offset_ps 7.63 and 6.72 ps.
 The bench's CPU stays as it was (27.8 and 36.2 minutes), and for about 4 minutes it holds two cores.
+
+In the CI run of f5c6e36 the bench still took 27.9, 25.3 and 37.0 minutes at tt, ss and ff, and at ff the
+band, gain and preset runs took about 6.8 minutes, the pre-run with the block runs beside it 6.3 and the deck
+24.8. The runs now go in two lanes, as described at the top of this part. Commit 99caca8 runs the band search
+beside the support and pump table runs, the two presets together and the tuning runs two at a time, and starts
+the deck as soon as the pre-run ends. Commit 72aa173 runs the band search two bands at a time and moves the
+support and pump table runs beside the third tuning run. The runs marked with these commits ran in a scratch
+clone while four other benches loaded the machine to 5 to 7, except the ff run of 72aa173, during which the
+load fell to 2 or 3. Each printed the figures of the CI run to the last digit: the same preset and offset
+(-28.4, -40.8 and -21.8 ppm), lock, power, spacing and duty, run_us of 0.336, 0.337 and 0.536 us, and
+model_error_pct of 4.19, 5.43 and 4.49 %.
+- The path ahead of the pre-run took 5.4 minutes at tt and 4.6 at ff with 99caca8, against 6.7 and 5.7 in
+  the runs with the block runs beside the pre-run, and 5.2 at ss and 3.6 at ff with 72aa173. Its band
+  search took 1.4 minutes at ss and 1.1 at ff.
+- The block runs at the estimate took 3.2 to 3.9 minutes and ended within the pre-run (3.8 to 4.4 minutes)
+  in every run, so at this load the deck started no earlier than before, and only the model step (about
+  1 s) left the path. In the CI run the pre-run with the block runs took 6.3 minutes at ff, and the deck now
+  starts when the pre-run alone ends. The deck never waited for the model.
+- The bench runs the same decks as before, so its CPU moves only with the load and with a wrong guess of
+  the band search, which costs one band run (about 0.4 minutes of CPU), as at ff, where band 4 ran beside
+  band 8.
+
+The bench met its budget at tt and ss (24.7 and 20.1 against 25 minutes). At ff it took 31.9 minutes with the
+machine loaded to 6 or 7, where the deck alone took 23.2 minutes to 0.536 us, and 25.4 minutes at a load of 2
+or 3, where the same deck took 17.9. The deck's CPU a point moved from 54 to 42 ms with the load. The failure
+notes “Loop bench at ff over its time budget” and “Slow entry into the lock band at ff” give the causes.
 
 KLU and device bypass (off by default in this ngspice) were each run on the first 0.406 us of the first tt
 run's loop deck, against that run's own waveform cut at the same time:
