@@ -322,11 +322,12 @@ class Monitor(Chain):
         """Deviation that a reading at code should show, to start its legs.
 
         It comes from a line through the deviations read so far for the same pair or phase and duty change,
-        each less its own skew, or the nominal step from the one code read or from the centre code.
+        each less its own skew, or the nominal step from the one code read or from the centre code. At the
+        centre code a pair starts from its spacing in the last duty reading, as its first search does.
         """
         if kind == "pair":
             step = NOMINAL_STEP_DEG if TRIMMED[subject] == PAIR_PHASES[subject][1] else -NOMINAL_STEP_DEG
-            centre, base = SKEW_CENTRE, 1.8 * width
+            centre, base = SKEW_CENTRE, 1.8 * width + self.plain_spacings.get(subject, 90.0) - 90.0
         else:
             step, centre, base = -NOMINAL_DUTY_STEP_PCT, DUTY_CENTRE, width
         points = [(known, value - other) for (name, which, other, change), codes in self.deviations.items()
@@ -481,9 +482,14 @@ class Monitor(Chain):
     def duty_gain(self, phase="i", width=1.0):
         """Leg input difference per percent of duty in the duty pair of one phase, chop 0."""
         points = []
+        error = 0.0
         for value in (-width, width):
             changes = self._duty_settings(phase, 0, value) | code_bits(f"d{phase}", DUTY_CENTRE, DUTY_BITS)
-            reading = self.settle(changes, "duty", 0, phase, value)
+
+            # The second reading expects the duty error of the first, because its legs
+            # started 41 mV from settled at tt on the width alone.
+            reading = self.settle(changes, "duty", 0, phase, value + error)
+            error = reading.deviation - value
             points.append((50.0 + reading.deviation, reading.difference))
         return slope([p[0] for p in points], [p[1] for p in points])
 

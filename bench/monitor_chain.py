@@ -477,7 +477,8 @@ class Chain:
             elif self.loading.get(kind):
                 difference -= float(np.mean(self.loading[kind])) * residual
             self.session.log.write(f"* settle {kind} {subject} chop {chop} {expected:+.2f} run {attempt + 1}: "
-                                   f"la - lb {la - lb:.6f} V, residual {residual:.6f} V, reading {difference:.6f} V\n")
+                                   f"start {start_a:.6f} and {start_b:.6f} V, la - lb {la - lb:.6f} V, "
+                                   f"residual {residual:.6f} V ({error_a:.6f} and {error_b:.6f}), reading {difference:.6f} V\n")
 
             # The leg inputs move by a steady share of the residual (about 0.17 for a
             # pair, 0.12 for a duty), measured wherever two runs differ. The reading
@@ -531,9 +532,11 @@ class Chain:
         difference until its bracket is resolution wide.
 
         The bisection starts about half each way of centre, with its ends on a grid of resolution and a
-        power of two of it apart, so that it ends on a step of the same grid from any start. A threshold
-        outside that bracket moves its near end to the far end of the +-2 OFFSET_BOUND_V range. The mean
-        change from the start difference to the input at the clock is kept in idle_shift.
+        power of two of it apart, so that it ends on a step of the same grid from any start. An end is run
+        only when no decision inside fell on its side, because a decision of each sign bounds the threshold
+        without it. A threshold outside that bracket moves its near
+        end to the far end of the +-2 OFFSET_BOUND_V range. The mean change from the start difference to the
+        input at the clock is kept in idle_shift.
         """
         bound = 2 * OFFSET_BOUND_V
         width = resolution * 2 ** math.ceil(math.log2(round(2 * half / resolution, 6)))
@@ -547,40 +550,49 @@ class Chain:
             self.idle_shift = float(np.mean(shifts))
             return at_clock, decided
 
-        for end in (low, high):
+        def bisect(low, high):
+            while high - low > resolution * (1 + 1e-9):
+                start = (low + high) / 2
+                at_clock, decided = decide(start)
+
+                # A comparator still balanced 1.2 ns after the clock sits on its own
+                # threshold, so that input ends the bisection.
+                if decided is None:
+                    return at_clock
+                inputs.append(at_clock)
+                decisions.append(decided)
+                if decided:
+                    high = start
+                else:
+                    low = start
+            return None
+
+        balanced = bisect(low, high)
+        if balanced is not None:
+            return balanced, 0.0
+
+        # ends not bounded by a decision
+        for end, far, side in ((low, -bound, False), (high, bound, True)):
+            if side in decisions:
+                continue
             at_clock, decided = decide(end)
             if decided is None:
                 raise BenchError(f"the comparator did not resolve {at_clock * 1e3:.2f} mV")
             inputs.append(at_clock)
             decisions.append(decided)
-        if decisions == [True, True] and low > -bound:
-            low, high = -bound, low
-        elif decisions == [False, False] and high < bound:
-            low, high = high, bound
-        if decisions[0] == decisions[1]:
-            end = low if decisions[0] else high
-            at_clock, decided = decide(end)
-            inputs.append(at_clock)
-            decisions.append(decided)
-            if decided is None or decided == decisions[0]:
+            if decided == side:
+                continue
+            if end == far:
                 raise BenchError(f"the offset bracket gave decisions {decisions} at {inputs} V")
-        elif decisions != [False, True]:
-            raise BenchError(f"the offset bracket gave decisions {decisions} at {inputs} V")
-
-        while high - low > resolution * (1 + 1e-9):
-            start = (low + high) / 2
-            at_clock, decided = decide(start)
-
-            # A comparator still balanced 1.2 ns after the clock sits on its own
-            # threshold, so that input ends the bisection.
-            if decided is None:
-                return at_clock, 0.0
+            at_clock, decided = decide(far)
+            if decided is None or decided != side:
+                raise BenchError(f"the offset bracket gave decisions {decisions + [decided]} at {inputs + [at_clock]} V")
             inputs.append(at_clock)
             decisions.append(decided)
-            if decided:
-                high = start
-            else:
-                low = start
+            balanced = bisect(min(end, far), max(end, far))
+            if balanced is not None:
+                return balanced, 0.0
+            break
         low_input, high_input = threshold(inputs, decisions)
         return (low_input + high_input) / 2, (high_input - low_input) / 2
 

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -166,7 +167,7 @@ def test_threshold_bracket_finds_a_known_threshold_in_the_input_at_the_clock(thr
     bench = scripted_threshold(threshold)
     centre, half = bench.threshold_bracket(40e-3 / 256, 0.74, 1)
     assert centre == pytest.approx(threshold, abs=1e-4) and 0 < half <= 0.08e-3
-    assert len(bench.runs) == 10 and all(run[1:] == (0.74, 1) for run in bench.runs)
+    assert len(bench.runs) == 8 and all(run[1:] == (0.74, 1) for run in bench.runs)
     assert bench.idle_shift == pytest.approx(-0.0017)
 
 
@@ -177,7 +178,18 @@ def test_threshold_bracket_from_a_narrow_start_ends_on_the_same_step(threshold):
     resolution = 40e-3 / 256
     assert narrow.threshold_bracket(resolution, 0.74, 0, threshold + 0.0017 + 0.0004, 1.25e-3) == \
         pytest.approx(wide.threshold_bracket(resolution, 0.74, 0))
-    assert len(narrow.runs) == 6
+    assert len(narrow.runs) == 4
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_threshold_bracket_runs_an_end_only_when_every_decision_fell_on_one_side(side):
+    resolution = 40e-3 / 256
+    # threshold inside the lowest or highest step of a bracket from -1.25 to +1.25 mV
+    threshold = side * (1.25e-3 - resolution / 2) - 0.0017
+    bench = scripted_threshold(threshold)
+    centre, half = bench.threshold_bracket(resolution, 0.74, 0, 0.0, 1.25e-3)
+    assert centre == pytest.approx(threshold, abs=1e-4) and 0 < half <= 0.08e-3
+    assert len(bench.runs) == 5 and bench.runs[-1][0] == pytest.approx(side * 1.25e-3)
 
 
 @pytest.mark.parametrize("threshold", [0.0121, -0.0121])
@@ -185,8 +197,8 @@ def test_threshold_outside_a_narrow_start_moves_an_end_out_to_the_range(threshol
     bench = scripted_threshold(threshold)
     centre, half = bench.threshold_bracket(40e-3 / 256, 0.74, 0, 0.0, 1.25e-3)
     assert centre == pytest.approx(threshold, abs=1e-4) and 0 < half <= 0.08e-3
-    assert sorted(run[0] for run in bench.runs[:3])[0 if threshold < 0 else 2] == pytest.approx(
-        -0.02 if threshold < 0 else 0.02)
+    starts = [run[0] for run in bench.runs]
+    assert starts[4:6] == pytest.approx([math.copysign(1.25e-3, threshold), math.copysign(0.02, threshold)])
 
 
 def test_threshold_bracket_fails_outside_its_range_and_stops_on_a_balanced_comparator():
@@ -197,7 +209,7 @@ def test_threshold_bracket_fails_outside_its_range_and_stops_on_a_balanced_compa
         scripted_threshold(-0.030).threshold_bracket(resolution, None, 0, 0.0, 1.25e-3)
     bench = scripted_threshold(0.0, drift=0.0, unresolved=0.0)
     assert bench.threshold_bracket(resolution) == (pytest.approx(0.0), 0.0)
-    assert len(bench.runs) == 3
+    assert len(bench.runs) == 1
 
 
 @pytest.mark.parametrize("offset", [0.0, 0.002, -0.001])
@@ -216,7 +228,7 @@ def test_idle_thresholds_of_both_chop_states_with_drift_and_offset(offset):
     first, second = bench.idle_thresholds(40e-3 / 256, 0.74)
     assert first[0] == pytest.approx(offset + 0.0009, abs=1e-4)
     assert second[0] == pytest.approx(offset - 0.0009, abs=1e-4)
-    assert [chop for _, chop in bench.runs] == [0] * 9 + [1] * 6
+    assert [chop for _, chop in bench.runs] == [0] * 7 + [1] * 4
 
 
 def test_session_failure_pattern_takes_a_failed_transient_and_not_a_met_stop():
