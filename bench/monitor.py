@@ -481,23 +481,11 @@ class Monitor(Chain):
 
     def duty_gain(self, phase="i", width=1.0):
         """Leg input difference per percent of duty in the duty pair of one phase, chop 0."""
-        plain = [duties[PAIR_PHASES[pair].index(phase)] - 50.0 for (pair, _, change, _), (_, _, *duties)
-                 in self.spacings.items() if change == 0.0 and phase in PAIR_PHASES[pair]]
         points = []
-        expected = -width
         for value in (-width, width):
             changes = self._duty_settings(phase, 0, value) | code_bits(f"d{phase}", DUTY_CENTRE, DUTY_BITS)
-            reading = self.settle(changes, "duty", 0, phase, expected)
+            reading = self.settle(changes, "duty", 0, phase, value)
             points.append((50.0 + reading.deviation, reading.difference))
-
-            # The second reading expects the spine duty to move as far again as from the
-            # pair readings' duty to the first, because the chain moved it 1.2 % for each
-            # percent at the source at tt, and its legs started 27 to 41 mV from settled
-            # on the width alone.
-            if plain:
-                expected = 2 * float(np.mean(plain)) - reading.deviation
-            else:
-                expected = reading.deviation + 2 * width
         return slope([p[0] for p in points], [p[1] for p in points])
 
     def spacing_gain(self):

@@ -299,24 +299,6 @@ def test_expected_deviation_from_the_readings_so_far():
 
 
 
-@pytest.mark.parametrize("plain, second", [({("iq", 0.0, 0.0, 64): (90.0, 90.1, 50.7, 50.2),
-                                             ("qbi", 10.0, 0.0, 63): (90.0, 90.1, 50.1, 50.7)}, 1.92),
-                                            ({("iq", 0.0, 0.4, 64): (90.0, 90.1, 50.7, 50.6)}, 1.48)])
-def test_duty_gain_starts_its_second_reading_where_the_spine_duty_moves(plain, second):
-    bench = scripted_monitor({0: 64.0, 1: 64.0})
-    bench.spacings = plain
-    bench._duty_settings = lambda phase, chop, width: {}
-    expected = []
-
-    def settle(changes, kind, chop, subject, amount):
-        expected.append(amount)
-        deviation = 0.7 + 1.22 * (-1.0 if len(expected) == 1 else 1.0)
-        return monitor_chain.Reading(None, None, 0.041 * deviation, 0.86, deviation)
-    bench.settle = settle
-    assert bench.duty_gain("i") == pytest.approx(0.041)
-    assert expected == pytest.approx([-1.0, second])
-
-
 # CODE PREDICTION
 
 def read_monitor(per_code_deg=0.45, nulls=None):
