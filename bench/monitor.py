@@ -322,12 +322,11 @@ class Monitor(Chain):
         """Deviation that a reading at code should show, to start its legs.
 
         It comes from a line through the deviations read so far for the same pair or phase and duty change,
-        each less its own skew, or the nominal step from the one code read or from the centre code. At the
-        centre code a pair starts from its spacing in the last duty reading, as its first search does.
+        each less its own skew, or the nominal step from the one code read or from the centre code.
         """
         if kind == "pair":
             step = NOMINAL_STEP_DEG if TRIMMED[subject] == PAIR_PHASES[subject][1] else -NOMINAL_STEP_DEG
-            centre, base = SKEW_CENTRE, 1.8 * width + self.plain_spacings.get(subject, 90.0) - 90.0
+            centre, base = SKEW_CENTRE, 1.8 * width
         else:
             step, centre, base = -NOMINAL_DUTY_STEP_PCT, DUTY_CENTRE, width
         points = [(known, value - other) for (name, which, other, change), codes in self.deviations.items()

@@ -293,10 +293,6 @@ def test_expected_deviation_from_the_readings_so_far():
     assert bench._expected("pair", "iq", 40, 10.0, 0.0) == pytest.approx(0.1 - 24 * 0.4 + 10.0)
     bench.deviations = {("pair", "iq", -10.0, 0.0): {90: -0.2}}
     assert bench._expected("pair", "iq", 92, -10.0, 0.0) == pytest.approx(-0.2 + 2 * monitor.NOMINAL_STEP_DEG)
-    bench.deviations = {}
-    bench.plain_spacings = {"iq": 82.6}
-    assert bench._expected("pair", "iq", 111, -10.0, 0.0) == pytest.approx(-7.4 + 47 * monitor.NOMINAL_STEP_DEG - 10.0)
-
 
 
 # CODE PREDICTION
