@@ -534,9 +534,9 @@ class Chain:
         The bisection starts about half each way of centre, with its ends on a grid of resolution and a
         power of two of it apart, so that it ends on a step of the same grid from any start. An end is run
         only when no decision inside fell on its side, because a decision of each sign bounds the threshold
-        without it. A threshold outside that bracket moves its near
-        end to the far end of the +-2 OFFSET_BOUND_V range. The mean change from the start difference to the
-        input at the clock is kept in idle_shift.
+        without it. A threshold outside that bracket moves its near end to the far end of the +-2
+        OFFSET_BOUND_V range. The mean change from the start difference to the input at the clock is kept in
+        idle_shift.
         """
         bound = 2 * OFFSET_BOUND_V
         width = resolution * 2 ** math.ceil(math.log2(round(2 * half / resolution, 6)))
