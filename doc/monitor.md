@@ -22,7 +22,10 @@ loaded code as the logic has them.
 The threshold is bisected once in each chop state with the idle legs at the common mode of the first
 readings, down to a bracket of 0.156 mV, and the two are averaged. Chop 0 starts at +-10 mV and chop 1 at
 +-1.25 mV around the start that chop 0 predicts, both on the same grid, and a threshold outside a bracket
-widens it to +-20 mV. The idle mux holds a and b low, so these runs hold the phases too.
+widens it to +-20 mV. An end of a bracket is run only when no decision inside fell on its side, so a
+bisection takes 7 runs in chop 0 and 4 in chop 1 where the ends took 9 and 6 (one more when the threshold
+lies in an outer step), and it ends on the same step.
+The idle mux holds a and b low, so these runs hold the phases too.
 
 The step table times the rising and falling delay of the chains at every carry into bit 4, 5 or 6 and the
 first carry into bit 3, on cycles 3 and 4 after the start and at a 10 ps step. At the nominal corners the four
@@ -61,6 +64,35 @@ Each reading costs about the same, so the time is the number of runs. The search
   else of the same kind, which a sample's offsets make up to 9 codes
 - the first run of a kind from the other kind's leg offsets
 
+## Where the time goes
+
+The log of every run holds its wall time and `rusage all`. At 7a6fb6d, run alone at tt (run 12 below) and
+for sample 1 (run 13), the runs split as follows.
+
+| Runs | tt runs | tt iterations | tt wall (s) | Sample 1 runs | Sample 1 iterations |
+|---|---|---|---|---|---|
+| Readings, 6.47 ns | 35 | 79097 | 313.6 | 25 | 56207 |
+| Step table, 7.9 to 8.6 ns at 10 ps | 4 | 14701 | 52.6 | | |
+| Threshold bisection, 1.6 ns | 15 | 4491 | 37.0 | 15 | 4538 |
+| Edge runs at a code not read | 1 | 2358 | 8.0 | 2 | 4760 |
+| Leg time constant | 1 | 231 | 2.0 | 1 | 231 |
+| All | 56 | 100878 | 413.2 | 43 | 65736 |
+
+The operating points take about 1060 of those iterations in either run, so with the nodesets they are 1 %.
+A reading spends 78 % of its analysis in device evaluation. Each run takes about 1.1 s beyond its analysis
+at tt, almost all of it the `reset` that expands the kit's subcircuits again after the `alterparam` lines
+(100 `alterparam` lines take 0.12 s). That is 15 % of the bench, and 45 % of a threshold run.
+
+A search needs a settled reading at the codes on either side of its null, or at the end of its window, and
+every other code takes its decision from them. At ss and ff (runs 23 and 21) every search read exactly those
+two codes, and only the first reading of each kind and one more (the +1 % duty gain reading at ss, the first
+-10 deg reading at ff) took a second run, so 47 of the 50 runs at each are the floor of this method. At tt the
+two +-10 deg searches started 1.3 and 1.8 codes from their nulls and read a third code, because the step
+table's delay line joins four chains whose delays need not agree at one code. Sample 1 took 25 reading runs
+where its searches needed 15. The extra ones are the centre code of each duty search and a code read past the
+null from it, the first chop 1 code of each kind (whose chop shift is not known yet), the first pair search's
+start three codes from its null, and the second runs of the first reading of each kind.
+
 ## Settings tried
 
 Each was run at tt (the nodesets at ff) on the CI run's netlist against the same reading with the kept
@@ -76,11 +108,17 @@ settings, except the one-period average, which was compared with the CI run's ex
 | Operating point from gmin stepping (noopiter) | none, to every digit | 100 iterations less | replaced by nodesets |
 | Nodesets from the run before | none, to every digit (ff) | 1700 iterations less at ff | yes |
 | Threshold runs with the phases held | 1 uV at the clock | a quarter less a run | yes |
+| abstol 1e-10 in place of 1e-12 (this pass) | 0.034 mV, mean spacing 0.0009 deg | 1.5 % fewer iterations | no |
+| Second duty gain reading started from the pair readings' duty (this pass) | 0.64 mV, standing at 18 mV of residual | one run a corner | no |
+| Threshold ends run only when no decision bounds that side (this pass) | none, same bracket | 4 runs a bench | yes |
+| Settling window of 2.5 periods in place of 3 (this pass) | 1.7 to 3.6 mV, Qb-I spacing 0.21 deg (tt), 1.1 to 2.8 mV (ss) | 10 % fewer iterations | no |
 
-The tolerances are 0.3 mV of reading (0.012 deg) and 0.05 deg of spacing, and 0.02 deg for a step of the
-table. KLU stays, as in the earlier comparison with Sparse. A met `stop when` condition prints a doAnalyses
-line of its own, so that line is not taken as a failure, while a transient that gives up still fails on its
-timestep and aborted lines.
+The rows of this pass were run on this pass's netlist, the abstol row at tt on the first two codes of the I-Q
+search at skew 0, the settling window at tt and ss on those two codes, Qb-I at code 64 and the duty of I at
+code 32, and the others in whole bench runs at tt (runs 12, 15 and 18 below). The tolerances are 0.3 mV of
+reading (0.012 deg) and 0.05 deg of spacing, and 0.02 deg for a step of the table. KLU stays, as in the
+earlier comparison with Sparse. A met `stop when` condition prints a doAnalyses line of its own, so that line
+is not taken as a failure, while a transient that gives up still fails on its timestep and aborted lines.
 
 ## Model extraction
 
@@ -137,6 +175,36 @@ Every figure of runs 7 to 11 is the CI run's except these:
 
 Sample 1 kept duty codes 51 and 26 and the codes 113, 105 and 59, 51 of the CI run, and sample 6 kept 28 and
 60 and 76, 75 and 25, 24.
+
+Runs 12 to 23 are this pass's, on the clone's netlist. A sample was `bench/monitor.py` run alone with a
+header of the kit's tt_mm section and the sample's seed, which is how signoff writes one, because
+`signoff sim` takes no single sample. Sample 1 printed every figure of run 10, to the iteration. The machine
+ran other benches at a load of 3 to 9, so the CPU minutes of runs of the same work moved by up to 30 %. Runs
+14 to 18 hold cuts that were dropped again (the failure note “Monitor bench time at the floor of its runs”),
+and runs 19 to 23 hold the bench code of the final commit.
+
+| Run | Commit | Corner | Runs | Newton iterations | CPU (min) | Errors (deg) | Step (deg) |
+|---|---|---|---|---|---|---|---|
+| 12 | 7a6fb6d | tt | 56 | 100878 | 7.02 | -0.208, -0.391, -0.565 | 0.3707 |
+| 13 | 7a6fb6d | sample 1 | 43 | 65736 | 7.41 | +0.348, +1.026 | |
+| 14 | 2a8c0b0 | sample 1 | 39 | 59794 | 5.82 | +0.348, +1.026 | |
+| 15 | 2a8c0b0 | tt | 52 | 99695 | 8.22 | -0.208, -0.391, -0.565 | 0.3707 |
+| 16 | 55a02bb | ff | 50 | 116121 | 10.46 | +0.214, -0.313, -0.053 | 0.2562 |
+| 17 | 55a02bb | ss | 49 | 79726 | 8.01 | +0.274, +0.013, -0.270 | 0.5202 |
+| 18 | 55a02bb | tt | 51 | 97481 | 8.03 | -0.208, -0.391, -0.565 | 0.3707 |
+| 19 | 3565251 | sample 6 | 41 | 68712 | 5.44 | +0.775, +0.672 | |
+| 20 | e1b9ce9 | tt | 52 | 99695 | 8.06 | -0.208, -0.391, -0.565 | 0.3707 |
+| 21 | e1b9ce9 | ff | 50 | 116122 | 8.21 | +0.214, -0.313, -0.053 | 0.2562 |
+| 22 | e1b9ce9 | sample 1 | 39 | 64546 | 4.34 | +0.348, +1.026 | |
+| 23 | e1b9ce9 | ss | 50 | 81603 | 4.77 | +0.274, +0.013, -0.270 | 0.5202 |
+
+Runs 20 and 22 printed every figure of runs 12 and 13, except comp_offset_mv at tt, which moved by 1e-9 mV.
+Runs 19, 21 and 23 printed the figures of runs 11, 7 and 9 that these notes give, and run 23 every figure of
+run 17 but gain_mv_per_pct (43.65 mV/%). Each run of the final code took 4 runs fewer, all of them threshold
+runs, which is 1 to 2 % of the iterations and about 10 s of a corner or sample on this machine. The dropped
+cuts of runs 14 to 18 moved gain_mv_per_deg in sample 1 to 23.05 mV/deg and gain_mv_per_pct to 41.78, 43.68
+and 39.36 mV/% at tt, ss and ff. Runs 21 to 23 ran at a load of 2 to 3 and runs 12 and 13 at 3 to 9, which
+is most of the change of their CPU minutes.
 
 | Extraction | Commit | Corner | Runs | Newton iterations | CPU (min) | Largest change against the CI run |
 |---|---|---|---|---|---|---|
