@@ -318,4 +318,4 @@ the plan revised for them once more (V1 to V4). A test marked *not built* does n
      - The budget gives the loop at ff 30 minutes and the faults 50, and CI is held under 45 minutes before the
        ring is drawn. No CI check is gated on a time.
      - Bench times and core minutes in the CI log, read against the table. CI took 43.3 minutes in the CI
-       run of f5c6e36 and 49.2 minutes in that of 0be5a1d, with the same loop figures (``ci_time``).
+       run of f5c6e36, 49.2 minutes in that of 0be5a1d and 36.9 minutes (250.4 core minutes) in that of c05f9d0.

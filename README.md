@@ -107,30 +107,25 @@ bench, CI run).
 
 ### CPU time
 
-Wall time of each run on one core, with up to eight runs sharing the 8 cores, in the CI run, in minutes. The
-plan's budget is in brackets. The sign-off of keaquad took 41.8 minutes (2506 s, 272.5 core minutes) and the
-whole CI run 43.3 minutes (2597 s), against the 45 aimed at before the ring is drawn. The CI run of ef2370f
-took 68.2 minutes (363.2 core minutes). A second CI run, of 0be5a1d, made the same runs, with the same loop figures and rows, but
-took 49.2 minutes (2952 s, 299.8 core minutes), with the loop at ff at 42.8 minutes, so CI is not yet held
-inside 45 minutes (`ci_time` in `signoff/pending`). The loop bench at tt and ff, the model bench and the monitor bench at
-tt and ff and in three of its samples are still over their budgets, which stands in `signoff/pending`.
+Wall time of each run on one core, with up to eight runs sharing the 8 cores, in the CI run of c05f9d0, in
+minutes, with the plan's budget in brackets. The whole CI run took 36.9 minutes (2211 s) and the sign-off of
+keaquad 250.4 core minutes, against the 45 minutes aimed at before the ring is drawn. The loop bench at tt and
+ff, the model bench, and the monitor bench at tt and in four of its samples are still over their budgets after
+three recorded attempts, which stands in `signoff/pending`.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
-| loop (25, 25, 30) | 27.9 | 25.3 | 37.0 | |
-| model (12) | 14.2 | 14.5 | 16.5 | |
-| monitor (10, samples 6) | 10.2 | 8.2 | 11.0 | 5.5 to 6.5 |
-| ringtrim (6) | 3.1 | 4.0 | 4.1 | 4.1 to 4.7 |
-| osc (5) | 2.3 | 2.2 | 4.4 | |
-| logic, no corners (6) | 5.3 | | | |
-| logic fault, rerun of the logic bench | 4.7 | | | |
-| ring, kq_ring alone (1) | 0.07 | 0.07 | 0.05 | |
+| loop (25, 25, 30) | 27.0 | 23.6 | 33.7 | |
+| model (12) | 13.9 | 13.8 | 15.6 | |
+| monitor (10, samples 6) | 11.4 | 9.3 | 9.7 | 5.6 to 8.1 |
+| ringtrim (6) | 1.7 | 2.5 | 3.8 | 2.4 to 3.0 |
+| osc (5) | 2.1 | 2.0 | 3.5 | |
+| logic, no corners (6) | 1.3 | | | |
+| logic fault, rerun of the logic bench | 1.1 | | | |
 
-The loop bench's own transistor run (`loop_run_min`) took 14.6, 12.9 and 24.8 minutes at tt, ss and ff. Its
-pre-run and the model's block runs beside it took 5.9 to 6.3 minutes, and the band, gain and preset runs 5.6
-to 6.8. The loop at ff is the sign-off's longest run, and the other runs ended about when it did (the spec
-part took 37.0 minutes). The model bench's monitor extraction took 5.6, 5.2 and 6.3 of its CPU minutes at tt, ss
-and ff, and its oscillator table 3.2 at ff.
+The loop deck (`loop_run_min`) took 14.8, 12.2 and 22.3 minutes at tt, ss and ff, with the same figures as
+before. At ff it runs to 0.536 us because the filter's R and C follow the kit's corners (the failure note
+“Slow entry into the lock band at ff”).
 
 ## Tools
 
