@@ -31,6 +31,7 @@ PFD_ERRORS_S = (0.0, -10e-12, 10e-12)
 PFD_BRACKET_S = (-20e-12, 20e-12)   # run too when 0 and +-10 ps do not bracket the zero crossing
 DUTY_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 SKEW_CODES = (0, 32, 64, 96, 127)
+SETTLE_LIMIT_S = 40e-6            # the specification's lock and calibration time from cold start
 
 MONITOR_NAMES = ("leg_tau_s", "comp_offset_v", "mon_gain_v_per_deg", "mon_gain_v_per_pct",
                  "mon_pair_error_deg_chop0", "mon_pair_error_deg_chop1",
@@ -318,11 +319,13 @@ def main():
                                            filt["c3"]) for i in currents]
 
     # FIGURES
+    # The rows judge the credited window's ends and the lock point alike, because the loop locks near the
+    # middle of the window, where the local gain is highest.
     for n in DIVIDES:
-        for value in loop_rows[n]["bandwidth"]:
+        for value in loop_rows[n]["bandwidth"] + [loop_rows[n]["bandwidth_lock"]]:
             figures.append(("bandwidth_mhz", value / 1e6))
     for n in DIVIDES:
-        for value in loop_rows[n]["margin"]:
+        for value in loop_rows[n]["margin"] + [loop_rows[n]["margin_lock"]]:
             figures.append(("phase_margin_deg", value))
     for n in DIVIDES:
         figures += [("spur_dbc", value) for value in loop_rows[n]["spur"]]
@@ -423,7 +426,8 @@ def main():
                         ("model_locked", int(result["locked"])), ("model_cal_done", int(result["cal_done"])),
                         ("model_cal_fail", int(result["cal_fail"]))]
             if math.isfinite(result["settle_s"]):
-                figures.append(("settle_us", result["settle_s"] * 1e6))
+                figures += [("settle_us", result["settle_s"] * 1e6),
+                            ("settle_margin_pct", (1 - result["settle_s"] / SETTLE_LIMIT_S) * 100)]
             else:
                 gaps.append("the model did not settle within its time limit from cold start")
             figures += [("spacing_calibrated_deg", value) for value in result["spacing_deg"]]
