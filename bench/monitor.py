@@ -546,16 +546,11 @@ def main():
         figures.append(("leg_tau_ns", tau * 1e9))
 
         # Duty first, as the calibration does. A mismatch sample leaves the two
-        # chains with unequal duty, which the XOR would read as skew. The XOR's
-        # reading also moves with the pair's common duty where its narrower output
-        # pulse gets short (2.2 deg at 58 % spine duty at ss, -40 C), so the duty is
-        # trimmed at the nominal corners too. There the chains are alike, and Ib and
-        # Qb take the codes of I and Q.
-        for phase in PAIR_PHASES["iq"]:
-            figures.append((f"duty_code_{phase}", monitor.calibrate_duty(phase)))
-        if not sample:
-            monitor.duty_codes["ib"] = monitor.duty_codes["i"]
-            monitor.duty_codes["qb"] = monitor.duty_codes["q"]
+        # chains with unequal duty, which the XOR would read as skew. At the
+        # nominal corners the chains are alike and the search is left out.
+        if sample:
+            for phase in PAIR_PHASES["iq"]:
+                figures.append((f"duty_code_{phase}", monitor.calibrate_duty(phase)))
 
         # The step table comes first at the nominal corners, because its delays place
         # the nulls of the other skews.
