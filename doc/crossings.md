@@ -73,7 +73,7 @@ Three blocks missed at a crossing, and each has a failure note.
   With every duty code at 44 (a scratch run) the error was still +1.69 deg at 0 deg, because near that code
   the duty trim multiplies a duty difference by about ten and the rising and falling edges part. The duty
   trim needs the fix of W7 at this crossing as well. The legs sit at 0.55 V whatever the duty, against 0.75
-  to 0.78 V at the other crossings, for a reason not found.
+  to 0.78 V at the other crossings, because the XOR does not complete its 310 ps pulses at -40 C.
 - The comparator needs 3.4 to 3.8 ns from its clock with about 44 mV at ss_cold, and its block bench fails
   there (the note “Comparator slow at ss and -40 C”), because the low-threshold input pair has almost no
   overdrive at a 0.6 V common mode at -40 C.

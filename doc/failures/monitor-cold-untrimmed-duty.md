@@ -18,7 +18,11 @@ phases), so the error grows steeply with the pair's common duty.
 The legs' common mode sat at 0.556 V, against 0.75 to 0.78 V at the other crossings, and at 0.550 V with the
 duty trimmed (below), so it does not come from the duty. There the comparator had not decided 1.2 ns after
 its clock with 1.1 mV and 2.9 mV at its inputs, so the threshold bisection ended on its first run in each
-chop state (the note “Comparator slow at ss and -40 C”). Why the legs sit so low at ss_cold was not found.
+chop state (the note “Comparator slow at ss and -40 C”). The XOR does not complete its 310 ps pulses at ss
+and -40 C: at the centre codes its outputs peaked at 1.57 and 1.63 V and averaged 0.741 and 0.697 V, against
+0.855 V for full pulses, and the legs' minimum chop switches took another 0.1 V off (la 0.645 V). Switches
+four times as wide pulled the XOR outputs down to 0.628 and 0.580 V, so the XOR's drive sets the low common
+mode.
 
 The calibration trims every duty before any spacing, so the bench was tried with the duty search of I and Q
 at every corner (commit c2da31c). At ss_cold the search stopped on its second reading, at code 63, where
@@ -51,8 +55,8 @@ Not mended here, because the largest part of the cause is in the duty trim. Prop
   calibration does (commit c2da31c, taken out again in 51f2d25 until every duty code passes the clock).
 - `kq_comp` decides within the window at a 0.55 V common mode at ss and -40 C, and its block bench adds
   that common mode.
-- The legs' common mode at ss_cold is traced through `kq_xor` and `kq_rcleg` before the monitor bench is
-  rerun there.
+- `kq_xor` drives full-swing 310 ps pulses into the legs at ss and -40 C, and the legs' chop switches are
+  then sized so that la follows x there.
 
 ## Runs
 `signoff sim bench/crossings.toml monitor --corner ss_cold --samples 0` on 86ad4c2
@@ -60,4 +64,5 @@ Not mended here, because the largest part of the cause is in the duty trim. Prop
 `signoff sim bench/crossings_blocks.toml comp --corner ss_cold` (build/runs/comp_ss_cold), and scratch
 decks outside the tree: the monitor deck of that run with the codes at their centres and a sweep of I's duty
 code, the mux bench with the phases 90 deg apart, and a copy of the monitor bench with every duty code at
-44 (bench/monitor.py of 51f2d25 with that one change).
+44 (bench/monitor.py of 51f2d25 with that one change), and the monitor deck with the XOR outputs and legs
+saved over 40 ns, with the legs' switches as drawn and four times as wide.
