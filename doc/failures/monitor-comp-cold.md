@@ -26,6 +26,6 @@ reference cycle after the clock rises, so a decision within about 10 ns is still
 
 ## Runs
 `signoff sim bench/crossings_blocks.toml comp --corner ss_cold` (build/runs/comp_ss_cold),
-`signoff sim bench/crossings_blocks.toml monblocks --corner ss_cold` (build/runs/monblocks_ss_cold), both on
-0e332d4 and c2da31c, whose blocks and block benches are the same, and scratch decks outside the tree: the
+`signoff sim bench/crossings_blocks.toml monblocks --corner ss_cold` (build/runs/monblocks_ss_cold), the first on
+c2da31c and the second on 0e332d4, whose blocks and block benches are the same, and scratch decks outside the tree: the
 comparator bench with the stronger tail, and one decision at 0.6 V and 20 mV with di1, di2, lo1 and lo2 saved.
