@@ -21,6 +21,28 @@ def bench_times(run_folder):
     return times
 
 
+def fault_times(run_folder):
+    """[(fault, seconds, bench runs)] for each fault rerun under run_folder/faults, its seconds from the tool
+    runs in its own folder and its bench runs as bench_times gives them."""
+    faults = Path(run_folder) / "faults"
+    if not faults.is_dir():
+        return []
+    found = []
+    for folder in sorted(path for path in faults.iterdir() if path.is_dir()):
+        commands = sorted(folder.glob("*.log.cmd"))
+        if not commands:
+            raise ValueError(f"{folder} holds no command of a fault run")
+        seconds = 0.0
+        for command in commands:
+            log = command.with_suffix("")
+            if not log.exists():
+                raise ValueError(f"{command} has no log beside it")
+            seconds += log.stat().st_mtime - command.stat().st_mtime
+        runs = bench_times(folder / "run") if (folder / "run" / "spec").is_dir() else []
+        found.append((folder.name, seconds, runs))
+    return found
+
+
 def core_minutes(times):
     """Sum of the bench runs' wall times in minutes, each run on one core."""
     return sum(seconds for _, _, seconds in times) / 60
@@ -38,6 +60,20 @@ def main(argv):
     for bench, run, seconds in times:
         print(f"bench time {bench} {run}: {seconds:.0f} s")
     print(f"core minutes {Path(argv[1]).name}: {core_minutes(times):.1f}")
+
+    # FAULT RERUNS
+    try:
+        faults = fault_times(argv[1])
+    except ValueError as error:
+        print(f"fault times: {error}", file=sys.stderr)
+        return 1
+    if faults:
+        for fault, seconds, runs in faults:
+            print(f"fault time {fault}: {seconds:.0f} s")
+            for bench, run, bench_seconds in runs:
+                print(f"fault time {fault} {bench} {run}: {bench_seconds:.0f} s")
+        rerun = [run for _, _, runs in faults for run in runs]
+        print(f"core minutes {Path(argv[1]).name} with fault reruns: {core_minutes(times + rerun):.1f}")
     return 0
 
 

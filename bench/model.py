@@ -32,6 +32,7 @@ PFD_BRACKET_S = (-20e-12, 20e-12)   # run too when 0 and +-10 ps do not bracket 
 DUTY_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 SKEW_CODES = (0, 32, 64, 96, 127)
 SETTLE_LIMIT_S = 40e-6            # the specification's lock and calibration time from cold start
+COLD_START_S = 100e-6             # length of the model's cold start run
 
 MONITOR_NAMES = ("leg_tau_s", "comp_offset_v", "mon_gain_v_per_deg", "mon_gain_v_per_pct",
                  "mon_pair_error_deg_chop0", "mon_pair_error_deg_chop1",
@@ -184,7 +185,42 @@ def monitor_figures(env, work):
 
 def cold_start(params_path):
     """The model's run from reset with kq_ctrl."""
-    return model_run.cold_start(params_path, n=8, workdir=params_path.parent / "cold_start"), None
+    return model_run.cold_start(params_path, n=8, workdir=params_path.parent / "cold_start",
+                                limit_s=COLD_START_S), None
+
+
+def cold_start_figures(result):
+    """Figures and notes of a cold start. A run that never settles gets failing figures, and a result with a
+    value missing or not finite raises."""
+    try:
+        flags = [int(result[name]) for name in ("band", "gain", "locked", "cal_done", "cal_fail")]
+        settle = float(result["settle_s"])
+        spacing = [float(value) for value in result["spacing_deg"]]
+        duty = [float(value) for value in result["duty_pct"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the cold start gave a garbled result: {error!r}") from None
+    if len(spacing) != 4 or len(duty) != 4 or not all(map(math.isfinite, spacing + duty)) \
+            or math.isnan(settle) or settle <= 0:
+        raise BenchError(f"the cold start gave a garbled result: settle {settle}, spacing {spacing}, duty {duty}")
+
+    band, gain, locked, cal_done, cal_fail = flags
+    figures = [("model_band", band), ("model_gain_code", gain), ("model_locked", locked),
+               ("model_cal_done", cal_done), ("model_cal_fail", cal_fail)]
+    if math.isfinite(settle):
+        figures += [("settle_us", settle * 1e6), ("settle_margin_pct", (1 - settle / SETTLE_LIMIT_S) * 100)]
+        figures += [("spacing_calibrated_deg", value) for value in spacing]
+        figures += [("duty_calibrated_pct", value) for value in duty]
+        return figures, []
+
+    # No calibrated spacing or duty exists without a settled run, so those rows get a failing 0.
+    figures += [("settle_us", COLD_START_S * 1e6), ("settle_margin_pct", (1 - COLD_START_S / SETTLE_LIMIT_S) * 100)]
+    figures += [("spacing_calibrated_deg", 0.0)] * 4 + [("duty_calibrated_pct", 0.0)] * 4
+    notes = [f"the model did not lock and calibrate within its {COLD_START_S * 1e6:.0f} us cold start (locked "
+             f"{locked}, cal_done {cal_done} at the end), so settle_us is the run's length and "
+             "spacing_calibrated_deg and duty_calibrated_pct are printed as 0",
+             "spacing at the end of the cold start " + " ".join(f"{value:.2f}" for value in spacing)
+             + " deg, duty " + " ".join(f"{value:.2f}" for value in duty) + " %"]
+    return figures, notes
 
 
 # LOOP BENCH'S MODEL
@@ -231,6 +267,22 @@ def loop_params(env, directory, vdd, band, gain, vctrl_lock, n=8, support=None, 
     return params, figures
 
 
+# LOOP EQUATIONS
+
+def loop_figure(equation, icp, kvco, n, notes, **filt):
+    """A loop equation's value, or 0 with a note where the loop has no crossover or -3 dB point in the
+    equation's range. Pump current and gain that are not positive still raise."""
+    for name, value in (("pump current", icp), ("oscillator gain", kvco)):
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"{name} {value!r} at N = {n} is not a positive number")
+    try:
+        return equation(icp, kvco, n, **filt)
+    except ValueError as error:
+        notes.append(f"{equation.__name__} at N = {n}, {icp * 1e6:.2f} uA and {kvco / 1e6:.0f} MHz/V: {error}, "
+                     "so it is printed as 0")
+        return 0.0
+
+
 # MAIN
 
 def main():
@@ -241,7 +293,7 @@ def main():
     work = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
-    figures, gaps, notes = [], [], []
+    figures, gaps, notes, shortfalls = [], [], [], []
     lap = {}
 
     def mark(step):
@@ -311,10 +363,12 @@ def main():
     for n in DIVIDES:
         row = loop_rows[n]
         currents = [icp[n][code] for code in row["codes"]]
-        row["bandwidth"] = [loopdesign.bandwidth(i, k, n, **filt) for i in currents for k in row["kvco"]]
-        row["margin"] = [loopdesign.phase_margin(i, k, n, **filt) for i in currents for k in row["kvco"]]
-        row["bandwidth_lock"] = loopdesign.bandwidth(row["icp"], row["k_lock"], n, **filt)
-        row["margin_lock"] = loopdesign.phase_margin(row["icp"], row["k_lock"], n, **filt)
+        row["bandwidth"] = [loop_figure(loopdesign.bandwidth, i, k, n, shortfalls, **filt)
+                            for i in currents for k in row["kvco"]]
+        row["margin"] = [loop_figure(loopdesign.phase_margin, i, k, n, shortfalls, **filt)
+                         for i in currents for k in row["kvco"]]
+        row["bandwidth_lock"] = loop_figure(loopdesign.bandwidth, row["icp"], row["k_lock"], n, shortfalls, **filt)
+        row["margin_lock"] = loop_figure(loopdesign.phase_margin, row["icp"], row["k_lock"], n, shortfalls, **filt)
         row["spur"] = [loopdesign.spur_dbc(charges[0.0] * i / icp_lock, row["k_lock"], F_REF, filt["r"], filt["c"],
                                            filt["c3"]) for i in currents]
 
@@ -417,21 +471,14 @@ def main():
         write_params(params_path, params, notes)
         try:
             result, reason = cold_start(params_path)
+            if result is not None:
+                found, missed = cold_start_figures(result)
+                figures += found
+                shortfalls += missed
         except (RuntimeError, ValueError, KeyError, OSError) as error:
             result, reason = None, f"the cold start of model/run.py failed: {error}"
         if result is None:
             gaps.append(reason)
-        else:
-            figures += [("model_band", result["band"]), ("model_gain_code", result["gain"]),
-                        ("model_locked", int(result["locked"])), ("model_cal_done", int(result["cal_done"])),
-                        ("model_cal_fail", int(result["cal_fail"]))]
-            if math.isfinite(result["settle_s"]):
-                figures += [("settle_us", result["settle_s"] * 1e6),
-                            ("settle_margin_pct", (1 - result["settle_s"] / SETTLE_LIMIT_S) * 100)]
-            else:
-                gaps.append("the model did not settle within its time limit from cold start")
-            figures += [("spacing_calibrated_deg", value) for value in result["spacing_deg"]]
-            figures += [("duty_calibrated_pct", value) for value in result["duty_pct"]]
         mark("cold start")
 
     previous = 0.0
@@ -440,7 +487,7 @@ def main():
         previous = value
     figures.append(("cpu_min", previous / 60))
     show(figures)
-    for note in notes:
+    for note in notes + shortfalls:
         print(f"note: {note}", file=sys.stderr)
     if gaps:
         raise BenchError("; ".join(gaps))

@@ -29,7 +29,11 @@ DELAY_STEP_S = 10e-12
 # Every carry into bit 4, 5 or 6 and the first carry into bit 3. The four chains are alike
 # at the nominal corners, so one run times a code on each of them. Q takes 16 and 112,
 # whose falling delays give the fall-to-rise ratio.
-STEP_GROUPS = ({"q": 16, "i": 8, "ib": 32, "qb": 48}, {"q": 112, "i": 64, "ib": 80, "qb": 96})
+# A carry step is the new bit less every lower one, so a bit 0 too heavy makes it smaller.
+# The third group steps from codes already timed into odd codes, which times bit 0 alone
+# for one more run.
+STEP_GROUPS = ({"q": 16, "i": 8, "ib": 32, "qb": 48}, {"q": 112, "i": 64, "ib": 80, "qb": 96},
+               {"q": 17, "i": 65, "ib": 33, "qb": 49})
 THRESHOLD_RESOLUTION_V = 0.15625e-3  # bracket width, against 6 to 12 mV a code
 CODES_PER_SEARCH = 8
 # The skew trim moved 0.36 to 0.39 deg a code and the spacing gain was 22 to 25 mV a

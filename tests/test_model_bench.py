@@ -259,3 +259,67 @@ def test_nodeset_lines_hold_every_node_six_a_line():
     lines = blockruns.nodeset_lines(nodes).splitlines()
     assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
     assert "v(xdiv.n7)=0.7" in lines[1] and lines[0].count("v(") == 6
+
+
+# COLD START AND LOOP EQUATIONS
+
+def cold_result(**changes):
+    result = {"settle_s": 21.5e-6, "spacing_deg": [89.8, 90.1, 90.3, 89.8], "duty_pct": [50.1, 49.9, 50.2, 49.8],
+              "band": 7, "gain": 9, "cal_fail": False, "cal_done": True, "locked": True}
+    return result | changes
+
+
+def test_cold_start_figures_of_a_settled_run():
+    figures, notes = model.cold_start_figures(cold_result())
+    found = dict(figures)
+    assert found["settle_us"] == pytest.approx(21.5)
+    assert found["settle_margin_pct"] == pytest.approx((1 - 21.5 / 40) * 100)
+    assert [value for name, value in figures if name == "spacing_calibrated_deg"] == [89.8, 90.1, 90.3, 89.8]
+    assert [value for name, value in figures if name == "duty_calibrated_pct"] == [50.1, 49.9, 50.2, 49.8]
+    assert found["model_locked"] == 1 and found["model_cal_fail"] == 0
+    assert not notes
+
+
+def test_cold_start_that_never_settles_fails_its_figures():
+    figures, notes = model.cold_start_figures(cold_result(settle_s=math.inf, locked=False, cal_done=False))
+    found = dict(figures)
+    assert found["settle_us"] == pytest.approx(model.COLD_START_S * 1e6) and found["settle_us"] > 40
+    assert found["settle_margin_pct"] == pytest.approx(-150.0)
+    spacing = [value for name, value in figures if name == "spacing_calibrated_deg"]
+    duty = [value for name, value in figures if name == "duty_calibrated_pct"]
+    assert len(spacing) == 4 and all(value < 87.5 for value in spacing)
+    assert len(duty) == 4 and all(value < 49 for value in duty)
+    assert found["model_locked"] == 0 and found["model_cal_done"] == 0
+    assert any("did not lock and calibrate" in note for note in notes)
+    assert any("89.80 90.10 90.30 89.80" in note for note in notes)
+
+
+@pytest.mark.parametrize("changes", [{"spacing_deg": [89.8, 90.1, 90.3]}, {"duty_pct": [50.1, math.nan, 50.2, 49.8]},
+                                     {"settle_s": math.nan}, {"settle_s": None}, {"band": "seven"}])
+def test_cold_start_figures_refuse_a_garbled_result(changes):
+    with pytest.raises(model.BenchError):
+        model.cold_start_figures(cold_result(**changes))
+
+
+def test_cold_start_figures_refuse_a_missing_value():
+    result = cold_result()
+    del result["gain"]
+    with pytest.raises(model.BenchError):
+        model.cold_start_figures(result)
+
+
+def test_loop_figure_passes_a_value_and_fails_a_loop_without_crossover():
+    notes = []
+    filt = {"r": 7.5e3, "c": 40e-12, "c3": 1.5e-12, "delay": 6e-9}
+    margin = model.loop_figure(model.loopdesign.phase_margin, 40e-6, 500e6, 8, notes, **filt)
+    assert margin == model.loopdesign.phase_margin(40e-6, 500e6, 8, **filt) and not notes
+    # a pump of 1 fA leaves the gain below 1 down to 1 kHz
+    assert model.loop_figure(model.loopdesign.phase_margin, 1e-15, 500e6, 8, notes, **filt) == 0.0
+    assert model.loop_figure(model.loopdesign.bandwidth, 1e-15, 500e6, 8, notes, **filt) == 0.0
+    assert len(notes) == 2 and "no crossover" in notes[0] and "-3 dB" in notes[1]
+
+
+@pytest.mark.parametrize("icp, kvco", [(0.0, 500e6), (40e-6, -500e6), (math.nan, 500e6), (40e-6, math.inf)])
+def test_loop_figure_refuses_a_current_or_gain_that_is_not_positive(icp, kvco):
+    with pytest.raises(model.BenchError):
+        model.loop_figure(model.loopdesign.phase_margin, icp, kvco, 8, [], r=7.5e3, c=40e-12, c3=1.5e-12)

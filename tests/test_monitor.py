@@ -426,14 +426,20 @@ def test_step_table_known_steps_on_each_chain_and_a_lost_edge_fails():
         return 0.9e-9 + code * 2e-12 + (1e-12 if code >= 64 else 0.0) + (3e-12 if phase == "qb" else 0.0)
     bench = delay_monitor(delay_at)
     steps = bench.step_table()
-    assert len(bench.stops) == 4
-    assert sorted(steps) == [8, 16, 32, 48, 64, 80, 96, 112]
+    assert len(bench.stops) == 5
+    assert sorted(steps) == [8, 16, 17, 32, 33, 48, 49, 64, 65, 80, 96, 112]
+    assert steps[17] == pytest.approx(2e-12, abs=1e-13) and steps[65] == pytest.approx(2e-12, abs=1e-13)
     assert steps[8] == pytest.approx(2e-12, abs=1e-13) and steps[64] == pytest.approx(3e-12, abs=1e-13)
     assert steps[48] == pytest.approx(2e-12, abs=1e-13) and steps[96] == pytest.approx(2e-12, abs=1e-13)
     assert bench.delays[("q", 16)][1] is not None and bench.delays[("q", 112)][1] is not None
     # A step of the other sign keeps its sign, so the bench's largest magnitude sees it.
     falling = delay_monitor(lambda phase, code: 0.9e-9 + code * 2e-12 - (4e-12 if code == 80 else 0.0))
     assert falling.step_table()[80] == pytest.approx(-2e-12, abs=1e-13)
+    # Bit 0 at twice its weight shows in the odd codes and takes the carries to zero.
+    heavy = delay_monitor(lambda phase, code: 0.9e-9 + code * 2e-12 + (2e-12 if code % 2 else 0.0))
+    steps = heavy.step_table()
+    assert [steps[code] for code in (17, 33, 49, 65)] == pytest.approx([4e-12] * 4, abs=1e-13)
+    assert [steps[code] for code in (8, 16, 64, 112)] == pytest.approx([0.0] * 4, abs=1e-13)
     short = delay_monitor(lambda phase, code: 0.9e-9 if code < 100 else 2.5e-9)
     short.delays_at({"q": 99})
     with pytest.raises(ValueError):

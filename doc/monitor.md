@@ -30,7 +30,10 @@ The idle mux holds a and b low, so these runs hold the phases too.
 The step table times the rising and falling delay of the chains at every carry into bit 4, 5 or 6 and the
 first carry into bit 3, on cycles 3 and 4 after the start and at a 10 ps step. At the nominal corners the four
 chains are alike, so each run sets one code on each chain (Q takes 16 and 112 for the fall-to-rise ratio),
-and the table takes four runs. It runs first, because its delays place the nulls of the other skews.
+and the table takes four runs. A carry step is the new bit less all the lower ones, so a lowest bit of the
+wrong weight moves the carries the other way and can hide in them. A fifth run therefore steps into 17, 33,
+49 and 65 from codes the carries have already timed, which gives bit 0 alone. The table runs first, because
+its delays place the nulls of the other skews.
 
 | Row | Figure | Limit |
 |---|---|---|
