@@ -288,6 +288,15 @@ for its step comparison. It runs the support, pump currents, PFD and pump transf
 divider and capacitance runs at the loop's band, gain code and corrected preset. `tb_step` reads one band, so
 only that band is swept, at vss and every window point, and its curve stands in every band's line.
 
+### A design that misses
+
+A design that simulates but performs badly still gets every figure, so that its rows fail rather than the
+bench. A loop equation without a crossover or a -3 dB point between 1 kHz and 1 GHz prints that figure as 0.
+A cold start that has not locked and calibrated within its 100 us prints settle_us as the run's length,
+and spacing_calibrated_deg and duty_calibrated_pct as 0, with the spacing and duty at the end of the run in a
+note. A block or monitor run that fails, and a cold start that fails or prints a garbled result, still stop
+the bench with an error.
+
 ### Results
 
 The table gives the figures of `signoff sim signoff/keaquad.toml model --corner C` at commit 4f63ede, each
