@@ -12,11 +12,12 @@ an even code into an odd one, where bit 0 acts alone.
 
 ## Fix
 A fifth run of the table steps into 17, 33, 49 and 65 from 16, 32, 48 and 64, which the carries have
-already timed, so bit 0 is read on every chain for one more run. With the fault the table reads 2.85 ps
-(0.82 deg) into code 17 at tt. On the healthy design bit 0 reads 1.33 to 1.43 ps at tt, a little above the
-carries, so the table's largest step at tt rose from 0.371 to 0.411 deg.
+already timed, so bit 0 is read on every chain for one more run. With the fault, step_deg reads 0.819,
+0.987 and 0.660 deg at tt, ss and ff against 0.6. On the healthy design bit 0 reads 1.33 to 1.43 ps at tt,
+a little above the carries, so step_deg at tt rose from 0.371 to 0.411 deg. It reads 0.520 deg at ss,
+still a carry, and 0.352 deg at ff, now bit 0 against 0.256 for the largest carry.
 
 ## Run
-Monitor bench at tt (`signoff sim`, no samples) on the sources of 955f1c9 with the fault's patch
-(`tests/faults/skew_trim_lsb_double.patch`, 0.82 deg) and without it (0.411 deg), and on 86ad4c2, before
-the fifth run (0.371 deg). The delays are in each run's `monitor.log`.
+Monitor bench at tt, ss and ff (`signoff sim`, no samples) on the sources of 955f1c9, with the fault's patch
+(`tests/faults/skew_trim_lsb_double.patch`) and without it, and at tt on 86ad4c2, before the fifth run
+(0.371 deg). The delays are in each run's `monitor.log`.
