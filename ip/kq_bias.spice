@@ -30,14 +30,14 @@ XRD2 rd1 vref vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRD3 vref rd3 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRD4 rd3 rdx vss sky130_fd_pr__res_high_po w=0.35 l=100
 XMSD rdx en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 0.5 kOhm, 0.25 % of the lower leg
-XMAT at nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2.5 uA tail from MN1 slews XCC ag cz sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF Miller capacitor splits the gate and vr poles
+XMAT at nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2.5 uA tail from MN1
+XCC ag cz sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF Miller capacitor splits the gate and vr poles
 XRZ cz vr vss sky130_fd_pr__res_high_po w=1.41 l=43.2 $ 10 kOhm, near 1/gm of XMPS, moves the Miller zero off the right half plane
 XMA1 ad vr at vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, low offset
 XMA2 ag vref at vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMA1
 XMA3 ad ad vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA4 ag ad vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMA3
 XMPS vr ag vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pass device, 5 uA into RCP, small gate load on ag
-XCC ag vr sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF Miller capacitor splits the gate and vr poles
 XRCP1 vr rc1 vss sky130_fd_pr__res_high_po w=1.41 l=195.5 $ four units of about 44 kOhm, 1.41 um wide like the filter
 XRCP2 rc1 rc2 vss sky130_fd_pr__res_high_po w=1.41 l=195.5
 XRCP3 rc2 rc3 vss sky130_fd_pr__res_high_po w=1.41 l=195.5
