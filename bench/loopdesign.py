@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 
 # LOOP TARGET
-# Icp * Kvco / N in A Hz/V, which with the filter below gives about 3 MHz of crossover.
-LOOP_CONSTANT = 40e-6 * 500e6 / 8
+# Icp * Kvco / N in A Hz/V. With the filter below it centres the bandwidth between the credited window's
+# ends, where the local gain is 0.7 of the secant, and the lock points, where it reaches 1.25.
+LOOP_CONSTANT = 43.2e-6 * 500e6 / 8
 F_REF = 100e6
 EXTRA_DELAY_S = 1e-9
 
