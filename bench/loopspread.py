@@ -16,6 +16,7 @@ PER_N = ("gain_code", "gain_code_low", "gain_code_high", "band", "kvco_secant_mh
 PARAMS = ("filter_r_ohm", "filter_c_f", "filter_c3_f", "pfd_delay_s", "div_delay_s", "fref_hz")
 AGREEMENT = 0.01   # recomputed lock bandwidth against the bench's own
 UNIT_A = 5e-6      # pump unit at gain 1
+PRESET_SPACING_V = 0.388   # gain presets' spacing that kq_ctrl's target assumes, hold block bench at tt
 
 
 def read_figures(path):
@@ -52,7 +53,7 @@ def one(figures, name):
 
 
 def spread(figures, params, logic, scale=1.0):
-    """One row a N: the factors whose product is the loop gain Icp K R / N over loopdesign's target at R_FILTER.
+    """One row a N: the factors whose product is the loop gain Icp K R / N over the logic's target at R_FILTER.
 
     unit is the pump current at the picked code over the logic's pump table at 5 uA a unit, step the logic's
     product of table and count slope over its target (the code's step and the count's resolution), presets
@@ -72,7 +73,6 @@ def spread(figures, params, logic, scale=1.0):
     filt = {"r": r, "c": c, "c3": c3, "delay": delay}
     count = logic["GAIN_COUNT_CYCLES"]
     spacing = presets[2] - presets[0]
-    design_spacing = UNIT_A * f_ref * logic["LOOP_TARGET"] / (64 * count * loopdesign.LOOP_CONSTANT)
     rows = []
     for n in DIVIDES:
         got = {name: one(figures, f"{name}_n{n}") for name in PER_N}
@@ -99,7 +99,7 @@ def spread(figures, params, logic, scale=1.0):
                      "secant_mhz_per_v": secant / 1e6,
                      "unit": icp[codes[1]] / (units[codes[1]] / 64 * n * UNIT_A),
                      "step": [units[code] * slope / logic["LOOP_TARGET"] for code in codes],
-                     "presets": design_spacing / spacing, "r": r / loopdesign.R_FILTER,
+                     "presets": PRESET_SPACING_V / spacing, "r": r / loopdesign.R_FILTER,
                      "local": [k / secant for k in ends] + [lock / secant],
                      "bandwidth_ends_mhz": [b / 1e6 for b in bandwidths],
                      "bandwidth_lock_mhz": lock_bandwidth / 1e6, "margin_ends_deg": margins,
@@ -126,11 +126,12 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", help="model bench run folders (spec/model/CORNER) holding command.log "
                         "and model_params.txt")
     parser.add_argument("--scale", type=float, default=1.0, help="factor on every pump current")
+    parser.add_argument("--rtl", default=str(loopdesign.LOGIC), help="kq_ctrl.sv whose loop target the runs used")
     args = parser.parse_args(argv)
     print("| Run | N | Band, code (range) | Icp (uA) | Unit | Presets | R | Icp R | Step (range) | Local, ends and lock | "
           "Bandwidth, ends and lock (MHz) | Worst margin (deg) |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|")
-    logic = loopdesign.logic_constants()
+    logic = loopdesign.logic_constants(args.rtl)
     for run in args.runs:
         folder = Path(run)
         rows = spread(read_figures(folder / "command.log"), read_params(folder / "model_params.txt"), logic,

@@ -15,7 +15,7 @@ SECANT = 600e6
 
 
 def design_spacing():
-    return loopspread.UNIT_A * F_REF * LOGIC["LOOP_TARGET"] / (64 * LOGIC["GAIN_COUNT_CYCLES"] * loopdesign.LOOP_CONSTANT)
+    return loopspread.PRESET_SPACING_V
 
 
 def case(unit=1.0, spacing_factor=1.0, r=7.5e3, ends=(0.7, 0.8), lock=1.2):
