@@ -90,6 +90,9 @@ def spread(figures, params, logic, scale=1.0):
         margins = [loopdesign.phase_margin(icp[code], k, n, **filt) for code in codes[::2] for k in ends]
         lock_bandwidth = loopdesign.bandwidth(icp[codes[1]], lock, n, **filt)
         lock_margin = loopdesign.phase_margin(icp[codes[1]], lock, n, **filt)
+        # A count one off moves the code within its range, and the loop can lock with any of them.
+        top_bandwidth = loopdesign.bandwidth(icp[codes[2]], lock, n, **filt)
+        top_margin = loopdesign.phase_margin(icp[codes[2]], lock, n, **filt)
         if scale == 1.0 and abs(lock_bandwidth / 1e6 / got["bandwidth_lock_mhz"] - 1) > AGREEMENT:
             raise ValueError(f"lock bandwidth at N = {n} recomputes to {lock_bandwidth / 1e6:.3f} MHz against the "
                              f"bench's {got['bandwidth_lock_mhz']:.3f}")
@@ -103,7 +106,8 @@ def spread(figures, params, logic, scale=1.0):
                      "local": [k / secant for k in ends] + [lock / secant],
                      "bandwidth_ends_mhz": [b / 1e6 for b in bandwidths],
                      "bandwidth_lock_mhz": lock_bandwidth / 1e6, "margin_ends_deg": margins,
-                     "margin_lock_deg": lock_margin})
+                     "margin_lock_deg": lock_margin, "bandwidth_lock_top_mhz": top_bandwidth / 1e6,
+                     "margin_lock_top_deg": top_margin})
     return rows
 
 
@@ -117,7 +121,8 @@ def markdown(label, rows):
             f"{row['icp_ua']:.1f} | {row['unit']:.3f} | {row['presets']:.3f} | {row['r']:.3f} | {icp_r:.3f} | "
             f"{step[1]:.3f} ({step[0]:.3f} to {step[2]:.3f}) | {min(row['local'][:2]):.2f}, {row['local'][2]:.2f} | "
             f"{min(row['bandwidth_ends_mhz']):.2f} to {max(row['bandwidth_ends_mhz']):.2f}, "
-            f"{row['bandwidth_lock_mhz']:.2f} | {min(row['margin_ends_deg'] + [row['margin_lock_deg']]):.1f} |")
+            f"{row['bandwidth_lock_mhz']:.2f} ({row['bandwidth_lock_top_mhz']:.2f}) | "
+            f"{min(row['margin_ends_deg'] + [row['margin_lock_deg'], row['margin_lock_top_deg']]):.1f} |")
     return lines
 
 
@@ -129,7 +134,7 @@ def main(argv=None):
     parser.add_argument("--rtl", default=str(loopdesign.LOGIC), help="kq_ctrl.sv whose loop target the runs used")
     args = parser.parse_args(argv)
     print("| Run | N | Band, code (range) | Icp (uA) | Unit | Presets | R | Icp R | Step (range) | Local, ends and lock | "
-          "Bandwidth, ends and lock (MHz) | Worst margin (deg) |")
+          "Bandwidth, ends and lock (top code) (MHz) | Worst margin (deg) |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|")
     logic = loopdesign.logic_constants(args.rtl)
     for run in args.runs:

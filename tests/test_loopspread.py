@@ -76,6 +76,13 @@ def test_worst_window_end_in_either_order():
     assert "| 0.70, 1.20 |" in low_first[0]
 
 
+def test_lock_at_the_top_code_of_the_range():
+    row = loopspread.spread(*case(), LOGIC)[1]
+    ratio = LOGIC["units"][CODE + 1] / LOGIC["units"][CODE]
+    assert row["bandwidth_lock_top_mhz"] > row["bandwidth_lock_mhz"] * (1 + (ratio - 1) / 2)
+    assert row["margin_lock_top_deg"] < row["margin_lock_deg"]
+
+
 def test_bench_lock_bandwidth_disagreeing_fails():
     figures, params = case()
     figures["bandwidth_lock_mhz_n7"] = [figures["bandwidth_lock_mhz_n7"][0] * 1.05]
