@@ -24,8 +24,8 @@ MAX_PROCESSES = 4         # builds and runs at once, since the sign-off counts t
 
 FREF_HZ = 100e6
 GAIN_WINDOW = 64          # reference cycles of a gain count
-LOOP_TARGET = 43.2e-6 * 500e6 / 8
-LOGIC_PRESET_STEP_V = 0.388  # gain presets' spacing that kq_ctrl assumes, hold block bench at tt
+LOOP_TARGET = 40e-6 * 500e6 / 8
+FILTER_R_OHM = 7.5e3      # drawn filter resistor, at which the loop target holds
 TRIM_MARGIN_DEG = 3.0     # injected skew beyond the end of the trim
 DUTY_MARGIN_PCT = 2.0     # injected duty error beyond the end of the trim
 LOCK_MARGIN_V = 0.02      # count resolution at the gain presets
@@ -137,34 +137,46 @@ def gain_count_step(params, band, n):
     return (band_hz(params, band, high) - band_hz(params, band, low)) / n / FREF_HZ * GAIN_WINDOW
 
 
+def loop_currents(params, n):
+    """Pump currents times the filter resistor over its drawn value. The pump unit follows vdd / R, and the
+    loop's gain goes as Icp R, so this is the current that the loop target is held to."""
+    resistor = need(params, "filter_r_ohm", 1)[0]
+    if not resistor > 0:
+        raise BenchError(f"filter_r_ohm is not positive: {resistor}")
+    return [current * resistor / FILTER_R_OHM for current in need(params, f"icp_a_n{n}", 16)]
+
+
 def nearest_gain_code(params, n, kvco):
-    """Gain code whose Icp Kvco / N lies nearest the loop target on a log scale."""
+    """Gain code whose Icp Kvco R / N lies nearest the loop target at the drawn R on a log scale."""
     if kvco <= 0:
         raise BenchError("the oscillator gain between the gain presets is not positive")
-    currents = need(params, f"icp_a_n{n}", 16)
+    currents = loop_currents(params, n)
     distances = [abs(math.log(current * kvco / n / LOOP_TARGET)) for current in currents]
     return distances.index(min(distances))
 
 
 def gain_codes_within_count(params, band, n):
     """Codes that the logic picks from a count difference one count off either way, and the code for the
-    exact gain. The logic converts counts to Kvco with the typical preset spacing, whatever the corner."""
+    exact gain. The logic converts counts to Kvco with the typical preset spacing, but the pump unit follows
+    vdd as the presets' spacing does and the two cancel, so the counts are read here with the measured
+    spacing."""
     step = gain_count_step(params, band, n)
+    low, _, high = need(params, "preset_v", 3)
     codes = set()
     for k in range(-20, 21):
         counts = step + k / 20.0
         if counts > 0:
-            codes.add(nearest_gain_code(params, n, counts * n * FREF_HZ / GAIN_WINDOW / LOGIC_PRESET_STEP_V))
-    low, _, high = need(params, "preset_v", 3)
+            codes.add(nearest_gain_code(params, n, counts * n * FREF_HZ / GAIN_WINDOW / (high - low)))
     exact = nearest_gain_code(params, n, step * n * FREF_HZ / GAIN_WINDOW / (high - low))
     return codes, exact
 
 
 def loop_constant_error(params, band, n, code):
-    """Icp Kvco / N with the chosen code and the secant between the presets, against the target."""
+    """Icp Kvco R / N with the chosen code and the secant between the presets, against the target at the
+    drawn R."""
     low, _, high = need(params, "preset_v", 3)
     kvco = (band_hz(params, band, high) - band_hz(params, band, low)) / (high - low)
-    return need(params, f"icp_a_n{n}", 16)[code] * kvco / n / LOOP_TARGET - 1.0
+    return loop_currents(params, n)[code] * kvco / n / LOOP_TARGET - 1.0
 
 
 def trim_ends(params):

@@ -704,7 +704,8 @@ def main():
                                                   + [(support_and_pump, env, blocks)])
     estimate, slope = tuning_point(voltages, [frequency for frequency, _ in tuning], target)
     currents = {code: sum(pump_table[(N_DIV - 6, code)]) / 2 for code in range(1 << width)}
-    gain = loopdesign.gain_code(currents, kvco, N_DIV)
+    # The code that the sequencer's counts give, which sees Kvco only and not the pump's unit current
+    gain = loopdesign.counted_gain_code(f_low, f_high, N_DIV, loopdesign.logic_constants())
     lap("presets, tuning runs and pump table")
 
     # Without the skew trims, spine buffers and monitor that the core hangs on the phases, these runs read

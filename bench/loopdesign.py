@@ -7,9 +7,8 @@ from pathlib import Path
 import numpy as np
 
 # LOOP TARGET
-# Icp * Kvco / N in A Hz/V. With the filter below it centres the bandwidth between the credited window's
-# ends, where the local gain is 0.7 of the secant, and the lock points, where it reaches 1.25.
-LOOP_CONSTANT = 43.2e-6 * 500e6 / 8
+# Icp * Kvco / N in A Hz/V, which with the filter below gives about 3 MHz of crossover.
+LOOP_CONSTANT = 40e-6 * 500e6 / 8
 F_REF = 100e6
 EXTRA_DELAY_S = 1e-9
 
@@ -266,3 +265,10 @@ def logic_gain_code(slope, logic):
     lowest code on a tie."""
     errors = [abs(units * slope - logic["LOOP_TARGET"]) for units in logic["units"]]
     return errors.index(min(errors))
+
+
+def counted_gain_code(f_low, f_high, n, logic):
+    """The code that kq_ctrl sets from its two gain counts with the ring at f_low and f_high."""
+    low = fb_count(f_low, n, logic["GAIN_COUNT_CYCLES"])
+    high = fb_count(f_high, n, logic["GAIN_COUNT_CYCLES"])
+    return logic_gain_code((high - low) * n if high > low else 0, logic)

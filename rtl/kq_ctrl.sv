@@ -74,9 +74,9 @@ module kq_ctrl (
     endcase
   endfunction
 
-  // Icp Kvco / N = 43.2 uA x 500 MHz/V / 8, with Kvco read over 64 cycles at presets 0.388 V apart
+  // Icp Kvco / N = 40 uA x 500 MHz/V / 8, with Kvco read over 64 cycles at presets 0.388 V apart
   // (hold block bench at tt).
-  localparam logic [17:0] LOOP_TARGET = 18'd8576;
+  localparam logic [17:0] LOOP_TARGET = 18'd7941;
 
   localparam logic [1:0] PRESET_MIDDLE = 2'b00;
   localparam logic [1:0] PRESET_LOW    = 2'b01;

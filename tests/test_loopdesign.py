@@ -267,3 +267,16 @@ def test_search_refuses_short_tables():
         loopdesign.logic_start(middle[:15], low, high, 8, LOGIC)
     with pytest.raises(ValueError):
         loopdesign.logic_start(middle, low, [float("nan")] + high[1:], 8, LOGIC)
+
+
+def test_counted_gain_code_from_the_presets_frequencies():
+    units = [40, 44, 47, 50, 55, 59, 63, 68, 73, 79, 85, 91, 99, 107, 115, 123]
+    logic = {"LOOP_TARGET": 7941, "units": units, "GAIN_COUNT_CYCLES": 64}
+    # N = 8: 750 and 850 MHz read 60 and 68 counts, a slope of 64, and 123 x 64 = 7872 is nearest
+    assert loopdesign.counted_gain_code(750e6, 850e6, 8, logic) == 15
+    # N = 7: 700 and 897 MHz read 64 and 82 counts, a slope of 126, and 63 x 126 = 7938 is nearest
+    assert loopdesign.counted_gain_code(700e6, 897e6, 7, logic) == 6
+    # the same frequencies at N = 6 read 74 and 95 counts, a slope of 126 again
+    assert loopdesign.counted_gain_code(700e6, 897e6, 6, logic) == 6
+    # presets swapped: no slope, code 0
+    assert loopdesign.counted_gain_code(897e6, 700e6, 7, logic) == 0

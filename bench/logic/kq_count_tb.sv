@@ -86,14 +86,14 @@ module kq_count_tb;
     return current_ua[code] / 40.0;
   endfunction
 
-  // Nearest code on a log scale to Icp Kvco / N = 43.2 uA x 500 MHz/V / 8, Kvco given or read from two counts
+  // Nearest code on a log scale to Icp Kvco / N = 40 uA x 500 MHz/V / 8, Kvco given or read from two counts
   function automatic int best_code(input real kvco_hz_per_v);
     int best;
     real error, best_error;
     best = 0;
     best_error = 1e9;
     for (int code = 0; code < 16; code++) begin
-      error = $ln(5e-6 * pump_units(code) * kvco_hz_per_v / 2700.0);
+      error = $ln(5e-6 * pump_units(code) * kvco_hz_per_v / 2500.0);
       if (error < 0.0) error = -error;
       if (error < best_error) begin
         best_error = error;
@@ -181,7 +181,7 @@ module kq_count_tb;
     best_distance = 1e18;
     for (int code = 0; code < 16; code++) begin
       units = $floor(pump_units(code) * 64.0 + 0.5);
-      distance = units * slope - 8576.0;
+      distance = units * slope - 7941.0;
       if (distance < 0.0) distance = -distance;
       if (distance < best_distance) begin
         best_distance = distance;
