@@ -24,7 +24,7 @@ MAX_PROCESSES = 4         # builds and runs at once, since the sign-off counts t
 
 FREF_HZ = 100e6
 GAIN_WINDOW = 64          # reference cycles of a gain count
-LOOP_TARGET = 40e-6 * 500e6 / 8
+LOOP_TARGET = 43.2e-6 * 500e6 / 8   # the pump unit is 1.08 of the 5 uA that kq_ctrl's table counts in
 FILTER_R_OHM = 7.5e3      # drawn filter resistor, at which the loop target holds
 TRIM_MARGIN_DEG = 3.0     # injected skew beyond the end of the trim
 DUTY_MARGIN_PCT = 2.0     # injected duty error beyond the end of the trim

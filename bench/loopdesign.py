@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 
 # LOOP TARGET
-# Icp * Kvco / N in A Hz/V, which with the filter below gives about 3 MHz of crossover.
-LOOP_CONSTANT = 40e-6 * 500e6 / 8
+# Icp * Kvco / N in A Hz/V, which with the filter below gives about 3.1 MHz of crossover. The pump unit is 1.08
+# of the 5 uA that kq_ctrl's table counts in, which centres the bandwidth between the credited window's ends
+# and the lock points.
+LOOP_CONSTANT = 43.2e-6 * 500e6 / 8
 F_REF = 100e6
 EXTRA_DELAY_S = 1e-9
 

@@ -21,7 +21,7 @@ XMNB nbb nbb vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=0.87 as=1.16 pd=7.7
 XMC6 pc nbb vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ copy of MNB
 XMC5 xc nbb vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ five units
 XSC5 pc g3 xc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPC pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ one pump unit, 5 uA at gain 1
+XMPC pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=11.1 l=2 nf=2 ad=1.61 as=3.22 pd=11.68 ps=23.36 $ 11.1/12 of a pump unit, so a unit carries 5.4 uA at gain 1, 1.08 of the logic's table
 
 * SINK REFERENCE
 XMPR nd pc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ copy of MPC

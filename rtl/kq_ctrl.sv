@@ -74,8 +74,8 @@ module kq_ctrl (
     endcase
   endfunction
 
-  // Icp Kvco / N = 40 uA x 500 MHz/V / 8, with Kvco read over 64 cycles at presets 0.388 V apart
-  // (hold block bench at tt).
+  // Icp Kvco / N = 40 uA x 500 MHz/V / 8 in the table's 5 uA units, with Kvco read over 64 cycles at
+  // presets 0.388 V apart (hold block bench at tt). kq_cp's unit is 1.08 of that.
   localparam logic [17:0] LOOP_TARGET = 18'd7941;
 
   localparam logic [1:0] PRESET_MIDDLE = 2'b00;
