@@ -9,6 +9,8 @@ import logic  # noqa: E402
 
 UNITS = [(12 + code % 4) / 19 * (19 / 14 if (code // 4) % 2 else 1) * (11 / 6 if code >= 8 else 1)
          for code in range(16)]
+# Pump unit at the loop target's own scale, so that the codes worked out at 40 uA x 500 MHz/V / 8 hold
+UNIT_A = 5e-6 * logic.LOOP_TARGET / (40e-6 * 500e6 / 8)
 
 
 def small_params(tmp_path, extra=""):
@@ -18,7 +20,7 @@ def small_params(tmp_path, extra=""):
         "vctrl_points_v 0.0 0.6 1.4",
         "preset_v 0.8 0.9 1.2",
         "band_freq_hz_3 300e6 700e6 900e6",
-        "icp_a_n8 " + " ".join(f"{8 * 5e-6 * unit:.6e}" for unit in UNITS),
+        "icp_a_n8 " + " ".join(f"{8 * UNIT_A * unit:.6e}" for unit in UNITS),
         "filter_r_ohm 7500",
         "skew_delay_s " + " ".join(f"{(code - 64) * 1e-12:.3e}" for code in range(128)),
         "duty_shift_pct " + " ".join(f"{(code - 32) * 0.25:.3f}" for code in range(64)),
@@ -96,7 +98,7 @@ def test_gain_codes_within_one_count(tmp_path):
 
 def test_loop_constant_error_known_answer(tmp_path):
     params = logic.parse_params(small_params(tmp_path))
-    # 250 MHz/V with code 15 (1.964 units, 78.6 uA at N = 8) against 40 uA x 500 MHz/V
+    # 250 MHz/V with code 15 (1.964 units at N = 8) against the loop target at 500 MHz/V
     assert logic.loop_constant_error(params, 3, 8, 15) == pytest.approx(UNITS[15] * 250 / 500 - 1, rel=1e-3)
     assert logic.loop_constant_error(params, 3, 8, 6) == pytest.approx(-0.5, abs=1e-3)
 
