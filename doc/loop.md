@@ -3,20 +3,127 @@
 ## Loop
 
 The loop is a type-II charge-pump PLL with a passive R-C-C3 filter. We hold the loop constant
-Icp Kvco / N at 2500 A Hz/V, which with the filter below puts the crossover near 2.9 MHz, the closed-loop
-bandwidth near 4.6 MHz and the phase margin near 64 deg with half a reference period and 1 ns of delay in the
+Icp Kvco / N at 2700 A Hz/V, which with the filter below puts the crossover near 3.1 MHz, the closed-loop
+bandwidth near 5.1 MHz and the phase margin near 64 deg with half a reference period and 1 ns of delay in the
 loop. The equations are in `bench/loopdesign.py`.
 
 | Part | Value |
 |---|---|
 | R (res_high_po) | 7.5 kOhm |
 | C, C3 (cap_mim_m3_1) | 40 pF, 1.2 pF |
-| Pump unit | N x 5 uA, gain codes 0 to 15 from 0.63 to 1.92 of it |
+| Pump unit | N x 5.4 uA at tt, following vdd / R (see Pump reference), gain codes 0 to 15 from 0.63 to 1.92 of it |
 
 The pump current scales with N, and the gain code takes out the oscillator's gain at the chosen band and
-corner. The sequencer sets the code from the secant gain between the low and high presets: the code whose
-measured Icp times that gain over N lies nearest the target on a log scale. The model bench picks the band
-and the code the same way.
+corner. The sequencer sets the code from the two gain counts and its table of pump units at tt (see the
+logic notes), so the code sees Kvco and nothing else. The model bench picks the band and the code the same
+way, and so does the loop bench from its own oscillator runs at the two presets.
+
+## Pump reference
+
+The pump's unit current is drawn from a voltage across a resistor of the filter's kind, so that Icp R, which
+the gain code cannot see, holds over the resistor's corner and temperature. In kq_bias an amplifier forces
+vdd / 2, taken from a divider of four equal res_high_po units, across RCP through a PMOS pass device, and a
+copy of the pass device gives `ib_cp`. RCP is four units of about 44 kOhm of res_high_po at the filter's
+width of 1.41 um, so its corner and temperature coefficient are the filter's own. `ib_cp` is 5.0 uA at tt,
+4.0 uA at ss and 6.3 uA at ff, and kq_cp's unit carries 1.08 of it (see below). The beta multiplier now only
+biases the amplifier's 2.5 uA tail, and its spread no longer reaches the loop.
+
+Icp R still follows vdd. The gain counts read Kvco times the presets' spacing, which kq_vhold also takes
+from vdd, so the code steps up at low vdd by as much as the unit falls, and the two cancel in the loop gain.
+
+| Item | Value |
+|---|---|
+| Divider | four res_high_po units of about 100 kOhm, w = 0.35 um, switched off with en |
+| RCP | four res_high_po units of about 44 kOhm, w = 1.41 um |
+| Amplifier | NMOS pair w = 4 l = 1, PMOS mirror load, 2.5 uA tail from the beta multiplier |
+| Pass device and copy | PMOS w = 16 l = 2, gate held at vdd while disabled |
+| Compensation | 0.5 pF Miller capacitor with a 10 kOhm zero resistor |
+| Start from enable to 1 % | 0.46 to 1.36 us (the slowest at ss, 1.71 V, -40 C) |
+| Loop gain | 58.5 to 63.1 dB, unity at 3.5 to 8.3 MHz, 52.3 to 74.4 deg of phase margin |
+| Offset of vr against vref | under 0.6 mV |
+
+The start and offset come from the block bench `cpref` (enable step, then a 20 mV supply step) at tt, ss, ff
+and the four crossings on commit 1ae5064. The loop gain was read once from a copy of kq_bias with the loop
+broken at XMA1's gate, which is not kept. Before the pump reference existed the bias settled within 0.4 to
+0.55 us, and kq_ctrl waits 1.5 us, so the settle time from cold start does not move.
+
+### Spread of the loop gain
+
+The loop gain Icp K R / N over its target at 7.5 kOhm is the product of five factors, which
+`bench/loopspread.py` reads from a model bench run's figures and parameter file:
+- unit, the pump current at the picked code over the logic's pump table at 5 uA a unit
+- presets, the 0.388 V spacing that the logic's target assumes over the measured spacing
+- R, the filter's resistor over 7.5 kOhm
+- step, the logic's product of pump table and count slope over its target, which carries the code's step and
+  the count's resolution
+- local, the local gain over the secant, 0.7 at the credited window's ends and higher at the lock points
+
+The first three are what the gain code does not see, and their product is given as Icp R below. N enters
+only through the step, since the code is set for each N. The bandwidths are at the window's ends with the
+lowest and highest code of the count's range, and at the lock points with the picked code, as the model bench
+prints them. The figure in brackets is the lock point with the top code of the range, which a count one off
+gives, and the margin in brackets belongs to it.
+
+| Corner | Commit | Unit | Icp R | Step | Local at lock | Window ends (MHz) | Lock points (MHz) | Margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 86ad4c2 | 1.00 to 1.01 | 1.020 to 1.029 | 0.92 to 1.08 | 1.07 to 1.17 | 2.94 to 3.46 | 5.19 to 5.22 (5.77) | 62.8 (62.1) |
+| ss | 86ad4c2 | 1.00 | 1.274 to 1.277 | 0.95 to 1.08 | 1.06 to 1.13 | 3.83 to 4.49 | 6.38 to 7.33 (7.33) | 57.2 (57.2) |
+| ff | 86ad4c2 | 1.02 to 1.03 | 0.826 to 0.832 | 0.95 to 1.14 | 1.06 to 1.14 | 2.54 to 3.01 | 4.06 to 4.49 (4.61) | 59.7 (62.8) |
+| ss_cold | 86ad4c2 | 0.64 to 0.65 | 0.761 to 0.770 | 0.92 to 1.13 | 1.19 to 1.24 | 2.17 to 2.67 | 4.35 to 4.55 (5.05) | 63.1 (62.3) |
+| ff_hot | 86ad4c2 | 1.50 to 1.53 | 1.461 to 1.488 | 0.92 to 1.11 | 1.12 to 1.16 | 4.42 to 5.40 | 8.49 to 8.79 (9.68) | 58.6 (57.3) |
+| ss_rc_low | 86ad4c2 | 1.61 to 1.62 | 1.550 to 1.566 | 0.96 to 1.05 | 1.15 to 1.17 | 4.86 to 5.47 | 9.12 to 9.77 (9.93) | 57.0 (56.8) |
+| ff_rc_high | 86ad4c2 | 0.66 to 0.67 | 0.710 to 0.715 | 0.93 to 1.15 | 1.02 to 1.15 | 2.03 to 2.52 | 3.15 to 3.77 (4.15) | 64.2 (64.0) |
+| tt | 7a12796 | 1.05 to 1.06 | 1.076 to 1.084 | 0.92 to 1.08 | 1.07 to 1.17 | 3.10 to 3.66 | 5.52 to 5.56 (6.14) | 62.4 (61.6) |
+| ss | 7a12796 | 0.85 to 0.86 | 1.087 to 1.090 | 0.95 to 1.08 | 1.06 to 1.13 | 3.19 to 3.73 | 5.32 to 6.17 (6.17) | 59.8 (59.8) |
+| ff | 7a12796 | 1.32 to 1.33 | 1.070 to 1.080 | 0.95 to 1.14 | 1.06 to 1.14 | 3.24 to 3.90 | 5.43 to 6.07 (6.24) | 61.8 (61.8) |
+| ss_cold | 7a12796 | 0.86 to 0.87 | 1.018 to 1.032 | 0.92 to 1.13 | 1.19 to 1.24 | 2.92 to 3.69 | 6.12 to 6.41 (7.06) | 59.7 (58.4) |
+| ff_hot | 7a12796 | 1.11 to 1.14 | 1.085 to 1.107 | 0.92 to 1.11 | 1.12 to 1.16 | 3.23 to 3.87 | 5.93 to 6.14 (6.78) | 61.9 (61.2) |
+| ss_rc_low | 7a12796 | 1.12 to 1.13 | 1.084 to 1.095 | 0.96 to 1.05 | 1.15 to 1.17 | 3.31 to 3.66 | 5.90 to 6.35 (6.46) | 61.5 (61.4) |
+| ff_rc_high | 7a12796 | 0.99 to 1.00 | 1.068 to 1.078 | 0.93 to 1.15 | 1.02 to 1.15 | 3.08 to 3.94 | 5.05 to 6.07 (6.68) | 60.7 (59.5) |
+
+Runs: `signoff sim signoff/keaquad.toml model --corner C` for tt, ss and ff, and `signoff sim
+bench/crossings.toml model --corner C` for ss_rc_low and ff_hot. At ss_cold and ff_rc_high the model bench
+stops in the trim table (see the failure note on the duty trim at the cold crossings), so those rows come from
+`signoff sim bench/crossings.toml loopcheck --corner C`, which runs the same block runs for the loop alone.
+The runs of 86ad4c2 at the cold crossings ran loopcheck on that commit's benches.
+
+Before, Icp R spread from 0.85 at ff to 1.57 at ss_rc_low, since the beta multiplier's current goes as
+1/(mu R^2) and the gain code saw none of it. It held within 2 % at the three CI corners, where mu and R
+happened to cancel, rose to 1.5 to 1.6 times its share at the hot crossings and fell to 0.71 to 0.77 at the
+cold ones, where the window's ends missed 2.5 MHz. Now Icp R stays within 1.018 to 1.107 at every corner and
+crossing, which is 1.08 (the centring below) times 0.94 to 1.03. What remains is the local gain, 0.7 at the
+window's ends against 1.02 to 1.24 at the lock points, and the step, 0.92 to 1.15 over the count's range.
+
+With the spread cut, the bandwidth was centred so that the lowest window end and the highest lock point sit
+alike inside the aim of 2.75 to 7.2 MHz. The pump's unit is 1.08 of the 5 uA that kq_ctrl's table counts in
+(XMPC in kq_cp is 11.1 um against 12 um for a source unit), so kq_ctrl takes the same codes as at 7941 and the
+benches' physical target is 2700 A Hz/V. Raising LOOP_TARGET to 8576 instead gave the same figures, but the
+logic bench's cold start at ss and N = 7 then took a code one step above the count's range (see the failure
+note on the gain code at ss). The model bench's figures now lie between 2.92 and 3.94 MHz at the window's
+ends and between 5.05 and 6.41 MHz at the lock points at every corner, crossing and N, with 59.7 deg of phase
+margin or more, against 2.03 to 9.77 MHz before. Both ends meet the aim of 10 % inside the limits, the
+lowest end by 6 % more, and the margin meets its aim of 55 deg. With the top code of the count's range the
+lock points reach 7.06 MHz at ss_cold and N = 7 (58.4 deg).
+
+The attempts, each with the model bench (loopcheck at the cold crossings):
+- 655772e at tt, ss and ff and 1ae5064 at ss_cold, ff_hot and ss_rc_low (pump reference, target 7941):
+  window ends 2.76 to 3.67 MHz, lock points 4.95 to 6.03 MHz, 60.5 deg or more
+- 6c2ef6b (LOOP_TARGET 8576): 2.99 to 4.02 and 5.15 to 6.65 MHz, 59.2 deg or more, and one miss in the logic
+  bench
+- 83ed6b4 (back to 7941): 2.76 to 3.70 and 4.72 to 6.03 MHz, 60.5 deg or more, the lowest end 0.4 % inside the
+  aim
+- 7a12796 (pump unit 1.08 of the table's): the table above
+
+The settle row reads 37.745, 37.585 and 37.455 us at tt, ss and ff (margins of 5.6, 6.0 and 6.4 % against
+40 us) and 37.745 and 35.185 us at ff_hot and ss_rc_low, where it read 37.77, 37.53 and 37.61 us at tt, ss
+and ff before. The pump current now settles in 0.66 to 0.99 us from enable in the model bench's bias run,
+inside the 1.5 us that kq_ctrl waits, so the sequence's timing does not move.
+
+The loop bench picked its code from the measured currents against the target, where kq_ctrl uses its
+table at 5 uA a unit. With the unit at 0.85 of it at ss and 1.33 at ff, that would have put the loop bench's
+code up to three steps away from the sequencer's (codes 4, 4 and 5 against 3, 2 and 8 at N = 8 with the
+model bench's figures at tt, ss and ff), and its loop would have carried the resistor spread that the
+sequencer's no longer does. It now takes the code from the counts, as the sequencer does.
 
 ## Model bench
 
@@ -34,9 +141,10 @@ of the blocks:
   frequencies decide, so a wrong guess costs one run and never changes the band. The tt search took two
   turns in place of four runs, the ss search three in place of five and the ff search three in place of
   four
-- the oscillator gain as the chord between the low and high presets, and from it the pump gain code, using the
-  measured current of all 16 codes at the middle preset (`blockruns.pump_currents`, one ngspice run whose
-  table the model's block runs take over)
+- the oscillator gain as the chord between the low and high presets, and the pump gain code that the
+  sequencer's two counts give from the same runs. The measured current of all 16 codes at the middle preset
+  (`blockruns.pump_currents`, one ngspice run whose table the model's block runs take over) gives the
+  pump current
 - three oscillator runs at the chord's estimate of the 800 MHz point and 30 mV either side of it. The
   parabola through them gives a second estimate and the local slope there. The tuning bends by about
   1.5 GHz/V^2 near the ss lock point, where the chord of the two outer runs had put the estimate 870 ppm off
