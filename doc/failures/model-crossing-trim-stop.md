@@ -16,5 +16,5 @@ judged at these two crossings, `bench/loopcheck.py` (bench `loopcheck` of `bench
 model bench's block runs for the loop alone, with the same functions, and prints the same loop figures.
 
 ## Run
-Model bench at ss_cold on commit 86ad4c2 and at ss_cold and ff_rc_high on commit 6c2ef6b, and loopcheck at
+Model bench at ss_cold on commit 86ad4c2 and at ss_cold and ff_rc_high on commits 6c2ef6b and 68c646e, and loopcheck at
 ss_cold and ff_rc_high on commits 86ad4c2 (with this loopcheck) and 7a12796.
