@@ -437,13 +437,51 @@ def chain(label, clock_net, duty, skew):
     return "\n".join(lines)
 
 
+def clock_reading(t, v, vdd, period):
+    """(duty %, rising edges, passing) of one output over whole periods from t[0].
+
+    The output passes the clock when its rising edges come one period apart from the start to the end and
+    it swings below 10 % and above 90 % of vdd between each two. An output that does not pass reads its share of time above vdd / 2 as its duty (0 % when
+    held low), which no trim limit accepts, and its rising edges are whatever crossings it has.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 10 or not np.all(np.isfinite(v)):
+        raise BenchError("clock_reading needs one finite waveform on its time scale")
+    count = int(np.floor((t[-1] - t[0]) / period * (1 + 1e-9)))
+    if count < 2:
+        raise BenchError(f"clock_reading needs two periods, got {(t[-1] - t[0]) / period:.2f}")
+    rise = waves.rising_edges(t, v, vdd / 2)
+    fall = waves.falling_edges(t, v, vdd / 2)
+    bounds = np.concatenate(([t[0]], rise, [t[0] + count * period]))
+    passing = rise.size >= count - 1 and np.max(np.diff(bounds)) < 1.05 * period
+    if passing and np.min(np.diff(rise)) < 0.95 * period:
+        passing = False
+    for start, end in zip(rise[:-1], rise[1:]) if passing else ():
+        part = v[(t >= start) & (t <= end)]
+        if part.min() > 0.1 * vdd or part.max() < 0.9 * vdd:
+            passing = False
+    if passing:
+        duty = waves.duty(rise, fall[fall > rise[0]])
+    else:
+        end = t[0] + count * period
+        grid = np.linspace(t[0], end, 1000 * count + 1)
+        duty = float(np.mean(np.interp(grid, t, v) > vdd / 2) * 100)
+    return duty, rise, passing
+
+
 def trim_tables(env, work, duty_codes=(0, 16, 32, 48, 63), skew_codes=(0, 32, 64, 96, 127), f_clk=800e6,
-                cycles=2):
+                cycles=2, passing=None):
     """Duty change against code 32 and delay against code 64 from chains side by side in one run.
 
     Every chain has its own clock driver, so the chains do not load one another. The chains settle within
     the two periods left out, so two measured cycles give the duty steps and delays of three to 0.0025 % and
     0.005 ps (tt, ss, ff), inside the 0.01 % and 0.1 ps kept on them.
+
+    A duty code whose chain passes no full-swing edge each cycle gets the duty it reads from its time above
+    vdd / 2 (0 % when held low), and a skew code such a delay of NaN, so a model that reaches it fails its
+    rows instead of the bench stopping. passing, a dict when given, takes each code's ("d" or "s", code)
+    and whether it passed.
     """
     vdd = float(env["SIGNOFF_VDD"])
     period = 1 / f_clk
@@ -475,20 +513,34 @@ wrdata trims.txt {saved}
 """
     run_ngspice(deck, "trims", work)
     t, columns = table(work / "trims.txt", len(labels), stop)
-    later = t > 0.5e-9 + 2 * period
-    rises, duties = {}, {}
-    for label, v in zip(labels, columns):
-        rise = waves.rising_edges(t[later], v[later], vdd / 2)
-        fall = waves.falling_edges(t[later], v[later], vdd / 2)
-        rises[label] = rise
-        duties[label] = waves.duty(rise, fall[fall > rise[0]])
+    return trim_readings(t, dict(zip(labels, columns)), vdd, period, 0.5e-9 + 2 * period, duty_codes,
+                         skew_codes, passing)
+
+
+def trim_readings(t, outputs, vdd, period, start, duty_codes, skew_codes, passing=None):
+    """(duty shift against code 32, delay against code 64) from the chain outputs d<code> and s<code>, read
+    over the whole periods after start (see trim_tables)."""
+    later = t >= start
+    count = int(np.floor((t[-1] - start) / period * (1 + 1e-9)))
+    later &= t <= start + count * period
+    rises, duties, passed = {}, {}, {}
+    for label, v in outputs.items():
+        duties[label], rises[label], passed[label] = clock_reading(t[later], v[later], vdd, period)
+    if not passed.get("d32", False):
+        raise BenchError("the reference chain at duty code 32 and skew code 64 passes no clock")
     duty_shift = {code: duties[f"d{code}"] - duties["d32"] for code in duty_codes}
     delay = {}
     for code in skew_codes:
         label = "d32" if code == 64 else f"s{code}"
+        if not passed[label]:
+            delay[code] = float("nan")
+            continue
         offset = rises[label][:, None] - rises["d32"][None, :]
         nearest = offset[np.arange(offset.shape[0]), np.argmin(np.abs(offset), axis=1)]
         delay[code] = float(np.mean(nearest))
+    if passing is not None:
+        passing |= {("d", code): passed[f"d{code}"] for code in duty_codes}
+        passing |= {("s", code): passed["d32" if code == 64 else f"s{code}"] for code in skew_codes}
     return duty_shift, delay
 
 

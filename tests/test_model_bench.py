@@ -259,3 +259,59 @@ def test_nodeset_lines_hold_every_node_six_a_line():
     lines = blockruns.nodeset_lines(nodes).splitlines()
     assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
     assert "v(xdiv.n7)=0.7" in lines[1] and lines[0].count("v(") == 6
+
+
+# TRIM READINGS
+
+def trim_clock(t, duty, delay, period=1.25e-9, vdd=1.8, ramp=40e-12):
+    phase = np.mod(t - delay, period)
+    up = np.clip((phase + ramp / 2) / ramp, 0, 1)
+    down = np.clip((phase - duty * period + ramp / 2) / ramp, 0, 1)
+    late = np.clip((phase - period + ramp / 2) / ramp, 0, 1)
+    return vdd * (up - down + late)
+
+
+def test_clock_reading_known_answer_and_dead_outputs():
+    t = np.arange(0, 6.25e-9, 1e-12)
+    duty, rises, passing = blockruns.clock_reading(t, trim_clock(t, 0.47, 0.3e-9), 1.8, 1.25e-9)
+    assert passing and duty == pytest.approx(47.0, abs=0.05) and rises.size == 5
+
+    # Held low, held high and a pulse too short to reach the upper rail read as failing duties.
+    for v, expected in ((np.zeros_like(t), 0.0), (np.full_like(t, 1.8), 100.0)):
+        duty, _, passing = blockruns.clock_reading(t, v, 1.8, 1.25e-9)
+        assert not passing and duty == pytest.approx(expected)
+    runt = 0.8 * trim_clock(t, 0.3, 0.3e-9)
+    duty, _, passing = blockruns.clock_reading(t, runt, 1.8, 1.25e-9)
+    assert not passing and duty == pytest.approx(30.0, abs=1.0)
+
+    # Two of the four whole periods pass their pulse.
+    gated = np.where((t > 1.0e-9) & (t < 4.0e-9), 0.0, trim_clock(t, 0.5, 0.3e-9))
+    duty, _, passing = blockruns.clock_reading(t, gated, 1.8, 1.25e-9)
+    assert not passing and duty == pytest.approx(25.0, abs=0.5)
+    with pytest.raises(blockruns.BenchError):
+        blockruns.clock_reading(t[:5], gated[:5], 1.8, 1.25e-9)
+    with pytest.raises(blockruns.BenchError):
+        blockruns.clock_reading(t, np.where(t > 3e-9, np.nan, gated), 1.8, 1.25e-9)
+
+
+def test_trim_readings_known_answer_and_a_dead_code():
+    t = np.arange(0, 6.25e-9, 1e-12)
+    outputs = {"d0": trim_clock(t, 0.54, 0.30e-9), "d32": trim_clock(t, 0.50, 0.31e-9),
+               "d63": np.zeros_like(t), "s0": trim_clock(t, 0.5, 0.29e-9), "s127": trim_clock(t, 0.5, 0.36e-9)}
+    passing = {}
+    shift, delay = blockruns.trim_readings(t, outputs, 1.8, 1.25e-9, 2.5e-9, (0, 32, 63), (0, 64, 127),
+                                           passing)
+    assert shift[0] == pytest.approx(4.0, abs=0.05) and shift[32] == 0.0
+    # The dead code reads the whole duty of the reference as its shift, which no trim limit accepts.
+    assert shift[63] == pytest.approx(-50.0, abs=0.05)
+    assert delay[0] == pytest.approx(-20e-12, abs=0.5e-12) and delay[127] == pytest.approx(50e-12, abs=0.5e-12)
+    assert delay[64] == 0.0
+    assert passing == {("d", 0): True, ("d", 32): True, ("d", 63): False, ("s", 0): True, ("s", 64): True,
+                       ("s", 127): True}
+
+    outputs["s127"] = np.full_like(t, 1.8)
+    shift, delay = blockruns.trim_readings(t, outputs, 1.8, 1.25e-9, 2.5e-9, (0, 32, 63), (0, 64, 127))
+    assert np.isnan(delay[127])
+    outputs["d32"] = np.zeros_like(t)
+    with pytest.raises(blockruns.BenchError):
+        blockruns.trim_readings(t, outputs, 1.8, 1.25e-9, 2.5e-9, (0, 32, 63), (0, 64, 127))

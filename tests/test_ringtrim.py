@@ -351,3 +351,53 @@ def test_duty_and_skew_steps_wait_alike():
     stops = [stop for _, stop in session.calls]
     assert stops == pytest.approx([ringtrim.FIRST_STOP_S, ringtrim.FIRST_STOP_S + window,
                                    ringtrim.FIRST_STOP_S + 2 * window], abs=1e-15)
+
+
+# PHASES THAT PASS NO CLOCK
+
+def test_dead_figures_read_a_held_phase_as_a_failing_duty():
+    t, data = phases((0.0, 90.0, 180.0, 270.0), (0.5, 0.47, 0.5, 0.5))
+    data["v(phib)"] = np.zeros_like(t)
+    figures = ringtrim.dead_figures(t, data, VDD)
+    assert figures["dead"] == ["ib"]
+    assert figures["duty"]["ib"] == 0.0
+    assert figures["duty"]["q"] == pytest.approx(47.0, abs=0.1)
+    assert figures["freq"] == pytest.approx(F_OUT, rel=1e-4)
+
+    # A phase that drops one pulse in three is dead as well, and its duty reads two thirds of its own.
+    t, data = phases((0.0, 90.0, 180.0, 270.0), (0.5, 0.5, 0.5, 0.5))
+    cycle = np.floor((t - 0.21e-9 - 270.0 / 360 * PERIOD) / PERIOD)
+    data["v(phqb)"] = np.where(np.mod(cycle, 3) == 1, 0.0, data["v(phqb)"])
+    figures = ringtrim.dead_figures(t, data, VDD)
+    assert figures["dead"] == ["qb"]
+    assert 30.0 < figures["duty"]["qb"] < 36.0
+
+    # Every phase toggling is not a dead window.
+    t, data = phases((0.0, 90.0, 180.0, 270.0), (0.5, 0.5, 0.5, 0.5))
+    with pytest.raises(ringtrim.BenchError):
+        ringtrim.dead_figures(t, data, VDD)
+
+
+def test_result_figures_fail_where_a_code_passes_no_clock():
+    codes = ({p: 32 for p in ringtrim.PHASES}, {p: 64 for p in ringtrim.PHASES})
+    untrimmed = run(codes[0].values(), codes[1].values(), (0.1, -0.1, 0.1, -0.1), (50.2, 50.1, 50.3, 50.0))
+    untrimmed |= {"spacing": [90.0] * 4, "freq": F_OUT, "dead": []}
+    final = {"duty": dict(zip(ringtrim.PHASES, (49.9, 0.0, 50.1, 50.0))), "dead": ["q"], "freq": F_OUT,
+             "duty_codes": dict(codes[0], q=63), "skew_codes": codes[1]}
+    figures, dead = ringtrim.result_figures(4, 0.95, 1e9, [untrimmed, final])
+    names = [name for name, _ in figures]
+    assert "spacing_deg" not in names and names.count("spacing_untrimmed_deg") == 4
+    assert [value for name, value in figures if name == "duty_pct"] == [49.9, 0.0, 50.1, 50.0]
+    assert dict(figures)["duty_code_q"] == 63
+    assert dead == ["q at duty code 63 and skew code 64"]
+
+    # The end settings name each phase and code that passes no clock.
+    trimmed = dict(untrimmed, steps=dict(GUESS))
+    ends = [{"duty": {p: 50.0 for p in ringtrim.PHASES}, "dead": []},
+            {"duty": dict({p: 50.0 for p in ringtrim.PHASES}, i=100.0), "dead": ["i"]}]
+    trimmed["ends"] = ends
+    figures, dead = ringtrim.result_figures(4, 0.95, 1e9, [untrimmed, trimmed])
+    assert dead == ["i at duty code 63 and skew code 127"]
+    assert dict(figures)["duty_end_code63_i_pct"] == 100.0
+    assert sum(name.startswith("duty_end_") for name, _ in figures) == 8
+    assert [name for name, _ in figures].count("spacing_deg") == 4
