@@ -291,6 +291,8 @@ set filetype=binary
 
 # NGSPICE SESSION
 
+MISMATCH_ON = re.compile(r"^\.param MC_MM_SWITCH=1\s*$", re.MULTILINE)
+
 # The runner's own failed lines and these two
 FAILED = re.compile(spice.FAILED_LINE.pattern + "|singular matrix|no convergence", re.IGNORECASE)
 
@@ -382,22 +384,21 @@ def part_solution(env, directory, name, text):
 
 
 def start_nodes(env, directory, vdd, middle):
-    """Node sets for the first probe: the bias alone, then the bias, oscillator and divider from it, then the
-    chains from the bias with their inputs held where the oscillator's outputs sit.
+    """Node sets for the first probe: the bias alone, then the chains from it with their inputs held at the
+    levels that the ring's .ic gives the converters (I high and I bar low, Q and Q bar taken as I).
 
-    In mismatch at ss the whole deck's first operating point ran for 30 minutes in gmin stepping without an
-    answer, since the beta multiplier's zero-current state holds it, and the divider's flops sit half-way.
+    A deck of the bias, oscillator and divider alone failed gmin stepping at tt and ss and went on to
+    source stepping, so the oscillator and divider get no node sets here.
     """
     band = FIRST_BANDS[0]
     bias = part_solution(env, directory, "ringtrim_bias", deck(env, band, middle, parts=()))
-    core = part_solution(env, directory, "ringtrim_core", deck(env, band, middle, bias, parts=("core",)))
-    levels = {phase: vdd if core[f"c{phase}"] > vdd / 2 else 0.0 for phase in PHASES}
+    levels = {"i": vdd, "q": vdd, "ib": 0.0, "qb": 0.0}
     chains = part_solution(env, directory, "ringtrim_chains",
                            deck(env, band, middle, bias, parts=("chains",), levels=levels))
     inputs = {f"c{phase}" for phase in PHASES}
     chains = {name: value for name, value in chains.items()
               if not name.startswith(("level_", "src_")) and name not in inputs}
-    return core | chains
+    return bias | chains
 
 
 def start_session(env, directory, vdd, middle):
@@ -407,10 +408,20 @@ def start_session(env, directory, vdd, middle):
     Without them every operating point gave up plain Newton and took about 3400 iterations of gmin stepping
     at tt, two thirds of a probe's time. With them it takes 10 to 70, and the divider's dynamic nodes came
     out up to 0.4 mV apart, the other nodes by microvolts. The first probe starts from the parts' node sets
-    (start_nodes).
+    (start_nodes). In a mismatch sample at ss the whole deck's first operating point from those alone ran for
+    minutes in gmin stepping without an answer, so a sample first solves the deck with mismatch switched
+    off and starts from that.
     """
     band = FIRST_BANDS[0]
-    first = Session(deck(env, 0, middle, start_nodes(env, directory, vdd, middle)), directory, "ringtrim_start")
+    nodes = start_nodes(env, directory, vdd, middle)
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    if MISMATCH_ON.search(header):
+        # A mismatch sample starts from the same deck solved without mismatch, at the same corner.
+        plain = directory / "header_no_mismatch.spice"
+        plain.write_text(MISMATCH_ON.sub(".param MC_MM_SWITCH=0", header))
+        nodes = part_solution(env, directory, "ringtrim_plain",
+                              deck(dict(env, SIGNOFF_HEADER=str(plain)), band, middle, nodes))
+    first = Session(deck(env, 0, middle, nodes), directory, "ringtrim_start")
     try:
         frequency = probe(first, vdd, band, middle, f"probe_b{band}")
         nodes = initial_solution(first.output)

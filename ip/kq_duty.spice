@@ -5,7 +5,7 @@
 * 0.42 um fingers at l=14, so each ratio is one of finger counts and holds at every corner. A width over nf
 * carries 0.5 nm more than its fingers, because a finger rounded below 0.42 um finds no model bin.
 XMF vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed current of about 20 uA into the pull-up diode
-XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=2 ad=0.203 as=0.406 pd=1.99 ps=3.98 $ pull-up diode
+XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 nf=4 ad=0.406 as=0.609 pd=3.98 ps=5.97 $ pull-up diode, four fingers for a low overdrive, which cut the duty's move from ff to ss by a third against two
 XMF2 vbr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the same current into a diode that no code moves
 XMPD2 vbr vbr vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=2 ad=0.203 as=0.406 pd=1.99 ps=3.98 $ reference of the pull-down and of both DACs
 XMPN vbn vbr vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 nf=4 ad=0.406 as=0.609 pd=3.98 ps=5.97 $ twice the fixed current into the pull-down diode
@@ -74,7 +74,7 @@ XMBN5 db5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * STARVED INVERTER
 * The starving devices sit at the rails and the switches next to the slow node, so neither side loads
 * the other's ramp. The charge left on xp or xn gives each ramp a fixed head start.
-XMPS xp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.5 nf=6 ad=0.609 as=0.812 pd=5.97 ps=7.96 $ six fingers of the diode, sets the duty at code 32
+XMPS xp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=10 ad=1.015 as=1.218 pd=9.95 ps=11.94 $ ten fingers of the diode, sets the duty at code 32
 XMPF xp out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ finishes the rising edge once the output has switched
 XMPI slow in xp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, wider than the starving device to keep its drop small
 XMNI slow in xn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ switch, wider than the starving device to keep its drop small
