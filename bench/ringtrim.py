@@ -292,6 +292,8 @@ set filetype=binary
 # NGSPICE SESSION
 
 MISMATCH_ON = re.compile(r"^\.param MC_MM_SWITCH=1\s*$", re.MULTILINE)
+MISMATCH_FACTOR = re.compile(r"^\.param mismatch_factor=1\s*$", re.MULTILINE)
+MISMATCH_STEPS = (0.5,)
 
 # The runner's own failed lines and these two
 FAILED = re.compile(spice.FAILED_LINE.pattern + "|singular matrix|no convergence", re.IGNORECASE)
@@ -416,11 +418,18 @@ def start_session(env, directory, vdd, middle):
     nodes = start_nodes(env, directory, vdd, middle)
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     if MISMATCH_ON.search(header):
-        # A mismatch sample starts from the same deck solved without mismatch, at the same corner.
-        plain = directory / "header_no_mismatch.spice"
-        plain.write_text(MISMATCH_ON.sub(".param MC_MM_SWITCH=0", header))
-        nodes = part_solution(env, directory, "ringtrim_plain",
-                              deck(dict(env, SIGNOFF_HEADER=str(plain)), band, middle, nodes))
+        # A mismatch sample starts from the same deck solved without mismatch, at the same corner, and then
+        # with its mismatch scaled by each of MISMATCH_STEPS in turn.
+        steps = [(MISMATCH_ON.sub(".param MC_MM_SWITCH=0", header), "ringtrim_plain")]
+        for factor in MISMATCH_STEPS:
+            scaled = MISMATCH_FACTOR.sub(f".param mismatch_factor={factor:g}", header)
+            if scaled == header:
+                raise BenchError("the sample's header sets no mismatch_factor to scale")
+            steps.append((scaled, f"ringtrim_mismatch{factor:g}"))
+        for text, name in steps:
+            path = directory / f"{name}.spice"
+            path.write_text(text)
+            nodes = part_solution(env, directory, name, deck(dict(env, SIGNOFF_HEADER=str(path)), band, middle, nodes))
     first = Session(deck(env, 0, middle, nodes), directory, "ringtrim_start")
     try:
         frequency = probe(first, vdd, band, middle, f"probe_b{band}")
@@ -532,13 +541,10 @@ def toggling(t, data, vdd):
     return True
 
 
-def dead_figures(t, data, vdd):
-    """Duties and the phases that pass no clock, for a window in which an output misses edges.
-
-    A phase passes when it has a full-swing edge in every period of the divider clock. One that does not
-    reads its time above vdd / 2 as its duty (blockruns.clock_reading), which fails the duty rows, and
-    the spacings are not read.
-    """
+def phase_duties(t, data, vdd):
+    """Each phase's duty and the phases that pass no clock (a full-swing rising edge in every period of the
+    divider clock). A phase that does not pass reads its time above vdd / 2 as its duty
+    (blockruns.clock_reading), which fails the duty rows."""
     clock = waves.rising_edges(t, data["v(clk)"], vdd / 2)
     if clock.size < 3:
         raise BenchError("the divider clock stopped during a trim run")
@@ -549,9 +555,15 @@ def dead_figures(t, data, vdd):
         duty[phase], _, passing = blockruns.clock_reading(t[inside], data[f"v(ph{phase})"][inside], vdd, period)
         if not passing:
             dead.append(phase)
-    if not dead:
-        raise BenchError("an output missed edges, but every phase passes the clock in the last window")
     return {"duty": duty, "dead": dead, "freq": 1 / period}
+
+
+def dead_figures(t, data, vdd):
+    """phase_duties for a window in which an output misses edges, where the spacings are not read."""
+    figures = phase_duties(t, data, vdd)
+    if not figures["dead"]:
+        raise BenchError("an output missed edges, but every phase passes the clock in the last window")
+    return figures
 
 
 class TrimRun:
@@ -564,8 +576,9 @@ class TrimRun:
         self.resume = resume
         self.pause = None
 
-    def measure(self, duty_codes, skew_codes):
-        """Spacings, duties, frequency and spreads after the codes are set and have settled."""
+    def measure(self, duty_codes, skew_codes, spacing=True):
+        """Spacings, duties, frequency and spreads after the codes are set and have settled, or without
+        spacing the duties alone (phase_duties), for settings whose phases may leave quadrature."""
         alters = []
         for phase in PHASES:
             alters += code_alters(self.vdd, f"d{phase}", duty_codes[phase], DUTY_BITS)
@@ -596,8 +609,8 @@ class TrimRun:
                 return figures | {"duty_codes": dict(duty_codes), "skew_codes": dict(skew_codes)}
             start, self.pause = self.pause, self.pause + MEASURE_S
             t, data = self.session.resume("trim", self.pause, self.nodes, [])
-        figures = edge_figures(t[later], window, self.vdd)
-        return figures | {"duty_codes": dict(duty_codes), "skew_codes": dict(skew_codes), "dead": []}
+        figures = edge_figures(t[later], window, self.vdd) if spacing else phase_duties(t[later], window, self.vdd)
+        return {"dead": []} | figures | {"duty_codes": dict(duty_codes), "skew_codes": dict(skew_codes)}
 
 
 def search(session, vdd, resume=False, ends=False):
@@ -645,7 +658,8 @@ def search(session, vdd, resume=False, ends=False):
         return results
     results[-1]["steps"] = fit_steps(results, guess)
     if ends:
-        results[-1]["ends"] = [run.measure(*setting) for setting in END_CODES]
+        # The end codes can move a phase by more than its spacing, so only duties are read there.
+        results[-1]["ends"] = [run.measure(*setting, spacing=False) for setting in END_CODES]
     return results
 
 

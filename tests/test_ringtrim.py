@@ -401,3 +401,19 @@ def test_result_figures_fail_where_a_code_passes_no_clock():
     assert dict(figures)["duty_end_code63_i_pct"] == 100.0
     assert sum(name.startswith("duty_end_") for name, _ in figures) == 8
     assert [name for name, _ in figures].count("spacing_deg") == 4
+
+
+def test_end_settings_read_duties_where_phases_leave_their_order():
+    class Swapped(PausedSession):
+        def run(self, kind, stop):
+            self.calls.append((kind, stop))
+            return phases((0.0, 170.0, 100.0, 270.0), (0.5, 0.44, 0.5, 0.56), stop=stop)
+
+    run = ringtrim.TrimRun(Swapped(), VDD, True)
+    codes = ({p: 0 for p in ringtrim.PHASES}, {p: 0 for p in ringtrim.PHASES})
+    with pytest.raises(ValueError):
+        run.measure(*codes)
+    figures = ringtrim.TrimRun(Swapped(), VDD, True).measure(*codes, spacing=False)
+    assert figures["dead"] == [] and "spacing" not in figures
+    assert figures["duty"]["q"] == pytest.approx(44.0, abs=0.1)
+    assert figures["duty"]["qb"] == pytest.approx(56.0, abs=0.1)

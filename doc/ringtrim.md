@@ -9,9 +9,12 @@ measured edges, and prints the untrimmed and trimmed spacings and duties with th
 
 ## Runs of a corner
 
-- The first band probe (band 4 at the middle of the vctrl window) runs in an ngspice process of its own and
-  solves a full operating point. Its initial transient solution, less the ring nodes that the `.ic` holds,
-  becomes the `.nodeset` list of the session that makes every later run.
+- The first band probe (band 4 at the middle of the vctrl window) runs in an ngspice process of its own. It
+  starts from node sets of the bias solved alone and of the phase chains and monitor mux solved on that bias
+  with their inputs held. A mismatch sample first solves the whole deck with mismatch switched off, at the
+  same corner, and starts from that (the failure note “Ring-and-trim operating point in mismatch at ss”).
+  The probe's initial transient solution, less the ring nodes that the `.ic` holds, becomes the `.nodeset`
+  list of the session that makes every later run.
 - A probe runs 7 ns and takes the frequency of the divider input from 2 ns. It pauses at its end with the
   five trim nodes saved.
 - The band comes from bands 4 and 10 and a third band where the line between them points elsewhere. vctrl
@@ -22,6 +25,12 @@ measured edges, and prints the untrimmed and trimmed spacings and duties with th
   step and reads the next 8.75 ns, and a window in which an output misses edges moves on by 8.75 ns.
 - The search moves the skew codes alone, then the duty codes alone, then both from the fitted steps up to
   three times. It stops early once every rising-edge spread is within 0.3 deg and every duty within 0.3 %.
+- Two more settings put every phase once at duty code 63 with skew code 127 and once at duty code 0 with skew
+  code 0, and the bench prints each phase's duty there (`duty_end_code0_<phase>_pct`,
+  `duty_end_code63_<phase>_pct`).
+- A phase that passes no clock (a full-swing rising edge in every period of the divider clock) in the search
+  or at the end settings reads its duty from its time above half the supply. The search stops there, and
+  the bench prints the duties and codes it has and then fails, naming the phase and its codes.
 
 ## Where the time goes
 
