@@ -293,7 +293,7 @@ set filetype=binary
 
 MISMATCH_ON = re.compile(r"^\.param MC_MM_SWITCH=1\s*$", re.MULTILINE)
 MISMATCH_FACTOR = re.compile(r"^\.param mismatch_factor=1\s*$", re.MULTILINE)
-MISMATCH_STEPS = (0.5,)
+MISMATCH_STEPS = (0.25, 0.5, 0.75, 0.9)
 
 # The runner's own failed lines and these two
 FAILED = re.compile(spice.FAILED_LINE.pattern + "|singular matrix|no convergence", re.IGNORECASE)
@@ -411,8 +411,9 @@ def start_session(env, directory, vdd, middle):
     at tt, two thirds of a probe's time. With them it takes 10 to 70, and the divider's dynamic nodes came
     out up to 0.4 mV apart, the other nodes by microvolts. The first probe starts from the parts' node sets
     (start_nodes). In a mismatch sample at ss the whole deck's first operating point from those alone ran for
-    minutes in gmin stepping without an answer, so a sample first solves the deck with mismatch switched
-    off and starts from that.
+    minutes in gmin stepping without an answer. A sample therefore solves the deck with mismatch switched off
+    and then at a fraction of its mismatch, each from the one before. Sample 2 at ss stalled going from half
+    its mismatch to all of it, and went through in steps of a quarter and a tenth.
     """
     band = FIRST_BANDS[0]
     nodes = start_nodes(env, directory, vdd, middle)
