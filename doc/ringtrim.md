@@ -32,6 +32,26 @@ measured edges, and prints the untrimmed and trimmed spacings and duties with th
   or at the end settings reads its duty from its time above half the supply. The search stops there, and
   the bench prints the duties and codes it has and then fails, naming the phase and its codes.
 
+## Duty trim
+
+The duty trim (`kq_duty`) is a current-starved inverter followed by an output inverter. The pull-up ramp of
+its slow node sets the output's falling edge and the pull-down ramp its rising edge. The starving pfet
+mirrors a pull-up diode fed with a fixed current, and the starving nfet mirrors a pull-down diode fed from a
+second pfet diode that no code moves. A set bit takes a unit from the pull-down diode and adds one to the
+pull-up diode, so the duty falls as the code rises, and the two ramps bend opposite ways, which keeps the
+step nearly even. Both DACs are l=14 units on local l=14 diodes, and every ratio in the cell is one of
+finger counts, so the DAC's share of each diode holds where the bias block's current runs low (6.6 uA at ff
+with the passives high, against 10.1 to 10.3 uA at tt, ss and ff).
+
+| Corner, nominal, e20af63 | Untrimmed duty (%) | Code 0 (%) | Code 63 (%) | Codes after trim |
+|---|---|---|---|---|
+| tt | 48.54 to 48.65 | 56.4 to 56.5 | 42.0 | 25, 26, 25, 25 |
+| ss | 51.63 to 51.95 | 60.4 to 60.5 | 44.4 to 44.5 | 40 |
+| ff | 47.60 to 47.80 | 53.9 to 54.3 | 41.8 to 41.9 | 19 |
+
+Codes 0 and 63 are read with the skew code at 0 and 127 in the bench's end settings. The fitted step near
+the trim point is about 0.3 % at tt and 0.4 % at ss, against 0.17 to 0.26 % before.
+
 ## Where the time goes
 
 We split the session logs of the runs of 7a6fb6d by command. The operating point is a command's wall time
@@ -107,6 +127,66 @@ untrimmed readings of sample 2, and 0.35 deg and 0.14 % in the untrimmed reading
 code of I ended at 64 instead of 63, which moved I to Q and Qb to I by 0.39 and 0.28 deg. At ff the search
 took another path and ended up to three codes apart. A first version without the shorter duty wait (ef1c3f8)
 took 1.57, 2.72, 3.54 and 3.28 CPU minutes at tt, ss, ff and in sample 1, within the same tolerances.
+
+## Runs of the duty trim rework
+
+Each corner ran as `signoff sim signoff/keaquad.toml ringtrim --corner C --samples 8 -j 2` and each crossing
+as `signoff sim bench/crossings.toml ringtrim --corner C --samples 0 -j 1`, all on e20af63, with other
+benches sharing the machine. Sample 2 at ss stalled in its first operating point there and was stopped, and
+ran again as `bench/ringtrim.py` alone on edc805e with the header and netlist that the run of e20af63 wrote
+for it. Samples 4 to 8 at ff started after the bench file had moved to edc805e, which changes only the steps
+to the first operating point, on the same netlist. Spacings and duties are the four phases' extremes, codes
+are given for I, Q, Ib and Qb (duty; skew), and the end settings give each phase's duty at duty code 0 with skew code 0 and at duty code 63 with skew
+code 127.
+
+| Run | Commit | CPU (min) | Spacing after trim (deg) | Duty after trim (%) | Untrimmed spacing (deg) | Untrimmed duty (%) | Codes, duty; skew | End settings, code 0; code 63 (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | e20af63 | 1.76 | 89.44 to 90.53 | 50.03 to 50.22 | 89.8 to 90.2 | 48.54 to 48.65 | 25, 26, 25, 25; 63, 61, 63, 62 | 56.4 to 56.5; 42.0 to 42.0 |
+| tt sample 1 | e20af63 | 2.26 | 89.75 to 90.33 | 49.88 to 50.09 | 85.7 to 96.2 | 46.41 to 50.16 | 33, 21, 24, 16; 60, 68, 54, 66 | 54.0 to 58.2; 39.0 to 43.5 |
+| tt sample 2 | e20af63 | 2.27 | 89.88 to 90.09 | 49.92 to 50.06 | 84.3 to 95.7 | 48.10 to 50.84 | 37, 36, 28, 24; 54, 71, 64, 64 | 56.3 to 58.6; 41.6 to 45.0 |
+| tt sample 3 | e20af63 | 2.40 | 89.57 to 90.32 | 49.85 to 50.09 | 84.6 to 94.6 | 47.02 to 49.52 | 30, 22, 25, 20; 59, 55, 66, 65 | 55.6 to 58.2; 39.3 to 42.6 |
+| tt sample 4 | e20af63 | 2.82 | 89.62 to 90.42 | 49.91 to 50.19 | 84.2 to 94.1 | 46.75 to 51.09 | 17, 29, 37, 27; 60, 66, 61, 62 | 55.1 to 59.1; 39.0 to 44.6 |
+| tt sample 5 | e20af63 | 2.83 | 89.55 to 90.29 | 49.96 to 50.05 | 82.4 to 95.2 | 47.11 to 51.62 | 28, 40, 19, 19; 68, 61, 65, 55 | 54.2 to 58.9; 40.5 to 45.5 |
+| tt sample 6 | e20af63 | 2.33 | 89.60 to 90.24 | 49.81 to 50.03 | 83.9 to 97.8 | 46.70 to 49.61 | 32, 23, 17, 25; 68, 69, 55, 56 | 54.9 to 56.6; 39.9 to 43.5 |
+| tt sample 7 | e20af63 | 2.82 | 89.48 to 90.41 | 49.91 to 50.05 | 85.7 to 95.0 | 45.89 to 47.57 | 23, 18, 23, 15; 65, 55, 61, 58 | 54.0 to 56.8; 38.2 to 40.0 |
+| tt sample 8 | e20af63 | 1.98 | 89.85 to 90.28 | 49.87 to 50.18 | 85.6 to 92.5 | 48.13 to 49.98 | 33, 26, 23, 29; 61, 64, 61, 67 | 56.5 to 57.9; 40.8 to 43.1 |
+| ss | e20af63 | 1.96 | 89.97 to 90.06 | 50.12 to 50.15 | 89.7 to 90.3 | 51.63 to 51.95 | 40, 40, 40, 40; 68, 68, 68, 68 | 60.4 to 60.5; 44.4 to 44.5 |
+| ss sample 1 | e20af63 | 1.96 | 89.73 to 90.21 | 49.85 to 50.19 | 83.3 to 94.6 | 49.07 to 54.07 | 48, 37, 37, 31; 64, 69, 60, 69 | 57.7 to 62.5; 41.0 to 46.6 |
+| ss sample 2 | edc805e, alone | 3.14 | 89.89 to 90.27 | 49.92 to 50.74 | 83.8 to 98.6 | 51.84 to 56.94 | 41, 42, 60, 63; 68, 68, 62, 63 | 59.8 to 65.6; 44.8 to 51.3 |
+| ss sample 3 | e20af63 | 2.10 | 89.63 to 90.30 | 49.75 to 50.10 | 85.9 to 95.0 | 49.70 to 53.25 | 47, 33, 38, 32; 59, 62, 68, 70 | 59.5 to 62.9; 41.3 to 45.6 |
+| ss sample 4 | e20af63 | 1.60 | 89.70 to 90.19 | 49.98 to 50.13 | 83.5 to 96.3 | 49.14 to 55.12 | 29, 41, 54, 39; 67, 70, 62, 66 | 59.0 to 64.1; 39.7 to 48.1 |
+| ss sample 5 | e20af63 | 1.61 | 89.58 to 90.56 | 49.92 to 50.10 | 84.0 to 95.8 | 49.99 to 55.50 | 41, 57, 34, 33; 69, 59, 71, 64 | 58.3 to 63.3; 42.3 to 48.9 |
+| ss sample 6 | e20af63 | 1.60 | 89.33 to 90.86 | 49.89 to 50.40 | 84.1 to 97.6 | 49.85 to 53.22 | 48, 34, 31, 42; 67, 72, 61, 62 | 58.8 to 60.7; 41.8 to 46.4 |
+| ss sample 7 | e20af63 | 1.51 | 89.73 to 90.31 | 49.85 to 50.13 | 83.0 to 96.5 | 48.34 to 50.90 | 36, 31, 35, 28; 69, 59, 63, 62 | 57.7 to 60.9; 39.4 to 42.1 |
+| ss sample 8 | e20af63 | 1.81 | 89.58 to 90.42 | 49.96 to 50.14 | 84.0 to 93.7 | 50.98 to 53.13 | 45, 40, 36, 44; 63, 69, 65, 70 | 60.8 to 62.2; 42.8 to 45.3 |
+| ff | e20af63 | 2.67 | 89.58 to 90.42 | 49.91 to 50.07 | 89.3 to 90.5 | 47.60 to 47.80 | 19, 19, 19, 19; 65, 65, 65, 66 | 53.9 to 54.3; 41.8 to 41.9 |
+| ff sample 1 | e20af63 | 2.83 | 88.78 to 91.21 | 49.65 to 50.33 | 86.2 to 95.4 | 45.77 to 48.85 | 26, 14, 17, 9; 61, 73, 56, 67 | 52.2 to 55.7; 39.3 to 42.6 |
+| ff sample 2 | e20af63 | 2.60 | 88.03 to 91.54 | 49.61 to 50.08 | 85.5 to 95.4 | 46.83 to 49.99 | 32, 30, 24, 15; 54, 72, 64, 67 | 54.0 to 56.6; 40.9 to 44.6 |
+| ff sample 3 | e20af63 | 2.66 | 89.55 to 90.28 | 49.88 to 50.12 | 84.1 to 94.8 | 46.34 to 48.25 | 22, 15, 18, 12; 60, 55, 71, 67 | 53.4 to 55.5; 39.6 to 42.0 |
+| ff sample 4 | e20af63, bench of edc805e | 2.82 | 89.40 to 90.77 | 49.77 to 50.03 | 84.6 to 94.9 | 45.94 to 49.39 | 12, 23, 29, 21; 58, 65, 63, 66 | 52.9 to 56.1; 39.4 to 43.4 |
+| ff sample 5 | e20af63, bench of edc805e | 2.93 | 88.66 to 91.03 | 49.84 to 50.24 | 82.4 to 95.4 | 46.05 to 50.47 | 18, 34, 11, 11; 70, 67, 71, 53 | 52.1 to 56.7; 40.1 to 45.1 |
+| ff sample 6 | e20af63, bench of edc805e | 2.92 | 89.05 to 90.72 | 49.85 to 50.07 | 83.1 to 97.8 | 45.44 to 48.58 | 24, 17, 9, 17; 70, 74, 52, 57 | 52.2 to 54.6; 39.2 to 42.7 |
+| ff sample 7 | e20af63, bench of edc805e | 2.84 | 89.54 to 90.95 | 49.71 to 50.04 | 85.6 to 94.1 | 45.36 to 46.63 | 16, 11, 16, 9; 66, 55, 64, 59 | 51.9 to 53.9; 38.2 to 39.7 |
+| ff sample 8 | e20af63, bench of edc805e | 3.30 | 89.02 to 91.59 | 50.01 to 50.31 | 86.6 to 92.4 | 47.28 to 49.10 | 26, 20, 17, 19; 62, 64, 60, 71 | 54.2 to 56.0; 41.0 to 43.0 |
+| ff_rc_high | e20af63 | 2.71 | 89.71 to 90.34 | 49.91 to 50.18 | 89.6 to 90.4 | 47.13 to 47.24 | 25, 25, 25, 25; 48, 47, 47, 48 | 65.2 to 65.8; 33.7 to 33.9 |
+| ss_cold | e20af63 | 2.55 | 89.77 to 90.19 | 50.15 to 50.26 | 89.6 to 90.4 | 46.24 to 46.66 | 26, 26, 26, 26; 36, 36, 36, 36 | 67.5 to 67.8; 9.2 to 15.5 |
+| ss_rc_low | e20af63 | 2.42 | 89.94 to 90.05 | 50.11 to 50.13 | 89.8 to 90.3 | 52.83 to 53.05 | 63, 63, 63, 63; 37, 37, 37, 37 | 55.7 to 55.8; 50.3 to 50.4 |
+| ff_hot | e20af63 | 2.21 | 89.99 to 90.00 | 50.17 to 50.18 | 89.9 to 90.2 | 51.10 to 51.23 | 44, 44, 44, 44; 54, 54, 54, 54 | 54.8 to 54.9; 48.2 to 48.2 |
+
+Every run passed the clock at every setting, the end settings included. The lowest end reading is 9.2 % at
+code 63 in ss_cold, a narrow pulse that still swings rail to rail each cycle, so the margin there is small.
+At ss_rc_low the bias block gives 16.5 uA, the trim's range shrinks to +2.8 / -2.6 % around code 32, and the
+nominal run ends on code 63. Neither crossing has a mismatch row.
+
+At tt, ss and ff every duty after trim lies within 49.61 to 50.74 % and every spacing within 88.03 to 91.59
+deg. Every skew code lies two or more codes inside its ends (52 to 74 in the samples, 36 to 68 at the nominal
+corners and crossings). Duty codes lie at 9 to 40 at tt and ff and at 28 to 57 at ss, except ss sample 2,
+which ends Qb on code 63 (50.74 %) and Ib on code 60 with its untrimmed duty at 56.9 %, so the two-code
+margin is not met at ss. A sample at tt took 2.0 to 2.8 CPU
+minutes, at ss 1.5 to 2.1 (3.1 for sample 2 alone with its five steps), and at ff 2.6 to 3.3.
+
+The monitor bench at tt on e20af63 (`signoff sim signoff/keaquad.toml monitor --corner tt --samples 0`) read
+error_deg -0.417 to -0.059 deg, step_deg 0.371 and gain_mv_per_pct 37.77 in 50 runs and 4.40 CPU minutes.
 
 ## Levers not taken
 

@@ -26,15 +26,19 @@ steeper towards code 63.
 - Every mirror ratio is one of finger counts (the note “Duty trim's top codes swallow the clock at ff with
   the passives high”).
 
-In the ring-and-trim bench at the nominal corners the untrimmed duty now reads 48.5 to 48.7 % at tt, 51.6 to
-52.0 % at ss and 47.6 to 47.8 % at ff, and codes 0 and 63 read 56.5 and 42.0 % at tt, 60.4 and 44.5 % at ss
-and 54.2 and 41.8 % at ff. The step near the trim point is about 0.3 % at tt and 0.4 % at ss, against 0.17
-to 0.26 % before, still small enough to end within 0.25 % of 50 %.
+In the ring-and-trim bench on e20af63 the untrimmed duty now reads 48.5 to 48.7 % at tt, 51.6 to 52.0 % at ss
+and 47.6 to 47.8 % at ff, and codes 0 and 63 read 56.4 and 42.0 % at tt, 60.4 and 44.4 % at ss and 53.9 and
+41.8 % at ff. The step near the trim point is about 0.3 % at tt and 0.4 % at ss, against 0.17 to 0.26 %
+before, still small enough to end within 0.4 % of 50 % in every run that did not stop on an end code. In the eight samples at each corner
+every duty after trim reads 49.61 to 50.74 %, but at ss sample 2 (untrimmed up to 56.9 %) ends Qb on code 63
+and Ib on code 60, so the two-code margin at ss is still missed in one sample of eight. The ss centre is
+what is left: the chain reads 3 % higher at ss than at tt with the same bias current.
 
-We did not find a change of the converter that centres it across corners. Its outputs read 49.7 to 49.8 % at tt (800 MHz)
-and 50.0 to 50.2 % at ff (band 4, 1.13 GHz) in the converter bench, so the centre was left to the duty trim.
+The converter was left as it was. Its outputs read 49.7 to 49.8 % at tt (800 MHz) and 50.0 to 50.2 % at ff
+(band 4, 1.13 GHz) in the converter bench, and its run at ss stopped on a measure, so its share of the ss
+centre was not read.
 
 ## Run
 Scratch copies of the chain on kq_bias at codes 0, 2, 32, 61 and 63 (tt, ss, ff, ss_cold, ff_rc_high). The
-ring-and-trim bench at tt, ss and ff nominal and with eight samples each on 2c053a2 (the note “Ring-and-trim
-bench”).
+ring-and-trim bench at tt, ss and ff with eight samples each on e20af63, and sample 2 at ss again on edc805e
+(the note “Ring-and-trim bench”).

@@ -29,14 +29,17 @@ pull-down diode and adds one to the pull-up diode (the note “Duty trim range a
 capacitor on the slow node stays at 2 by 2 um, because 2.15 and 2.3 um lost codes 61 and 63 at both crossings
 with the low bias.
 
-The same copy of the chain passes the clock at every code run (0, 2, 32, 61, 63) at tt, ss, ff, ss at -40 C
-and this crossing. The ring-and-trim bench now sets both end pairs of codes on every phase after its search
-and prints their duties. Where a phase passes no clock, in the search or at the ends, it prints the duty that
+With two pull-up diode fingers and six starving fingers the copy of the chain passed the clock at every code
+run (0, 2, 32, 61, 63) at tt, ss, ff, ss at -40 C and this crossing, with code 63 at 33.3 and 32.1 % at the
+two crossings. The final cell (four and ten fingers) was checked in the ring-and-trim bench, which now sets
+both end pairs of codes on every phase after its search and prints their duties. On e20af63 every phase
+passed the clock at both end settings at tt, ss, ff and the four crossings, with code 63 reading 33.7 to
+33.9 % here and 9.2 to 15.5 % at ss, -40 C with the passives high, the smallest margin. Where a phase passes no clock, in the search or at the ends, it prints the duty that
 the phase reads from its time above half the supply (0 % when held low), with the codes, and then fails.
 The model bench's trim table reads such a code the same way, and a skew code that passes no clock gets a
 delay of NaN, so the model's rows fail instead of the bench stopping.
 
 ## Run
-`build/lab` copies of the chain on kq_bias at codes 0, 2, 32, 61 and 63, at tt, ss, ff, ss_cold and
-ff_rc_high (bench/crossings.toml corners), for each step above. The ring-and-trim bench at the four crossings
-on the final commit (the note “Ring-and-trim bench”).
+Scratch copies of the chain on kq_bias, driven by a 50 % clock, at codes 0, 2, 32, 61 and 63, at tt, ss,
+ff, ss_cold and ff_rc_high (`bench/crossings.toml` corners), for each step above. These decks are not kept
+in the project. The ring-and-trim bench at the four crossings on e20af63 (the note “Ring-and-trim bench”).
