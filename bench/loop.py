@@ -234,7 +234,7 @@ def tuning_point(voltages, frequencies, target):
 
 # START STATE
 
-STATE_PREFIXES = ("xbias.", "xvco.xring.", "xmux.")
+STATE_PREFIXES = ("xbias.", "xvco.xring.")
 STATE_NETS = ("ib_cp", "ib_d2s", "ib_duty", "ib_vhold")
 
 
@@ -245,19 +245,17 @@ def start_state(env, directory, band, gain, width, vctrl0):
     Without them the whole core's operating point fails gmin and source stepping at ss and falls back to a
     pseudo-transient that took over 30 minutes. The ring's nodes are set too, because a ring whose tails were
     biased by a mirror chain with 1 pF on it kept that fallback above 10 minutes at ss. Node sets on the pump's nodes made it
-    slower, so they are left out. The idle monitor mux is set as well, on the converters' outputs here: since it exchanges a
-    and b with chop, the whole core at ss failed gmin and source stepping without its nodes and passed with them.
+    slower, so they are left out. The idle monitor mux is left out too. Its nodes, solved here with the ring at its
+    symmetric point, once let the core pass at ss, but with the pump reference in kq_bias they kept the core's
+    operating point under the ring's .ic from converging at ss, and without them it converges at tt, ss and ff.
     """
     vdd = float(env["SIGNOFF_VDD"])
-    pins = {"bias_en": 1, "hold": 0, "p0": 0, "p1": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
-            "m0": 0, "m1": 0, "m2": 0, "m3": 1, "chop": 0}
+    pins = {"bias_en": 1, "hold": 0, "p0": 0, "p1": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     pins |= bits("n", N_DIV - 6, 2) | bits("g", gain, width) | bits("b", band, 4)
     bias = instance("xbias", "kq_bias", same_names(ports("kq_bias"), vss="0", en="bias_en"))
     pump = instance("xcp", "kq_cp", same_names(ports("kq_cp"), vss="0", ib="ib_cp"))
     hold = instance("xhold", "kq_vhold", same_names(ports("kq_vhold"), vss="0"))
     vco = instance("xvco", "kq_vco", same_names(ports("kq_vco"), vring="vdd", vss="0", ib="ib_d2s"))
-    mux = instance("xmux", "kq_monmux", same_names(ports("kq_monmux"), vss="0", i="ci", q="cq", ib="cib", qb="cqb",
-                                                     a="ma", b="mb"))
     deck = f"""* keaquad bias, pump and oscillator operating point at the preset
 {header(env)}
 Vdd vdd 0 {{vdd}}
@@ -266,9 +264,6 @@ Vdd vdd 0 {{vdd}}
 {pump}
 {hold}
 {vco}
-{mux}
-Cma ma 0 5f
-Cmb mb 0 5f
 xlf vctrl 0 kq_lf
 Vpreset vctrl 0 {vctrl0:.4f}
 .ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2}

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
 below was shown with a failing case, and the plan was changed for it without easing any limit. A second
 reading of the plan added five more cases (S1 to S5). The first closed loop was then read as a review (F1 to
 F7), and the revised plan once more (P1 to P5). The logic, models and corners were read next (T1 to T9), and
-the plan revised for them once more (V1 to V4). A test marked *not built* does not exist yet and stands in
+the plan revised for them once more (V1 to V4). The bench time, comparison and calibration work was read next (W1 to W7, two of them from crossing runs), and one reviewer worked cases through the plan revised for them (X1 to X5). The crossing runs made for W1 to W7 found five more (Y1 to Y5). A test marked *not built* does not exist yet and stands in
 ``signoff/pending``. Where a row is still missed, its figures are in ``signoff/pending`` and the README.
 
 .. list-table::
@@ -319,3 +319,81 @@ the plan revised for them once more (V1 to V4). A test marked *not built* does n
        ring is drawn. No CI check is gated on a time.
      - Bench times and core minutes in the CI log, read against the table. CI took 43.3 minutes in the CI
        run of f5c6e36, 49.2 minutes in that of 0be5a1d and 36.9 minutes (250.4 core minutes) in that of c05f9d0.
+   * - W1
+     - At the credited window's ends the bandwidth read 2.94 to 3.46 MHz at tt, 3.83 to 4.49 at ss and 2.54 to
+       3.01 at ff. The gain code takes out Kvco but not the filter resistor, so ff sat 1.6 % above the limit.
+     - high
+     - The spread is cut before it is centred (X1). The pump's unit current is vdd / 2 across res_high_po of
+       the filter's width, so Icp R follows vdd alone, and the unit is 1.08 of the logic's table unit.
+     - Rows ``bandwidth`` and ``phase_margin`` at tt, ss and ff with the lock points among their values. Model
+       bench on 7a12796: window ends 3.10 to 3.66, 3.19 to 3.73 and 3.24 to 3.90 MHz at tt, ss and ff, lock
+       points 5.32 to 6.17 MHz, 59.8 deg or more. The split of the spread by part is in the loop notes.
+   * - W3
+     - Lock and calibration from cold start took 37.5 to 37.8 us against 40, a margin of 5 % where the plan
+       budgeted 10 %.
+     - medium
+     - The model bench prints ``settle_margin_pct`` beside the row. The re-centred loop did not shorten the
+       sequence, whose steps are fixed waits, and no shorter calibration was tried in this step.
+     - Row ``settle``: 37.745, 37.585 and 37.455 us at tt, ss and ff (margins 5.6, 6.0 and 6.4 %, model bench on
+       7a12796). The margin below the plan's 10 % stands in ``signoff/pending``.
+   * - W4
+     - At ss the untrimmed duty read 53.5 % and calibration ended at duty code 58 of 63, at ff 48.0 % and code
+       14. In mismatch at ss two samples ended on code 63 outside 49 to 51 % and six never left their first
+       operating point, and at ff two ended on code 0.
+     - high
+     - ``kq_duty`` mirrors whole fingers, its DAC units sit on local diodes of their own length, and a set bit
+       also adds a unit to the pull-up, so the range grows on both sides. A mismatch sample reaches its first
+       operating point in steps of its mismatch from its deck solved without it.
+     - Rows ``spacing_mismatch_corners`` and ``duty_mismatch_corners``. Ring-and-trim bench on e20af63 (samples
+       4 to 8 at ff and sample 2 at ss on edc805e, same netlist): duty after trim 49.75 to 50.74 % at ss and
+       49.61 to 50.33 % at ff, spacing 89.33 to 90.86 and 88.03 to 91.59 deg, 1.5 to 3.3 minutes a sample.
+       Sample 2 at ss ends Qb on code 63, one of the two codes of margin aimed at (``signoff/pending``).
+   * - W5
+     - The CI run of 57ec9a7 took 36.9 minutes on the machine that landed it and 13.4 on another, with the
+       same figures, and the pending rows on bench time quoted one machine's minutes.
+     - low
+     - Each bench time is read as its share of the run, and each pending row on time names its run and the
+       machine's core count.
+     - Bench times and core minutes in the CI log (``bench/bench_times.py``), read at each review.
+   * - W6
+     - At ss, 105 C, with res and cap low, the lock points read 9.12 to 9.77 MHz against 8, because the pump's
+       unit current from the beta multiplier goes as 1/(mu R^2).
+     - high
+     - As W1. The cold crossings, which no run had read, missed the lower limit the same way (Y1).
+     - Model bench at ss_rc_low on 7a12796 (``bench/crossings.toml``): window ends 3.31 to 3.66 MHz, lock points
+       5.90 to 6.35 MHz, 61.5 deg or more.
+   * - W7
+     - At ff, 1.89 V, -40 C with res and cap high, duty code 63 passed no edge at 800 MHz and code 56 two of
+       five, and the model bench stopped with an index error.
+     - medium
+     - The duty trim of W4 follows its bias at the low-bias crossings. A code that passes no clock reads its
+       time above half supply as its duty, so a bench prints a failing figure instead of stopping.
+     - Ring-and-trim bench's end settings on e20af63: every phase passes codes 0 and 63 at tt, ss, ff and the
+       four crossings, the narrowest pulse 9.2 % at ss_cold on code 63. ``tests/test_ringtrim.py`` and
+       ``tests/test_model_bench.py`` cases with a dead code.
+   * - X1
+     - The rows read the window's ends only, where the local gain is 0.7 of the secant, while the loop locks
+       near 1.17. A gain target 1.25 times higher would have put ss's lock point near 9 MHz.
+     - high
+     - The model bench prints the lock points under ``bandwidth_mhz`` and ``phase_margin_deg`` beside the
+       window's ends, and the spread is cut (W1) before the loop is centred.
+     - Rows ``bandwidth`` and ``phase_margin``. Model bench at tt, ss, ff and the four crossings on 7a12796:
+       2.92 to 3.94 MHz at the window's ends and 5.05 to 6.41 MHz at the lock points, 59.7 deg or more.
+   * - X3
+     - With one D2S's inputs swapped the ring-and-trim bench raised an error, which counts as no catch, and a
+       skew bit of the wrong weight could not fail the spacing row.
+     - high
+     - The planted fault is the skew trim's lowest bit at twice its weight, caught by ``trim_step``. The
+       monitor bench's step table timed only carries, which shrink when bit 0 is heavy, so it now times bit 0
+       alone too.
+     - ``[[fault]]`` ``skew_trim_lsb_double``: step 0.819, 0.987 and 0.660 deg at tt, ss and ff against 0.6, and
+       0.411, 0.520 and 0.352 deg without it (monitor bench on 955f1c9). The CI log prints the fault's time.
+   * - X4
+     - A missing band capacitor only speeds the ring, so no ring row can catch the layout's fault, and a pump
+       gain bit on the wrong weight moves the loop gain by 7 to 8 %.
+     - medium
+     - The model's fault is the filter resistor at a tenth of its length, caught by ``phase_margin``. The model
+       bench prints failing figures where the loop misses and stops only where a simulation fails. The layout's
+       fault will name LVS.
+     - ``[[fault]]`` ``filter_resistor_tenth``: phase margin 12.0 to 15.4, 15.8 to 20.8 and 9.1 to 12.0 deg at
+       tt, ss and ff (model bench on 955f1c9). The layout's fault is *not built*.
