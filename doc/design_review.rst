@@ -397,3 +397,40 @@ the plan revised for them once more (V1 to V4). The bench time, comparison and c
        fault will name LVS.
      - ``[[fault]]`` ``filter_resistor_tenth``: phase margin 12.0 to 15.4, 15.8 to 20.8 and 9.1 to 12.0 deg at
        tt, ss and ff (model bench on 955f1c9). The layout's fault is *not built*.
+   * - Y1
+     - At the cold crossings, which no run had read, the window's ends fell to 2.17 MHz at ss_cold and
+       2.03 MHz at ff_rc_high against 2.5, because the beta multiplier's unit current fell to 0.65 of its
+       share there.
+     - high
+     - As W1: Icp R now follows vdd alone.
+     - ``loopcheck`` in ``bench/crossings.toml`` at ss_cold and ff_rc_high on 7a12796: window ends 2.92 to
+       3.69 and 3.08 to 3.94 MHz, lock points 6.12 to 6.41 and 5.05 to 6.07 MHz.
+   * - Y2
+     - The gain count reads Kvco about 5 % low at ss, because 3.6 % of each preset step is still on vctrl
+       after the 1.5 us park. With the loop target raised 1.08 times the code at ss and N = 7 came out one
+       step above the count's range.
+     - medium
+     - The target stays, and the pump's unit carries 1.08 of the logic's table unit instead. A longer park
+       would cost 1.4 us of the settle margin and was not taken.
+     - Logic bench cold starts with the parameter sets of 7a12796: Icp Kvco R / N within -6.0 to +5.0 % of its
+       target.
+   * - Y3
+     - The monitor bench at ss_cold read +3.39 deg at -10 deg against 1.5. The spine carries 57.8 % duty at
+       duty code 32, and the XOR's pulses do not complete at -40 C, which puts the legs at 0.55 V.
+     - high
+     - Open. The duty trim of W4 now passes every code at ss_cold. A larger XOR brought the error to
+       +2.25 deg but moved ``duty_calibrated`` at ss to 0.08 % inside its limit, so it was not taken.
+     - Monitor bench at ss_cold (``bench/crossings.toml``), outside CI. The miss stands in ``signoff/pending``.
+   * - Y4
+     - The comparator takes 3.4 to 3.8 ns at a 0.55 V common mode at ss_cold, beyond the monitor's 0.9 ns
+       window, and leaves two decisions unresolved at 0.65 V.
+     - medium
+     - Open. A PMOS-input comparator decided in time but read beyond +-40 mV of offset in 11 of 12 mismatch
+       seeds. A complementary input stage is the next step.
+     - Comparator and monitor block benches at ss_cold (``bench/crossings_blocks.toml``), outside CI.
+   * - Y5
+     - At ff_rc_high the two fastest bands overlap by 4.85 % against 8, since the high MIM capacitance makes
+       their step 18.8 % against 12.8 % at ff.
+     - medium
+     - Open. The ring and its bands are resized with the drawn ring core.
+     - Oscillator bench at ff_rc_high (``bench/crossings.toml``), outside CI.

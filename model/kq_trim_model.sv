@@ -21,7 +21,8 @@ module kq_trim_model (
   initial begin
     for (int code = 0; code < 64; code++) begin
       duty_shift_pct[code] = kq_params::element("duty_shift_pct", 64, code);
-      assert (duty_shift_pct[code] > -20.0 && duty_shift_pct[code] < 20.0)
+      // The duty trim spans about +-24 % at ss and -40 C, so only a duty outside 0 to 100 % is refused
+      assert (duty_shift_pct[code] > -50.0 && duty_shift_pct[code] < 50.0)
         else $fatal(1, "duty_shift_pct code %0d out of range: %g", code, duty_shift_pct[code]);
     end
     for (int code = 0; code < 128; code++) begin
