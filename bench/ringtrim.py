@@ -12,7 +12,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
 import spice  # noqa: E402
-import blockruns  # noqa: E402
 from spice import BenchError, run_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,7 +22,7 @@ HELD = ("xvco.ip", "xvco.in", "xvco.qp", "xvco.qn")   # nodes with an .ic
 IDEAL_DEG = (0.0, 90.0, 180.0, 270.0)
 DUTY_BITS, SKEW_BITS = 6, 7
 DUTY_CENTRE, SKEW_CENTRE = 32, 64
-DUTY_STEP_GUESS = -0.18      # % a code, duty falls as the code rises
+DUTY_STEP_GUESS = -0.15      # % a code, duty falls as the code rises
 SKEW_STEP_GUESS = 1.2e-12    # s a code, edges move later as the code rises
 DUTY_SKEW_GUESS = -0.035     # % a skew code, the rising edge moves more than the falling one
 BANDS = 16
@@ -46,9 +45,6 @@ EXTRA_WINDOWS = 3
 TRIM_LIMIT_S = 400e-9
 JOINT_RUNS = 3
 SPREAD_DONE, DUTY_DONE = 0.3, 0.3   # deg and %, good enough to stop
-# End settings: each phase at the slowest pair of codes (duty 63, skew 127) once and the fastest once
-END_CODES = tuple(({p: (63 if (k + n) % 2 else 0) for n, p in enumerate(PHASES)},
-                   {p: (127 if (k + n) % 2 else 0) for n, p in enumerate(PHASES)}) for k in range(2))
 
 
 
@@ -195,63 +191,24 @@ def bits(name, value, width):
 
 # DECK
 
-def deck(env, band, vctrl, nodesets=None, parts=("core", "chains"), levels=None):
-    """The bench deck, or a part of it for a first operating point: the bias with "core" (hold, filter,
-    oscillator and divider) or "chains" (trims, spines and monitor mux) or both. A deck of chains alone
-    drives c<phase> through 1 kOhm from levels (phase to volts)."""
+def deck(env, band, vctrl, nodesets=None):
     vdd = float(env["SIGNOFF_VDD"])
-    codes = {"bias_en": 1}
-    if "core" in parts:
-        codes |= {"rstb": 1}
-    if "chains" in parts:
-        codes |= {"m0": 0, "m1": 0, "m2": 0, "m3": 1, "chop": 0}
-    if "core" in parts:
-        codes |= bits("n", 2, 2) | bits("b", band, 4)
-    if "chains" in parts:
-        for phase in PHASES:
-            codes |= bits(f"d{phase}", DUTY_CENTRE, DUTY_BITS) | bits(f"s{phase}", SKEW_CENTRE, SKEW_BITS)
+    codes = {"bias_en": 1, "rstb": 1, "m0": 0, "m1": 0, "m2": 0, "m3": 1, "chop": 0}
+    codes |= bits("n", 2, 2) | bits("b", band, 4)
+    for phase in PHASES:
+        codes |= bits(f"d{phase}", DUTY_CENTRE, DUTY_BITS) | bits(f"s{phase}", SKEW_CENTRE, SKEW_BITS)
     sources = "\n".join(f"Vc_{pin} src_{pin} 0 {vdd * level:g}\nRc_{pin} src_{pin} {pin} 1k"
                         for pin, level in codes.items())
 
-    control, core = "", ""
-    if "core" in parts:
-        control = f"""
-* CONTROL VOLTAGE
-Vctl vctl_src 0 {vctrl:.5f}
-XRctl vctl_src vctrl 0 sky130_fd_pr__res_high_po w=1 l=2.5
-xhold vdd 0 hold p0 p1 vctrl kq_vhold
-Rc_hold hold 0 1k
-Rc_p0 p0 0 1k
-Rc_p1 p1 0 1k
-xfilter vctrl 0 kq_lf
-"""
-        core = f"""
-* OSCILLATOR AND DIVIDER
-xvco vdd vdd 0 ib_d2s vctrl b0 b1 b2 b3 ci cq cib cqb clk kq_vco
-xdiv vdd 0 clk n0 n1 rstb fb kq_div
-XMfbn fbb fb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ PFD input
-XMfbp fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-"""
-    chains = ""
-    if "chains" in parts:
-        pieces = []
-        for phase in PHASES:
-            duty_pins = " ".join(f"d{phase}{bit}" for bit in range(DUTY_BITS))
-            skew_pins = " ".join(f"s{phase}{bit}" for bit in range(SKEW_BITS))
-            held = ""
-            if "core" not in parts:
-                held = f"Vlevel_{phase} level_{phase} 0 {levels[phase]:.6g}\nRlevel_{phase} level_{phase} c{phase} 1k\n"
-            pieces.append(f"""{held}xduty_{phase} vdd 0 ib_duty c{phase} {duty_pins} u{phase} kq_duty
+    chains = []
+    for phase in PHASES:
+        duty_pins = " ".join(f"d{phase}{bit}" for bit in range(DUTY_BITS))
+        skew_pins = " ".join(f"s{phase}{bit}" for bit in range(SKEW_BITS))
+        chains.append(f"""xduty_{phase} vdd 0 ib_duty c{phase} {duty_pins} u{phase} kq_duty
 xskew_{phase} vdd 0 u{phase} {skew_pins} w{phase} kq_skew
 xspine_{phase} vdd 0 w{phase} ph{phase} kq_spine
 Cspine_{phase} ph{phase} 0 150f""")
-        chains = "\n* PHASE CHAINS\n" + "\n\n".join(pieces) + """
-
-* MONITOR MUX
-xmux vdd 0 phi phq phib phqb m0 m1 m2 m3 chop ma mb kq_monmux
-Cma ma 0 4f $ XOR input and wire
-Cmb mb 0 4f $ XOR input and wire
-"""
+    chains = "\n\n".join(chains)
 
     start = ""
     if nodesets:
@@ -259,9 +216,6 @@ Cmb mb 0 4f $ XOR input and wire
         start = "\n* OPERATING POINT\n" + "\n".join(
             ".nodeset " + " ".join(f"v({name})={nodesets[name]:.6g}" for name in names[k:k + 6])
             for k in range(0, len(names), 6)) + "\n"
-    held = ""
-    if "core" in parts:
-        held = f".ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2}\n"
 
     return f"""* keaquad ring and trims at 800 MHz
 .include {env['SIGNOFF_HEADER']}
@@ -277,11 +231,33 @@ Cmb mb 0 4f $ XOR input and wire
 * SUPPLY AND CODES
 Vdd vdd 0 {{vdd}}
 {sources}
-{control}
-* BIAS
+
+* CONTROL VOLTAGE
+Vctl vctl_src 0 {vctrl:.5f}
+XRctl vctl_src vctrl 0 sky130_fd_pr__res_high_po w=1 l=2.5
+xhold vdd 0 hold p0 p1 vctrl kq_vhold
+Rc_hold hold 0 1k
+Rc_p0 p0 0 1k
+Rc_p1 p1 0 1k
+xfilter vctrl 0 kq_lf
+
+* BIAS, OSCILLATOR AND DIVIDER
 xbias vdd 0 bias_en ib_cp ib_d2s ib_duty ib_vhold kq_bias
-{core}{chains}
-{held}{start}.control
+xvco vdd vdd 0 ib_d2s vctrl b0 b1 b2 b3 ci cq cib cqb clk kq_vco
+xdiv vdd 0 clk n0 n1 rstb fb kq_div
+XMfbn fbb fb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ PFD input
+XMfbp fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PHASE CHAINS
+{chains}
+
+* MONITOR MUX
+xmux vdd 0 phi phq phib phqb m0 m1 m2 m3 chop ma mb kq_monmux
+Cma ma 0 4f $ XOR input and wire
+Cmb mb 0 4f $ XOR input and wire
+
+.ic v(xvco.ip)={vdd} v(xvco.in)=0 v(xvco.qp)={vdd / 2} v(xvco.qn)={vdd / 2}
+{start}.control
 set num_threads=1
 set filetype=binary
 .endc
@@ -290,10 +266,6 @@ set filetype=binary
 
 
 # NGSPICE SESSION
-
-MISMATCH_ON = re.compile(r"^\.param MC_MM_SWITCH=1\s*$", re.MULTILINE)
-MISMATCH_FACTOR = re.compile(r"^\.param mismatch_factor=1\s*$", re.MULTILINE)
-MISMATCH_STEPS = (0.25, 0.5, 0.75, 0.9)
 
 # The runner's own failed lines and these two
 FAILED = re.compile(spice.FAILED_LINE.pattern + "|singular matrix|no convergence", re.IGNORECASE)
@@ -372,66 +344,17 @@ def initial_solution(output):
     return nodes
 
 
-def part_solution(env, directory, name, text):
-    """Initial transient solution of a part deck, from a 20 ps transient in a process of its own."""
-    part = Session(text, directory, name)
-    try:
-        output = part.command(["tran 1p 2e-11 0 1p"])
-        nodes = initial_solution(output)
-    except BaseException:
-        part.kill()
-        raise
-    part.close()
-    return nodes
-
-
-def start_nodes(env, directory, vdd, middle):
-    """Node sets for the first probe: the bias alone, then the chains from it with their inputs held at the
-    levels that the ring's .ic gives the converters (I high and I bar low, Q and Q bar taken as I).
-
-    A deck of the bias, oscillator and divider alone failed gmin stepping at tt and ss and went on to
-    source stepping, so the oscillator and divider get no node sets here.
-    """
-    band = FIRST_BANDS[0]
-    bias = part_solution(env, directory, "ringtrim_bias", deck(env, band, middle, parts=()))
-    levels = {"i": vdd, "q": vdd, "ib": 0.0, "qb": 0.0}
-    chains = part_solution(env, directory, "ringtrim_chains",
-                           deck(env, band, middle, bias, parts=("chains",), levels=levels))
-    inputs = {f"c{phase}" for phase in PHASES}
-    chains = {name: value for name, value in chains.items()
-              if not name.startswith(("level_", "src_")) and name not in inputs}
-    return bias | chains
-
-
 def start_session(env, directory, vdd, middle):
     """(session, frequency): the first band probe in a process of its own, and the session for every later
     run, whose operating points start from that probe's node voltages.
 
     Without them every operating point gave up plain Newton and took about 3400 iterations of gmin stepping
     at tt, two thirds of a probe's time. With them it takes 10 to 70, and the divider's dynamic nodes came
-    out up to 0.4 mV apart, the other nodes by microvolts. The first probe starts from the parts' node sets
-    (start_nodes). In a mismatch sample at ss the whole deck's first operating point from those alone ran for
-    minutes in gmin stepping without an answer. A sample therefore solves the deck with mismatch switched off
-    and then at a fraction of its mismatch, each from the one before. Sample 2 at ss stalled going from half
-    its mismatch to all of it, and went through in steps of a quarter and a tenth.
+    out up to 0.4 mV apart, the other nodes by microvolts. At ff plain Newton still fails, and gmin
+    stepping takes as long as before.
     """
     band = FIRST_BANDS[0]
-    nodes = start_nodes(env, directory, vdd, middle)
-    header = Path(env["SIGNOFF_HEADER"]).read_text()
-    if MISMATCH_ON.search(header):
-        # A mismatch sample starts from the same deck solved without mismatch, at the same corner, and then
-        # with its mismatch scaled by each of MISMATCH_STEPS in turn.
-        steps = [(MISMATCH_ON.sub(".param MC_MM_SWITCH=0", header), "ringtrim_plain")]
-        for factor in MISMATCH_STEPS:
-            scaled = MISMATCH_FACTOR.sub(f".param mismatch_factor={factor:g}", header)
-            if scaled == header:
-                raise BenchError("the sample's header sets no mismatch_factor to scale")
-            steps.append((scaled, f"ringtrim_mismatch{factor:g}"))
-        for text, name in steps:
-            path = directory / f"{name}.spice"
-            path.write_text(text)
-            nodes = part_solution(env, directory, name, deck(dict(env, SIGNOFF_HEADER=str(path)), band, middle, nodes))
-    first = Session(deck(env, 0, middle, nodes), directory, "ringtrim_start")
+    first = Session(deck(env, 0, middle), directory, "ringtrim_start")
     try:
         frequency = probe(first, vdd, band, middle, f"probe_b{band}")
         nodes = initial_solution(first.output)
@@ -542,31 +465,6 @@ def toggling(t, data, vdd):
     return True
 
 
-def phase_duties(t, data, vdd):
-    """Each phase's duty and the phases that pass no clock (a full-swing rising edge in every period of the
-    divider clock). A phase that does not pass reads its time above vdd / 2 as its duty
-    (blockruns.clock_reading), which fails the duty rows."""
-    clock = waves.rising_edges(t, data["v(clk)"], vdd / 2)
-    if clock.size < 3:
-        raise BenchError("the divider clock stopped during a trim run")
-    period = (clock[-1] - clock[0]) / (clock.size - 1)
-    inside = (t >= clock[0]) & (t <= clock[-1])
-    duty, dead = {}, []
-    for phase in PHASES:
-        duty[phase], _, passing = blockruns.clock_reading(t[inside], data[f"v(ph{phase})"][inside], vdd, period)
-        if not passing:
-            dead.append(phase)
-    return {"duty": duty, "dead": dead, "freq": 1 / period}
-
-
-def dead_figures(t, data, vdd):
-    """phase_duties for a window in which an output misses edges, where the spacings are not read."""
-    figures = phase_duties(t, data, vdd)
-    if not figures["dead"]:
-        raise BenchError("an output missed edges, but every phase passes the clock in the last window")
-    return figures
-
-
 class TrimRun:
     """One transient that pauses after each code setting, so the ring and the bias never restart."""
 
@@ -577,9 +475,8 @@ class TrimRun:
         self.resume = resume
         self.pause = None
 
-    def measure(self, duty_codes, skew_codes, spacing=True):
-        """Spacings, duties, frequency and spreads after the codes are set and have settled, or without
-        spacing the duties alone (phase_duties), for settings whose phases may leave quadrature."""
+    def measure(self, duty_codes, skew_codes):
+        """Spacings, duties, frequency and spreads after the codes are set and have settled."""
         alters = []
         for phase in PHASES:
             alters += code_alters(self.vdd, f"d{phase}", duty_codes[phase], DUTY_BITS)
@@ -606,19 +503,17 @@ class TrimRun:
             if toggling(t[later], window, self.vdd):
                 break
             if extra == EXTRA_WINDOWS:
-                figures = dead_figures(t[later], window, self.vdd)
-                return figures | {"duty_codes": dict(duty_codes), "skew_codes": dict(skew_codes)}
+                waited = (t[-1] - start) * 1e9
+                raise BenchError(f"an output still misses edges {waited:.1f} ns after a code step")
             start, self.pause = self.pause, self.pause + MEASURE_S
             t, data = self.session.resume("trim", self.pause, self.nodes, [])
-        figures = edge_figures(t[later], window, self.vdd) if spacing else phase_duties(t[later], window, self.vdd)
-        return {"dead": []} | figures | {"duty_codes": dict(duty_codes), "skew_codes": dict(skew_codes)}
+        figures = edge_figures(t[later], window, self.vdd)
+        return figures | {"duty_codes": dict(duty_codes), "skew_codes": dict(skew_codes)}
 
 
-def search(session, vdd, resume=False, ends=False):
+def search(session, vdd, resume=False):
     """Skew codes alone, duty codes alone, then both together from the fitted steps. With resume the first
-    setting carries on the paused probe. The search stops at a setting where a phase passes no clock.
-    With ends, two more settings put every phase at both end pairs of its codes (END_CODES), and the last
-    result keeps their readings under "ends"."""
+    setting carries on the paused probe."""
     run = TrimRun(session, vdd, resume)
     guess = {"rise_skew": SKEW_STEP_GUESS * TARGET_HZ * 360, "duty_duty": DUTY_STEP_GUESS,
              "rise_duty": -3.6 * DUTY_STEP_GUESS, "duty_skew": DUTY_SKEW_GUESS}
@@ -629,23 +524,19 @@ def search(session, vdd, resume=False, ends=False):
     # Each trim is first moved alone, so that the fit has a clean step of each. Codes that do not move
     # are not measured again.
     last = results[-1]
-    if not last.get("dead"):
-        skew_codes = {p: int(np.clip(np.rint(SKEW_CENTRE - last["rise_spread"][p] / guess["rise_skew"]), 0, 127))
-                      for p in PHASES}
-        if skew_codes != last["skew_codes"]:
-            results.append(run.measure(duty_codes, skew_codes))
+    skew_codes = {p: int(np.clip(np.rint(SKEW_CENTRE - last["rise_spread"][p] / guess["rise_skew"]), 0, 127))
+                  for p in PHASES}
+    if skew_codes != last["skew_codes"]:
+        results.append(run.measure(duty_codes, skew_codes))
     last = results[-1]
-    if not last.get("dead"):
-        duty_codes = {p: int(np.clip(np.rint(DUTY_CENTRE + (50.0 - last["duty"][p]) / guess["duty_duty"]), 0, 63))
-                      for p in PHASES}
-        if duty_codes != last["duty_codes"]:
-            results.append(run.measure(duty_codes, skew_codes))
+    duty_codes = {p: int(np.clip(np.rint(DUTY_CENTRE + (50.0 - last["duty"][p]) / guess["duty_duty"]), 0, 63))
+                  for p in PHASES}
+    if duty_codes != last["duty_codes"]:
+        results.append(run.measure(duty_codes, skew_codes))
 
     for _ in range(JOINT_RUNS):
-        last = results[-1]
-        if last.get("dead"):
-            return results
         steps = fit_steps(results, guess)
+        last = results[-1]
         if all(abs(last["rise_spread"][p]) <= SPREAD_DONE and abs(last["duty"][p] - 50) <= DUTY_DONE
                for p in PHASES):
             break
@@ -655,26 +546,8 @@ def search(session, vdd, resume=False, ends=False):
         if duty_codes == last["duty_codes"] and skew_codes == last["skew_codes"]:
             break
         results.append(run.measure(duty_codes, skew_codes))
-    if results[-1].get("dead"):
-        return results
     results[-1]["steps"] = fit_steps(results, guess)
-    if ends:
-        # The end codes can move a phase by more than its spacing, so only duties are read there.
-        results[-1]["ends"] = [run.measure(*setting, spacing=False) for setting in END_CODES]
     return results
-
-
-def end_figures(ends):
-    """(figures, dead) from the readings of the end settings: each phase's duty at both end pairs, and the
-    phases and codes that passed no clock."""
-    figures, dead = [], []
-    for (duty_codes, skew_codes), reading in zip(END_CODES, ends):
-        for phase in PHASES:
-            code = duty_codes[phase]
-            figures.append((f"duty_end_code{code}_{phase}_pct", reading["duty"][phase]))
-            if phase in reading.get("dead", ()):
-                dead.append(f"{phase} at duty code {code} and skew code {skew_codes[phase]}")
-    return figures, dead
 
 
 def main():
@@ -699,7 +572,7 @@ def main():
         resume = session.paused == (band, f"{vctrl:.5f}")
         if not resume:
             session.command([f"alter vctl dc={vctrl:.5f}"])
-        results = search(session, vdd, resume, ends=True)
+        results = search(session, vdd, resume)
     except BaseException:
         session.kill()
         raise
@@ -707,40 +580,21 @@ def main():
     (directory / "ringtrim.json").write_text(json.dumps(
         {"band": band, "vctrl_v": vctrl, "kvco_hz_per_v": kvco, "runs": results}, indent=1))
 
+    untrimmed, final = results[0], results[-1]
     cpu = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    figures, dead = result_figures(band, vctrl, kvco, results)
+    figures = [("band", band), ("vctrl_v", vctrl), ("kvco_mhz_per_v", kvco / 1e6),
+               ("freq_mhz", final["freq"] / 1e6)]
+    figures += [("spacing_untrimmed_deg", value) for value in untrimmed["spacing"]]
+    figures += [("duty_untrimmed_pct", untrimmed["duty"][p]) for p in PHASES]
+    figures += [("spacing_deg", value) for value in final["spacing"]]
+    figures += [("duty_pct", final["duty"][p]) for p in PHASES]
+    figures += [(f"duty_code_{p}", final["duty_codes"][p]) for p in PHASES]
+    figures += [(f"skew_code_{p}", final["skew_codes"][p]) for p in PHASES]
+    figures += [(f"step_{name}", value) for name, value in sorted(final["steps"].items())]
     figures += [("trim_runs", len(results)), ("cpu_min", sum(u.ru_utime + u.ru_stime for u in cpu) / 60),
                 ("wall_min", (time.monotonic() - started) / 60)]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    if dead:
-        raise BenchError("passes no clock: " + "; ".join(dead))
-
-
-def result_figures(band, vctrl, kvco, results):
-    """(figures, dead) of a search: the tuning, the untrimmed and trimmed readings with the codes, the
-    steps and the end settings, and the phases and codes that passed no clock. A setting where a phase
-    passes no clock gives its duties from the time above vdd / 2 and no spacing."""
-    untrimmed, final = results[0], results[-1]
-    figures = [("band", band), ("vctrl_v", vctrl), ("kvco_mhz_per_v", kvco / 1e6),
-               ("freq_mhz", final["freq"] / 1e6)]
-    if not untrimmed.get("dead"):
-        figures += [("spacing_untrimmed_deg", value) for value in untrimmed["spacing"]]
-    figures += [("duty_untrimmed_pct", untrimmed["duty"][p]) for p in PHASES]
-    if not final.get("dead"):
-        figures += [("spacing_deg", value) for value in final["spacing"]]
-    figures += [("duty_pct", final["duty"][p]) for p in PHASES]
-    figures += [(f"duty_code_{p}", final["duty_codes"][p]) for p in PHASES]
-    figures += [(f"skew_code_{p}", final["skew_codes"][p]) for p in PHASES]
-    dead = [f"{p} at duty code {final['duty_codes'][p]} and skew code {final['skew_codes'][p]}"
-            for p in final.get("dead", ())]
-    if "steps" in final:
-        figures += [(f"step_{name}", value) for name, value in sorted(final["steps"].items())]
-    if "ends" in final:
-        ends, missed = end_figures(final["ends"])
-        figures += ends
-        dead += missed
-    return figures, dead
 
 
 if __name__ == "__main__":

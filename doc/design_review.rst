@@ -341,13 +341,12 @@ the plan revised for them once more (V1 to V4). The bench time, comparison and c
        14. In mismatch at ss two samples ended on code 63 outside 49 to 51 % and six never left their first
        operating point, and at ff two ended on code 0.
      - high
-     - ``kq_duty`` mirrors whole fingers, its DAC units sit on local diodes of their own length, and a set bit
-       also adds a unit to the pull-up, so the range grows on both sides. A mismatch sample reaches its first
-       operating point in steps of its mismatch from its deck solved without it.
-     - Rows ``spacing_mismatch_corners`` and ``duty_mismatch_corners``. Ring-and-trim bench on e20af63 (samples
-       4 to 8 at ff and sample 2 at ss on edc805e, same netlist): duty after trim 49.75 to 50.74 % at ss and
-       49.61 to 50.33 % at ff, spacing 89.33 to 90.86 and 88.03 to 91.59 deg, 1.5 to 3.3 minutes a sample.
-       Sample 2 at ss ends Qb on code 63, one of the two codes of margin aimed at (``signoff/pending``).
+     - Open. A two-sided duty trim, with a sample's first operating point reached in steps of its mismatch,
+       met both rows at ss and ff (duty 49.61 to 50.74 %, spacing 88.03 to 91.59 deg, e20af63), but its
+       coarser step moved the monitor's reading in mismatch beyond 1.5 deg, so both were taken back (the
+       failure note on the two-sided duty trim's step).
+     - Rows ``spacing_mismatch_corners`` and ``duty_mismatch_corners`` in CI, listed in ``signoff/pending``
+       with their figures.
    * - W5
      - The CI run of 57ec9a7 took 36.9 minutes on the machine that landed it and 13.4 on another, with the
        same figures, and the pending rows on bench time quoted one machine's minutes.
@@ -366,11 +365,10 @@ the plan revised for them once more (V1 to V4). The bench time, comparison and c
      - At ff, 1.89 V, -40 C with res and cap high, duty code 63 passed no edge at 800 MHz and code 56 two of
        five, and the model bench stopped with an index error.
      - medium
-     - The duty trim of W4 follows its bias at the low-bias crossings. A code that passes no clock reads its
-       time above half supply as its duty, so a bench prints a failing figure instead of stopping.
-     - Ring-and-trim bench's end settings on e20af63: every phase passes codes 0 and 63 at tt, ss, ff and the
-       four crossings, the narrowest pulse 9.2 % at ss_cold on code 63. ``tests/test_ringtrim.py`` and
-       ``tests/test_model_bench.py`` cases with a dead code.
+     - A code that passes no clock now reads its time above half supply as its duty, so the model bench's
+       trim table prints a failing figure instead of stopping. The trim that passed every code was taken back
+       with W4, so the dead codes at ff_rc_high and ss_cold stay open.
+     - ``tests/test_model_bench.py`` cases with a dead code. The model bench at the cold crossings, outside CI.
    * - X1
      - The rows read the window's ends only, where the local gain is 0.7 of the secant, while the loop locks
        near 1.17. A gain target 1.25 times higher would have put ss's lock point near 9 MHz.
@@ -418,7 +416,7 @@ the plan revised for them once more (V1 to V4). The bench time, comparison and c
      - The monitor bench at ss_cold read +3.39 deg at -10 deg against 1.5. The spine carries 57.8 % duty at
        duty code 32, and the XOR's pulses do not complete at -40 C, which puts the legs at 0.55 V.
      - high
-     - Open. The duty trim of W4 now passes every code at ss_cold. A larger XOR brought the error to
+     - Open. The duty trim still passes no clock on its top codes at ss_cold. A larger XOR brought the error to
        +2.25 deg but moved ``duty_calibrated`` at ss to 0.08 % inside its limit, so it was not taken.
      - Monitor bench at ss_cold (``bench/crossings.toml``), outside CI. The miss stands in ``signoff/pending``.
    * - Y4

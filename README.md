@@ -82,28 +82,53 @@ bench, CI run).
 
 ### This step
 
-- The loop bench reads the model's lock time in a band widened by the model's 20 % agreement limit, with no
-  margin, and its first look comes at that time or at 0.3 us, whichever is later. A look costs about 30 ms,
-  so the run then goes on five reference cycles at a time until the last 20 cycles hold within 20 ps, up to
-  0.8 us. tt and ss end at the first look (0.336 us). At ff the transistors' undershoot lies within a few ps
-  of the band, so the run went on to 0.536 us.
-- The oscillator runs that place the preset use the loop deck's step cap, and one of them carries the skew
-  trims, spine buffers and parked monitor that the core hangs on the ring. The first whole-core pre-run now
-  lands within 41 ppm, so one pre-run is enough at every corner (the failure note “First pre-run off by
-  350 to 840 ppm”). The model's block runs go beside that pre-run, and the pump table is one
-  run shared with them.
-- The model bench runs its PFD and pump transfer at 0 and +-10 ps, adding +-20 ps only where the zero crossing
-  lies outside, sweeps every window point only in the bands it picks, and runs shorter trim, divider and
-  delay runs, each within a tolerance stated beside it (the notes “Block models”).
-- The monitor bench starts each operating point from node sets that a first process solves, reads the step
-  table with one code on each of the four chains a run, and starts each search where the earlier readings put
-  its null (the notes “Monitor bench”). Its readings are the same as before at every corner.
-- The logic bench steps the model's loop filter every 1 ns in Icarus and every 200 ps in Verilator while the
-  pump is off, and every 100 ps while it drives. Every check and code came out the same as with the model's
-  own steps (the notes “Control logic”). Its parameter sets are the model bench files of the CI run of
-  ef2370f.
-- Every bench that keeps one ngspice process for many analyses runs it through `spice.Session`, and a test
-  that needs a tool fails when the tool is missing.
+- The pump's unit current is now half of vdd forced across res_high_po of the filter's own width by a small
+  amplifier in `kq_bias`, so Icp R follows vdd alone, and the gain counts, which read Kvco times the preset
+  spacing, take out vdd too. Icp R, which spread from 0.71 to 1.57 of its share over the corners and
+  crossings with the beta multiplier's current, now stays within 1.02 to 1.11 (the loop notes, section on the
+  pump reference, with the split of the spread by part at every corner and crossing).
+- The model bench prints the lock points' bandwidth and phase margin under `bandwidth_mhz` and
+  `phase_margin_deg` beside the credited window's ends, so both rows judge both, and prints
+  `settle_margin_pct`. The pump's unit is 1.08 of the logic's table unit, which centres the loop: 2.92 to
+  3.94 MHz at the window's ends and 5.05 to 6.41 MHz at the lock points, with 59.7 deg or more, at tt, ss, ff
+  and the four crossings (model bench, or its loop runs alone at the cold crossings, on 7a12796), against
+  2.03 to 9.77 MHz before.
+- The loop bench takes its gain code from the counts, as the sequencer does, and its start state no longer
+  hands the idle mux's nodes to the core (the failure note on the whole-core operating point at ss).
+- Two planted circuit faults: the filter resistor at a tenth of its length, caught by `phase_margin`, and
+  the skew trim's lowest bit at twice its weight, caught by `trim_step`. The model bench prints failing
+  figures where the loop performs badly and stops only where a simulation fails, and the monitor bench's step
+  table times bit 0 alone. The CI log prints each fault's time.
+- A two-sided duty trim, with the ring-and-trim bench's start of a sample in steps of its mismatch, met both
+  mismatch rows at ss and ff, but its coarser step moved the monitor's reading in mismatch beyond its row, so
+  both were taken back and the mismatch rows at ss and ff stay in `signoff/pending` (the failure note on the
+  two-sided duty trim's step). The model bench's trim table reads a code that passes no clock as a failing
+  duty instead of stopping.
+
+### Crossings
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges, with
+`bench/crossings.toml`, `bench/crossings_ring.toml` and `bench/crossings_blocks.toml`: ss_cold (ss, 1.71 V,
+-40 C, resistor and capacitor high), ff_hot (ff, 1.71 V, 105 C, low), ss_rc_low (ss, 1.71 V, 105 C, low) and
+ff_rc_high (ff, 1.89 V, -40 C, high). The runs and their figures are in the crossing notes. Misses are in bold
+and stand in `signoff/pending`.
+
+| Bench, commit | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| ring, 0e332d4: fastest band (MHz) | 1303.5 | 1457.4 | 1116.5 | 2047.1 |
+| osc, 0e332d4: covered range (MHz) | 261 to 1236 | 353 to 1389 | 251 to 1051 | 427 to 1968 |
+| osc, 0e332d4: smallest overlap (%) | 9.93 | 13.28 | 29.48 | **4.85** |
+| osc, 0e332d4: slowest band at vss (MHz) | 255.4 | 316.3 | 222.9 | 398.6 |
+| model (loop runs alone at ss_cold and ff_rc_high), 7a12796: bandwidth at the window's ends and lock points (MHz) | 2.92 to 6.41 | 3.23 to 6.14 | 3.31 to 6.35 | 3.08 to 6.07 |
+| same: phase margin (deg) | 59.7 | 61.9 | 61.5 | 60.7 |
+| model, 7a12796: duty after calibration (%) | not run (dead duty codes) | **51.00** | **51.54**, calibration fail | not run (dead duty codes) |
+| monitor, 86ad4c2 and 0e332d4: error at -10, 0, +10 deg | **+3.39**, +0.91, +0.38 | -0.22, -0.39, -0.74 | +0.21, 0.00, +0.17 | +0.29, -0.10, +0.03 |
+| monitor: largest skew step (deg) | 0.477 | 0.339 | 0.531 | 0.432 |
+| comparator block bench, 0e332d4 | **3.4 to 3.8 ns at 0.55 V, two undecided** | passes | passes | passes |
+| PFD, divider, mux block benches, 0e332d4 and 51f2d25 | pass | pass | pass | pass |
+
+The oscillator, model and monitor runs at the crossings were made before the pump reference, except the
+model's. The pump reference leaves the ring and the monitor's circuits unchanged.
 
 ### CPU time
 
@@ -163,9 +188,8 @@ configuration in `signoff/`, and prints the time of every bench and the core min
 
 ## Not built yet
 
-The jitter budget (`make budget`), the drawn ring core (`make layout`), the planted faults of the circuits
-and the layout, the logic's OpenROAD flow, `make bist` and `make datasheet` are not built, and the crossing
-corners have not been run. Each stands in `signoff/pending`, and the targets say so and fail.
+The jitter budget (`make budget`), the drawn ring core (`make layout`), the planted fault of the layout, the
+logic's OpenROAD flow, `make bist` and `make datasheet` are not built. Each stands in `signoff/pending`, and the targets say so and fail.
 
 ## Layout of the tree
 

@@ -34,6 +34,15 @@ measured edges, and prints the untrimmed and trimmed spacings and duties with th
 
 ## Duty trim
 
+The two-sided duty trim described in this section (commits c2363e1 to e20af63) met both mismatch rows at ss
+and ff, but it was taken back, and `kq_duty` is again the earlier single-sided trim. Its step of 0.25 to 0.4 %
+a code left a duty residual in the monitor bench's mismatch samples that moved the spacing reading to
+-1.88 deg in sample 4 at tt, against the 1.5 deg of `monitor_mismatch` (the failure note on the two-sided duty
+trim's step). The bench's changes of the same work (dead codes read as failing duties, the end settings, and
+a sample's first operating point reached in steps of its mismatch) were taken back with it, because with the
+earlier trim their search ended every duty code on 63 at ss at 48.99 % (db81046). The trim readings that
+give a dead code a failing duty stay in the model bench's trim table.
+
 The duty trim (`kq_duty`) is a current-starved inverter followed by an output inverter. The pull-up ramp of
 its slow node sets the output's falling edge and the pull-down ramp its rising edge. The starving pfet
 mirrors a pull-up diode fed with a fixed current, and the starving nfet mirrors a pull-down diode fed from a

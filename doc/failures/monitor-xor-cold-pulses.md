@@ -29,7 +29,7 @@ Each was run on a copy of the tree at 231c8ca (the duty trim and the pump refere
    draws 1.06 mW against 0.68 mW while it reads. Not taken.
 
 ## Fix
-None yet. The duty trim of the note “Duty trim range and centre across corners” now passes every code at ss_cold, but
-the monitor bench at ss_cold has not been rerun on it. A mux output stage sized for a larger XOR, and a
+None yet. The duty trim that passed every code at ss_cold was taken back (the note “Two-sided duty trim too
+coarse for the monitor in mismatch”). A mux output stage sized for a larger XOR, and a
 comparator input stage that keeps both overdrive and matching at 0.55 V (a complementary pair), are the next
 steps. The miss stands in `signoff/pending` with its figures.

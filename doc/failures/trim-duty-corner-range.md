@@ -42,3 +42,8 @@ centre was not read.
 Scratch copies of the chain on kq_bias at codes 0, 2, 32, 61 and 63 (tt, ss, ff, ss_cold, ff_rc_high). The
 ring-and-trim bench at tt, ss and ff with eight samples each on e20af63, and sample 2 at ss again on edc805e
 (the note “Ring-and-trim bench”).
+
+## Taken back
+The trim of this fix was taken back, because its coarser step moved the monitor's reading in mismatch beyond
+its row (the note “Two-sided duty trim too coarse for the monitor in mismatch”). The failure stands open in
+`signoff/pending`.

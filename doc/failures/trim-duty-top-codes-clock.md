@@ -43,3 +43,8 @@ delay of NaN, so the model's rows fail instead of the bench stopping.
 Scratch copies of the chain on kq_bias, driven by a 50 % clock, at codes 0, 2, 32, 61 and 63, at tt, ss,
 ff, ss_cold and ff_rc_high (`bench/crossings.toml` corners), for each step above. These decks are not kept
 in the project. The ring-and-trim bench at the four crossings on e20af63 (the note “Ring-and-trim bench”).
+
+## Taken back
+The trim of this fix was taken back, because its coarser step moved the monitor's reading in mismatch beyond
+its row (the note “Two-sided duty trim too coarse for the monitor in mismatch”). The failure stands open in
+`signoff/pending`.
