@@ -22,7 +22,7 @@ ref --> PFD (en) --> pump (N x gain code) --> R-C-C3 --> vctrl --> ring, 2 stage
 ## Results
 
 Every figure below comes from the `signoff run` of `signoff/keaquad.toml` and `signoff/kq_ring.toml` that
-`.ci/run` made in a fresh clone of commit f5c6e36 with an empty HOME (the CI run), unless the row says
+`.ci/run` made in a fresh clone of commit 628a875 with an empty HOME (the CI run), unless the row says
 otherwise. The source is the schematic (transistors with junction areas and estimated wire loads, no layout
 yet) or the model (real-number SystemVerilog models and the loop equations, with parameters from block runs
 on the schematic at the same corner). The bench is named in the last column. Rows of the specification that
@@ -31,17 +31,17 @@ are missed are in bold and stand in `signoff/pending`.
 | Figure | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|
 | Lock from preset codes after a 0.2 ns step | yes | yes | yes | schematic | loop |
-| Phase error, worst of the last 20 reference cycles of the run (ps) | 8.60 | 8.48 | 15.98 | schematic | loop |
-| Run length, and the model's lock time (us) | 0.336, 0.269 | 0.337, 0.269 | 0.536, 0.449 | model and schematic | loop |
-| Output frequency (MHz) | 800.032 | 800.013 | 799.939 | schematic | loop |
-| Band, gain code, vctrl in lock (V) | 4, 4, 0.950 | 1, 1, 0.971 | 10, 8, 1.053 | schematic | loop |
-| Power in lock, four phases into 150 fF (mW) | 9.36 | 8.13 | 11.04 | schematic | loop |
-| Model against transistors on the step (%) | 4.19 | 5.43 | 4.49 | model and schematic | loop |
-| Its rms share, crossing time and fitted pump factor (%) | 4.19, 3.10, 3.70 | 4.81, 3.76, 5.43 | 4.49, 4.00, 0.97 | model and schematic | loop |
-| Fitted factor on the model's pump current | 1.037 | 0.949 | 0.990 | model and schematic | loop |
-| Settled phase, transistors and model (ps) | -6.52, -9.34 | -5.11, -2.97 | -5.50, -6.82 | model and schematic | loop |
-| Spacing in lock (deg) | 89.96 to 90.09 | 89.86 to 90.10 | 89.88 to 90.14 | schematic | loop |
-| Duty in lock, untrimmed (%) | 49.30 to 49.35 | 53.53 to 53.57 | 48.00 to 48.11 | schematic | loop |
+| Phase error, worst of the last 20 reference cycles of the run (ps) | 10.21 | 8.17 | 19.32 | schematic | loop |
+| Run length, and the model's lock time (us) | 0.336, 0.259 | 0.337, 0.279 | 0.336, 0.389 | model and schematic | loop |
+| Output frequency (MHz) | 800.020 | 800.038 | 800.032 | schematic | loop |
+| Band, gain code, vctrl in lock (V) | 4, 4, 0.950 | 1, 2, 0.971 | 10, 8, 1.053 | schematic | loop |
+| Power in lock, four phases into 150 fF (mW) | 9.39 | 8.13 | 11.12 | schematic | loop |
+| Model against transistors on the step (%) | 4.29 | 4.95 | 4.34 | model and schematic | loop |
+| Its rms share, crossing time and fitted pump factor (%) | 4.29, 2.30, 3.41 | 4.35, 4.11, 4.95 | 4.34, 2.04, 2.94 | model and schematic | loop |
+| Fitted factor on the model's pump current | 1.034 | 0.953 | 1.029 | model and schematic | loop |
+| Settled phase, transistors and model (ps) | -6.93, -9.24 | -5.16, -3.27 | -11.97, -16.31 | model and schematic | loop |
+| Spacing in lock (deg) | 89.96 to 90.07 | 89.87 to 90.07 | 89.78 to 90.20 | schematic | loop |
+| Duty in lock, untrimmed (%) | 49.30 to 49.35 | 53.54 to 53.57 | 47.99 to 48.11 | schematic | loop |
 | Covered range (MHz) | 333 to 1451 | 202 to 1052 | 524 to 1964 | schematic | osc |
 | Smallest band overlap on the credited window (%) | 12.78 | 26.03 | 10.42 | schematic | osc |
 | Slowest band with vctrl at vss (MHz) | 305.8 | 180.4 | 495.5 | schematic | osc |
@@ -49,36 +49,42 @@ are missed are in bold and stand in `signoff/pending`.
 | Supply pushing at 800 MHz (MHz/V) | 764.0 | 814.2 | 662.4 | schematic | osc |
 | Ring, four D2S with taps, at 800 MHz (mW) | 2.55, 1.20 | 1.81, 1.02 | 3.55, 1.47 | schematic | osc |
 | Fastest band at vdd - 0.4 V, ring core alone (MHz) | 1529 | 1118 | 2043 | schematic | ring |
-| Bandwidth at the credited window's ends, N = 6, 7, 8 (MHz) | 2.94 to 3.46 | 3.83 to 4.49 | 2.54 to 3.01 | model | model |
-| Phase margin there (deg) | 64.1 to 64.3 | 63.1 to 64.2 | 59.7 to 61.3 | model | model |
+| Bandwidth at the credited window's ends, N = 6, 7, 8 (MHz) | 3.10 to 3.66 | 3.19 to 3.73 | 3.24 to 3.90 | model | model |
+| Bandwidth at the lock points, N = 6, 7, 8 (MHz) | 5.52 to 5.56 | 5.32 to 6.17 | 5.43 to 6.07 | model | model |
+| Phase margin at the window's ends and lock points (deg) | 62.4 to 64.3 | 59.8 to 65.0 | 61.8 to 62.6 | model | model |
 | Band and gain code picked, N = 6, 7, 8 | 8/7, 6/6, 4/3 | 3/5, 2/3, 1/2 | 15/11, 12/8, 10/8 | model | model |
-| PFD and pump zero crossing at the lock point (ps) | +7.70 | +10.50 | +6.72 | schematic | model |
-| PFD and pump gain near lock, share of Icp times the error | 1.086 | 1.089 | 1.101 | schematic | model |
-| Capacitance on vctrl besides the filter (pF) | 0.182 | 0.188 | 0.182 | schematic | model |
-| Reference spur, worst N (dBc, stretch) | -73.1 | -71.1 | -73.4 | model | model |
-| Lock and calibration from cold start, N = 8 (us) | 37.77 | 37.53 | 37.61 | model | model |
-| Spacing after the monitor-driven calibration (deg) | 89.60 to 90.42 | 89.85 to 90.21 | 89.70 to 90.29 | model | model |
-| Duty after the monitor-driven calibration (%) | 50.28 to 50.33 | 50.63 to 50.73 | 49.55 to 49.67 | model | model |
-| Spacing after trim on the measured edges (deg) | 89.87 to 90.11 | 90.00 to 90.01 | 89.80 to 90.21 | schematic | ringtrim |
-| Spacing after trim, 8 mismatch samples at tt (deg) | 89.17 to 91.23 | | | schematic | ringtrim |
-| Untrimmed spacing at 800 MHz (deg, reported) | 89.91 to 90.15 | 89.61 to 90.49 | 89.87 to 90.08 | schematic | ringtrim |
-| Duty after trim (%) | 49.75 to 49.81 | 49.88 to 49.89 | 49.83 to 50.18 | schematic | ringtrim |
-| Duty after trim, 8 mismatch samples at tt (%) | 49.41 to 50.22 (untrimmed 46.15 to 53.45) | | | schematic | ringtrim |
-| Trim codes, duty (I) and skew I, Q, Ib, Qb | 28; 64, 64, 64, 64 | 58; 61, 61, 61, 61 | 14; 73, 78, 75, 75 | schematic | ringtrim |
+| PFD and pump zero crossing at the lock point (ps) | +7.64 | +11.13 | +6.24 | schematic | model |
+| PFD and pump gain near lock, share of Icp times the error | 1.086 | 1.085 | 1.069 | schematic | model |
+| Capacitance on vctrl besides the filter (pF) | 0.182 | 0.192 | 0.197 | schematic | model |
+| Reference spur, worst N (dBc, stretch) | -72.8 | -72.0 | -72.1 | model | model |
+| Lock and calibration from cold start, N = 8 (us), and its margin against 40 | 37.75, 5.6 % | 37.59, 6.0 % | 37.46, 6.4 % | model | model |
+| Spacing after the monitor-driven calibration (deg) | 89.60 to 90.42 | 89.85 to 90.21 | 89.70 to 90.30 | model | model |
+| Duty after the monitor-driven calibration (%) | 50.28 to 50.32 | 50.62 to 50.72 | 49.55 to 49.66 | model | model |
+| Spacing after trim on the measured edges (deg) | 89.84 to 90.12 | 89.99 to 90.01 | 89.33 to 90.46 | schematic | ringtrim |
+| Spacing after trim, 8 mismatch samples at tt (deg) | 89.2 to 90.96 | | | schematic | ringtrim |
+| Untrimmed spacing at 800 MHz (deg, reported) | 89.86 to 90.16 | 89.58 to 90.43 | 89.77 to 90.18 | schematic | ringtrim |
+| Duty after trim (%) | 49.74 to 49.80 | 49.88 to 49.89 | 49.87 to 50.10 | schematic | ringtrim |
+| Duty after trim, 8 mismatch samples at tt (%) | **49.00** to 50.26 | | | schematic | ringtrim |
+| Trim codes, duty (I) and skew I, Q, Ib, Qb | 28; 64, 64, 64, 64 | 58; 61, 61, 61, 61 | 13; 73, 76, 72, 73 | schematic | ringtrim |
 | Monitor error at -10, 0, +10 deg (deg) | -0.21, -0.39, -0.56 | +0.27, +0.01, -0.27 | +0.21, -0.31, -0.05 | schematic | monitor |
-| Monitor error, 8 mismatch samples at +-10 deg (deg) | -1.10 to +1.03 | | | schematic | monitor |
-| Largest skew trim step at 800 MHz (deg) | 0.371 | 0.520 | 0.256 | schematic | monitor |
+| Monitor error, 8 mismatch samples at +-10 deg (deg) | **-1.92** to +0.49 | | | schematic | monitor |
+| Largest skew trim step at 800 MHz, bit 0 timed alone (deg) | 0.411 | 0.520 | 0.352 | schematic | monitor |
 | Logic bench: failed checks, checks, unknown outputs after reset | 0, 292, 0 | | | model and RTL | logic |
 
 The supply pushing is larger than the oscillator gain at tt and ff, so a supply step moves the ring harder
 than its control. A supply-independent bias for the always-on tail was tried and lost the band overlap, so it
 was taken out (the failure note “Ring frequency follows the supply”).
 
-The loop run now ends at the first look at which the last 20 reference cycles hold within 20 ps, so its
-phase error is the worst of a window that has only just settled (15.98 ps at ff, where the run of ef2370f
-went on to 0.636 us and read 5.78 ps). The logic bench's parameter sets in `tests/cases/` are the model bench
-files of the CI run of ef2370f. With them the gain code lands +10.1 % from its target at ss with N = 7 (logic
-bench, CI run).
+The loop run ends at the first look at which the last 20 reference cycles hold within 20 ps, so its phase
+error is the worst of a window that has only just settled. With the pump reference the loop at ff now ends
+at the first look too (0.336 us, 19.32 ps), where it ran to 0.536 us before. The logic bench's parameter sets
+in `tests/cases/` are the model bench files of 7a12796 at tt, ss and ff, with which Icp Kvco R / N lands
+within -6.0 to +5.0 % of its target in the logic bench's cold starts.
+
+Two rows met in every CI run before miss in this one, `monitor_mismatch` (-1.92 deg in sample 8) and
+`duty_mismatch` (48.998 % in sample 3). Their circuits are unchanged, but the pump reference's devices in
+`kq_bias` changed every mismatch sample's draws, so the margin they had was that of one draw. Both stand
+in `signoff/pending` as regressions to mend first.
 
 ### This step
 
@@ -132,25 +138,22 @@ model's. The pump reference leaves the ring and the monitor's circuits unchanged
 
 ### CPU time
 
-Wall time of each run on one core, with up to eight runs sharing the 8 cores, in the CI run of c05f9d0, in
-minutes, with the plan's budget in brackets. The whole CI run took 36.9 minutes (2211 s) and the sign-off of
-keaquad 250.4 core minutes, against the 45 minutes aimed at before the ring is drawn. The loop bench at tt and
-ff, the model bench, and the monitor bench at tt and in four of its samples are still over their budgets after
-three recorded attempts, which stands in `signoff/pending`.
+Wall time of each run on one core, with up to eight runs sharing the 8 cores, in the CI run of 628a875 on
+this step's machine, in minutes, with the plan's budget in brackets. The CI runs of earlier steps ran on a
+machine about 2.5 times slower, so a time is read as its share of the run. Four ring-and-trim samples at ss
+and ff never left their first operating point and ran to the bench's 30-minute limit (`ringtrim_cpu` in
+`signoff/pending`).
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
-| loop (25, 25, 30) | 27.0 | 23.6 | 33.7 | |
-| model (12) | 13.9 | 13.8 | 15.6 | |
-| monitor (10, samples 6) | 11.4 | 9.3 | 9.7 | 5.6 to 8.1 |
-| ringtrim (6) | 1.7 | 2.5 | 3.8 | 2.4 to 3.0 |
-| osc (5) | 2.1 | 2.0 | 3.5 | |
-| logic, no corners (6) | 1.3 | | | |
-| logic fault, rerun of the logic bench | 1.1 | | | |
+| loop (25, 25, 30) | 11.5 | 10.2 | 11.9 | |
+| model (12) | 5.8 | 6.1 | 7.0 | |
+| monitor (10, samples 6) | 4.6 | 4.1 | 4.2 | 2.0 to 2.9 |
+| ringtrim (6) | 0.7 | 0.9 | 1.4 | 0.8 to 1.4, four at 30 |
+| osc (5) | 1.2 | 1.1 | 2.1 | |
+| logic, no corners (6) | 0.7 | | | |
 
-The loop deck (`loop_run_min`) took 14.8, 12.2 and 22.3 minutes at tt, ss and ff, with the same figures as
-before. At ff it runs to 0.536 us because the filter's R and C follow the kit's corners (the failure note
-“Slow entry into the lock band at ff”).
+The loop deck (`loop_run_min`) took 5.3, 5.1 and 5.5 minutes at tt, ss and ff, all three to 0.336 us.
 
 ## Tools
 
@@ -171,7 +174,7 @@ make test              # the project's own tests
 ```
 
 `make loop` exits 0 when the loop's rows (lock_typical, lock, power and model_agreement) hold at that
-corner, and 1 when one of them misses or the bench fails. It took 28, 25 and 37 minutes at tt, ss and ff on
+corner, and 1 when one of them misses or the bench fails. It took 11.5, 10.2 and 11.9 minutes at tt, ss and ff on
 one core in the CI run.
 
 | Target | What it runs |
