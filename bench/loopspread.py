@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopdesign  # noqa: E402
+from model import read_params  # noqa: E402
 
 DIVIDES = (6, 7, 8)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -27,20 +28,6 @@ def read_figures(path):
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return figures
-
-
-def read_params(path):
-    params = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        name, *values = line.split()
-        try:
-            params[name] = [float(value) for value in values]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unparsed value in {line!r}") from None
-    return params
 
 
 def one(figures, name):
