@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
 below was shown with a failing case, and the plan was changed for it without easing any limit. A second
 reading of the plan added five more cases (S1 to S5). The first closed loop was then read as a review (F1 to
 F7), and the revised plan once more (P1 to P5). The logic, models and corners were read next (T1 to T9), and
-the plan revised for them once more (V1 to V4). The bench time, comparison and calibration work was read next (W1 to W7, two of them from crossing runs), and one reviewer worked cases through the plan revised for them (X1 to X5). The crossing runs made for W1 to W7 found five more (Y1 to Y5), and the CI run of this step a sixth (Y6). A test marked *not built* does not exist yet and stands in
+the plan revised for them once more (V1 to V4). The bench time, comparison and calibration work was read next (W1 to W7, two of them from crossing runs), and one reviewer worked cases through the plan revised for them (X1 to X5). The crossing runs made for W1 to W7 found five more (Y1 to Y5), and the CI run of this step a sixth (Y6). A reading of the documents against runs found Z1. A test marked *not built* does not exist yet and stands in
 ``signoff/pending``. Where a row is still missed, its figures are in ``signoff/pending`` and the README.
 
 .. list-table::
@@ -440,3 +440,9 @@ the plan revised for them once more (V1 to V4). The bench time, comparison and c
      - Open, and first to mend. No limit or sample count is changed. Both rows stand in ``signoff/pending``
        with their figures.
      - Monitor and ring-and-trim benches' eight samples at tt (CI run of 628a875).
+   * - Z1
+     - Held codes leave 49 to 51 % duty as temperature moves; the gain row's band isn't the loop's; ss_cold's
+       failing calibrated duty read "not run".
+     - medium
+     - Documents say so.
+     - Oscillator bench on ed111b0 (bands); else review runs.

@@ -45,7 +45,7 @@ are missed are in bold and stand in `signoff/pending`.
 | Covered range (MHz) | 333 to 1451 | 202 to 1052 | 524 to 1964 | schematic | osc |
 | Smallest band overlap on the credited window (%) | 12.78 | 26.03 | 10.42 | schematic | osc |
 | Slowest band with vctrl at vss (MHz) | 305.8 | 180.4 | 495.5 | schematic | osc |
-| Oscillator gain at 800 MHz (MHz/V) | 728.2 | 876.1 | 549.4 | schematic | osc |
+| Oscillator gain at 800 MHz in the bench's band, not the loop's (MHz/V, band) | 728.2, band 3 | 876.1, band 0 | 549.4, band 9 | schematic | osc |
 | Supply pushing at 800 MHz (MHz/V) | 764.0 | 814.2 | 662.4 | schematic | osc |
 | Ring, four D2S with taps, at 800 MHz (mW) | 2.55, 1.20 | 1.81, 1.02 | 3.55, 1.47 | schematic | osc |
 | Fastest band at vdd - 0.4 V, ring core alone (MHz) | 1529 | 1118 | 2043 | schematic | ring |
@@ -59,17 +59,30 @@ are missed are in bold and stand in `signoff/pending`.
 | Reference spur, worst N (dBc, stretch) | -72.8 | -72.0 | -72.1 | model | model |
 | Lock and calibration from cold start, N = 8 (us), and its margin against 40 | 37.75, 5.6 % | 37.59, 6.0 % | 37.46, 6.4 % | model | model |
 | Spacing after the monitor-driven calibration (deg) | 89.60 to 90.42 | 89.85 to 90.21 | 89.70 to 90.30 | model | model |
-| Duty after the monitor-driven calibration (%) | 50.28 to 50.32 | 50.62 to 50.72 | 49.55 to 49.66 | model | model |
+| Duty after the monitor-driven calibration, at its own temperature (%) | 50.28 to 50.32 | 50.62 to 50.72 | 49.55 to 49.66 | model | model |
 | Spacing after trim on the measured edges (deg) | 89.84 to 90.12 | 89.99 to 90.01 | 89.33 to 90.46 | schematic | ringtrim |
 | Spacing after trim, 8 mismatch samples at tt (deg) | 89.2 to 90.96 | | | schematic | ringtrim |
 | Untrimmed spacing at 800 MHz (deg, reported) | 89.86 to 90.16 | 89.58 to 90.43 | 89.77 to 90.18 | schematic | ringtrim |
-| Duty after trim (%) | 49.74 to 49.80 | 49.88 to 49.89 | 49.87 to 50.10 | schematic | ringtrim |
+| Duty after trim, at the trim's temperature (%) | 49.74 to 49.80 | 49.88 to 49.89 | 49.87 to 50.10 | schematic | ringtrim |
 | Duty after trim, 8 mismatch samples at tt (%) | **49.00** to 50.26 | | | schematic | ringtrim |
 | Trim codes, duty (I) and skew I, Q, Ib, Qb | 28; 64, 64, 64, 64 | 58; 61, 61, 61, 61 | 13; 73, 76, 72, 73 | schematic | ringtrim |
 | Monitor error at -10, 0, +10 deg (deg) | -0.21, -0.39, -0.56 | +0.27, +0.01, -0.27 | +0.21, -0.31, -0.05 | schematic | monitor |
 | Monitor error, 8 mismatch samples at +-10 deg (deg) | **-1.92** to +0.49 | | | schematic | monitor |
 | Largest skew trim step at 800 MHz, bit 0 timed alone (deg) | 0.411 | 0.520 | 0.352 | schematic | monitor |
 | Logic bench: failed checks, checks, unknown outputs after reset | 0, 292, 0 | | | model and RTL | logic |
+
+Calibration runs once, after the first lock of a sequence, and its codes hold the duty and spacing at the
+temperature and supply where it ran. When the die temperature then moves to either end of its range, the duty
+leaves 49 to 51 %, since the untrimmed chain's duty moves by several percent over temperature and a drift
+loses no lock, so nothing trims again (the design review, Z1). Software reruns calibration after the
+temperature has moved, with a start-calibration write of CTRL (the logic notes, Calibration). The phases move
+while the searches run, since the trial codes are on the trims.
+
+The oscillator bench takes its gain in the band that puts 800 MHz nearest the middle preset, one band faster
+than the loop's lock band at each corner (`band_800`, oscillator bench by `signoff sim` on ed111b0, with the
+same gains as the CI run). In the loop's bands 4, 1 and 10, 800 MHz lies higher in the vctrl window and the
+gain is lower (the same run's sweep table), so the row is not the gain to pick a gain code by under manual
+override. The sequencer reads its gain code from counts in the lock band.
 
 The supply pushing is larger than the oscillator gain at tt and ff, so a supply step moves the ring harder
 than its control. A supply-independent bias for the always-on tail was tried and lost the band overlap, so it
@@ -127,7 +140,7 @@ and stand in `signoff/pending`.
 | osc, 0e332d4: slowest band at vss (MHz) | 255.4 | 316.3 | 222.9 | 398.6 |
 | model (loop runs alone at ss_cold and ff_rc_high), 7a12796: bandwidth at the window's ends and lock points (MHz) | 2.92 to 6.41 | 3.23 to 6.14 | 3.31 to 6.35 | 3.08 to 6.07 |
 | same: phase margin (deg) | 59.7 | 61.9 | 61.5 | 60.7 |
-| model, 7a12796: duty after calibration (%) | not run (dead duty codes) | **51.00** | **51.54**, calibration fail | not run (dead duty codes) |
+| model, 7a12796: duty after calibration (%) | **fails, below 49 % on every phase**, as the monitor reads duty high there (design review, Z1; no figure from a project run yet) | **51.00** | **51.54**, calibration fail | not run (dead duty codes) |
 | monitor, 86ad4c2 and 0e332d4: error at -10, 0, +10 deg | **+3.39**, +0.91, +0.38 | -0.22, -0.39, -0.74 | +0.21, 0.00, +0.17 | +0.29, -0.10, +0.03 |
 | monitor: largest skew step (deg) | 0.477 | 0.339 | 0.531 | 0.432 |
 | comparator block bench, 0e332d4 | **3.4 to 3.8 ns at 0.55 V, two undecided** | passes | passes | passes |

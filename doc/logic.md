@@ -88,6 +88,13 @@ with vctrl at vss gives at least 100 MHz at the ring, 12.5 MHz at fb.
 Calibration starts after the first lock of each sequence. It runs eight searches, each on one pair of the
 monitor, with the trim named below.
 
+The codes hold the duty and spacing at the temperature and supply where the calibration ran. When the die
+temperature then moves to either end of its range, the duty leaves the specification's 49 to 51 %, because
+the untrimmed chain's duty moves by several percent over temperature, and a drift loses no lock, so nothing
+trims again (the design review, Z1). Software must rerun calibration after the temperature has moved: CTRL
+written with enable and start calibration set, override clear and N unchanged (0x14 + N - 6). The phases
+move while the searches run, since the trial codes are on the trims.
+
 | Search | Monitor (m3 m2 m1 m0) | Reading | Trim | Code rises when the reading is |
 |---|---|---|---|---|
 | 0 to 3 | 0 1 k | duty of I, Q, Ib, Qb | duty code k | low |
@@ -139,9 +146,10 @@ waits are about 23 us and the three cycles a decision about 3 us.
 ## Registers
 
 Addresses 1 to 10 can be written only while manual override is set. Any write that arrives during a search
-is held and lands when that search ends (STATUS bit 6 shows it). A write of CTRL with enable and override
-set restarts the sequence from the band search, except a start-calibration write with an unchanged N after
-calibration, which reruns only the calibration.
+is held and lands when that search ends (STATUS bit 6 shows it). A write of CTRL with override set enters
+manual override, and one with enable clear stops the sequence. Any other write of CTRL after the bias wait
+restarts the sequence from the band search, except a start-calibration write with an unchanged N after
+calibration, with override already clear, which reruns only the calibration.
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
