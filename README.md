@@ -71,12 +71,9 @@ are missed are in bold and stand in `signoff/pending`.
 | Largest skew trim step at 800 MHz, bit 0 timed alone (deg) | 0.411 | 0.520 | 0.352 | schematic | monitor |
 | Logic bench: failed checks, checks, unknown outputs after reset | 0, 292, 0 | | | model and RTL | logic |
 
-Calibration runs once, after the first lock of a sequence, and its codes hold the duty and spacing at the
-temperature and supply where it ran. When the die temperature then moves to either end of its range, the duty
-leaves 49 to 51 %, since the untrimmed chain's duty moves by several percent over temperature and a drift
-loses no lock, so nothing trims again (the design review, Z1). Software reruns calibration after the
-temperature has moved, with a start-calibration write of CTRL (the logic notes, Calibration). The phases move
-while the searches run, since the trial codes are on the trims.
+The calibrated codes hold the duty and spacing at the temperature and supply where calibration ran. The duty
+leaves 49 to 51 % when the die temperature then moves to either end of its range, so software reruns
+calibration after such a move, and the phases move while it runs (the logic notes, Calibration).
 
 The oscillator bench takes its gain in the band that puts 800 MHz nearest the middle preset, one band faster
 than the loop's lock band at each corner (`band_800`, oscillator bench by `signoff sim` on ed111b0, with the
